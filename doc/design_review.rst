@@ -1,0 +1,79 @@
+Design review
+=============
+
+jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions with ngspice, writes Liberty, and reports the arcs that move when a model file, an ngspice option or a corner changes, and it computes the low-voltage delay of an eight-stage path by the operating-point method. Before any design work the plan went to reviewers who saw only the statement of work and the plan, and the table below gives each fault they found with its failing case. Rows 1 to 10 are the findings of the Design review of the architecture, and rows 11 to 13 come from a second reading of the plan in which nothing was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 34 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - One corner of eight cells costs about 40 core-minutes (about 3500 transients from an empty cache), so four corners take 80 minutes on the two CI cores against a 45-minute line.
+     - high
+     - CI builds the fixed sample named in ``signoff/ci.toml``, and all four corners are built and signed off by ``signoff/sky130hd.toml`` through ``make release-check``. Budgets are given in core-minutes and measured by the issue that builds each part.
+     - ``signoff/ci.toml`` builds tt_025C_1v80 only, and the budget is measured in ``doc/budget.md``.
+   * - 2
+     - The stage runs of one supply sum to 544 (4N + 1 over eight stages) plus 400 for the fit checks, about 950 rather than 600, and twice that with the falling launch. The 800 path Monte Carlo transients at about 1.5 s each were in no CI line.
+     - medium
+     - Runs are counted per supply and launch edge, and their core-minutes are measured and entered in the budget table.
+     - not built yet
+   * - 3
+     - A worst-delay fault caught on three cells needs ``fails = "arcs"``, and the copy then resimulates every arc of every corner on one core, about twice the main run's arcs time.
+     - medium
+     - Each fault is aimed at one cell or one command (``fails = "arcs:CELL/*"``), and the faults check has its own budget line.
+     - The worst-delay ``[[fault]]`` in ``signoff/ci.toml`` is aimed at one cell.
+   * - 4
+     - A standard deviation from 1000 samples has a standard error of 2.24%, so a correct geometry misses a 3% window with probability 0.18 and nine geometries all pass with probability 0.17. The 97.7% point of 50 unpaired stage samples is uncertain by about 5% at 0.9 V against a 3% bound.
+     - medium
+     - Ten thousand samples per geometry at the operating point bring the standard error to 0.7%. The fit check is paired, and each of the 50 samples must agree within 3%.
+     - not built yet
+   * - 5
+     - The four w = 0.36 NMOS of dfxtp_4, one of them the slave pass gate on CLK to Q, are special_nfet_01v8 devices that draw vth0 (14.4 mV), voff (30.1 mV) and toxe (1.5%) and never set ``delvto``. A sigma step on ``delvto`` finds zero while the kit Monte Carlo still varies them.
+     - medium
+     - Each device gets one variable per mismatch term of its model, with sigmas from the kit's expressions, set through a subcircuit wrapper rendered at run time for special_nfet_01v8. A model with unmapped terms stops the run with its name.
+     - not built yet
+   * - 6
+     - With a 2 ps maximum step the nand2_1 fall delay at 1.8 V was 77.058 ps at reltol 1e-4 and at 1e-2, and with a 10 ps step the largest move was 0.19 ps, so the planted reltol change went unseen. Options given as ``option`` commands were also dropped by ``reset``.
+     - high
+     - Each edge is its own short transient with a maximum step of a twentieth of the output transition (within 0.64% of a fine reference), and options are ``.option`` cards. The diff prints every changed input with the largest move it caused, and the step is not loosened to make the plant show.
+     - Options are ``.option`` cards in ``templates/arc.sp``, and the step control is measured in ``doc/step_control.md``. The reltol plant itself is not built yet.
+   * - 7
+     - A clkinv_8 midpoint that misses by 0.72 ps at tt stays out of the index, but with ss swapped in it misses by 0.81 ps and is added. The eight-point row is then compared by position with the baseline's seven, and the wrong-corner fault meets a failure to run instead of a catch.
+     - medium
+     - A diff simulates exactly the baseline's index with refinement off, and a table whose index differs is reported on its own line with its cause. Tests cover one extra index point in both orders.
+     - not built yet
+   * - 8
+     - Setup entries of dfxtp_4 at -5.9 ps and -14.5 ps give 2% tolerances of 0.12 ps and 0.29 ps, below the 0.5 ps bisection step, and one flipped step would be flagged as a move.
+     - medium
+     - Bisection runs to 0.25 ps, and the constraint tolerance is 2% or 1 ps, whichever is larger.
+     - not built yet, because the bisection arrives with dfxtp_4
+   * - 9
+     - At 0.9 V a nand2_1 drives a second one (3 fF each, 0.12 ns ramp, nominal 420 ps and 1401 ps). A 2-sigma shift on the first input NMOS adds 171 ps to it and 181 ps to the second through its slower edge, which stage fits at nominal input slew do not see, and D_2 comes out low.
+     - high
+     - Each stage's delay and output slew are fitted against its own variables and its input slew, and the slew is carried from stage to stage in the operating-point search. The fitted stage delays are compared with those recorded by the path Monte Carlo.
+     - not built yet
+   * - 10
+     - At 0.9 V nand2_1 rising into mux2i_1 S (4.65 fF plus 2 fF) has a slew of 1.92 ns, past the last index point at 1.5 ns. On that edge S to Y takes 2.12 ns, on a ramp of equal slew 1.71 ns, and OpenSTA extrapolation gives about 1.69 ns, 20% short.
+     - medium
+     - The 0.9 V slew index extends past the largest slew of the path, and the 0.9 V library carries driver waveforms taken from a real cell of that corner, which signoff also reads (see row 12). The OpenSTA comparison prints the error of each stage.
+     - not built yet
+   * - 11
+     - Constraint tables are 3 by 3 and their budget of about 430 runs (4 tables of 9 points at 12 bisection steps) leaves no off-grid point, and only one setup point gets a second simulation. A hold table 20 ps optimistic midway through the last data-slew interval passes the rough signoff comparison and ships, against a bound of 5% or 2 ps.
+     - high
+     - Setup, hold, minimum pulse width and internal energy are simulated directly at off-grid points on both axes, including the last interval, and gated at the specification's bound of 5% or 2 ps (5% for energy). A constraint grid gains points where it misses.
+     - not built yet
+   * - 12
+     - The 0.9 V library has one driver waveform from a buf_1 output, shaped by the slow tail of the hvt PMOS, while falling edges come from the NMOS and lack that tail. Shape alone moved a delay by 24% at equal slew (2.12 ns against 1.71 ns), signoff reads the same waveform and agrees, and the 10% path check over eight stages can hide an error of that size in one arc.
+     - high
+     - Separate rising and falling waveforms are taken from buf_1 at that corner and referenced by ``driver_waveform_rise`` and ``driver_waveform_fall``. One arc per input edge is checked against a run driven by a real cell.
+     - not built yet
+   * - 13
+     - Stage 7 of the eight-stage path is nand2_1, which is outside the six specified cells and was added only for mapping. Every path check would pass on a path other than the one specified, and changing it after Milestone 2 repeats the stage fits, the Monte Carlo runs at both supplies and launch edges, and the baselines.
+     - medium
+     - Stage 7 becomes o211ai_2 C1 to Y, which inverts and gives a rising output as nand2_1 did, and the edges of the other stages are unchanged. nand2_1 stays in the library for Yosys mapping.
+     - not built yet

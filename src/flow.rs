@@ -1,0 +1,362 @@
+use crate::cells::{Arc, CellDef, Sense, netlist_ports};
+use crate::grid::{Table, midpoints, misses};
+use crate::kit::{self, Header, Kit};
+use crate::measure::{ArcPoint, CellNet, Setup};
+use crate::settings::{Refine, Settings};
+use crate::spice::{Runner, Session, all_ok};
+use crate::{cache, deck, worst};
+use anyhow::{Context, Result, bail};
+use std::collections::HashMap;
+use std::path::Path;
+
+/// Tables of one side state: cell_rise, cell_fall, rise_transition, fall_transition.
+pub type Tables = [Table; 4];
+pub const TABLE_NAMES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
+
+pub struct ArcTables {
+    pub related: String,
+    pub pin: String,
+    pub sense: Sense,
+    pub states: Vec<(String, Tables)>,
+    pub slowest: Tables,
+    pub spread: f64,
+}
+
+pub struct CellResult {
+    pub name: String,
+    pub area: f64,
+    pub inputs: Vec<(String, f64, f64)>,
+    pub outputs: Vec<(String, String, f64)>,
+    pub arcs: Vec<ArcTables>,
+}
+
+type Key = (usize, bool, u64, u64);
+
+struct ArcWork {
+    cell: usize,
+    arc: Arc,
+    index_1: Vec<f64>,
+    index_2: Vec<f64>,
+    results: HashMap<Key, (f64, f64)>,
+}
+
+impl ArcWork {
+    fn key(state: usize, rise: bool, slew: f64, load: f64) -> Key {
+        (state, rise, slew.to_bits(), load.to_bits())
+    }
+
+    fn missing_grid(&self) -> Vec<(usize, Vec<ArcPoint>)> {
+        let mut out = Vec::new();
+        for state in 0..self.arc.states.len() {
+            let mut points = Vec::new();
+            for rise in [true, false] {
+                for &slew in &self.index_1 {
+                    for &load in &self.index_2 {
+                        if !self.results.contains_key(&Self::key(state, rise, slew, load)) {
+                            points.push(ArcPoint { slew, load, input_rise: rise });
+                        }
+                    }
+                }
+            }
+            if !points.is_empty() {
+                out.push((state, points));
+            }
+        }
+        out
+    }
+
+    /// Delay and slew tables of one state and input edge, on the current grid.
+    fn tables(&self, state: usize, rise: bool) -> (Table, Table) {
+        let mut delay = Vec::new();
+        let mut slew = Vec::new();
+        for &s in &self.index_1 {
+            let (mut d_row, mut s_row) = (Vec::new(), Vec::new());
+            for &l in &self.index_2 {
+                let (d, t) = self.results[&Self::key(state, rise, s, l)];
+                d_row.push(d);
+                s_row.push(t);
+            }
+            delay.push(d_row);
+            slew.push(s_row);
+        }
+        let table = |values| Table { index_1: self.index_1.clone(), index_2: self.index_2.clone(), values };
+        (table(delay), table(slew))
+    }
+
+    /// The four Liberty tables of one state.
+    fn liberty_tables(&self, state: usize) -> Tables {
+        let positive = self.arc.states[state].positive;
+        let (out_rise_delay, out_rise_slew) = self.tables(state, positive);
+        let (out_fall_delay, out_fall_slew) = self.tables(state, !positive);
+        [out_rise_delay, out_fall_delay, out_rise_slew, out_fall_slew]
+    }
+}
+
+/// Runs a batch of (arc, state, points) requests and stores the results.
+fn simulate(
+    runner: &Runner,
+    setup: &Setup,
+    nets: &[CellNet],
+    work: &mut [ArcWork],
+    requests: Vec<(usize, usize, Vec<ArcPoint>)>,
+    label: &str,
+) -> Result<()> {
+    let mut sessions: Vec<Session> = Vec::new();
+    let mut owners: Vec<(usize, usize, Vec<ArcPoint>)> = Vec::new();
+    for (w, state, points) in requests {
+        let arc_work = &work[w];
+        let made = setup.arc_sessions(&nets[arc_work.cell], &arc_work.arc, state, &points)?;
+        let mut offset = 0;
+        for s in made {
+            owners.push((w, state, points[offset..offset + s.points].to_vec()));
+            offset += s.points;
+            sessions.push(s);
+        }
+    }
+    if sessions.is_empty() {
+        return Ok(());
+    }
+    let results = runner.run(label, &sessions);
+    let describe = |k: usize, i: usize| {
+        let p = owners[k].2[i];
+        format!(
+            "input {} slew {} ns load {} pF",
+            if p.input_rise { "rise" } else { "fall" },
+            p.slew,
+            p.load
+        )
+    };
+    let rows = all_ok(&sessions, &results, &describe)?;
+    for ((w, state, points), values) in owners.into_iter().zip(rows) {
+        for (p, v) in points.iter().zip(values) {
+            work[w]
+                .results
+                .insert(ArcWork::key(state, p.input_rise, p.slew, p.load), (v[0] * 1e9, v[1] * 1e9));
+        }
+    }
+    Ok(())
+}
+
+fn refine(runner: &Runner, setup: &Setup, nets: &[CellNet], work: &mut [ArcWork], refine: &Refine) -> Result<usize> {
+    let mut pending: Vec<(Vec<usize>, Vec<usize>)> = work
+        .iter()
+        .map(|w| ((0..w.index_1.len() - 1).collect(), (0..w.index_2.len() - 1).collect()))
+        .collect();
+    let mut added = 0;
+    for depth in 0..refine.depth {
+        let candidates: Vec<Vec<crate::grid::Midpoint>> = work
+            .iter()
+            .zip(&pending)
+            .map(|(w, (p1, p2))| midpoints(&w.index_1, &w.index_2, p1, p2))
+            .collect();
+        let mut requests = Vec::new();
+        for (w, list) in candidates.iter().enumerate() {
+            for state in 0..work[w].arc.states.len() {
+                let mut points = Vec::new();
+                for m in list {
+                    for rise in [true, false] {
+                        points.push(ArcPoint { slew: m.slew, load: m.load, input_rise: rise });
+                    }
+                }
+                if !points.is_empty() {
+                    requests.push((w, state, points));
+                }
+            }
+        }
+        simulate(runner, setup, nets, work, requests, &format!("refine {}", depth + 1))?;
+
+        let ns = refine.ps * 1e-3;
+        for (w, list) in candidates.iter().enumerate() {
+            let mut insert_1 = Vec::new();
+            let mut insert_2 = Vec::new();
+            for state in 0..work[w].arc.states.len() {
+                for rise in [true, false] {
+                    let (delay, slew) = work[w].tables(state, rise);
+                    for m in list {
+                        let (d, s) = work[w].results[&ArcWork::key(state, rise, m.slew, m.load)];
+                        let miss = misses(d, delay.interpolate(m.slew, m.load), refine.percent, ns)
+                            || misses(s, slew.interpolate(m.slew, m.load), refine.percent, ns);
+                        if miss {
+                            let list = if m.axis == 1 { &mut insert_1 } else { &mut insert_2 };
+                            if !list.contains(&m.interval) {
+                                list.push(m.interval);
+                            }
+                        }
+                    }
+                }
+            }
+            pending[w] = (split(&mut work[w].index_1, insert_1), split(&mut work[w].index_2, insert_2));
+            added += pending[w].0.len() / 2 + pending[w].1.len() / 2;
+        }
+        let mut requests = Vec::new();
+        for (w, arc_work) in work.iter().enumerate() {
+            for (state, points) in arc_work.missing_grid() {
+                requests.push((w, state, points));
+            }
+        }
+        simulate(runner, setup, nets, work, requests, &format!("grid {}", depth + 1))?;
+    }
+    Ok(added)
+}
+
+/// Inserts the midpoints of the given intervals and returns the new
+/// intervals that they made.
+fn split(index: &mut Vec<f64>, mut intervals: Vec<usize>) -> Vec<usize> {
+    intervals.sort_unstable();
+    let mut made = Vec::new();
+    for (shift, k) in intervals.iter().enumerate() {
+        let at = k + shift;
+        let mid = 0.5 * (index[at] + index[at + 1]);
+        index.insert(at + 1, mid);
+        made.push(at);
+        made.push(at + 1);
+    }
+    made
+}
+
+pub struct Options<'a> {
+    pub root: &'a Path,
+    pub build: &'a Path,
+    pub corner: &'a str,
+    pub jobs: usize,
+    pub cells: Option<Vec<String>>,
+}
+
+/// Models, header and templates of one corner.
+pub fn setup(settings: &Settings, root: &Path, corner: &str) -> Result<(Kit, Setup)> {
+    let kit = Kit::open(&settings.kit)?;
+    let corner = settings.corner(corner)?.clone();
+    let header = Header::read(&kit.header())?;
+    let models = kit::expand_section(&kit.models(), &corner.section)?;
+    let mut model_hashes = Vec::new();
+    for file in kit::model_files(&models)? {
+        model_hashes.push(format!("{} {}", file.display(), cache::hash_file(&file)?));
+    }
+    let decks = deck::Decks::load(&root.join("templates"))?;
+    let setup = Setup {
+        corner,
+        header,
+        models,
+        model_hashes,
+        decks,
+        step_divisor: crate::measure::STEP_DIVISOR,
+        fixed_step: None,
+    };
+    Ok((kit, setup))
+}
+
+/// A cell's description and extracted netlist.
+pub fn cell_net(root: &Path, build: &Path, name: &str) -> Result<CellNet> {
+    let def = CellDef::load(&root.join("cells"), name)?;
+    let netlist = std::fs::canonicalize(build.join(format!("extracted/{name}.spice")))
+        .with_context(|| format!("cell {name} has no extracted netlist (run `jointdelaywatch extract` first)"))?;
+    let ports = netlist_ports(&netlist, name)?;
+    let netlist_hash = cache::hash_file(&netlist)?;
+    Ok(CellNet { def, netlist, netlist_hash, ports })
+}
+
+pub fn characterise(settings: &Settings, opts: &Options) -> Result<(Header, Vec<CellResult>, usize)> {
+    let (kit, setup) = setup(settings, opts.root, opts.corner)?;
+    let header = setup.header.clone();
+    let names = opts.cells.clone().unwrap_or_else(|| settings.cells.clone());
+    let mut nets = Vec::new();
+    for name in &names {
+        nets.push(cell_net(opts.root, opts.build, name)?);
+    }
+
+    let runner = Runner::new(opts.build, opts.jobs)?;
+    let mut work = Vec::new();
+    for (c, net) in nets.iter().enumerate() {
+        for arc in net.def.arcs()? {
+            let (index_1, index_2) = header.arc_grid(&net.def.name, &arc.related, &arc.pin)?;
+            work.push(ArcWork { cell: c, arc, index_1, index_2, results: HashMap::new() });
+        }
+    }
+
+    // Pin capacitance, one session a pin
+    let mut cap_sessions = Vec::new();
+    let mut cap_owner = Vec::new();
+    for (c, net) in nets.iter().enumerate() {
+        for pin in &net.def.inputs {
+            let arc = work
+                .iter()
+                .find(|w| w.cell == c && &w.arc.related == pin)
+                .map(|w| &w.arc);
+            let Some(arc) = arc else { bail!("cell {}: input {pin} reaches no output", net.def.name) };
+            cap_sessions.push(setup.capacitance_session(net, arc)?);
+            cap_owner.push((c, pin.clone()));
+        }
+    }
+    let cap_results = runner.run("capacitance", &cap_sessions);
+    let caps = all_ok(&cap_sessions, &cap_results, &|_, i| if i == 0 { "rise".into() } else { "fall".into() })?;
+
+    let requests = work
+        .iter()
+        .enumerate()
+        .flat_map(|(w, a)| a.missing_grid().into_iter().map(move |(s, p)| (w, s, p)))
+        .collect();
+    simulate(&runner, &setup, &nets, &mut work, requests, "grid")?;
+    let added = refine(&runner, &setup, &nets, &mut work, &settings.refine)?;
+    eprintln!("refinement added {added} index points");
+
+    let mut cells = Vec::new();
+    for (c, net) in nets.iter().enumerate() {
+        let mut inputs = Vec::new();
+        for ((owner, pin), rows) in cap_owner.iter().zip(&caps) {
+            if *owner == c {
+                inputs.push((pin.clone(), rows[0][0] * 1e12, rows[1][0] * 1e12));
+            }
+        }
+        let mut arcs = Vec::new();
+        for w in work.iter().filter(|w| w.cell == c) {
+            let states: Vec<(String, Tables)> = (0..w.arc.states.len())
+                .map(|s| (w.arc.states[s].when(), w.liberty_tables(s)))
+                .collect();
+            let slowest = slowest_tables(&states);
+            let spread = (0..4)
+                .map(|t| worst::spread(&states.iter().map(|(_, tables)| tables[t].values.clone()).collect::<Vec<_>>()))
+                .fold(0.0, f64::max);
+            arcs.push(ArcTables { related: w.arc.related.clone(), pin: w.arc.pin.clone(), sense: w.arc.sense, states, slowest, spread });
+        }
+        let outputs = net
+            .def
+            .outputs
+            .iter()
+            .map(|o| {
+                let max_cap = work
+                    .iter()
+                    .filter(|w| w.cell == c && w.arc.pin == o.name)
+                    .map(|w| *w.index_2.last().unwrap())
+                    .fold(0.0, f64::max);
+                (o.name.clone(), o.function.clone(), max_cap)
+            })
+            .collect();
+        cells.push(CellResult {
+            name: net.def.name.clone(),
+            area: kit::lef_area(&kit.lef(), &net.def.name)?,
+            inputs,
+            outputs,
+            arcs,
+        });
+    }
+    let simulated = *runner.simulated.lock().unwrap();
+    Ok((header, cells, simulated))
+}
+
+/// The when-less tables: at each point, the delay of the slowest side state
+/// for that output edge, with that state's output slew.
+pub fn slowest_tables(states: &[(String, Tables)]) -> Tables {
+    let mut out = states[0].1.clone();
+    for (delay_k, slew_k) in [(0, 2), (1, 3)] {
+        let rows = out[delay_k].values.len();
+        for i in 0..rows {
+            for j in 0..out[delay_k].values[i].len() {
+                let delays: Vec<f64> = states.iter().map(|(_, t)| t[delay_k].values[i][j]).collect();
+                let pick = worst::slowest(&delays);
+                out[delay_k].values[i][j] = states[pick].1[delay_k].values[i][j];
+                out[slew_k].values[i][j] = states[pick].1[slew_k].values[i][j];
+            }
+        }
+    }
+    out
+}

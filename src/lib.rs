@@ -1,0 +1,13 @@
+pub mod cache;
+pub mod cells;
+pub mod deck;
+pub mod extract;
+pub mod flow;
+pub mod grid;
+pub mod kit;
+pub mod liberty;
+pub mod measure;
+pub mod pending;
+pub mod settings;
+pub mod spice;
+pub mod worst;

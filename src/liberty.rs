@@ -1,0 +1,191 @@
+use crate::flow::{CellResult, TABLE_NAMES, Tables};
+use crate::grid::Table;
+use crate::kit::Header;
+use crate::settings::Corner;
+use std::collections::BTreeSet;
+use std::fmt::Write;
+
+/// Side states that differ by more than this get their own `when` groups.
+pub const WHEN_SPREAD: f64 = 0.02;
+
+fn num(x: f64) -> String {
+    format!("{x:.10}")
+}
+
+fn list(values: &[f64]) -> String {
+    values.iter().map(|v| num(*v)).collect::<Vec<_>>().join(", ")
+}
+
+fn template_name(t: &Table) -> String {
+    format!("del_1_{}_{}", t.index_1.len(), t.index_2.len())
+}
+
+fn write_table(out: &mut String, kind: &str, t: &Table) {
+    let pad = "                ";
+    let _ = writeln!(out, "{pad}{kind} (\"{}\") {{", template_name(t));
+    let _ = writeln!(out, "{pad}    index_1(\"{}\");", list(&t.index_1));
+    let _ = writeln!(out, "{pad}    index_2(\"{}\");", list(&t.index_2));
+    let rows: Vec<String> = t.values.iter().map(|r| format!("\"{}\"", list(r))).collect();
+    let _ = writeln!(out, "{pad}    values({});", rows.join(", \\\n                        "));
+    let _ = writeln!(out, "{pad}}}");
+}
+
+fn write_timing(out: &mut String, related: &str, sense: &str, when: Option<&str>, tables: &Tables) {
+    let _ = writeln!(out, "            timing () {{");
+    for (k, name) in TABLE_NAMES.iter().enumerate() {
+        write_table(out, name, &tables[k]);
+    }
+    let _ = writeln!(out, "                related_pin : \"{related}\";");
+    if let Some(w) = when {
+        let _ = writeln!(out, "                sdf_cond : \"{}\";", w.replace('&', " & ").replace('!', "~"));
+        let _ = writeln!(out, "                when : \"{w}\";");
+    }
+    let _ = writeln!(out, "                timing_sense : \"{sense}\";");
+    let _ = writeln!(out, "                timing_type : \"combinational\";");
+    let _ = writeln!(out, "            }}");
+}
+
+/// Liberty text of one corner: the kit header's units, thresholds and
+/// defaults, the corner's own conditions, and our cells.
+pub fn write(header: &Header, corner: &Corner, cells: &[CellResult], note: &str) -> String {
+    let mut out = String::new();
+    let name = format!("sky130_fd_sc_hd__{}", corner.name);
+    let _ = writeln!(out, "/* {note} */");
+    let _ = writeln!(out, "library (\"{name}\") {{");
+    let _ = writeln!(out, "    technology(\"cmos\");");
+    let _ = writeln!(out, "    delay_model : \"{}\";", header.get("delay_model").unwrap_or("table_lookup"));
+    let _ = writeln!(out, "    bus_naming_style : \"%s[%d]\";");
+    for key in ["time_unit", "voltage_unit", "leakage_power_unit", "current_unit", "pulling_resistance_unit"] {
+        let _ = writeln!(out, "    {key} : \"{}\";", header.get(key).unwrap_or_default());
+    }
+    let (scale, unit) = &header.capacitive_load_unit;
+    let _ = writeln!(out, "    capacitive_load_unit({}, \"{unit}\");", num(*scale));
+    for (key, value) in &header.simple {
+        if key.starts_with("default_") {
+            let _ = writeln!(out, "    {key} : {value};");
+        }
+    }
+    let _ = writeln!(out, "    default_operating_conditions : \"{}\";", corner.name);
+    let _ = writeln!(out, "    operating_conditions (\"{}\") {{", corner.name);
+    let _ = writeln!(out, "        voltage : {};", num(corner.vdd));
+    let _ = writeln!(out, "        process : {};", header.get("nom_process").unwrap_or("1.0"));
+    let _ = writeln!(out, "        temperature : {};", num(corner.temp));
+    let _ = writeln!(out, "        tree_type : \"balanced_tree\";");
+    let _ = writeln!(out, "    }}");
+
+    // Templates named for their sizes
+    let mut sizes = BTreeSet::new();
+    for cell in cells {
+        for arc in &cell.arcs {
+            let t = &arc.slowest[0];
+            sizes.insert((t.index_1.len(), t.index_2.len()));
+        }
+    }
+    for (n1, n2) in sizes {
+        let _ = writeln!(out, "    lu_table_template (\"del_1_{n1}_{n2}\") {{");
+        let _ = writeln!(out, "        variable_1 : \"input_net_transition\";");
+        let _ = writeln!(out, "        variable_2 : \"total_output_net_capacitance\";");
+        let _ = writeln!(out, "        index_1(\"{}\");", (1..=n1).map(|k| k.to_string()).collect::<Vec<_>>().join(", "));
+        let _ = writeln!(out, "        index_2(\"{}\");", (1..=n2).map(|k| k.to_string()).collect::<Vec<_>>().join(", "));
+        let _ = writeln!(out, "    }}");
+    }
+    let wave = &header.waveform;
+    let _ = writeln!(out, "    lu_table_template (\"{}\") {{", wave.template);
+    let _ = writeln!(out, "        variable_1 : \"input_net_transition\";");
+    let _ = writeln!(out, "        variable_2 : \"normalized_voltage\";");
+    let _ = writeln!(out, "        index_1(\"{}\");", (1..=wave.slews.len()).map(|k| k.to_string()).collect::<Vec<_>>().join(", "));
+    let _ = writeln!(out, "        index_2(\"{}\");", (1..=wave.levels.len()).map(|k| k.to_string()).collect::<Vec<_>>().join(", "));
+    let _ = writeln!(out, "    }}");
+    let _ = writeln!(out, "    normalized_driver_waveform (\"{}\") {{", wave.template);
+    let _ = writeln!(out, "        index_1(\"{}\");", list(&wave.slews));
+    let _ = writeln!(out, "        index_2(\"{}\");", list(&wave.levels));
+    if let Some(n) = &wave.name {
+        let _ = writeln!(out, "        driver_waveform_name : \"{n}\";");
+    }
+    let rows: Vec<String> = wave.times.iter().map(|r| format!("\"{}\"", list(r))).collect();
+    let _ = writeln!(out, "        values({});", rows.join(", \\\n            "));
+    let _ = writeln!(out, "    }}");
+
+    for (supply, volts) in &header.voltage_map {
+        let v = if *volts > 0.0 { corner.vdd } else { 0.0 };
+        let _ = writeln!(out, "    voltage_map(\"{supply}\", {});", num(v));
+    }
+    for key in [
+        "input_threshold_pct_fall",
+        "input_threshold_pct_rise",
+        "output_threshold_pct_fall",
+        "output_threshold_pct_rise",
+        "slew_derate_from_library",
+        "slew_lower_threshold_pct_fall",
+        "slew_lower_threshold_pct_rise",
+        "slew_upper_threshold_pct_fall",
+        "slew_upper_threshold_pct_rise",
+        "nom_process",
+    ] {
+        let _ = writeln!(out, "    {key} : {};", header.get(key).unwrap_or_default());
+    }
+    let _ = writeln!(out, "    nom_temperature : {};", num(corner.temp));
+    let _ = writeln!(out, "    nom_voltage : {};", num(corner.vdd));
+
+    for cell in cells {
+        write_cell(&mut out, header, cell);
+    }
+    let _ = writeln!(out, "}}");
+    out
+}
+
+fn write_cell(out: &mut String, header: &Header, cell: &CellResult) {
+    let _ = writeln!(out);
+    let _ = writeln!(out, "    cell (\"{}\") {{", cell.name);
+    let _ = writeln!(out, "        area : {};", num(cell.area));
+    for (pin, kind, bias) in [
+        ("VGND", "primary_ground", Some("VNB")),
+        ("VNB", "pwell", None),
+        ("VPB", "nwell", None),
+        ("VPWR", "primary_power", Some("VPB")),
+    ] {
+        let _ = writeln!(out, "        pg_pin (\"{pin}\") {{");
+        let _ = writeln!(out, "            pg_type : \"{kind}\";");
+        match bias {
+            Some(b) => {
+                let _ = writeln!(out, "            related_bias_pin : \"{b}\";");
+            }
+            None => {
+                let _ = writeln!(out, "            physical_connection : \"device_layer\";");
+            }
+        }
+        let _ = writeln!(out, "            voltage_name : \"{pin}\";");
+        let _ = writeln!(out, "        }}");
+    }
+    let max_transition = header.get("default_max_transition").unwrap_or("1.5");
+    for (pin, rise, fall) in &cell.inputs {
+        let _ = writeln!(out, "        pin (\"{pin}\") {{");
+        let _ = writeln!(out, "            capacitance : {};", num(0.5 * (rise + fall)));
+        let _ = writeln!(out, "            direction : \"input\";");
+        let _ = writeln!(out, "            fall_capacitance : {};", num(*fall));
+        let _ = writeln!(out, "            max_transition : {max_transition};");
+        let _ = writeln!(out, "            related_ground_pin : \"VGND\";");
+        let _ = writeln!(out, "            related_power_pin : \"VPWR\";");
+        let _ = writeln!(out, "            rise_capacitance : {};", num(*rise));
+        let _ = writeln!(out, "        }}");
+    }
+    for (pin, function, max_cap) in &cell.outputs {
+        let _ = writeln!(out, "        pin (\"{pin}\") {{");
+        let _ = writeln!(out, "            direction : \"output\";");
+        let _ = writeln!(out, "            function : \"({function})\";");
+        let _ = writeln!(out, "            max_capacitance : {};", num(*max_cap));
+        let _ = writeln!(out, "            power_down_function : \"(!VPWR + VGND)\";");
+        let _ = writeln!(out, "            related_ground_pin : \"VGND\";");
+        let _ = writeln!(out, "            related_power_pin : \"VPWR\";");
+        for arc in cell.arcs.iter().filter(|a| &a.pin == pin) {
+            write_timing(out, &arc.related, arc.sense.liberty(), None, &arc.slowest);
+            if arc.states.len() > 1 && arc.spread > WHEN_SPREAD {
+                for (when, tables) in &arc.states {
+                    write_timing(out, &arc.related, arc.sense.liberty(), Some(when), tables);
+                }
+            }
+        }
+        let _ = writeln!(out, "        }}");
+    }
+    let _ = writeln!(out, "    }}");
+}

@@ -1,0 +1,148 @@
+use anyhow::{Context, Result};
+use clap::{Parser, Subcommand};
+use jointdelaywatch::{extract, flow, kit, liberty, pending, settings::Settings};
+use std::path::PathBuf;
+
+#[derive(Parser)]
+#[command(name = "jointdelaywatch", about = "Characterises sky130_fd_sc_hd cells with ngspice and writes Liberty")]
+struct Cli {
+    /// Settings file
+    #[arg(long, default_value = "jointdelaywatch.toml")]
+    settings: PathBuf,
+    /// Folder for everything generated
+    #[arg(long, default_value = "build")]
+    build: PathBuf,
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Extract the cells' kit layouts with Magic into BUILD/extracted
+    Extract {
+        /// rc or c; default from the settings
+        #[arg(long)]
+        mode: Option<String>,
+        cells: Vec<String>,
+    },
+    /// Characterise a corner and write BUILD/lib/sky130_fd_sc_hd__CORNER.lib
+    Liberty {
+        corner: String,
+        /// Worker threads, one ngspice process each
+        #[arg(long)]
+        jobs: Option<usize>,
+        /// Only these cells
+        #[arg(long, value_delimiter = ',')]
+        cells: Option<Vec<String>>,
+        /// Run named in the file's first line
+        #[arg(long, default_value = "jointdelaywatch liberty")]
+        note: String,
+    },
+    /// Print a section of the kit's sky130.lib.spice as whole-path includes
+    Section { section: String },
+    /// Print what the bench reads from the kit's Liberty header
+    Header,
+    /// Check that each when-less delay of a written Liberty file is that of
+    /// its slowest side state, within the arcs bound of 5% or 2 ps
+    WorstCheck { lib: PathBuf },
+    /// Print the pending list and fail when an accuracy figure stands on it
+    Pending {
+        #[arg(default_value = "signoff/pending")]
+        list: PathBuf,
+    },
+}
+
+fn main() {
+    if let Err(e) = run() {
+        eprintln!("jointdelaywatch: {e:#}");
+        std::process::exit(2);
+    }
+}
+
+fn run() -> Result<()> {
+    let cli = Cli::parse();
+    let root = std::env::current_dir()?;
+    if let Command::Pending { list } = &cli.command {
+        let rows = pending::check(list)?;
+        for row in &rows {
+            println!("{:<44} {}", row.key, row.reason);
+        }
+        println!("{} pending rows", rows.len());
+        return Ok(());
+    }
+    if let Command::WorstCheck { lib } = &cli.command {
+        let shortfalls = jointdelaywatch::worst::check_liberty(lib, 5.0, 0.002)?;
+        for line in &shortfalls {
+            println!("{line}");
+        }
+        if !shortfalls.is_empty() {
+            eprintln!("worst-check: {} table(s) below their slowest side state", shortfalls.len());
+            std::process::exit(1);
+        }
+        println!("worst-check: every when-less delay is that of its slowest side state");
+        return Ok(());
+    }
+    let settings = Settings::load(&cli.settings)?;
+    let kit = kit::Kit::open(&settings.kit)?;
+    match cli.command {
+        Command::Extract { mode, cells } => {
+            let mode = mode.unwrap_or_else(|| settings.extraction.clone());
+            let cells = if cells.is_empty() { settings.cells.clone() } else { cells };
+            let dir = cli.build.join("extracted");
+            for cell in &cells {
+                let started = std::time::Instant::now();
+                let out = extract::extract(&kit, &root, cell, &mode, &dir)?;
+                eprintln!("extracted {cell} ({mode}) in {:.1} s: {}", started.elapsed().as_secs_f64(), out.display());
+            }
+        }
+        Command::Liberty { corner, jobs, cells, note } => {
+            let jobs = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
+            let started = std::time::Instant::now();
+            let opts = flow::Options { root: &root, build: &cli.build, corner: &corner, jobs, cells };
+            let (header, cells, simulated) = flow::characterise(&settings, &opts)?;
+            for cell in &cells {
+                for arc in cell.arcs.iter().filter(|a| a.states.len() > 1) {
+                    eprintln!(
+                        "side states of {} {} to {}: {} states, largest spread {:.1}%",
+                        cell.name,
+                        arc.related,
+                        arc.pin,
+                        arc.states.len(),
+                        100.0 * arc.spread
+                    );
+                }
+            }
+            let text = liberty::write(&header, settings.corner(&corner)?, &cells, &note);
+            let dir = cli.build.join("lib");
+            std::fs::create_dir_all(&dir)?;
+            let path = dir.join(format!("sky130_fd_sc_hd__{corner}.lib"));
+            std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
+            eprintln!(
+                "wrote {} ({} cells, {} points simulated, {:.1} s on {} workers)",
+                path.display(),
+                cells.len(),
+                simulated,
+                started.elapsed().as_secs_f64(),
+                jobs
+            );
+        }
+        Command::Section { section } => {
+            for line in kit::expand_section(&kit.models(), &section)? {
+                println!("{line}");
+            }
+        }
+        Command::Pending { .. } | Command::WorstCheck { .. } => unreachable!(),
+        Command::Header => {
+            let header = kit::Header::read(&kit.header())?;
+            for (k, v) in &header.simple {
+                println!("{k} = {v}");
+            }
+            println!("thresholds = {:?}", header.thresholds);
+            println!("waveform = {:?}", header.waveform);
+            for t in &header.templates {
+                println!("template {} {}", t.kind, t.name);
+            }
+        }
+    }
+    Ok(())
+}

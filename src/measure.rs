@@ -1,0 +1,217 @@
+use crate::cells::{Arc, CellDef, SideState};
+use crate::deck::{Decks, number};
+use crate::kit::Header;
+use crate::settings::Corner;
+use crate::spice::Session;
+use anyhow::Result;
+use serde::Serialize;
+use std::path::PathBuf;
+
+/// Maximum step of the measuring run, as a fraction of the output transition.
+pub const STEP_DIVISOR: f64 = 20.0;
+/// The run ends this many output transitions past the output's 50% point.
+pub const SETTLE: f64 = 3.0;
+/// Input edges start here, in seconds.
+const START: f64 = 50e-12;
+/// The coarse run's maximum step is its window over this.
+const COARSE_STEPS: f64 = 100.0;
+/// Points in one ngspice session.
+const CHUNK: usize = 40;
+
+/// What every deck of a corner shares.
+pub struct Setup {
+    pub corner: Corner,
+    pub header: Header,
+    pub models: Vec<String>,
+    pub model_hashes: Vec<String>,
+    pub decks: Decks,
+    pub step_divisor: f64,
+    /// A fixed maximum step in seconds in place of the coarse and fine runs
+    pub fixed_step: Option<f64>,
+}
+
+fn first_pwl(times: &[f64], rise: bool, vdd: f64, levels: &[f64]) -> String {
+    let level = |l: f64| if rise { vdd * l } else { vdd * (1.0 - l) };
+    let mut words = vec!["0".to_string(), number(level(0.0))];
+    for (t, l) in times.iter().zip(levels) {
+        words.push(number(START + t * 1e-9));
+        words.push(number(level(*l)));
+    }
+    words.join(" ")
+}
+
+pub struct CellNet {
+    pub def: CellDef,
+    pub netlist: PathBuf,
+    pub netlist_hash: String,
+    pub ports: Vec<String>,
+}
+
+impl CellNet {
+    /// The netlist as a deck in build/runs/WORKER reads it, so that a copy
+    /// of the build folder renders the same decks and keeps its cache.
+    pub fn deck_path(&self) -> String {
+        let name = self.netlist.file_name().unwrap().to_string_lossy();
+        format!("../../extracted/{name}")
+    }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct ArcPoint {
+    pub slew: f64,
+    pub load: f64,
+    pub input_rise: bool,
+}
+
+#[derive(Serialize)]
+struct Tie {
+    pin: String,
+    node: String,
+    level: String,
+}
+
+#[derive(Serialize)]
+struct Vector {
+    name: String,
+    values: String,
+}
+
+fn node(port: &str, related: &str, pin: &str) -> String {
+    match port {
+        p if p == related => "in".into(),
+        p if p == pin => "out".into(),
+        "VPWR" | "VPB" => "vdd".into(),
+        "VGND" | "VNB" => "0".into(),
+        p => format!("n_{}", p.to_ascii_lowercase()),
+    }
+}
+
+fn ties(state: &SideState, vdd: f64) -> Vec<Tie> {
+    state
+        .levels
+        .iter()
+        .map(|(p, high)| Tie {
+            pin: p.to_ascii_lowercase(),
+            node: format!("n_{}", p.to_ascii_lowercase()),
+            level: number(if *high { vdd } else { 0.0 }),
+        })
+        .collect()
+}
+
+impl Setup {
+    fn inputs(&self, cell: &CellNet) -> Vec<String> {
+        let mut v = self.model_hashes.clone();
+        v.push(cell.netlist_hash.clone());
+        v
+    }
+
+    /// Sessions that measure delay and output slew of one arc in one side
+    /// state at each point, CHUNK points a session.
+    pub fn arc_sessions(&self, cell: &CellNet, arc: &Arc, state: usize, points: &[ArcPoint]) -> Result<Vec<Session>> {
+        let side = &arc.states[state];
+        let vdd = self.corner.vdd;
+        let th = &self.header.thresholds;
+        let wave = &self.header.waveform;
+        let ports: Vec<String> = cell.ports.iter().map(|p| node(p, &arc.related, &arc.pin)).collect();
+        let mut sessions = Vec::new();
+        for (chunk_index, chunk) in points.chunks(CHUNK).enumerate() {
+            let mut columns: Vec<(String, Vec<f64>)> = Vec::new();
+            let mut push = |name: &str, values: Vec<f64>| columns.push((name.to_string(), values));
+            let times: Vec<Vec<f64>> = chunk.iter().map(|p| wave.times_at(p.slew)).collect();
+            for k in 0..wave.levels.len() {
+                push(&format!("tw{k}"), times.iter().map(|t| START + t[k] * 1e-9).collect());
+                push(
+                    &format!("lv{k}"),
+                    chunk.iter().map(|p| if p.input_rise { vdd * wave.levels[k] } else { vdd * (1.0 - wave.levels[k]) }).collect(),
+                );
+            }
+            push("cl", chunk.iter().map(|p| p.load * 1e-12).collect());
+            push("v0", chunk.iter().map(|p| if p.input_rise { 0.0 } else { vdd }).collect());
+            push("vin", chunk.iter().map(|p| vdd * if p.input_rise { th.input_rise } else { th.input_fall }).collect());
+            let out_rise: Vec<bool> = chunk.iter().map(|p| p.input_rise == side.positive).collect();
+            push("vout", out_rise.iter().map(|r| vdd * if *r { th.output_rise } else { th.output_fall }).collect());
+            push("vlo", out_rise.iter().map(|r| vdd * if *r { th.slew_lower_rise } else { th.slew_lower_fall }).collect());
+            push("vhi", out_rise.iter().map(|r| vdd * if *r { th.slew_upper_rise } else { th.slew_upper_fall }).collect());
+            let ends: Vec<f64> = times.iter().map(|t| START + t.last().unwrap() * 1e-9).collect();
+            let stops: Vec<f64> = ends.iter().map(|e| e + self.corner.window_ns * 1e-9).collect();
+            push("cstep", stops.iter().map(|s| s / COARSE_STEPS).collect());
+            push("cstop", stops);
+            push("end", ends);
+            let vectors: Vec<Vector> = columns
+                .into_iter()
+                .map(|(name, mut values)| {
+                    // compose makes a scalar of one value, which cannot be indexed
+                    values.push(values[0]);
+                    Vector { name, values: values.iter().map(|x| number(*x)).collect::<Vec<_>>().join(" ") }
+                })
+                .collect();
+            let context = minijinja::context! {
+                cell => cell.def.name,
+                related => arc.related,
+                pin => arc.pin,
+                state => if side.levels.is_empty() { "none".to_string() } else { side.when() },
+                corner => self.corner.name,
+                models => self.models,
+                netlist => cell.deck_path(),
+                options => self.corner.option_card(),
+                temp => self.corner.temp,
+                vdd => number(vdd),
+                levels => wave.levels.iter().map(|l| number(*l)).collect::<Vec<_>>(),
+                first_pwl => first_pwl(&times[0], chunk[0].input_rise, vdd, &wave.levels),
+                fixed_step => self.fixed_step.map(number),
+                ports => ports.join(" "),
+                ties => ties(side, vdd),
+                start => number(START),
+                vectors => vectors,
+                indices => (0..chunk.len()).map(|i| i.to_string()).collect::<Vec<_>>().join(" "),
+                step_divisor => self.step_divisor,
+                settle => SETTLE,
+                slew_scale => 1.0 / th.slew_derate,
+            };
+            sessions.push(Session {
+                name: format!("{}_{}_{}_s{}_c{}", cell.def.name, arc.related, arc.pin, state, chunk_index),
+                deck: self.decks.render("arc.sp", context)?,
+                points: chunk.len(),
+                values: 2,
+                inputs: self.inputs(cell),
+            });
+        }
+        Ok(sessions)
+    }
+
+    /// One session a pin: charge over the swing of a slow ramp, rising and
+    /// falling, with the side inputs at the pin's first sensitising state.
+    pub fn capacitance_session(&self, cell: &CellNet, arc: &Arc) -> Result<Session> {
+        let side = &arc.states[0];
+        let vdd = self.corner.vdd;
+        let ports: Vec<String> = cell.ports.iter().map(|p| node(p, &arc.related, &arc.pin)).collect();
+        let ramp = 0.5e-9;
+        let context = minijinja::context! {
+            cell => cell.def.name,
+            pin => arc.related,
+            state => if side.levels.is_empty() { "none".to_string() } else { side.when() },
+            corner => self.corner.name,
+            models => self.models,
+            netlist => cell.deck_path(),
+            options => self.corner.option_card(),
+            temp => self.corner.temp,
+            vdd => number(vdd),
+            ports => ports.join(" "),
+            ties => ties(side, vdd),
+            start => START,
+            ramp => ramp,
+            step => 2e-12,
+            stop => START + ramp + 2e-9,
+            v0 => format!("0 {}", number(vdd)),
+            v1 => format!("{} 0", number(vdd)),
+            indices => "0 1",
+        };
+        Ok(Session {
+            name: format!("{}_{}_capacitance", cell.def.name, arc.related),
+            deck: self.decks.render("capacitance.sp", context)?,
+            points: 2,
+            values: 1,
+            inputs: self.inputs(cell),
+        })
+    }
+}

@@ -1,0 +1,273 @@
+use crate::cache::Cache;
+use anyhow::{Context, Result, anyhow, bail};
+use indicatif::{ProgressBar, ProgressStyle};
+use std::collections::VecDeque;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use std::sync::Mutex;
+
+/// One ngspice process: a deck whose control loop writes one result line a point.
+#[derive(Clone, Debug)]
+pub struct Session {
+    pub name: String,
+    pub deck: String,
+    pub points: usize,
+    pub values: usize,
+    pub inputs: Vec<String>,
+}
+
+pub type PointResult = Result<Vec<f64>, String>;
+
+pub fn version() -> Result<String> {
+    let out = Command::new("ngspice")
+        .arg("--version")
+        .output()
+        .context("ngspice is not on PATH")?;
+    let text = String::from_utf8_lossy(&out.stdout);
+    text.lines()
+        .find(|l| l.contains("ngspice-"))
+        .map(|l| l.trim_matches(|c| c == '*' || c == ' ').to_string())
+        .ok_or_else(|| anyhow!("ngspice --version printed no version"))
+}
+
+const ERROR_WORDS: &[&str] = &[
+    "error",
+    "failed",
+    "warning",
+    "too small",
+    "singular",
+    "no such",
+    "not available",
+    "aborted",
+    "can't find",
+    "unknown",
+];
+
+/// Reads an ngspice log: `POINT i` opens point i, `RESULT i v...` gives its
+/// values, and any error line inside a point makes that point an error.
+pub fn parse_log(log: &str, points: usize, values: usize) -> Vec<PointResult> {
+    let mut results: Vec<Option<PointResult>> = vec![None; points];
+    let mut current: Option<usize> = None;
+    let mut before = Vec::new();
+    for line in log.lines() {
+        let trimmed = line.trim();
+        let words: Vec<&str> = trimmed.split_whitespace().collect();
+        if words.first() == Some(&"POINT") {
+            current = words.get(1).and_then(|w| w.parse().ok()).filter(|&i: &usize| i < points);
+            if current.is_none() {
+                before.push(format!("unparsed marker {trimmed:?}"));
+            }
+            continue;
+        }
+        if words.first() == Some(&"RESULT") {
+            let index: Option<usize> = words.get(1).and_then(|w| w.parse().ok());
+            let parsed: Result<Vec<f64>, _> = words.iter().skip(2).map(|w| w.parse::<f64>()).collect();
+            match (index, parsed) {
+                (Some(i), Ok(v)) if i < points && Some(i) == current && v.len() == values => {
+                    if results[i].is_none() {
+                        results[i] = Some(Ok(v));
+                    }
+                }
+                (Some(i), _) if i < points => {
+                    if !matches!(results[i], Some(Err(_))) {
+                        results[i] = Some(Err(format!("unparsed result line {trimmed:?}")));
+                    }
+                }
+                _ => before.push(format!("unparsed result line {trimmed:?}")),
+            }
+            continue;
+        }
+        let lower = trimmed.to_ascii_lowercase();
+        if ERROR_WORDS.iter().any(|w| lower.contains(w)) {
+            match current {
+                Some(i) => {
+                    if !matches!(results[i], Some(Err(_))) {
+                        results[i] = Some(Err(trimmed.to_string()));
+                    }
+                }
+                None => before.push(trimmed.to_string()),
+            }
+        }
+    }
+    results
+        .into_iter()
+        .map(|r| {
+            if let Some(first) = before.first() {
+                return Err(format!("before the first point: {first}"));
+            }
+            r.unwrap_or_else(|| Err("no result line".into()))
+        })
+        .collect()
+}
+
+fn run_one(session: &Session, folder: &Path) -> Result<Vec<PointResult>> {
+    std::fs::create_dir_all(folder)?;
+    let deck = folder.join("deck.sp");
+    let log = folder.join("run.log");
+    std::fs::write(&deck, &session.deck)?;
+    // One file for both streams, so that messages stay in order
+    let file = std::fs::File::create(&log)?;
+    // Line-buffered stdout, so that error lines on stderr stay beside their point
+    let status = Command::new("stdbuf")
+        .args(["-oL", "-eL", "ngspice", "-b", "deck.sp"])
+        .current_dir(folder)
+        .env("OMP_NUM_THREADS", "1")
+        .stdin(std::process::Stdio::null())
+        .stdout(file.try_clone()?)
+        .stderr(file)
+        .status()
+        .context("cannot start ngspice")?;
+    let text = String::from_utf8_lossy(&std::fs::read(&log)?).into_owned();
+    let mut results = parse_log(&text, session.points, session.values);
+    if !status.success() {
+        let why = format!("ngspice exited with {status}");
+        for r in results.iter_mut() {
+            if r.is_ok() {
+                *r = Err(why.clone());
+            }
+        }
+    }
+    Ok(results)
+}
+
+pub struct Runner {
+    pub runs: PathBuf,
+    pub cache: Cache,
+    pub jobs: usize,
+    pub version: String,
+    pub simulated: Mutex<usize>,
+}
+
+impl Runner {
+    pub fn new(build: &Path, jobs: usize) -> Result<Runner> {
+        Ok(Runner {
+            runs: build.join("runs"),
+            cache: Cache::new(build.join("cache"))?,
+            jobs: jobs.max(1),
+            version: version()?,
+            simulated: Mutex::new(0),
+        })
+    }
+
+    /// Runs the sessions on `jobs` workers, each in its own folder, and
+    /// returns the point results in session order.
+    pub fn run(&self, label: &str, sessions: &[Session]) -> Vec<Vec<PointResult>> {
+        let total: usize = sessions.iter().map(|s| s.points).sum();
+        let bar = ProgressBar::new(total as u64);
+        bar.set_style(
+            ProgressStyle::with_template("{msg:>12} [{bar:40}] {pos}/{len} points {elapsed}")
+                .unwrap()
+                .progress_chars("=> "),
+        );
+        bar.set_message(label.to_string());
+        let queue: Mutex<VecDeque<usize>> = Mutex::new((0..sessions.len()).collect());
+        let results: Mutex<Vec<Option<Vec<PointResult>>>> = Mutex::new(vec![None; sessions.len()]);
+        std::thread::scope(|scope| {
+            for worker in 0..self.jobs.min(sessions.len().max(1)) {
+                let queue = &queue;
+                let results = &results;
+                let bar = &bar;
+                scope.spawn(move || {
+                    let folder = self.runs.join(format!("w{worker}"));
+                    loop {
+                        let Some(k) = queue.lock().unwrap().pop_front() else { break };
+                        let session = &sessions[k];
+                        let key = Cache::key(&session.deck, &session.inputs, &self.version);
+                        let outcome = match self.cache.get(&key) {
+                            Some(rows) if rows.len() == session.points => rows.into_iter().map(Ok).collect(),
+                            _ => {
+                                *self.simulated.lock().unwrap() += session.points;
+                                let r = run_one(session, &folder).unwrap_or_else(|e| {
+                                    vec![Err(format!("{e:#}")); session.points]
+                                });
+                                if r.iter().all(|p| p.is_ok()) {
+                                    let rows: Vec<Vec<f64>> = r.iter().map(|p| p.clone().unwrap()).collect();
+                                    if let Err(e) = self.cache.put(&key, &rows) {
+                                        eprintln!("warning: cache write failed: {e:#}");
+                                    }
+                                } else {
+                                    let keep = self.runs.join(format!("failed/{}", session.name));
+                                    let _ = std::fs::create_dir_all(&keep);
+                                    let _ = std::fs::copy(folder.join("deck.sp"), keep.join("deck.sp"));
+                                    let _ = std::fs::copy(folder.join("run.log"), keep.join("run.log"));
+                                }
+                                r
+                            }
+                        };
+                        bar.inc(session.points as u64);
+                        results.lock().unwrap()[k] = Some(outcome);
+                    }
+                });
+            }
+        });
+        bar.finish();
+        results.into_inner().unwrap().into_iter().map(|r| r.unwrap()).collect()
+    }
+}
+
+/// Every result of a session list, or an error naming each failed point.
+pub fn all_ok(sessions: &[Session], results: &[Vec<PointResult>], describe: &dyn Fn(usize, usize) -> String) -> Result<Vec<Vec<Vec<f64>>>> {
+    let mut failures = Vec::new();
+    let mut out = Vec::new();
+    for (k, (s, r)) in sessions.iter().zip(results).enumerate() {
+        let mut rows = Vec::new();
+        for (i, p) in r.iter().enumerate() {
+            match p {
+                Ok(v) => rows.push(v.clone()),
+                Err(e) => failures.push(format!("{} point {} ({}): {e}", s.name, i, describe(k, i))),
+            }
+        }
+        out.push(rows);
+    }
+    if !failures.is_empty() {
+        let shown: Vec<String> = failures.iter().take(20).cloned().collect();
+        bail!(
+            "{} point(s) failed; no table that needs them is written:\n  {}{}",
+            failures.len(),
+            shown.join("\n  "),
+            if failures.len() > 20 { "\n  ..." } else { "" }
+        );
+    }
+    Ok(out)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn results_by_point() {
+        let log = "Circuit: x\nPOINT 0\nRESULT 0 1e-11 2e-11\nPOINT 1\nRESULT 1 3e-11 4e-11\n";
+        let r = parse_log(log, 2, 2);
+        assert_eq!(r[0].as_ref().unwrap(), &vec![1e-11, 2e-11]);
+        assert_eq!(r[1].as_ref().unwrap(), &vec![3e-11, 4e-11]);
+    }
+
+    #[test]
+    fn failed_measure_is_an_error_of_its_point() {
+        let log = "POINT 0\nRESULT 0 1e-11 2e-11\nPOINT 1\nError: measure  f_out  when(WHEN) : out of interval\n meas tran f_out when v(out)=0.9 cross=1 failed!\nRESULT 1 1e-11 2e-11\n";
+        let r = parse_log(log, 2, 2);
+        assert!(r[0].is_ok());
+        let e = r[1].as_ref().unwrap_err();
+        assert!(e.contains("failed") || e.contains("Error"), "{e}");
+    }
+
+    #[test]
+    fn missing_and_garbled_results_fail() {
+        let r = parse_log("POINT 0\nRESULT 0 1e-11 nan?\n", 2, 2);
+        assert!(r[0].is_err());
+        assert!(r[1].as_ref().unwrap_err().contains("no result"));
+    }
+
+    #[test]
+    fn error_before_first_point_fails_all() {
+        let r = parse_log("Error: unknown subckt\nPOINT 0\nRESULT 0 1 2\n", 1, 2);
+        assert!(r[0].is_err());
+    }
+
+    #[test]
+    fn timestep_too_small_fails() {
+        let r = parse_log("POINT 0\ndoAnalyses: TRAN:  Timestep too small; time = 1e-10\nRESULT 0 1 2\n", 1, 2);
+        assert!(r[0].is_err());
+    }
+}

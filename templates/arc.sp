@@ -1,0 +1,53 @@
+* {{ cell }} {{ related }} to {{ pin }}, side state {{ state }}, {{ corner }}
+{% for line in models %}{{ line }}
+{% endfor %}.include "{{ netlist }}"
+.option {{ options }} noinit
+.temp {{ temp }}
+
+Vvdd vdd 0 {{ vdd }}
+X1 {{ ports }} {{ cell }}
+{% for tie in ties %}V{{ tie.pin }} {{ tie.node }} 0 {{ tie.level }}
+{% endfor %}Vin in 0 pwl({{ first_pwl }})
+Cload out 0 1f
+
+.control
+set num_threads=1
+{% for vector in vectors %}compose p_{{ vector.name }} values {{ vector.values }}
+{% endfor %}
+foreach i {{ indices }}
+{% for vector in vectors %}  let a_{{ vector.name }} = p_{{ vector.name }}[$i]
+{% endfor %}
+  * the load and the input edge are device parameters, so alter needs no reset
+  alter cload = $&a_cl
+  alter @vin[pwl] = [ 0 $&a_v0{% for k in levels %} $&a_tw{{ loop.index0 }} $&a_lv{{ loop.index0 }}{% endfor %} ]
+  echo "POINT $i"
+{% if fixed_step %}
+  * reference run with a fixed maximum step
+  tran {{ fixed_step }} $&a_cstop 0 {{ fixed_step }}
+{% else %}
+  * coarse run for the window and the step
+  tran $&a_cstep $&a_cstop 0 $&a_cstep
+  meas tran c_out when v(out)=$&a_vout cross=1
+  meas tran c_lo when v(out)=$&a_vlo cross=1
+  meas tran c_hi when v(out)=$&a_vhi cross=1
+  let f_tr = abs(c_hi - c_lo)
+  let f_step = f_tr / {{ step_divisor }}
+  let f_stop = c_out + {{ settle }} * f_tr
+  if f_stop < a_end
+    let f_stop = a_end
+  end
+
+  * one edge, maximum step a fraction of the output transition
+  tran $&f_step $&f_stop 0 $&f_step
+{% endif %}
+  meas tran f_in when v(in)=$&a_vin cross=1
+  meas tran f_out when v(out)=$&a_vout cross=1
+  meas tran f_lo when v(out)=$&a_vlo cross=1
+  meas tran f_hi when v(out)=$&a_vhi cross=1
+  let r_delay = f_out - f_in
+  let r_slew = abs(f_hi - f_lo) * {{ slew_scale }}
+  echo "RESULT $i $&r_delay $&r_slew"
+end
+quit
+.endc
+.end

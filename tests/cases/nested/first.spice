@@ -1,0 +1,2 @@
+* first model file
+.include "sub/third.spice"

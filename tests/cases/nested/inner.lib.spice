@@ -1,0 +1,4 @@
+* Inner library
+.lib inner
+.include sub/second.spice
+.endl inner

@@ -1,0 +1,116 @@
+use jointdelaywatch::kit::{self, Header, Kit};
+use std::path::{Path, PathBuf};
+
+fn cases() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases")
+}
+
+#[test]
+fn tt_section_matches_its_text() {
+    let kit = Kit::open("sky130hd").unwrap();
+    let lib = kit.models();
+    let text = std::fs::read_to_string(&lib).unwrap();
+    let body: Vec<&str> = text
+        .lines()
+        .skip_while(|l| l.trim() != ".lib tt")
+        .skip(1)
+        .take_while(|l| l.trim() != ".endl tt")
+        .map(|l| l.trim())
+        .filter(|l| !l.is_empty() && !l.starts_with('*'))
+        .collect();
+    let expanded = kit::expand_section(&lib, "tt").unwrap();
+    assert_eq!(body.len(), expanded.len());
+    let dir = lib.parent().unwrap();
+    for (line, out) in body.iter().zip(&expanded) {
+        if let Some(file) = line.strip_prefix(".include ") {
+            let whole = dir.join(file.trim().trim_matches('"'));
+            assert_eq!(out, &format!(".include \"{}\"", whole.display()));
+            assert!(whole.is_file(), "{} is missing", whole.display());
+        } else {
+            assert_eq!(out, line);
+        }
+    }
+    assert!(expanded.iter().any(|l| l.contains("parameters_fet_tt.spice")));
+    assert!(expanded.iter().any(|l| l == ".param MC_MM_SWITCH=0"));
+}
+
+#[test]
+fn mismatch_section_switches_mismatch_on() {
+    let kit = Kit::open("sky130hd").unwrap();
+    let expanded = kit::expand_section(&kit.models(), "tt_mm").unwrap();
+    assert!(expanded.iter().any(|l| l == ".param MC_MM_SWITCH=1"));
+}
+
+#[test]
+fn nested_library_is_expanded_and_followed() {
+    let top = cases().join("nested/top.lib.spice");
+    let expanded = kit::expand_section(&top, "tt").unwrap();
+    let dir = top.parent().unwrap();
+    assert_eq!(
+        expanded,
+        vec![
+            ".param corner_factor=1".to_string(),
+            format!(".include \"{}\"", dir.join("first.spice").display()),
+            format!(".include \"{}\"", dir.join("sub/second.spice").display()),
+        ]
+    );
+    let files = kit::model_files(&expanded).unwrap();
+    let names: Vec<String> = files.iter().map(|f| f.file_name().unwrap().to_string_lossy().into_owned()).collect();
+    assert_eq!(names, vec!["first.spice", "third.spice", "second.spice"]);
+}
+
+#[test]
+fn unknown_section_fails() {
+    let top = cases().join("nested/top.lib.spice");
+    let e = kit::expand_section(&top, "fs").unwrap_err().to_string();
+    assert!(e.contains("no section fs"), "{e}");
+}
+
+#[test]
+fn nokit_is_refused() {
+    let e = Kit::open("nokit").unwrap_err().to_string();
+    assert!(e.contains("kit nokit is not on this machine"), "{e}");
+}
+
+#[test]
+fn kit_header_is_read() {
+    let kit = Kit::open("sky130hd").unwrap();
+    let h = Header::read(&kit.header()).unwrap();
+    assert_eq!(h.get("time_unit"), Some("1ns"));
+    assert_eq!(h.capacitive_load_unit.1, "pf");
+    assert_eq!(h.thresholds.slew_lower_rise, 0.2);
+    assert_eq!(h.thresholds.slew_upper_fall, 0.8);
+    assert_eq!(h.thresholds.input_rise, 0.5);
+    assert_eq!(h.operating_conditions.0, "tt_025C_1v80");
+    // the kit's driver is a straight ramp whose full swing lasts slew / 0.6
+    let t = h.waveform.times_at(0.5);
+    assert!((t[2] - 0.5 / 0.6).abs() < 1e-6, "{t:?}");
+    let (slews, loads) = h.arc_grid("sky130_fd_sc_hd__clkinv_8", "A", "Y").unwrap();
+    assert_eq!(slews.len(), 7);
+    assert_eq!(*loads.last().unwrap(), 1.38154);
+}
+
+#[test]
+fn missing_header_fails() {
+    let e = Header::read(&cases().join("no_such_header.lib")).unwrap_err().to_string();
+    assert!(e.contains("cannot read Liberty file"), "{e}");
+}
+
+#[test]
+fn garbled_header_fails() {
+    let e = Header::read(&cases().join("header_garbled.lib")).unwrap_err().to_string();
+    assert!(e.contains("cannot parse Liberty file"), "{e}");
+}
+
+#[test]
+fn header_without_thresholds_fails() {
+    let e = format!("{:#}", Header::read(&cases().join("header_no_thresholds.lib")).unwrap_err());
+    assert!(e.contains("has no leakage_power_unit"), "{e}");
+}
+
+#[test]
+fn lef_area_of_clkinv_8() {
+    let kit = Kit::open("sky130hd").unwrap();
+    let area = kit::lef_area(&kit.lef(), "sky130_fd_sc_hd__clkinv_8").unwrap();
+    assert!((area - 16.2656).abs() < 1e-3, "{area}");
+}

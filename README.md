@@ -1,0 +1,71 @@
+# jointdelaywatch
+
+jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions with ngspice and writes Liberty that OpenSTA and Yosys read. It is meant as a regression bench: later issues add a text baseline of every table value and a diff that names the arcs that moved when a model file, an ngspice option or a corner changed, and the low-voltage path delay under local mismatch by the operating-point method.
+
+This first stage builds clkinv_8, nand2_1, buf_1 and o211ai_2 at tt_025C_1v80. Everything that is not built yet stands in `signoff/pending`.
+
+## Set-up
+
+The main job (extraction, characterisation and Liberty of the CI sample):
+
+    make liberty
+
+The tests (unit and ngspice tests, the CI sample, sign-off and the pending list):
+
+    make check
+
+`make check` is what `.ci/run` calls. Both take `JOBS=N` for the number of ngspice workers (default: all cores).
+
+## Tools
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off, configured in `signoff/ci.toml` and `signoff/sky130hd.limits.toml`. Only a last line of SIGNOFF PASS is signed off. |
+| ngspice 45 | every simulation, one process a session with `num_threads=1` |
+| Magic 8.3 | extraction of the kit layouts (`tcl/extract.tcl`) |
+| OpenSTA and Yosys | run by `signoff` to read the Liberty |
+| Rust (cargo) | the program |
+
+The kit is read in place from `$PDK_ROOT/sky130A` (default `/opt/pdk`).
+
+## Crates
+
+| crate | does |
+|---|---|
+| liberty-parser (MIT) | reads the kit's whole `sky130_fd_sc_hd__tt_025C_1v80.lib` (0.6 s) for the header and index grids, and our own Liberty in `worst-check` |
+| minijinja 2 | renders the deck templates in `templates/` |
+| clap | the command line |
+| serde, toml | settings and cell descriptions |
+| sha2 | cache keys and file hashes |
+| indicatif | progress of long runs |
+| anyhow | error messages |
+
+minijinja 2 is used because version 3 makes serde optional and the decks are rendered from serde structures.
+
+## Commands
+
+| command | does |
+|---|---|
+| `jointdelaywatch extract [--mode rc\|c] [CELL...]` | Magic extraction into `build/extracted/CELL.spice` |
+| `jointdelaywatch liberty CORNER [--jobs N] [--cells A,B]` | characterises and writes `build/lib/sky130_fd_sc_hd__CORNER.lib` |
+| `jointdelaywatch section SECTION` | prints a section of `sky130.lib.spice` as whole-path includes |
+| `jointdelaywatch header` | prints what is read from the kit's Liberty header |
+| `jointdelaywatch worst-check LIB` | fails when a when-less delay is below its slowest side state |
+| `jointdelaywatch pending [FILE]` | prints the pending list and fails when an accuracy figure stands on it |
+
+A failed point (an ngspice error line, a failed measure, a missing result) stops the run with the point named, and no Liberty is written. Decks and logs of failed sessions are kept in `build/runs/failed/`.
+
+## Layout
+
+| folder | holds |
+|---|---|
+| `src/` | the program |
+| `templates/` | SPICE deck templates |
+| `tcl/` | the Magic extraction script |
+| `cells/` | one description a cell: inputs, outputs and functions |
+| `signoff/` | sign-off configuration and the pending list |
+| `liberty/` | the committed Liberty sample, equal to the one CI builds |
+| `doc/` | design notes and measurements |
+| `tests/cases/`, `tests/faults/` | test inputs we wrote, and planted faults |
+
+`build/` holds everything generated and is never committed.
