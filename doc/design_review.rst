@@ -26,7 +26,7 @@ jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions
      - A worst-delay fault caught on three cells needs ``fails = "arcs"``, and the copy then resimulates every arc of every corner on one core, about twice the main run's arcs time.
      - medium
      - Each fault is aimed at one cell or one command (``fails = "arcs:CELL/*"``), and the faults check has its own budget line.
-     - The worst-delay ``[[fault]]`` in ``signoff/ci.toml`` is aimed at one cell.
+     - The worst-delay ``[[fault]]`` in ``signoff/ci.toml`` is aimed at o211ai_2 and costs 25 s on two cores. Because the library writes ``when`` groups for that cell, signoff's arcs check accepts a when-less delay of any side state, so the fault is caught by ``jointdelaywatch worst-check`` and the arcs catch stands in ``signoff/pending``.
    * - 4
      - A standard deviation from 1000 samples has a standard error of 2.24%, so a correct geometry misses a 3% window with probability 0.18 and nine geometries all pass with probability 0.17. The 97.7% point of 50 unpaired stage samples is uncertain by about 5% at 0.9 V against a 3% bound.
      - medium
@@ -66,14 +66,14 @@ jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions
      - Constraint tables are 3 by 3 and their budget of about 430 runs (4 tables of 9 points at 12 bisection steps) leaves no off-grid point, and only one setup point gets a second simulation. A hold table 20 ps optimistic midway through the last data-slew interval passes the rough signoff comparison and ships, against a bound of 5% or 2 ps.
      - high
      - Setup, hold, minimum pulse width and internal energy are simulated directly at off-grid points on both axes, including the last interval, and gated at the specification's bound of 5% or 2 ps (5% for energy). A constraint grid gains points where it misses.
-     - not built yet
+     - The case holds for the plan, which gives one second simulation at one setup point and none for hold, pulse width or energy. Not built yet, because the constraints and power arrive with dfxtp_4.
    * - 12
      - The 0.9 V library has one driver waveform from a buf_1 output, shaped by the slow tail of the hvt PMOS, while falling edges come from the NMOS and lack that tail. Shape alone moved a delay by 24% at equal slew (2.12 ns against 1.71 ns), signoff reads the same waveform and agrees, and the 10% path check over eight stages can hide an error of that size in one arc.
      - high
      - Separate rising and falling waveforms are taken from buf_1 at that corner and referenced by ``driver_waveform_rise`` and ``driver_waveform_fall``. One arc per input edge is checked against a run driven by a real cell.
-     - not built yet
+     - The case holds. In ``tests/cases/review/driver_edges_0v90.sp`` a buf_1 at 0.9 V driving nand2_1 A and 2 fF rises with a slew of 1.87 ns and falls with 0.42 ns. From 50% to 90% the rising edge takes 0.94 of its slew and the falling edge 0.68, against 0.67 for a straight ramp. The waveforms are not built yet.
    * - 13
      - Stage 7 of the eight-stage path is nand2_1, which is outside the six specified cells and was added only for mapping. Every path check would pass on a path other than the one specified, and changing it after Milestone 2 repeats the stage fits, the Monte Carlo runs at both supplies and launch edges, and the baselines.
      - medium
      - Stage 7 becomes o211ai_2 C1 to Y, which inverts and gives a rising output as nand2_1 did, and the edges of the other stages are unchanged. nand2_1 stays in the library for Yosys mapping.
-     - not built yet
+     - The case holds against the statement of work, which asks for a path built from the six cells. Not built yet, because the path comes later.

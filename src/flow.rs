@@ -360,3 +360,61 @@ pub fn slowest_tables(states: &[(String, Tables)]) -> Tables {
     }
     out
 }
+
+/// Runs the four corner points of each arc's grid, both input edges, with
+/// the bench's step control and with a reference of reltol 1e-6 and a fixed
+/// 1 ps maximum step, and prints the worst relative error per cell.
+pub fn step_check(settings: &Settings, root: &Path, build: &Path, corner: &str, cells: &[String], jobs: usize) -> Result<()> {
+    let (_, ours) = setup(settings, root, corner)?;
+    let (_, mut reference) = setup(settings, root, corner)?;
+    reference.corner.options.insert("reltol".into(), "1e-6".into());
+    reference.fixed_step = Some(1e-12);
+    let runner = Runner::new(build, jobs)?;
+    println!("| cell | arc | input | slew (ns) | load (pF) | delay (ps) | reference (ps) | error (%) | output slew (ps) | reference (ps) | error (%) |");
+    println!("|---|---|---|---|---|---|---|---|---|---|---|");
+    let mut worsts = Vec::new();
+    for name in cells {
+        let net = cell_net(root, build, name)?;
+        let mut worst: f64 = 0.0;
+        for arc in net.def.arcs()? {
+            let (slews, loads) = ours.header.arc_grid(name, &arc.related, &arc.pin)?;
+            let mut points = Vec::new();
+            for rise in [true, false] {
+                for slew in [slews[0], *slews.last().unwrap()] {
+                    for load in [loads[0], *loads.last().unwrap()] {
+                        points.push(ArcPoint { slew, load, input_rise: rise });
+                    }
+                }
+            }
+            let bench = ours.arc_sessions(&net, &arc, 0, &points)?;
+            let refs = reference.arc_sessions(&net, &arc, 0, &points)?;
+            let describe = |_: usize, i: usize| format!("{:?}", points[i]);
+            let a = all_ok(&bench, &runner.run("step", &bench), &describe)?;
+            let b = all_ok(&refs, &runner.run("reference", &refs), &describe)?;
+            for ((p, x), y) in points.iter().zip(a.concat()).zip(b.concat()) {
+                let errors = [100.0 * (x[0] - y[0]) / y[0], 100.0 * (x[1] - y[1]) / y[1]];
+                worst = errors.iter().fold(worst, |w, e| w.max(e.abs()));
+                println!(
+                    "| {} | {} to {} | {} | {} | {} | {:.2} | {:.2} | {:.2} | {:.2} | {:.2} | {:.2} |",
+                    name.trim_start_matches("sky130_fd_sc_hd__"),
+                    arc.related,
+                    arc.pin,
+                    if p.input_rise { "rise" } else { "fall" },
+                    p.slew,
+                    p.load,
+                    x[0] * 1e12,
+                    y[0] * 1e12,
+                    errors[0],
+                    x[1] * 1e12,
+                    y[1] * 1e12,
+                    errors[1]
+                );
+            }
+        }
+        worsts.push(format!("{name}: worst error {worst:.2}%"));
+    }
+    for line in worsts {
+        println!("\n{line}");
+    }
+    Ok(())
+}

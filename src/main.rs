@@ -38,6 +38,15 @@ enum Command {
         #[arg(long, default_value = "jointdelaywatch liberty")]
         note: String,
     },
+    /// Step-control accuracy: the four corners of every table against a
+    /// reference run at reltol 1e-6 with a fixed 1 ps maximum step
+    StepCheck {
+        corner: String,
+        #[arg(long, value_delimiter = ',')]
+        cells: Vec<String>,
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
     /// Print a section of the kit's sky130.lib.spice as whole-path includes
     Section { section: String },
     /// Print what the bench reads from the kit's Liberty header
@@ -125,6 +134,10 @@ fn run() -> Result<()> {
                 started.elapsed().as_secs_f64(),
                 jobs
             );
+        }
+        Command::StepCheck { corner, cells, jobs } => {
+            let jobs = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
+            flow::step_check(&settings, &root, &cli.build, &corner, &cells, jobs)?;
         }
         Command::Section { section } => {
             for line in kit::expand_section(&kit.models(), &section)? {

@@ -160,6 +160,9 @@ impl Runner {
                 .progress_chars("=> "),
         );
         bar.set_message(label.to_string());
+        let started = std::time::Instant::now();
+        let before = *self.simulated.lock().unwrap();
+        eprintln!("{label}: {total} points in {} sessions on {} workers", sessions.len(), self.jobs);
         let queue: Mutex<VecDeque<usize>> = Mutex::new((0..sessions.len()).collect());
         let results: Mutex<Vec<Option<Vec<PointResult>>>> = Mutex::new(vec![None; sessions.len()]);
         std::thread::scope(|scope| {
@@ -200,7 +203,13 @@ impl Runner {
                 });
             }
         });
-        bar.finish();
+        bar.finish_and_clear();
+        let simulated = *self.simulated.lock().unwrap() - before;
+        eprintln!(
+            "{label}: done in {:.1} s, {simulated} points simulated, {} from the cache",
+            started.elapsed().as_secs_f64(),
+            total - simulated
+        );
         results.into_inner().unwrap().into_iter().map(|r| r.unwrap()).collect()
     }
 }

@@ -1,0 +1,30 @@
+# Budget
+
+CI builds the four cells at tt_025C_1v80 from an empty cache and signs them off. The figures below come from two runs of `.ci/run` on a clean clone of main: one pinned to two cores with `taskset -c 0,1` (so that `nproc` gives 2, as on a CI machine), and `make liberty` alone on eight cores.
+
+## Characterisation
+
+| item | 8 cores | 2 cores |
+|---|---|---|
+| points simulated (four cells, tt_025C_1v80) | 3344 | 3344 |
+| wall time of `jointdelaywatch liberty` | 44 s | 136 s |
+| core time | 4.5 core-minutes | 4.5 core-minutes |
+| core time a point | 0.080 s | 0.081 s |
+| index points added by refinement | 46 | 46 |
+| rerun with nothing changed (all from the cache) | | 1.1 s |
+
+A point is one input edge at one slew and load, run as two transients: the coarse run that sets the window and the step, and the measuring run (see the step control note). The plan counted 0.14 s for the measuring transient alone on the rc extraction of clkinv_8. The 3344 points are the 7 by 7 kit grids of 12 arc side states, both input edges, the refined rows and columns, the refinement midpoints and the 16 pin capacitance runs.
+
+The load and the input edge of a point are changed with `alter`, which needs no `reset`. A `reset` costs about 0.2 s a point, because it loads the circuit again: a 10-point clkinv_8 session took 4.7 s with `alterparam` and `reset` and 2.6 s with `alter`, with the same delay to the last digit.
+
+## CI
+
+| stage of `make check` | 2 cores |
+|---|---|
+| test (Rust build from empty, with dependencies, and the tests) | 124 s |
+| liberty (extraction and characterisation) | 139 s |
+| signoff, with the worst-delay fault | 39 s |
+| pending | 0 s |
+| whole `.ci/run` | 5 min 2 s |
+
+The fault's copy rebuilds the program and reruns `make liberty`, which reads every point from the copied cache (25 s in all). The line of 45 minutes leaves room for the four remaining cells, the 0.9 V corner and the bench tests of the next issues.

@@ -1,0 +1,31 @@
+# Extraction
+
+`tcl/extract.tcl` runs Magic 8.3 in batch on the kit layout of each cell and writes `build/extracted/CELL.spice`, a flat subcircuit with the port order of the kit schematic. The `.subckt` line is taken from the kit's `sky130_fd_sc_hd.spice`, and the run stops if the extracted ports differ from it. Magic writes parasitic elements in an order that changes from run to run, so `jointdelaywatch extract` sorts and renumbers the C and R lines. The same layout therefore always gives the same netlist, and the cache keys stay put.
+
+Two modes exist. In `c` mode the netlist carries the devices with their diffusion areas and perimeters and the lumped coupling and substrate capacitances. In `rc` mode `extresist` also splits each net into resistor networks. The mode is the `extraction` setting of `jointdelaywatch.toml`, and signoff simulates exactly the netlist that was characterised (`netlist = "build/extracted/{cell}.spice"`).
+
+## Kit median by mode
+
+Both modes were characterised at tt_025C_1v80 with `make liberty`, the mode set in `jointdelaywatch.toml`, and then judged by `signoff run signoff/ci.toml`, whose reference check gives the median error of every delay and slew entry against the kit's tables.
+
+| mode | kit median | entries | furthest cell |
+|---|---|---|---|
+| rc | 13.83% | 5316 | nand2_1, 18% |
+| c | 6.32% | 5316 | |
+
+The bound for extracted netlists is 10%, so the bench runs on `c`. The `c` figure is the one that CI's `signoff run signoff/ci.toml` reports on every landing (`kit_median_error_tt_025C_1v80_extracted_pct`). On clkinv_8 alone (the same check on a configuration that lists only that cell) the `rc` extraction gives 2.79% over 616 entries, close to the 2.2% of the plan, but it is 10% to 28% slow on the three smaller cells.
+
+## Why rc is slow
+
+The `rc` netlists carry two to three times the substrate capacitance of the `c` ones. The totals below are the sums of the C elements of each netlist written by `tcl/extract.tcl`, in fF.
+
+| cell | c, all | c, to VNB | rc, all | rc, to VNB |
+|---|---|---|---|---|
+| clkinv_8 | 7.54 | 3.47 | 15.67 | 11.61 |
+| nand2_1 | 1.97 | 1.09 | 3.73 | 2.86 |
+| buf_1 | 2.03 | 1.11 | 3.11 | 2.78 |
+| o211ai_2 | 5.78 | 2.64 | 10.54 | 8.84 |
+
+In the `.res.ext` file that `extresist` writes, each new resistor node carries a capacitance to substrate, and `ext2spice` writes these on top of a lumped net-to-substrate capacitance that is itself larger than in `c` mode (buf_1 X to VNB is 0.21 fF in `rc` and 0.09 fF in `c`, with another 0.15 fF spread over the resistor nodes). The extra capacitance sits on small output nodes, which is why nand2_1 rise transitions come out about 28% slow at the median. On clkinv_8 the extra load happened to land near the kit's tables.
+
+The `rc` recipe stays in `tcl/extract.tcl`, and the item stands in `signoff/pending` until the resistor-node capacitance is accounted once.
