@@ -418,3 +418,63 @@ pub fn step_check(settings: &Settings, root: &Path, build: &Path, corner: &str, 
     }
     Ok(())
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cells::SideState;
+
+    fn table(values: Vec<Vec<f64>>) -> Table {
+        Table { index_1: vec![0.01, 0.1], index_2: vec![0.001, 0.01], values }
+    }
+
+    fn state(name: &str, rise_delay: f64, fall_delay: f64, rise_slew: f64) -> (String, Tables) {
+        (
+            name.into(),
+            [
+                table(vec![vec![rise_delay, 0.2], vec![0.3, 0.4]]),
+                table(vec![vec![fall_delay, 0.2], vec![0.3, 0.4]]),
+                table(vec![vec![rise_slew, 0.5], vec![0.5, 0.5]]),
+                table(vec![vec![0.5, 0.5], vec![0.5, 0.5]]),
+            ],
+        )
+    }
+
+    #[test]
+    fn slowest_state_in_both_orders_with_its_own_slew() {
+        let fast = state("fast", 0.10, 0.12, 0.05);
+        let slow = state("slow", 0.15, 0.11, 0.08);
+        for states in [vec![fast.clone(), slow.clone()], vec![slow.clone(), fast.clone()]] {
+            let t = slowest_tables(&states);
+            assert_eq!(t[0].values[0][0], 0.15);
+            assert_eq!(t[2].values[0][0], 0.08, "the slew of the state whose delay was taken");
+            assert_eq!(t[1].values[0][0], 0.12);
+        }
+    }
+
+    #[test]
+    fn negative_unate_output_rise_comes_from_input_fall() {
+        let arc = Arc {
+            related: "A".into(),
+            pin: "Y".into(),
+            sense: Sense::Negative,
+            states: vec![SideState { levels: vec![], positive: false }],
+        };
+        let mut work = ArcWork { cell: 0, arc, index_1: vec![0.01], index_2: vec![0.001], results: HashMap::new() };
+        work.results.insert(ArcWork::key(0, true, 0.01, 0.001), (0.011, 0.021));
+        work.results.insert(ArcWork::key(0, false, 0.01, 0.001), (0.012, 0.022));
+        let t = work.liberty_tables(0);
+        assert_eq!(t[0].values[0][0], 0.012, "cell_rise from the falling input");
+        assert_eq!(t[1].values[0][0], 0.011, "cell_fall from the rising input");
+        assert_eq!(t[2].values[0][0], 0.022, "rise_transition from the falling input");
+        assert_eq!(t[3].values[0][0], 0.021);
+    }
+
+    #[test]
+    fn split_inserts_midpoints_and_names_new_intervals() {
+        let mut index = vec![1.0, 2.0, 4.0, 8.0];
+        let made = split(&mut index, vec![2, 0]);
+        assert_eq!(index, vec![1.0, 1.5, 2.0, 4.0, 6.0, 8.0]);
+        assert_eq!(made, vec![0, 1, 3, 4]);
+    }
+}

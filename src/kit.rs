@@ -234,6 +234,10 @@ const HEADER_SIMPLE: &[&str] = &[
     "default_max_transition",
     "default_output_pin_cap",
     "default_leakage_power_density",
+];
+
+/// Thresholds and process, written again unchanged in every library.
+pub const THRESHOLD_KEYS: &[&str] = &[
     "input_threshold_pct_fall",
     "input_threshold_pct_rise",
     "output_threshold_pct_fall",
@@ -336,7 +340,7 @@ impl Header {
 
     pub fn from_group(path: &Path, library: Group) -> Result<Header> {
         let mut simple_values = Vec::new();
-        for name in HEADER_SIMPLE {
+        for name in HEADER_SIMPLE.iter().chain(THRESHOLD_KEYS) {
             let v = simple(&library, name)
                 .ok_or_else(|| anyhow!("Liberty header {} has no {name}", path.display()))?;
             simple_values.push((name.to_string(), value_text(v)));
@@ -488,4 +492,28 @@ pub fn lef_area(lef: &Path, cell: &str) -> Result<f64> {
         }
     }
     bail!("LEF {} has no SIZE for {cell}", lef.display())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn waveform_times_off_grid_and_past_the_last_slew() {
+        // Every entry differs and the shape changes with slew
+        let w = Waveform {
+            template: "t".into(),
+            name: None,
+            slews: vec![0.1, 0.2, 0.4],
+            levels: vec![0.0, 0.5, 1.0],
+            times: vec![vec![0.0, 0.10, 0.20], vec![0.0, 0.25, 0.40], vec![0.0, 0.45, 0.90]],
+        };
+        assert_eq!(w.times_at(0.2), vec![0.0, 0.25, 0.40]);
+        let t = w.times_at(0.3);
+        assert!((t[1] - 0.35).abs() < 1e-12 && (t[2] - 0.65).abs() < 1e-12, "{t:?}");
+        let t = w.times_at(0.15);
+        assert!((t[1] - 0.175).abs() < 1e-12 && (t[2] - 0.30).abs() < 1e-12, "{t:?}");
+        let t = w.times_at(0.5);
+        assert!((t[1] - 0.55).abs() < 1e-12 && (t[2] - 1.15).abs() < 1e-12, "{t:?}");
+    }
 }

@@ -110,18 +110,7 @@ pub fn write(header: &Header, corner: &Corner, cells: &[CellResult], note: &str)
         let v = if *volts > 0.0 { corner.vdd } else { 0.0 };
         let _ = writeln!(out, "    voltage_map(\"{supply}\", {});", num(v));
     }
-    for key in [
-        "input_threshold_pct_fall",
-        "input_threshold_pct_rise",
-        "output_threshold_pct_fall",
-        "output_threshold_pct_rise",
-        "slew_derate_from_library",
-        "slew_lower_threshold_pct_fall",
-        "slew_lower_threshold_pct_rise",
-        "slew_upper_threshold_pct_fall",
-        "slew_upper_threshold_pct_rise",
-        "nom_process",
-    ] {
+    for key in crate::kit::THRESHOLD_KEYS {
         let _ = writeln!(out, "    {key} : {};", header.get(key).unwrap_or_default());
     }
     let _ = writeln!(out, "    nom_temperature : {};", num(corner.temp));

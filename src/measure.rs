@@ -105,6 +105,23 @@ impl Setup {
         v
     }
 
+    /// Deck fields that every template takes: the cell in its fixture.
+    fn common(&self, cell: &CellNet, arc: &Arc, side: &SideState) -> minijinja::Value {
+        let ports: Vec<String> = cell.ports.iter().map(|p| node(p, &arc.related, &arc.pin)).collect();
+        minijinja::context! {
+            cell => cell.def.name,
+            state => if side.levels.is_empty() { "none".to_string() } else { side.when() },
+            corner => self.corner.name,
+            models => self.models,
+            netlist => cell.deck_path(),
+            options => self.corner.option_card(),
+            temp => self.corner.temp,
+            vdd => number(self.corner.vdd),
+            ports => ports.join(" "),
+            ties => ties(side, self.corner.vdd),
+        }
+    }
+
     /// Sessions that measure delay and output slew of one arc in one side
     /// state at each point, CHUNK points a session.
     pub fn arc_sessions(&self, cell: &CellNet, arc: &Arc, state: usize, points: &[ArcPoint]) -> Result<Vec<Session>> {
@@ -112,7 +129,6 @@ impl Setup {
         let vdd = self.corner.vdd;
         let th = &self.header.thresholds;
         let wave = &self.header.waveform;
-        let ports: Vec<String> = cell.ports.iter().map(|p| node(p, &arc.related, &arc.pin)).collect();
         let mut sessions = Vec::new();
         for (chunk_index, chunk) in points.chunks(CHUNK).enumerate() {
             let mut columns: Vec<(String, Vec<f64>)> = Vec::new();
@@ -146,27 +162,18 @@ impl Setup {
                 })
                 .collect();
             let context = minijinja::context! {
-                cell => cell.def.name,
                 related => arc.related,
                 pin => arc.pin,
-                state => if side.levels.is_empty() { "none".to_string() } else { side.when() },
-                corner => self.corner.name,
-                models => self.models,
-                netlist => cell.deck_path(),
-                options => self.corner.option_card(),
-                temp => self.corner.temp,
-                vdd => number(vdd),
                 levels => wave.levels.iter().map(|l| number(*l)).collect::<Vec<_>>(),
                 first_pwl => first_pwl(&times[0], chunk[0].input_rise, vdd, &wave.levels),
                 fixed_step => self.fixed_step.map(number),
-                ports => ports.join(" "),
-                ties => ties(side, vdd),
                 start => number(START),
                 vectors => vectors,
                 indices => (0..chunk.len()).map(|i| i.to_string()).collect::<Vec<_>>().join(" "),
                 step_divisor => self.step_divisor,
                 settle => SETTLE,
                 slew_scale => 1.0 / th.slew_derate,
+                ..self.common(cell, arc, side)
             };
             sessions.push(Session {
                 name: format!("{}_{}_{}_s{}_c{}", cell.def.name, arc.related, arc.pin, state, chunk_index),
@@ -184,20 +191,9 @@ impl Setup {
     pub fn capacitance_session(&self, cell: &CellNet, arc: &Arc) -> Result<Session> {
         let side = &arc.states[0];
         let vdd = self.corner.vdd;
-        let ports: Vec<String> = cell.ports.iter().map(|p| node(p, &arc.related, &arc.pin)).collect();
         let ramp = 0.5e-9;
         let context = minijinja::context! {
-            cell => cell.def.name,
             pin => arc.related,
-            state => if side.levels.is_empty() { "none".to_string() } else { side.when() },
-            corner => self.corner.name,
-            models => self.models,
-            netlist => cell.deck_path(),
-            options => self.corner.option_card(),
-            temp => self.corner.temp,
-            vdd => number(vdd),
-            ports => ports.join(" "),
-            ties => ties(side, vdd),
             start => START,
             ramp => ramp,
             step => 2e-12,
@@ -205,6 +201,7 @@ impl Setup {
             v0 => format!("0 {}", number(vdd)),
             v1 => format!("{} 0", number(vdd)),
             indices => "0 1",
+            ..self.common(cell, arc, side)
         };
         Ok(Session {
             name: format!("{}_{}_capacitance", cell.def.name, arc.related),

@@ -114,3 +114,15 @@ fn lef_area_of_clkinv_8() {
     let area = kit::lef_area(&kit.lef(), "sky130_fd_sc_hd__clkinv_8").unwrap();
     assert!((area - 16.2656).abs() < 1e-3, "{area}");
 }
+
+#[test]
+fn garbled_cell_description_fails() {
+    use jointdelaywatch::cells::CellDef;
+    let dir = cases().join("cells");
+    let e = format!("{:#}", CellDef::load(&dir, "garbled").unwrap_err());
+    assert!(e.contains("is garbled"), "{e}");
+    let e = format!("{:#}", CellDef::load(&dir, "stranger").unwrap_err());
+    assert!(e.contains("reads C, which is not an input"), "{e}");
+    let e = format!("{:#}", CellDef::load(&dir, "missing").unwrap_err());
+    assert!(e.contains("cannot read"), "{e}");
+}

@@ -1,0 +1,3 @@
+name = "garbled"
+inputs = ["A"
+outputs = []

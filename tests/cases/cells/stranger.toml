@@ -1,0 +1,3 @@
+name = "stranger"
+inputs = ["A", "B"]
+outputs = [{ name = "Y", function = "!(A&C)" }]

@@ -26,6 +26,6 @@ The `rc` netlists carry two to three times the substrate capacitance of the `c` 
 | buf_1 | 2.03 | 1.11 | 3.11 | 2.78 |
 | o211ai_2 | 5.78 | 2.64 | 10.54 | 8.84 |
 
-In the `.res.ext` file that `extresist` writes, each new resistor node carries a capacitance to substrate, and `ext2spice` writes these on top of a lumped net-to-substrate capacitance that is itself larger than in `c` mode (buf_1 X to VNB is 0.21 fF in `rc` and 0.09 fF in `c`, with another 0.15 fF spread over the resistor nodes). The extra capacitance sits on small output nodes, which is why nand2_1 rise transitions come out about 28% slow at the median. On clkinv_8 the extra load happened to land near the kit's tables.
+In the `.res.ext` file that `extresist` writes, each new resistor node carries a capacitance to substrate, and `ext2spice` writes these on top of a lumped net-to-substrate capacitance that is itself larger than in `c` mode (buf_1 X to VNB is 0.21 fF in `rc` and 0.09 fF in `c`, with another 0.15 fF spread over the resistor nodes). This matches an open report against Magic, issue 550 of its tracker ("extresist converts coupling capacitance to substrate capacitance and can double-count preserved coupling caps"). There `extresist` adds each coupling capacitor to the substrate capacitance of both of its nets, and `ext2spice` keeps the coupling capacitor as well. The newer recipe, `extract do resistance` in place of `ext2sim` and `extresist all` in `tcl/extract.tcl`, gives the same excess on this Magic (buf_1 has 3.28 fF in all against 2.03 fF in `c`). The extra capacitance sits on small output nodes, which is why nand2_1 rise transitions come out about 28% slow at the median. On clkinv_8 the extra load happened to land near the kit's tables.
 
-The `rc` recipe stays in `tcl/extract.tcl`, and the item stands in `signoff/pending` until the resistor-node capacitance is accounted once.
+The `rc` recipe stays in `tcl/extract.tcl`, and the item stands in `signoff/pending` until each capacitance is counted once.
