@@ -1,6 +1,6 @@
 # Budget
 
-CI builds the four cells at tt_025C_1v80 from an empty cache and signs them off. The figures below come from two runs of `.ci/run` on a clean clone of main: one pinned to two cores with `taskset -c 0,1` (so that `nproc` gives 2, as on a CI machine), and `make liberty` alone on eight cores.
+CI builds the four cells at tt_025C_1v80 from an empty cache and signs them off. The two-core figures come from `.ci/run` on a clean clone of main, pinned to two cores with `taskset -c 0,1` so that `nproc` gives 2 as on a CI machine. The eight-core figures come from `make liberty` alone on an empty cache.
 
 ## Characterisation
 
@@ -21,10 +21,11 @@ The load and the input edge of a point are changed with `alter`, which needs no 
 
 | stage of `make check` | 2 cores |
 |---|---|
-| test (Rust build from empty, with dependencies, and the tests) | 124 s |
+| test (Rust build from empty, with dependencies, and the tests) | 130 s |
 | liberty (extraction and characterisation) | 139 s |
-| signoff, with the worst-delay fault | 39 s |
+| signoff, with the worst-delay fault | 43 s |
+| map (Yosys and ABC on the 4-bit adder) | 6 s |
 | pending | 0 s |
-| whole `.ci/run` | 5 min 2 s |
+| whole `.ci/run` | 5 min 18 s |
 
-The fault's copy rebuilds the program and reruns `make liberty`, which reads every point from the copied cache (25 s in all). The line of 45 minutes leaves room for the four remaining cells, the 0.9 V corner and the bench tests of the next issues.
+The fault's copy rebuilds the program and reruns `make liberty`, which reads every point from the copied cache (28 s in all). The line of 45 minutes leaves room for the four remaining cells, the 0.9 V corner and the bench tests of the next issues.
