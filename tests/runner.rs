@@ -2,11 +2,15 @@ use jointdelaywatch::cache::hash_file;
 use jointdelaywatch::spice::{Runner, Session};
 use std::path::PathBuf;
 
-fn scratch(name: &str) -> PathBuf {
+/// A scratch folder with an empty model file and a one-worker runner.
+fn scratch(name: &str) -> (PathBuf, PathBuf, Runner) {
     let dir = std::env::temp_dir().join(format!("jdw-test-{}-{name}", std::process::id()));
     let _ = std::fs::remove_dir_all(&dir);
     std::fs::create_dir_all(&dir).unwrap();
-    dir
+    let model = dir.join("model.spice");
+    std::fs::write(&model, "* empty model file\n").unwrap();
+    let runner = Runner::new(&dir.join("build"), 1).unwrap();
+    (dir, model, runner)
 }
 
 /// An RC step: the 50% point of v(out) lies at R C ln 2 after the step.
@@ -34,10 +38,7 @@ fn session(model: &std::path::Path, thresholds: &[f64]) -> Session {
 
 #[test]
 fn cache_hit_simulates_nothing_and_a_changed_model_misses() {
-    let dir = scratch("cache");
-    let model = dir.join("model.spice");
-    std::fs::write(&model, "* empty model file\n").unwrap();
-    let runner = Runner::new(&dir.join("build"), 1).unwrap();
+    let (_, model, runner) = scratch("cache");
 
     let first = runner.run("rc", &[session(&model, &[0.5])]);
     let t = first[0][0].as_ref().unwrap()[0];
@@ -56,10 +57,7 @@ fn cache_hit_simulates_nothing_and_a_changed_model_misses() {
 
 #[test]
 fn failed_measure_makes_its_point_an_error() {
-    let dir = scratch("failed");
-    let model = dir.join("model.spice");
-    std::fs::write(&model, "* empty model file\n").unwrap();
-    let runner = Runner::new(&dir.join("build"), 1).unwrap();
+    let (dir, model, runner) = scratch("failed");
     // 1.5 V is never reached by a 1 V step
     let out = runner.run("rc", &[session(&model, &[0.5, 1.5, 0.2])]);
     assert!(out[0][0].is_ok());

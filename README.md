@@ -14,7 +14,7 @@ The tests (unit and ngspice tests, the CI sample, sign-off and the pending list)
 
     make check
 
-`make check` is what `.ci/run` calls. Both take `JOBS=N` for the number of ngspice workers (default: all cores).
+`make check` is what `.ci/run` calls. It runs the Rust tests, builds the library, runs `signoff run signoff/ci.toml` and `worst-check`, maps a 4-bit adder onto the library with Yosys (`make map`), and prints the pending list, failing if an accuracy figure stands on it. Both commands take `JOBS=N` for the number of ngspice workers (default: all cores).
 
 ## Tools
 
@@ -50,6 +50,7 @@ minijinja 2 is used because version 3 makes serde optional and the decks are ren
 | `jointdelaywatch liberty CORNER [--jobs N] [--cells A,B]` | characterises and writes `build/lib/sky130_fd_sc_hd__CORNER.lib` |
 | `jointdelaywatch section SECTION` | prints a section of `sky130.lib.spice` as whole-path includes |
 | `jointdelaywatch header` | prints what is read from the kit's Liberty header |
+| `jointdelaywatch step-check CORNER --cells A,B` | compares the step control with a reference run at reltol 1e-6 and a 1 ps step |
 | `jointdelaywatch worst-check LIB` | fails when a when-less delay is below its slowest side state |
 | `jointdelaywatch pending [FILE]` | prints the pending list and fails when an accuracy figure stands on it |
 
@@ -61,7 +62,7 @@ A failed point (an ngspice error line, a failed measure, a missing result) stops
 |---|---|
 | `src/` | the program |
 | `templates/` | SPICE deck templates |
-| `tcl/` | the Magic extraction script |
+| `tcl/` | the Magic extraction and Yosys mapping scripts |
 | `cells/` | one description a cell: inputs, outputs and functions |
 | `signoff/` | sign-off configuration and the pending list |
 | `liberty/` | the committed Liberty sample, equal to the one CI builds |
