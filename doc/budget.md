@@ -15,7 +15,7 @@ CI builds the four cells at tt_025C_1v80 from an empty cache and signs them off.
 
 A point is one input edge at one slew and load, run as two transients: the coarse run that sets the window and the step, and the measuring run (see the step control note). The plan counted 0.14 s for the measuring transient alone on the rc extraction of clkinv_8. The 3344 points are the 7 by 7 kit grids of 12 arc side states, both input edges, the refined rows and columns, the refinement midpoints and the 16 pin capacitance runs.
 
-The load and the input edge of a point are changed with `alter`, which needs no `reset`. A `reset` costs about 0.2 s a point, because it loads the circuit again: a 10-point clkinv_8 session took 4.7 s with `alterparam` and `reset` and 2.6 s with `alter`, with the same delay to the last digit.
+The load and the input edge of a point are changed with `alter`, which needs no `reset`. A `reset` costs about 0.2 s a point, because it loads the circuit again. One 10-point clkinv_8 session (rc extraction, one falling edge into 100 fF), run with `ngspice -b` in two forms that differ only in these lines, took 4.7 s with `alterparam` and `reset` and 2.6 s with `alter`, and gave the same delay to the last digit. Those two decks are not kept.
 
 ## CI
 
