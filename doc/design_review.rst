@@ -1,7 +1,7 @@
 Design review
 =============
 
-jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions with ngspice, writes Liberty, and reports the arcs that move when a model file, an ngspice option or a corner changes, and it computes the low-voltage delay of an eight-stage path by the operating-point method. Before any design work the plan went to reviewers who saw only the statement of work and the plan, and the table below gives each fault they found with its failing case. Rows 1 to 10 are the findings of the Design review of the architecture, and rows 11 to 13 come from a second reading of the plan in which nothing was simulated.
+jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions with ngspice, writes Liberty, and reports the arcs that move when a model file, an ngspice option or a corner changes, and it computes the low-voltage delay of an eight-stage path by the operating-point method. Before any design work the plan went to reviewers who saw only the statement of work and the plan, and the table below gives each fault they found with its failing case. Rows 1 to 10 are the findings of the Design review of the architecture, and rows 11 to 13 come from a second reading of the plan in which nothing was simulated. Rows 14 to 17 come from probes of the landed bench with damaged inputs, each run on a copy of a built checkout.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,23 @@ jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions
      - medium
      - Stage 7 becomes o211ai_2 C1 to Y, which inverts and gives a rising output as nand2_1 did, and the edges of the other stages are unchanged. nand2_1 stays in the library for Yosys mapping.
      - The case holds against the statement of work, which asks for a path built from the six cells. Not built yet, because the path comes later.
+   * - 14
+     - A cache entry cut by six bytes (``truncate -s -6``) still had the right number of rows, so ``4.369`` was read as a value. A ``rise_transition`` of 4369000000 ns was written, refinement added an index point on it, the run ended with exit 0, and a rerun kept the entry. A row cut to one value made the run panic.
+     - high
+     - An entry carries a title, its point and value counts and the SHA-256 of its text, and is written to a file of its own name and renamed. Every lookup checks the whole entry, and one that is short, garbled or does not match is named, discarded and simulated again.
+     - ``tests/damage.rs`` (an entry cut in a number, a changed digit, a row cut to one value, each rerun compared by digest with a clean run's Liberty), ``tests/runner.rs`` (five kinds of damage on one entry) and the unit tests of ``src/cache.rs``.
+   * - 15
+     - A result line ``RESULT 0 nan inf`` was parsed as valid, and ``worst::slowest`` on ``[NaN, 0.2, 0.1]`` returned 0, so NaN could reach the Liberty.
+     - medium
+     - A value that is not finite is an error of its point, and so is an output slew that is not positive. ``worst::slowest`` fails on a value that is not finite, and the Liberty writer refuses one.
+     - ``spice::tests::values_that_are_not_finite_fail``, the unit tests of ``src/measure.rs`` and ``src/worst.rs``, and ``tests/liberty_write.rs``.
+   * - 16
+     - nand2_1 described with the function ``(A&B)`` was written as ``positive_unate`` with exit 0, every point read from the cache. The measures took the first crossing in either direction, and the cache key did not depend on the expected edge.
+     - high
+     - Each measure takes the crossing on the edge that the function and sense give, and that edge is part of the deck text, so the cache key changes with it. The output must start and end within 10% of the rails of that edge. A wrong function fails with the arc, its input edge and the expected output edge named.
+     - ``tests/damage.rs`` (``wrong_function_fails_with_the_arc_named``) and the rail cases just inside and just past 10% in ``src/measure.rs``.
+   * - 17
+     - Two ``jointdelaywatch liberty`` runs at once in one checkout both used ``build/runs/w0``, so one run's deck and log overwrote the other's and ``runs/failed/`` kept the other run's log.
+     - medium
+     - A run holds a lock on its build folder (``build/lock``, released by the operating system when the process ends), and a second run stops at once naming the holder. The run folders, with ``runs/failed/``, are cleared when a run starts.
+     - ``tests/damage.rs`` (``second_run_in_one_build_folder_is_refused``, a second run started while the first simulates) and ``lock::tests``.

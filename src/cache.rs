@@ -1,6 +1,7 @@
 use anyhow::{Context, Result};
 use sha2::{Digest, Sha256};
 use std::path::{Path, PathBuf};
+use std::sync::atomic::{AtomicUsize, Ordering};
 
 pub fn hex(bytes: &[u8]) -> String {
     bytes.iter().map(|b| format!("{b:02x}")).collect()
@@ -15,16 +16,27 @@ pub fn hash_file(path: &Path) -> Result<String> {
     Ok(hash_text(&bytes))
 }
 
+const TITLE: &str = "jointdelaywatch cache entry";
+
+/// What a lookup found.
+#[derive(Debug, PartialEq)]
+pub enum Entry {
+    Missing,
+    Found(Vec<Vec<f64>>),
+    Damaged(String),
+}
+
 /// One small text file per session, named by the hash of all that the
 /// session's result depends on.
 pub struct Cache {
     pub dir: PathBuf,
+    written: AtomicUsize,
 }
 
 impl Cache {
     pub fn new(dir: PathBuf) -> Result<Cache> {
         std::fs::create_dir_all(&dir).with_context(|| format!("cannot make {}", dir.display()))?;
-        Ok(Cache { dir })
+        Ok(Cache { dir, written: AtomicUsize::new(0) })
     }
 
     /// Key of a session: the rendered deck, the hashes of every model file
@@ -41,28 +53,148 @@ impl Cache {
         hex(&h.finalize())
     }
 
-    fn path(&self, key: &str) -> PathBuf {
+    pub fn path(&self, key: &str) -> PathBuf {
         self.dir.join(format!("{key}.txt"))
     }
 
-    pub fn get(&self, key: &str) -> Option<Vec<Vec<f64>>> {
-        let text = std::fs::read_to_string(self.path(key)).ok()?;
-        let mut rows = Vec::new();
-        for line in text.lines() {
-            let row: Result<Vec<f64>, _> = line.split_whitespace().map(|w| w.parse::<f64>()).collect();
-            rows.push(row.ok()?);
+    /// The rows of a session of `points` points and `values` values a point.
+    /// The whole entry is checked: its title, its counts, every number and
+    /// the digest of its text.
+    pub fn get(&self, key: &str, points: usize, values: usize) -> Entry {
+        let bytes = match std::fs::read(self.path(key)) {
+            Ok(b) => b,
+            Err(e) if e.kind() == std::io::ErrorKind::NotFound => return Entry::Missing,
+            Err(e) => return Entry::Damaged(format!("cannot be read: {e}")),
+        };
+        match parse(&bytes, points, values) {
+            Ok(rows) => Entry::Found(rows),
+            Err(why) => Entry::Damaged(why),
         }
-        Some(rows)
     }
 
     pub fn put(&self, key: &str, rows: &[Vec<f64>]) -> Result<()> {
-        let text: String = rows
-            .iter()
-            .map(|r| r.iter().map(|x| format!("{x:e}")).collect::<Vec<_>>().join(" ") + "\n")
-            .collect();
-        let tmp = self.dir.join(format!("{key}.tmp"));
-        std::fs::write(&tmp, text)?;
-        std::fs::rename(&tmp, self.path(key))?;
+        let text = render(rows);
+        // A name of its own for each write, so that no reader sees half a file
+        let serial = self.written.fetch_add(1, Ordering::Relaxed);
+        let tmp = self.dir.join(format!("{key}.{}.{serial}.tmp", std::process::id()));
+        std::fs::write(&tmp, text).with_context(|| format!("cannot write {}", tmp.display()))?;
+        std::fs::rename(&tmp, self.path(key)).with_context(|| format!("cannot rename {}", tmp.display()))?;
         Ok(())
+    }
+
+    /// Removes what an interrupted run left half written.
+    pub fn sweep(&self) -> Result<()> {
+        for entry in std::fs::read_dir(&self.dir).with_context(|| format!("cannot read {}", self.dir.display()))? {
+            let path = entry?.path();
+            if path.extension().is_some_and(|e| e == "tmp") {
+                std::fs::remove_file(&path).with_context(|| format!("cannot remove {}", path.display()))?;
+            }
+        }
+        Ok(())
+    }
+}
+
+fn render(rows: &[Vec<f64>]) -> String {
+    let values = rows.first().map_or(0, |r| r.len());
+    let mut text = format!("{TITLE}\npoints {} values {values}\n", rows.len());
+    for row in rows {
+        text.push_str(&row.iter().map(|x| format!("{x:e}")).collect::<Vec<_>>().join(" "));
+        text.push('\n');
+    }
+    let digest = hash_text(text.as_bytes());
+    text.push_str(&format!("sha256 {digest}\n"));
+    text
+}
+
+fn parse(bytes: &[u8], points: usize, values: usize) -> Result<Vec<Vec<f64>>, String> {
+    let text = std::str::from_utf8(bytes).map_err(|_| "it is not text".to_string())?;
+    let body_end = text
+        .trim_end_matches('\n')
+        .rfind('\n')
+        .map(|k| k + 1)
+        .ok_or_else(|| "it has no digest line".to_string())?;
+    let (body, last) = text.split_at(body_end);
+    if !last.ends_with('\n') {
+        return Err("its last line is cut".into());
+    }
+    let digest = last
+        .trim_end()
+        .strip_prefix("sha256 ")
+        .ok_or_else(|| "its last line is not a digest".to_string())?;
+    if digest != hash_text(body.as_bytes()) {
+        return Err("its text does not match its digest".into());
+    }
+    let mut lines = body.lines();
+    if lines.next() != Some(TITLE) {
+        return Err("its first line is not the entry title".into());
+    }
+    let counts = lines.next().unwrap_or_default();
+    let expected = format!("points {points} values {values}");
+    if counts != expected {
+        return Err(format!("it says {counts:?}, the session needs {expected:?}"));
+    }
+    let mut rows = Vec::new();
+    for (k, line) in lines.enumerate() {
+        let row: Vec<f64> = line
+            .split_whitespace()
+            .map(|w| w.parse::<f64>().ok().filter(|x| x.is_finite()))
+            .collect::<Option<_>>()
+            .ok_or_else(|| format!("row {} holds a word that is not a finite number", k + 1))?;
+        if row.len() != values {
+            return Err(format!("row {} has {} values, not {values}", k + 1, row.len()));
+        }
+        rows.push(row);
+    }
+    if rows.len() != points {
+        return Err(format!("it has {} rows, not {points}", rows.len()));
+    }
+    Ok(rows)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn rows() -> Vec<Vec<f64>> {
+        vec![vec![1.25e-11, 4.369e-11], vec![-2.5e-12, 3.0e-11]]
+    }
+
+    #[test]
+    fn entry_reads_back_whole() {
+        let text = render(&rows());
+        assert_eq!(parse(text.as_bytes(), 2, 2).unwrap(), rows());
+    }
+
+    #[test]
+    fn damage_is_an_error_never_a_value() {
+        let text = render(&rows());
+        let cut = &text.as_bytes()[..text.len() - 6];
+        assert!(parse(cut, 2, 2).unwrap_err().contains("cut"));
+        let without_digest: String = text.lines().take(4).map(|l| format!("{l}\n")).collect();
+        assert!(parse(without_digest.as_bytes(), 2, 2).is_err());
+        let changed = text.replacen("4.369", "4.368", 1);
+        assert!(parse(changed.as_bytes(), 2, 2).unwrap_err().contains("digest"));
+        assert!(parse(b"", 2, 2).is_err());
+        assert!(parse(&[0xff, 0x00], 2, 2).unwrap_err().contains("not text"));
+    }
+
+    #[test]
+    fn counts_just_off_the_session_fail() {
+        let text = render(&rows());
+        assert!(parse(text.as_bytes(), 3, 2).unwrap_err().contains("points 3 values 2"));
+        assert!(parse(text.as_bytes(), 1, 2).is_err());
+        assert!(parse(text.as_bytes(), 2, 1).is_err());
+        assert!(parse(text.as_bytes(), 2, 3).is_err());
+    }
+
+    #[test]
+    fn row_that_disagrees_with_its_header_fails_even_with_a_good_digest() {
+        // a digest made over the damaged text: the counts must still hold
+        let mut body = format!("{TITLE}\npoints 2 values 2\n1.25e-11\n-2.5e-12 3e-11\n");
+        body.push_str(&format!("sha256 {}\n", hash_text(body.as_bytes())));
+        assert!(parse(body.as_bytes(), 2, 2).unwrap_err().contains("row 1 has 1 values"));
+        let mut body = format!("{TITLE}\npoints 1 values 2\nnan 3e-11\n");
+        body.push_str(&format!("sha256 {}\n", hash_text(body.as_bytes())));
+        assert!(parse(body.as_bytes(), 1, 2).unwrap_err().contains("finite"));
     }
 }

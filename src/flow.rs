@@ -118,10 +118,19 @@ fn simulate(
     }
     let results = runner.run(label, &sessions);
     let describe = |k: usize, i: usize| {
-        let p = owners[k].2[i];
+        let (w, state, points) = &owners[k];
+        let p = points[i];
+        let arc = &work[*w].arc;
+        let side = &arc.states[*state];
+        let edge = |rise: bool| if rise { "rise" } else { "fall" };
         format!(
-            "input {} slew {} ns load {} pF",
-            if p.input_rise { "rise" } else { "fall" },
+            "{} {} to {}, side state {}, input {}, output {} expected, slew {} ns, load {} pF",
+            nets[work[*w].cell].def.name,
+            arc.related,
+            arc.pin,
+            if side.levels.is_empty() { "none".to_string() } else { side.when() },
+            edge(p.input_rise),
+            edge(p.input_rise == side.positive),
             p.slew,
             p.load
         )
@@ -312,7 +321,8 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<(Header, Vec<
             let states: Vec<(String, Tables)> = (0..w.arc.states.len())
                 .map(|s| (w.arc.states[s].when(), w.liberty_tables(s)))
                 .collect();
-            let slowest = slowest_tables(&states);
+            let slowest = slowest_tables(&states)
+                .with_context(|| format!("{} {} to {}", net.def.name, w.arc.related, w.arc.pin))?;
             let spread = (0..4)
                 .map(|t| worst::spread(&states.iter().map(|(_, tables)| tables[t].values.clone()).collect::<Vec<_>>()))
                 .fold(0.0, f64::max);
@@ -345,20 +355,22 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<(Header, Vec<
 
 /// The when-less tables: at each point, the delay of the slowest side state
 /// for that output edge, with that state's output slew.
-pub fn slowest_tables(states: &[(String, Tables)]) -> Tables {
-    let mut out = states[0].1.clone();
+pub fn slowest_tables(states: &[(String, Tables)]) -> Result<Tables> {
+    let Some(first) = states.first() else { bail!("an arc has no side state") };
+    let mut out = first.1.clone();
     for (delay_k, slew_k) in [(0, 2), (1, 3)] {
         let rows = out[delay_k].values.len();
         for i in 0..rows {
             for j in 0..out[delay_k].values[i].len() {
                 let delays: Vec<f64> = states.iter().map(|(_, t)| t[delay_k].values[i][j]).collect();
-                let pick = worst::slowest(&delays);
+                let pick = worst::slowest(&delays)
+                    .with_context(|| format!("{} at index point {i}, {j}", TABLE_NAMES[delay_k]))?;
                 out[delay_k].values[i][j] = states[pick].1[delay_k].values[i][j];
                 out[slew_k].values[i][j] = states[pick].1[slew_k].values[i][j];
             }
         }
     }
-    out
+    Ok(out)
 }
 
 /// Runs the four corner points of each arc's grid, both input edges, with
@@ -445,7 +457,7 @@ mod tests {
         let fast = state("fast", 0.10, 0.12, 0.05);
         let slow = state("slow", 0.15, 0.11, 0.08);
         for states in [vec![fast.clone(), slow.clone()], vec![slow.clone(), fast.clone()]] {
-            let t = slowest_tables(&states);
+            let t = slowest_tables(&states).unwrap();
             assert_eq!(t[0].values[0][0], 0.15);
             assert_eq!(t[2].values[0][0], 0.08, "the slew of the state whose delay was taken");
             assert_eq!(t[1].values[0][0], 0.12);

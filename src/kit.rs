@@ -111,7 +111,12 @@ pub fn expand_section(lib: &Path, section: &str) -> Result<Vec<String>> {
     Ok(out)
 }
 
-/// Every file that the cards read, followed through nested includes.
+/// Most model files that one section may read, to stop an include loop.
+const MODEL_FILES: usize = 10_000;
+
+/// Every file that the cards read, followed through nested includes. A
+/// nested path is taken from the folder of the path that includes it, as
+/// ngspice does, and not from the folder that a link points into.
 pub fn model_files(cards: &[String]) -> Result<Vec<PathBuf>> {
     let mut seen = BTreeSet::new();
     let mut order = Vec::new();
@@ -125,13 +130,13 @@ pub fn model_files(cards: &[String]) -> Result<Vec<PathBuf>> {
     }
     stack.reverse();
     while let Some(file) = stack.pop() {
-        let file = std::fs::canonicalize(&file)
-            .with_context(|| format!("model file {} is missing", file.display()))?;
         if !seen.insert(file.clone()) {
             continue;
         }
-        let text = std::fs::read(&file)
-            .with_context(|| format!("cannot read model file {}", file.display()))?;
+        if order.len() == MODEL_FILES {
+            bail!("the model files include more than {MODEL_FILES} files (an include loop?), last {}", file.display());
+        }
+        let text = std::fs::read(&file).with_context(|| format!("model file {} is missing", file.display()))?;
         let text = String::from_utf8_lossy(&text);
         let base = file.parent().unwrap_or(Path::new(".")).to_path_buf();
         let mut nested = Vec::new();

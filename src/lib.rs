@@ -6,6 +6,7 @@ pub mod flow;
 pub mod grid;
 pub mod kit;
 pub mod liberty;
+pub mod lock;
 pub mod measure;
 pub mod pending;
 pub mod settings;

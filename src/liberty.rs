@@ -45,9 +45,45 @@ fn write_timing(out: &mut String, related: &str, sense: &str, when: Option<&str>
     let _ = writeln!(out, "            }}");
 }
 
+/// Every number that goes into a cell, or the first that is not finite.
+fn finite(cell: &CellResult) -> anyhow::Result<()> {
+    let fail = |what: String, x: f64| anyhow::bail!("{}: {what} is {x}, not a finite value; no Liberty is written", cell.name);
+    if !cell.area.is_finite() {
+        return fail("area".into(), cell.area);
+    }
+    for (pin, rise, fall) in &cell.inputs {
+        for x in [rise, fall] {
+            if !x.is_finite() {
+                return fail(format!("capacitance of {pin}"), *x);
+            }
+        }
+    }
+    for (pin, _, max_cap) in &cell.outputs {
+        if !max_cap.is_finite() {
+            return fail(format!("max_capacitance of {pin}"), *max_cap);
+        }
+    }
+    for arc in &cell.arcs {
+        let all = std::iter::once(("", &arc.slowest)).chain(arc.states.iter().map(|(w, t)| (w.as_str(), t)));
+        for (when, tables) in all {
+            for (k, t) in tables.iter().enumerate() {
+                let numbers = t.index_1.iter().chain(&t.index_2).chain(t.values.iter().flatten());
+                if let Some(x) = numbers.copied().find(|x| !x.is_finite()) {
+                    let when = if when.is_empty() { String::new() } else { format!(" when {when}") };
+                    return fail(format!("{} to {} {}{when}", arc.related, arc.pin, TABLE_NAMES[k]), x);
+                }
+            }
+        }
+    }
+    Ok(())
+}
+
 /// Liberty text of one corner: the kit header's units, thresholds and
 /// defaults, the corner's own conditions, and our cells.
-pub fn write(header: &Header, corner: &Corner, cells: &[CellResult], note: &str) -> String {
+pub fn write(header: &Header, corner: &Corner, cells: &[CellResult], note: &str) -> anyhow::Result<String> {
+    for cell in cells {
+        finite(cell)?;
+    }
     let mut out = String::new();
     let name = format!("sky130_fd_sc_hd__{}", corner.name);
     let _ = writeln!(out, "/* {note} */");
@@ -120,7 +156,7 @@ pub fn write(header: &Header, corner: &Corner, cells: &[CellResult], note: &str)
         write_cell(&mut out, header, cell);
     }
     let _ = writeln!(out, "}}");
-    out
+    Ok(out)
 }
 
 fn write_cell(out: &mut String, header: &Header, cell: &CellResult) {

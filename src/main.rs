@@ -31,7 +31,7 @@ enum Command {
         /// Worker threads, one ngspice process each
         #[arg(long)]
         jobs: Option<usize>,
-        /// Only these cells
+        /// Only these cells, written to sky130_fd_sc_hd__CORNER.only-CELLS.lib
         #[arg(long, value_delimiter = ',')]
         cells: Option<Vec<String>>,
         /// Run named in the file's first line
@@ -59,6 +59,26 @@ enum Command {
         #[arg(default_value = "signoff/pending")]
         list: PathBuf,
     },
+}
+
+/// The cells of a run, its file name and its note. A run narrowed to fewer
+/// cells than the settings list writes a file whose name lists them, so that
+/// it never takes the place of the corner's whole library.
+fn narrowed(all: &[String], chosen: Option<Vec<String>>, corner: &str, note: &str) -> (Vec<String>, String, String) {
+    let whole = format!("sky130_fd_sc_hd__{corner}.lib");
+    let Some(chosen) = chosen else { return (all.to_vec(), whole, note.to_string()) };
+    let mut sorted_chosen = chosen.clone();
+    sorted_chosen.sort();
+    sorted_chosen.dedup();
+    let mut sorted_all = all.to_vec();
+    sorted_all.sort();
+    if sorted_chosen == sorted_all {
+        return (all.to_vec(), whole, note.to_string());
+    }
+    let short: Vec<&str> = chosen.iter().map(|c| c.strip_prefix("sky130_fd_sc_hd__").unwrap_or(c)).collect();
+    let file = format!("sky130_fd_sc_hd__{corner}.only-{}.lib", short.join("-"));
+    let note = format!("{note}, narrowed to {}", short.join(", "));
+    (chosen, file, note)
 }
 
 fn main() {
@@ -95,6 +115,7 @@ fn run() -> Result<()> {
     let kit = kit::Kit::open(&settings.kit)?;
     match cli.command {
         Command::Extract { mode, cells } => {
+            let _lock = jointdelaywatch::lock::BuildLock::take(&cli.build)?;
             let mode = mode.unwrap_or_else(|| settings.extraction.clone());
             let cells = if cells.is_empty() { settings.cells.clone() } else { cells };
             let dir = cli.build.join("extracted");
@@ -107,7 +128,9 @@ fn run() -> Result<()> {
         Command::Liberty { corner, jobs, cells, note } => {
             let jobs = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
             let started = std::time::Instant::now();
-            let opts = flow::Options { root: &root, build: &cli.build, corner: &corner, jobs, cells };
+            settings.corner(&corner)?;
+            let (cells, file, note) = narrowed(&settings.cells, cells, &corner, &note);
+            let opts = flow::Options { root: &root, build: &cli.build, corner: &corner, jobs, cells: Some(cells) };
             let (header, cells, simulated) = flow::characterise(&settings, &opts)?;
             for cell in &cells {
                 for arc in cell.arcs.iter().filter(|a| a.states.len() > 1) {
@@ -121,11 +144,13 @@ fn run() -> Result<()> {
                     );
                 }
             }
-            let text = liberty::write(&header, settings.corner(&corner)?, &cells, &note);
+            let text = liberty::write(&header, settings.corner(&corner)?, &cells, &note)?;
             let dir = cli.build.join("lib");
             std::fs::create_dir_all(&dir)?;
-            let path = dir.join(format!("sky130_fd_sc_hd__{corner}.lib"));
-            std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
+            let path = dir.join(file);
+            let tmp = dir.join(format!(".{}.tmp", std::process::id()));
+            std::fs::write(&tmp, text).with_context(|| format!("cannot write {}", tmp.display()))?;
+            std::fs::rename(&tmp, &path).with_context(|| format!("cannot write {}", path.display()))?;
             eprintln!(
                 "wrote {} ({} cells, {} points simulated, {:.1} s on {} workers)",
                 path.display(),

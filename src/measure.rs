@@ -4,6 +4,7 @@ use crate::kit::Header;
 use crate::settings::Corner;
 use crate::spice::Session;
 use anyhow::Result;
+use std::sync::Arc as Shared;
 use serde::Serialize;
 use std::path::PathBuf;
 
@@ -17,6 +18,45 @@ const START: f64 = 50e-12;
 const COARSE_STEPS: f64 = 100.0;
 /// Points in one ngspice session.
 const CHUNK: usize = 40;
+/// Output levels before and after an edge lie this close to their rails, as a share of the supply.
+pub const RAIL_SHARE: f64 = 0.1;
+
+fn edge(rise: bool) -> &'static str {
+    if rise { "rise" } else { "fall" }
+}
+
+/// Checks one arc point: delay, output slew, output level at the start and
+/// at the end of the run. Every value is finite, the slew is positive, and
+/// the output starts and ends within RAIL_SHARE of the rails that its
+/// expected edge gives.
+pub fn check_arc(values: &[f64], vdd: f64, output_rise: bool) -> Result<(), String> {
+    let [delay, slew, start, end] = values else {
+        return Err(format!("{} values where 4 were expected", values.len()));
+    };
+    if !values.iter().all(|v| v.is_finite()) {
+        return Err(format!("a value is not finite: delay {delay}, slew {slew}, levels {start} and {end}"));
+    }
+    if *slew <= 0.0 {
+        return Err(format!("output slew {slew} s is not positive"));
+    }
+    let (from, to) = if output_rise { (0.0, vdd) } else { (vdd, 0.0) };
+    let near = |v: f64, rail: f64| (v - rail).abs() <= RAIL_SHARE * vdd;
+    if !near(*start, from) || !near(*end, to) {
+        return Err(format!(
+            "output {} expected from {from} V to {to} V, but the output starts at {start:.4} V and ends at {end:.4} V",
+            edge(output_rise)
+        ));
+    }
+    Ok(())
+}
+
+/// Checks one pin capacitance: finite and positive.
+pub fn check_capacitance(values: &[f64]) -> Result<(), String> {
+    match values {
+        [c] if c.is_finite() && *c > 0.0 => Ok(()),
+        _ => Err(format!("pin capacitance {values:?} is not one finite positive value")),
+    }
+}
 
 /// What every deck of a corner shares.
 pub struct Setup {
@@ -145,6 +185,8 @@ impl Setup {
             push("v0", chunk.iter().map(|p| if p.input_rise { 0.0 } else { vdd }).collect());
             push("vin", chunk.iter().map(|p| vdd * if p.input_rise { th.input_rise } else { th.input_fall }).collect());
             let out_rise: Vec<bool> = chunk.iter().map(|p| p.input_rise == side.positive).collect();
+            push("inup", chunk.iter().map(|p| if p.input_rise { 1.0 } else { 0.0 }).collect());
+            push("up", out_rise.iter().map(|r| if *r { 1.0 } else { 0.0 }).collect());
             push("vout", out_rise.iter().map(|r| vdd * if *r { th.output_rise } else { th.output_fall }).collect());
             push("vlo", out_rise.iter().map(|r| vdd * if *r { th.slew_lower_rise } else { th.slew_lower_fall }).collect());
             push("vhi", out_rise.iter().map(|r| vdd * if *r { th.slew_upper_rise } else { th.slew_upper_fall }).collect());
@@ -179,8 +221,9 @@ impl Setup {
                 name: format!("{}_{}_{}_s{}_c{}", cell.def.name, arc.related, arc.pin, state, chunk_index),
                 deck: self.decks.render("arc.sp", context)?,
                 points: chunk.len(),
-                values: 2,
+                values: 4,
                 inputs: self.inputs(cell),
+                check: Some(Shared::new(move |i, values| check_arc(values, vdd, out_rise[i]))),
             });
         }
         Ok(sessions)
@@ -209,6 +252,56 @@ impl Setup {
             points: 2,
             values: 1,
             inputs: self.inputs(cell),
+            check: Some(Shared::new(|_, values| check_capacitance(values))),
         })
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const RISE: [f64; 4] = [2.0e-11, 3.0e-11, 0.0, 1.8];
+
+    #[test]
+    fn arc_point_on_its_edge_holds() {
+        assert!(check_arc(&RISE, 1.8, true).is_ok());
+        assert!(check_arc(&[-1.0e-12, 3.0e-11, 1.8, 0.0], 1.8, false).is_ok());
+    }
+
+    #[test]
+    fn output_just_past_the_rail_share_fails() {
+        // 10% of 1.8 V is 0.18 V
+        assert!(check_arc(&[2.0e-11, 3.0e-11, 0.1799, 1.6201], 1.8, true).is_ok());
+        assert!(check_arc(&[2.0e-11, 3.0e-11, 0.1801, 1.8], 1.8, true).is_err());
+        assert!(check_arc(&[2.0e-11, 3.0e-11, 0.0, 1.6199], 1.8, true).is_err());
+        assert!(check_arc(&[2.0e-11, 3.0e-11, 1.6199, 0.0], 1.8, false).is_err());
+        assert!(check_arc(&[2.0e-11, 3.0e-11, 1.8, 0.1801], 1.8, false).is_err());
+    }
+
+    #[test]
+    fn output_on_the_other_edge_fails() {
+        let e = check_arc(&RISE, 1.8, false).unwrap_err();
+        assert!(e.contains("output fall expected"), "{e}");
+        let e = check_arc(&[2.0e-11, 3.0e-11, 1.8, 0.0], 1.8, true).unwrap_err();
+        assert!(e.contains("output rise expected"), "{e}");
+    }
+
+    #[test]
+    fn slew_that_is_not_positive_fails() {
+        assert!(check_arc(&[2.0e-11, 0.0, 0.0, 1.8], 1.8, true).is_err());
+        assert!(check_arc(&[2.0e-11, -3.0e-11, 0.0, 1.8], 1.8, true).is_err());
+        assert!(check_arc(&[2.0e-11, 1.0e-15, 0.0, 1.8], 1.8, true).is_ok());
+    }
+
+    #[test]
+    fn values_that_are_not_finite_or_missing_fail() {
+        assert!(check_arc(&[f64::NAN, 3.0e-11, 0.0, 1.8], 1.8, true).is_err());
+        assert!(check_arc(&[2.0e-11, f64::INFINITY, 0.0, 1.8], 1.8, true).is_err());
+        assert!(check_arc(&[2.0e-11, 3.0e-11, 0.0], 1.8, true).is_err());
+        assert!(check_capacitance(&[f64::NAN]).is_err());
+        assert!(check_capacitance(&[0.0]).is_err());
+        assert!(check_capacitance(&[]).is_err());
+        assert!(check_capacitance(&[2.5e-15]).is_ok());
     }
 }

@@ -17,6 +17,9 @@ pub fn parse(text: &str) -> Result<Vec<Row>> {
         }
         let mut parts = trimmed.splitn(2, char::is_whitespace);
         let key = parts.next().unwrap_or_default().to_string();
+        if !is_key(&key) {
+            bail!("pending list line {}: {key:?} is not a key of the form NAME:CHECK[:ITEM]", n + 1);
+        }
         let reason = parts.next().unwrap_or_default().trim().to_string();
         if reason.is_empty() {
             bail!("pending list line {}: row {key:?} has no reason", n + 1);
@@ -24,6 +27,20 @@ pub fn parse(text: &str) -> Result<Vec<Row>> {
         rows.push(Row { key, reason });
     }
     Ok(rows)
+}
+
+/// NAME:CHECK or NAME:CHECK:ITEM, as signoff reads them: NAME of letters,
+/// digits and `_ - . *`, CHECK of lower-case letters, digits and `_`, and
+/// an ITEM of any printing characters.
+pub fn is_key(key: &str) -> bool {
+    let mut parts = key.splitn(3, ':');
+    let name = parts.next().unwrap_or_default();
+    let check = parts.next().unwrap_or_default();
+    let item = parts.next();
+    let name_ok = !name.is_empty() && name.chars().all(|c| c.is_ascii_alphanumeric() || "_-.*".contains(c));
+    let check_ok = !check.is_empty() && check.chars().all(|c| c.is_ascii_lowercase() || c.is_ascii_digit() || c == '_');
+    let item_ok = item.is_none_or(|i| !i.is_empty() && i.chars().all(|c| c.is_ascii_graphic()));
+    name_ok && check_ok && item_ok
 }
 
 /// An accuracy figure never stands on the list: the kit median, the arcs'
@@ -75,6 +92,24 @@ mod tests {
         assert!(!is_accuracy("ci:arcs:sky130_fd_sc_hd__nand2_1/tt_025C_1v80/capacitance/A"));
         assert!(!is_accuracy("jdw:cell:sky130_fd_sc_hd__fa_2"));
         assert!(!is_accuracy("ci:liberty:sky130_fd_sc_hd__fa_2/tt_025C_1v80/present"));
+    }
+
+    #[test]
+    fn liberty_file_given_as_the_list_fails_with_its_line() {
+        let lib = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/worst/holds.lib");
+        let e = format!("{:#}", check(&lib).unwrap_err());
+        assert!(e.contains("line 1:") && e.contains("NAME:CHECK[:ITEM]"), "{e}");
+    }
+
+    #[test]
+    fn keys_just_outside_the_form_fail() {
+        for bad in ["jdw", "jdw:", ":cell", "jdw::x", "jdw:cell:", "jdw:Cell", "library", "{"] {
+            let text = format!("# first\n{bad}  some reason\n");
+            let e = format!("{:#}", parse(&text).unwrap_err());
+            assert!(e.contains("line 2:"), "{bad}: {e}");
+        }
+        assert_eq!(parse("ci:arcs:sky130_fd_sc_hd__nand2_1/*  reason\n").unwrap().len(), 1);
+        assert_eq!(parse("ci-base:logic  reason\n").unwrap().len(), 1);
     }
 
     #[test]

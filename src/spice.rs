@@ -1,19 +1,37 @@
-use crate::cache::Cache;
+use crate::cache::{Cache, Entry};
+use crate::lock::BuildLock;
 use anyhow::{Context, Result, anyhow, bail};
 use indicatif::{ProgressBar, ProgressStyle};
 use std::collections::VecDeque;
+use std::os::unix::process::{CommandExt, ExitStatusExt};
 use std::path::{Path, PathBuf};
 use std::process::Command;
 use std::sync::Mutex;
 
+/// What a session's values must satisfy, point by point, whether they come
+/// from ngspice or from the cache.
+pub type Check = std::sync::Arc<dyn Fn(usize, &[f64]) -> Result<(), String> + Send + Sync>;
+
 /// One ngspice process: a deck whose control loop writes one result line a point.
-#[derive(Clone, Debug)]
+#[derive(Clone)]
 pub struct Session {
     pub name: String,
     pub deck: String,
     pub points: usize,
     pub values: usize,
     pub inputs: Vec<String>,
+    pub check: Option<Check>,
+}
+
+impl Session {
+    fn checked(&self, results: Vec<PointResult>) -> Vec<PointResult> {
+        let Some(check) = &self.check else { return results };
+        results
+            .into_iter()
+            .enumerate()
+            .map(|(i, r)| r.and_then(|v| check(i, &v).map(|()| v)))
+            .collect()
+    }
 }
 
 pub type PointResult = Result<Vec<f64>, String>;
@@ -43,6 +61,8 @@ const ERROR_WORDS: &[&str] = &[
     "unknown",
 ];
 
+const NO_RESULT: &str = "no result line";
+
 /// Reads an ngspice log: `POINT i` opens point i, `RESULT i v...` gives its
 /// values, and any error line inside a point makes that point an error.
 pub fn parse_log(log: &str, points: usize, values: usize) -> Vec<PointResult> {
@@ -60,20 +80,22 @@ pub fn parse_log(log: &str, points: usize, values: usize) -> Vec<PointResult> {
             continue;
         }
         if words.first() == Some(&"RESULT") {
-            let index: Option<usize> = words.get(1).and_then(|w| w.parse().ok());
-            let parsed: Result<Vec<f64>, _> = words.iter().skip(2).map(|w| w.parse::<f64>()).collect();
-            match (index, parsed) {
-                (Some(i), Ok(v)) if i < points && Some(i) == current && v.len() == values => {
-                    if results[i].is_none() {
-                        results[i] = Some(Ok(v));
-                    }
-                }
-                (Some(i), _) if i < points => {
-                    if !matches!(results[i], Some(Err(_))) {
-                        results[i] = Some(Err(format!("unparsed result line {trimmed:?}")));
-                    }
-                }
-                _ => before.push(format!("unparsed result line {trimmed:?}")),
+            let index: Option<usize> = words.get(1).and_then(|w| w.parse().ok()).filter(|&i| i < points);
+            let parsed: Option<Vec<f64>> = words.iter().skip(2).map(|w| w.parse::<f64>().ok()).collect();
+            let Some(i) = index else {
+                before.push(format!("unparsed result line {trimmed:?}"));
+                continue;
+            };
+            let outcome = match parsed {
+                Some(v) if v.len() != values || Some(i) != current => Err(format!("unparsed result line {trimmed:?}")),
+                Some(v) if v.iter().any(|x| !x.is_finite()) => Err(format!("a value is not finite in {trimmed:?}")),
+                Some(v) => Ok(v),
+                None => Err(format!("unparsed result line {trimmed:?}")),
+            };
+            match (&results[i], outcome) {
+                (None, outcome) => results[i] = Some(outcome),
+                (Some(Ok(_)), Err(e)) => results[i] = Some(Err(e)),
+                _ => {}
             }
             continue;
         }
@@ -95,9 +117,27 @@ pub fn parse_log(log: &str, points: usize, values: usize) -> Vec<PointResult> {
             if let Some(first) = before.first() {
                 return Err(format!("before the first point: {first}"));
             }
-            r.unwrap_or_else(|| Err("no result line".into()))
+            r.unwrap_or_else(|| Err(NO_RESULT.into()))
         })
         .collect()
+}
+
+fn signal_name(signal: i32) -> &'static str {
+    match signal {
+        libc::SIGHUP => "SIGHUP",
+        libc::SIGINT => "SIGINT",
+        libc::SIGQUIT => "SIGQUIT",
+        libc::SIGILL => "SIGILL",
+        libc::SIGABRT => "SIGABRT",
+        libc::SIGBUS => "SIGBUS",
+        libc::SIGFPE => "SIGFPE",
+        libc::SIGKILL => "SIGKILL",
+        libc::SIGSEGV => "SIGSEGV",
+        libc::SIGPIPE => "SIGPIPE",
+        libc::SIGTERM => "SIGTERM",
+        libc::SIGXCPU => "SIGXCPU",
+        _ => "unnamed signal",
+    }
 }
 
 fn run_one(session: &Session, folder: &Path) -> Result<Vec<PointResult>> {
@@ -107,22 +147,41 @@ fn run_one(session: &Session, folder: &Path) -> Result<Vec<PointResult>> {
     std::fs::write(&deck, &session.deck)?;
     // One file for both streams, so that messages stay in order
     let file = std::fs::File::create(&log)?;
-    // Line-buffered stdout, so that error lines on stderr stay beside their point
-    let status = Command::new("stdbuf")
-        .args(["-oL", "-eL", "ngspice", "-b", "deck.sp"])
+    // Line-buffered stdout, so that error lines on stderr stay beside their
+    // point. No init file is read (-n): every setting is in the deck.
+    let mut command = Command::new("stdbuf");
+    command
+        .args(["-oL", "-eL", "ngspice", "-n", "-b", "deck.sp"])
         .current_dir(folder)
         .env("OMP_NUM_THREADS", "1")
         .stdin(std::process::Stdio::null())
         .stdout(file.try_clone()?)
-        .stderr(file)
-        .status()
-        .context("cannot start ngspice")?;
+        .stderr(file);
+    // ngspice is killed when the worker thread that started it ends, so an
+    // interrupted run leaves no process behind in its run folders
+    let parent = std::process::id() as libc::pid_t;
+    unsafe {
+        command.pre_exec(move || {
+            if libc::prctl(libc::PR_SET_PDEATHSIG, libc::SIGKILL) != 0 {
+                return Err(std::io::Error::last_os_error());
+            }
+            if libc::getppid() != parent {
+                return Err(std::io::Error::other("the run ended before ngspice started"));
+            }
+            Ok(())
+        });
+    }
+    let status = command.status().context("cannot start ngspice")?;
     let text = String::from_utf8_lossy(&std::fs::read(&log)?).into_owned();
     let mut results = parse_log(&text, session.points, session.values);
     if !status.success() {
-        let why = format!("ngspice exited with {status}");
+        let why = match (status.signal(), status.code()) {
+            (Some(signal), _) => format!("ngspice was killed by signal {signal} ({})", signal_name(signal)),
+            (None, Some(code)) => format!("ngspice exited with status {code}"),
+            (None, None) => format!("ngspice ended with {status}"),
+        };
         for r in results.iter_mut() {
-            if r.is_ok() {
+            if r.is_ok() || r.as_ref().is_err_and(|e| e == NO_RESULT) {
                 *r = Err(why.clone());
             }
         }
@@ -136,17 +195,64 @@ pub struct Runner {
     pub jobs: usize,
     pub version: String,
     pub simulated: Mutex<usize>,
+    _lock: BuildLock,
 }
 
 impl Runner {
+    /// Holds the build folder for the run, and clears the run folders, so
+    /// that `runs/failed/` keeps only the failures of this run.
     pub fn new(build: &Path, jobs: usize) -> Result<Runner> {
+        let lock = BuildLock::take(build)?;
+        let runs = build.join("runs");
+        if runs.exists() {
+            std::fs::remove_dir_all(&runs).with_context(|| format!("cannot clear {}", runs.display()))?;
+        }
+        let cache = Cache::new(build.join("cache"))?;
+        cache.sweep()?;
         Ok(Runner {
-            runs: build.join("runs"),
-            cache: Cache::new(build.join("cache"))?,
+            runs,
+            cache,
             jobs: jobs.max(1),
             version: version()?,
             simulated: Mutex::new(0),
+            _lock: lock,
         })
+    }
+
+    /// One session's results: from the cache when its entry is whole,
+    /// otherwise simulated in `folder` and stored.
+    fn session(&self, session: &Session, folder: &Path, bar: &ProgressBar) -> Vec<PointResult> {
+        let key = Cache::key(&session.deck, &session.inputs, &self.version);
+        match self.cache.get(&key, session.points, session.values) {
+            Entry::Found(rows) => return session.checked(rows.into_iter().map(Ok).collect()),
+            Entry::Missing => {}
+            Entry::Damaged(why) => {
+                let path = self.cache.path(&key);
+                bar.suspend(|| {
+                    eprintln!(
+                        "cache entry {} of session {} is damaged ({why}); it is discarded and the session simulated again",
+                        path.display(),
+                        session.name
+                    )
+                });
+                let _ = std::fs::remove_file(&path);
+            }
+        }
+        *self.simulated.lock().unwrap() += session.points;
+        let results = run_one(session, folder).unwrap_or_else(|e| vec![Err(format!("{e:#}")); session.points]);
+        let results = session.checked(results);
+        if results.iter().all(|p| p.is_ok()) {
+            let rows: Vec<Vec<f64>> = results.iter().map(|p| p.clone().unwrap()).collect();
+            if let Err(e) = self.cache.put(&key, &rows) {
+                bar.suspend(|| eprintln!("warning: cache write failed: {e:#}"));
+            }
+        } else {
+            let keep = self.runs.join(format!("failed/{}", session.name));
+            let _ = std::fs::create_dir_all(&keep);
+            let _ = std::fs::copy(folder.join("deck.sp"), keep.join("deck.sp"));
+            let _ = std::fs::copy(folder.join("run.log"), keep.join("run.log"));
+        }
+        results
     }
 
     /// Runs the sessions on `jobs` workers, each in its own folder, and
@@ -175,28 +281,7 @@ impl Runner {
                     loop {
                         let Some(k) = queue.lock().unwrap().pop_front() else { break };
                         let session = &sessions[k];
-                        let key = Cache::key(&session.deck, &session.inputs, &self.version);
-                        let outcome = match self.cache.get(&key) {
-                            Some(rows) if rows.len() == session.points => rows.into_iter().map(Ok).collect(),
-                            _ => {
-                                *self.simulated.lock().unwrap() += session.points;
-                                let r = run_one(session, &folder).unwrap_or_else(|e| {
-                                    vec![Err(format!("{e:#}")); session.points]
-                                });
-                                if r.iter().all(|p| p.is_ok()) {
-                                    let rows: Vec<Vec<f64>> = r.iter().map(|p| p.clone().unwrap()).collect();
-                                    if let Err(e) = self.cache.put(&key, &rows) {
-                                        eprintln!("warning: cache write failed: {e:#}");
-                                    }
-                                } else {
-                                    let keep = self.runs.join(format!("failed/{}", session.name));
-                                    let _ = std::fs::create_dir_all(&keep);
-                                    let _ = std::fs::copy(folder.join("deck.sp"), keep.join("deck.sp"));
-                                    let _ = std::fs::copy(folder.join("run.log"), keep.join("run.log"));
-                                }
-                                r
-                            }
-                        };
+                        let outcome = self.session(session, &folder, bar);
                         bar.inc(session.points as u64);
                         results.lock().unwrap()[k] = Some(outcome);
                     }
@@ -266,6 +351,14 @@ mod tests {
         let r = parse_log("POINT 0\nRESULT 0 1e-11 nan?\n", 2, 2);
         assert!(r[0].is_err());
         assert!(r[1].as_ref().unwrap_err().contains("no result"));
+    }
+
+    #[test]
+    fn values_that_are_not_finite_fail() {
+        for line in ["RESULT 0 nan inf", "RESULT 0 1e-11 NaN", "RESULT 0 -inf 2e-11", "RESULT 0 1e-11 1e400"] {
+            let r = parse_log(&format!("POINT 0\n{line}\n"), 1, 2);
+            assert!(r[0].is_err(), "{line} gave {:?}", r[0]);
+        }
     }
 
     #[test]

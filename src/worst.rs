@@ -1,12 +1,18 @@
 /// Index of the slowest side state at one point: the largest delay.
-pub fn slowest(delays: &[f64]) -> usize {
+pub fn slowest(delays: &[f64]) -> anyhow::Result<usize> {
+    if delays.is_empty() {
+        anyhow::bail!("no side-state delay to pick from");
+    }
+    if let Some(bad) = delays.iter().find(|d| !d.is_finite()) {
+        anyhow::bail!("a side-state delay is {bad}, not a finite value");
+    }
     let mut best = 0;
     for (k, d) in delays.iter().enumerate() {
         if *d > delays[best] {
             best = k;
         }
     }
-    best
+    Ok(best)
 }
 
 /// Largest relative spread between side states at any point of a set of
@@ -35,15 +41,23 @@ mod tests {
 
     #[test]
     fn slowest_in_both_orders() {
-        assert_eq!(slowest(&[0.10, 0.12]), 1);
-        assert_eq!(slowest(&[0.12, 0.10]), 0);
-        assert_eq!(slowest(&[0.05, 0.12, 0.07]), 1);
+        assert_eq!(slowest(&[0.10, 0.12]).unwrap(), 1);
+        assert_eq!(slowest(&[0.12, 0.10]).unwrap(), 0);
+        assert_eq!(slowest(&[0.05, 0.12, 0.07]).unwrap(), 1);
     }
 
     #[test]
     fn slowest_with_negative_delays() {
-        assert_eq!(slowest(&[-0.02, -0.01]), 1);
-        assert_eq!(slowest(&[-0.01, -0.02]), 0);
+        assert_eq!(slowest(&[-0.02, -0.01]).unwrap(), 1);
+        assert_eq!(slowest(&[-0.01, -0.02]).unwrap(), 0);
+    }
+
+    #[test]
+    fn delays_that_are_not_finite_or_missing_fail() {
+        assert!(slowest(&[f64::NAN, 0.2, 0.1]).is_err());
+        assert!(slowest(&[0.2, 0.1, f64::NAN]).is_err());
+        assert!(slowest(&[0.2, f64::INFINITY]).is_err());
+        assert!(slowest(&[]).is_err());
     }
 
     #[test]

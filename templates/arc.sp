@@ -20,6 +20,17 @@ foreach i {{ indices }}
   * the load and the input edge are device parameters, so alter needs no reset
   alter cload = $&a_cl
   alter @vin[pwl] = [ 0 $&a_v0{% for k in levels %} $&a_tw{{ loop.index0 }} $&a_lv{{ loop.index0 }}{% endfor %} ]
+  * the edges that the function and sense give
+  if a_inup > 0
+    set in_edge = rise
+  else
+    set in_edge = fall
+  end
+  if a_up > 0
+    set out_edge = rise
+  else
+    set out_edge = fall
+  end
   echo "POINT $i"
 {% if fixed_step %}
   * reference run with a fixed maximum step
@@ -27,9 +38,9 @@ foreach i {{ indices }}
 {% else %}
   * coarse run for the window and the step
   tran $&a_cstep $&a_cstop 0 $&a_cstep
-  meas tran c_out when v(out)=$&a_vout cross=1
-  meas tran c_lo when v(out)=$&a_vlo cross=1
-  meas tran c_hi when v(out)=$&a_vhi cross=1
+  meas tran c_out when v(out)=$&a_vout $out_edge=1
+  meas tran c_lo when v(out)=$&a_vlo $out_edge=1
+  meas tran c_hi when v(out)=$&a_vhi $out_edge=1
   let f_tr = abs(c_hi - c_lo)
   let f_step = f_tr / {{ step_divisor }}
   let f_stop = c_out + {{ settle }} * f_tr
@@ -40,13 +51,17 @@ foreach i {{ indices }}
   * one edge, maximum step a fraction of the output transition
   tran $&f_step $&f_stop 0 $&f_step
 {% endif %}
-  meas tran f_in when v(in)=$&a_vin cross=1
-  meas tran f_out when v(out)=$&a_vout cross=1
-  meas tran f_lo when v(out)=$&a_vlo cross=1
-  meas tran f_hi when v(out)=$&a_vhi cross=1
+  meas tran f_in when v(in)=$&a_vin $in_edge=1
+  meas tran f_out when v(out)=$&a_vout $out_edge=1
+  meas tran f_lo when v(out)=$&a_vlo $out_edge=1
+  meas tran f_hi when v(out)=$&a_vhi $out_edge=1
   let r_delay = f_out - f_in
   let r_slew = abs(f_hi - f_lo) * {{ slew_scale }}
-  echo "RESULT $i $&r_delay $&r_slew"
+
+  * output levels before the edge and at the end of the run
+  let r_start = v(out)[0]
+  let r_end = v(out)[length(v(out)) - 1]
+  echo "RESULT $i $&r_delay $&r_slew $&r_start $&r_end"
 end
 quit
 .endc

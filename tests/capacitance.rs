@@ -44,7 +44,7 @@ fn nand2_pin_capacitance_agrees_with_ac() {
         values.join(" "),
         indices.join(" ")
     ));
-    let ac = vec![Session { name: "ac".into(), deck, points: biases.len(), values: 1, inputs: vec![] }];
+    let ac = vec![Session { name: "ac".into(), deck, points: biases.len(), values: 1, inputs: vec![], check: None }];
     let ac_results = runner.run("ac", &ac);
     let ac_rows = all_ok(&ac, &ac_results, &|_, _| String::new()).unwrap();
     let c: Vec<f64> = ac_rows[0].iter().map(|r| r[0]).collect();

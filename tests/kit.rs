@@ -126,3 +126,43 @@ fn garbled_cell_description_fails() {
     let e = format!("{:#}", CellDef::load(&dir, "missing").unwrap_err());
     assert!(e.contains("cannot read"), "{e}");
 }
+
+/// A private kit copy whose corner file is a link into another folder:
+/// ngspice resolves the corner's nested include from the link's own folder,
+/// and the hashed files must be the ones it reads.
+#[test]
+fn linked_corner_file_is_followed_as_ngspice_reads_it() {
+    let dir = std::env::temp_dir().join(format!("jdw-test-{}-linked", std::process::id()));
+    let _ = std::fs::remove_dir_all(&dir);
+    std::fs::create_dir_all(dir.join("real")).unwrap();
+    std::fs::create_dir_all(dir.join("kit")).unwrap();
+    std::fs::write(dir.join("real/corner.spice"), ".include \"nested.spice\"\n").unwrap();
+    std::fs::write(dir.join("real/nested.spice"), ".param pv=1\n").unwrap();
+    std::fs::write(dir.join("kit/nested.spice"), ".param pv=2\n").unwrap();
+    std::os::unix::fs::symlink("../real/corner.spice", dir.join("kit/corner.spice")).unwrap();
+    let cards = vec![format!(".include \"{}\"", dir.join("kit/corner.spice").display())];
+
+    // what ngspice reads: the resistor is pv kilohms
+    let deck = dir.join("deck.sp");
+    std::fs::write(
+        &deck,
+        format!(
+            "* linked corner\n{}\nR1 a 0 'pv*1k'\nV1 a 0 1\n.control\nop\nlet r = -1/i(v1)\necho \"RESULT $&r\"\nquit\n.endc\n.end\n",
+            cards[0]
+        ),
+    )
+    .unwrap();
+    let out = std::process::Command::new("ngspice").args(["-n", "-b"]).arg(&deck).output().unwrap();
+    let log = String::from_utf8_lossy(&out.stdout);
+    assert!(log.contains("RESULT 2000"), "{log}");
+
+    let files = kit::model_files(&cards).unwrap();
+    assert!(files.contains(&dir.join("kit/nested.spice")), "{files:?}");
+    let hashes = |files: &[PathBuf]| -> Vec<String> {
+        files.iter().map(|f| jointdelaywatch::cache::hash_file(f).unwrap()).collect()
+    };
+    let before = hashes(&files);
+    std::fs::write(dir.join("kit/nested.spice"), ".param pv=3\n").unwrap();
+    let after = hashes(&kit::model_files(&cards).unwrap());
+    assert_ne!(before, after, "a change to the nested file that ngspice reads left every hash alone");
+}

@@ -33,6 +33,7 @@ fn session(model: &std::path::Path, thresholds: &[f64]) -> Session {
         points: thresholds.len(),
         values: 1,
         inputs: vec![hash_file(model).unwrap()],
+        check: None,
     }
 }
 
@@ -67,4 +68,86 @@ fn failed_measure_makes_its_point_an_error() {
     // a session with a failed point is not cached
     let cached = std::fs::read_dir(dir.join("build/cache")).unwrap().count();
     assert_eq!(cached, 0);
+    // its deck and log are kept until the next run starts
+    let kept = dir.join("build/runs/failed/rc");
+    assert!(kept.join("deck.sp").is_file() && kept.join("run.log").is_file());
+    drop(runner);
+    Runner::new(&dir.join("build"), 1).unwrap();
+    assert!(!kept.exists(), "the failures of an earlier run were kept");
+}
+
+/// An RC step whose resistor has a temperature coefficient: at the default
+/// 27 C its 50% point lies at R C ln 2 after the step, as in rc_deck.
+fn temperature_deck(model: &std::path::Path) -> String {
+    format!(
+        "* rc step, temperature dependent\n.include \"{}\"\nV1 in 0 pwl(0 0 1p 0 2p 1)\nR1 in out 1k tc1=0.01\nC1 out 0 1p\n.control\necho \"POINT 0\"\ntran 1p 10n 0 5p\nmeas tran t_out when v(out)=0.5 cross=1\necho \"RESULT 0 $&t_out\"\nquit\n.endc\n.end\n",
+        model.display()
+    )
+}
+
+#[test]
+fn init_file_in_the_run_folder_is_not_read() {
+    let (dir, model, runner) = scratch("init");
+    let folder = dir.join("build/runs/w0");
+    std::fs::create_dir_all(&folder).unwrap();
+    std::fs::write(folder.join(".spiceinit"), "option temp=150\n").unwrap();
+    let mut s = session(&model, &[0.5]);
+    s.deck = temperature_deck(&model);
+    let out = runner.run("rc", &[s]);
+    let t = out[0][0].as_ref().unwrap()[0];
+    let by_hand = 1e3 * 1e-12 * 2f64.ln() + 1.5e-12;
+    assert!((t - by_hand).abs() / by_hand < 0.01, "{t} against {by_hand}: an init file changed the run");
+}
+
+#[test]
+fn ngspice_killed_by_a_signal_is_named() {
+    let (dir, model, runner) = scratch("signal");
+    // the script's parent is the shell that ngspice starts, whose parent is ngspice
+    let killer = dir.join("killer.sh");
+    std::fs::write(&killer, "kill -KILL $(ps -o ppid= -p $PPID)\n").unwrap();
+    let mut s = session(&model, &[0.5]);
+    s.deck = format!(
+        "* killed\n.include \"{}\"\nV1 in 0 1\nR1 in 0 1k\n.control\necho \"POINT 0\"\nshell sh {}\necho \"RESULT 0 1\"\nquit\n.endc\n.end\n",
+        model.display(),
+        killer.display()
+    );
+    let out = runner.run("rc", &[s]);
+    let e = out[0][0].as_ref().unwrap_err();
+    assert!(e.contains("signal 9") && e.contains("SIGKILL"), "{e}");
+}
+
+#[test]
+fn damaged_cache_entries_are_named_and_simulated_again() {
+    let (dir, model, runner) = scratch("entries");
+    let first = runner.run("rc", &[session(&model, &[0.5, 0.2])]);
+    let t: Vec<f64> = first[0].iter().map(|p| p.as_ref().unwrap()[0]).collect();
+    let entry = std::fs::read_dir(dir.join("build/cache")).unwrap().next().unwrap().unwrap().path();
+    let clean = std::fs::read(&entry).unwrap();
+
+    let damages: Vec<(&str, Vec<u8>)> = vec![
+        ("empty", Vec::new()),
+        ("cut by six bytes", clean[..clean.len() - 6].to_vec()),
+        ("not text", vec![0xff, 0xfe, 0x00, 0x41]),
+        ("a digit changed", {
+            let mut d = clean.clone();
+            let at = d.iter().position(|b| (b'1'..=b'8').contains(b)).unwrap();
+            d[at] += 1;
+            d
+        }),
+        ("a value past the last", {
+            let text = String::from_utf8(clean.clone()).unwrap();
+            text.replacen('\n', " 1e-9\n", 2).into_bytes()
+        }),
+    ];
+    let mut simulated = *runner.simulated.lock().unwrap();
+    for (what, bytes) in damages {
+        std::fs::write(&entry, &bytes).unwrap();
+        let again = runner.run("rc", &[session(&model, &[0.5, 0.2])]);
+        let values: Vec<f64> = again[0].iter().map(|p| p.as_ref().unwrap()[0]).collect();
+        assert_eq!(values, t, "{what}: a damaged entry gave values");
+        let now = *runner.simulated.lock().unwrap();
+        assert_eq!(now, simulated + 2, "{what}: the session was not simulated again");
+        simulated = now;
+        assert_eq!(std::fs::read(&entry).unwrap(), clean, "{what}: the entry was not written again");
+    }
 }

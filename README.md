@@ -39,6 +39,7 @@ The kit is read in place from `$PDK_ROOT/sky130A` (default `/opt/pdk`).
 | sha2 | cache keys and file hashes |
 | indicatif | progress of long runs |
 | anyhow | error messages |
+| libc | ends each ngspice process with the run that started it (`PR_SET_PDEATHSIG`), and names the signal that killed one |
 
 minijinja 2 is used because version 3 makes serde optional and the decks are rendered from serde structures.
 
@@ -47,14 +48,18 @@ minijinja 2 is used because version 3 makes serde optional and the decks are ren
 | command | does |
 |---|---|
 | `jointdelaywatch extract [--mode rc\|c] [CELL...]` | Magic extraction into `build/extracted/CELL.spice` |
-| `jointdelaywatch liberty CORNER [--jobs N] [--cells A,B]` | characterises and writes `build/lib/sky130_fd_sc_hd__CORNER.lib` |
+| `jointdelaywatch liberty CORNER [--jobs N] [--cells A,B]` | characterises and writes `build/lib/sky130_fd_sc_hd__CORNER.lib`; a run narrowed to fewer cells than the settings list writes `sky130_fd_sc_hd__CORNER.only-A-B.lib` instead |
 | `jointdelaywatch section SECTION` | prints a section of `sky130.lib.spice` as whole-path includes |
 | `jointdelaywatch header` | prints what is read from the kit's Liberty header |
 | `jointdelaywatch step-check CORNER --cells A,B` | compares the step control with a reference run at reltol 1e-6 and a 1 ps step |
 | `jointdelaywatch worst-check LIB` | fails when a when-less delay is below its slowest side state |
 | `jointdelaywatch pending [FILE]` | prints the pending list and fails when an accuracy figure stands on it |
 
-A failed point (an ngspice error line, a failed measure, a missing result) stops the run with the point named, and no Liberty is written. Decks and logs of failed sessions are kept in `build/runs/failed/`.
+A failed point stops the run with the point named, and no Liberty is written. A point fails on an ngspice error line, a failed measure, a missing result, a value that is not finite, an output slew that is not positive, or an output that does not start and end within 10% of the rails that its expected edge gives. Decks and logs of the failed sessions of the last run are kept in `build/runs/failed/`.
+
+One run at a time holds a build folder. A second `extract`, `liberty` or `step-check` on the same `--build` stops at once and names the run that holds it. ngspice runs with no init file (`-n`), and every ngspice process ends with the run that started it, even when that run is interrupted.
+
+A cache entry in `build/cache/` holds its point and value counts and the SHA-256 of its text. An entry that is short, garbled or does not match is named, discarded and simulated again.
 
 ## Layout
 
