@@ -26,7 +26,7 @@ jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions
      - A worst-delay fault caught on three cells needs ``fails = "arcs"``, and the copy then resimulates every arc of every corner on one core, about twice the main run's arcs time.
      - medium
      - Each fault is aimed at one cell or one command (``fails = "arcs:CELL/*"``), and the faults check has its own budget line.
-     - The worst-delay ``[[fault]]`` in ``signoff/ci.toml`` is aimed at o211ai_2 and took 28 s in the two-core CI run of ``doc/budget.md``. Because the library writes ``when`` groups for that cell, signoff's arcs check accepts a when-less delay of any side state, so the fault is caught by ``jointdelaywatch worst-check`` and the arcs catch stands in ``signoff/pending``.
+     - The worst-delay ``[[fault]]`` in ``signoff/ci.toml`` is aimed at o211ai_2 and its check took 21 s in the two-core CI run of ``doc/budget.md``. Because the library writes ``when`` groups for that cell, signoff's arcs check accepts a when-less delay of any side state, so the fault is caught by ``jointdelaywatch worst-check`` and the arcs catch stands in ``signoff/pending``.
    * - 4
      - A standard deviation from 1000 samples has a standard error of 2.24%, so a correct geometry misses a 3% window with probability 0.18 and nine geometries all pass with probability 0.17. The 97.7% point of 50 unpaired stage samples is uncertain by about 5% at 0.9 V against a 3% bound.
      - medium

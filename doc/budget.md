@@ -19,13 +19,15 @@ The load and the input edge of a point are changed with `alter`, which needs no 
 
 ## CI
 
+The figures below come from `.ci/run` on a clean clone of main at commit 8f50198, pinned to two cores.
+
 | stage of `make check` | 2 cores |
 |---|---|
-| test (Rust build from empty, with dependencies, and the tests) | 130 s |
-| liberty (extraction and characterisation) | 139 s |
-| signoff, with the worst-delay fault | 43 s |
-| map (Yosys and ABC on the 4-bit adder) | 6 s |
+| test (Rust build from empty, with dependencies, 121 s, and the tests, 32 s) | 153 s |
+| liberty (extraction and characterisation, 3344 points in 110.8 s) | 114 s |
+| signoff, with the worst-delay fault | 33 s |
+| map (Yosys and ABC on the 4-bit adder) | 4 s |
 | pending | 0 s |
-| whole `.ci/run` | 5 min 18 s |
+| whole `.ci/run` | 5 min 4 s |
 
-The fault's copy rebuilds the program and reruns `make liberty`, which reads every point from the copied cache (28 s in all). The line of 45 minutes leaves room for the four remaining cells, the 0.9 V corner and the bench tests of the next issues.
+The tests include `tests/damage.rs`, which characterises nand2_1 once in a scratch project and then damages copies of it, and two runs of it from an empty cache that are stopped after their first sessions. The fault's copy rebuilds the program and reruns `make liberty`, which reads every point from the copied cache (21 s for the faults check in that run). The line of 45 minutes leaves room for the four remaining cells, the 0.9 V corner and the bench tests of the next issues.
