@@ -66,7 +66,9 @@ enum Command {
 /// it never takes the place of the corner's whole library.
 fn narrowed(all: &[String], chosen: Option<Vec<String>>, corner: &str, note: &str) -> (Vec<String>, String, String) {
     let whole = format!("sky130_fd_sc_hd__{corner}.lib");
-    let Some(chosen) = chosen else { return (all.to_vec(), whole, note.to_string()) };
+    let Some(mut chosen) = chosen else { return (all.to_vec(), whole, note.to_string()) };
+    let mut seen = std::collections::HashSet::new();
+    chosen.retain(|c| seen.insert(c.clone()));
     let mut sorted_chosen = chosen.clone();
     sorted_chosen.sort();
     sorted_chosen.dedup();
