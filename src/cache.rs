@@ -16,6 +16,18 @@ pub fn hash_file(path: &Path) -> Result<String> {
     Ok(hash_text(&bytes))
 }
 
+/// Writes a file whole: to a name of its own in the same folder, then
+/// renamed, so that no reader ever sees half of it.
+pub fn write_whole(path: &Path, text: &str) -> Result<()> {
+    static WRITTEN: AtomicUsize = AtomicUsize::new(0);
+    let serial = WRITTEN.fetch_add(1, Ordering::Relaxed);
+    let name = path.file_name().map(|n| n.to_string_lossy().into_owned()).unwrap_or_default();
+    let tmp = path.with_file_name(format!("{name}.{}.{serial}.tmp", std::process::id()));
+    std::fs::write(&tmp, text).with_context(|| format!("cannot write {}", tmp.display()))?;
+    std::fs::rename(&tmp, path).with_context(|| format!("cannot write {}", path.display()))?;
+    Ok(())
+}
+
 const TITLE: &str = "jointdelaywatch cache entry";
 
 /// What a lookup found.
@@ -30,13 +42,12 @@ pub enum Entry {
 /// session's result depends on.
 pub struct Cache {
     pub dir: PathBuf,
-    written: AtomicUsize,
 }
 
 impl Cache {
     pub fn new(dir: PathBuf) -> Result<Cache> {
         std::fs::create_dir_all(&dir).with_context(|| format!("cannot make {}", dir.display()))?;
-        Ok(Cache { dir, written: AtomicUsize::new(0) })
+        Ok(Cache { dir })
     }
 
     /// Key of a session: the rendered deck, the hashes of every model file
@@ -73,13 +84,7 @@ impl Cache {
     }
 
     pub fn put(&self, key: &str, rows: &[Vec<f64>]) -> Result<()> {
-        let text = render(rows);
-        // A name of its own for each write, so that no reader sees half a file
-        let serial = self.written.fetch_add(1, Ordering::Relaxed);
-        let tmp = self.dir.join(format!("{key}.{}.{serial}.tmp", std::process::id()));
-        std::fs::write(&tmp, text).with_context(|| format!("cannot write {}", tmp.display()))?;
-        std::fs::rename(&tmp, self.path(key)).with_context(|| format!("cannot rename {}", tmp.display()))?;
-        Ok(())
+        write_whole(&self.path(key), &render(rows))
     }
 
     /// Removes what an interrupted run left half written.

@@ -122,15 +122,14 @@ fn simulate(
         let p = points[i];
         let arc = &work[*w].arc;
         let side = &arc.states[*state];
-        let edge = |rise: bool| if rise { "rise" } else { "fall" };
         format!(
             "{} {} to {}, side state {}, input {}, output {} expected, slew {} ns, load {} pF",
             nets[work[*w].cell].def.name,
             arc.related,
             arc.pin,
             if side.levels.is_empty() { "none".to_string() } else { side.when() },
-            edge(p.input_rise),
-            edge(p.input_rise == side.positive),
+            crate::measure::edge(p.input_rise),
+            crate::measure::edge(p.input_rise == side.positive),
             p.slew,
             p.load
         )

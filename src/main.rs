@@ -1,4 +1,4 @@
-use anyhow::{Context, Result};
+use anyhow::Result;
 use clap::{Parser, Subcommand};
 use jointdelaywatch::{extract, flow, kit, liberty, pending, settings::Settings};
 use std::path::PathBuf;
@@ -150,9 +150,7 @@ fn run() -> Result<()> {
             let dir = cli.build.join("lib");
             std::fs::create_dir_all(&dir)?;
             let path = dir.join(file);
-            let tmp = dir.join(format!(".{}.tmp", std::process::id()));
-            std::fs::write(&tmp, text).with_context(|| format!("cannot write {}", tmp.display()))?;
-            std::fs::rename(&tmp, &path).with_context(|| format!("cannot write {}", path.display()))?;
+            jointdelaywatch::cache::write_whole(&path, &text)?;
             eprintln!(
                 "wrote {} ({} cells, {} points simulated, {:.1} s on {} workers)",
                 path.display(),

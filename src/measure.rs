@@ -21,7 +21,7 @@ const CHUNK: usize = 40;
 /// Output levels before and after an edge lie this close to their rails, as a share of the supply.
 pub const RAIL_SHARE: f64 = 0.1;
 
-fn edge(rise: bool) -> &'static str {
+pub fn edge(rise: bool) -> &'static str {
     if rise { "rise" } else { "fall" }
 }
 
