@@ -26,8 +26,17 @@ pub struct CellResult {
     pub name: String,
     pub area: f64,
     pub inputs: Vec<(String, f64, f64)>,
-    pub outputs: Vec<(String, String, f64)>,
+    pub outputs: Vec<OutputPin>,
     pub arcs: Vec<ArcTables>,
+}
+
+pub struct OutputPin {
+    pub name: String,
+    pub function: String,
+    /// The last load index of the pin's arcs, in pF
+    pub max_capacitance: f64,
+    /// The last slew index of the pin's arcs, in ns
+    pub max_transition: f64,
 }
 
 type Key = (usize, bool, u64, u64);
@@ -332,12 +341,13 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<(Header, Vec<
             .outputs
             .iter()
             .map(|o| {
-                let max_cap = work
-                    .iter()
-                    .filter(|w| w.cell == c && w.arc.pin == o.name)
-                    .map(|w| *w.index_2.last().unwrap())
-                    .fold(0.0, f64::max);
-                (o.name.clone(), o.function.clone(), max_cap)
+                let arcs = || work.iter().filter(|w| w.cell == c && w.arc.pin == o.name);
+                OutputPin {
+                    name: o.name.clone(),
+                    function: o.function.clone(),
+                    max_capacitance: arcs().map(|w| *w.index_2.last().unwrap()).fold(0.0, f64::max),
+                    max_transition: arcs().map(|w| *w.index_1.last().unwrap()).fold(0.0, f64::max),
+                }
             })
             .collect();
         cells.push(CellResult {

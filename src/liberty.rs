@@ -58,9 +58,11 @@ fn finite(cell: &CellResult) -> anyhow::Result<()> {
             }
         }
     }
-    for (pin, _, max_cap) in &cell.outputs {
-        if !max_cap.is_finite() {
-            return fail(format!("max_capacitance of {pin}"), *max_cap);
+    for pin in &cell.outputs {
+        for (what, x) in [("max_capacitance", pin.max_capacitance), ("max_transition", pin.max_transition)] {
+            if !x.is_finite() {
+                return fail(format!("{what} of {}", pin.name), x);
+            }
         }
     }
     for arc in &cell.arcs {
@@ -159,10 +161,20 @@ pub fn write(header: &Header, corner: &Corner, cells: &[CellResult], note: &str)
     Ok(out)
 }
 
+/// The cell's name less its drive strength: sky130_fd_sc_hd__clkinv_8 is
+/// sky130_fd_sc_hd__clkinv.
+pub fn footprint(cell: &str) -> &str {
+    match cell.rsplit_once('_') {
+        Some((stem, drive)) if !drive.is_empty() && drive.bytes().all(|b| b.is_ascii_digit()) => stem,
+        _ => cell,
+    }
+}
+
 fn write_cell(out: &mut String, header: &Header, cell: &CellResult) {
     let _ = writeln!(out);
     let _ = writeln!(out, "    cell (\"{}\") {{", cell.name);
     let _ = writeln!(out, "        area : {};", num(cell.area));
+    let _ = writeln!(out, "        cell_footprint : \"{}\";", footprint(&cell.name));
     for (pin, kind, bias) in [
         ("VGND", "primary_ground", Some("VNB")),
         ("VNB", "pwell", None),
@@ -187,6 +199,10 @@ fn write_cell(out: &mut String, header: &Header, cell: &CellResult) {
         let _ = writeln!(out, "        pin (\"{pin}\") {{");
         let _ = writeln!(out, "            capacitance : {};", num(0.5 * (rise + fall)));
         let _ = writeln!(out, "            direction : \"input\";");
+        if let Some(name) = &header.waveform.name {
+            let _ = writeln!(out, "            driver_waveform_fall : \"{name}\";");
+            let _ = writeln!(out, "            driver_waveform_rise : \"{name}\";");
+        }
         let _ = writeln!(out, "            fall_capacitance : {};", num(*fall));
         let _ = writeln!(out, "            max_transition : {max_transition};");
         let _ = writeln!(out, "            related_ground_pin : \"VGND\";");
@@ -194,11 +210,13 @@ fn write_cell(out: &mut String, header: &Header, cell: &CellResult) {
         let _ = writeln!(out, "            rise_capacitance : {};", num(*rise));
         let _ = writeln!(out, "        }}");
     }
-    for (pin, function, max_cap) in &cell.outputs {
+    for output in &cell.outputs {
+        let pin = &output.name;
         let _ = writeln!(out, "        pin (\"{pin}\") {{");
         let _ = writeln!(out, "            direction : \"output\";");
-        let _ = writeln!(out, "            function : \"({function})\";");
-        let _ = writeln!(out, "            max_capacitance : {};", num(*max_cap));
+        let _ = writeln!(out, "            function : \"({})\";", output.function);
+        let _ = writeln!(out, "            max_capacitance : {};", num(output.max_capacitance));
+        let _ = writeln!(out, "            max_transition : {};", num(output.max_transition));
         let _ = writeln!(out, "            power_down_function : \"(!VPWR + VGND)\";");
         let _ = writeln!(out, "            related_ground_pin : \"VGND\";");
         let _ = writeln!(out, "            related_power_pin : \"VPWR\";");

@@ -1,5 +1,5 @@
 use jointdelaywatch::cells::Sense;
-use jointdelaywatch::flow::{ArcTables, CellResult};
+use jointdelaywatch::flow::{ArcTables, CellResult, OutputPin};
 use jointdelaywatch::grid::Table;
 use jointdelaywatch::kit::{Header, Kit};
 use jointdelaywatch::liberty;
@@ -17,7 +17,7 @@ fn cell(delay: f64, capacitance: f64) -> CellResult {
         name: "sky130_fd_sc_hd__clkinv_8".into(),
         area: 16.2656,
         inputs: vec![("A".into(), capacitance, 0.0221)],
-        outputs: vec![("Y".into(), "!A".into(), 0.01)],
+        outputs: vec![OutputPin { name: "Y".into(), function: "!A".into(), max_capacitance: 0.01, max_transition: 0.5 }],
         arcs: vec![ArcTables {
             related: "A".into(),
             pin: "Y".into(),
@@ -46,4 +46,25 @@ fn values_that_are_not_finite_are_refused() {
     }
     let e = format!("{:#}", write(&[cell(f64::NAN, 0.0222)]).unwrap_err());
     assert!(e.contains("A to Y cell_rise"), "{e}");
+}
+
+#[test]
+fn footprint_drops_the_drive_strength_only() {
+    assert_eq!(liberty::footprint("sky130_fd_sc_hd__clkinv_8"), "sky130_fd_sc_hd__clkinv");
+    assert_eq!(liberty::footprint("sky130_fd_sc_hd__o211ai_2"), "sky130_fd_sc_hd__o211ai");
+    assert_eq!(liberty::footprint("sky130_fd_sc_hd__fa_2"), "sky130_fd_sc_hd__fa");
+    assert_eq!(liberty::footprint("sky130_fd_sc_hd__buf_"), "sky130_fd_sc_hd__buf_");
+    assert_eq!(liberty::footprint("inverter"), "inverter");
+}
+
+#[test]
+fn output_limits_and_input_waveforms_are_written() {
+    let text = write(&[cell(0.012, 0.0222)]).unwrap();
+    assert!(text.contains("cell_footprint : \"sky130_fd_sc_hd__clkinv\";"), "{text}");
+    let output = text.split("pin (\"Y\")").nth(1).unwrap();
+    assert!(output.contains("max_transition : 0.5000000000;"), "{output}");
+    assert!(output.contains("max_capacitance : 0.0100000000;"), "{output}");
+    let input = text.split("pin (\"A\")").nth(1).unwrap().split("pin (\"Y\")").next().unwrap();
+    assert!(input.contains("driver_waveform_rise : \"ramp\";"), "{input}");
+    assert!(input.contains("driver_waveform_fall : \"ramp\";"), "{input}");
 }
