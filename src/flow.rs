@@ -154,52 +154,132 @@ fn simulate(
     Ok(())
 }
 
-fn refine(runner: &Runner, setup: &Setup, nets: &[CellNet], work: &mut [ArcWork], refine: &Refine) -> Result<usize> {
+/// A refinement midpoint that linear interpolation still misses when the
+/// depth limit is reached.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Miss {
+    pub cell: String,
+    pub related: String,
+    pub pin: String,
+    pub when: String,
+    pub table: &'static str,
+    pub slew: f64,
+    pub load: f64,
+    pub simulated: f64,
+    pub interpolated: f64,
+}
+
+impl Miss {
+    pub fn line(&self) -> String {
+        format!(
+            "{} {} to {}{} {} at slew {} ns, load {} pF: table {:.2} ps, ngspice {:.2} ps ({:+.2}%)",
+            self.cell,
+            self.related,
+            self.pin,
+            if self.when.is_empty() { String::new() } else { format!(" when {}", self.when) },
+            self.table,
+            self.slew,
+            self.load,
+            self.interpolated * 1e3,
+            self.simulated * 1e3,
+            100.0 * (self.interpolated - self.simulated) / self.simulated
+        )
+    }
+}
+
+/// Simulates the midpoints of each arc's pending intervals and returns, a
+/// work item, the midpoints that interpolation misses with their tables.
+fn probe(
+    runner: &Runner,
+    setup: &Setup,
+    nets: &[CellNet],
+    work: &mut [ArcWork],
+    pending: &[(Vec<usize>, Vec<usize>)],
+    refine: &Refine,
+    label: &str,
+) -> Result<Vec<Vec<(crate::grid::Midpoint, Miss)>>> {
+    let candidates: Vec<Vec<crate::grid::Midpoint>> = work
+        .iter()
+        .zip(pending)
+        .map(|(w, (p1, p2))| midpoints(&w.index_1, &w.index_2, p1, p2))
+        .collect();
+    let mut requests = Vec::new();
+    for (w, list) in candidates.iter().enumerate() {
+        for state in 0..work[w].arc.states.len() {
+            let mut points = Vec::new();
+            for m in list {
+                for rise in [true, false] {
+                    points.push(ArcPoint { slew: m.slew, load: m.load, input_rise: rise });
+                }
+            }
+            if !points.is_empty() {
+                requests.push((w, state, points));
+            }
+        }
+    }
+    simulate(runner, setup, nets, work, requests, label)?;
+
+    let ns = refine.ps * 1e-3;
+    let mut found = Vec::new();
+    for (w, list) in candidates.iter().enumerate() {
+        let arc_work = &work[w];
+        let mut misses_here = Vec::new();
+        for state in 0..arc_work.arc.states.len() {
+            let side = &arc_work.arc.states[state];
+            for rise in [true, false] {
+                let output_rise = rise == side.positive;
+                let (delay, slew) = arc_work.tables(state, rise);
+                for m in list {
+                    let (d, s) = arc_work.results[&ArcWork::key(state, rise, m.slew, m.load)];
+                    let checks = [
+                        (if output_rise { "cell_rise" } else { "cell_fall" }, d, delay.interpolate(m.slew, m.load)),
+                        (if output_rise { "rise_transition" } else { "fall_transition" }, s, slew.interpolate(m.slew, m.load)),
+                    ];
+                    for (table, simulated, interpolated) in checks {
+                        if misses(simulated, interpolated, refine.percent, ns) {
+                            misses_here.push((
+                                *m,
+                                Miss {
+                                    cell: nets[arc_work.cell].def.name.clone(),
+                                    related: arc_work.arc.related.clone(),
+                                    pin: arc_work.arc.pin.clone(),
+                                    when: side.when(),
+                                    table,
+                                    slew: m.slew,
+                                    load: m.load,
+                                    simulated,
+                                    interpolated,
+                                },
+                            ));
+                        }
+                    }
+                }
+            }
+        }
+        found.push(misses_here);
+    }
+    Ok(found)
+}
+
+/// Adds index points where interpolation misses a midpoint, to the depth of
+/// the settings, and then probes the intervals made at the last depth once
+/// more. Returns the index points added and the misses that the depth limit
+/// leaves.
+fn refine(runner: &Runner, setup: &Setup, nets: &[CellNet], work: &mut [ArcWork], refine: &Refine) -> Result<(usize, Vec<Miss>)> {
     let mut pending: Vec<(Vec<usize>, Vec<usize>)> = work
         .iter()
         .map(|w| ((0..w.index_1.len() - 1).collect(), (0..w.index_2.len() - 1).collect()))
         .collect();
     let mut added = 0;
     for depth in 0..refine.depth {
-        let candidates: Vec<Vec<crate::grid::Midpoint>> = work
-            .iter()
-            .zip(&pending)
-            .map(|(w, (p1, p2))| midpoints(&w.index_1, &w.index_2, p1, p2))
-            .collect();
-        let mut requests = Vec::new();
-        for (w, list) in candidates.iter().enumerate() {
-            for state in 0..work[w].arc.states.len() {
-                let mut points = Vec::new();
-                for m in list {
-                    for rise in [true, false] {
-                        points.push(ArcPoint { slew: m.slew, load: m.load, input_rise: rise });
-                    }
-                }
-                if !points.is_empty() {
-                    requests.push((w, state, points));
-                }
-            }
-        }
-        simulate(runner, setup, nets, work, requests, &format!("refine {}", depth + 1))?;
-
-        let ns = refine.ps * 1e-3;
-        for (w, list) in candidates.iter().enumerate() {
+        let found = probe(runner, setup, nets, work, &pending, refine, &format!("refine {}", depth + 1))?;
+        for (w, misses_here) in found.into_iter().enumerate() {
             let mut insert_1 = Vec::new();
             let mut insert_2 = Vec::new();
-            for state in 0..work[w].arc.states.len() {
-                for rise in [true, false] {
-                    let (delay, slew) = work[w].tables(state, rise);
-                    for m in list {
-                        let (d, s) = work[w].results[&ArcWork::key(state, rise, m.slew, m.load)];
-                        let miss = misses(d, delay.interpolate(m.slew, m.load), refine.percent, ns)
-                            || misses(s, slew.interpolate(m.slew, m.load), refine.percent, ns);
-                        if miss {
-                            let list = if m.axis == 1 { &mut insert_1 } else { &mut insert_2 };
-                            if !list.contains(&m.interval) {
-                                list.push(m.interval);
-                            }
-                        }
-                    }
+            for (m, _) in misses_here {
+                let list = if m.axis == 1 { &mut insert_1 } else { &mut insert_2 };
+                if !list.contains(&m.interval) {
+                    list.push(m.interval);
                 }
             }
             pending[w] = (split(&mut work[w].index_1, insert_1), split(&mut work[w].index_2, insert_2));
@@ -213,7 +293,11 @@ fn refine(runner: &Runner, setup: &Setup, nets: &[CellNet], work: &mut [ArcWork]
         }
         simulate(runner, setup, nets, work, requests, &format!("grid {}", depth + 1))?;
     }
-    Ok(added)
+
+    // intervals made at the last depth are probed once more and not split
+    let found = probe(runner, setup, nets, work, &pending, refine, "last depth")?;
+    let left: Vec<Miss> = found.into_iter().flatten().map(|(_, miss)| miss).collect();
+    Ok((added, left))
 }
 
 /// Inserts the midpoints of the given intervals and returns the new
@@ -272,7 +356,20 @@ pub fn cell_net(root: &Path, build: &Path, name: &str) -> Result<CellNet> {
     Ok(CellNet { def, netlist, netlist_hash, ports })
 }
 
-pub fn characterise(settings: &Settings, opts: &Options) -> Result<(Header, Vec<CellResult>, usize)> {
+/// What a characterisation run gives: the cells and the facts of its summary.
+pub struct Characterised {
+    pub header: Header,
+    pub cells: Vec<CellResult>,
+    pub simulated: usize,
+    /// Index points that refinement added
+    pub added: usize,
+    /// Midpoints that the depth limit of refinement leaves missed
+    pub misses: Vec<Miss>,
+    /// Cell, pin, input slew (ns) and output load (pF) of each capacitance
+    pub capacitance_points: Vec<(String, String, f64, f64)>,
+}
+
+pub fn characterise(settings: &Settings, opts: &Options) -> Result<Characterised> {
     let (kit, setup) = setup(settings, opts.root, opts.corner)?;
     let header = setup.header.clone();
     let names = opts.cells.clone().unwrap_or_else(|| settings.cells.clone());
@@ -293,14 +390,15 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<(Header, Vec<
     // Pin capacitance, one session a pin
     let mut cap_sessions = Vec::new();
     let mut cap_owner = Vec::new();
+    let mut capacitance_points = Vec::new();
     for (c, net) in nets.iter().enumerate() {
         for pin in &net.def.inputs {
-            let arc = work
-                .iter()
-                .find(|w| w.cell == c && &w.arc.related == pin)
-                .map(|w| &w.arc);
-            let Some(arc) = arc else { bail!("cell {}: input {pin} reaches no output", net.def.name) };
-            cap_sessions.push(setup.capacitance_session(net, arc)?);
+            let Some(first) = work.iter().find(|w| w.cell == c && &w.arc.related == pin) else {
+                bail!("cell {}: input {pin} reaches no output", net.def.name)
+            };
+            let (slew, load) = capacitance_point(&first.index_1, &first.index_2);
+            cap_sessions.push(setup.capacitance_session(net, &first.arc, 0, slew, load)?);
+            capacitance_points.push((net.def.name.clone(), pin.clone(), slew, load));
             cap_owner.push((c, pin.clone()));
         }
     }
@@ -313,8 +411,11 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<(Header, Vec<
         .flat_map(|(w, a)| a.missing_grid().into_iter().map(move |(s, p)| (w, s, p)))
         .collect();
     simulate(&runner, &setup, &nets, &mut work, requests, "grid")?;
-    let added = refine(&runner, &setup, &nets, &mut work, &settings.refine)?;
+    let (added, misses) = refine(&runner, &setup, &nets, &mut work, &settings.refine)?;
     eprintln!("refinement added {added} index points");
+    for miss in &misses {
+        eprintln!("refinement miss left by the depth limit: {}", miss.line());
+    }
 
     let mut cells = Vec::new();
     for (c, net) in nets.iter().enumerate() {
@@ -359,7 +460,32 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<(Header, Vec<
         });
     }
     let simulated = *runner.simulated.lock().unwrap();
-    Ok((header, cells, simulated))
+    Ok(Characterised { header, cells, simulated, added, misses, capacitance_points })
+}
+
+/// The text of a run's summary.
+pub fn summary(run: &Characterised, library: &Path, seconds: f64, jobs: usize) -> String {
+    let mut out = format!(
+        "library {}\ncells {}\npoints simulated {}\nwall time {seconds:.1} s on {jobs} workers\nindex points added by refinement {}\n",
+        library.display(),
+        run.cells.len(),
+        run.simulated,
+        run.added
+    );
+    out.push_str(&format!("refinement misses left by the depth limit {}\n", run.misses.len()));
+    for miss in &run.misses {
+        out.push_str(&format!("  {}\n", miss.line()));
+    }
+    for (cell, pin, slew, load) in &run.capacitance_points {
+        out.push_str(&format!("capacitance of {cell} {pin} at slew {slew} ns, load {load} pF\n"));
+    }
+    out
+}
+
+/// The input slew and output load at which a pin's capacitance is taken:
+/// the middle entries of its first arc's kit index.
+pub fn capacitance_point(index_1: &[f64], index_2: &[f64]) -> (f64, f64) {
+    (index_1[index_1.len() / 2], index_2[index_2.len() / 2])
 }
 
 /// The when-less tables: at each point, the delay of the slowest side state
@@ -382,9 +508,30 @@ pub fn slowest_tables(states: &[(String, Tables)]) -> Result<Tables> {
     Ok(out)
 }
 
+/// Largest error of the step control against its reference, in percent.
+pub const STEP_BOUND_PERCENT: f64 = 1.0;
+
+/// Fails when a cell's worst step-control error is past the bound, naming
+/// every such cell.
+pub fn step_verdict(worsts: &[(String, f64)], bound_percent: f64) -> Result<()> {
+    if worsts.is_empty() {
+        bail!("step-check compared no point");
+    }
+    let past: Vec<String> = worsts
+        .iter()
+        .filter(|(_, e)| !e.is_finite() || e.abs() > bound_percent)
+        .map(|(cell, e)| format!("{cell} {e:.2}%"))
+        .collect();
+    if !past.is_empty() {
+        bail!("step control misses its reference by more than {bound_percent}%: {}", past.join(", "));
+    }
+    Ok(())
+}
+
 /// Runs the four corner points of each arc's grid, both input edges, with
 /// the bench's step control and with a reference of reltol 1e-6 and a fixed
-/// 1 ps maximum step, and prints the worst relative error per cell.
+/// 1 ps maximum step, prints the error of each point, and fails when a
+/// cell's worst error is past STEP_BOUND_PERCENT.
 pub fn step_check(settings: &Settings, root: &Path, build: &Path, corner: &str, cells: &[String], jobs: usize) -> Result<()> {
     let (_, ours) = setup(settings, root, corner)?;
     let (_, mut reference) = setup(settings, root, corner)?;
@@ -397,6 +544,7 @@ pub fn step_check(settings: &Settings, root: &Path, build: &Path, corner: &str, 
     for name in cells {
         let net = cell_net(root, build, name)?;
         let mut worst: f64 = 0.0;
+        let mut compared = 0;
         for arc in net.def.arcs()? {
             let (slews, loads) = ours.header.arc_grid(name, &arc.related, &arc.pin)?;
             let mut points = Vec::new();
@@ -414,7 +562,11 @@ pub fn step_check(settings: &Settings, root: &Path, build: &Path, corner: &str, 
             let b = all_ok(&refs, &runner.run("reference", &refs), &describe)?;
             for ((p, x), y) in points.iter().zip(a.concat()).zip(b.concat()) {
                 let errors = [100.0 * (x[0] - y[0]) / y[0], 100.0 * (x[1] - y[1]) / y[1]];
+                if errors.iter().any(|e| !e.is_finite()) {
+                    bail!("{name} {} to {}: step-check error is not finite at {p:?}", arc.related, arc.pin);
+                }
                 worst = errors.iter().fold(worst, |w, e| w.max(e.abs()));
+                compared += 1;
                 println!(
                     "| {} | {} to {} | {} | {} | {} | {:.2} | {:.2} | {:.2} | {:.2} | {:.2} | {:.2} |",
                     name.trim_start_matches("sky130_fd_sc_hd__"),
@@ -432,12 +584,15 @@ pub fn step_check(settings: &Settings, root: &Path, build: &Path, corner: &str, 
                 );
             }
         }
-        worsts.push(format!("{name}: worst error {worst:.2}%"));
+        if compared == 0 {
+            bail!("{name}: step-check compared no point");
+        }
+        worsts.push((name.clone(), worst));
     }
-    for line in worsts {
-        println!("\n{line}");
+    for (name, worst) in &worsts {
+        println!("\n{name}: worst error {worst:.2}%");
     }
-    Ok(())
+    step_verdict(&worsts, STEP_BOUND_PERCENT)
 }
 
 #[cfg(test)]
@@ -489,6 +644,25 @@ mod tests {
         assert_eq!(t[1].values[0][0], 0.011, "cell_fall from the rising input");
         assert_eq!(t[2].values[0][0], 0.022, "rise_transition from the falling input");
         assert_eq!(t[3].values[0][0], 0.021);
+    }
+
+    #[test]
+    fn step_error_just_past_the_bound_fails() {
+        let cells = |a: f64, b: f64| vec![("clkinv_8".to_string(), a), ("nand2_1".to_string(), b)];
+        assert!(step_verdict(&cells(0.30, 0.999), 1.0).is_ok());
+        assert!(step_verdict(&cells(0.30, -0.999), 1.0).is_ok());
+        for (a, b) in [(0.30, 1.001), (1.001, 0.30), (0.30, -1.001)] {
+            let e = step_verdict(&cells(a, b), 1.0).unwrap_err().to_string();
+            assert!(e.contains("1.00%"), "{e}");
+        }
+        let e = step_verdict(&cells(1.5, 2.5), 1.0).unwrap_err().to_string();
+        assert!(e.contains("clkinv_8 1.50%") && e.contains("nand2_1 2.50%"), "{e}");
+    }
+
+    #[test]
+    fn step_errors_missing_or_not_finite_fail() {
+        assert!(step_verdict(&[], 1.0).is_err());
+        assert!(step_verdict(&[("buf_1".to_string(), f64::NAN)], 1.0).is_err());
     }
 
     #[test]

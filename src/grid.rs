@@ -35,11 +35,11 @@ impl Table {
 }
 
 /// Midpoints that refinement simulates: every interval of each axis, at the
-/// middle and last entries of the other axis.
+/// first, middle and last entries of the other axis.
 pub fn midpoints(index_1: &[f64], index_2: &[f64], only_1: &[usize], only_2: &[usize]) -> Vec<Midpoint> {
     let mut out = Vec::new();
     let lines = |index: &[f64]| {
-        let mut v = vec![index.len() / 2, index.len() - 1];
+        let mut v = vec![0, index.len() / 2, index.len() - 1];
         v.dedup();
         v
     };
@@ -110,6 +110,28 @@ mod tests {
     }
 
     #[test]
+    fn off_grid_unequal_fractions_in_the_last_interval() {
+        let t = table();
+        // a fifth into the last slew interval, seven tenths into the last load interval
+        let (u, v): (f64, f64) = (0.2, 0.7);
+        let slew = 0.1 + u * 0.9;
+        let load = 0.01 + v * 0.09;
+        let low = 5.0 + v * (11.0 - 5.0);
+        let high = 17.0 + v * (29.0 - 17.0);
+        let by_hand = low + u * (high - low);
+        assert!((by_hand - 12.44).abs() < 1e-9);
+        assert!((t.interpolate(slew, load) - by_hand).abs() < 1e-12);
+
+        // the same point on the transposed table gives another value
+        let transposed = Table {
+            index_1: t.index_1.clone(),
+            index_2: t.index_2.clone(),
+            values: (0..3).map(|j| (0..3).map(|i| t.values[i][j]).collect()).collect(),
+        };
+        assert!((transposed.interpolate(slew, load) - by_hand).abs() > 0.5);
+    }
+
+    #[test]
     fn extrapolates_past_last_point() {
         let t = table();
         // past the last load: the last interval's slope continues
@@ -127,12 +149,26 @@ mod tests {
     }
 
     #[test]
-    fn midpoints_on_middle_and_last_lines() {
+    fn midpoints_on_first_middle_and_last_lines() {
         let m = midpoints(&[1.0, 2.0, 4.0], &[10.0, 20.0, 40.0], &[1], &[0]);
-        assert_eq!(m.len(), 4);
-        assert_eq!((m[0].slew, m[0].load), (3.0, 20.0));
-        assert_eq!((m[1].slew, m[1].load), (3.0, 40.0));
-        assert_eq!((m[2].slew, m[2].load), (2.0, 15.0));
-        assert_eq!((m[3].slew, m[3].load), (4.0, 15.0));
+        let points: Vec<(u8, usize, f64, f64)> = m.iter().map(|p| (p.axis, p.interval, p.slew, p.load)).collect();
+        assert_eq!(
+            points,
+            vec![
+                (1, 1, 3.0, 10.0),
+                (1, 1, 3.0, 20.0),
+                (1, 1, 3.0, 40.0),
+                (2, 0, 1.0, 15.0),
+                (2, 0, 2.0, 15.0),
+                (2, 0, 4.0, 15.0),
+            ]
+        );
+    }
+
+    #[test]
+    fn midpoints_of_a_two_point_axis_take_each_line_once() {
+        let m = midpoints(&[1.0, 2.0], &[10.0, 20.0], &[0], &[]);
+        let loads: Vec<f64> = m.iter().map(|p| p.load).collect();
+        assert_eq!(loads, vec![10.0, 20.0]);
     }
 }

@@ -133,8 +133,9 @@ fn run() -> Result<()> {
             settings.corner(&corner)?;
             let (cells, file, note) = narrowed(&settings.cells, cells, &corner, &note);
             let opts = flow::Options { root: &root, build: &cli.build, corner: &corner, jobs, cells: Some(cells) };
-            let (header, cells, simulated) = flow::characterise(&settings, &opts)?;
-            for cell in &cells {
+            let run = flow::characterise(&settings, &opts)?;
+            let cells = &run.cells;
+            for cell in cells {
                 for arc in cell.arcs.iter().filter(|a| a.states.len() > 1) {
                     eprintln!(
                         "side states of {} {} to {}: {} states, largest spread {:.1}%",
@@ -146,18 +147,23 @@ fn run() -> Result<()> {
                     );
                 }
             }
-            let text = liberty::write(&header, settings.corner(&corner)?, &cells, &note)?;
+            let text = liberty::write(&run.header, settings.corner(&corner)?, cells, &note)?;
             let dir = cli.build.join("lib");
             std::fs::create_dir_all(&dir)?;
             let path = dir.join(file);
             jointdelaywatch::cache::write_whole(&path, &text)?;
+            let summary = flow::summary(&run, &path, started.elapsed().as_secs_f64(), jobs);
+            let summary_path = cli.build.join("runs/summary.txt");
+            jointdelaywatch::cache::write_whole(&summary_path, &summary)?;
             eprintln!(
-                "wrote {} ({} cells, {} points simulated, {:.1} s on {} workers)",
+                "wrote {} ({} cells, {} points simulated, {} refinement misses left, {:.1} s on {} workers); summary in {}",
                 path.display(),
                 cells.len(),
-                simulated,
+                run.simulated,
+                run.misses.len(),
                 started.elapsed().as_secs_f64(),
-                jobs
+                jobs,
+                summary_path.display()
             );
         }
         Command::StepCheck { corner, cells, jobs } => {

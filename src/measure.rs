@@ -16,6 +16,8 @@ pub const SETTLE: f64 = 3.0;
 const START: f64 = 50e-12;
 /// The coarse run's maximum step is its window over this.
 const COARSE_STEPS: f64 = 100.0;
+/// The capacitance run's maximum step is the input edge over this.
+const CAPACITANCE_STEPS: f64 = 400.0;
 /// Points in one ngspice session.
 const CHUNK: usize = 40;
 /// Output levels before and after an edge lie this close to their rails, as a share of the supply.
@@ -50,12 +52,19 @@ pub fn check_arc(values: &[f64], vdd: f64, output_rise: bool) -> Result<(), Stri
     Ok(())
 }
 
-/// Checks one pin capacitance: finite and positive.
-pub fn check_capacitance(values: &[f64]) -> Result<(), String> {
-    match values {
-        [c] if c.is_finite() && *c > 0.0 => Ok(()),
-        _ => Err(format!("pin capacitance {values:?} is not one finite positive value")),
+/// Checks one pin capacitance: finite and positive, with the output at
+/// the rail that the side state gives before the edge.
+pub fn check_capacitance(values: &[f64], output_start: f64, vdd: f64) -> Result<(), String> {
+    let [capacitance, start] = values else {
+        return Err(format!("{} values where 2 were expected", values.len()));
+    };
+    if !capacitance.is_finite() || *capacitance <= 0.0 {
+        return Err(format!("pin capacitance {capacitance} F is not a finite positive value"));
     }
+    if !start.is_finite() || (start - output_start).abs() > RAIL_SHARE * vdd {
+        return Err(format!("output expected at {output_start} V before the input edge, but it starts at {start:.4} V"));
+    }
+    Ok(())
 }
 
 /// What every deck of a corner shares.
@@ -229,30 +238,47 @@ impl Setup {
         Ok(sessions)
     }
 
-    /// One session a pin: charge over the swing of a slow ramp, rising and
-    /// falling, with the side inputs at the pin's first sensitising state.
-    pub fn capacitance_session(&self, cell: &CellNet, arc: &Arc) -> Result<Session> {
-        let side = &arc.states[0];
+    /// One session a pin: the charge into the pin while its input edge
+    /// moves, rising and falling, at one slew and output load, with the side
+    /// inputs at the state of the arc given. The output starts at the rail
+    /// that the arc's sense gives.
+    pub fn capacitance_session(&self, cell: &CellNet, arc: &Arc, state: usize, slew: f64, load: f64) -> Result<Session> {
+        let side = &arc.states[state];
         let vdd = self.corner.vdd;
-        let ramp = 0.5e-9;
+        let wave = &self.header.waveform;
+        let times: Vec<f64> = wave.times_at(slew).iter().map(|t| START + t * 1e-9).collect();
+        let end = *times.last().unwrap();
+        let mut columns: Vec<(String, [f64; 2])> = vec![("v0".into(), [0.0, vdd]), ("v1".into(), [vdd, 0.0])];
+        for (k, level) in wave.levels.iter().enumerate() {
+            columns.push((format!("lv{k}"), [vdd * level, vdd * (1.0 - level)]));
+        }
+        let vectors: Vec<Vector> = columns
+            .into_iter()
+            .map(|(name, [rise, fall])| Vector { name, values: format!("{} {}", number(rise), number(fall)) })
+            .collect();
         let context = minijinja::context! {
             pin => arc.related,
-            start => START,
-            ramp => ramp,
-            step => 2e-12,
-            stop => START + ramp + 2e-9,
-            v0 => format!("0 {}", number(vdd)),
-            v1 => format!("{} 0", number(vdd)),
-            indices => "0 1",
+            slew => number(slew),
+            load => number(load),
+            load_farad => number(load * 1e-12),
+            first_pwl => first_pwl(&wave.times_at(slew), true, vdd, &wave.levels),
+            vectors => vectors,
+            levels => wave.levels.iter().map(|l| number(*l)).collect::<Vec<_>>(),
+            times => times.iter().map(|t| number(*t)).collect::<Vec<_>>(),
+            start => number(START),
+            end => number(end),
+            step => number((end - START) / CAPACITANCE_STEPS),
             ..self.common(cell, arc, side)
         };
+        // output level before a rising and a falling input edge
+        let starts = [if side.positive { 0.0 } else { vdd }, if side.positive { vdd } else { 0.0 }];
         Ok(Session {
             name: format!("{}_{}_capacitance", cell.def.name, arc.related),
             deck: self.decks.render("capacitance.sp", context)?,
             points: 2,
-            values: 1,
+            values: 2,
             inputs: self.inputs(cell),
-            check: Some(Shared::new(|_, values| check_capacitance(values))),
+            check: Some(Shared::new(move |i, values| check_capacitance(values, starts[i], vdd))),
         })
     }
 }
@@ -288,6 +314,15 @@ mod tests {
     }
 
     #[test]
+    fn capacitance_output_just_past_the_rail_share_fails() {
+        assert!(check_capacitance(&[2.5e-15, 1.6201], 1.8, 1.8).is_ok());
+        assert!(check_capacitance(&[2.5e-15, 1.6199], 1.8, 1.8).is_err());
+        assert!(check_capacitance(&[2.5e-15, 0.1799], 0.0, 1.8).is_ok());
+        let e = check_capacitance(&[2.5e-15, 0.1801], 0.0, 1.8).unwrap_err();
+        assert!(e.contains("output expected at 0 V"), "{e}");
+    }
+
+    #[test]
     fn slew_that_is_not_positive_fails() {
         assert!(check_arc(&[2.0e-11, 0.0, 0.0, 1.8], 1.8, true).is_err());
         assert!(check_arc(&[2.0e-11, -3.0e-11, 0.0, 1.8], 1.8, true).is_err());
@@ -299,9 +334,11 @@ mod tests {
         assert!(check_arc(&[f64::NAN, 3.0e-11, 0.0, 1.8], 1.8, true).is_err());
         assert!(check_arc(&[2.0e-11, f64::INFINITY, 0.0, 1.8], 1.8, true).is_err());
         assert!(check_arc(&[2.0e-11, 3.0e-11, 0.0], 1.8, true).is_err());
-        assert!(check_capacitance(&[f64::NAN]).is_err());
-        assert!(check_capacitance(&[0.0]).is_err());
-        assert!(check_capacitance(&[]).is_err());
-        assert!(check_capacitance(&[2.5e-15]).is_ok());
+        assert!(check_capacitance(&[f64::NAN, 0.0], 0.0, 1.8).is_err());
+        assert!(check_capacitance(&[0.0, 0.0], 0.0, 1.8).is_err());
+        assert!(check_capacitance(&[2.5e-15, f64::NAN], 0.0, 1.8).is_err());
+        assert!(check_capacitance(&[2.5e-15], 0.0, 1.8).is_err());
+        assert!(check_capacitance(&[], 0.0, 1.8).is_err());
+        assert!(check_capacitance(&[2.5e-15, 0.0], 0.0, 1.8).is_ok());
     }
 }

@@ -207,6 +207,7 @@ impl Runner {
         if runs.exists() {
             std::fs::remove_dir_all(&runs).with_context(|| format!("cannot clear {}", runs.display()))?;
         }
+        std::fs::create_dir_all(&runs).with_context(|| format!("cannot make {}", runs.display()))?;
         let cache = Cache::new(build.join("cache"))?;
         cache.sweep()?;
         Ok(Runner {

@@ -1,33 +1,31 @@
-* {{ cell }} pin {{ pin }} capacitance, side state {{ state }}, {{ corner }}
+* {{ cell }} pin {{ pin }} capacitance, side state {{ state }}, slew {{ slew }} ns, load {{ load }} pF, {{ corner }}
 {% for line in models %}{{ line }}
 {% endfor %}.include "{{ netlist }}"
 .option {{ options }} noinit
 .temp {{ temp }}
 
-.param vdd={{ vdd }} v0=0 v1={{ vdd }}
-Vvdd vdd 0 'vdd'
+Vvdd vdd 0 {{ vdd }}
 X1 {{ ports }} {{ cell }}
 {% for tie in ties %}V{{ tie.pin }} {{ tie.node }} 0 {{ tie.level }}
-{% endfor %}Vin in 0 pwl(0 'v0' {{ start }} 'v0' {{ start + ramp }} 'v1')
+{% endfor %}Vin in 0 pwl({{ first_pwl }})
+Cload out 0 {{ load_farad }}
 
 .control
 set num_threads=1
-compose p_v0 values {{ v0 }}
-compose p_v1 values {{ v1 }}
-
-foreach i {{ indices }}
-  let a_v0 = p_v0[$i]
-  let a_v1 = p_v1[$i]
-  alterparam v0 = $&a_v0
-  alterparam v1 = $&a_v1
-  reset
+{% for vector in vectors %}compose p_{{ vector.name }} values {{ vector.values }}
+{% endfor %}
+foreach i 0 1
+{% for vector in vectors %}  let a_{{ vector.name }} = p_{{ vector.name }}[$i]
+{% endfor %}
+  alter @vin[pwl] = [ 0 $&a_v0{% for k in levels %} {{ times[loop.index0] }} $&a_lv{{ loop.index0 }}{% endfor %} ]
   echo "POINT $i"
 
-  * charge into the pin over the swing
-  tran {{ step }} {{ stop }} 0 {{ step }}
-  meas tran q_in integ i(vin) from=0 to={{ stop }}
+  * charge into the pin while the input moves, with the output free to follow
+  tran {{ step }} {{ end }} 0 {{ step }}
+  meas tran q_in integ i(vin) from={{ start }} to={{ end }}
   let r_cap = -q_in / (a_v1 - a_v0)
-  echo "RESULT $i $&r_cap"
+  let r_start = v(out)[0]
+  echo "RESULT $i $&r_cap $&r_start"
 end
 quit
 .endc

@@ -1,56 +1,141 @@
+use jointdelaywatch::measure::{CellNet, Setup};
 use jointdelaywatch::spice::{Runner, Session, all_ok};
 use jointdelaywatch::{extract, flow, settings::Settings};
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
-/// Pin capacitance by charge over the swing of a ramp, against a second
-/// simulation: small-signal AC capacitance at 21 bias points across the
-/// swing, averaged over the swing.
-#[test]
-fn nand2_pin_capacitance_agrees_with_ac() {
+struct Bench {
+    setup: Setup,
+    net: CellNet,
+    runner: Runner,
+    _build: PathBuf,
+}
+
+fn bench(cell: &str, tag: &str) -> Bench {
     let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-    let build = std::env::temp_dir().join(format!("jdw-test-{}-cap", std::process::id()));
+    let build = std::env::temp_dir().join(format!("jdw-test-{}-{tag}", std::process::id()));
     let _ = std::fs::remove_dir_all(&build);
     let settings = Settings::load(&root.join("jointdelaywatch.toml")).unwrap();
     let (kit, setup) = flow::setup(&settings, root, "tt_025C_1v80").unwrap();
-    let cell = "sky130_fd_sc_hd__nand2_1";
     extract::extract(&kit, root, cell, &settings.extraction, &build.join("extracted")).unwrap();
     let net = flow::cell_net(root, &build, cell).unwrap();
-    let arcs = net.def.arcs().unwrap();
-    let arc = arcs.iter().find(|a| a.related == "A").unwrap();
-
     let runner = Runner::new(&build, 1).unwrap();
-    let sessions = vec![setup.capacitance_session(&net, arc).unwrap()];
-    let results = runner.run("capacitance", &sessions);
-    let rows = all_ok(&sessions, &results, &|_, _| String::new()).unwrap();
-    let (rise, fall) = (rows[0][0][0], rows[0][1][0]);
-    let charge = 0.5 * (rise + fall);
+    Bench { setup, net, runner, _build: build }
+}
 
-    // Second simulation: AC current at 1 MHz with pin A biased across the swing, B high
-    let vdd = setup.corner.vdd;
+/// The product's rise and fall capacitance of a pin at one slew and load, in F.
+fn per_edge(b: &Bench, pin: &str, slew: f64, load: f64) -> (f64, f64) {
+    let arcs = b.net.def.arcs().unwrap();
+    let arc = arcs.iter().find(|a| a.related == pin).unwrap();
+    let sessions = vec![b.setup.capacitance_session(&b.net, arc, 0, slew, load).unwrap()];
+    let results = b.runner.run("capacitance", &sessions);
+    let rows = all_ok(&sessions, &results, &|_, _| String::new()).unwrap();
+    (rows[0][0][0], rows[0][1][0])
+}
+
+/// A deck of our own around the cell, with the header lines every deck takes.
+fn deck(b: &Bench, title: &str, body: &str) -> String {
+    let mut text = format!("* {title}\n");
+    for line in &b.setup.models {
+        text.push_str(line);
+        text.push('\n');
+    }
+    text.push_str(&format!(
+        ".include \"{}\"\n.option {} noinit\n.temp {}\nVvdd vdd 0 {}\n{body}.end\n",
+        b.net.netlist.display(),
+        b.setup.corner.option_card(),
+        b.setup.corner.temp,
+        b.setup.corner.vdd
+    ));
+    text
+}
+
+fn run_one(b: &Bench, name: &str, deck: String, points: usize) -> Vec<f64> {
+    let sessions = vec![Session { name: name.into(), deck, points, values: 1, inputs: vec![], check: None }];
+    let results = b.runner.run(name, &sessions);
+    let rows = all_ok(&sessions, &results, &|_, _| String::new()).unwrap();
+    rows[0].iter().map(|r| r[0]).collect()
+}
+
+/// On a slow edge into a light load the output follows the input, so the
+/// charge of each edge is the settled one. The second simulation is the
+/// small-signal AC capacitance at 21 bias points across the swing, averaged
+/// over the swing.
+#[test]
+fn nand2_pin_capacitance_on_a_slow_edge_agrees_with_ac() {
+    let b = bench("sky130_fd_sc_hd__nand2_1", "cap-ac");
+    let (rise, fall) = per_edge(&b, "A", 1.5, 0.0005);
+
+    // AC current at 1 MHz with pin A biased across the swing, B high
+    let vdd = b.setup.corner.vdd;
     let biases: Vec<f64> = (0..=20).map(|k| vdd * k as f64 / 20.0).collect();
-    let mut values: Vec<String> = biases.iter().map(|b| format!("{b:e}")).collect();
+    let mut values: Vec<String> = biases.iter().map(|v| format!("{v:e}")).collect();
     values.push(values[0].clone());
     let indices: Vec<String> = (0..biases.len()).map(|i| i.to_string()).collect();
-    let mut deck = String::from("* nand2_1 pin A small-signal capacitance\n");
-    for line in &setup.models {
-        deck.push_str(line);
-        deck.push('\n');
-    }
-    deck.push_str(&format!(
-        ".include \"{}\"\n.option {} noinit\n.temp {}\nVvdd vdd 0 {vdd}\nX1 in vdd 0 0 vdd vdd out {cell}\nVin in 0 dc 0 ac 1\n.control\nset num_threads=1\ncompose p_b values {}\nforeach i {}\n  let a_b = p_b[$i]\n  alter vin dc = $&a_b\n  echo \"POINT $i\"\n  ac lin 1 1e6 1e6\n  let r_c = -imag(i(vin)) / (2 * 3.141592653589793 * 1e6)\n  echo \"RESULT $i $&r_c\"\nend\nquit\n.endc\n.end\n",
-        net.netlist.display(),
-        setup.corner.option_card(),
-        setup.corner.temp,
+    let body = format!(
+        "X1 in vdd 0 0 vdd vdd out {}\nVin in 0 dc 0 ac 1\n.control\nset num_threads=1\ncompose p_b values {}\nforeach i {}\n  let a_b = p_b[$i]\n  alter vin dc = $&a_b\n  echo \"POINT $i\"\n  ac lin 1 1e6 1e6\n  let r_c = -imag(i(vin)) / (2 * 3.141592653589793 * 1e6)\n  echo \"RESULT $i $&r_c\"\nend\nquit\n.endc\n",
+        b.net.def.name,
         values.join(" "),
         indices.join(" ")
-    ));
-    let ac = vec![Session { name: "ac".into(), deck, points: biases.len(), values: 1, inputs: vec![], check: None }];
-    let ac_results = runner.run("ac", &ac);
-    let ac_rows = all_ok(&ac, &ac_results, &|_, _| String::new()).unwrap();
-    let c: Vec<f64> = ac_rows[0].iter().map(|r| r[0]).collect();
+    );
+    let c = run_one(&b, "ac", deck(&b, "nand2_1 pin A small-signal capacitance", &body), biases.len());
     let mean = (0..c.len() - 1).map(|k| 0.5 * (c[k] + c[k + 1])).sum::<f64>() / (c.len() - 1) as f64;
 
-    eprintln!("charge over swing {:.3} fF (rise {:.3}, fall {:.3}), AC mean {:.3} fF", charge * 1e15, rise * 1e15, fall * 1e15, mean * 1e15);
-    assert!(charge > 0.5e-15 && charge < 20e-15, "{charge}");
-    assert!((charge - mean).abs() / mean < 0.10, "charge {charge} against AC {mean}");
+    eprintln!("slow edge: rise {:.3} fF, fall {:.3} fF; AC mean {:.3} fF", rise * 1e15, fall * 1e15, mean * 1e15);
+    assert!(mean > 0.5e-15 && mean < 20e-15, "{mean}");
+    for (edge, value) in [("rise", rise), ("fall", fall)] {
+        assert!((value - mean).abs() / mean < 0.10, "{edge} {value} against AC {mean}");
+    }
+}
+
+/// The charge of each edge against a second simulation by another method:
+/// the pin is driven by a constant current instead of a voltage ramp, the
+/// current set so that the swing takes as long as the product's edge, and
+/// the capacitance is the current times the time of the swing over the
+/// swing. buf_1 A is taken because its two edges differ most.
+#[test]
+fn buf1_edges_agree_with_a_current_drive() {
+    let b = bench("sky130_fd_sc_hd__buf_1", "cap-current");
+    let (index_1, index_2) = b.setup.header.arc_grid(&b.net.def.name, "A", "X").unwrap();
+    let (slew, load) = flow::capacitance_point(&index_1, &index_2);
+    let (rise, fall) = per_edge(&b, "A", slew, load);
+
+    // Swing time of the product's edge: the last time of its waveform
+    let vdd = b.setup.corner.vdd;
+    let edge = b.setup.header.waveform.times_at(slew).last().unwrap() * 1e-9;
+    let current = |rising: bool, guess: f64| -> f64 {
+        let mut capacitance = guess;
+        for _ in 0..3 {
+            let amps = capacitance * vdd / edge;
+            let (hold, source, cross) = if rising {
+                ("0", format!("Iin 0 in pwl(0 0 50p 0 50.1p {amps:e})"), format!("v(in)={vdd} rise=1"))
+            } else {
+                ("vdd", format!("Iin in 0 pwl(0 0 50p 0 50.1p {amps:e})"), "v(in)=0 fall=1".to_string())
+            };
+            let body = format!(
+                "X1 in 0 0 vdd vdd out {}\nCload out 0 {load}p\nRhold in {hold} 1e9\n{source}\n.control\nset num_threads=1\necho \"POINT 0\"\ntran 0.25p {stop:e} 0 0.25p\nmeas tran t_end when {cross}\nlet r_c = {amps:e} * (t_end - 50.05e-12) / {vdd}\necho \"RESULT 0 $&r_c\"\nquit\n.endc\n",
+                b.net.def.name,
+                stop = 50e-12 + 4.0 * edge,
+            );
+            capacitance = run_one(&b, "current", deck(&b, "buf_1 pin A driven by a constant current", &body), 1)[0];
+        }
+        capacitance
+    };
+    let (second_rise, second_fall) = (current(true, rise), current(false, fall));
+
+    eprintln!(
+        "buf_1 A at {slew} ns, {load} pF: ramp rise {:.3} fF, fall {:.3} fF; current drive rise {:.3} fF, fall {:.3} fF",
+        rise * 1e15,
+        fall * 1e15,
+        second_rise * 1e15,
+        second_fall * 1e15
+    );
+    // The current drive holds the input longer where the pin's capacitance
+    // is largest, so its edge differs in shape and the methods part by a few
+    // percent. Swapped edges miss by more than the bound.
+    let bound = 0.06;
+    let off = |a: f64, b: f64| (a - b).abs() / b;
+    assert!(off(rise, second_rise) < bound, "rise {rise} against {second_rise}");
+    assert!(off(fall, second_fall) < bound, "fall {fall} against {second_fall}");
+    assert!(off(fall, second_rise) > bound || off(rise, second_fall) > bound, "the bound cannot tell the edges apart");
+    assert!(off(rise, fall) > 0.04, "rise {rise} and fall {fall} should differ");
 }
