@@ -297,3 +297,39 @@ fn narrowed_run_leaves_the_full_library_alone() {
     let text = std::fs::read_to_string(&narrowed).unwrap_or_else(|e| panic!("{}: {e}\n{log}", narrowed.display()));
     assert!(text.contains(&format!("cell (\"{CELL}\")")), "{text}");
 }
+
+/// With no refinement depth, the kit grid's own misses are those that the
+/// depth limit leaves: each is printed and listed in the run's summary. The
+/// run reads every point from the prepared cache.
+#[test]
+fn misses_left_by_the_depth_limit_are_printed_and_summarised() {
+    let root = project("depth-zero");
+    let mut value: toml::Table = toml::from_str(&settings(&[CELL])).unwrap();
+    value["refine"].as_table_mut().unwrap().insert("depth".into(), toml::Value::Integer(0));
+    std::fs::write(root.join("jointdelaywatch.toml"), toml::to_string(&value).unwrap()).unwrap();
+
+    let out = run(&root, &["liberty", CORNER, "--jobs", &jobs()]);
+    let log = stderr(&out);
+    assert!(out.status.success(), "{log}");
+    let printed = log.lines().filter(|l| l.starts_with("refinement miss left by the depth limit: ")).count();
+    assert!(printed > 0, "no miss printed:\n{log}");
+
+    let summary = std::fs::read_to_string(root.join("build/runs/summary.txt")).unwrap();
+    assert!(summary.contains(&format!("refinement misses left by the depth limit {printed}\n")), "{summary}");
+    let listed: Vec<&str> = summary.lines().filter(|l| l.starts_with("  ")).collect();
+    assert_eq!(listed.len(), printed, "{summary}");
+    assert!(listed.iter().all(|l| l.contains(CELL) && l.contains("ngspice")), "{summary}");
+    assert!(summary.contains("index points added by refinement 0\n"), "{summary}");
+    assert!(summary.contains(&format!("capacitance of {CELL} A at slew")), "{summary}");
+}
+
+/// A run that takes every point from the cache still writes its summary.
+#[test]
+fn run_from_the_cache_writes_its_summary() {
+    let root = project("summary-from-cache");
+    let out = run(&root, &["liberty", CORNER, "--jobs", &jobs()]);
+    assert!(out.status.success(), "{}", stderr(&out));
+    assert!(stderr(&out).contains("0 points simulated"), "{}", stderr(&out));
+    let summary = std::fs::read_to_string(root.join("build/runs/summary.txt")).unwrap();
+    assert!(summary.contains("refinement misses left by the depth limit 0\n"), "{summary}");
+}
