@@ -105,7 +105,27 @@ fn garbled_header_fails() {
 #[test]
 fn header_without_thresholds_fails() {
     let e = format!("{:#}", Header::read(&cases().join("header_no_thresholds.lib")).unwrap_err());
-    assert!(e.contains("has no leakage_power_unit"), "{e}");
+    assert!(e.contains("header_no_thresholds.lib has no input_threshold_pct_fall"), "{e}");
+    let e = format!("{:#}", Header::read(&cases().join("header_no_slew_derate.lib")).unwrap_err());
+    assert!(e.contains("header_no_slew_derate.lib has no slew_derate_from_library"), "{e}");
+}
+
+#[test]
+fn header_without_any_one_threshold_fails() {
+    let path = cases().join("header_30_70.lib");
+    assert!(Header::read(&path).is_ok());
+    for key in kit::THRESHOLD_KEYS {
+        let mut library = kit::parse_liberty(&path).unwrap();
+        assert!(library.attributes.shift_remove(*key).is_some(), "header_30_70.lib has no {key}");
+        let e = format!("{:#}", Header::from_group(&path, library).unwrap_err());
+        assert!(e.contains(&format!("has no {key}")), "{key}: {e}");
+    }
+}
+
+#[test]
+fn header_with_a_threshold_that_is_no_number_fails() {
+    let e = format!("{:#}", Header::read(&cases().join("header_garbled_threshold.lib")).unwrap_err());
+    assert!(e.contains("output_threshold_pct_rise is not a number"), "{e}");
 }
 
 #[test]

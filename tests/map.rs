@@ -30,10 +30,13 @@ fn adder_maps_onto_our_cells_only() {
 fn register_without_a_flop_in_the_library_fails() {
     let (ok, log) = map(SAMPLE, "tests/cases/register1.v", "register1");
     assert!(!ok, "{log}");
+    assert!(log.contains("ERROR: FF register1."), "{log}");
+    assert!(log.contains("(type $_DFF_P_) cannot be legalized: D flip-flops are not supported"), "{log}");
 }
 
 #[test]
 fn missing_library_fails() {
-    let (ok, _) = map("liberty/nokit.lib", "tests/cases/adder4.v", "adder4");
-    assert!(!ok);
+    let (ok, log) = map("liberty/nokit.lib", "tests/cases/adder4.v", "adder4");
+    assert!(!ok, "{log}");
+    assert!(log.contains("ERROR: File `liberty/nokit.lib' not found"), "{log}");
 }

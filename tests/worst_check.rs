@@ -28,6 +28,43 @@ fn just_past_the_bound_fails_in_both_orders() {
 
 #[test]
 fn missing_and_garbled_files_fail() {
-    assert!(check_liberty(&case("no_such.lib"), 5.0, 0.002).is_err());
-    assert!(check_liberty(&case("garbled.lib"), 5.0, 0.002).is_err());
+    let e = format!("{:#}", check_liberty(&case("no_such.lib"), 5.0, 0.002).unwrap_err());
+    assert!(e.contains("cannot read Liberty file") && e.contains("no_such.lib"), "{e}");
+    let e = format!("{:#}", check_liberty(&case("garbled.lib"), 5.0, 0.002).unwrap_err());
+    assert!(e.contains("cannot parse Liberty file") && e.contains("garbled.lib"), "{e}");
+}
+
+// At 100 ps the 5% term (5 ps) is the bound and at 20 ps the 2 ps term is.
+// Cell x lists the slow side state first and cell y second.
+
+#[test]
+fn inside_five_percent_at_100_ps_holds() {
+    let found = check_liberty(&case("percent_inside.lib"), 5.0, 0.002).unwrap();
+    assert!(found.is_empty(), "{found:?}");
+}
+
+#[test]
+fn just_past_five_percent_at_100_ps_fails_in_both_orders() {
+    let found = check_liberty(&case("percent_past.lib"), 5.0, 0.002).unwrap();
+    assert_eq!(found.len(), 2, "{found:?}");
+    for (line, cell) in found.iter().zip(["x", "y"]) {
+        assert!(line.starts_with(&format!("{cell} A to Y cell_rise:")), "{line}");
+        assert!(line.contains("is 5.0 ps below its slowest side state at slew 0.01 ns, load 0.001 pF"), "{line}");
+    }
+}
+
+#[test]
+fn inside_2_ps_at_20_ps_holds() {
+    let found = check_liberty(&case("ps_inside.lib"), 5.0, 0.002).unwrap();
+    assert!(found.is_empty(), "{found:?}");
+}
+
+#[test]
+fn just_past_2_ps_at_20_ps_fails_in_both_orders() {
+    let found = check_liberty(&case("ps_past.lib"), 5.0, 0.002).unwrap();
+    assert_eq!(found.len(), 2, "{found:?}");
+    for (line, cell) in found.iter().zip(["x", "y"]) {
+        assert!(line.starts_with(&format!("{cell} A to Y cell_fall:")), "{line}");
+        assert!(line.contains("is 2.0 ps below its slowest side state at slew 0.01 ns, load 0.01 pF"), "{line}");
+    }
 }

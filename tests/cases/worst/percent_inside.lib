@@ -1,0 +1,95 @@
+/* when-less delay 4.99 ps below a 100 ps side state: inside 5%, past 2 ps */
+library ("worst_case") {
+    cell ("x") {
+        pin ("Y") {
+            direction : "output";
+            timing () {
+                cell_rise ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.09501, 0.20", "0.30, 0.40");
+                }
+                cell_fall ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.10, 0.20", "0.30, 0.40");
+                }
+                related_pin : "A";
+            }
+            timing () {
+                cell_rise ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.100, 0.20", "0.30, 0.40");
+                }
+                cell_fall ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.10, 0.20", "0.30, 0.40");
+                }
+                related_pin : "A";
+                when : "B";
+            }
+            timing () {
+                cell_rise ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.090, 0.20", "0.30, 0.40");
+                }
+                cell_fall ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.10, 0.20", "0.30, 0.40");
+                }
+                related_pin : "A";
+                when : "!B";
+            }
+        }
+    }
+    cell ("y") {
+        pin ("Y") {
+            direction : "output";
+            timing () {
+                cell_rise ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.09501, 0.20", "0.30, 0.40");
+                }
+                cell_fall ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.10, 0.20", "0.30, 0.40");
+                }
+                related_pin : "A";
+            }
+            timing () {
+                cell_rise ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.090, 0.20", "0.30, 0.40");
+                }
+                cell_fall ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.10, 0.20", "0.30, 0.40");
+                }
+                related_pin : "A";
+                when : "B";
+            }
+            timing () {
+                cell_rise ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.100, 0.20", "0.30, 0.40");
+                }
+                cell_fall ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.10, 0.20", "0.30, 0.40");
+                }
+                related_pin : "A";
+                when : "!B";
+            }
+        }
+    }
+}

@@ -1,0 +1,95 @@
+/* when-less delay 5.01 ps below a 100 ps side state: just past 5% */
+library ("worst_case") {
+    cell ("x") {
+        pin ("Y") {
+            direction : "output";
+            timing () {
+                cell_rise ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.09499, 0.20", "0.30, 0.40");
+                }
+                cell_fall ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.10, 0.20", "0.30, 0.40");
+                }
+                related_pin : "A";
+            }
+            timing () {
+                cell_rise ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.100, 0.20", "0.30, 0.40");
+                }
+                cell_fall ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.10, 0.20", "0.30, 0.40");
+                }
+                related_pin : "A";
+                when : "B";
+            }
+            timing () {
+                cell_rise ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.090, 0.20", "0.30, 0.40");
+                }
+                cell_fall ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.10, 0.20", "0.30, 0.40");
+                }
+                related_pin : "A";
+                when : "!B";
+            }
+        }
+    }
+    cell ("y") {
+        pin ("Y") {
+            direction : "output";
+            timing () {
+                cell_rise ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.09499, 0.20", "0.30, 0.40");
+                }
+                cell_fall ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.10, 0.20", "0.30, 0.40");
+                }
+                related_pin : "A";
+            }
+            timing () {
+                cell_rise ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.090, 0.20", "0.30, 0.40");
+                }
+                cell_fall ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.10, 0.20", "0.30, 0.40");
+                }
+                related_pin : "A";
+                when : "B";
+            }
+            timing () {
+                cell_rise ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.100, 0.20", "0.30, 0.40");
+                }
+                cell_fall ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.10, 0.20", "0.30, 0.40");
+                }
+                related_pin : "A";
+                when : "!B";
+            }
+        }
+    }
+}

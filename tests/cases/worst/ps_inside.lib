@@ -1,0 +1,95 @@
+/* when-less delay 1.99 ps below a 20 ps side state: inside 2 ps, past 5% */
+library ("worst_case") {
+    cell ("x") {
+        pin ("Y") {
+            direction : "output";
+            timing () {
+                cell_rise ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.10, 0.20", "0.30, 0.40");
+                }
+                cell_fall ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.10, 0.01801", "0.30, 0.40");
+                }
+                related_pin : "A";
+            }
+            timing () {
+                cell_rise ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.10, 0.20", "0.30, 0.40");
+                }
+                cell_fall ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.10, 0.020", "0.30, 0.40");
+                }
+                related_pin : "A";
+                when : "B";
+            }
+            timing () {
+                cell_rise ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.10, 0.20", "0.30, 0.40");
+                }
+                cell_fall ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.10, 0.015", "0.30, 0.40");
+                }
+                related_pin : "A";
+                when : "!B";
+            }
+        }
+    }
+    cell ("y") {
+        pin ("Y") {
+            direction : "output";
+            timing () {
+                cell_rise ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.10, 0.20", "0.30, 0.40");
+                }
+                cell_fall ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.10, 0.01801", "0.30, 0.40");
+                }
+                related_pin : "A";
+            }
+            timing () {
+                cell_rise ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.10, 0.20", "0.30, 0.40");
+                }
+                cell_fall ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.10, 0.015", "0.30, 0.40");
+                }
+                related_pin : "A";
+                when : "B";
+            }
+            timing () {
+                cell_rise ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.10, 0.20", "0.30, 0.40");
+                }
+                cell_fall ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.10, 0.020", "0.30, 0.40");
+                }
+                related_pin : "A";
+                when : "!B";
+            }
+        }
+    }
+}
