@@ -176,6 +176,37 @@ pub struct Waveform {
     pub times: Vec<Vec<f64>>,
 }
 
+impl Thresholds {
+    /// Every share lies strictly between 0 and 1, each lower slew threshold
+    /// below its upper one, and the derate is positive.
+    pub fn check(&self) -> Result<()> {
+        let shares = [
+            ("input_threshold_pct_rise", self.input_rise),
+            ("input_threshold_pct_fall", self.input_fall),
+            ("output_threshold_pct_rise", self.output_rise),
+            ("output_threshold_pct_fall", self.output_fall),
+            ("slew_lower_threshold_pct_rise", self.slew_lower_rise),
+            ("slew_upper_threshold_pct_rise", self.slew_upper_rise),
+            ("slew_lower_threshold_pct_fall", self.slew_lower_fall),
+            ("slew_upper_threshold_pct_fall", self.slew_upper_fall),
+        ];
+        for (key, share) in shares {
+            if !(share > 0.0 && share < 1.0) {
+                bail!("{key} is {}, not between 0 and 100", share * 100.0);
+            }
+        }
+        for (edge, lower, upper) in [("rise", self.slew_lower_rise, self.slew_upper_rise), ("fall", self.slew_lower_fall, self.slew_upper_fall)] {
+            if lower >= upper {
+                bail!("slew_lower_threshold_pct_{edge} is not below slew_upper_threshold_pct_{edge}");
+            }
+        }
+        if !(self.slew_derate > 0.0 && self.slew_derate.is_finite()) {
+            bail!("slew_derate_from_library is {}, not a positive value", self.slew_derate);
+        }
+        Ok(())
+    }
+}
+
 impl Waveform {
     /// Times at which the edge reaches each level, for an input slew in ns,
     /// interpolated linearly in slew (and extrapolated past the last point).
@@ -356,7 +387,7 @@ impl Header {
             [scale, name] => (numbers(scale)?[0], value_text(name)),
             _ => bail!("Liberty header {}: capacitive_load_unit is garbled", path.display()),
         };
-        let pct = |n: &str| number(&library, n).map(|x| x / 100.0);
+        let pct = |n: &str| number(&library, n).map(|x| x / 100.0).with_context(|| format!("Liberty header {}", path.display()));
         let thresholds = Thresholds {
             input_rise: pct("input_threshold_pct_rise")?,
             input_fall: pct("input_threshold_pct_fall")?,
@@ -366,8 +397,9 @@ impl Header {
             slew_upper_rise: pct("slew_upper_threshold_pct_rise")?,
             slew_lower_fall: pct("slew_lower_threshold_pct_fall")?,
             slew_upper_fall: pct("slew_upper_threshold_pct_fall")?,
-            slew_derate: number(&library, "slew_derate_from_library")?,
+            slew_derate: number(&library, "slew_derate_from_library").with_context(|| format!("Liberty header {}", path.display()))?,
         };
+        thresholds.check().with_context(|| format!("Liberty header {}", path.display()))?;
         let mut templates = Vec::new();
         for group in &library.subgroups {
             if group.type_ == "lu_table_template" || group.type_ == "power_lut_template" {
@@ -397,6 +429,13 @@ impl Header {
         let flat = index(wave, "values")?;
         if flat.len() != slews.len() * levels.len() || slews.is_empty() || levels.len() < 2 {
             bail!("Liberty header {}: normalized_driver_waveform is garbled", path.display());
+        }
+        let increasing = |v: &[f64]| v.iter().all(|x| x.is_finite()) && v.windows(2).all(|w| w[0] < w[1]);
+        if !increasing(&slews) || !increasing(&levels) || !flat.chunks(levels.len()).all(|row| increasing(row)) {
+            bail!(
+                "Liberty header {}: the indexes and each row of normalized_driver_waveform must increase strictly",
+                path.display()
+            );
         }
         let waveform = Waveform {
             template: name_of(wave),

@@ -101,6 +101,16 @@ pub fn check_liberty(path: &std::path::Path, percent: f64, ns: f64) -> anyhow::R
                         Ok((index(t, "index_1")?, index(t, "index_2")?, index(t, "values")?))
                     };
                     let (slews, loads, values) = table(default)?;
+                    if values.len() != slews.len() * loads.len() {
+                        anyhow::bail!(
+                            "{} {related} to {}: {kind} holds {} values for a {} by {} index",
+                            name_of(cell),
+                            name_of(pin),
+                            values.len(),
+                            slews.len(),
+                            loads.len()
+                        );
+                    }
                     let mut worst: Option<(f64, usize)> = None;
                     for sibling in &siblings {
                         let (s1, l1, v1) = table(sibling)?;

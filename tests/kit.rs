@@ -186,3 +186,62 @@ fn linked_corner_file_is_followed_as_ngspice_reads_it() {
     let after = hashes(&kit::model_files(&cards).unwrap());
     assert_ne!(before, after, "a change to the nested file that ngspice reads left every hash alone");
 }
+
+/// The fixture header with one attribute given another value.
+fn header_with(key: &str, value: &str) -> anyhow::Result<Header> {
+    let path = cases().join("header_30_70.lib");
+    let text = std::fs::read_to_string(&path).unwrap();
+    let line = text.lines().find(|l| l.trim_start().starts_with(&format!("{key} :"))).unwrap();
+    let changed = text.replace(line, &format!("    {key} : {value};"));
+    let out = std::env::temp_dir().join(format!("jdw-test-{}-{key}-{value}.lib", std::process::id()));
+    std::fs::write(&out, changed).unwrap();
+    let header = Header::read(&out);
+    let _ = std::fs::remove_file(&out);
+    header
+}
+
+#[test]
+fn thresholds_just_past_their_range_fail() {
+    assert!(header_with("input_threshold_pct_rise", "0.01").is_ok());
+    assert!(header_with("input_threshold_pct_rise", "99.99").is_ok());
+    for (key, value) in [("input_threshold_pct_rise", "0"), ("output_threshold_pct_fall", "100"), ("slew_upper_threshold_pct_fall", "100.01")] {
+        let e = format!("{:#}", header_with(key, value).unwrap_err());
+        assert!(e.contains(&format!("{key} is")) && e.contains("not between 0 and 100"), "{key}: {e}");
+    }
+}
+
+#[test]
+fn slew_lower_threshold_at_or_above_the_upper_fails() {
+    assert!(header_with("slew_lower_threshold_pct_rise", "89.99").is_ok());
+    for value in ["90", "90.01"] {
+        let e = format!("{:#}", header_with("slew_lower_threshold_pct_rise", value).unwrap_err());
+        assert!(e.contains("slew_lower_threshold_pct_rise is not below slew_upper_threshold_pct_rise"), "{e}");
+    }
+    let e = format!("{:#}", header_with("slew_upper_threshold_pct_fall", "10").unwrap_err());
+    assert!(e.contains("slew_lower_threshold_pct_fall is not below slew_upper_threshold_pct_fall"), "{e}");
+}
+
+#[test]
+fn derate_that_is_not_positive_fails() {
+    assert!(header_with("slew_derate_from_library", "0.001").is_ok());
+    for value in ["0", "-0.6"] {
+        let e = format!("{:#}", header_with("slew_derate_from_library", value).unwrap_err());
+        assert!(e.contains("slew_derate_from_library is") && e.contains("not a positive value"), "{e}");
+        assert!(e.contains("jdw-test-"), "the file is not named: {e}");
+    }
+}
+
+#[test]
+fn driver_waveform_that_does_not_increase_fails() {
+    let path = cases().join("header_30_70.lib");
+    let text = std::fs::read_to_string(&path).unwrap();
+    let out = std::env::temp_dir().join(format!("jdw-test-{}-waveform.lib", std::process::id()));
+    let index = text.lines().find(|l| l.contains("index_1(") && text.find(l) > text.find("normalized_driver_waveform")).unwrap();
+    let numbers: Vec<&str> = index.split('"').nth(1).unwrap().split(',').map(|x| x.trim()).collect();
+    let mut repeated = numbers.clone();
+    repeated[1] = numbers[0];
+    std::fs::write(&out, text.replace(index, &index.replace(&numbers.join(", "), &repeated.join(", ")))).unwrap();
+    let e = format!("{:#}", Header::read(&out).unwrap_err());
+    let _ = std::fs::remove_file(&out);
+    assert!(e.contains("normalized_driver_waveform must increase strictly"), "{e}");
+}

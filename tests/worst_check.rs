@@ -68,3 +68,9 @@ fn just_past_2_ps_at_20_ps_fails_in_both_orders() {
         assert!(line.contains("is 2.0 ps below its slowest side state at slew 0.01 ns, load 0.01 pF"), "{line}");
     }
 }
+
+#[test]
+fn table_with_fewer_values_than_its_index_fails() {
+    let e = check_liberty(&case("short_table.lib"), 5.0, 0.002).unwrap_err().to_string();
+    assert!(e.contains("x A to Y: cell_rise holds 3 values for a 2 by 2 index"), "{e}");
+}

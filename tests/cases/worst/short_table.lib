@@ -1,0 +1,49 @@
+/* a when-less table with fewer values than its index holds */
+library ("worst_case") {
+    cell ("x") {
+        pin ("Y") {
+            direction : "output";
+            timing () {
+                cell_rise ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.037999, 0.20", "0.30");
+                }
+                cell_fall ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.10, 0.20", "0.30, 0.40");
+                }
+                related_pin : "A";
+            }
+            timing () {
+                cell_rise ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.040, 0.20", "0.30, 0.40");
+                }
+                cell_fall ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.10, 0.20", "0.30, 0.40");
+                }
+                related_pin : "A";
+                when : "B";
+            }
+            timing () {
+                cell_rise ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.030, 0.20", "0.30, 0.40");
+                }
+                cell_fall ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.10, 0.20", "0.30, 0.40");
+                }
+                related_pin : "A";
+                when : "!B";
+            }
+        }
+    }
+}
