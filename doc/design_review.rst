@@ -41,12 +41,12 @@ jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions
      - With a 2 ps maximum step the nand2_1 fall delay at 1.8 V was 77.058 ps at reltol 1e-4 and at 1e-2, and with a 10 ps step the largest move was 0.19 ps, so the planted reltol change went unseen. Options given as ``option`` commands were also dropped by ``reset``.
      - high
      - Each edge is its own short transient with a maximum step of a twentieth of the output transition (within 0.64% of a fine reference), and options are ``.option`` cards. The diff prints every changed input with the largest move it caused, and the step is not loosened to make the plant show.
-     - Options are ``.option`` cards in ``templates/arc.sp``, and the step control is measured in ``doc/step_control.md``. The reltol plant itself is not built yet.
+     - Options are ``.option`` cards in ``templates/arc.sp``. The 77.058 ps and 0.19 ps come from the reviewer's runs in finding 6 of the Design review of the architecture, and the 0.64% from the planning measurement on the rc clkinv_8 that the finding and the architecture give. None of them was rerun here. Our own measure of the step control is the ``jointdelaywatch step-check`` run in the step control note, with a worst error of 0.30% on the c extractions. The reltol plant itself is not built yet.
    * - 7
      - A clkinv_8 midpoint that misses by 0.72 ps at tt stays out of the index, but with ss swapped in it misses by 0.81 ps and is added. The eight-point row is then compared by position with the baseline's seven, and the wrong-corner fault meets a failure to run instead of a catch.
      - medium
      - A diff simulates exactly the baseline's index with refinement off, and a table whose index differs is reported on its own line with its cause. Tests cover one extra index point in both orders.
-     - not built yet
+     - Not built yet. The 0.72 ps and 0.81 ps come from the reviewer's runs in finding 7 of the Design review of the architecture and were not rerun here.
    * - 8
      - Setup entries of dfxtp_4 at -5.9 ps and -14.5 ps give 2% tolerances of 0.12 ps and 0.29 ps, below the 0.5 ps bisection step, and one flipped step would be flagged as a move.
      - medium
@@ -56,12 +56,12 @@ jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions
      - At 0.9 V a nand2_1 drives a second one (3 fF each, 0.12 ns ramp, nominal 420 ps and 1401 ps). A 2-sigma shift on the first input NMOS adds 171 ps to it and 181 ps to the second through its slower edge, which stage fits at nominal input slew do not see, and D_2 comes out low.
      - high
      - Each stage's delay and output slew are fitted against its own variables and its input slew, and the slew is carried from stage to stage in the operating-point search. The fitted stage delays are compared with those recorded by the path Monte Carlo.
-     - not built yet
+     - Not built yet. The delays come from the reviewer's runs on the kit's nand2_1 in finding 9 of the Design review of the architecture and were not rerun here.
    * - 10
      - At 0.9 V nand2_1 rising into mux2i_1 S (4.65 fF plus 2 fF) has a slew of 1.92 ns, past the last index point at 1.5 ns. On that edge S to Y takes 2.12 ns, on a ramp of equal slew 1.71 ns, and OpenSTA extrapolation gives about 1.69 ns, 20% short.
      - medium
      - The 0.9 V slew index extends past the largest slew of the path, and the 0.9 V library carries driver waveforms taken from a real cell of that corner, which signoff also reads (see row 12). The OpenSTA comparison prints the error of each stage.
-     - not built yet
+     - Not built yet. The slews and delays come from the reviewer's runs in finding 10 of the Design review of the architecture and were not rerun here. The ramp in that run had a slew of 1.95 ns. A later section of the same review gives 1.31 ns for this edge when o211ai_2 C1 drives it at stage 7, on schematic netlists.
    * - 11
      - Constraint tables are 3 by 3 and their budget of about 430 runs (4 tables of 9 points at 12 bisection steps) leaves no off-grid point, and only one setup point gets a second simulation. A hold table 20 ps optimistic midway through the last data-slew interval passes the rough signoff comparison and ships, against a bound of 5% or 2 ps.
      - high

@@ -32,7 +32,7 @@ The kit is read in place from `$PDK_ROOT/sky130A` (default `/opt/pdk`).
 
 | crate | does |
 |---|---|
-| liberty-parser (MIT) | reads the kit's whole `sky130_fd_sc_hd__tt_025C_1v80.lib` (0.6 s) for the header and index grids, and our own Liberty in `worst-check` |
+| liberty-parser (MIT) | reads the kit's whole `sky130_fd_sc_hd__tt_025C_1v80.lib` for the header and index grids (0.58 s for `jointdelaywatch header`, the median of three runs at commit 07fc4e4), and our own Liberty in `worst-check` |
 | minijinja 2 | renders the deck templates in `templates/` |
 | clap | the command line |
 | serde, toml | settings and cell descriptions |
@@ -51,9 +51,11 @@ minijinja 2 is used because version 3 makes serde optional and the decks are ren
 | `jointdelaywatch liberty CORNER [--jobs N] [--cells A,B]` | characterises and writes `build/lib/sky130_fd_sc_hd__CORNER.lib`; a run narrowed to fewer cells than the settings list writes `sky130_fd_sc_hd__CORNER.only-A-B.lib` instead |
 | `jointdelaywatch section SECTION` | prints a section of `sky130.lib.spice` as whole-path includes |
 | `jointdelaywatch header` | prints what is read from the kit's Liberty header |
-| `jointdelaywatch step-check CORNER --cells A,B` | compares the step control with a reference run at reltol 1e-6 and a 1 ps step |
+| `jointdelaywatch step-check CORNER --cells A,B` | compares the step control with a reference run at reltol 1e-6 and a 1 ps step, and fails when a cell's worst error is past 1% |
 | `jointdelaywatch worst-check LIB` | fails when a when-less delay is below its slowest side state |
 | `jointdelaywatch pending [FILE]` | prints the pending list and fails when an accuracy figure stands on it |
+
+Each `liberty` run writes `build/runs/summary.txt`: the points simulated, the index points that refinement added, the midpoints that interpolation still misses by more than 2% or 0.8 ps when the refinement depth is reached (also printed), and the edge and load at which each pin capacitance was taken (see `doc/capacitance.md`).
 
 A failed point stops the run with the point named, and no Liberty is written. A point fails on an ngspice error line, a failed measure, a missing result, a value that is not finite, an output slew that is not positive, or an output that does not start and end within 10% of the rails that its expected edge gives. Decks and logs of the failed sessions of the last run are kept in `build/runs/failed/`.
 
