@@ -84,6 +84,11 @@ fn narrowed(all: &[String], chosen: Option<Vec<String>>, corner: &str, note: &st
 }
 
 fn main() {
+    // A closed pipe (`jointdelaywatch header | head`) ends the program quietly
+    // instead of a panic in println
+    unsafe {
+        libc::signal(libc::SIGPIPE, libc::SIG_DFL);
+    }
     if let Err(e) = run() {
         eprintln!("jointdelaywatch: {e:#}");
         std::process::exit(2);
