@@ -390,6 +390,7 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<Characterised
     // Pin capacitance, one session a pin
     let mut cap_sessions = Vec::new();
     let mut cap_owner = Vec::new();
+    let mut cap_arcs = Vec::new();
     let mut capacitance_points = Vec::new();
     for (c, net) in nets.iter().enumerate() {
         for pin in &net.def.inputs {
@@ -400,10 +401,25 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<Characterised
             cap_sessions.push(setup.capacitance_session(net, &first.arc, 0, slew, load)?);
             capacitance_points.push((net.def.name.clone(), pin.clone(), slew, load));
             cap_owner.push((c, pin.clone()));
+            cap_arcs.push(first.arc.clone());
         }
     }
     let cap_results = runner.run("capacitance", &cap_sessions);
-    let caps = all_ok(&cap_sessions, &cap_results, &|_, i| if i == 0 { "rise".into() } else { "fall".into() })?;
+    let describe = |k: usize, i: usize| {
+        let arc = &cap_arcs[k];
+        let side = &arc.states[0];
+        let input_rise = i == 0;
+        format!(
+            "{} {} to {} capacitance, side state {}, input {}, output {} expected",
+            nets[cap_owner[k].0].def.name,
+            arc.related,
+            arc.pin,
+            if side.levels.is_empty() { "none".to_string() } else { side.when() },
+            crate::measure::edge(input_rise),
+            crate::measure::edge(input_rise == side.positive)
+        )
+    };
+    let caps = all_ok(&cap_sessions, &cap_results, &describe)?;
 
     let requests = work
         .iter()
