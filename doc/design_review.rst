@@ -1,7 +1,7 @@
 Design review
 =============
 
-jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions with ngspice, writes Liberty, and reports the arcs that move when a model file, an ngspice option or a corner changes, and it computes the low-voltage delay of an eight-stage path by the operating-point method. Before any design work the plan went to reviewers who saw only the statement of work and the plan, and the table below gives each fault they found with its failing case. Rows 1 to 10 are the findings of the Design review of the architecture, and rows 11 to 13 come from a second reading of the plan in which nothing was simulated. Rows 14 to 17 come from probes of the landed bench with damaged inputs, each run on a copy of a built checkout.
+jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions with ngspice, writes Liberty, and reports the arcs that move when a model file, an ngspice option or a corner changes, and it computes the low-voltage delay of an eight-stage path by the operating-point method. Before any design work the plan went to reviewers who saw only the statement of work and the plan, and the table below gives each fault they found with its failing case. Rows 1 to 10 are the findings of the Design review of the architecture, and rows 11 to 13 come from a second reading of the plan in which nothing was simulated. Rows 14 to 17 come from probes of the landed bench with damaged inputs, each run on a copy of a built checkout. Rows 18 to 22 come from a reading of the landed code and Liberty against the kit, with the midpoints of row 19 simulated.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions
      - One corner of eight cells costs about 40 core-minutes (about 3500 transients from an empty cache), so four corners take 80 minutes on the two CI cores against a 45-minute line.
      - high
      - CI builds the fixed sample named in ``signoff/ci.toml``, and all four corners are built and signed off by ``signoff/sky130hd.toml`` through ``make release-check``. Budgets are given in core-minutes and measured by the issue that builds each part.
-     - ``signoff/ci.toml`` builds tt_025C_1v80 only, and the budget is measured in ``doc/budget.md``.
+     - ``signoff/ci.toml`` builds tt_025C_1v80 only, and the budget is measured in the budget note.
    * - 2
      - The stage runs of one supply sum to 544 (4N + 1 over eight stages) plus 400 for the fit checks, about 950 rather than 600, and twice that with the falling launch. The 800 path Monte Carlo transients at about 1.5 s each were in no CI line.
      - medium
@@ -26,7 +26,7 @@ jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions
      - A worst-delay fault caught on three cells needs ``fails = "arcs"``, and the copy then resimulates every arc of every corner on one core, about twice the main run's arcs time.
      - medium
      - Each fault is aimed at one cell or one command (``fails = "arcs:CELL/*"``), and the faults check has its own budget line.
-     - The worst-delay ``[[fault]]`` in ``signoff/ci.toml`` is aimed at o211ai_2 and its check took 21 s in the two-core CI run of ``doc/budget.md``. Because the library writes ``when`` groups for that cell, signoff's arcs check accepts a when-less delay of any side state, so the fault is caught by ``jointdelaywatch worst-check`` and the arcs catch stands in ``signoff/pending``.
+     - The worst-delay ``[[fault]]`` in ``signoff/ci.toml`` is aimed at o211ai_2 and its check took 21 s in the two-core CI run of the budget note. Because the library writes ``when`` groups for that cell, signoff's arcs check accepts a when-less delay of any side state, so the fault is caught by ``jointdelaywatch worst-check`` and the arcs catch stands in ``signoff/pending``.
    * - 4
      - A standard deviation from 1000 samples has a standard error of 2.24%, so a correct geometry misses a 3% window with probability 0.18 and nine geometries all pass with probability 0.17. The 97.7% point of 50 unpaired stage samples is uncertain by about 5% at 0.9 V against a 3% bound.
      - medium
@@ -97,3 +97,28 @@ jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions
      - medium
      - A run holds a lock on its build folder (``build/lock``, released by the operating system when the process ends), and a second run stops at once naming the holder. The run folders, with ``runs/failed/``, are cleared when a run starts.
      - ``tests/damage.rs`` (``second_run_in_one_build_folder_is_refused``, a second run started while the first simulates) and ``lock::tests``.
+   * - 18
+     - ``templates/capacitance.sp`` took the charge between two settled states over the whole swing, which is the same for both edges, so ``rise_capacitance`` and ``fall_capacitance`` came out within 1.3% of each other (clkinv_8 A 22.15 and 22.15 fF, the kit's 21.58 and 18.84 fF). The AC test measured the same settled quantity and could not see it.
+     - medium
+     - Each edge's capacitance is the charge into the pin while the input edge moves, at the middle slew and load of the kit index of the pin's first arc, and ``capacitance`` is the mean of the two. clkinv_8 A is now 21.74 and 20.36 fF.
+     - ``tests/capacitance.rs``: buf_1 A against a constant-current drive (ramp 2.229 and 2.005 fF, current drive 2.228 and 2.095 fF, bound 6%, swapped edges miss by 10%), and nand2_1 A on a 1.5 ns edge against the AC mean (2.483 and 2.482 fF against 2.486 fF). Every pin against the kit is in the capacitance note, from the sample written at commit 9fc29b0.
+   * - 19
+     - Refinement probed midpoints only on the middle and last line of each axis and never rechecked intervals made at the last depth. Midpoints outside the index missed the bound of 2% or 0.8 ps in 11 of 12 side states at the smallest load of 0.0005 pF. ``tests/refinement.rs`` on the sample written at commit 1d3fd83 gives o211ai_2 A1 to Y cell_fall at 0.4665 ns as 122.97 ps in the table against 126.58 ps from ngspice, and buf_1 A to X cell_rise as 122.00 ps against 125.26 ps.
+     - high
+     - Midpoints are probed on the first, middle and last line of each axis. Intervals made at the last depth are probed once more, and a miss left there is printed and listed in ``build/runs/summary.txt``. From an empty cache the four cells take 4260 points instead of 3344 and 31 more core-seconds (the budget note).
+     - ``tests/refinement.rs`` (both points against ngspice on the committed sample, now 126.58 and 125.26 ps, because 0.4665 ns became an index point), ``tests/damage.rs`` (``misses_left_by_the_depth_limit_are_printed_and_summarised``), and the midpoint tests of ``src/grid.rs``. The CI run leaves no miss.
+   * - 20
+     - Seven tests could not fail for their bug: the worst-check limit cases sat at 40 ps, where 5% and 2 ps are equal; interpolation was tested with equal fractions on both axes; the header without thresholds failed on ``leakage_power_unit`` first; no case had unequal thresholds or a derate other than 1; ``WHEN_SPREAD`` had no case; ``step-check`` never failed; and the mapping tests asserted only that the command failed.
+     - medium
+     - Each test now sits where its own term governs or its bug shows, and asserts the message of the failure it expects. ``step-check`` fails when a cell's worst error is past 1%. Reading a header now also checks that thresholds lie between 0 and 100, that each lower slew threshold is below its upper one, that the derate is positive and that the driver waveform increases.
+     - ``tests/worst_check.rs`` (4.99 and 5.01 ps below 100 ps, 1.99 and 2.01 ps below 20 ps, each in both orders), ``grid::tests::off_grid_unequal_fractions_in_the_last_interval``, ``tests/kit.rs``, ``tests/thresholds.rs`` (clkinv_8 at 30/70 and 10/90 with a derate of 0.6 against crossings taken from ``wrdata``: 81.43 against 81.56 ps delay and 221.42 against 221.13 ps slew on the rising input, where swapped thresholds give 111.76 ps and a derate left out 132.68 ps), ``tests/when_groups.rs`` (1.99% and 2.01%), ``flow::tests::step_error_just_past_the_bound_fails`` and ``tests/map.rs``.
+   * - 21
+     - The Liberty had no ``max_transition`` on output pins, no ``cell_footprint`` and no ``driver_waveform_rise`` or ``driver_waveform_fall``.
+     - low
+     - Output pins carry ``max_transition`` equal to the last slew index of their arcs, cells carry ``cell_footprint`` (the name less its drive strength), and input pins name the library's waveform (``ramp``) for both edges.
+     - ``tests/liberty_write.rs`` (``output_limits_and_input_waveforms_are_written``, ``footprint_drops_the_drive_strength_only``), and signoff's liberty check of the CI sample.
+   * - 22
+     - The extraction note gave a kit median of 6.32% over 5316 entries where CI reported more entries and another furthest cell, and the figures of rows 6, 7, 9 and 10, the planted fault's figure in the pending list, the reset cost in the budget and the header read time in the README named no run.
+     - low
+     - Each figure names the run that made it or the review it was taken from. The extraction note is brought up to the current run.
+     - The extraction note now gives 6.36% over 6680 entries (buf_1 furthest at 10.1%) from ``signoff run signoff/ci.toml`` on the sample of commit 9fc29b0, and 14.28% over 6004 entries for ``rc`` from a clone of commit 3485cad. Rows 6, 7, 9 and 10 name finding 6, 7, 9 or 10 of the Design review of the architecture as the source of their figures. The pending row of the planted fault gives 81.84 ps from ``signoff run signoff/ci.toml --only arcs`` on a copy of commit 07fc4e4 with the fault applied. The budget note gives the reset cost from the two decks in ``tests/cases/budget/`` (1.9 s with ``alter`` and 3.1 s with ``reset``, medians of three runs), and the README gives the header read time with its command and commit.

@@ -55,7 +55,7 @@ minijinja 2 is used because version 3 makes serde optional and the decks are ren
 | `jointdelaywatch worst-check LIB` | fails when a when-less delay is below its slowest side state |
 | `jointdelaywatch pending [FILE]` | prints the pending list and fails when an accuracy figure stands on it |
 
-Each `liberty` run writes `build/runs/summary.txt`: the points simulated, the index points that refinement added, the midpoints that interpolation still misses by more than 2% or 0.8 ps when the refinement depth is reached (also printed), and the edge and load at which each pin capacitance was taken (see `doc/capacitance.md`).
+Each `liberty` run writes `build/runs/summary.txt`: the points simulated, the index points that refinement added, the midpoints that interpolation still misses by more than 2% or 0.8 ps when the refinement depth is reached (also printed), and the edge and load at which each pin capacitance was taken (see the Pin capacitance note in `doc/`).
 
 A failed point stops the run with the point named, and no Liberty is written. A point fails on an ngspice error line, a failed measure, a missing result, a value that is not finite, an output slew that is not positive, or an output that does not start and end within 10% of the rails that its expected edge gives. Decks and logs of the failed sessions of the last run are kept in `build/runs/failed/`.
 

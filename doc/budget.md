@@ -17,6 +17,17 @@ A point is one input edge at one slew and load, run as two transients: the coars
 
 The load and the input edge of a point are changed with `alter`, which needs no `reset`. A `reset` costs about 0.1 s a point, because it builds the circuit again. We measured this on one 10-point session of clkinv_8 A to Y on the rc extraction, with falling input edges of 10 ps to 1.08 ns into 100 fF. The session was rendered from `templates/arc.sp` at commit e3bc530, and its load and input were then written as parameters so that the same deck can also run with `reset`. It is kept in two forms, `tests/cases/budget/clkinv_8_reset.sp` with `alterparam` and `reset` and `tests/cases/budget/clkinv_8_alter.sp` with `alter`, which differ only in their heading comments and in the lines that set the load and the edge. Both read the netlist that `jointdelaywatch --build build/rc extract --mode rc sky130_fd_sc_hd__clkinv_8` writes. Run from the project root with `ngspice -n -b`, the median of three runs was 3.1 s with `reset` and 1.9 s with `alter`, and the two forms gave the same ten delays and slews to the last printed digit.
 
+## Refinement on the first lines
+
+Refinement probes each interval's midpoint on the first, middle and last line of the other axis, and probes the intervals made at the last depth once more. Before commit 9fc29b0 it probed only the middle and last lines and stopped at the last depth. We ran both from an empty cache at the same time on this machine, the old program (commit 1d3fd83) with `--jobs 3` and the new one with `--jobs 4`, and took the processor time of each run with `/usr/bin/time` (user and system, ngspice included).
+
+| program | points simulated | index points added | processor time |
+|---|---|---|---|
+| commit 1d3fd83 | 3344 | 46 | 239 s |
+| commit 9fc29b0 | 4260 | 57 | 270 s |
+
+The first lines and the last-depth probe cost 916 more points and 31 core-seconds, about half a core-minute, for the four cells. The last-depth probe took 96 points and found no miss.
+
 ## CI
 
 The figures below come from `.ci/run` on a clean clone of main at commit 8f50198, pinned to two cores.

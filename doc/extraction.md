@@ -6,14 +6,14 @@ Two modes exist. In `c` mode the netlist carries the devices with their diffusio
 
 ## Kit median by mode
 
-Both modes were characterised at tt_025C_1v80 with `make liberty`, the mode set in `jointdelaywatch.toml`, and then judged by `signoff run signoff/ci.toml`, whose reference check gives the median error of every delay and slew entry against the kit's tables.
+Both modes were characterised at tt_025C_1v80 with `make liberty` and judged by the reference check of `signoff run signoff/ci.toml`, which gives the median error of every delay and slew entry against the kit's tables and names the cell furthest from them. The `c` run is that of commit 9fc29b0 in the main checkout, on the library that is the committed sample. The `rc` run is a clone of commit 3485cad with `extraction = "rc"` in `jointdelaywatch.toml` (`signoff run signoff/ci.toml --only reference`).
 
 | mode | kit median | entries | furthest cell |
 |---|---|---|---|
-| rc | 13.83% | 5316 | nand2_1, 18% |
-| c | 6.32% | 5316 | |
+| rc | 14.28% | 6004 | nand2_1, 18.5% |
+| c | 6.36% | 6680 | buf_1, 10.1% |
 
-The bound for extracted netlists is 10%, so the bench runs on `c`. The `c` figure is the one that CI's `signoff run signoff/ci.toml` reports on every landing (`kit_median_error_tt_025C_1v80_extracted_pct`). On clkinv_8 alone (the same check on a configuration that lists only that cell) the `rc` extraction gives 2.79% over 616 entries, close to the 2.2% of the plan, but it is 10% to 28% slow on the three smaller cells.
+The bound for extracted netlists is 10%, so the bench runs on `c`. The `c` figure is the one that CI's `signoff run signoff/ci.toml` reports on every landing (`kit_median_error_tt_025C_1v80_extracted_pct`). On clkinv_8 alone (the same check in the `rc` clone, on a configuration that lists only that cell and the library of `jointdelaywatch liberty tt_025C_1v80 --cells sky130_fd_sc_hd__clkinv_8`) the `rc` extraction gives 2.79% over 616 entries, close to the 2.2% of the plan. On the three smaller cells the `rc` entries are slow, with median errors of 13.5% (buf_1), 14.0% (o211ai_2) and 18.5% (nand2_1), taken per cell from the `models/reference.tt_025C_1v80.csv` file of that run.
 
 ## Why rc is slow
 
@@ -26,6 +26,6 @@ The `rc` netlists carry two to three times the substrate capacitance of the `c` 
 | buf_1 | 2.03 | 1.11 | 3.11 | 2.78 |
 | o211ai_2 | 5.78 | 2.64 | 10.54 | 8.84 |
 
-In the `.res.ext` file that `extresist` writes, each new resistor node carries a capacitance to substrate, and `ext2spice` writes these on top of a lumped net-to-substrate capacitance that is itself larger than in `c` mode (buf_1 X to VNB is 0.21 fF in `rc` and 0.09 fF in `c`, with another 0.15 fF spread over the resistor nodes). This matches an open report against Magic, issue 550 of its tracker ("extresist converts coupling capacitance to substrate capacitance and can double-count preserved coupling caps"). There `extresist` adds each coupling capacitor to the substrate capacitance of both of its nets, and `ext2spice` keeps the coupling capacitor as well. The newer recipe, `extract do resistance` in place of `ext2sim` and `extresist all` in `tcl/extract.tcl`, gives the same excess on this Magic (buf_1 has 3.28 fF in all against 2.03 fF in `c`). The extra capacitance sits on small output nodes, which is why nand2_1 rise transitions come out about 28% slow at the median. On clkinv_8 the extra load happened to land near the kit's tables.
+In the `.res.ext` file that `extresist` writes, each new resistor node carries a capacitance to substrate, and `ext2spice` writes these on top of a lumped net-to-substrate capacitance that is itself larger than in `c` mode (buf_1 X to VNB is 0.21 fF in `rc` and 0.09 fF in `c`, with another 0.15 fF spread over the resistor nodes). This matches an open report against Magic, issue 550 of its tracker ("extresist converts coupling capacitance to substrate capacitance and can double-count preserved coupling caps"). There `extresist` adds each coupling capacitor to the substrate capacitance of both of its nets, and `ext2spice` keeps the coupling capacitor as well. The newer recipe, `extract do resistance` in place of `ext2sim` and `extresist all` in `tcl/extract.tcl`, gives the same excess on this Magic (buf_1 has 3.28 fF in all against 2.03 fF in `c`). The extra capacitance sits on small output nodes, which is why nand2_1 rise transitions come out 28.6% slow at the median in the `rc` run above. On clkinv_8 the extra load happened to land near the kit's tables.
 
 The `rc` recipe stays in `tcl/extract.tcl`, and the item stands in `signoff/pending` until each capacitance is counted once.
