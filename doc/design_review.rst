@@ -26,7 +26,7 @@ jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions
      - A worst-delay fault caught on three cells needs ``fails = "arcs"``, and the copy then resimulates every arc of every corner on one core, about twice the main run's arcs time.
      - medium
      - Each fault is aimed at one cell or one command (``fails = "arcs:CELL/*"``), and the faults check has its own budget line.
-     - The worst-delay ``[[fault]]`` in ``signoff/ci.toml`` is aimed at o211ai_2 and its check took 21 s in the two-core CI run of the budget note. Because the library writes ``when`` groups for that cell, signoff's arcs check accepts a when-less delay of any side state, so the fault is caught by ``jointdelaywatch worst-check`` and the arcs catch stands in ``signoff/pending``.
+     - The worst-delay ``[[fault]]`` in ``signoff/ci.toml`` is aimed at o211ai_2 and its check took 20 s in the two-core CI run of the budget note. Because the library writes ``when`` groups for that cell, signoff's arcs check accepts a when-less delay of any side state, so the fault is caught by ``jointdelaywatch worst-check`` and the arcs catch stands in ``signoff/pending``.
    * - 4
      - A standard deviation from 1000 samples has a standard error of 2.24%, so a correct geometry misses a 3% window with probability 0.18 and nine geometries all pass with probability 0.17. The 97.7% point of 50 unpaired stage samples is uncertain by about 5% at 0.9 V against a 3% bound.
      - medium
@@ -106,7 +106,7 @@ jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions
      - Refinement probed midpoints only on the middle and last line of each axis and never rechecked intervals made at the last depth. Midpoints outside the index missed the bound of 2% or 0.8 ps in 11 of 12 side states at the smallest load of 0.0005 pF. ``tests/refinement.rs`` on the sample written at commit 1d3fd83 gives o211ai_2 A1 to Y cell_fall at 0.4665 ns as 122.97 ps in the table against 126.58 ps from ngspice, and buf_1 A to X cell_rise as 122.00 ps against 125.26 ps.
      - high
      - Midpoints are probed on the first, middle and last line of each axis. Intervals made at the last depth are probed once more, and a miss left there is printed and listed in ``build/runs/summary.txt``. From an empty cache the four cells take 4260 points instead of 3344 and 31 more core-seconds (the budget note).
-     - ``tests/refinement.rs`` (both points against ngspice on the committed sample, now 126.58 and 125.26 ps, because 0.4665 ns became an index point), ``tests/damage.rs`` (``misses_left_by_the_depth_limit_are_printed_and_summarised``), and the midpoint tests of ``src/grid.rs``. The CI run leaves no miss.
+     - ``tests/refinement.rs`` (both points against ngspice on the committed sample, now 126.58 and 125.26 ps, because 0.4665 ns became an index point), ``tests/damage.rs`` (``misses_left_by_the_depth_limit_are_printed_and_summarised``), and the midpoint tests of ``src/grid.rs``. The two-core CI run of the budget note, at commit 92e1acd, leaves no miss.
    * - 20
      - Seven tests could not fail for their bug: the worst-check limit cases sat at 40 ps, where 5% and 2 ps are equal; interpolation was tested with equal fractions on both axes; the header without thresholds failed on ``leakage_power_unit`` first; no case had unequal thresholds or a derate other than 1; ``WHEN_SPREAD`` had no case; ``step-check`` never failed; and the mapping tests asserted only that the command failed.
      - medium
