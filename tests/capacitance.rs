@@ -1,26 +1,8 @@
-use jointdelaywatch::measure::{CellNet, Setup};
-use jointdelaywatch::spice::{Runner, Session, all_ok};
-use jointdelaywatch::{extract, flow, settings::Settings};
-use std::path::{Path, PathBuf};
+mod common;
 
-struct Bench {
-    setup: Setup,
-    net: CellNet,
-    runner: Runner,
-    _build: PathBuf,
-}
-
-fn bench(cell: &str, tag: &str) -> Bench {
-    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-    let build = std::env::temp_dir().join(format!("jdw-test-{}-{tag}", std::process::id()));
-    let _ = std::fs::remove_dir_all(&build);
-    let settings = Settings::load(&root.join("jointdelaywatch.toml")).unwrap();
-    let (kit, setup) = flow::setup(&settings, root, "tt_025C_1v80").unwrap();
-    extract::extract(&kit, root, cell, &settings.extraction, &build.join("extracted")).unwrap();
-    let net = flow::cell_net(root, &build, cell).unwrap();
-    let runner = Runner::new(&build, 1).unwrap();
-    Bench { setup, net, runner, _build: build }
-}
+use common::{Bench, bench};
+use jointdelaywatch::flow;
+use jointdelaywatch::spice::{Session, all_ok};
 
 /// The product's rise and fall capacitance of a pin at one slew and load, in F.
 fn per_edge(b: &Bench, pin: &str, slew: f64, load: f64) -> (f64, f64) {
@@ -30,23 +12,6 @@ fn per_edge(b: &Bench, pin: &str, slew: f64, load: f64) -> (f64, f64) {
     let results = b.runner.run("capacitance", &sessions);
     let rows = all_ok(&sessions, &results, &|_, _| String::new()).unwrap();
     (rows[0][0][0], rows[0][1][0])
-}
-
-/// A deck of our own around the cell, with the header lines every deck takes.
-fn deck(b: &Bench, title: &str, body: &str) -> String {
-    let mut text = format!("* {title}\n");
-    for line in &b.setup.models {
-        text.push_str(line);
-        text.push('\n');
-    }
-    text.push_str(&format!(
-        ".include \"{}\"\n.option {} noinit\n.temp {}\nVvdd vdd 0 {}\n{body}.end\n",
-        b.net.netlist.display(),
-        b.setup.corner.option_card(),
-        b.setup.corner.temp,
-        b.setup.corner.vdd
-    ));
-    text
 }
 
 fn run_one(b: &Bench, name: &str, deck: String, points: usize) -> Vec<f64> {
@@ -77,7 +42,7 @@ fn nand2_pin_capacitance_on_a_slow_edge_agrees_with_ac() {
         values.join(" "),
         indices.join(" ")
     );
-    let c = run_one(&b, "ac", deck(&b, "nand2_1 pin A small-signal capacitance", &body), biases.len());
+    let c = run_one(&b, "ac", b.deck("nand2_1 pin A small-signal capacitance", &body), biases.len());
     let mean = (0..c.len() - 1).map(|k| 0.5 * (c[k] + c[k + 1])).sum::<f64>() / (c.len() - 1) as f64;
 
     eprintln!("slow edge: rise {:.3} fF, fall {:.3} fF; AC mean {:.3} fF", rise * 1e15, fall * 1e15, mean * 1e15);
@@ -116,7 +81,7 @@ fn buf1_edges_agree_with_a_current_drive() {
                 b.net.def.name,
                 stop = 50e-12 + 4.0 * edge,
             );
-            capacitance = run_one(&b, "current", deck(&b, "buf_1 pin A driven by a constant current", &body), 1)[0];
+            capacitance = run_one(&b, "current", b.deck("buf_1 pin A driven by a constant current", &body), 1)[0];
         }
         capacitance
     };

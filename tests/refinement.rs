@@ -1,8 +1,10 @@
+mod common;
+
+use common::{bench, root, settings};
 use jointdelaywatch::grid::{Table, misses};
 use jointdelaywatch::kit::{index, name_of, parse_liberty, simple, value_text};
 use jointdelaywatch::measure::ArcPoint;
-use jointdelaywatch::spice::{Runner, all_ok};
-use jointdelaywatch::{extract, flow, settings::Settings};
+use jointdelaywatch::spice::all_ok;
 use std::path::Path;
 
 const SAMPLE: &str = "liberty/sky130_fd_sc_hd__tt_025C_1v80.lib";
@@ -27,21 +29,14 @@ fn liberty_table(lib: &Path, cell: &str, related: &str, pin: &str, kind: &str) -
 
 /// The delay of the slowest side state at one point, simulated, in ns.
 fn slowest_delay(cell: &str, related: &str, pin: &str, output_rise: bool, slew: f64, load: f64, tag: &str) -> f64 {
-    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-    let build = std::env::temp_dir().join(format!("jdw-test-{}-{tag}", std::process::id()));
-    let _ = std::fs::remove_dir_all(&build);
-    let settings = Settings::load(&root.join("jointdelaywatch.toml")).unwrap();
-    let (kit, setup) = flow::setup(&settings, root, "tt_025C_1v80").unwrap();
-    extract::extract(&kit, root, cell, &settings.extraction, &build.join("extracted")).unwrap();
-    let net = flow::cell_net(root, &build, cell).unwrap();
-    let arcs = net.def.arcs().unwrap();
+    let b = bench(cell, tag);
+    let arcs = b.net.def.arcs().unwrap();
     let arc = arcs.iter().find(|a| a.related == related && a.pin == pin).unwrap();
-    let runner = Runner::new(&build, 1).unwrap();
     let mut slowest = f64::MIN;
     for (state, side) in arc.states.iter().enumerate() {
         let point = ArcPoint { slew, load, input_rise: output_rise == side.positive };
-        let sessions = setup.arc_sessions(&net, arc, state, &[point]).unwrap();
-        let results = runner.run(tag, &sessions);
+        let sessions = b.setup.arc_sessions(&b.net, arc, state, &[point]).unwrap();
+        let results = b.runner.run(tag, &sessions);
         let rows = all_ok(&sessions, &results, &|_, _| format!("{cell} {related} to {pin} state {state}")).unwrap();
         slowest = slowest.max(rows[0][0][0] * 1e9);
     }
@@ -53,9 +48,8 @@ fn slowest_delay(cell: &str, related: &str, pin: &str, output_rise: bool, slew: 
 /// must meet the refinement bound there.
 fn check(cell: &str, related: &str, pin: &str, kind: &str, tag: &str) {
     let (slew, load) = (0.4665, 0.0005);
-    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-    let settings = Settings::load(&root.join("jointdelaywatch.toml")).unwrap();
-    let table = liberty_table(&root.join(SAMPLE), cell, related, pin, kind);
+    let settings = settings();
+    let table = liberty_table(&root().join(SAMPLE), cell, related, pin, kind);
     let interpolated = table.interpolate(slew, load);
     let simulated = slowest_delay(cell, related, pin, kind == "cell_rise", slew, load, tag);
     eprintln!(

@@ -1,7 +1,9 @@
+mod common;
+
+use common::bench;
 use jointdelaywatch::kit::{Header, Thresholds};
 use jointdelaywatch::measure::ArcPoint;
-use jointdelaywatch::spice::{Runner, all_ok};
-use jointdelaywatch::{extract, flow, settings::Settings};
+use jointdelaywatch::spice::all_ok;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
@@ -70,15 +72,10 @@ fn crossing(time: &[f64], v: &[f64], level: f64, rising: bool) -> f64 {
 /// from v(in) and v(out) at a 0.1 ps step.
 #[test]
 fn clkinv_8_at_30_70_agrees_with_a_plain_ramp() {
-    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-    let build = std::env::temp_dir().join(format!("jdw-test-{}-thresholds", std::process::id()));
-    let _ = std::fs::remove_dir_all(&build);
-    let settings = Settings::load(&root.join("jointdelaywatch.toml")).unwrap();
-    let (kit, mut setup) = flow::setup(&settings, root, "tt_025C_1v80").unwrap();
-    setup.header = Header::read(&case("header_30_70.lib")).unwrap();
     let cell = "sky130_fd_sc_hd__clkinv_8";
-    extract::extract(&kit, root, cell, &settings.extraction, &build.join("extracted")).unwrap();
-    let net = flow::cell_net(root, &build, cell).unwrap();
+    let mut b = bench(cell, "thresholds");
+    b.setup.header = Header::read(&case("header_30_70.lib")).unwrap();
+    let (setup, net, runner, build) = (&b.setup, &b.net, &b.runner, &b.build);
     let arcs = net.def.arcs().unwrap();
     let arc = arcs.iter().find(|a| a.related == "A" && a.pin == "Y").unwrap();
     let vdd = setup.corner.vdd;
@@ -86,7 +83,6 @@ fn clkinv_8_at_30_70_agrees_with_a_plain_ramp() {
 
     // Product
     let points: Vec<ArcPoint> = [true, false].iter().map(|&input_rise| ArcPoint { slew, load, input_rise }).collect();
-    let runner = Runner::new(&build, 1).unwrap();
     let sessions = setup.arc_sessions(&net, arc, 0, &points).unwrap();
     let results = runner.run("thresholds", &sessions);
     let rows = all_ok(&sessions, &results, &|_, i| format!("{:?}", points[i])).unwrap();
@@ -107,18 +103,11 @@ fn clkinv_8_at_30_70_agrees_with_a_plain_ramp() {
     for (k, input_rise) in [true, false].into_iter().enumerate() {
         let edge = if input_rise { "rise" } else { "fall" };
         let (v0, v1) = if input_rise { (0.0, vdd) } else { (vdd, 0.0) };
-        let mut deck = format!("* clkinv_8 A to Y, plain ramp, input {edge}\n");
-        for line in &setup.models {
-            deck.push_str(line);
-            deck.push('\n');
-        }
-        deck.push_str(&format!(
-            ".include \"{}\"\n.option {} noinit\n.temp {}\nVvdd vdd 0 {vdd}\nX1 {} {cell}\nVin in 0 pwl(0 {v0} 50p {v0} 125p {v1})\nCload out 0 {load}p\n.control\nset num_threads=1\nset wr_singlescale\ntran 0.1p 1n 0 0.1p\nwrdata ramp_{edge}.txt v(in) v(out)\nquit\n.endc\n.end\n",
-            net.netlist.display(),
-            setup.corner.option_card(),
-            setup.corner.temp,
+        let body = format!(
+            "X1 {} {cell}\nVin in 0 pwl(0 {v0} 50p {v0} 125p {v1})\nCload out 0 {load}p\n.control\nset num_threads=1\nset wr_singlescale\ntran 0.1p 1n 0 0.1p\nwrdata ramp_{edge}.txt v(in) v(out)\nquit\n.endc\n",
             ports.join(" ")
-        ));
+        );
+        let deck = b.deck(&format!("clkinv_8 A to Y, plain ramp, input {edge}"), &body);
         let deck_path = build.join(format!("ramp_{edge}.sp"));
         std::fs::write(&deck_path, deck).unwrap();
         let out = Command::new("ngspice").args(["-n", "-b"]).arg(&deck_path).current_dir(&build).output().unwrap();
