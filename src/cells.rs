@@ -116,6 +116,11 @@ impl SideState {
             .collect::<Vec<_>>()
             .join("&")
     }
+
+    /// The state as messages and deck titles name it.
+    pub fn label(&self) -> String {
+        if self.levels.is_empty() { "none".to_string() } else { self.when() }
+    }
 }
 
 #[derive(Clone, Debug)]

@@ -101,6 +101,19 @@ impl ArcWork {
     }
 }
 
+/// A point's cell, arc, side state and edges, for its error messages.
+fn point_edges(cell: &str, arc: &Arc, state: usize, input_rise: bool) -> String {
+    let side = &arc.states[state];
+    format!(
+        "{cell} {} to {}, side state {}, input {}, output {} expected",
+        arc.related,
+        arc.pin,
+        side.label(),
+        crate::measure::edge(input_rise),
+        crate::measure::edge(input_rise == side.positive)
+    )
+}
+
 /// Runs a batch of (arc, state, points) requests and stores the results.
 fn simulate(
     runner: &Runner,
@@ -129,19 +142,8 @@ fn simulate(
     let describe = |k: usize, i: usize| {
         let (w, state, points) = &owners[k];
         let p = points[i];
-        let arc = &work[*w].arc;
-        let side = &arc.states[*state];
-        format!(
-            "{} {} to {}, side state {}, input {}, output {} expected, slew {} ns, load {} pF",
-            nets[work[*w].cell].def.name,
-            arc.related,
-            arc.pin,
-            if side.levels.is_empty() { "none".to_string() } else { side.when() },
-            crate::measure::edge(p.input_rise),
-            crate::measure::edge(p.input_rise == side.positive),
-            p.slew,
-            p.load
-        )
+        let edges = point_edges(&nets[work[*w].cell].def.name, &work[*w].arc, *state, p.input_rise);
+        format!("{edges}, slew {} ns, load {} pF", p.slew, p.load)
     };
     let rows = all_ok(&sessions, &results, &describe)?;
     for ((w, state, points), values) in owners.into_iter().zip(rows) {
@@ -406,18 +408,8 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<Characterised
     }
     let cap_results = runner.run("capacitance", &cap_sessions);
     let describe = |k: usize, i: usize| {
-        let arc = &cap_arcs[k];
-        let side = &arc.states[0];
-        let input_rise = i == 0;
-        format!(
-            "{} {} to {} capacitance, side state {}, input {}, output {} expected",
-            nets[cap_owner[k].0].def.name,
-            arc.related,
-            arc.pin,
-            if side.levels.is_empty() { "none".to_string() } else { side.when() },
-            crate::measure::edge(input_rise),
-            crate::measure::edge(input_rise == side.positive)
-        )
+        let edges = point_edges(&nets[cap_owner[k].0].def.name, &cap_arcs[k], 0, i == 0);
+        format!("capacitance of {edges}")
     };
     let caps = all_ok(&cap_sessions, &cap_results, &describe)?;
 

@@ -159,7 +159,7 @@ impl Setup {
         let ports: Vec<String> = cell.ports.iter().map(|p| node(p, &arc.related, &arc.pin)).collect();
         minijinja::context! {
             cell => cell.def.name,
-            state => if side.levels.is_empty() { "none".to_string() } else { side.when() },
+            state => side.label(),
             corner => self.corner.name,
             models => self.models,
             netlist => cell.deck_path(),
