@@ -392,7 +392,6 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<Characterised
     // Pin capacitance, one session a pin
     let mut cap_sessions = Vec::new();
     let mut cap_owner = Vec::new();
-    let mut cap_arcs = Vec::new();
     let mut capacitance_points = Vec::new();
     for (c, net) in nets.iter().enumerate() {
         for pin in &net.def.inputs {
@@ -402,13 +401,13 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<Characterised
             let (slew, load) = capacitance_point(&first.index_1, &first.index_2);
             cap_sessions.push(setup.capacitance_session(net, &first.arc, 0, slew, load)?);
             capacitance_points.push((net.def.name.clone(), pin.clone(), slew, load));
-            cap_owner.push((c, pin.clone()));
-            cap_arcs.push(first.arc.clone());
+            cap_owner.push((c, first.arc.clone()));
         }
     }
     let cap_results = runner.run("capacitance", &cap_sessions);
     let describe = |k: usize, i: usize| {
-        let edges = point_edges(&nets[cap_owner[k].0].def.name, &cap_arcs[k], 0, i == 0);
+        let (c, arc) = &cap_owner[k];
+        let edges = point_edges(&nets[*c].def.name, arc, 0, i == 0);
         format!("capacitance of {edges}")
     };
     let caps = all_ok(&cap_sessions, &cap_results, &describe)?;
@@ -428,9 +427,9 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<Characterised
     let mut cells = Vec::new();
     for (c, net) in nets.iter().enumerate() {
         let mut inputs = Vec::new();
-        for ((owner, pin), rows) in cap_owner.iter().zip(&caps) {
+        for ((owner, arc), rows) in cap_owner.iter().zip(&caps) {
             if *owner == c {
-                inputs.push((pin.clone(), rows[0][0] * 1e12, rows[1][0] * 1e12));
+                inputs.push((arc.related.clone(), rows[0][0] * 1e12, rows[1][0] * 1e12));
             }
         }
         let mut arcs = Vec::new();
