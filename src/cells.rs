@@ -7,6 +7,19 @@ use std::path::Path;
 pub struct Output {
     pub name: String,
     pub function: String,
+    /// Liberty `three_state`: the output floats while this is true
+    #[serde(default)]
+    pub three_state: Option<String>,
+}
+
+/// Liberty `ff` group of a rising-edge flip-flop
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Flop {
+    pub state: String,
+    pub inverted: String,
+    pub clocked_on: String,
+    pub next_state: String,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -15,6 +28,8 @@ pub struct CellDef {
     pub name: String,
     pub inputs: Vec<String>,
     pub outputs: Vec<Output>,
+    #[serde(default)]
+    pub ff: Option<Flop>,
 }
 
 impl CellDef {
@@ -27,60 +42,142 @@ impl CellDef {
         if cell.name != name {
             bail!("{} describes {} instead of {name}", path.display(), cell.name);
         }
+        let states: Vec<&String> = cell.ff.iter().flat_map(|f| [&f.state, &f.inverted]).collect();
+        if let Some(ff) = &cell.ff {
+            if !cell.inputs.contains(&ff.clocked_on) {
+                bail!("cell {name}: clocked_on {:?} is not an input (only a plain rising clock pin is built)", ff.clocked_on);
+            }
+            let next = Expr::parse(&ff.next_state).with_context(|| format!("cell {name}: next_state"))?;
+            for v in next.variables() {
+                if !cell.inputs.contains(&v) || v == ff.clocked_on {
+                    bail!("cell {name}: next_state reads {v}, which is not a data input");
+                }
+            }
+        }
         for out in &cell.outputs {
             let expr = Expr::parse(&out.function)
                 .with_context(|| format!("cell {name}: function of {}", out.name))?;
-            for v in expr.variables() {
-                if !cell.inputs.contains(&v) {
+            let variables = expr.variables();
+            let sequential = variables.iter().any(|v| states.contains(&v));
+            for v in &variables {
+                if sequential && !states.contains(&v) {
+                    bail!("cell {name}: function of {} mixes the flop state with input {v}", out.name);
+                }
+                if !sequential && !cell.inputs.contains(v) {
                     bail!("cell {name}: function of {} reads {v}, which is not an input", out.name);
+                }
+            }
+            if let Some(enable) = &out.three_state {
+                let expr = Expr::parse(enable).with_context(|| format!("cell {name}: three_state of {}", out.name))?;
+                for v in expr.variables() {
+                    if !cell.inputs.contains(&v) {
+                        bail!("cell {name}: three_state of {} reads {v}, which is not an input", out.name);
+                    }
                 }
             }
         }
         Ok(cell)
     }
 
-    /// Combinational arcs derived from each output's function.
+    /// The clock pin of a flip-flop.
+    pub fn clock(&self) -> Option<&str> {
+        self.ff.as_ref().map(|f| f.clocked_on.as_str())
+    }
+
+    /// Every level combination of the given pins, first pin most significant.
+    fn combinations(pins: &[&String]) -> Vec<Vec<(String, bool)>> {
+        (0..(1u32 << pins.len()))
+            .map(|code| {
+                pins.iter()
+                    .enumerate()
+                    .map(|(k, p)| ((*p).clone(), code >> (pins.len() - 1 - k) & 1 == 1))
+                    .collect()
+            })
+            .collect()
+    }
+
+    /// Timing arcs derived from each output's function, three_state and ff
+    /// group: combinational arcs with one side state per sensitising level
+    /// of the other inputs, CLK to Q on the rising edge, and the enable and
+    /// disable arcs of a three-state output.
     pub fn arcs(&self) -> Result<Vec<Arc>> {
         let mut arcs = Vec::new();
         for out in &self.outputs {
             let expr = Expr::parse(&out.function)?;
+            let enable = out.three_state.as_deref().map(Expr::parse).transpose()?;
+            let level = |e: &Expr, side: &[(String, bool)], pin: &str, at: bool| {
+                e.eval(&|name| if name == pin { at } else { side.iter().find(|(n, _)| n == name).map(|(_, v)| *v).unwrap_or(false) })
+            };
+            if let Some(ff) = self.ff.as_ref().filter(|f| expr.variables().iter().any(|v| *v == f.state || *v == f.inverted)) {
+                let next = Expr::parse(&ff.next_state)?;
+                let others: Vec<&String> = self.inputs.iter().filter(|p| **p != ff.clocked_on).collect();
+                let mut states = Vec::new();
+                for side in Self::combinations(&others) {
+                    let stored = level(&next, &side, "", false);
+                    let output = |q: bool| expr.eval(&|name| if name == ff.state { q } else { !q });
+                    if output(stored) != output(!stored) {
+                        states.push(SideState { levels: side, positive: output(stored), input_edge: Some(true) });
+                    }
+                }
+                let sense = Sense::of(&states);
+                arcs.push(Arc { related: ff.clocked_on.clone(), pin: out.name.clone(), sense, states, timing: TimingType::RisingEdge });
+                continue;
+            }
             for pin in &self.inputs {
                 let others: Vec<&String> = self.inputs.iter().filter(|p| *p != pin).collect();
                 let mut states = Vec::new();
-                for code in 0..(1u32 << others.len()) {
-                    let side: Vec<(String, bool)> = others
-                        .iter()
-                        .enumerate()
-                        .map(|(k, p)| ((*p).clone(), code >> (others.len() - 1 - k) & 1 == 1))
-                        .collect();
-                    let eval = |level: bool| {
-                        expr.eval(&|name| {
-                            if name == pin {
-                                level
-                            } else {
-                                side.iter().find(|(n, _)| n == name).map(|(_, v)| *v).unwrap_or(false)
-                            }
-                        })
-                    };
-                    let (low, high) = (eval(false), eval(true));
+                let mut enable_states = Vec::new();
+                let mut disable_states = Vec::new();
+                for side in Self::combinations(&others) {
+                    let floats = |at: bool| enable.as_ref().is_some_and(|e| level(e, &side, pin, at));
+                    if floats(false) != floats(true) {
+                        // the edge that drives the output, and the output level it drives
+                        let driving = !floats(true);
+                        let value = level(&expr, &side, pin, driving);
+                        enable_states.push(SideState { levels: side.clone(), positive: driving == value, input_edge: Some(driving) });
+                        disable_states.push(SideState { levels: side.clone(), positive: !driving == !value, input_edge: Some(!driving) });
+                        continue;
+                    }
+                    if floats(false) {
+                        continue;
+                    }
+                    let (low, high) = (level(&expr, &side, pin, false), level(&expr, &side, pin, true));
                     if low != high {
-                        states.push(SideState { levels: side, positive: high });
+                        states.push(SideState { levels: side, positive: high, input_edge: None });
                     }
                 }
-                if states.is_empty() {
-                    continue;
+                if !states.is_empty() {
+                    let sense = Sense::of(&states);
+                    arcs.push(Arc { related: pin.clone(), pin: out.name.clone(), sense, states, timing: TimingType::Combinational });
                 }
-                let sense = if states.iter().all(|s| s.positive) {
-                    Sense::Positive
-                } else if states.iter().all(|s| !s.positive) {
-                    Sense::Negative
-                } else {
-                    Sense::Non
-                };
-                arcs.push(Arc { related: pin.clone(), pin: out.name.clone(), sense, states });
+                for (timing, states) in [(TimingType::ThreeStateEnable, enable_states), (TimingType::ThreeStateDisable, disable_states)] {
+                    if let Some(first) = states.first() {
+                        let sense = if first.input_edge == Some(true) { Sense::Positive } else { Sense::Negative };
+                        arcs.push(Arc { related: pin.clone(), pin: out.name.clone(), sense, states, timing });
+                    }
+                }
             }
         }
         Ok(arcs)
+    }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum TimingType {
+    Combinational,
+    RisingEdge,
+    ThreeStateEnable,
+    ThreeStateDisable,
+}
+
+impl TimingType {
+    pub fn liberty(self) -> &'static str {
+        match self {
+            TimingType::Combinational => "combinational",
+            TimingType::RisingEdge => "rising_edge",
+            TimingType::ThreeStateEnable => "three_state_enable",
+            TimingType::ThreeStateDisable => "three_state_disable",
+        }
     }
 }
 
@@ -92,6 +189,17 @@ pub enum Sense {
 }
 
 impl Sense {
+    /// The sense of an arc from the senses of its side states.
+    pub fn of(states: &[SideState]) -> Sense {
+        if states.iter().all(|s| s.positive) {
+            Sense::Positive
+        } else if states.iter().all(|s| !s.positive) {
+            Sense::Negative
+        } else {
+            Sense::Non
+        }
+    }
+
     pub fn liberty(self) -> &'static str {
         match self {
             Sense::Positive => "positive_unate",
@@ -104,7 +212,10 @@ impl Sense {
 #[derive(Clone, Debug, PartialEq)]
 pub struct SideState {
     pub levels: Vec<(String, bool)>,
+    /// The output moves on the same edge as the input
     pub positive: bool,
+    /// The one input edge of a clock or three-state arc
+    pub input_edge: Option<bool>,
 }
 
 impl SideState {
@@ -129,6 +240,17 @@ pub struct Arc {
     pub pin: String,
     pub sense: Sense,
     pub states: Vec<SideState>,
+    pub timing: TimingType,
+}
+
+impl Arc {
+    /// The input edges that a side state is measured on.
+    pub fn input_edges(&self, state: usize) -> Vec<bool> {
+        match self.states[state].input_edge {
+            Some(edge) => vec![edge],
+            None => vec![true, false],
+        }
+    }
 }
 
 // Liberty function expressions
@@ -298,7 +420,8 @@ mod tests {
         CellDef {
             name: "x".into(),
             inputs: inputs.iter().map(|s| s.to_string()).collect(),
-            outputs: vec![Output { name: "Y".into(), function: function.into() }],
+            outputs: vec![Output { name: "Y".into(), function: function.into(), three_state: None }],
+            ff: None,
         }
     }
 
@@ -309,6 +432,86 @@ mod tests {
         assert_eq!(count, vec![1, 1, 3, 3]);
         assert!(arcs.iter().all(|a| a.sense == Sense::Negative));
         assert_eq!(arcs[0].states[0].when(), "!A2&B1&C1");
+    }
+
+    fn load(name: &str) -> CellDef {
+        CellDef::load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("cells"), name).unwrap()
+    }
+
+    #[test]
+    fn full_adder_sum_has_four_states_that_alternate_in_sense() {
+        let arcs = load("sky130_fd_sc_hd__fa_2").arcs().unwrap();
+        for pin in ["A", "B", "CIN"] {
+            let sum = arcs.iter().find(|a| a.related == pin && a.pin == "SUM").unwrap();
+            assert_eq!(sum.sense, Sense::Non);
+            let senses: Vec<bool> = sum.states.iter().map(|s| s.positive).collect();
+            assert_eq!(senses, vec![true, false, false, true], "{pin}: side states 00, 01, 10, 11");
+            let carry = arcs.iter().find(|a| a.related == pin && a.pin == "COUT").unwrap();
+            assert_eq!(carry.sense, Sense::Positive);
+            assert_eq!(carry.states.len(), 2);
+        }
+        let sum_a = arcs.iter().find(|a| a.related == "A" && a.pin == "SUM").unwrap();
+        assert_eq!(sum_a.states[1].when(), "!B&CIN");
+    }
+
+    #[test]
+    fn mux_select_is_non_unate_with_one_state_a_sense() {
+        let arcs = load("sky130_fd_sc_hd__mux2i_1").arcs().unwrap();
+        let select = arcs.iter().find(|a| a.related == "S").unwrap();
+        assert_eq!(select.sense, Sense::Non);
+        let states: Vec<(String, bool)> = select.states.iter().map(|s| (s.when(), s.positive)).collect();
+        assert_eq!(states, vec![("!A0&A1".to_string(), false), ("A0&!A1".to_string(), true)]);
+        for pin in ["A0", "A1"] {
+            let arc = arcs.iter().find(|a| a.related == pin).unwrap();
+            assert_eq!((arc.sense, arc.states.len()), (Sense::Negative, 2), "{pin}");
+        }
+    }
+
+    #[test]
+    fn three_state_buffer_enables_on_the_falling_edge() {
+        let arcs = load("sky130_fd_sc_hd__ebufn_2").arcs().unwrap();
+        let data = arcs.iter().find(|a| a.related == "A").unwrap();
+        assert_eq!((data.timing, data.sense), (TimingType::Combinational, Sense::Positive));
+        assert_eq!(data.states.len(), 1, "only the driving level of TE_B");
+        assert_eq!(data.states[0].when(), "!TE_B");
+        let enable = arcs.iter().find(|a| a.timing == TimingType::ThreeStateEnable).unwrap();
+        assert_eq!((enable.related.as_str(), enable.sense), ("TE_B", Sense::Negative));
+        for state in &enable.states {
+            assert_eq!(state.input_edge, Some(false));
+        }
+        // A high: TE_B falls and Z rises
+        assert_eq!(enable.states[1].when(), "A");
+        assert!(!enable.states[1].positive);
+        let disable = arcs.iter().find(|a| a.timing == TimingType::ThreeStateDisable).unwrap();
+        assert_eq!(disable.sense, Sense::Positive);
+        // A low: TE_B rises and Z leaves 0, which Liberty writes as cell_rise
+        assert_eq!((disable.states[0].when().as_str(), disable.states[0].input_edge, disable.states[0].positive), ("!A", Some(true), true));
+    }
+
+    #[test]
+    fn flop_has_one_clock_arc_with_both_data_levels() {
+        let cell = load("sky130_fd_sc_hd__dfxtp_4");
+        assert_eq!(cell.clock(), Some("CLK"));
+        let arcs = cell.arcs().unwrap();
+        assert_eq!(arcs.len(), 1, "no combinational arc from D");
+        let arc = &arcs[0];
+        assert_eq!((arc.related.as_str(), arc.timing, arc.sense), ("CLK", TimingType::RisingEdge, Sense::Non));
+        let states: Vec<(String, bool, Option<bool>)> = arc.states.iter().map(|s| (s.when(), s.positive, s.input_edge)).collect();
+        assert_eq!(states, vec![("!D".to_string(), false, Some(true)), ("D".to_string(), true, Some(true))]);
+    }
+
+    #[test]
+    fn flop_clock_that_is_not_an_input_fails() {
+        let text = "name = \"x\"\ninputs = [\"D\"]\noutputs = [{ name = \"Q\", function = \"IQ\" }]\nff = { state = \"IQ\", inverted = \"IQ_N\", clocked_on = \"CLK\", next_state = \"D\" }\n";
+        let dir = std::env::temp_dir().join(format!("jdw-cells-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        std::fs::write(dir.join("x.toml"), text).unwrap();
+        let e = CellDef::load(&dir, "x").unwrap_err().to_string();
+        assert!(e.contains("clocked_on"), "{e}");
+        std::fs::write(dir.join("x.toml"), text.replace("inputs = [\"D\"]", "inputs = [\"CLK\", \"D\"]").replace("function = \"IQ\"", "function = \"IQ&D\"")).unwrap();
+        let e = CellDef::load(&dir, "x").unwrap_err().to_string();
+        assert!(e.contains("mixes the flop state"), "{e}");
+        let _ = std::fs::remove_dir_all(&dir);
     }
 
     #[test]

@@ -14,11 +14,23 @@ impl Decks {
         let mut env = Environment::new();
         env.set_keep_trailing_newline(true);
         env.set_undefined_behavior(minijinja::UndefinedBehavior::Strict);
-        for name in ["arc.sp", "capacitance.sp"] {
-            let path = dir.join(name);
+        let listing = std::fs::read_dir(dir).with_context(|| format!("cannot read the deck templates in {}", dir.display()))?;
+        let mut names = Vec::new();
+        for entry in listing {
+            let name = entry?.file_name().to_string_lossy().into_owned();
+            if name.ends_with(".sp") {
+                names.push(name);
+            }
+        }
+        if names.is_empty() {
+            anyhow::bail!("no deck template (*.sp) in {}", dir.display());
+        }
+        names.sort();
+        for name in names {
+            let path = dir.join(&name);
             let text = std::fs::read_to_string(&path)
                 .with_context(|| format!("cannot read deck template {}", path.display()))?;
-            env.add_template_owned(name.to_string(), text)
+            env.add_template_owned(name.clone(), text)
                 .with_context(|| format!("deck template {} is garbled", path.display()))?;
         }
         Ok(Decks { env, dir: dir.to_path_buf() })

@@ -641,7 +641,8 @@ mod tests {
             related: "A".into(),
             pin: "Y".into(),
             sense: Sense::Negative,
-            states: vec![SideState { levels: vec![], positive: false }],
+            states: vec![SideState { levels: vec![], positive: false, input_edge: None }],
+            timing: crate::cells::TimingType::Combinational,
         };
         let mut work = ArcWork { cell: 0, arc, index_1: vec![0.01], index_2: vec![0.001], results: HashMap::new() };
         work.results.insert(ArcWork::key(0, true, 0.01, 0.001), (0.011, 0.021));
