@@ -28,11 +28,17 @@ signoff: liberty
 	signoff run signoff/ci.toml
 	$(BIN) worst-check build/lib/sky130_fd_sc_hd__$(CORNER).lib
 
-# Yosys maps a small design onto the library just built
+# Yosys maps an adder and an accumulator with its register onto every library built
 map: liberty
-	LIB=build/lib/sky130_fd_sc_hd__$(CORNER).lib DESIGN=tests/cases/adder4.v TOP=adder4 TMPDIR=/tmp \
-		yosys -q -l build/map.log -c tcl/map.tcl
-	@grep -A6 "Chip area" build/map.log || grep -A8 "Number of cells" build/map.log | tail -8
+	@for lib in build/lib/sky130_fd_sc_hd__*.lib; do \
+		case $$lib in *.only-*) continue ;; esac; \
+		for design in adder4 accumulator4; do \
+			LIB=$$lib DESIGN=tests/cases/$$design.v TOP=$$design TMPDIR=/tmp \
+				yosys -q -l build/map-$$design.log -c tcl/map.tcl || exit 1; \
+			echo "$$design on $$lib:"; \
+			grep -E "^ +[0-9]+ +[0-9.]+ +sky130_fd_sc_hd__" build/map-$$design.log; \
+		done; \
+	done
 
 pending: build
 	$(BIN) pending signoff/pending

@@ -1,7 +1,8 @@
-use crate::cells::{Arc, CellDef, Sense, netlist_ports};
+use crate::cells::{Arc, CellDef, Flop, Sense, SideState, TimingType, netlist_ports};
 use crate::grid::{Table, midpoints, misses};
 use crate::kit::{self, Header, Kit};
 use crate::measure::{ArcPoint, CellNet, Setup};
+use crate::power::EnergyPoint;
 use crate::settings::{Refine, Settings};
 use crate::spice::{Runner, Session, all_ok};
 use crate::{cache, deck, worst};
@@ -17,7 +18,10 @@ pub struct ArcTables {
     pub related: String,
     pub pin: String,
     pub sense: Sense,
-    pub states: Vec<(String, Tables)>,
+    pub timing: TimingType,
+    /// Tables of each side state with its `when` and its own sense; empty
+    /// for clock and three-state arcs, whose states each give one output edge
+    pub states: Vec<(String, Sense, Tables)>,
     pub slowest: Tables,
     pub spread: f64,
 }
@@ -28,6 +32,35 @@ pub struct CellResult {
     pub inputs: Vec<(String, f64, f64)>,
     pub outputs: Vec<OutputPin>,
     pub arcs: Vec<ArcTables>,
+    pub ff: Option<Flop>,
+    /// Leakage power of each input state with its `when`, in nW
+    pub leakage: Vec<(String, f64)>,
+    pub power: Vec<ArcPower>,
+}
+
+/// Internal energy of one arc, in pJ, on every other point of the arc's kit
+/// grid: one side state with its `when`, or with none, the mean over the
+/// states that give each output edge.
+#[derive(Clone, Debug)]
+pub struct ArcPower {
+    pub related: String,
+    pub pin: String,
+    pub when: Option<String>,
+    pub rise: Table,
+    pub fall: Table,
+}
+
+/// Every other entry of a kit index, with both ends: internal energy varies
+/// slowly with slew and load, and the whole grid would cost as much again
+/// as the delay tables.
+pub fn energy_index(index: &[f64]) -> Vec<f64> {
+    let mut out: Vec<f64> = index.iter().step_by(2).copied().collect();
+    if let Some(last) = index.last() {
+        if out.last() != Some(last) {
+            out.push(*last);
+        }
+    }
+    out
 }
 
 pub struct OutputPin {
@@ -37,6 +70,9 @@ pub struct OutputPin {
     pub max_capacitance: f64,
     /// The last slew index of the pin's arcs, in ns
     pub max_transition: f64,
+    pub three_state: Option<String>,
+    /// Rise and fall capacitance of a three-state output with its driver off, in pF
+    pub capacitance: Option<(f64, f64)>,
 }
 
 type Key = (usize, bool, u64, u64);
@@ -58,7 +94,7 @@ impl ArcWork {
         let mut out = Vec::new();
         for state in 0..self.arc.states.len() {
             let mut points = Vec::new();
-            for rise in [true, false] {
+            for rise in self.arc.input_edges(state) {
                 for &slew in &self.index_1 {
                     for &load in &self.index_2 {
                         if !self.results.contains_key(&Self::key(state, rise, slew, load)) {
@@ -90,6 +126,37 @@ impl ArcWork {
         }
         let table = |values| Table { index_1: self.index_1.clone(), index_2: self.index_2.clone(), values };
         (table(delay), table(slew))
+    }
+
+    /// The four Liberty tables of a clock or three-state arc, whose side
+    /// states each give one output edge: at each point, the slowest state
+    /// of that output edge, with its own slew.
+    fn edge_tables(&self) -> Result<Tables> {
+        let mut out: Vec<(Table, Table)> = Vec::new();
+        for output_rise in [true, false] {
+            let states: Vec<(Table, Table)> = (0..self.arc.states.len())
+                .filter_map(|k| {
+                    let side = &self.arc.states[k];
+                    let input = side.input_edge?;
+                    ((input == side.positive) == output_rise).then(|| self.tables(k, input))
+                })
+                .collect();
+            let Some(first) = states.first() else {
+                bail!("no side state gives an output {}", crate::measure::edge(output_rise))
+            };
+            let (mut delay, mut slew) = first.clone();
+            for i in 0..delay.values.len() {
+                for j in 0..delay.values[i].len() {
+                    let delays: Vec<f64> = states.iter().map(|(d, _)| d.values[i][j]).collect();
+                    let pick = worst::slowest(&delays).with_context(|| format!("index point {i}, {j}"))?;
+                    delay.values[i][j] = states[pick].0.values[i][j];
+                    slew.values[i][j] = states[pick].1.values[i][j];
+                }
+            }
+            out.push((delay, slew));
+        }
+        let [(rise_delay, rise_slew), (fall_delay, fall_slew)] = <[(Table, Table); 2]>::try_from(out).unwrap();
+        Ok([rise_delay, fall_delay, rise_slew, fall_slew])
     }
 
     /// The four Liberty tables of one state.
@@ -210,7 +277,7 @@ fn probe(
         for state in 0..work[w].arc.states.len() {
             let mut points = Vec::new();
             for m in list {
-                for rise in [true, false] {
+                for rise in work[w].arc.input_edges(state) {
                     points.push(ArcPoint { slew: m.slew, load: m.load, input_rise: rise });
                 }
             }
@@ -228,7 +295,7 @@ fn probe(
         let mut misses_here = Vec::new();
         for state in 0..arc_work.arc.states.len() {
             let side = &arc_work.arc.states[state];
-            for rise in [true, false] {
+            for rise in arc_work.arc.input_edges(state) {
                 let output_rise = rise == side.positive;
                 let (delay, slew) = arc_work.tables(state, rise);
                 for m in list {
@@ -391,25 +458,44 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<Characterised
 
     // Pin capacitance, one session a pin
     let mut cap_sessions = Vec::new();
-    let mut cap_owner = Vec::new();
+    let mut cap_owner: Vec<(usize, String, String)> = Vec::new();
     let mut capacitance_points = Vec::new();
     for (c, net) in nets.iter().enumerate() {
+        let name = &net.def.name;
         for pin in &net.def.inputs {
-            let Some(first) = work.iter().find(|w| w.cell == c && &w.arc.related == pin) else {
-                bail!("cell {}: input {pin} reaches no output", net.def.name)
+            let combinational = work.iter().find(|w| w.cell == c && &w.arc.related == pin && w.arc.timing == TimingType::Combinational);
+            let session = if let Some(first) = combinational {
+                let (slew, load) = capacitance_point(&first.index_1, &first.index_2);
+                capacitance_points.push((name.clone(), pin.clone(), slew, load));
+                cap_owner.push((c, pin.clone(), point_edges(name, &first.arc, 0, true)));
+                setup.capacitance_session(net, &first.arc, 0, slew, load)?
+            } else {
+                // clock, enable and data pins: the other inputs low (a flop's
+                // clock too, so its master follows D), and the output loaded
+                let Some(first) = work.iter().find(|w| w.cell == c && (&w.arc.related == pin || net.def.clock() == Some(w.arc.related.as_str()))) else {
+                    bail!("cell {name}: input {pin} reaches no output")
+                };
+                let (slew, load) = capacitance_point(&first.index_1, &first.index_2);
+                let side = low_inputs(&net.def, &[pin]);
+                capacitance_points.push((name.clone(), pin.clone(), slew, load));
+                cap_owner.push((c, pin.clone(), format!("capacitance of {name} {pin}, side state {}, output {} loaded", side.label(), first.arc.pin)));
+                setup.pin_capacitance_session(net, pin, &side, Some((&first.arc.pin, None)), slew, load)?
             };
-            let (slew, load) = capacitance_point(&first.index_1, &first.index_2);
-            cap_sessions.push(setup.capacitance_session(net, &first.arc, 0, slew, load)?);
-            capacitance_points.push((net.def.name.clone(), pin.clone(), slew, load));
-            cap_owner.push((c, first.arc.clone()));
+            cap_sessions.push(session);
+        }
+        for out in net.def.outputs.iter().filter(|o| o.three_state.is_some()) {
+            let Some(first) = work.iter().find(|w| w.cell == c && w.arc.pin == out.name) else {
+                bail!("cell {name}: three-state output {} has no arc", out.name)
+            };
+            let side = disabled_inputs(&net.def, out)?;
+            let (slew, _) = capacitance_point(&first.index_1, &first.index_2);
+            capacitance_points.push((name.clone(), out.name.clone(), slew, 0.0));
+            cap_owner.push((c, out.name.clone(), format!("capacitance of {name} {} with its driver off ({})", out.name, side.label())));
+            cap_sessions.push(setup.pin_capacitance_session(net, &out.name, &side, None, slew, 0.0)?);
         }
     }
     let cap_results = runner.run("capacitance", &cap_sessions);
-    let describe = |k: usize, i: usize| {
-        let (c, arc) = &cap_owner[k];
-        let edges = point_edges(&nets[*c].def.name, arc, 0, i == 0);
-        format!("capacitance of {edges}")
-    };
+    let describe = |k: usize, i: usize| format!("{}, input {}", cap_owner[k].2, crate::measure::edge(i == 0));
     let caps = all_ok(&cap_sessions, &cap_results, &describe)?;
 
     let requests = work
@@ -424,25 +510,48 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<Characterised
         eprintln!("refinement miss left by the depth limit: {}", miss.line());
     }
 
+    // Leakage, one session a cell
+    let leakage_sessions: Vec<Session> = nets.iter().map(|net| setup.leakage_session(net)).collect::<Result<_>>()?;
+    let leakage_results = runner.run("leakage", &leakage_sessions);
+    let leakage_rows = all_ok(&leakage_sessions, &leakage_results, &|k, i| {
+        let def = &nets[k].def;
+        format!("leakage of {} in state {}", def.name, crate::power::state_when(&crate::power::leakage_states(def)[i]))
+    })?;
+
+    // Internal energy on each arc's kit grid
+    let energy = energy_tables(&runner, &setup, &nets, &work)?;
+
     let mut cells = Vec::new();
     for (c, net) in nets.iter().enumerate() {
-        let mut inputs = Vec::new();
-        for ((owner, arc), rows) in cap_owner.iter().zip(&caps) {
-            if *owner == c {
-                inputs.push((arc.related.clone(), rows[0][0] * 1e12, rows[1][0] * 1e12));
-            }
-        }
+        let name = &net.def.name;
+        let capacitance = |pin: &str| {
+            cap_owner.iter().zip(&caps).find(|((owner, p, _), _)| *owner == c && p == pin).map(|(_, rows)| (rows[0][0] * 1e12, rows[1][0] * 1e12))
+        };
+        let inputs = net.def.inputs.iter().map(|pin| {
+            let (rise, fall) = capacitance(pin).expect("every input has a capacitance session");
+            (pin.clone(), rise, fall)
+        }).collect();
         let mut arcs = Vec::new();
         for w in work.iter().filter(|w| w.cell == c) {
-            let states: Vec<(String, Tables)> = (0..w.arc.states.len())
-                .map(|s| (w.arc.states[s].when(), w.liberty_tables(s)))
-                .collect();
-            let slowest = slowest_tables(&states)
-                .with_context(|| format!("{} {} to {}", net.def.name, w.arc.related, w.arc.pin))?;
-            let spread = (0..4)
-                .map(|t| worst::spread(&states.iter().map(|(_, tables)| tables[t].values.clone()).collect::<Vec<_>>()))
-                .fold(0.0, f64::max);
-            arcs.push(ArcTables { related: w.arc.related.clone(), pin: w.arc.pin.clone(), sense: w.arc.sense, states, slowest, spread });
+            let context = || format!("{name} {} to {}", w.arc.related, w.arc.pin);
+            let table = if w.arc.timing == TimingType::Combinational {
+                let states: Vec<(String, Sense, Tables)> = (0..w.arc.states.len())
+                    .map(|s| {
+                        let sense = if w.arc.states[s].positive { Sense::Positive } else { Sense::Negative };
+                        (w.arc.states[s].when(), sense, w.liberty_tables(s))
+                    })
+                    .collect();
+                let plain: Vec<(String, Tables)> = states.iter().map(|(when, _, t)| (when.clone(), t.clone())).collect();
+                let slowest = slowest_tables(&plain).with_context(context)?;
+                let spread = (0..4)
+                    .map(|t| worst::spread(&plain.iter().map(|(_, tables)| tables[t].values.clone()).collect::<Vec<_>>()))
+                    .fold(0.0, f64::max);
+                ArcTables { related: w.arc.related.clone(), pin: w.arc.pin.clone(), sense: w.arc.sense, timing: w.arc.timing, states, slowest, spread }
+            } else {
+                let tables = w.edge_tables().with_context(context)?;
+                ArcTables { related: w.arc.related.clone(), pin: w.arc.pin.clone(), sense: w.arc.sense, timing: w.arc.timing, states: Vec::new(), slowest: tables, spread: 0.0 }
+            };
+            arcs.push(table);
         }
         let outputs = net
             .def
@@ -455,19 +564,143 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<Characterised
                     function: o.function.clone(),
                     max_capacitance: arcs().map(|w| *w.index_2.last().unwrap()).fold(0.0, f64::max),
                     max_transition: arcs().map(|w| *w.index_1.last().unwrap()).fold(0.0, f64::max),
+                    three_state: o.three_state.clone(),
+                    capacitance: o.three_state.as_ref().and_then(|_| capacitance(&o.name)),
                 }
             })
             .collect();
         cells.push(CellResult {
-            name: net.def.name.clone(),
-            area: kit::lef_area(&kit.lef(), &net.def.name)?,
+            name: name.clone(),
+            area: kit::lef_area(&kit.lef(), name)?,
             inputs,
             outputs,
             arcs,
+            ff: net.def.ff.clone(),
+            leakage: crate::power::leakage_states(&net.def)
+                .iter()
+                .zip(&leakage_rows[c])
+                .map(|(state, row)| (crate::power::state_when(state), row[0]))
+                .collect(),
+            power: energy.iter().filter(|(w, _)| work[*w].cell == c).map(|(_, p)| p.clone()).collect(),
         });
     }
     let simulated = *runner.simulated.lock().unwrap();
     Ok(Characterised { header, cells, simulated, added, misses, capacitance_points })
+}
+
+/// Energy of every arc but the disable arcs, on the kit's grid of the arc,
+/// both edges of each side state. Returns the work item of each table.
+fn energy_tables(runner: &Runner, setup: &Setup, nets: &[CellNet], work: &[ArcWork]) -> Result<Vec<(usize, ArcPower)>> {
+    let mut sessions = Vec::new();
+    let mut owners: Vec<(usize, usize, Vec<EnergyPoint>)> = Vec::new();
+    let mut grids = Vec::new();
+    for (w, arc_work) in work.iter().enumerate() {
+        let net = &nets[arc_work.cell];
+        let (slews, loads) = setup.header.arc_grid(&net.def.name, &arc_work.arc.related, &arc_work.arc.pin)?;
+        let grid = (energy_index(&slews), energy_index(&loads));
+        if arc_work.arc.timing != TimingType::ThreeStateDisable {
+            for state in 0..arc_work.arc.states.len() {
+                let mut points = Vec::new();
+                for input_rise in arc_work.arc.input_edges(state) {
+                    for &slew in &grid.0 {
+                        for &load in &grid.1 {
+                            points.push(EnergyPoint { slew, load, input_rise });
+                        }
+                    }
+                }
+                let made = setup.energy_sessions(net, &arc_work.arc, state, &points)?;
+                let mut offset = 0;
+                for session in made {
+                    owners.push((w, state, points[offset..offset + session.points].to_vec()));
+                    offset += session.points;
+                    sessions.push(session);
+                }
+            }
+        }
+        grids.push(grid);
+    }
+    let results = runner.run("energy", &sessions);
+    let describe = |k: usize, i: usize| {
+        let (w, state, points) = &owners[k];
+        let p = points[i];
+        let edges = point_edges(&nets[work[*w].cell].def.name, &work[*w].arc, *state, p.input_rise);
+        format!("energy of {edges}, slew {} ns, load {} pF", p.slew, p.load)
+    };
+    let rows = all_ok(&sessions, &results, &describe)?;
+
+    // A combinational arc of several side states gets one group a state.
+    // Clock and enable arcs give one output edge a state, so their states
+    // share one group.
+    let per_state = |w: usize| work[w].arc.timing == TimingType::Combinational && work[w].arc.states.len() > 1;
+
+    // sums and counts of each output edge at each point
+    let mut sums: HashMap<(usize, Option<usize>, bool, u64, u64), (f64, usize)> = HashMap::new();
+    for ((w, state, points), values) in owners.iter().zip(rows) {
+        let side = &work[*w].arc.states[*state];
+        let group = per_state(*w).then_some(*state);
+        for (p, v) in points.iter().zip(values) {
+            let entry = sums.entry((*w, group, p.input_rise == side.positive, p.slew.to_bits(), p.load.to_bits())).or_insert((0.0, 0));
+            entry.0 += v[0];
+            entry.1 += 1;
+        }
+    }
+    let mut out = Vec::new();
+    for (w, arc_work) in work.iter().enumerate() {
+        if arc_work.arc.timing == TimingType::ThreeStateDisable {
+            continue;
+        }
+        let (slews, loads) = &grids[w];
+        let table = |group: Option<usize>, rise: bool| -> Result<Table> {
+            let mut values = Vec::new();
+            for &slew in slews {
+                let mut row = Vec::new();
+                for &load in loads {
+                    let Some((sum, count)) = sums.get(&(w, group, rise, slew.to_bits(), load.to_bits())) else {
+                        bail!("no energy of an output {} at slew {slew} ns, load {load} pF", crate::measure::edge(rise))
+                    };
+                    row.push(sum / *count as f64);
+                }
+                values.push(row);
+            }
+            Ok(Table { index_1: slews.clone(), index_2: loads.clone(), values })
+        };
+        let name = &nets[arc_work.cell].def.name;
+        let groups: Vec<Option<usize>> = if per_state(w) { (0..arc_work.arc.states.len()).map(Some).collect() } else { vec![None] };
+        for group in groups {
+            let context = || format!("{name} {} to {}", arc_work.arc.related, arc_work.arc.pin);
+            out.push((
+                w,
+                ArcPower {
+                    related: arc_work.arc.related.clone(),
+                    pin: arc_work.arc.pin.clone(),
+                    when: group.map(|k| arc_work.arc.states[k].when()),
+                    rise: table(group, true).with_context(context)?,
+                    fall: table(group, false).with_context(context)?,
+                },
+            ));
+        }
+    }
+    Ok(out)
+}
+
+/// Every input low but those named.
+fn low_inputs(cell: &CellDef, except: &[&String]) -> SideState {
+    let levels = cell.inputs.iter().filter(|p| !except.contains(p)).map(|p| (p.clone(), false)).collect();
+    SideState { levels, positive: true, input_edge: None }
+}
+
+/// Inputs that turn a three-state output's driver off: the first level
+/// combination, in pin order, at which its three_state is true.
+fn disabled_inputs(cell: &CellDef, output: &crate::cells::Output) -> Result<SideState> {
+    let enable = crate::cells::Expr::parse(output.three_state.as_deref().unwrap_or("0"))?;
+    let pins: Vec<&String> = cell.inputs.iter().collect();
+    for code in 0..(1u32 << pins.len()) {
+        let levels: Vec<(String, bool)> = pins.iter().enumerate().map(|(k, p)| ((*p).clone(), code >> (pins.len() - 1 - k) & 1 == 1)).collect();
+        if enable.eval(&|name| levels.iter().find(|(n, _)| n == name).is_some_and(|(_, v)| *v)) {
+            return Ok(SideState { levels, positive: true, input_edge: None });
+        }
+    }
+    bail!("cell {}: no input state turns the driver of {} off", cell.name, output.name)
 }
 
 /// The text of a run's summary.
@@ -671,6 +904,15 @@ mod tests {
     fn step_errors_missing_or_not_finite_fail() {
         assert!(step_verdict(&[], 1.0).is_err());
         assert!(step_verdict(&[("buf_1".to_string(), f64::NAN)], 1.0).is_err());
+    }
+
+    #[test]
+    fn energy_index_keeps_every_other_entry_and_both_ends() {
+        assert_eq!(energy_index(&[1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0]), vec![1.0, 3.0, 5.0, 7.0]);
+        assert_eq!(energy_index(&[1.0, 2.0, 3.0, 4.0, 5.0, 6.0]), vec![1.0, 3.0, 5.0, 6.0]);
+        assert_eq!(energy_index(&[1.0, 2.0]), vec![1.0, 2.0]);
+        assert_eq!(energy_index(&[1.0]), vec![1.0]);
+        assert!(energy_index(&[]).is_empty());
     }
 
     #[test]

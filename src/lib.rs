@@ -9,6 +9,7 @@ pub mod liberty;
 pub mod lock;
 pub mod measure;
 pub mod pending;
+pub mod power;
 pub mod settings;
 pub mod spice;
 pub mod worst;

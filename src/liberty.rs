@@ -1,3 +1,4 @@
+use crate::cells::{Sense, TimingType};
 use crate::flow::{CellResult, TABLE_NAMES, Tables};
 use crate::grid::Table;
 use crate::kit::Header;
@@ -30,10 +31,18 @@ fn write_table(out: &mut String, kind: &str, t: &Table) {
     let _ = writeln!(out, "{pad}}}");
 }
 
-fn write_timing(out: &mut String, related: &str, sense: &str, when: Option<&str>, tables: &Tables) {
+fn write_timing(out: &mut String, related: &str, sense: &str, timing_type: TimingType, when: Option<&str>, tables: &Tables) {
     let _ = writeln!(out, "            timing () {{");
     for (k, name) in TABLE_NAMES.iter().enumerate() {
-        write_table(out, name, &tables[k]);
+        if timing_type == TimingType::ThreeStateDisable && k >= 2 {
+            // A released output has no edge of its own, but OpenSTA wants the
+            // group, so it gets a scalar zero as Liberty's convention has it.
+            let _ = writeln!(out, "                {name} (\"scalar\") {{");
+            let _ = writeln!(out, "                    values(\"{}\");", num(0.0));
+            let _ = writeln!(out, "                }}");
+        } else {
+            write_table(out, name, &tables[k]);
+        }
     }
     let _ = writeln!(out, "                related_pin : \"{related}\";");
     if let Some(w) = when {
@@ -41,7 +50,7 @@ fn write_timing(out: &mut String, related: &str, sense: &str, when: Option<&str>
         let _ = writeln!(out, "                when : \"{w}\";");
     }
     let _ = writeln!(out, "                timing_sense : \"{sense}\";");
-    let _ = writeln!(out, "                timing_type : \"combinational\";");
+    let _ = writeln!(out, "                timing_type : \"{}\";", timing_type.liberty());
     let _ = writeln!(out, "            }}");
 }
 
@@ -59,14 +68,28 @@ fn finite(cell: &CellResult) -> anyhow::Result<()> {
         }
     }
     for pin in &cell.outputs {
-        for (what, x) in [("max_capacitance", pin.max_capacitance), ("max_transition", pin.max_transition)] {
+        let (rise, fall) = pin.capacitance.unwrap_or((0.0, 0.0));
+        for (what, x) in [("max_capacitance", pin.max_capacitance), ("max_transition", pin.max_transition), ("capacitance", rise), ("capacitance", fall)] {
             if !x.is_finite() {
                 return fail(format!("{what} of {}", pin.name), x);
             }
         }
     }
+    for (when, x) in &cell.leakage {
+        if !x.is_finite() {
+            return fail(format!("leakage_power when {when}"), *x);
+        }
+    }
+    for power in &cell.power {
+        for (edge, t) in [("rise_power", &power.rise), ("fall_power", &power.fall)] {
+            let numbers = t.index_1.iter().chain(&t.index_2).chain(t.values.iter().flatten());
+            if let Some(x) = numbers.copied().find(|x| !x.is_finite()) {
+                return fail(format!("{} to {} {edge}", power.related, power.pin), x);
+            }
+        }
+    }
     for arc in &cell.arcs {
-        let all = std::iter::once(("", &arc.slowest)).chain(arc.states.iter().map(|(w, t)| (w.as_str(), t)));
+        let all = std::iter::once(("", &arc.slowest)).chain(arc.states.iter().map(|(w, _, t)| (w.as_str(), t)));
         for (when, tables) in all {
             for (k, t) in tables.iter().enumerate() {
                 let numbers = t.index_1.iter().chain(&t.index_2).chain(t.values.iter().flatten());
@@ -127,6 +150,20 @@ pub fn write(header: &Header, corner: &Corner, cells: &[CellResult], note: &str)
         let _ = writeln!(out, "        index_2(\"{}\");", (1..=n2).map(|k| k.to_string()).collect::<Vec<_>>().join(", "));
         let _ = writeln!(out, "    }}");
     }
+    let mut power_sizes = BTreeSet::new();
+    for cell in cells {
+        for power in &cell.power {
+            power_sizes.insert((power.rise.index_1.len(), power.rise.index_2.len()));
+        }
+    }
+    for (n1, n2) in power_sizes {
+        let _ = writeln!(out, "    power_lut_template (\"energy_1_{n1}_{n2}\") {{");
+        let _ = writeln!(out, "        variable_1 : \"input_transition_time\";");
+        let _ = writeln!(out, "        variable_2 : \"total_output_net_capacitance\";");
+        let _ = writeln!(out, "        index_1(\"{}\");", (1..=n1).map(|k| k.to_string()).collect::<Vec<_>>().join(", "));
+        let _ = writeln!(out, "        index_2(\"{}\");", (1..=n2).map(|k| k.to_string()).collect::<Vec<_>>().join(", "));
+        let _ = writeln!(out, "    }}");
+    }
     let wave = &header.waveform;
     let _ = writeln!(out, "    lu_table_template (\"{}\") {{", wave.template);
     let _ = writeln!(out, "        variable_1 : \"input_net_transition\";");
@@ -173,8 +210,24 @@ pub fn footprint(cell: &str) -> &str {
 fn write_cell(out: &mut String, header: &Header, cell: &CellResult) {
     let _ = writeln!(out);
     let _ = writeln!(out, "    cell (\"{}\") {{", cell.name);
+    for (when, value) in &cell.leakage {
+        let _ = writeln!(out, "        leakage_power () {{");
+        let _ = writeln!(out, "            value : {};", num(*value));
+        let _ = writeln!(out, "            when : \"{when}\";");
+        let _ = writeln!(out, "        }}");
+    }
     let _ = writeln!(out, "        area : {};", num(cell.area));
     let _ = writeln!(out, "        cell_footprint : \"{}\";", footprint(&cell.name));
+    if !cell.leakage.is_empty() {
+        let mean = cell.leakage.iter().map(|(_, v)| v).sum::<f64>() / cell.leakage.len() as f64;
+        let _ = writeln!(out, "        cell_leakage_power : {};", num(mean));
+    }
+    if let Some(ff) = &cell.ff {
+        let _ = writeln!(out, "        ff (\"{}\", \"{}\") {{", ff.state, ff.inverted);
+        let _ = writeln!(out, "            clocked_on : \"{}\";", ff.clocked_on);
+        let _ = writeln!(out, "            next_state : \"{}\";", ff.next_state);
+        let _ = writeln!(out, "        }}");
+    }
     for (pin, kind, bias) in [
         ("VGND", "primary_ground", Some("VNB")),
         ("VNB", "pwell", None),
@@ -198,6 +251,9 @@ fn write_cell(out: &mut String, header: &Header, cell: &CellResult) {
     for (pin, rise, fall) in &cell.inputs {
         let _ = writeln!(out, "        pin (\"{pin}\") {{");
         let _ = writeln!(out, "            capacitance : {};", num(0.5 * (rise + fall)));
+        if cell.ff.as_ref().is_some_and(|ff| &ff.clocked_on == pin) {
+            let _ = writeln!(out, "            clock : \"true\";");
+        }
         let _ = writeln!(out, "            direction : \"input\";");
         if let Some(name) = &header.waveform.name {
             let _ = writeln!(out, "            driver_waveform_fall : \"{name}\";");
@@ -213,18 +269,46 @@ fn write_cell(out: &mut String, header: &Header, cell: &CellResult) {
     for output in &cell.outputs {
         let pin = &output.name;
         let _ = writeln!(out, "        pin (\"{pin}\") {{");
+        if let Some((rise, fall)) = output.capacitance {
+            let _ = writeln!(out, "            capacitance : {};", num(0.5 * (rise + fall)));
+        }
         let _ = writeln!(out, "            direction : \"output\";");
-        let _ = writeln!(out, "            function : \"({})\";", output.function);
+        if let Some((rise, fall)) = output.capacitance {
+            let _ = writeln!(out, "            fall_capacitance : {};", num(fall));
+            let _ = writeln!(out, "            rise_capacitance : {};", num(rise));
+        }
+        let _ = writeln!(out, "            function : \"{}\";", output.function);
         let _ = writeln!(out, "            max_capacitance : {};", num(output.max_capacitance));
         let _ = writeln!(out, "            max_transition : {};", num(output.max_transition));
         let _ = writeln!(out, "            power_down_function : \"(!VPWR + VGND)\";");
         let _ = writeln!(out, "            related_ground_pin : \"VGND\";");
         let _ = writeln!(out, "            related_power_pin : \"VPWR\";");
+        for power in cell.power.iter().filter(|p| &p.pin == pin) {
+            let pad = "            ";
+            let _ = writeln!(out, "{pad}internal_power () {{");
+            for (edge, t) in [("fall_power", &power.fall), ("rise_power", &power.rise)] {
+                let _ = writeln!(out, "{pad}    {edge} (\"energy_1_{}_{}\") {{", t.index_1.len(), t.index_2.len());
+                let _ = writeln!(out, "{pad}        index_1(\"{}\");", list(&t.index_1));
+                let _ = writeln!(out, "{pad}        index_2(\"{}\");", list(&t.index_2));
+                let rows: Vec<String> = t.values.iter().map(|r| format!("\"{}\"", list(r))).collect();
+                let _ = writeln!(out, "{pad}        values({});", rows.join(", \\\n                            "));
+                let _ = writeln!(out, "{pad}    }}");
+            }
+            let _ = writeln!(out, "{pad}    related_pin : \"{}\";", power.related);
+            if let Some(when) = &power.when {
+                let _ = writeln!(out, "{pad}    when : \"{when}\";");
+            }
+            let _ = writeln!(out, "{pad}}}");
+        }
+        if let Some(enable) = &output.three_state {
+            let _ = writeln!(out, "            three_state : \"({enable})\";");
+        }
         for arc in cell.arcs.iter().filter(|a| &a.pin == pin) {
-            write_timing(out, &arc.related, arc.sense.liberty(), None, &arc.slowest);
-            if arc.states.len() > 1 && arc.spread > WHEN_SPREAD {
-                for (when, tables) in &arc.states {
-                    write_timing(out, &arc.related, arc.sense.liberty(), Some(when), tables);
+            write_timing(out, &arc.related, arc.sense.liberty(), arc.timing, None, &arc.slowest);
+            // a non_unate arc always says which state has which sense
+            if arc.states.len() > 1 && (arc.spread > WHEN_SPREAD || arc.sense == Sense::Non) {
+                for (when, sense, tables) in &arc.states {
+                    write_timing(out, &arc.related, sense.liberty(), arc.timing, Some(when), tables);
                 }
             }
         }

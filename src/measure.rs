@@ -1,9 +1,9 @@
-use crate::cells::{Arc, CellDef, SideState};
+use crate::cells::{Arc, CellDef, SideState, TimingType};
 use crate::deck::{Decks, number};
 use crate::kit::Header;
 use crate::settings::Corner;
 use crate::spice::Session;
-use anyhow::Result;
+use anyhow::{Context, Result};
 use std::sync::Arc as Shared;
 use serde::Serialize;
 use std::path::PathBuf;
@@ -13,7 +13,7 @@ pub const STEP_DIVISOR: f64 = 20.0;
 /// The run ends this many output transitions past the output's 50% point.
 pub const SETTLE: f64 = 3.0;
 /// Input edges start here, in seconds.
-const START: f64 = 50e-12;
+pub(crate) const START: f64 = 50e-12;
 /// The coarse run's maximum step is its window over this.
 const COARSE_STEPS: f64 = 100.0;
 /// The capacitance run's maximum step is the input edge over this.
@@ -22,6 +22,12 @@ const CAPACITANCE_STEPS: f64 = 400.0;
 const CHUNK: usize = 40;
 /// Output levels before and after an edge lie this close to their rails, as a share of the supply.
 pub const RAIL_SHARE: f64 = 0.1;
+/// A three-state output is released when it has moved this share of the swing.
+pub const DISABLE_SHARE: f64 = 0.1;
+/// Pull of a released output toward the other rail, in ohms.
+pub const PULL_OHMS: f64 = 50e3;
+/// Edges of the clock pulse and data change that set a flop's state before the measured edge, in s.
+const PREAMBLE_EDGE: f64 = 20e-12;
 
 pub fn edge(rise: bool) -> &'static str {
     if rise { "rise" } else { "fall" }
@@ -47,6 +53,30 @@ pub fn check_arc(values: &[f64], vdd: f64, output_rise: bool) -> Result<(), Stri
         return Err(format!(
             "output {} expected from {from} V to {to} V, but the output starts at {start:.4} V and ends at {end:.4} V",
             edge(output_rise)
+        ));
+    }
+    Ok(())
+}
+
+/// Checks one three-state disable point: the output starts within
+/// RAIL_SHARE of the rail it was driven to, and moves at least
+/// DISABLE_SHARE of the supply toward the other rail by the end of the run.
+pub fn check_disable(values: &[f64], vdd: f64, output_rise: bool) -> Result<(), String> {
+    let [delay, mark, start, end] = values else {
+        return Err(format!("{} values where 4 were expected", values.len()));
+    };
+    if !values.iter().all(|v| v.is_finite()) {
+        return Err(format!("a value is not finite: delay {delay}, levels {start} and {end}"));
+    }
+    let driven = if output_rise { 0.0 } else { vdd };
+    if (start - driven).abs() > RAIL_SHARE * vdd {
+        return Err(format!("output expected driven at {driven} V before the disable edge, but it starts at {start:.4} V"));
+    }
+    let moved = if output_rise { end - start } else { start - end };
+    if moved < DISABLE_SHARE * vdd * (1.0 - 1e-9) || (mark - DISABLE_SHARE * vdd).abs() > 1e-9 * vdd {
+        return Err(format!(
+            "released output expected to move {} V toward the other rail, but it went from {start:.4} V to {end:.4} V",
+            DISABLE_SHARE * vdd
         ));
     }
     Ok(())
@@ -79,14 +109,21 @@ pub struct Setup {
     pub fixed_step: Option<f64>,
 }
 
-fn first_pwl(times: &[f64], rise: bool, vdd: f64, levels: &[f64]) -> String {
+fn first_pwl(times: &[f64], rise: bool, vdd: f64, levels: &[f64], preamble: &str, lead: f64) -> String {
     let level = |l: f64| if rise { vdd * l } else { vdd * (1.0 - l) };
     let mut words = vec!["0".to_string(), number(level(0.0))];
+    words.extend(preamble.split_whitespace().map(str::to_string));
     for (t, l) in times.iter().zip(levels) {
-        words.push(number(START + t * 1e-9));
+        words.push(number(lead + START + t * 1e-9));
         words.push(number(level(*l)));
     }
     words.join(" ")
+}
+
+/// One deck's fields for arc.sp or energy.sp, and the output edge of each point.
+pub(crate) struct EdgeChunk {
+    pub context: minijinja::Value,
+    pub out_rise: Vec<bool>,
 }
 
 pub struct CellNet {
@@ -117,12 +154,38 @@ struct Tie {
     pin: String,
     node: String,
     level: String,
+    pwl: Option<String>,
 }
 
 #[derive(Serialize)]
-struct Vector {
+struct Pull {
+    ohms: String,
+    level: String,
+}
+
+#[derive(Serialize)]
+pub(crate) struct Vector {
     name: String,
     values: String,
+}
+
+/// Deck vectors for `compose`, one value a point.
+pub(crate) fn compose(columns: Vec<(String, Vec<f64>)>) -> Result<Vec<Vector>> {
+    // compose reads "1e-1 -1e-1" as one difference, so no value may be negative
+    if let Some((name, _)) = columns.iter().find(|(_, values)| values.iter().any(|v| *v < 0.0)) {
+        anyhow::bail!("deck vector {name} holds a negative value");
+    }
+    if let Some((name, _)) = columns.iter().find(|(_, values)| values.is_empty()) {
+        anyhow::bail!("deck vector {name} is empty");
+    }
+    Ok(columns
+        .into_iter()
+        .map(|(name, mut values)| {
+            // compose makes a scalar of one value, which cannot be indexed
+            values.push(values[0]);
+            Vector { name, values: values.iter().map(|x| number(*x)).collect::<Vec<_>>().join(" ") }
+        })
+        .collect())
 }
 
 fn node(port: &str, related: &str, pin: &str) -> String {
@@ -143,12 +206,40 @@ fn ties(state: &SideState, vdd: f64) -> Vec<Tie> {
             pin: p.to_ascii_lowercase(),
             node: format!("n_{}", p.to_ascii_lowercase()),
             level: number(if *high { vdd } else { 0.0 }),
+            pwl: None,
         })
         .collect()
 }
 
+/// The state before a flop's measured clock edge: a clock pulse stores the
+/// opposite of each data level, and the data then move to their levels in
+/// the low phase. Returns the clock's pulse as pwl pairs after the initial
+/// point, the data ties, and the time at which the measured edge may start.
+fn preamble(state: &SideState, vdd: f64, half: f64) -> (String, Vec<Tie>, f64) {
+    let pulse = [(START, 0.0), (START + PREAMBLE_EDGE, vdd), (START + half, vdd), (START + half + PREAMBLE_EDGE, 0.0)];
+    let clock: String = pulse.iter().map(|(t, v)| format!(" {} {}", number(*t), number(*v))).collect();
+    let change = START + 1.5 * half;
+    let ties = ties(state, vdd)
+        .into_iter()
+        .map(|mut tie| {
+            let level: f64 = tie.level.parse().unwrap_or(0.0);
+            let before = vdd - level;
+            tie.pwl = Some(format!(
+                "0 {} {} {} {} {}",
+                number(before),
+                number(change),
+                number(before),
+                number(change + PREAMBLE_EDGE),
+                number(level)
+            ));
+            tie
+        })
+        .collect();
+    (clock, ties, START + 2.0 * half)
+}
+
 impl Setup {
-    fn inputs(&self, cell: &CellNet) -> Vec<String> {
+    pub(crate) fn inputs(&self, cell: &CellNet) -> Vec<String> {
         let mut v = self.model_hashes.clone();
         v.push(cell.netlist_hash.clone());
         v
@@ -174,17 +265,69 @@ impl Setup {
     /// Sessions that measure delay and output slew of one arc in one side
     /// state at each point, CHUNK points a session.
     pub fn arc_sessions(&self, cell: &CellNet, arc: &Arc, state: usize, points: &[ArcPoint]) -> Result<Vec<Session>> {
+        let vdd = self.corner.vdd;
+        let disable = arc.timing == TimingType::ThreeStateDisable;
+        let mut sessions = Vec::new();
+        for (chunk_index, chunk) in self.edge_chunks(cell, arc, state, points)?.into_iter().enumerate() {
+            let out_rise = chunk.out_rise;
+            sessions.push(Session {
+                name: format!("{}_{}_{}_s{}_c{}", cell.def.name, arc.related, arc.pin, state, chunk_index),
+                deck: self.decks.render("arc.sp", chunk.context)?,
+                points: out_rise.len(),
+                values: 4,
+                inputs: self.inputs(cell),
+                check: Some(Shared::new(move |i, values| {
+                    if disable { check_disable(values, vdd, out_rise[i]) } else { check_arc(values, vdd, out_rise[i]) }
+                })),
+            });
+        }
+        Ok(sessions)
+    }
+
+    /// Deck fields of one arc's input edges, CHUNK points a deck: the cell
+    /// in its fixture, the flop's preamble or the three-state pull, and one
+    /// vector a quantity with one entry a point. arc.sp and energy.sp both
+    /// take them.
+    pub(crate) fn edge_chunks(&self, cell: &CellNet, arc: &Arc, state: usize, points: &[ArcPoint]) -> Result<Vec<EdgeChunk>> {
         let side = &arc.states[state];
         let vdd = self.corner.vdd;
         let th = &self.header.thresholds;
         let wave = &self.header.waveform;
-        let mut sessions = Vec::new();
-        for (chunk_index, chunk) in points.chunks(CHUNK).enumerate() {
+        if let Some(bad) = points.iter().find(|p| side.input_edge.is_some_and(|edge| edge != p.input_rise)) {
+            anyhow::bail!(
+                "{} {} to {} is measured on the input {} edge only, not at {bad:?}",
+                cell.def.name,
+                arc.related,
+                arc.pin,
+                edge(!bad.input_rise)
+            );
+        }
+        let clocked = arc.timing == TimingType::RisingEdge;
+        let disable = arc.timing == TimingType::ThreeStateDisable;
+        let (clock_pulse, data_ties, lead) = if clocked {
+            preamble(side, vdd, 0.25 * self.corner.window_ns * 1e-9)
+        } else {
+            (String::new(), ties(side, vdd), 0.0)
+        };
+        // the output rises on the state's one edge, or on either edge by its sense
+        let state_rise = side.input_edge.map(|input| input == side.positive);
+        let pull = match (arc.timing, state_rise) {
+            (TimingType::ThreeStateDisable, Some(rise)) => {
+                Some(Pull { ohms: number(PULL_OHMS), level: number(if rise { vdd } else { 0.0 }) })
+            }
+            _ => None,
+        };
+        let floating = match (arc.timing, state_rise) {
+            (TimingType::ThreeStateEnable, Some(rise)) => Some(number(if rise { 0.0 } else { vdd })),
+            _ => None,
+        };
+        let mut chunks = Vec::new();
+        for chunk in points.chunks(CHUNK) {
             let mut columns: Vec<(String, Vec<f64>)> = Vec::new();
             let mut push = |name: &str, values: Vec<f64>| columns.push((name.to_string(), values));
             let times: Vec<Vec<f64>> = chunk.iter().map(|p| wave.times_at(p.slew)).collect();
             for k in 0..wave.levels.len() {
-                push(&format!("tw{k}"), times.iter().map(|t| START + t[k] * 1e-9).collect());
+                push(&format!("tw{k}"), times.iter().map(|t| lead + START + t[k] * 1e-9).collect());
                 push(
                     &format!("lv{k}"),
                     chunk.iter().map(|p| if p.input_rise { vdd * wave.levels[k] } else { vdd * (1.0 - wave.levels[k]) }).collect(),
@@ -199,24 +342,30 @@ impl Setup {
             push("vout", out_rise.iter().map(|r| vdd * if *r { th.output_rise } else { th.output_fall }).collect());
             push("vlo", out_rise.iter().map(|r| vdd * if *r { th.slew_lower_rise } else { th.slew_lower_fall }).collect());
             push("vhi", out_rise.iter().map(|r| vdd * if *r { th.slew_upper_rise } else { th.slew_upper_fall }).collect());
-            let ends: Vec<f64> = times.iter().map(|t| START + t.last().unwrap() * 1e-9).collect();
+            push("share", chunk.iter().map(|_| DISABLE_SHARE * vdd).collect());
+            push("edge", times.iter().map(|t| (t.last().unwrap() - t[0]) * 1e-9).collect());
+            // energy the supply puts on the load: a rising output that the cell drives
+            push(
+                "cv",
+                chunk.iter().zip(&out_rise).map(|(p, r)| if *r && !disable { p.load * 1e-12 * vdd * vdd } else { 0.0 }).collect(),
+            );
+            let ends: Vec<f64> = times.iter().map(|t| lead + START + t.last().unwrap() * 1e-9).collect();
             let stops: Vec<f64> = ends.iter().map(|e| e + self.corner.window_ns * 1e-9).collect();
             push("cstep", stops.iter().map(|s| s / COARSE_STEPS).collect());
             push("cstop", stops);
             push("end", ends);
-            let vectors: Vec<Vector> = columns
-                .into_iter()
-                .map(|(name, mut values)| {
-                    // compose makes a scalar of one value, which cannot be indexed
-                    values.push(values[0]);
-                    Vector { name, values: values.iter().map(|x| number(*x)).collect::<Vec<_>>().join(" ") }
-                })
-                .collect();
+            let vectors = compose(columns).with_context(|| format!("deck of {}", cell.def.name))?;
             let context = minijinja::context! {
                 related => arc.related,
                 pin => arc.pin,
                 levels => wave.levels.iter().map(|l| number(*l)).collect::<Vec<_>>(),
-                first_pwl => first_pwl(&times[0], chunk[0].input_rise, vdd, &wave.levels),
+                first_pwl => first_pwl(&times[0], chunk[0].input_rise, vdd, &wave.levels, &clock_pulse, lead),
+                preamble => clock_pulse,
+                lead => number(lead),
+                pull => pull,
+                floating => floating,
+                disable => disable,
+                ties => data_ties,
                 fixed_step => self.fixed_step.map(number),
                 start => number(START),
                 vectors => vectors,
@@ -226,16 +375,9 @@ impl Setup {
                 slew_scale => 1.0 / th.slew_derate,
                 ..self.common(cell, arc, side)
             };
-            sessions.push(Session {
-                name: format!("{}_{}_{}_s{}_c{}", cell.def.name, arc.related, arc.pin, state, chunk_index),
-                deck: self.decks.render("arc.sp", context)?,
-                points: chunk.len(),
-                values: 4,
-                inputs: self.inputs(cell),
-                check: Some(Shared::new(move |i, values| check_arc(values, vdd, out_rise[i]))),
-            });
+            chunks.push(EdgeChunk { context, out_rise });
         }
-        Ok(sessions)
+        Ok(chunks)
     }
 
     /// One session a pin: the charge into the pin while its input edge
@@ -244,6 +386,27 @@ impl Setup {
     /// that the arc's sense gives.
     pub fn capacitance_session(&self, cell: &CellNet, arc: &Arc, state: usize, slew: f64, load: f64) -> Result<Session> {
         let side = &arc.states[state];
+        let vdd = self.corner.vdd;
+        // output level before a rising and a falling input edge
+        let starts = [if side.positive { 0.0 } else { vdd }, if side.positive { vdd } else { 0.0 }];
+        self.pin_capacitance_session(cell, &arc.related, side, Some((&arc.pin, Some(starts))), slew, load)
+    }
+
+    /// The charge into a pin while it moves, with the other inputs held at
+    /// the levels given. The output named is loaded, and where its levels
+    /// before a rising and a falling edge are given, they are checked.
+    /// Otherwise the pin's own level before each edge is checked. A pin with
+    /// no output named (a three-state output with its driver off) is driven
+    /// alone.
+    pub fn pin_capacitance_session(
+        &self,
+        cell: &CellNet,
+        pin: &str,
+        side: &SideState,
+        output: Option<(&str, Option<[f64; 2]>)>,
+        slew: f64,
+        load: f64,
+    ) -> Result<Session> {
         let vdd = self.corner.vdd;
         let wave = &self.header.waveform;
         let times: Vec<f64> = wave.times_at(slew).iter().map(|t| START + t * 1e-9).collect();
@@ -256,24 +419,35 @@ impl Setup {
             .into_iter()
             .map(|(name, [rise, fall])| Vector { name, values: format!("{} {}", number(rise), number(fall)) })
             .collect();
+        let out_pin = output.map(|(name, _)| name).unwrap_or("");
+        let ports: Vec<String> = cell.ports.iter().map(|p| node(p, pin, out_pin)).collect();
         let context = minijinja::context! {
-            pin => arc.related,
+            cell => cell.def.name,
+            state => side.label(),
+            corner => self.corner.name,
+            models => self.models,
+            netlist => cell.deck_path(),
+            options => self.corner.option_card(),
+            temp => self.corner.temp,
+            vdd => number(vdd),
+            ports => ports.join(" "),
+            ties => ties(side, vdd),
+            pin => pin,
             slew => number(slew),
             load => number(load),
-            load_farad => number(load * 1e-12),
-            first_pwl => first_pwl(&wave.times_at(slew), true, vdd, &wave.levels),
+            load_farad => output.map(|_| number(load * 1e-12)),
+            watch => output.is_some_and(|(_, starts)| starts.is_some()),
+            first_pwl => first_pwl(&wave.times_at(slew), true, vdd, &wave.levels, "", 0.0),
             vectors => vectors,
             levels => wave.levels.iter().map(|l| number(*l)).collect::<Vec<_>>(),
             times => times.iter().map(|t| number(*t)).collect::<Vec<_>>(),
             start => number(START),
             end => number(end),
             step => number((end - START) / CAPACITANCE_STEPS),
-            ..self.common(cell, arc, side)
         };
-        // output level before a rising and a falling input edge
-        let starts = [if side.positive { 0.0 } else { vdd }, if side.positive { vdd } else { 0.0 }];
+        let starts = output.and_then(|(_, starts)| starts).unwrap_or([0.0, vdd]);
         Ok(Session {
-            name: format!("{}_{}_capacitance", cell.def.name, arc.related),
+            name: format!("{}_{}_capacitance", cell.def.name, pin),
             deck: self.decks.render("capacitance.sp", context)?,
             points: 2,
             values: 2,

@@ -8,8 +8,8 @@ Vvdd vdd 0 {{ vdd }}
 X1 {{ ports }} {{ cell }}
 {% for tie in ties %}V{{ tie.pin }} {{ tie.node }} 0 {{ tie.level }}
 {% endfor %}Vin in 0 pwl({{ first_pwl }})
-Cload out 0 {{ load_farad }}
-
+{% if load_farad %}Cload out 0 {{ load_farad }}
+{% endif %}
 .control
 set num_threads=1
 {% for vector in vectors %}compose p_{{ vector.name }} values {{ vector.values }}
@@ -24,8 +24,9 @@ foreach i 0 1
   tran {{ step }} {{ end }} 0 {{ step }}
   meas tran q_in integ i(vin) from={{ start }} to={{ end }}
   let r_cap = -q_in / (a_v1 - a_v0)
-  let r_start = v(out)[0]
-  echo "RESULT $i $&r_cap $&r_start"
+{% if watch %}  let r_start = v(out)[0]
+{% else %}  let r_start = v(in)[0]
+{% endif %}  echo "RESULT $i $&r_cap $&r_start"
 end
 quit
 .endc

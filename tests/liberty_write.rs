@@ -1,4 +1,4 @@
-use jointdelaywatch::cells::Sense;
+use jointdelaywatch::cells::{Sense, TimingType};
 use jointdelaywatch::flow::{ArcTables, CellResult, OutputPin};
 use jointdelaywatch::grid::Table;
 use jointdelaywatch::kit::{Header, Kit};
@@ -17,15 +17,19 @@ fn cell(delay: f64, capacitance: f64) -> CellResult {
         name: "sky130_fd_sc_hd__clkinv_8".into(),
         area: 16.2656,
         inputs: vec![("A".into(), capacitance, 0.0221)],
-        outputs: vec![OutputPin { name: "Y".into(), function: "!A".into(), max_capacitance: 0.01, max_transition: 0.5 }],
+        outputs: vec![OutputPin { name: "Y".into(), function: "!A".into(), max_capacitance: 0.01, max_transition: 0.5, three_state: None, capacitance: None }],
         arcs: vec![ArcTables {
             related: "A".into(),
             pin: "Y".into(),
             sense: Sense::Negative,
-            states: vec![(String::new(), tables.clone())],
+            timing: TimingType::Combinational,
+            states: vec![(String::new(), Sense::Negative, tables.clone())],
             slowest: tables,
             spread: 0.0,
         }],
+        ff: None,
+        leakage: vec![],
+        power: vec![],
     }
 }
 

@@ -27,11 +27,19 @@ fn adder_maps_onto_our_cells_only() {
 }
 
 #[test]
-fn register_without_a_flop_in_the_library_fails() {
-    let (ok, log) = map(SAMPLE, "tests/cases/register1.v", "register1");
+fn accumulator_maps_its_register_onto_our_flop() {
+    let (ok, log) = map(SAMPLE, "tests/cases/accumulator4.v", "accumulator4");
+    assert!(ok, "{log}");
+    assert!(log.contains("sky130_fd_sc_hd__dfxtp_4"), "{log}");
+    assert!(!log.contains("ERROR"), "{log}");
+}
+
+#[test]
+fn register_with_a_reset_that_no_cell_has_fails() {
+    let (ok, log) = map(SAMPLE, "tests/cases/register_reset1.v", "register_reset1");
     assert!(!ok, "{log}");
-    assert!(log.contains("ERROR: FF register1."), "{log}");
-    assert!(log.contains("(type $_DFF_P_) cannot be legalized: D flip-flops are not supported"), "{log}");
+    assert!(log.contains("ERROR: FF register_reset1."), "{log}");
+    assert!(log.contains("(type $_DFF_PN0_) cannot be legalized: dffs with async set or reset are not supported"), "{log}");
 }
 
 #[test]

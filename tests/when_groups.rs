@@ -1,4 +1,4 @@
-use jointdelaywatch::cells::Sense;
+use jointdelaywatch::cells::{Sense, TimingType};
 use jointdelaywatch::flow::{self, ArcTables, CellResult, OutputPin, Tables};
 use jointdelaywatch::grid::Table;
 use jointdelaywatch::kit::{Header, Kit};
@@ -30,16 +30,34 @@ fn spread_of(states: &[(String, Tables)]) -> f64 {
         .fold(0.0, f64::max)
 }
 
-/// An exclusive or: A to Y has the side states B and !B.
-fn xor(states: Vec<(String, Tables)>) -> CellResult {
+/// A to Y with the side states B and !B: a unate arc (B and !B both
+/// negative_unate, as in an and-or-invert), or an exclusive or, whose
+/// states differ in sense.
+fn cell_of(sense: Sense, states: Vec<(String, Tables)>) -> CellResult {
     let slowest = flow::slowest_tables(&states).unwrap();
     let spread = spread_of(&states);
+    let function = if sense == Sense::Non { "A^B" } else { "!(A&(B|C))" };
+    let states = states
+        .into_iter()
+        .enumerate()
+        .map(|(k, (when, tables))| {
+            let own = match sense {
+                Sense::Non if k == 0 => Sense::Negative,
+                Sense::Non => Sense::Positive,
+                other => other,
+            };
+            (when, own, tables)
+        })
+        .collect();
     CellResult {
         name: "x".into(),
         area: 10.0,
         inputs: vec![("A".into(), 0.002, 0.002), ("B".into(), 0.002, 0.002)],
-        outputs: vec![OutputPin { name: "Y".into(), function: "A^B".into(), max_capacitance: 0.01, max_transition: 0.5 }],
-        arcs: vec![ArcTables { related: "A".into(), pin: "Y".into(), sense: Sense::Non, states, slowest, spread }],
+        outputs: vec![OutputPin { name: "Y".into(), function: function.into(), max_capacitance: 0.01, max_transition: 0.5, three_state: None, capacitance: None }],
+        arcs: vec![ArcTables { related: "A".into(), pin: "Y".into(), sense, timing: TimingType::Combinational, states, slowest, spread }],
+        ff: None,
+        leakage: vec![],
+        power: vec![],
     }
 }
 
@@ -68,7 +86,7 @@ fn states_just_inside_the_spread_share_one_timing_group() {
     for states in [states(0.1, 0.09801), states(0.09801, 0.1)] {
         let spread = spread_of(&states);
         assert!(spread < WHEN_SPREAD, "{spread}");
-        let text = write(xor(states));
+        let text = write(cell_of(Sense::Negative, states));
         assert_eq!(text.matches("timing ()").count(), 1, "{text}");
         assert!(!text.contains("when :"), "{text}");
         assert!(!text.contains("sdf_cond :"), "{text}");
@@ -80,10 +98,24 @@ fn states_just_past_the_spread_get_their_own_when_groups() {
     for states in [states(0.1, 0.09799), states(0.09799, 0.1)] {
         let spread = spread_of(&states);
         assert!(spread > WHEN_SPREAD, "{spread}");
-        let text = write(xor(states));
+        let text = write(cell_of(Sense::Negative, states));
         assert_eq!(text.matches("timing ()").count(), 3, "{text}");
         assert!(text.contains("when : \"B\";"), "{text}");
         assert!(text.contains("when : \"!B\";"), "{text}");
         assert!(text.contains("sdf_cond : \"~B\";"), "{text}");
+    }
+}
+
+#[test]
+fn non_unate_arc_writes_each_state_with_its_own_sense() {
+    for states in [states(0.1, 0.09801), states(0.09801, 0.1)] {
+        let text = write(cell_of(Sense::Non, states));
+        assert_eq!(text.matches("timing ()").count(), 3, "{text}");
+        assert_eq!(text.matches("timing_sense : \"non_unate\";").count(), 1, "{text}");
+        let b = text.find("when : \"B\";").unwrap();
+        let not_b = text.find("when : \"!B\";").unwrap();
+        let sense_after = |at: usize| text[at..].split("timing_sense : \"").nth(1).unwrap().split('"').next().unwrap().to_string();
+        assert_eq!(sense_after(b), "negative_unate", "{text}");
+        assert_eq!(sense_after(not_b), "positive_unate", "{text}");
     }
 }

@@ -1,0 +1,364 @@
+use crate::cells::{Arc, CellDef, Expr, TimingType};
+use crate::deck::number;
+use crate::measure::{ArcPoint, CellNet, RAIL_SHARE, Setup, compose, edge};
+use crate::spice::Session;
+use anyhow::{Result, anyhow, bail};
+use serde::Serialize;
+use std::sync::Arc as Shared;
+
+/// The ground return of a leakage state agrees with the supply draw within this share.
+pub const RETURN_SHARE: f64 = 0.01;
+/// Differences of the ground return and of the earlier power that pass
+/// whatever the share, in nW (about 1 fA at 1.8 V). In the quietest states
+/// of o211ai_2 (20 fA) the inputs' own gate currents are a few per cent.
+pub const LEAKAGE_FLOOR: f64 = 2e-6;
+/// Leakage over the second quarter of the hold agrees with that over the second half within this share.
+pub const SETTLED_SHARE: f64 = 0.01;
+/// The energy run lasts until the supply current has fallen to this share
+/// of its peak. What flows after that is the slow approach of internal
+/// nodes to the new state's leakage, which in o211ai_2 goes on for longer
+/// than 100 ns at a few nA and belongs to leakage, not to the switching event.
+pub const PEAK_SHARE: f64 = 1e-3;
+/// The energy run ends this many output transitions past the output's 50% point.
+pub const ENERGY_SETTLE: f64 = 10.0;
+/// Times the energy run may double while the supply current has not settled.
+pub const ENERGY_RETRIES: usize = 6;
+/// Least number of steps of a doubled energy run.
+pub const TAIL_STEPS: usize = 400;
+/// Conductance across every junction in the leakage deck, in S.
+const LEAKAGE_GMIN: f64 = 1e-18;
+/// The leakage run holds each state this long, in seconds. Nodes between
+/// stacked off devices settle through leakage alone, with time constants
+/// near 100 us, and 1 ms still leaves nand2_1 0.4% high.
+const HOLD: f64 = 10e-3;
+/// Times of the clock rise, the clock fall and the state's input edges in the leakage run.
+const LEAKAGE_EDGES: [f64; 3] = [0.5e-9, 1.5e-9, 2.5e-9];
+const LEAKAGE_RAMP: f64 = 50e-12;
+
+// States
+
+/// Liberty `when` string of a leakage state.
+pub fn state_when(state: &[(String, bool)]) -> String {
+    state
+        .iter()
+        .map(|(pin, high)| if *high { pin.clone() } else { format!("!{pin}") })
+        .collect::<Vec<_>>()
+        .join("&")
+}
+
+/// The output that shows the flop state, with its function.
+fn stored_output(cell: &CellDef) -> Result<Option<(String, Expr)>> {
+    let Some(ff) = &cell.ff else { return Ok(None) };
+    for output in &cell.outputs {
+        let function = Expr::parse(&output.function)?;
+        if function.variables().iter().any(|v| *v == ff.state || *v == ff.inverted) {
+            return Ok(Some((output.name.clone(), function)));
+        }
+    }
+    Ok(None)
+}
+
+/// Every level combination of the inputs, first pin most significant, and
+/// for a flip-flop the level of its stored output last.
+pub fn leakage_states(cell: &CellDef) -> Vec<Vec<(String, bool)>> {
+    let mut pins = cell.inputs.clone();
+    if let Ok(Some((output, _))) = stored_output(cell) {
+        pins.push(output);
+    }
+    (0..1u32 << pins.len())
+        .map(|code| {
+            pins.iter()
+                .enumerate()
+                .map(|(k, pin)| (pin.clone(), code >> (pins.len() - 1 - k) & 1 == 1))
+                .collect()
+        })
+        .collect()
+}
+
+/// What one leakage state drives and expects: the levels of each input
+/// before the clock pulse, while the clock is high, after it and in the
+/// state, and the level of every output (None where it floats).
+struct Plan {
+    inputs: Vec<(String, [bool; 4])>,
+    outputs: Vec<(String, Option<bool>)>,
+}
+
+fn plan(cell: &CellDef, state: &[(String, bool)]) -> Result<Plan> {
+    let level = |pin: &str| {
+        state
+            .iter()
+            .find(|(p, _)| p == pin)
+            .map(|(_, v)| *v)
+            .ok_or_else(|| anyhow!("state {} gives no level for {pin}", state_when(state)))
+    };
+    // flop state that shows the wanted output level
+    let flop = match (&cell.ff, stored_output(cell)?) {
+        (Some(ff), Some((output, function))) => {
+            let wanted = level(&output)?;
+            let at = |q: bool| function.eval(&|name| if name == ff.state { q } else { !q });
+            let q = if at(true) == wanted { true } else if at(false) == wanted { false } else {
+                bail!("output {output} of {} cannot show {wanted}", cell.name)
+            };
+            Some((ff, q))
+        }
+        _ => None,
+    };
+
+    // data levels that load the flop state on the clock pulse
+    let mut load: Vec<(String, bool)> = Vec::new();
+    if let Some((ff, q)) = flop {
+        let next = Expr::parse(&ff.next_state)?;
+        let data: Vec<&String> = cell.inputs.iter().filter(|p| **p != ff.clocked_on).collect();
+        let own: Vec<(String, bool)> = data.iter().map(|p| Ok(((*p).clone(), level(p)?))).collect::<Result<_>>()?;
+        let loads = |levels: &[(String, bool)]| next.eval(&|name| levels.iter().any(|(p, v)| p == name && *v)) == q;
+        let mut candidates = vec![own];
+        for code in 0..1u32 << data.len() {
+            candidates.push(data.iter().enumerate().map(|(k, p)| ((*p).clone(), code >> (data.len() - 1 - k) & 1 == 1)).collect());
+        }
+        load = candidates
+            .into_iter()
+            .find(|c| loads(c))
+            .ok_or_else(|| anyhow!("no data levels of {} load the flop state {q}", cell.name))?;
+    }
+
+    let mut inputs = Vec::new();
+    for pin in &cell.inputs {
+        let own = level(pin)?;
+        let phases = match flop {
+            Some((ff, _)) if *pin == ff.clocked_on => [false, true, own, own],
+            Some(_) => {
+                let before = load.iter().find(|(p, _)| p == pin).map(|(_, v)| *v).unwrap_or(own);
+                [before, before, before, own]
+            }
+            None => [own; 4],
+        };
+        inputs.push((pin.clone(), phases));
+    }
+
+    let mut outputs = Vec::new();
+    for output in &cell.outputs {
+        let value = |name: &str| match flop {
+            Some((ff, q)) if name == ff.state => q,
+            Some((ff, q)) if name == ff.inverted => !q,
+            _ => state.iter().any(|(p, v)| p == name && *v),
+        };
+        let floats = match &output.three_state {
+            Some(enable) => Expr::parse(enable)?.eval(&value),
+            None => false,
+        };
+        let level = if floats { None } else { Some(Expr::parse(&output.function)?.eval(&value)) };
+        outputs.push((output.name.clone(), level));
+    }
+    Ok(Plan { inputs, outputs })
+}
+
+// Checks
+
+/// Checks one leakage state: power, ground return and the power over the
+/// second quarter of the hold in nW, then the level of every output. The
+/// power is finite and positive, the return and the earlier power agree
+/// with it, and each driven output sits within RAIL_SHARE of its rail. A
+/// floating output stays within RAIL_SHARE of the supply span.
+pub fn check_leakage(values: &[f64], outputs: &[(String, Option<bool>)], vdd: f64) -> Result<(), String> {
+    if values.len() != 3 + outputs.len() {
+        return Err(format!("{} values where {} were expected", values.len(), 3 + outputs.len()));
+    }
+    if let Some(v) = values.iter().find(|v| !v.is_finite()) {
+        return Err(format!("a value is not finite ({v})"));
+    }
+    let [power, ground, early] = [values[0], values[1], values[2]];
+    if power <= 0.0 {
+        return Err(format!("leakage power {power} nW is not positive"));
+    }
+    if (ground - power).abs() > (RETURN_SHARE * power).max(LEAKAGE_FLOOR) {
+        return Err(format!("ground return {ground:.6e} nW does not agree with the supply draw {power:.6e} nW"));
+    }
+    if (early - power).abs() > (SETTLED_SHARE * power).max(LEAKAGE_FLOOR) {
+        return Err(format!("leakage has not settled: {early:.6e} nW over the second quarter of the hold, {power:.6e} nW over the second half"));
+    }
+    let margin = RAIL_SHARE * vdd;
+    for (level, (name, expected)) in values[3..].iter().zip(outputs) {
+        match expected {
+            Some(high) => {
+                let rail = if *high { vdd } else { 0.0 };
+                if (level - rail).abs() > margin {
+                    return Err(format!("output {name} expected at {rail} V, but it sits at {level:.4} V"));
+                }
+            }
+            None if *level < -margin || *level > vdd + margin => {
+                return Err(format!("floating output {name} sits at {level:.4} V, outside the supply"));
+            }
+            None => {}
+        }
+    }
+    Ok(())
+}
+
+/// Checks one energy point: energy in pJ, output level at the start and at
+/// the end of the run, charge drawn from the supply, supply current at the
+/// end, the length of the run, the peak supply current and the number of
+/// times the run was doubled. The output moves on its expected edge, and
+/// the current at the end is at most PEAK_SHARE of the peak.
+pub fn check_energy(values: &[f64], vdd: f64, output_rise: bool) -> Result<(), String> {
+    let [energy, start, end, charge, current, run, peak, doublings] = values else {
+        return Err(format!("{} values where 8 were expected", values.len()));
+    };
+    if !values.iter().all(|v| v.is_finite()) {
+        return Err(format!(
+            "a value is not finite: energy {energy}, levels {start} and {end}, charge {charge}, end current {current}, peak {peak}, run {run}"
+        ));
+    }
+    let (from, to) = if output_rise { (0.0, vdd) } else { (vdd, 0.0) };
+    let near = |v: f64, rail: f64| (v - rail).abs() <= RAIL_SHARE * vdd;
+    if !near(*start, from) || !near(*end, to) {
+        return Err(format!(
+            "output {} expected from {from} V to {to} V, but the output starts at {start:.4} V and ends at {end:.4} V",
+            edge(output_rise)
+        ));
+    }
+    if *run <= 0.0 {
+        return Err(format!("run of {run} s is not positive"));
+    }
+    if *peak <= 0.0 {
+        return Err(format!("peak supply current {peak} A is not positive"));
+    }
+    if current.abs() > PEAK_SHARE * peak {
+        return Err(format!(
+            "supply current has not settled: {current:.4e} A at the end of a {run:.4e} s run ({doublings} doublings), against a peak of {peak:.4e} A"
+        ));
+    }
+    Ok(())
+}
+
+// Sessions
+
+#[derive(Serialize)]
+struct Source {
+    pin: String,
+    node: String,
+    first_pwl: String,
+}
+
+#[derive(Serialize)]
+struct Window {
+    from: String,
+    to: String,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct EnergyPoint {
+    pub slew: f64,
+    pub load: f64,
+    pub input_rise: bool,
+}
+
+impl Setup {
+    /// One session a cell, one point a leakage state in the order of
+    /// `leakage_states`: the supply power in nW over the second half of the
+    /// hold, with the ground return and the earlier power for the check. The
+    /// power is what VPWR and VPB deliver. Inputs are not counted, and the
+    /// check of the ground return holds their share under RETURN_SHARE.
+    pub fn leakage_session(&self, cell: &CellNet) -> Result<Session> {
+        let def = &cell.def;
+        let vdd = self.corner.vdd;
+        let states = leakage_states(def);
+        let plans: Vec<Plan> = states.iter().map(|s| plan(def, s)).collect::<Result<_>>()?;
+
+        // ports
+        let mut ports = Vec::new();
+        for port in &cell.ports {
+            let node = match port.as_str() {
+                "VPWR" | "VPB" | "VGND" | "VNB" => port.to_ascii_lowercase(),
+                p if def.inputs.iter().any(|i| i == p) => format!("n_{}", p.to_ascii_lowercase()),
+                p if def.outputs.iter().any(|o| o.name == p) => format!("o_{}", p.to_ascii_lowercase()),
+                p => bail!("port {p} of {} is neither a supply, an input nor an output", def.name),
+            };
+            ports.push(node);
+        }
+        let outputs: Vec<String> = def.outputs.iter().map(|o| format!("o_{}", o.name.to_ascii_lowercase())).collect();
+
+        // input waveforms
+        let mut times = Vec::new();
+        for t in LEAKAGE_EDGES {
+            times.push(Window { from: number(t), to: number(t + LEAKAGE_RAMP) });
+        }
+        let volts = |high: bool| if high { vdd } else { 0.0 };
+        let mut sources = Vec::new();
+        let mut columns = Vec::new();
+        for (k, pin) in def.inputs.iter().enumerate() {
+            let name = pin.to_ascii_lowercase();
+            let first = &plans[0].inputs[k].1;
+            let mut words = vec!["0".to_string(), number(volts(first[0]))];
+            for (phase, t) in LEAKAGE_EDGES.iter().enumerate() {
+                words.extend([number(*t), number(volts(first[phase])), number(t + LEAKAGE_RAMP), number(volts(first[phase + 1]))]);
+            }
+            sources.push(Source { pin: name.clone(), node: format!("n_{name}"), first_pwl: words.join(" ") });
+            for phase in 0..4 {
+                columns.push((format!("{name}{phase}"), plans.iter().map(|p| volts(p.inputs[k].1[phase])).collect()));
+            }
+        }
+
+        let context = minijinja::context! {
+            cell => def.name,
+            count => states.len(),
+            corner => self.corner.name,
+            models => self.models,
+            netlist => cell.deck_path(),
+            options => self.corner.option_card(),
+            gmin => number(LEAKAGE_GMIN),
+            temp => self.corner.temp,
+            vdd => number(vdd),
+            ports => ports.join(" "),
+            inputs => sources,
+            outputs => outputs,
+            vectors => compose(columns)?,
+            times => times,
+            indices => (0..states.len()).map(|i| i.to_string()).collect::<Vec<_>>().join(" "),
+            stop => number(HOLD),
+            step => number(HOLD / 100.0),
+            half => number(HOLD / 2.0),
+            quarter => number(HOLD / 4.0),
+        };
+        let expected: Vec<Vec<(String, Option<bool>)>> = plans.into_iter().map(|p| p.outputs).collect();
+        Ok(Session {
+            name: format!("{}_leakage", def.name),
+            deck: self.decks.render("leakage.sp", context)?,
+            points: states.len(),
+            values: 3 + def.outputs.len(),
+            inputs: self.inputs(cell),
+            check: Some(Shared::new(move |i, values| check_leakage(values, &expected[i], vdd))),
+        })
+    }
+
+    /// Sessions that measure the internal energy of one arc in one side
+    /// state at each point, with the input, ties, preamble and load of
+    /// `arc_sessions`. A released three-state output moves through the
+    /// pull, not the supply, so disable arcs have no energy.
+    pub fn energy_sessions(&self, cell: &CellNet, arc: &Arc, state: usize, points: &[EnergyPoint]) -> Result<Vec<Session>> {
+        if arc.timing == TimingType::ThreeStateDisable {
+            bail!("energy of {} to {} of {}: a disable arc draws no energy of its own", arc.related, arc.pin, cell.def.name);
+        }
+        let vdd = self.corner.vdd;
+        let points: Vec<ArcPoint> = points.iter().map(|p| ArcPoint { slew: p.slew, load: p.load, input_rise: p.input_rise }).collect();
+        let mut sessions = Vec::new();
+        for (chunk_index, chunk) in self.edge_chunks(cell, arc, state, &points)?.into_iter().enumerate() {
+            let out_rise = chunk.out_rise;
+            let context = minijinja::context! {
+                energy_settle => ENERGY_SETTLE,
+                peak_share => PEAK_SHARE,
+                retries => ENERGY_RETRIES,
+                tail_steps => TAIL_STEPS,
+                ..chunk.context
+            };
+            sessions.push(Session {
+                name: format!("{}_{}_{}_s{}_energy_c{}", cell.def.name, arc.related, arc.pin, state, chunk_index),
+                deck: self.decks.render("energy.sp", context)?,
+                points: out_rise.len(),
+                values: 8,
+                inputs: self.inputs(cell),
+                check: Some(Shared::new(move |i, values| check_energy(values, vdd, out_rise[i]))),
+            });
+        }
+        Ok(sessions)
+    }
+}

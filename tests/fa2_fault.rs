@@ -1,0 +1,305 @@
+mod common;
+
+use common::{Bench, bench, root};
+use jointdelaywatch::cells::Arc;
+use jointdelaywatch::flow;
+use jointdelaywatch::measure::{ArcPoint, CellNet};
+use jointdelaywatch::spice::{Runner, all_ok};
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+
+const CELL: &str = "sky130_fd_sc_hd__fa_2";
+const NETLIST: &str = "build/extracted/sky130_fd_sc_hd__fa_2.spice";
+const SUPPLIES: [&str; 4] = ["VGND", "VPWR", "VNB", "VPB"];
+
+fn script() -> PathBuf {
+    root().join("tests/faults/fa2_carry_length.sh")
+}
+
+fn case(name: &str) -> PathBuf {
+    root().join("tests/cases/fa2_fault").join(name)
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let dir = std::env::temp_dir().join(format!("jdw-test-{}-{name}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&dir);
+    std::fs::create_dir_all(&dir).unwrap();
+    dir
+}
+
+fn run_script(dir: &Path, args: &[&Path]) -> Output {
+    Command::new("bash").arg(script()).args(args).current_dir(dir).output().unwrap()
+}
+
+fn text(bytes: &[u8]) -> String {
+    String::from_utf8_lossy(bytes).into_owned()
+}
+
+/// Lines that differ between two netlists, by line number.
+fn changed_lines<'a>(before: &'a str, after: &'a str) -> Vec<(&'a str, &'a str)> {
+    let (old, new): (Vec<&str>, Vec<&str>) = (before.lines().collect(), after.lines().collect());
+    assert_eq!(old.len(), new.len(), "the edit changed the line count");
+    old.into_iter().zip(new).filter(|(a, b)| a != b).collect()
+}
+
+/// The length of a device line and the line without it.
+fn split_length(line: &str) -> (f64, Vec<&str>) {
+    let words: Vec<&str> = line.split_whitespace().collect();
+    let lengths: Vec<&str> = words.iter().filter_map(|w| w.strip_prefix("l=")).collect();
+    assert_eq!(lengths.len(), 1, "{line}");
+    let rest = words.into_iter().filter(|w| !w.starts_with("l=")).collect();
+    (lengths[0].parse().unwrap(), rest)
+}
+
+/// The one net that gates the devices on COUT.
+fn carry_node(netlist: &str) -> String {
+    let mut gates: Vec<&str> = netlist
+        .lines()
+        .map(|l| l.split_whitespace().collect::<Vec<_>>())
+        .filter(|w| w.len() >= 6 && w[0].starts_with('X') && (w[1] == "COUT" || w[3] == "COUT"))
+        .map(|w| w[2])
+        .collect();
+    gates.sort();
+    gates.dedup();
+    assert_eq!(gates.len(), 1, "COUT is driven from {gates:?}");
+    gates[0].to_string()
+}
+
+/// The script in a copy of the project root, on the relative path that
+/// signoff gives: one line changes, and that line is the device with gate
+/// A or B on the carry node, with its l= doubled and nothing else.
+#[test]
+fn script_doubles_one_stack_length_on_the_carry_node() {
+    let b = bench(CELL, "fault-script");
+    let project = scratch("fault-script-copy");
+    let netlist = project.join(NETLIST);
+    std::fs::create_dir_all(netlist.parent().unwrap()).unwrap();
+    std::fs::copy(&b.net.netlist, &netlist).unwrap();
+    let before = std::fs::read_to_string(&netlist).unwrap();
+
+    let out = run_script(&project, &[]);
+    assert!(out.status.success(), "{}", text(&out.stderr));
+    let after = std::fs::read_to_string(&netlist).unwrap();
+    let changed = changed_lines(&before, &after);
+    assert_eq!(changed.len(), 1, "{changed:?}");
+    let (old_line, new_line) = changed[0];
+
+    let (old_length, old_rest) = split_length(old_line);
+    let (new_length, new_rest) = split_length(new_line);
+    assert_eq!(old_rest, new_rest, "more than l= changed:\n{old_line}\n{new_line}");
+    assert!((new_length - 2.0 * old_length).abs() < 1e-9, "l={old_length} became l={new_length}");
+
+    let carry = carry_node(&before);
+    let words = &old_rest;
+    assert!(words[5].contains("nfet"), "{old_line}");
+    assert!(words[2] == "A" || words[2] == "B", "{old_line}");
+    let other = match (words[1], words[3]) {
+        (d, s) if d == carry => s,
+        (d, s) if s == carry => d,
+        _ => panic!("{old_line} does not touch the carry node {carry}"),
+    };
+    assert!(!SUPPLIES.contains(&other), "{old_line}");
+
+    let report = text(&out.stdout);
+    eprintln!("{}", report.trim());
+    assert!(report.contains(words[0]), "{report}");
+    assert!(report.contains(&format!("l={old_length} -> l={new_length}")), "{report}");
+}
+
+/// A next to the carry node, with the stack's drain and source the other
+/// way round: the A device is edited, not its B partner.
+#[test]
+fn script_edits_a_when_a_is_next_to_the_carry_node() {
+    let dir = scratch("fault-a-on-top");
+    let netlist = dir.join("fa_2.spice");
+    std::fs::copy(case("a_on_top.spice"), &netlist).unwrap();
+    let before = std::fs::read_to_string(&netlist).unwrap();
+
+    let out = run_script(&dir, &[&netlist]);
+    assert!(out.status.success(), "{}", text(&out.stderr));
+    let after = std::fs::read_to_string(&netlist).unwrap();
+    assert_eq!(
+        changed_lines(&before, &after),
+        vec![(
+            "X1 middle A carry VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18",
+            "X1 middle A carry VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.36"
+        )]
+    );
+}
+
+/// Each netlist that the script cannot edit fails with its own message
+/// and is left as it was.
+#[test]
+fn script_fails_on_missing_or_garbled_netlists() {
+    let dir = scratch("fault-garbled");
+    let empty = dir.join("empty.spice");
+    std::fs::write(&empty, "").unwrap();
+    let cases: [(&str, &str); 10] = [
+        ("two_stacks.spice", "2 devices match (X2 X4)"),
+        ("no_stack.spice", "no NMOS gated by A or B joins carry"),
+        ("no_inverter.spice", "0 nets gate both an NMOS and a PMOS on COUT"),
+        ("short_line.spice", "device X2 has 4 fields"),
+        ("no_length.spice", "device X2 has 0 l= fields"),
+        ("suffixed_length.spice", "has length \"0.15u\", which is not a plain number"),
+        ("zero_length.spice", "the edit changed 0 lines"),
+        ("other_cell.spice", "no subcircuit sky130_fd_sc_hd__fa_2"),
+        ("unclosed.spice", "has no .ends"),
+        ("", "no subcircuit sky130_fd_sc_hd__fa_2"),
+    ];
+    for (name, says) in cases {
+        let netlist = if name.is_empty() {
+            empty.clone()
+        } else {
+            let copy = dir.join(name);
+            std::fs::copy(case(name), &copy).unwrap();
+            copy
+        };
+        let before = std::fs::read(&netlist).unwrap();
+        let out = run_script(&dir, &[&netlist]);
+        let message = text(&out.stderr);
+        assert!(!out.status.success(), "{name} passed: {}", text(&out.stdout));
+        assert!(message.contains(says), "{name}: {message}");
+        assert_eq!(std::fs::read(&netlist).unwrap(), before, "{name} was changed");
+    }
+
+    // no netlist at the default path
+    let out = run_script(&dir, &[]);
+    assert!(!out.status.success());
+    assert!(text(&out.stderr).contains(&format!("no netlist at {NETLIST}")), "{}", text(&out.stderr));
+
+    // the scratch folder holds no leftover edit
+    let mut names: Vec<String> =
+        std::fs::read_dir(&dir).unwrap().map(|e| e.unwrap().file_name().to_string_lossy().into_owned()).collect();
+    names.sort();
+    assert_eq!(names.len(), cases.len(), "{names:?}");
+}
+
+/// Delay and output slew of each point in one side state, in seconds.
+fn measure(setup: &jointdelaywatch::measure::Setup, runner: &Runner, net: &CellNet, arc: &Arc, state: usize, points: &[ArcPoint]) -> Vec<(f64, f64)> {
+    let sessions = setup.arc_sessions(net, arc, state, points).unwrap();
+    let results = runner.run(&format!("{}_{}", arc.related, arc.pin), &sessions);
+    let rows = all_ok(&sessions, &results, &|k, i| format!("session {k} point {i}")).unwrap();
+    rows.concat().iter().map(|r| (r[0], r[1])).collect()
+}
+
+fn cout_arc(net: &CellNet, related: &str) -> Arc {
+    net.def.arcs().unwrap().into_iter().find(|a| a.related == related && a.pin == "COUT").unwrap()
+}
+
+fn state_index(arc: &Arc, label: &str) -> usize {
+    arc.states.iter().position(|s| s.label() == label).unwrap_or_else(|| panic!("no side state {label}"))
+}
+
+/// Runs the script on the bench's own netlist and reads the cell again.
+fn plant_fault(build: &Path) -> CellNet {
+    let out = run_script(build.parent().unwrap(), &[&build.join("extracted").join(format!("{CELL}.spice"))]);
+    assert!(out.status.success(), "{}", text(&out.stderr));
+    eprintln!("{}", text(&out.stdout).trim());
+    flow::cell_net(root(), build, CELL).unwrap()
+}
+
+fn moved(clean: f64, faulted: f64) -> bool {
+    (faulted - clean).abs() > 2e-12 && (faulted - clean).abs() > 0.05 * clean.abs()
+}
+
+/// A rising into COUT with B high and CIN low pulls the carry node down
+/// through the edited stack. At the fastest slew and lightest load the
+/// delay moves past both 5% and 2 ps.
+#[test]
+fn stack_fault_moves_a_to_cout_delay() {
+    let Bench { setup, net, runner, build } = bench(CELL, "fault-arc");
+    let arc = cout_arc(&net, "A");
+    let state = state_index(&arc, "B&!CIN");
+    let (slews, loads) = setup.header.arc_grid(CELL, "A", "COUT").unwrap();
+    let point = [ArcPoint { slew: slews[0], load: loads[0], input_rise: true }];
+
+    let (clean_delay, clean_slew) = measure(&setup, &runner, &net, &arc, state, &point)[0];
+    let faulted_net = plant_fault(&build);
+    assert_ne!(faulted_net.netlist_hash, net.netlist_hash);
+    let (faulted_delay, faulted_slew) = measure(&setup, &runner, &faulted_net, &arc, state, &point)[0];
+
+    eprintln!(
+        "A rise to COUT, B&!CIN, slew {} ns, load {} pF: delay {:.2} -> {:.2} ps, slew {:.2} -> {:.2} ps",
+        point[0].slew,
+        point[0].load,
+        clean_delay * 1e12,
+        faulted_delay * 1e12,
+        clean_slew * 1e12,
+        faulted_slew * 1e12
+    );
+    assert!(moved(clean_delay, faulted_delay), "delay {clean_delay} s became {faulted_delay} s");
+}
+
+#[test]
+fn moved_needs_both_limits() {
+    // 5% of 100 ps is 5 ps, and 2 ps is 5% of 40 ps
+    assert!(moved(100e-12, 105.1e-12));
+    assert!(!moved(100e-12, 104.9e-12));
+    assert!(moved(100e-12, 94.9e-12));
+    assert!(!moved(100e-12, 95.1e-12));
+    assert!(moved(20e-12, 22.1e-12));
+    assert!(!moved(20e-12, 21.9e-12));
+    assert!(!moved(40e-12, 41.99e-12));
+}
+
+/// A and B to COUT in both side states and on both edges at the first,
+/// middle and last slew and load of the kit's COUT index, on the clean and
+/// the faulted netlist. Run by hand to list the points that move.
+#[test]
+#[ignore]
+fn cout_points_on_clean_and_faulted_netlists() {
+    let Bench { setup, net, runner, build } = bench(CELL, "fault-survey");
+    drop(runner);
+    let runner = Runner::new(&build, 2).unwrap();
+    let pick = |index: &[f64]| vec![index[0], index[index.len() / 2], index[index.len() - 1]];
+
+    let mut plan = Vec::new();
+    for related in ["A", "B"] {
+        let arc = cout_arc(&net, related);
+        let (slews, loads) = setup.header.arc_grid(CELL, related, "COUT").unwrap();
+        let mut points = Vec::new();
+        for input_rise in [true, false] {
+            for &slew in &pick(&slews) {
+                for &load in &pick(&loads) {
+                    points.push(ArcPoint { slew, load, input_rise });
+                }
+            }
+        }
+        for state in 0..arc.states.len() {
+            plan.push((arc.clone(), state, points.clone()));
+        }
+    }
+
+    let clean: Vec<Vec<(f64, f64)>> = plan.iter().map(|(arc, state, points)| measure(&setup, &runner, &net, arc, *state, points)).collect();
+    let faulted_net = plant_fault(&build);
+    let faulted: Vec<Vec<(f64, f64)>> =
+        plan.iter().map(|(arc, state, points)| measure(&setup, &runner, &faulted_net, arc, *state, points)).collect();
+
+    println!("| arc | side state | input | slew (ns) | load (pF) | delay clean (ps) | delay faulted (ps) | slew clean (ps) | slew faulted (ps) | moved |");
+    println!("|---|---|---|---|---|---|---|---|---|---|");
+    let mut count = 0;
+    for (k, (arc, state, points)) in plan.iter().enumerate() {
+        for (i, point) in points.iter().enumerate() {
+            let ((d0, s0), (d1, s1)) = (clean[k][i], faulted[k][i]);
+            let which: Vec<&str> = [("delay", moved(d0, d1)), ("slew", moved(s0, s1))].iter().filter(|(_, m)| *m).map(|(n, _)| *n).collect();
+            if !which.is_empty() {
+                count += 1;
+            }
+            println!(
+                "| {} to COUT | {} | {} | {} | {} | {:.2} | {:.2} | {:.2} | {:.2} | {} |",
+                arc.related,
+                arc.states[*state].label(),
+                if point.input_rise { "rise" } else { "fall" },
+                point.slew,
+                point.load,
+                d0 * 1e12,
+                d1 * 1e12,
+                s0 * 1e12,
+                s1 * 1e12,
+                which.join(" and ")
+            );
+        }
+    }
+    println!("{count} points moved");
+    assert!(count > 0, "no point moved");
+}
