@@ -36,6 +36,7 @@ pub struct CellResult {
     /// Leakage power of each input state with its `when`, in nW
     pub leakage: Vec<(String, f64)>,
     pub power: Vec<ArcPower>,
+    pub constraints: Option<crate::constraint::FlopConstraints>,
 }
 
 /// Internal energy of one arc, in pJ, on every other point of the arc's kit
@@ -521,6 +522,16 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<Characterised
     // Internal energy on each arc's kit grid
     let energy = energy_tables(&runner, &setup, &nets, &work)?;
 
+    // Setup, hold and pulse width of each flip-flop
+    let mut constraints = Vec::new();
+    for net in &nets {
+        let flop = match net.def.ff {
+            Some(_) => Some(crate::constraint::characterise(&setup, &runner, net).with_context(|| format!("constraints of {}", net.def.name))?),
+            None => None,
+        };
+        constraints.push(flop);
+    }
+
     let mut cells = Vec::new();
     for (c, net) in nets.iter().enumerate() {
         let name = &net.def.name;
@@ -582,6 +593,7 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<Characterised
                 .map(|(state, row)| (crate::power::state_when(state), row[0]))
                 .collect(),
             power: energy.iter().filter(|(w, _)| work[*w].cell == c).map(|(_, p)| p.clone()).collect(),
+            constraints: constraints[c].take(),
         });
     }
     let simulated = *runner.simulated.lock().unwrap();

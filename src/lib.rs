@@ -1,5 +1,6 @@
 pub mod cache;
 pub mod cells;
+pub mod constraint;
 pub mod deck;
 pub mod extract;
 pub mod flow;

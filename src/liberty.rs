@@ -54,6 +54,42 @@ fn write_timing(out: &mut String, related: &str, sense: &str, timing_type: Timin
     let _ = writeln!(out, "            }}");
 }
 
+/// A setup or hold group of a data pin: rise_constraint for the data
+/// rising, fall_constraint for it falling.
+fn write_constraint(out: &mut String, clock: &str, kind: &str, pair: &[Table; 2], degrade_percent: f64) {
+    let _ = writeln!(out, "            timing () {{");
+    for (name, t) in [("fall_constraint", &pair[1]), ("rise_constraint", &pair[0])] {
+        let pad = "                ";
+        let _ = writeln!(out, "{pad}{name} (\"vio_{}_{}\") {{", t.index_1.len(), t.index_2.len());
+        let _ = writeln!(out, "{pad}    index_1(\"{}\");", list(&t.index_1));
+        let _ = writeln!(out, "{pad}    index_2(\"{}\");", list(&t.index_2));
+        let rows: Vec<String> = t.values.iter().map(|r| format!("\"{}\"", list(r))).collect();
+        let _ = writeln!(out, "{pad}    values({});", rows.join(", \\\n                        "));
+        let _ = writeln!(out, "{pad}}}");
+    }
+    let _ = writeln!(out, "                related_pin : \"{clock}\";");
+    let _ = writeln!(out, "                timing_type : \"{kind}\";");
+    let _ = writeln!(out, "                violation_delay_degrade_pct : {};", num(degrade_percent));
+    let _ = writeln!(out, "            }}");
+}
+
+/// The shortest high (rise_constraint) and low (fall_constraint) clock pulse.
+fn write_pulse_width(out: &mut String, flop: &crate::constraint::FlopConstraints) {
+    let _ = writeln!(out, "            timing () {{");
+    for (name, values) in [("fall_constraint", &flop.pulse_width[1]), ("rise_constraint", &flop.pulse_width[0])] {
+        let pad = "                ";
+        let _ = writeln!(out, "{pad}{name} (\"pulse_{}\") {{", flop.pulse_index.len());
+        let _ = writeln!(out, "{pad}    index_1(\"{}\");", list(&flop.pulse_index));
+        let _ = writeln!(out, "{pad}    values(\"{}\");", list(values));
+        let _ = writeln!(out, "{pad}}}");
+    }
+    let _ = writeln!(out, "                related_output_pin : \"{}\";", flop.output);
+    let _ = writeln!(out, "                related_pin : \"{}\";", flop.clock);
+    let _ = writeln!(out, "                timing_type : \"min_pulse_width\";");
+    let _ = writeln!(out, "                violation_delay_degrade_pct : {};", num(flop.degrade_percent[1]));
+    let _ = writeln!(out, "            }}");
+}
+
 /// Every number that goes into a cell, or the first that is not finite.
 fn finite(cell: &CellResult) -> anyhow::Result<()> {
     let fail = |what: String, x: f64| anyhow::bail!("{}: {what} is {x}, not a finite value; no Liberty is written", cell.name);
@@ -73,6 +109,21 @@ fn finite(cell: &CellResult) -> anyhow::Result<()> {
             if !x.is_finite() {
                 return fail(format!("{what} of {}", pin.name), x);
             }
+        }
+    }
+    if let Some(flop) = &cell.constraints {
+        let tables = [("setup_rising", &flop.setup), ("hold_rising", &flop.hold)];
+        for (kind, pair) in tables {
+            for (edge, t) in ["rise_constraint", "fall_constraint"].iter().zip(pair.iter()) {
+                let numbers = t.index_1.iter().chain(&t.index_2).chain(t.values.iter().flatten());
+                if let Some(x) = numbers.copied().find(|x| !x.is_finite()) {
+                    return fail(format!("{} {kind} {edge}", flop.data), x);
+                }
+            }
+        }
+        let numbers = flop.pulse_index.iter().chain(flop.pulse_width.iter().flatten());
+        if let Some(x) = numbers.copied().find(|x| !x.is_finite()) {
+            return fail(format!("{} min_pulse_width", flop.clock), x);
         }
     }
     for (when, x) in &cell.leakage {
@@ -148,6 +199,28 @@ pub fn write(header: &Header, corner: &Corner, cells: &[CellResult], note: &str)
         let _ = writeln!(out, "        variable_2 : \"total_output_net_capacitance\";");
         let _ = writeln!(out, "        index_1(\"{}\");", (1..=n1).map(|k| k.to_string()).collect::<Vec<_>>().join(", "));
         let _ = writeln!(out, "        index_2(\"{}\");", (1..=n2).map(|k| k.to_string()).collect::<Vec<_>>().join(", "));
+        let _ = writeln!(out, "    }}");
+    }
+    let mut constraint_sizes = BTreeSet::new();
+    let mut pulse_sizes = BTreeSet::new();
+    for flop in cells.iter().filter_map(|c| c.constraints.as_ref()) {
+        for t in flop.setup.iter().chain(&flop.hold) {
+            constraint_sizes.insert((t.index_1.len(), t.index_2.len()));
+        }
+        pulse_sizes.insert(flop.pulse_index.len());
+    }
+    for (n1, n2) in constraint_sizes {
+        let _ = writeln!(out, "    lu_table_template (\"vio_{n1}_{n2}\") {{");
+        let _ = writeln!(out, "        variable_1 : \"related_pin_transition\";");
+        let _ = writeln!(out, "        variable_2 : \"constrained_pin_transition\";");
+        let _ = writeln!(out, "        index_1(\"{}\");", (1..=n1).map(|k| k.to_string()).collect::<Vec<_>>().join(", "));
+        let _ = writeln!(out, "        index_2(\"{}\");", (1..=n2).map(|k| k.to_string()).collect::<Vec<_>>().join(", "));
+        let _ = writeln!(out, "    }}");
+    }
+    for n1 in pulse_sizes {
+        let _ = writeln!(out, "    lu_table_template (\"pulse_{n1}\") {{");
+        let _ = writeln!(out, "        variable_1 : \"related_pin_transition\";");
+        let _ = writeln!(out, "        index_1(\"{}\");", (1..=n1).map(|k| k.to_string()).collect::<Vec<_>>().join(", "));
         let _ = writeln!(out, "    }}");
     }
     let mut power_sizes = BTreeSet::new();
@@ -264,6 +337,16 @@ fn write_cell(out: &mut String, header: &Header, cell: &CellResult) {
         let _ = writeln!(out, "            related_ground_pin : \"VGND\";");
         let _ = writeln!(out, "            related_power_pin : \"VPWR\";");
         let _ = writeln!(out, "            rise_capacitance : {};", num(*rise));
+        if let Some(flop) = cell.constraints.as_ref() {
+            if &flop.data == pin {
+                for (kind, pair) in [("setup_rising", &flop.setup), ("hold_rising", &flop.hold)] {
+                    write_constraint(out, &flop.clock, kind, pair, flop.degrade_percent[0]);
+                }
+            }
+            if &flop.clock == pin {
+                write_pulse_width(out, flop);
+            }
+        }
         let _ = writeln!(out, "        }}");
     }
     for output in &cell.outputs {

@@ -25,7 +25,9 @@ pub const RAIL_SHARE: f64 = 0.1;
 /// A three-state output is released when it has moved this share of the swing.
 pub const DISABLE_SHARE: f64 = 0.1;
 /// Pull of a released output toward the other rail, in ohms.
-pub const PULL_OHMS: f64 = 50e3;
+pub const PULL_OHMS: f64 = 100e3;
+/// The disable run's step is this much finer than an edge's.
+const DISABLE_REFINE: f64 = 4.0;
 /// Edges of the clock pulse and data change that set a flop's state before the measured edge, in s.
 const PREAMBLE_EDGE: f64 = 20e-12;
 
@@ -171,10 +173,6 @@ pub(crate) struct Vector {
 
 /// Deck vectors for `compose`, one value a point.
 pub(crate) fn compose(columns: Vec<(String, Vec<f64>)>) -> Result<Vec<Vector>> {
-    // compose reads "1e-1 -1e-1" as one difference, so no value may be negative
-    if let Some((name, _)) = columns.iter().find(|(_, values)| values.iter().any(|v| *v < 0.0)) {
-        anyhow::bail!("deck vector {name} holds a negative value");
-    }
     if let Some((name, _)) = columns.iter().find(|(_, values)| values.is_empty()) {
         anyhow::bail!("deck vector {name} is empty");
     }
@@ -183,9 +181,15 @@ pub(crate) fn compose(columns: Vec<(String, Vec<f64>)>) -> Result<Vec<Vector>> {
         .map(|(name, mut values)| {
             // compose makes a scalar of one value, which cannot be indexed
             values.push(values[0]);
-            Vector { name, values: values.iter().map(|x| number(*x)).collect::<Vec<_>>().join(" ") }
+            Vector { name, values: values.iter().map(|x| compose_word(*x)).collect::<Vec<_>>().join(" ") }
         })
         .collect())
+}
+
+/// compose reads its values as one expression, so that `1e-9 -2e-10` is a
+/// difference. A negative value is put in parentheses to stay a value of its own.
+pub fn compose_word(x: f64) -> String {
+    if x < 0.0 { format!("({})", number(x)) } else { number(x) }
 }
 
 fn node(port: &str, related: &str, pin: &str) -> String {
@@ -371,6 +375,7 @@ impl Setup {
                 vectors => vectors,
                 indices => (0..chunk.len()).map(|i| i.to_string()).collect::<Vec<_>>().join(" "),
                 step_divisor => self.step_divisor,
+                disable_refine => DISABLE_REFINE,
                 settle => SETTLE,
                 slew_scale => 1.0 / th.slew_derate,
                 ..self.common(cell, arc, side)

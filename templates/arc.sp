@@ -54,7 +54,9 @@ foreach i {{ indices }}
   if f_span < a_edge
     let f_span = a_edge
   end
-  let f_step = f_span / {{ step_divisor }}
+  * the released output moves slowly, so the driver's turn-off is caught
+  * with a finer step than an edge needs
+  let f_step = f_span / ({{ step_divisor }} * {{ disable_refine }})
   let f_stop = c_out + {{ settle }} * f_span
 
   * the driver turns off and the pull moves the output

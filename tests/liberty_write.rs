@@ -30,6 +30,7 @@ fn cell(delay: f64, capacitance: f64) -> CellResult {
         ff: None,
         leakage: vec![],
         power: vec![],
+        constraints: None,
     }
 }
 

@@ -58,6 +58,7 @@ fn cell_of(sense: Sense, states: Vec<(String, Tables)>) -> CellResult {
         ff: None,
         leakage: vec![],
         power: vec![],
+        constraints: None,
     }
 }
 

@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# Planted fault: doubles l= of one series NMOS in the fa_2 carry stack
+# Deliberate test bug: doubles l= of one series NMOS in the fa_2 carry stack,
+# a build step that signoff runs on its copy of the extracted netlist
 set -euo pipefail
 export LC_ALL=C
 
