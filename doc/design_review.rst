@@ -1,7 +1,7 @@
 Design review
 =============
 
-jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions with ngspice, writes Liberty, and reports the arcs that move when a model file, an ngspice option or a corner changes, and it computes the low-voltage delay of an eight-stage path by the operating-point method. Before any design work the plan went to reviewers who saw only the statement of work and the plan, and the table below gives each fault they found with its failing case. Rows 1 to 10 are the findings of the Design review of the architecture, and rows 11 to 13 come from a second reading of the plan in which nothing was simulated. Rows 14 to 17 come from probes of the landed bench with damaged inputs, each run on a copy of a built checkout. Rows 18 to 22 come from a reading of the landed code and Liberty against the kit, with the midpoints of row 19 simulated.
+jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions with ngspice, writes Liberty, and reports the arcs that move when a model file, an ngspice option or a corner changes, and it computes the low-voltage delay of an eight-stage path by the operating-point method. Before any design work the plan went to reviewers who saw only the statement of work and the plan, and the table below gives each fault they found with its failing case. Rows 1 to 10 are the findings of the Design review of the architecture, and rows 11 to 13 come from a second reading of the plan in which nothing was simulated. Rows 14 to 17 come from probes of the landed bench with damaged inputs, each run on a copy of a built checkout. Rows 18 to 22 come from a reading of the landed code and Liberty against the kit, with the midpoints of row 19 simulated. Rows 23 to 27 were found while the remaining four cells were built, by runs of the bench and of signoff.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions
      - Setup entries of dfxtp_4 at -5.9 ps and -14.5 ps give 2% tolerances of 0.12 ps and 0.29 ps, below the 0.5 ps bisection step, and one flipped step would be flagged as a move.
      - medium
      - Bisection runs to 0.25 ps, and the constraint tolerance is 2% or 1 ps, whichever is larger.
-     - not built yet, because the bisection arrives with dfxtp_4
+     - ``src/constraint.rs`` bisects to 0.25 ps (``RESOLUTION``) and reports the passing end of the bracket. ``tests/constraint.rs`` (``setup_entry_against_the_waveform``) reads CLK to Q at 1.0997 times settled at the reported setup and 1.1014 times 0.5 ps earlier. The 2% or 1 ps tolerance belongs to the diff, which is not built yet.
    * - 9
      - At 0.9 V a nand2_1 drives a second one (3 fF each, 0.12 ns ramp, nominal 420 ps and 1401 ps). A 2-sigma shift on the first input NMOS adds 171 ps to it and 181 ps to the second through its slower edge, which stage fits at nominal input slew do not see, and D_2 comes out low.
      - high
@@ -66,7 +66,7 @@ jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions
      - Constraint tables are 3 by 3 and their budget of about 430 runs (4 tables of 9 points at 12 bisection steps) leaves no off-grid point, and only one setup point gets a second simulation. A hold table 20 ps optimistic midway through the last data-slew interval passes the rough signoff comparison and ships, against a bound of 5% or 2 ps.
      - high
      - Setup, hold, minimum pulse width and internal energy are simulated directly at off-grid points on both axes, including the last interval, and gated at the specification's bound of 5% or 2 ps (5% for energy). A constraint grid gains points where it misses.
-     - The case holds for the plan, which gives one second simulation at one setup point and none for hold, pulse width or energy. Not built yet, because the constraints and power arrive with dfxtp_4.
+     - The case holds for the plan, which gives one second simulation at one setup point and none for hold, pulse width or energy. The constraints and power are now built (the note on clock, three-state and constraint arcs), with one second simulation of a setup entry and one of an energy point, and signoff finds the cell working at each constraint it tries and disturbed 30% short of it. The direct runs off the grid are not built yet and stand in ``signoff/pending``.
    * - 12
      - The 0.9 V library has one driver waveform from a buf_1 output, shaped by the slow tail of the hvt PMOS, while falling edges come from the NMOS and lack that tail. Shape alone moved a delay by 24% at equal slew (2.12 ns against 1.71 ns), signoff reads the same waveform and agrees, and the 10% path check over eight stages can hide an error of that size in one arc.
      - high
@@ -122,3 +122,28 @@ jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions
      - low
      - Each figure names the run that made it or the review it was taken from. The extraction note is brought up to the current run.
      - The extraction note now gives 6.36% over 6680 entries (buf_1 furthest at 10.1%) from ``signoff run signoff/ci.toml`` on the sample of commit 9fc29b0, and 14.28% over 6004 entries for ``rc`` from a clone of commit 3485cad. Rows 6, 7, 9 and 10 name finding 6, 7, 9 or 10 of the Design review of the architecture as the source of their figures. The pending row of the planted fault gives 81.84 ps from ``signoff run signoff/ci.toml --only arcs`` on a copy of commit 07fc4e4 with the fault applied. The budget note gives the reset cost from the two decks in ``tests/cases/budget/`` (1.9 s with ``alter`` and 3.1 s with ``reset``, medians of three runs), and the README gives the header read time with its command and commit.
+   * - 23
+     - ngspice's ``compose`` reads its values as one expression, so ``1.8e-1 -1.8e-1`` became one difference. A deck vector holding a negative value came out shorter than its points, and each later point read past its end (``Warning: upper limit 10 should be 9``).
+     - high
+     - Every deck vector goes through ``measure::compose``, which puts a negative value in parentheses. The disable deck no longer needs a negative vector.
+     - ``measure::tests::negative_deck_values_stay_values_of_their_own``, and ``tests/constraint.rs``, whose bisection decks carry negative offsets and agree with the waveform test.
+   * - 24
+     - After an edge, an internal node of o211ai_2 (A1 rising with A2 low) draws a few nA for longer than 100 ns. An energy run that waits for the supply current to fall to a share of the charge never ends, and one that doubles until the charge stops moving gains 1% to 2% a doubling at 30 to 100 ns.
+     - medium
+     - The energy run is doubled, at most six times, until the supply current is 0.1% of its peak. What flows later is the approach to the new state's leakage and is left to leakage.
+     - ``tests/power.rs`` (the peak share just inside and just past its limit, both signs, and the hand integration of one nand2_1 point), and signoff's energy figures, within 1.0% of ours on every cell.
+   * - 25
+     - Yosys's ``dfflibmap`` did not take dfxtp_4 as a flip-flop while Q's function was written ``(IQ)``, so the accumulator could not be mapped ("D flip-flops are not supported").
+     - medium
+     - Functions are written as the cell description gives them, with no parentheses added.
+     - ``tests/map.rs`` (``accumulator_maps_its_register_onto_our_flop``) and ``make map``, which maps the adder and the accumulator onto every library built.
+   * - 26
+     - With the default gmin of 1e-12 S, nand2_1 with A high and B low leaked 8.5 pW in ngspice, against 0.166 pW at 1e-15 S and 0.157 pW at 1e-18 S. Nearly all of it was gmin across the junctions.
+     - medium
+     - The leakage deck sets ``gmin`` to 1e-18 S and averages the currents over the second half of a 10 ms hold. The arc, energy and constraint decks keep the corner's options.
+     - ``tests/power.rs`` (``nand2_leakage_agrees_with_an_operating_point``), and signoff's leakage figures at 1e-15 S, 0.1% to 23% above ours, the most in the quietest states.
+   * - 27
+     - A resistor that kept the floating output of ebufn_2 at the other rail before the enable edge drew 0.18 uA from the enabled driver for the rest of the run, so the enable energy never settled.
+     - low
+     - The floating output's level is set with ``.ic`` at the operating point.
+     - ``tests/three_state.rs`` (the enable delay and slew of the switch buffer against its RC), and signoff's enable delays of ebufn_2, within 4% of ours.

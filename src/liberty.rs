@@ -21,14 +21,30 @@ fn template_name(t: &Table) -> String {
     format!("del_1_{}_{}", t.index_1.len(), t.index_2.len())
 }
 
-fn write_table(out: &mut String, kind: &str, t: &Table) {
-    let pad = "                ";
-    let _ = writeln!(out, "{pad}{kind} (\"{}\") {{", template_name(t));
+/// A table template with one variable a size; an empty variable name ends the list.
+fn write_template(out: &mut String, group: &str, name: &str, variables: &[&str], sizes: &[usize]) {
+    let _ = writeln!(out, "    {group} (\"{name}\") {{");
+    for (k, variable) in variables.iter().take(sizes.len()).enumerate() {
+        let _ = writeln!(out, "        variable_{} : \"{variable}\";", k + 1);
+    }
+    for (k, n) in sizes.iter().enumerate() {
+        let _ = writeln!(out, "        index_{}(\"{}\");", k + 1, (1..=*n).map(|i| i.to_string()).collect::<Vec<_>>().join(", "));
+    }
+    let _ = writeln!(out, "    }}");
+}
+
+/// One two-dimensional table of a group, at the indent of a timing group's tables.
+fn write_table_as(out: &mut String, pad: &str, kind: &str, template: &str, t: &Table) {
+    let _ = writeln!(out, "{pad}{kind} (\"{template}\") {{");
     let _ = writeln!(out, "{pad}    index_1(\"{}\");", list(&t.index_1));
     let _ = writeln!(out, "{pad}    index_2(\"{}\");", list(&t.index_2));
     let rows: Vec<String> = t.values.iter().map(|r| format!("\"{}\"", list(r))).collect();
-    let _ = writeln!(out, "{pad}    values({});", rows.join(", \\\n                        "));
+    let _ = writeln!(out, "{pad}    values({});", rows.join(&format!(", \\\n{pad}        ")));
     let _ = writeln!(out, "{pad}}}");
+}
+
+fn write_table(out: &mut String, kind: &str, t: &Table) {
+    write_table_as(out, "                ", kind, &template_name(t), t);
 }
 
 fn write_timing(out: &mut String, related: &str, sense: &str, timing_type: TimingType, when: Option<&str>, tables: &Tables) {
@@ -59,13 +75,7 @@ fn write_timing(out: &mut String, related: &str, sense: &str, timing_type: Timin
 fn write_constraint(out: &mut String, clock: &str, kind: &str, pair: &[Table; 2], degrade_percent: f64) {
     let _ = writeln!(out, "            timing () {{");
     for (name, t) in [("fall_constraint", &pair[1]), ("rise_constraint", &pair[0])] {
-        let pad = "                ";
-        let _ = writeln!(out, "{pad}{name} (\"vio_{}_{}\") {{", t.index_1.len(), t.index_2.len());
-        let _ = writeln!(out, "{pad}    index_1(\"{}\");", list(&t.index_1));
-        let _ = writeln!(out, "{pad}    index_2(\"{}\");", list(&t.index_2));
-        let rows: Vec<String> = t.values.iter().map(|r| format!("\"{}\"", list(r))).collect();
-        let _ = writeln!(out, "{pad}    values({});", rows.join(", \\\n                        "));
-        let _ = writeln!(out, "{pad}}}");
+        write_table_as(out, "                ", name, &format!("vio_{}_{}", t.index_1.len(), t.index_2.len()), t);
     }
     let _ = writeln!(out, "                related_pin : \"{clock}\";");
     let _ = writeln!(out, "                timing_type : \"{kind}\";");
@@ -186,64 +196,39 @@ pub fn write(header: &Header, corner: &Corner, cells: &[CellResult], note: &str)
     let _ = writeln!(out, "    }}");
 
     // Templates named for their sizes
-    let mut sizes = BTreeSet::new();
+    let mut delay_sizes = BTreeSet::new();
+    let mut power_sizes = BTreeSet::new();
+    let mut constraint_sizes = BTreeSet::new();
+    let mut pulse_sizes = BTreeSet::new();
     for cell in cells {
         for arc in &cell.arcs {
             let t = &arc.slowest[0];
-            sizes.insert((t.index_1.len(), t.index_2.len()));
+            delay_sizes.insert(vec![t.index_1.len(), t.index_2.len()]);
         }
-    }
-    for (n1, n2) in sizes {
-        let _ = writeln!(out, "    lu_table_template (\"del_1_{n1}_{n2}\") {{");
-        let _ = writeln!(out, "        variable_1 : \"input_net_transition\";");
-        let _ = writeln!(out, "        variable_2 : \"total_output_net_capacitance\";");
-        let _ = writeln!(out, "        index_1(\"{}\");", (1..=n1).map(|k| k.to_string()).collect::<Vec<_>>().join(", "));
-        let _ = writeln!(out, "        index_2(\"{}\");", (1..=n2).map(|k| k.to_string()).collect::<Vec<_>>().join(", "));
-        let _ = writeln!(out, "    }}");
-    }
-    let mut constraint_sizes = BTreeSet::new();
-    let mut pulse_sizes = BTreeSet::new();
-    for flop in cells.iter().filter_map(|c| c.constraints.as_ref()) {
-        for t in flop.setup.iter().chain(&flop.hold) {
-            constraint_sizes.insert((t.index_1.len(), t.index_2.len()));
-        }
-        pulse_sizes.insert(flop.pulse_index.len());
-    }
-    for (n1, n2) in constraint_sizes {
-        let _ = writeln!(out, "    lu_table_template (\"vio_{n1}_{n2}\") {{");
-        let _ = writeln!(out, "        variable_1 : \"related_pin_transition\";");
-        let _ = writeln!(out, "        variable_2 : \"constrained_pin_transition\";");
-        let _ = writeln!(out, "        index_1(\"{}\");", (1..=n1).map(|k| k.to_string()).collect::<Vec<_>>().join(", "));
-        let _ = writeln!(out, "        index_2(\"{}\");", (1..=n2).map(|k| k.to_string()).collect::<Vec<_>>().join(", "));
-        let _ = writeln!(out, "    }}");
-    }
-    for n1 in pulse_sizes {
-        let _ = writeln!(out, "    lu_table_template (\"pulse_{n1}\") {{");
-        let _ = writeln!(out, "        variable_1 : \"related_pin_transition\";");
-        let _ = writeln!(out, "        index_1(\"{}\");", (1..=n1).map(|k| k.to_string()).collect::<Vec<_>>().join(", "));
-        let _ = writeln!(out, "    }}");
-    }
-    let mut power_sizes = BTreeSet::new();
-    for cell in cells {
         for power in &cell.power {
-            power_sizes.insert((power.rise.index_1.len(), power.rise.index_2.len()));
+            power_sizes.insert(vec![power.rise.index_1.len(), power.rise.index_2.len()]);
+        }
+        if let Some(flop) = &cell.constraints {
+            for t in flop.setup.iter().chain(&flop.hold) {
+                constraint_sizes.insert(vec![t.index_1.len(), t.index_2.len()]);
+            }
+            pulse_sizes.insert(vec![flop.pulse_index.len()]);
         }
     }
-    for (n1, n2) in power_sizes {
-        let _ = writeln!(out, "    power_lut_template (\"energy_1_{n1}_{n2}\") {{");
-        let _ = writeln!(out, "        variable_1 : \"input_transition_time\";");
-        let _ = writeln!(out, "        variable_2 : \"total_output_net_capacitance\";");
-        let _ = writeln!(out, "        index_1(\"{}\");", (1..=n1).map(|k| k.to_string()).collect::<Vec<_>>().join(", "));
-        let _ = writeln!(out, "        index_2(\"{}\");", (1..=n2).map(|k| k.to_string()).collect::<Vec<_>>().join(", "));
-        let _ = writeln!(out, "    }}");
+    let kinds = [
+        ("lu_table_template", "del_1", ["input_net_transition", "total_output_net_capacitance"], delay_sizes),
+        ("lu_table_template", "vio", ["related_pin_transition", "constrained_pin_transition"], constraint_sizes),
+        ("lu_table_template", "pulse", ["related_pin_transition", ""], pulse_sizes),
+        ("power_lut_template", "energy_1", ["input_transition_time", "total_output_net_capacitance"], power_sizes),
+    ];
+    for (group, stem, variables, sizes) in kinds {
+        for size in sizes {
+            let name = std::iter::once(stem.to_string()).chain(size.iter().map(|n| n.to_string())).collect::<Vec<_>>().join("_");
+            write_template(&mut out, group, &name, &variables, &size);
+        }
     }
     let wave = &header.waveform;
-    let _ = writeln!(out, "    lu_table_template (\"{}\") {{", wave.template);
-    let _ = writeln!(out, "        variable_1 : \"input_net_transition\";");
-    let _ = writeln!(out, "        variable_2 : \"normalized_voltage\";");
-    let _ = writeln!(out, "        index_1(\"{}\");", (1..=wave.slews.len()).map(|k| k.to_string()).collect::<Vec<_>>().join(", "));
-    let _ = writeln!(out, "        index_2(\"{}\");", (1..=wave.levels.len()).map(|k| k.to_string()).collect::<Vec<_>>().join(", "));
-    let _ = writeln!(out, "    }}");
+    write_template(&mut out, "lu_table_template", &wave.template, &["input_net_transition", "normalized_voltage"], &[wave.slews.len(), wave.levels.len()]);
     let _ = writeln!(out, "    normalized_driver_waveform (\"{}\") {{", wave.template);
     let _ = writeln!(out, "        index_1(\"{}\");", list(&wave.slews));
     let _ = writeln!(out, "        index_2(\"{}\");", list(&wave.levels));
@@ -370,12 +355,7 @@ fn write_cell(out: &mut String, header: &Header, cell: &CellResult) {
             let pad = "            ";
             let _ = writeln!(out, "{pad}internal_power () {{");
             for (edge, t) in [("fall_power", &power.fall), ("rise_power", &power.rise)] {
-                let _ = writeln!(out, "{pad}    {edge} (\"energy_1_{}_{}\") {{", t.index_1.len(), t.index_2.len());
-                let _ = writeln!(out, "{pad}        index_1(\"{}\");", list(&t.index_1));
-                let _ = writeln!(out, "{pad}        index_2(\"{}\");", list(&t.index_2));
-                let rows: Vec<String> = t.values.iter().map(|r| format!("\"{}\"", list(r))).collect();
-                let _ = writeln!(out, "{pad}        values({});", rows.join(", \\\n                            "));
-                let _ = writeln!(out, "{pad}    }}");
+                write_table_as(out, "                ", edge, &format!("energy_1_{}_{}", t.index_1.len(), t.index_2.len()), t);
             }
             let _ = writeln!(out, "{pad}    related_pin : \"{}\";", power.related);
             if let Some(when) = &power.when {

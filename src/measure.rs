@@ -49,9 +49,14 @@ pub fn check_arc(values: &[f64], vdd: f64, output_rise: bool) -> Result<(), Stri
     if *slew <= 0.0 {
         return Err(format!("output slew {slew} s is not positive"));
     }
+    check_levels(*start, *end, vdd, output_rise)
+}
+
+/// The output starts and ends within RAIL_SHARE of the rails of its edge.
+pub(crate) fn check_levels(start: f64, end: f64, vdd: f64, output_rise: bool) -> Result<(), String> {
     let (from, to) = if output_rise { (0.0, vdd) } else { (vdd, 0.0) };
     let near = |v: f64, rail: f64| (v - rail).abs() <= RAIL_SHARE * vdd;
-    if !near(*start, from) || !near(*end, to) {
+    if !near(start, from) || !near(end, to) {
         return Err(format!(
             "output {} expected from {from} V to {to} V, but the output starts at {start:.4} V and ends at {end:.4} V",
             edge(output_rise)
@@ -249,9 +254,10 @@ impl Setup {
         v
     }
 
-    /// Deck fields that every template takes: the cell in its fixture.
-    fn common(&self, cell: &CellNet, arc: &Arc, side: &SideState) -> minijinja::Value {
-        let ports: Vec<String> = cell.ports.iter().map(|p| node(p, &arc.related, &arc.pin)).collect();
+    /// Deck fields that every template takes: the cell in its fixture, with
+    /// the pin driven as `in` and the output watched as `out`.
+    fn common(&self, cell: &CellNet, related: &str, pin: &str, side: &SideState) -> minijinja::Value {
+        let ports: Vec<String> = cell.ports.iter().map(|p| node(p, related, pin)).collect();
         minijinja::context! {
             cell => cell.def.name,
             state => side.label(),
@@ -378,7 +384,7 @@ impl Setup {
                 disable_refine => DISABLE_REFINE,
                 settle => SETTLE,
                 slew_scale => 1.0 / th.slew_derate,
-                ..self.common(cell, arc, side)
+                ..self.common(cell, &arc.related, &arc.pin, side)
             };
             chunks.push(EdgeChunk { context, out_rise });
         }
@@ -425,18 +431,7 @@ impl Setup {
             .map(|(name, [rise, fall])| Vector { name, values: format!("{} {}", number(rise), number(fall)) })
             .collect();
         let out_pin = output.map(|(name, _)| name).unwrap_or("");
-        let ports: Vec<String> = cell.ports.iter().map(|p| node(p, pin, out_pin)).collect();
         let context = minijinja::context! {
-            cell => cell.def.name,
-            state => side.label(),
-            corner => self.corner.name,
-            models => self.models,
-            netlist => cell.deck_path(),
-            options => self.corner.option_card(),
-            temp => self.corner.temp,
-            vdd => number(vdd),
-            ports => ports.join(" "),
-            ties => ties(side, vdd),
             pin => pin,
             slew => number(slew),
             load => number(load),
@@ -449,6 +444,7 @@ impl Setup {
             start => number(START),
             end => number(end),
             step => number((end - START) / CAPACITANCE_STEPS),
+            ..self.common(cell, pin, out_pin, side)
         };
         let starts = output.and_then(|(_, starts)| starts).unwrap_or([0.0, vdd]);
         Ok(Session {
@@ -467,6 +463,13 @@ mod tests {
     use super::*;
 
     const RISE: [f64; 4] = [2.0e-11, 3.0e-11, 0.0, 1.8];
+
+    #[test]
+    fn negative_deck_values_stay_values_of_their_own() {
+        let vectors = compose(vec![("share".into(), vec![0.18, -0.18])]).unwrap();
+        assert_eq!(vectors[0].values, "1.800000e-1 (-1.800000e-1) 1.800000e-1");
+        assert!(compose(vec![("empty".into(), vec![])]).is_err());
+    }
 
     #[test]
     fn arc_point_on_its_edge_holds() {

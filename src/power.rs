@@ -1,6 +1,6 @@
 use crate::cells::{Arc, CellDef, Expr, TimingType};
 use crate::deck::number;
-use crate::measure::{ArcPoint, CellNet, RAIL_SHARE, Setup, compose, edge};
+use crate::measure::{ArcPoint, CellNet, RAIL_SHARE, Setup, check_levels, compose};
 use crate::spice::Session;
 use anyhow::{Result, anyhow, bail};
 use serde::Serialize;
@@ -208,14 +208,7 @@ pub fn check_energy(values: &[f64], vdd: f64, output_rise: bool) -> Result<(), S
             "a value is not finite: energy {energy}, levels {start} and {end}, charge {charge}, end current {current}, peak {peak}, run {run}"
         ));
     }
-    let (from, to) = if output_rise { (0.0, vdd) } else { (vdd, 0.0) };
-    let near = |v: f64, rail: f64| (v - rail).abs() <= RAIL_SHARE * vdd;
-    if !near(*start, from) || !near(*end, to) {
-        return Err(format!(
-            "output {} expected from {from} V to {to} V, but the output starts at {start:.4} V and ends at {end:.4} V",
-            edge(output_rise)
-        ));
-    }
+    check_levels(*start, *end, vdd, output_rise)?;
     if *run <= 0.0 {
         return Err(format!("run of {run} s is not positive"));
     }

@@ -2,7 +2,7 @@
 
 jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions with ngspice and writes Liberty that OpenSTA and Yosys read. It is meant as a regression bench: later issues add a text baseline of every table value and a diff that names the arcs that moved when a model file, an ngspice option or a corner changed, and the low-voltage path delay under local mismatch by the operating-point method.
 
-This first stage builds clkinv_8, nand2_1, buf_1 and o211ai_2 at tt_025C_1v80. Everything that is not built yet stands in `signoff/pending`.
+The library holds the eight cells of the statement of work (clkinv_8, nand2_1, buf_1, o211ai_2, mux2i_1, fa_2, ebufn_2 and dfxtp_4) at tt_025C_1v80, with combinational, non_unate, three-state and clock arcs, setup, hold and minimum pulse width, pin capacitance, leakage and internal power. Everything that is not built yet stands in `signoff/pending`.
 
 ## Set-up
 
@@ -14,7 +14,7 @@ The tests (unit and ngspice tests, the CI sample, sign-off and the pending list)
 
     make check
 
-`make check` is what `.ci/run` calls. It runs the Rust tests, builds the library, runs `signoff run signoff/ci.toml` and `worst-check`, maps a 4-bit adder onto the library with Yosys (`make map`), and prints the pending list, failing if an accuracy figure stands on it. Both commands take `JOBS=N` for the number of ngspice workers (default: all cores).
+`make check` is what `.ci/run` calls. It runs the Rust tests, builds the library, runs `signoff run signoff/ci.toml` (with the planted worst-delay and fa_2 carry faults) and `worst-check`, maps a 4-bit adder and a 4-bit accumulator with its register onto every library built with Yosys and ABC (`make map`), and prints the pending list, failing if an accuracy figure stands on it. Both commands take `JOBS=N` for the number of ngspice workers (default: all cores).
 
 ## Tools
 
@@ -23,7 +23,7 @@ The tests (unit and ngspice tests, the CI sample, sign-off and the pending list)
 | `signoff` | the project's sign-off, configured in `signoff/ci.toml` and `signoff/sky130hd.limits.toml`. Only a last line of SIGNOFF PASS is signed off. |
 | ngspice 45 | every simulation, one process a session with `num_threads=1` |
 | Magic 8.3 | extraction of the kit layouts (`tcl/extract.tcl`) |
-| OpenSTA and Yosys | run by `signoff` to read the Liberty |
+| OpenSTA and Yosys | run by `signoff` to read the Liberty; OpenSTA also times both senses of fa_2 SUM (`tcl/senses.tcl`), and Yosys maps the test designs (`tcl/map.tcl`) |
 | Rust (cargo) | the program |
 
 The kit is read in place from `$PDK_ROOT/sky130A` (default `/opt/pdk`).
@@ -57,6 +57,8 @@ minijinja 2 is used because version 3 makes serde optional and the decks are ren
 
 Each `liberty` run writes `build/runs/summary.txt`: the points simulated, the index points that refinement added, the midpoints that interpolation still misses by more than 2% or 0.8 ps when the refinement depth is reached (also printed), and the edge and load at which each pin capacitance was taken (see the Pin capacitance note in `doc/`).
 
+How clock, three-state and constraint arcs, leakage and internal energy are measured, and what checks them, is in the note on those arcs in `doc/`.
+
 A failed point stops the run with the point named, and no Liberty is written. A point fails on an ngspice error line, a failed measure, a missing result, a value that is not finite, an output slew that is not positive, or an output that does not start and end within 10% of the rails that its expected edge gives. Decks and logs of the failed sessions of the last run are kept in `build/runs/failed/`.
 
 One run at a time holds a build folder. A second `extract`, `liberty` or `step-check` on the same `--build` stops at once and names the run that holds it. ngspice runs with no init file (`-n`), and every ngspice process ends with the run that started it, even when that run is interrupted.
@@ -69,8 +71,8 @@ A cache entry in `build/cache/` holds its point and value counts and the SHA-256
 |---|---|
 | `src/` | the program |
 | `templates/` | SPICE deck templates |
-| `tcl/` | the Magic extraction and Yosys mapping scripts |
-| `cells/` | one description a cell: inputs, outputs and functions |
+| `tcl/` | the Magic extraction, Yosys mapping and OpenSTA scripts |
+| `cells/` | one description a cell: inputs, outputs, functions, `three_state` and `ff` |
 | `signoff/` | sign-off configuration and the pending list |
 | `liberty/` | the committed Liberty sample, equal to the one CI builds |
 | `doc/` | design notes and measurements |

@@ -21,7 +21,22 @@ The table holds our values from the committed sample, which `make liberty` wrote
 | o211ai_2 | B1 | 4.309 | 4.165 | 4.518 | 4.244 | -4.6% | -1.9% |
 | o211ai_2 | C1 | 4.220 | 4.282 | 4.448 | 4.253 | -5.1% | +0.7% |
 
-Our fall value is 1% to 17% below the rise value, except on o211ai_2 C1, where it is 1.5% above. The kit's fall values are 4% to 14% below its rise values. The charge over the whole swing between settled states, which the bench used before, gave the two edges within 1.3% of each other. signoff compares each pin roughly, within a factor of 1.35, with the charge over the swing.
+The remaining cells, from the sample that `make sample` wrote at commit 1d6b7e8. Clock, data and enable pins are measured as the note on clock, three-state and constraint arcs describes.
+
+| cell | pin | rise | fall | kit rise | kit fall | rise error | fall error |
+|---|---|---|---|---|---|---|---|
+| mux2i_1 | A0 | 2.142 | 1.953 | 2.315 | 2.099 | -7.5% | -6.9% |
+| mux2i_1 | A1 | 2.314 | 2.083 | 2.364 | 2.155 | -2.1% | -3.4% |
+| mux2i_1 | S | 4.857 | 4.487 | 4.829 | 4.476 | +0.6% | +0.2% |
+| fa_2 | A | 7.960 | 7.633 | 7.962 | 7.445 | -0.0% | +2.5% |
+| fa_2 | B | 7.267 | 6.918 | 7.176 | 6.732 | +1.3% | +2.8% |
+| fa_2 | CIN | 5.253 | 5.147 | 5.159 | 5.020 | +1.8% | +2.5% |
+| ebufn_2 | A | 1.936 | 1.729 | 1.893 | 1.744 | +2.3% | -0.9% |
+| ebufn_2 | TE_B | 4.165 | 3.936 | 4.410 | 3.755 | -5.6% | +4.8% |
+| dfxtp_4 | CLK | 1.934 | 1.697 | 1.848 | 1.701 | +4.6% | -0.2% |
+| dfxtp_4 | D | 1.644 | 1.482 | 1.597 | 1.509 | +3.0% | -1.8% |
+
+For the first four cells, our fall value is 1% to 17% below the rise value, except on o211ai_2 C1, where it is 1.5% above. The kit's fall values are 4% to 14% below its rise values. The charge over the whole swing between settled states, which the bench used before, gave the two edges within 1.3% of each other. signoff compares each pin roughly, within a factor of 1.35, with the charge over the swing.
 
 ## Tests
 

@@ -15,6 +15,24 @@ Both modes were characterised at tt_025C_1v80 with `make liberty` and judged by 
 
 The bound for extracted netlists is 10%, so the bench runs on `c`. The `c` figure is the one that CI's `signoff run signoff/ci.toml` reports on every landing (`kit_median_error_tt_025C_1v80_extracted_pct`). On clkinv_8 alone (the same check in the `rc` clone, on a configuration that lists only that cell and the library of `jointdelaywatch liberty tt_025C_1v80 --cells sky130_fd_sc_hd__clkinv_8`) the `rc` extraction gives 2.79% over 616 entries, close to the 2.2% of the plan. On the three smaller cells the `rc` entries are slow, with median errors of 13.5% (buf_1), 14.0% (o211ai_2) and 18.5% (nand2_1), taken per cell from the `models/reference.tt_025C_1v80.csv` file of that run.
 
+## All eight cells on c
+
+With the remaining four cells built, the same reference check gives 4.52% over 17228 delay and slew entries, on the sample that `make sample` wrote at commit 1d6b7e8 (`signoff run signoff/ci.toml --only liberty,arcs,logic,reference`). The per-cell medians below come from the `models/reference.tt_025C_1v80.csv` file of that run, without its 42 constraint entries, which signoff does not judge. fa_2 has most entries because each of its SUM arcs carries a `when` group for every one of four side states.
+
+| cell | entries | kit median |
+|---|---|---|
+| clkinv_8 | 616 | 9.24% |
+| nand2_1 | 1152 | 8.75% |
+| buf_1 | 252 | 10.05% |
+| o211ai_2 | 4660 | 5.28% |
+| mux2i_1 | 3876 | 5.43% |
+| fa_2 | 6028 | 2.84% |
+| ebufn_2 | 448 | 11.92% |
+| dfxtp_4 | 196 | 3.39% |
+| all | 17228 | 4.52% |
+
+The `rc` mode has not been run on the new cells.
+
 ## Why rc is slow
 
 The `rc` netlists carry two to three times the substrate capacitance of the `c` ones. The totals below are the sums of the C elements of each netlist written by `tcl/extract.tcl`, in fF.

@@ -1,0 +1,115 @@
+# Clock, three-state and constraint arcs, and power
+
+The first four cells only needed combinational arcs. mux2i_1, fa_2, ebufn_2 and dfxtp_4 add the other arc types of the library, and every cell now carries leakage and internal power. This note describes how each of them is measured. Every figure in it comes from the committed sample, which `make sample` wrote at commit 1d6b7e8, and from `signoff run signoff/ci.toml --only liberty,arcs,logic,reference` on that library, unless a test is named.
+
+## Arcs
+
+The arcs of a cell come from its description in `cells/`. A combinational arc has one side state for each sensitising level of the other inputs, and each state is measured on both input edges. A clock or three-state arc has one input edge, and each of its side states gives one output edge.
+
+| arc | timing_type, sense | side states | input edge | output starts |
+|---|---|---|---|---|
+| mux2i_1 A0, A1 to Y | combinational, negative_unate | 2 | both | at the other rail |
+| mux2i_1 S to Y | combinational, non_unate | `!A0&A1` (negative), `A0&!A1` (positive) | both | at the other rail |
+| fa_2 A, B, CIN to COUT | combinational, positive_unate | 2 | both | at the other rail |
+| fa_2 A, B, CIN to SUM | combinational, non_unate | 4, alternating in sense | both | at the other rail |
+| ebufn_2 A to Z | combinational, positive_unate | `!TE_B` | both | at the other rail |
+| ebufn_2 TE_B to Z | three_state_enable, negative_unate | `A`, `!A` | fall | floating at the other rail |
+| ebufn_2 TE_B to Z | three_state_disable, positive_unate | `A`, `!A` | rise | driven |
+| dfxtp_4 CLK to Q | rising_edge, non_unate | `D`, `!D` | rise | at the other level, stored first |
+
+A non_unate arc is written as one when-less group, which holds the slowest state at each point, and one group for each side state with its `when` and its own sense. OpenSTA times both senses of fa_2 SUM from each input, and only the positive sense of COUT (`tests/sta_senses.rs` with `tcl/senses.tcl`).
+
+**CLK to Q.** Before the measured clock edge, a clock pulse stores the opposite of D, and D then moves to its level in the low phase. The pulse is a quarter of the corner's coarse window long (2.5 ns at tt_025C_1v80), and so is the low phase. Every measure starts after the preamble (`td` in the deck). The rising and falling tables come from the `D` and `!D` states.
+
+**Enable.** Z floats while TE_B is high. Its level at the operating point is set with `.ic` to the rail opposite the one that A drives, and TE_B then falls. A keeper resistor was tried first, but it draws a static current from the enabled driver, which the energy deck then counts.
+
+**Disable.** Z is driven to A's level against a 100 kohm pull to the other rail, and TE_B rises. The delay runs from TE_B's 50% point to the time at which Z has moved 10% of the supply from where it started. The pull holds the driven level within 0.1 V of its rail. With it, the disable time of ebufn_2 is mostly the pull's own RC (0.55 ns at 50 fF). The transitions of a disable group are written as a scalar zero, because a released output has no edge of its own and OpenSTA wants the group. The run's step is a quarter of the combinational step, because with the combinational step the switch buffer of the checks below opened 1.4% early.
+
+signoff does not simulate three_state_disable, so it is checked against hand calculations on a fixture (see Checks below).
+
+## Constraints
+
+`templates/constraint.sp` finds each constraint of dfxtp_4 by bisection in the control script, one session a table. Each entry first runs with the data far from the clock and reads the settled CLK to Q. It then confirms that the far end of the search passes and the near end fails, halves the bracket with coarse runs down to 1 ps and with 2 ps steps down to 0.25 ps, and reports the passing end. A bracket whose ends do not pass and fail as expected, a Q that does not start at the old level or does not reach the new rail, and a bisection past 60 runs are errors of the entry.
+
+An entry passes when Q takes the new value with CLK to Q at most 10% over its settled value, the kit's `violation_delay_degrade_pct`. Setup is the time from D's 50% point to CLK's. Hold is the time from CLK's 50% point to the moment D leaves the level being stored. A high pulse stores on the edge that starts it and must survive the edge that ends it. A low pulse must let the master take the new D. Each pulse width is the larger of storing a 1 and storing a 0. The index is the kit's 3 by 3 grid of clock slew and data slew (0.01, 0.5 and 1.5 ns). The output carries the smallest load of the CLK to Q index.
+
+| table (ns) | CLK slew | D 0.01 | D 0.5 | D 1.5 |
+|---|---|---|---|---|
+| setup, D rising | 0.01 | 0.0731 | 0.1835 | 0.2545 |
+| | 0.5 | -0.0002 | 0.0990 | 0.1559 |
+| | 1.5 | -0.0059 | 0.0879 | 0.1387 |
+| setup, D falling | 0.01 | 0.1099 | 0.3311 | 0.6572 |
+| | 0.5 | 0.0088 | 0.2241 | 0.5446 |
+| | 1.5 | -0.0531 | 0.1594 | 0.4748 |
+| hold, D rising | 0.01 | -0.0313 | -0.1289 | -0.1701 |
+| | 0.5 | 0.0228 | -0.0678 | -0.1076 |
+| | 1.5 | 0.0232 | -0.0656 | -0.1055 |
+| hold, D falling | 0.01 | -0.0357 | -0.2374 | -0.4934 |
+| | 0.5 | 0.0600 | -0.1448 | -0.4230 |
+| | 1.5 | 0.1139 | -0.0886 | -0.3692 |
+
+| min_pulse_width (ns) | CLK 0.01 | CLK 0.5 | CLK 1.5 |
+|---|---|---|---|
+| high pulse | 0.1762 | 0.3037 | 0.4305 |
+| low pulse | 0.2249 | 0.4894 | 0.8922 |
+
+signoff found the cell working at each constraint it tried and disturbed 30% short of it:
+
+| constraint | table | works at | disturbed at |
+|---|---|---|---|
+| setup, D rising, CLK 10 ps, D 500 ps | 183.5 ps | 193.2 ps | 128.4 ps |
+| setup, D falling, CLK 10 ps, D 500 ps | 331.1 ps | 347.7 ps | 231.8 ps |
+| hold, D rising, CLK 10 ps, D 500 ps | -128.9 ps | -119.2 ps | -170.6 ps |
+| hold, D falling, CLK 10 ps, D 500 ps | -237.4 ps | -225.6 ps | -308.7 ps |
+| high pulse, CLK 10 ps | 176.2 ps | 185.9 ps | 123.3 ps |
+| low pulse, CLK 10 ps | 224.9 ps | 236.2 ps | 157.5 ps |
+
+Its reference check puts our constraints 11.6% from the kit's at the median and does not judge them, because definitions differ.
+
+## Pin capacitance
+
+Input pins with a combinational arc are measured as the Pin capacitance note describes. The others have no output edge to follow: a clock pin, a flop's data pin and an enable pin are driven with every other input low (a flop's clock low, so that its master follows D), and the output of their first arc is loaded but not checked. A three-state output gets `capacitance`, `rise_capacitance` and `fall_capacitance` measured with its driver off (TE_B high, A low), driven alone with no load.
+
+| cell | pin | rise (fF) | fall (fF) | kit rise (fF) | kit fall (fF) | signoff, charge over swing (fF) |
+|---|---|---|---|---|---|---|
+| dfxtp_4 | CLK | 1.934 | 1.697 | 1.848 | 1.701 | 2.034 to 2.037 |
+| dfxtp_4 | D | 1.644 | 1.482 | 1.597 | 1.509 | 1.692 to 1.693 |
+| ebufn_2 | TE_B | 4.165 | 3.936 | 4.410 | 3.755 | 4.181 to 4.233 |
+| ebufn_2 | Z, driver off | 4.215 | 4.449 | 2.754 (`capacitance` only) | | not compared |
+
+Our Z is 1.6 times the kit's. The kit gives no rise and fall values for it, and we have not found how its figure was taken.
+
+## Leakage
+
+`templates/leakage.sp` holds every input state for 10 ms and averages the supply currents over the second half, because nodes between stacked off devices settle through leakage alone. The power is what VPWR and VPB deliver. The ground return must agree with it within 1%, and the second quarter of the hold with the second half, each within 1% or 2e-6 nW (about 1 fA), the floor that the quietest states of o211ai_2 need, where the inputs' own gate currents are a few per cent of 20 fA. A flop's state includes Q, which a clock pulse stores first. Outputs must sit at the levels that the function gives. The deck lowers `gmin` to 1e-18 S, because the default 1e-12 S across each junction adds picoamperes, fifty times the leakage of nand2_1 with A high and B low.
+
+signoff compares three states of each cell at a gmin of 1e-15. Ours lie 0.1% to 23% below its values, the largest gaps in the quietest states (nand2_1 `!A&!B` 0.0176 pW against 0.0211 pW, o211ai_2 `!A1&!A2&!B1&!C1` 0.0238 pW against 0.0308 pW), which is the share of its higher gmin.
+
+## Internal energy
+
+`templates/energy.sp` drives each arc as `templates/arc.sp` does, with the same preamble, pull and `.ic`, and integrates the VPWR current from the start of the measured edge. The energy is that charge times the supply, less the leakage (the mean of the supply current before the edge and at the end, over the run) and less C·V² of the load where the cell charges it. The run lasts ten output transitions past the output's 50% point and is doubled, up to six times, until the supply current has fallen to 0.1% of its peak. After an edge some internal nodes keep drawing a few nA for longer than 100 ns (o211ai_2 A1 with A2 low), and that current belongs to the new state's leakage. A disable arc has no internal power, because the released output moves through the pull.
+
+The tables take every other entry of the kit's 7 by 7 index, both ends included. In two runs of `jointdelaywatch liberty` with only the energy points left to simulate, on six workers, this took the processor time from 17.9 to 5.9 minutes. A combinational arc with several side states gets one `internal_power` group a state with its `when`. Clock and enable arcs get one group, because each of their states gives one output edge. Where one input edge switches both outputs of fa_2, the whole event's energy stands in each output's group, so a power tool that adds both counts it twice.
+
+signoff's energy figures agree with ours within 1.0% on every cell (fa_2 COUT from A, `B&!CIN`, 81.63 fJ against 81.64 fJ; dfxtp_4 Q from CLK 108.8 fJ against 108.8 fJ). Before the per-state groups, the when-less fa_2 SUM group from CIN held the mean of four states, 59.16 fJ, and signoff's state gave 79.54 fJ, a ratio of 1.34 against its bound of 1.35.
+
+## Checks
+
+signoff compares constraints, capacitance, leakage and energy only roughly and does not simulate disable at all, so each of these gets a comparison of its own.
+
+| figure | second simulation or hand calculation | result |
+|---|---|---|
+| setup (`tests/constraint.rs`) | a hand deck runs the flop at the reported setup and 0.5 ps earlier, writes the waveforms with `wrdata`, and Rust reads CLK to Q from them | 1.0997 and 1.1014 times settled, at 183.48 ps (D rising, CLK 0.01 ns, D 0.5 ns) |
+| bisection (`tests/constraint.rs`) | a range whose passing end cannot pass, and one whose failing end passes | both fail, naming the entry |
+| disable (`tests/three_state.rs`) | the product's deck on a switch buffer of ideal parts (`tests/cases/three_state/switch_buffer.spice`), against τ·ln of the moved share | 551.3 and 550.5 ps against 553.7 ps |
+| enable (`tests/three_state.rs`) | the same buffer, against ln 2 and ln 4 of the driver's RC | 36.01 ps against 36.04 ps, slew 72.00 ps against 72.09 ps |
+| three-state capacitance (`tests/three_state.rs`) | the buffer's own 2 fF on Z | within 1% |
+| disable of ebufn_2 (`tests/three_state.rs`) | the product's deck again with the pull halved and doubled | 341, 682 and 1363 ps, each doubling adding about twice the step before |
+| leakage (`tests/power.rs`) | nand2_1 `A&!B` against a plain `.op` run | 1.57111e-4 nW against 1.57199e-4 nW |
+| energy (`tests/power.rs`) | nand2_1 A, output rising, against the supply current integrated by hand from `wrdata`, less the load's C·V² | 7.4802e-3 pJ against 7.5050e-3 pJ |
+
+## Weaknesses
+
+- signoff's enable delays of ebufn_2 run 2% to 4% below ours (TE_B falling, Z rising, 182.5 ps against 175.7 ps), inside its 5% bound. Neither `.ic` nor the earlier keeper moved this, so the difference is probably the history of the internal nodes, which in signoff's run were driven before Z was released.
+- The disable time depends on the pull, which is ours to choose. The kit's disable tables hardly change with load, so they were not made with a pull of this kind.
+- The pulse-width runs drive D with the fastest slew of the index, because the pulse-width table has no data slew.
