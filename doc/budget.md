@@ -1,8 +1,23 @@
 # Budget
 
-CI builds the four cells at tt_025C_1v80 from an empty cache and signs them off. The two-core figures come from `.ci/run` on a clean clone of main, pinned to two cores with `taskset -c 0,1` so that `nproc` gives 2 as on a CI machine. The eight-core figures come from `make liberty` alone on an empty cache.
+CI builds the eight cells at tt_025C_1v80 from an empty cache and signs them off. The two-core figures come from `.ci/run` on a clean clone of main, pinned to two cores with `taskset -c 0,1` so that `nproc` gives 2 as on a CI machine.
 
 ## Characterisation
+
+The two-core figures below are the liberty stage of the CI run at commit 44e4d83 (see CI), taken from the times that `jointdelaywatch liberty` prints for each batch.
+
+| batch | points | 2 cores | core-minutes (wall time on two cores) |
+|---|---|---|---|
+| pin capacitance | 38 | 6.5 s | 0.2 |
+| delay and slew tables, with refinement | 10792 | 797 s | 26.6 |
+| leakage | 52 | 4.4 s | 0.1 |
+| internal energy | 1248 | 193.5 s | 6.5 |
+| setup, hold and pulse width (six bisection sessions) | 48 | 142.5 s | 4.8 |
+| whole run | 12178 | 1144.1 s | 38.1 |
+
+The constraint sessions run one table each, so on two cores the six tables take three rounds. The whole run takes nearly twice the plan's 20 core-minutes for a corner of eight cells. The delay and slew tables alone take 26.6 core-minutes, because fa_2 has 18 side states and each of its SUM arcs keeps all four, and dfxtp_4's preamble makes every one of its transients about 5 ns longer.
+
+The four-cell figures of the previous stage, for comparison:
 
 | item | 8 cores | 2 cores |
 |---|---|---|
@@ -13,7 +28,7 @@ CI builds the four cells at tt_025C_1v80 from an empty cache and signs them off.
 | index points added by refinement | 57 | 57 |
 | rerun with nothing changed (all from the cache) | 0.9 s | 0.6 s |
 
-The eight-core column is `make liberty JOBS=8` on a clean clone of commit 92e1acd, timed with `/usr/bin/time` (user and system time, ngspice included). The two-core column is the liberty stage of the CI run below.
+The eight-core column is `make liberty JOBS=8` on a clean clone of commit 92e1acd, timed with `/usr/bin/time` (user and system time, ngspice included). The two-core column is the liberty stage of the CI run at that commit.
 
 A point is one input edge at one slew and load, run as two transients: the coarse run that sets the window and the step, and the measuring run (see the step control note). The plan counted 0.14 s for the measuring transient alone on the rc extraction of clkinv_8. The 4260 points are the 7 by 7 kit grids of 12 arc side states, both input edges, the refined rows and columns, the refinement midpoints, the last-depth probe and the 16 pin capacitance edges.
 
@@ -32,15 +47,15 @@ The first lines and the last-depth probe cost 916 more points and 31 core-second
 
 ## CI
 
-The figures below come from `.ci/run` on a clean clone of main at commit 92e1acd, pinned to two cores.
+The figures below come from `.ci/run` on a clean clone of main at commit 44e4d83, pinned to two cores.
 
 | stage of `make check` | 2 cores |
 |---|---|
-| test (Rust build from empty, with dependencies, 126 s, and the tests, 49 s) | 175 s |
-| liberty (extraction and characterisation, 4260 points in 129.9 s) | 133 s |
-| signoff, with the worst-delay fault | 30 s |
-| map (Yosys and ABC on the 4-bit adder) | 5 s |
+| test (Rust build from empty, with dependencies, 163 s, and the tests) | 255 s |
+| liberty (extraction and characterisation, 12178 points in 1144.1 s) | 1151 s |
+| signoff, with the worst-delay and fa_2 carry faults (faults check 48 s) | 90 s |
+| map (Yosys and ABC on the adder and the accumulator) | 9 s |
 | pending | 0 s |
-| whole `.ci/run` | 5 min 43 s |
+| whole `.ci/run` | 25 min 5 s |
 
-The tests include `tests/damage.rs`, which characterises nand2_1 once in a scratch project and then damages copies of it, and two runs of it from an empty cache that are stopped after their first sessions. The fault's copy rebuilds the program and reruns `make liberty`, which reads every point from the copied cache (20 s for the faults check in that run). The line of 45 minutes leaves room for the four remaining cells, the 0.9 V corner and the bench tests of the next issues.
+The tests include `tests/damage.rs`, which characterises nand2_1 once in a scratch project and then damages copies of it, `tests/constraint.rs`, which runs two dfxtp_4 bisections and the waveform check, and `tests/three_state.rs`. The worst-delay fault's copy rebuilds the program and reruns `make liberty` from the copied cache, and the fa_2 fault's copy only edits one netlist, so signoff re-simulates the arcs of fa_2 alone. The line of 45 minutes leaves about 20 minutes for the 0.9 V corner and the bench tests of the next issues, and the 0.9 V corner alone, with transients 20 to 30 times longer, will not fit in it whole.
