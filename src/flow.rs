@@ -880,6 +880,68 @@ mod tests {
         }
     }
 
+    /// A clock arc with two side states for each output edge, the slower
+    /// one first or second.
+    fn clock_arc(first_slow: bool) -> ArcWork {
+        let state = |levels: Vec<(String, bool)>, positive| SideState { levels, positive, input_edge: Some(true) };
+        let arc = Arc {
+            related: "CLK".into(),
+            pin: "Q".into(),
+            sense: Sense::Non,
+            states: vec![
+                state(vec![("D".into(), true), ("E".into(), false)], true),
+                state(vec![("D".into(), true), ("E".into(), true)], true),
+                state(vec![("D".into(), false), ("E".into(), false)], false),
+            ],
+            timing: TimingType::RisingEdge,
+        };
+        let mut work = ArcWork { cell: 0, arc, index_1: vec![0.01], index_2: vec![0.001], results: HashMap::new() };
+        let (a, b) = if first_slow { ((0.30, 0.05), (0.20, 0.04)) } else { ((0.20, 0.04), (0.30, 0.05)) };
+        work.results.insert(ArcWork::key(0, true, 0.01, 0.001), a);
+        work.results.insert(ArcWork::key(1, true, 0.01, 0.001), b);
+        work.results.insert(ArcWork::key(2, true, 0.01, 0.001), (0.25, 0.06));
+        work
+    }
+
+    #[test]
+    fn clock_arc_takes_the_slowest_state_of_each_output_edge_in_both_orders() {
+        for first_slow in [true, false] {
+            let t = clock_arc(first_slow).edge_tables().unwrap();
+            assert_eq!(t[0].values[0][0], 0.30, "cell_rise from the slower rising state");
+            assert_eq!(t[2].values[0][0], 0.05, "rise_transition of that state");
+            assert_eq!(t[1].values[0][0], 0.25, "cell_fall from the one falling state");
+            assert_eq!(t[3].values[0][0], 0.06);
+        }
+    }
+
+    #[test]
+    fn clock_arc_without_an_output_edge_fails() {
+        let mut work = clock_arc(true);
+        work.arc.states.truncate(2);
+        let e = work.edge_tables().unwrap_err().to_string();
+        assert!(e.contains("no side state gives an output fall"), "{e}");
+    }
+
+    #[test]
+    fn driver_off_state_is_the_first_that_floats_the_output() {
+        let cell = |enable: &str| CellDef {
+            name: "x".into(),
+            inputs: vec!["A".into(), "TE_B".into()],
+            outputs: vec![crate::cells::Output { name: "Z".into(), function: "A".into(), three_state: Some(enable.into()) }],
+            ff: None,
+        };
+        let c = cell("TE_B");
+        let side = disabled_inputs(&c, &c.outputs[0]).unwrap();
+        assert_eq!(side.when(), "!A&TE_B");
+        let c = cell("TE_B&A");
+        assert_eq!(disabled_inputs(&c, &c.outputs[0]).unwrap().when(), "A&TE_B");
+        let c = cell("0");
+        let e = disabled_inputs(&c, &c.outputs[0]).unwrap_err().to_string();
+        assert!(e.contains("no input state turns the driver of Z off"), "{e}");
+        let c = cell("TE_B&");
+        assert!(disabled_inputs(&c, &c.outputs[0]).is_err());
+    }
+
     #[test]
     fn negative_unate_output_rise_comes_from_input_fall() {
         let arc = Arc {

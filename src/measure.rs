@@ -465,6 +465,24 @@ mod tests {
     const RISE: [f64; 4] = [2.0e-11, 3.0e-11, 0.0, 1.8];
 
     #[test]
+    fn released_output_just_past_its_limits_fails() {
+        // falling from 1.8 V: driven within 0.18 V of the rail, and moved at least 0.18 V
+        assert!(check_disable(&[2.0e-10, 0.18, 1.6201, 1.4401], 1.8, false).is_ok());
+        assert!(check_disable(&[2.0e-10, 0.18, 1.6199, 1.2], 1.8, false).unwrap_err().contains("driven at 1.8 V"));
+        assert!(check_disable(&[2.0e-10, 0.18, 1.8, 1.6201], 1.8, false).unwrap_err().contains("move 0.18"));
+        assert!(check_disable(&[2.0e-10, 0.18, 1.8, 1.6199], 1.8, false).is_ok());
+        // rising from 0 V, with a negative delay as at a slow input edge
+        assert!(check_disable(&[-3.0e-11, 0.18, 0.1799, 0.3601], 1.8, true).is_ok());
+        assert!(check_disable(&[-3.0e-11, 0.18, 0.1801, 0.5], 1.8, true).unwrap_err().contains("driven at 0 V"));
+        assert!(check_disable(&[-3.0e-11, 0.18, 0.0, 0.1799], 1.8, true).is_err());
+        // the wrong direction, the wrong mark, values missing or not finite
+        assert!(check_disable(&[2.0e-10, 0.18, 1.8, 1.6], 1.8, true).is_err());
+        assert!(check_disable(&[2.0e-10, 0.36, 1.8, 1.0], 1.8, false).is_err());
+        assert!(check_disable(&[f64::NAN, 0.18, 1.8, 1.0], 1.8, false).is_err());
+        assert!(check_disable(&[2.0e-10, 0.18, 1.8], 1.8, false).unwrap_err().contains("3 values where 4"));
+    }
+
+    #[test]
     fn negative_deck_values_stay_values_of_their_own() {
         let vectors = compose(vec![("share".into(), vec![0.18, -0.18])]).unwrap();
         assert_eq!(vectors[0].values, "1.800000e-1 (-1.800000e-1) 1.800000e-1");
