@@ -3,7 +3,7 @@
 use crate::cells::{CellDef, Expr};
 use crate::deck::number;
 use crate::grid::Table;
-use crate::kit::{Header, index, name_of, simple, value_text};
+use crate::kit::{Header, index, simple, value_text};
 use crate::measure::{CellNet, RAIL_SHARE, START, Setup, compose};
 use crate::spice::{Runner, Session, all_ok};
 use crate::worst;
@@ -92,13 +92,8 @@ pub struct KitConstraint {
 /// of the kit cell. Both rise_constraint and fall_constraint must carry the
 /// same index.
 pub fn kit_constraint(header: &Header, cell: &str, pin: &str, timing_type: &str) -> Result<KitConstraint> {
-    let cell_group = header.cell(cell)?;
-    let pin_group = cell_group
-        .subgroups
-        .iter()
-        .find(|g| g.type_ == "pin" && name_of(g) == pin)
-        .ok_or_else(|| anyhow!("kit cell {cell} has no pin {pin}"))?;
-    let timing = pin_group
+    let timing = header
+        .pin(cell, pin)?
         .subgroups
         .iter()
         .filter(|g| g.type_ == "timing")

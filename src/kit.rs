@@ -497,14 +497,18 @@ impl Header {
             .ok_or_else(|| anyhow!("kit Liberty {} has no cell {name}", self.source.display()))
     }
 
-    /// The kit's index grid of an arc (index_1 slews, index_2 loads).
-    pub fn arc_grid(&self, cell: &str, related: &str, pin: &str) -> Result<(Vec<f64>, Vec<f64>)> {
-        let cell_group = self.cell(cell)?;
-        let pin_group = cell_group
+    /// A pin group of a kit cell.
+    pub fn pin(&self, cell: &str, pin: &str) -> Result<&Group> {
+        self.cell(cell)?
             .subgroups
             .iter()
             .find(|g| g.type_ == "pin" && name_of(g) == pin)
-            .ok_or_else(|| anyhow!("kit cell {cell} has no pin {pin}"))?;
+            .ok_or_else(|| anyhow!("kit cell {cell} has no pin {pin}"))
+    }
+
+    /// The kit's index grid of an arc (index_1 slews, index_2 loads).
+    pub fn arc_grid(&self, cell: &str, related: &str, pin: &str) -> Result<(Vec<f64>, Vec<f64>)> {
+        let pin_group = self.pin(cell, pin)?;
         for timing in pin_group.subgroups.iter().filter(|g| g.type_ == "timing") {
             let rel = simple(timing, "related_pin").map(value_text).unwrap_or_default();
             if rel != related {
