@@ -23,7 +23,7 @@ A non_unate arc is written as one when-less group, which holds the slowest state
 
 **Enable.** Z floats while TE_B is high. Its level at the operating point is set with `.ic` to the rail opposite the one that A drives, and TE_B then falls. A keeper resistor was tried first, but it draws a static current from the enabled driver, which the energy deck then counts.
 
-**Disable.** Z is driven to A's level against a 100 kohm pull to the other rail, and TE_B rises. The delay runs from TE_B's 50% point to the time at which Z has moved 10% of the supply from where it started. The pull holds the driven level within 0.1 V of its rail. With it, the disable time of ebufn_2 is mostly the pull's own RC (0.68 ns at 52.7 fF with A high, in `tests/three_state.rs`). The transitions of a disable group are written as a scalar zero, because a released output has no edge of its own and OpenSTA wants the group. The run's step is a quarter of the combinational step, because with the combinational step the switch buffer of the checks below opened 1.4% early.
+**Disable.** Z is driven to A's level against a 100 kohm pull to the other rail, and TE_B rises. The delay runs from TE_B's 50% point to the time at which Z has moved 10% of the supply from where it started. The driven level stays within 10% of its rail against the pull, which the check of every point enforces. With it, the disable time of ebufn_2 is mostly the pull's own RC (0.68 ns at 52.7 fF with A high, in `tests/three_state.rs`). The transitions of a disable group are written as a scalar zero, because a released output has no edge of its own and OpenSTA wants the group. The run's step is a quarter of the combinational step, because with the combinational step the switch buffer of the checks below opened 1.4% early.
 
 signoff does not simulate three_state_disable, so it is checked against hand calculations on a fixture (see Checks below).
 
