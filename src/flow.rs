@@ -423,7 +423,19 @@ pub fn cell_net(root: &Path, build: &Path, name: &str) -> Result<CellNet> {
         .with_context(|| format!("cell {name} has no extracted netlist (run `jointdelaywatch extract` first)"))?;
     let ports = netlist_ports(&netlist, name)?;
     let netlist_hash = cache::hash_file(&netlist)?;
-    Ok(CellNet { def, netlist, netlist_hash, ports })
+    let text = std::fs::read_to_string(&netlist).with_context(|| format!("cannot read {}", netlist.display()))?;
+    let lumped = match text.lines().next().and_then(|l| l.rsplit_once(", mode ")).map(|(_, mode)| mode.trim()) {
+        Some("c") => None,
+        Some("rc") => {
+            let path = build.join(format!("extracted/lumped/{name}.spice"));
+            let path = std::fs::canonicalize(&path)
+                .with_context(|| format!("rc netlist of {name} has no lumped netlist {} beside it (extract again)", path.display()))?;
+            let hash = cache::hash_file(&path)?;
+            Some((path, hash))
+        }
+        _ => bail!("netlist {} does not name its extraction mode on its first line", netlist.display()),
+    };
+    Ok(CellNet { def, netlist, netlist_hash, ports, lumped })
 }
 
 /// What a characterisation run gives: the cells and the facts of its summary.

@@ -138,6 +138,8 @@ pub struct CellNet {
     pub netlist: PathBuf,
     pub netlist_hash: String,
     pub ports: Vec<String>,
+    /// The c extraction beside an rc netlist, with its hash
+    pub lumped: Option<(PathBuf, String)>,
 }
 
 impl CellNet {
@@ -146,6 +148,21 @@ impl CellNet {
     pub fn deck_path(&self) -> String {
         let name = self.netlist.file_name().unwrap().to_string_lossy();
         format!("../../extracted/{name}")
+    }
+
+    /// The netlist of a DC run and its hash, as a deck reads it. Through the
+    /// supply resistors of an rc netlist ngspice resolves no current of a
+    /// few fA (o211ai_2 with every input low drew 0 A from VPWR at `.op`,
+    /// and 14 fA on c), so leakage is run on the lumped netlist, whose
+    /// devices are the same.
+    pub fn dc_netlist(&self) -> (String, &str) {
+        match &self.lumped {
+            Some((path, hash)) => {
+                let name = path.file_name().unwrap().to_string_lossy();
+                (format!("../../extracted/lumped/{name}"), hash)
+            }
+            None => (self.deck_path(), &self.netlist_hash),
+        }
     }
 }
 

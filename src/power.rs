@@ -291,12 +291,15 @@ impl Setup {
             }
         }
 
+        let (netlist, netlist_hash) = cell.dc_netlist();
+        let mut inputs = self.model_hashes.clone();
+        inputs.push(netlist_hash.to_string());
         let context = minijinja::context! {
             cell => def.name,
             count => states.len(),
             corner => self.corner.name,
             models => self.models,
-            netlist => cell.deck_path(),
+            netlist => netlist,
             options => self.corner.option_card(),
             gmin => number(LEAKAGE_GMIN),
             temp => self.corner.temp,
@@ -318,7 +321,7 @@ impl Setup {
             deck: self.decks.render("leakage.sp", context)?,
             points: states.len(),
             values: 3 + def.outputs.len(),
-            inputs: self.inputs(cell),
+            inputs,
             check: Some(Shared::new(move |i, values| check_leakage(values, &expected[i], vdd))),
         })
     }

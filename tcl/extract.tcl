@@ -15,6 +15,8 @@ select top cell
 extract path $work
 extract all
 
+# In rc mode jointdelaywatch replaces extresist's capacitors with those of
+# the c extraction, because extresist counts each coupling twice
 if {$mode eq "rc"} {
     ext2sim labels on
     ext2sim

@@ -17,6 +17,7 @@ fn switch_buffer(b: &Bench) -> CellNet {
         netlist_hash: cache::hash_file(&netlist).unwrap(),
         netlist,
         ports: b.net.ports.clone(),
+        lumped: None,
     }
 }
 

@@ -47,7 +47,7 @@ minijinja 2 is used because version 3 makes serde optional and the decks are ren
 
 | command | does |
 |---|---|
-| `jointdelaywatch extract [--mode rc\|c] [CELL...]` | Magic extraction into `build/extracted/CELL.spice` |
+| `jointdelaywatch extract [--mode rc\|c] [CELL...]` | Magic extraction into `build/extracted/CELL.spice`; `rc` also writes the `c` netlist of the same layout into `build/extracted/lumped/`, takes every capacitor from it, and leakage is simulated on it (see the Extraction note) |
 | `jointdelaywatch liberty CORNER [--jobs N] [--cells A,B]` | characterises and writes `build/lib/sky130_fd_sc_hd__CORNER.lib`; a run narrowed to fewer cells than the settings list writes `sky130_fd_sc_hd__CORNER.only-A-B.lib` instead |
 | `jointdelaywatch section SECTION` | prints a section of `sky130.lib.spice` as whole-path includes |
 | `jointdelaywatch header` | prints what is read from the kit's Liberty header |
