@@ -1,7 +1,7 @@
 Design review
 =============
 
-jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions with ngspice, writes Liberty, and reports the arcs that move when a model file, an ngspice option or a corner changes, and it computes the low-voltage delay of an eight-stage path by the operating-point method. Before any design work the plan went to reviewers who saw only the statement of work and the plan, and the table below gives each fault they found with its failing case. Rows 1 to 10 are the findings of the Design review of the architecture, and rows 11 to 13 come from a second reading of the plan in which nothing was simulated. Rows 14 to 17 come from probes of the landed bench with damaged inputs, each run on a copy of a built checkout. Rows 18 to 22 come from a reading of the landed code and Liberty against the kit, with the midpoints of row 19 simulated. Rows 23 to 27 were found while the remaining four cells were built, by runs of the bench and of signoff.
+jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions with ngspice, writes Liberty, and reports the arcs that move when a model file, an ngspice option or a corner changes, and it computes the low-voltage delay of an eight-stage path by the operating-point method. Before any design work the plan went to reviewers who saw only the statement of work and the plan, and the table below gives each fault they found with its failing case. Rows 1 to 10 are the findings of the Design review of the architecture, and rows 11 to 13 come from a second reading of the plan in which nothing was simulated. Rows 14 to 17 come from probes of the landed bench with damaged inputs, each run on a copy of a built checkout. Rows 18 to 22 come from a reading of the landed code and Liberty against the kit, with the midpoints of row 19 simulated. Rows 23 to 27 were found while the remaining four cells were built, by runs of the bench and of signoff. Rows 28 and 29 come from the repair of the rc extraction, measured on the layouts and in runs of the bench.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,13 @@ jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions
      - low
      - The floating output's level is set with ``.ic`` at the operating point.
      - ``tests/three_state.rs`` (the enable delay and slew of the switch buffer against its RC), and signoff's enable delays of ebufn_2, within 4% of ours.
+   * - 28
+     - In ``rc`` mode Magic 8.3's ``extresist`` gives a net's resistor nodes capacitance to substrate that adds up to the net's whole coupling, and ``ext2spice`` writes the coupling capacitors as well. With the recipe of commit e5b669c, nand2_1 Y carried 1.88 times its ``c`` capacitance (the ``.ext`` file's six ``cap "Y"`` lines and the ``rnode "Y*"`` capacitances both sum to 499.62 aF). Inner nets lost their coupling and their own capacitance to substrate (buf_1 a_27_47 596.2 aF against 768.2 aF).
+     - high
+     - ``extract --mode rc`` takes every capacitor once from the ``c`` extraction of the same layout and keeps ``rc``'s devices and resistors. An inner net's capacitors are spread over its resistor nodes by the capacitance that ``extresist`` gave them. The body networks are shorted, because the body label marks an arbitrary point of a well that the row's tap cells tie. The mended ``rc`` misses the kit median at 11.65% and the bench stays on ``c`` (the Extraction note).
+     - ``tests/extraction.rs`` (``rc_nets_carry_the_capacitance_of_c``: every net of nand2_1 and fa_2 within 1% of ``c``), the unit tests of ``src/extract.rs`` (placement by weight, the north-west corner split in both orders, a missing net, a resistor node coupled elsewhere, a net without node capacitance, garbled values), and the runs of the Extraction note, whose ``rc`` library gives nand2_1 A 2.111 fF against 2.131 fF on ``c``, and clkinv_8 and nand2_1 1.70% and 13.62% from the kit's tables.
+   * - 29
+     - Through the supply resistors of an ``rc`` netlist ngspice resolves no current of a few fA. With every input low, o211ai_2 drew 0 A from VPWR at ``.op`` against 14 fA on ``c``, and the first ``rc`` library run stopped at 11 leakage states of o211ai_2 whose ground return did not agree with the supply draw.
+     - medium
+     - Leakage is simulated on the ``c`` netlist that ``extract --mode rc`` leaves in ``build/extracted/lumped/``. Its devices are the same, and at DC the resistors carry only the leakage. A ``c`` extraction removes it, and a netlist whose first line names no mode is refused.
+     - ``tests/extraction.rs`` (``leakage_of_an_rc_cell_reads_its_lumped_netlist``: the deck and cache inputs of an ``rc`` cell, the file removed by a ``c`` extraction, and both refusals), and the ``rc`` run of the Extraction note, whose leakage passed on every cell.

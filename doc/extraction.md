@@ -1,49 +1,94 @@
 # Extraction
 
-`tcl/extract.tcl` runs Magic 8.3 in batch on the kit layout of each cell and writes `build/extracted/CELL.spice`, a flat subcircuit with the port order of the kit schematic. The `.subckt` line is taken from the kit's `sky130_fd_sc_hd.spice`, and the run stops if the extracted ports differ from it. Magic writes parasitic elements in an order that changes from run to run, so `jointdelaywatch extract` sorts and renumbers the C and R lines. The same layout therefore always gives the same netlist, and the cache keys stay put.
+`tcl/extract.tcl` runs Magic 8.3 in batch on the kit layout of each cell and writes `build/extracted/CELL.spice`, a flat subcircuit with the port order of the kit schematic. The `.subckt` line is taken from the kit's `sky130_fd_sc_hd.spice`, and the run stops if the extracted ports differ from it. Magic writes parasitic elements in an order that changes from run to run, so `jointdelaywatch extract` sorts and renumbers the C and R lines. The same layout therefore always gives the same netlist, and the cache keys stay put. The first line of the netlist names its mode.
 
-Two modes exist. In `c` mode the netlist carries the devices with their diffusion areas and perimeters and the lumped coupling and substrate capacitances. In `rc` mode `extresist` also splits each net into resistor networks. The mode is the `extraction` setting of `jointdelaywatch.toml`, and signoff simulates exactly the netlist that was characterised (`netlist = "build/extracted/{cell}.spice"`).
+Two modes exist, chosen by the `extraction` setting of `jointdelaywatch.toml`. In `c` mode the netlist carries the devices with their diffusion areas and perimeters and the lumped coupling and substrate capacitances. In `rc` mode `extresist` also splits each net into a resistor network, with one node at each device terminal. signoff simulates exactly the netlist that was characterised (`netlist = "build/extracted/{cell}.spice"`). The bench runs on `c`, which is nearest the kit's tables (see Kit median by mode below).
+
+## Capacitance in rc mode
+
+Magic 8.3 counts capacitance twice in `rc` mode. `extresist` gives each node of a net's resistor network a capacitance to substrate, and these add up to the net's whole coupling capacitance. `ext2spice` then writes them beside the lumped substrate capacitance and the coupling capacitors themselves. For nand2_1 Y the six `cap "Y"` lines of the `.ext` file sum to 499.62 aF, the `rnode "Y*"` capacitances of the `.res.ext` file sum to the same 499.62 aF, and the netlist still carries `Y A`, `Y B`, `Y VGND`, `Y VPB` and `Y VPWR`. In the eight cells `extresist` replaces every inner net whole. Such a net loses its coupling capacitors and its own capacitance to substrate, and keeps only the node capacitances (buf_1's inner net a_27_47 has 768.2 aF in `c` and 596.2 aF in `rc`, short by its 172.0 aF to substrate). With the recipe of commit e5b669c every port net of the eight cells carried 1.08 to 1.95 times its `c` capacitance (clkinv_8 Y the most), and the inner nets 0.78 to 1.35 times.
+
+`jointdelaywatch extract --mode rc` now runs Magic twice on the layout. The `c` netlist goes to `build/extracted/lumped/CELL.spice`, and the `rc` netlist keeps its devices and resistors but takes every capacitor from the `c` one, once:
+
+- A port net keeps its name in `rc`, and its capacitors are placed on that node, where `ext2spice` puts them.
+- An inner net's capacitors are spread over its resistor nodes in proportion to the capacitance that `extresist` gave each node.
+- A capacitor between two inner nets is split so that each node on either side keeps its share, in at most N + M − 1 pieces (the north-west corner rule).
+
+The run stops if a net of the `c` netlist has no node in the `rc` one, if a resistor node has capacitance to anything but the substrate, or if an inner net has no capacitance on any of its nodes. `tests/extraction.rs` extracts nand2_1 and fa_2 in both modes and compares every net's total capacitance, which must agree within 1%. They agree exactly, because the capacitors are the same. With the recipe of commit e5b669c the same comparison missed by 88% on nand2_1 Y and by 163% on its substrate net VNB.
+
+## Supply and body resistance
+
+`extresist` also gives the supply and body nets a resistor network. In nand2_1 each supply arm from the rail to a device's source is 158 ohm (VGND) or 254 ohm (VPWR). The arms run through the diffusion contacts, which the kit's Magic technology file gives 185 ohm a cut on n diffusion and 585 ohm on p diffusion. The rail segments between arms are below 1 ohm. The body arms from the VNB and VPB labels to each device's bulk are 1 to 2 kohm through the well, and in clkinv_8 the bodies hang on one chain, 3.6 kohm and then 1.2 kohm a device on VNB.
+
+We short the body networks and keep the supply networks. A standard cell has no well tap of its own, so the body label marks an arbitrary point of a well that the tap cells of a placed row tie along its length. The resistance to it describes the label's position, not the cell. The supply arms are the cell's own diffusion contacts, the same kind of resistance as the output's contacts (nand2_1 Y has a 238 ohm arm), and they stay in place whatever the grid does. The grid drives the rails from both ends of the cell, but the part of the network that this replaces is the rail metal, which is already below 1 ohm.
+
+The table gives what each network does to the when-less delay and slew tables. Each figure is the median change over an arc's entries, at the index points that both libraries hold, read from the Liberty files of the runs named in the next section. The supply columns compare the `rc` library with one whose VPWR and VGND networks were shorted too. The body columns compare it with one whose body networks were kept (a copy of commit 1b7c9a2 without the short in `src/extract.rs`). TE_B to Z is the enable arc. The disable arc is left out, because its times are set by our pull and not by the cell.
+
+| cell | arc | supply networks, delay | supply networks, slew | body networks, delay | body networks, slew |
+|---|---|---|---|---|---|
+| clkinv_8 | A to Y | +6.4% | +8.4% | −0.01% | +0.42% |
+| nand2_1 | A to Y | +2.9% | +4.3% | −0.00% | +0.04% |
+| nand2_1 | B to Y | +3.2% | +4.2% | +0.01% | +0.06% |
+| buf_1 | A to X | +4.4% | +6.0% | +0.01% | +0.10% |
+| o211ai_2 | A1 to Y | +4.4% | +4.6% | +0.05% | +0.48% |
+| o211ai_2 | A2 to Y | +4.1% | +4.3% | −0.03% | +0.30% |
+| o211ai_2 | B1 to Y | +3.3% | +4.2% | −0.06% | +0.08% |
+| o211ai_2 | C1 to Y | +3.8% | +4.5% | −0.12% | +0.01% |
+| mux2i_1 | A0 to Y | +3.3% | +4.2% | −0.03% | +0.06% |
+| mux2i_1 | A1 to Y | +3.4% | +4.3% | −0.05% | +0.05% |
+| mux2i_1 | S to Y | +3.8% | +4.8% | +0.03% | +0.13% |
+| fa_2 | A to COUT | +4.4% | +7.1% | +0.07% | +0.30% |
+| fa_2 | A to SUM | +3.7% | +6.9% | −0.05% | +1.64% |
+| fa_2 | B to COUT | +4.0% | +7.4% | −0.02% | +0.23% |
+| fa_2 | B to SUM | +4.0% | +6.7% | −0.11% | +1.67% |
+| fa_2 | CIN to COUT | +4.3% | +6.9% | −0.03% | +0.33% |
+| fa_2 | CIN to SUM | +4.0% | +7.1% | −0.10% | +1.60% |
+| ebufn_2 | A to Z | +5.8% | +10.8% | −0.21% | +0.09% |
+| ebufn_2 | TE_B to Z | +6.6% | +10.8% | +0.26% | +0.18% |
+| dfxtp_4 | CLK to Q | +5.9% | +10.4% | −0.16% | +1.98% |
+
+Over all 3378 entries the supply networks make the delays 4.0% and the slews 5.3% slower at the median, and every arc moves the same way. The body networks move the median delay by −0.02% and the median slew by +0.13% over 3406 entries. Their largest moves are single entries of when-less transition tables, which hold the transition of the side state with the largest delay and so jump where that state changes, for example +28.0 ps (+32.9%) for fa_2 CIN to SUM fall_transition at 0.4665 ns and 12.0 fF. The kit median is 11.65% with the body networks shorted and 11.95% with them kept (16728 entries).
+
+## Leakage of rc netlists
+
+Leakage is simulated on the `c` netlist of the same layout, because ngspice resolves no current of a few fA through the supply resistors of an `rc` netlist. With every input low, o211ai_2 drew 0 A from VPWR at `.op` on the `rc` netlist and 13.6 fA on the `c` one, while the ground returns agreed to five digits. In the 10 ms transient of the leakage deck the same state drew 11.9 fA on `rc` and 13.2 fA on `c` against a ground return of 13.6 fA in both, and the check of the ground return stopped the `rc` run. The devices of the two netlists are the same, and at DC the resistors carry only the leakage, so nothing else changes. A `c` extraction in the same build folder removes the lumped netlist, and a netlist whose first line names no mode is refused.
 
 ## Kit median by mode
 
-Both modes were characterised at tt_025C_1v80 with `make liberty` and judged by the reference check of `signoff run signoff/ci.toml`, which gives the median error of every delay and slew entry against the kit's tables and names the cell furthest from them. The `c` run is that of commit 9fc29b0 in the main checkout, on the library that is the committed sample. The `rc` run is a clone of commit 3485cad with `extraction = "rc"` in `jointdelaywatch.toml` (`signoff run signoff/ci.toml --only reference`).
+Each mode was characterised at tt_025C_1v80 with `make liberty` and judged by `signoff run signoff/ci.toml --only reference`, which gives the median error of every delay and slew entry against the kit's tables. The per-cell and per-table figures come from the `models/reference.tt_025C_1v80.csv` file of each run, without its 42 constraint entries, which signoff does not judge.
 
-| mode | kit median | entries | furthest cell |
-|---|---|---|---|
-| rc | 14.28% | 6004 | nand2_1, 18.5% |
-| c | 6.36% | 6680 | buf_1, 10.1% |
-
-The bound for extracted netlists is 10%, so the bench runs on `c`. The `c` figure is the one that CI's `signoff run signoff/ci.toml` reports on every landing (`kit_median_error_tt_025C_1v80_extracted_pct`). On clkinv_8 alone (the same check in the `rc` clone, on a configuration that lists only that cell and the library of `jointdelaywatch liberty tt_025C_1v80 --cells sky130_fd_sc_hd__clkinv_8`) the `rc` extraction gives 2.79% over 616 entries, close to the 2.2% of the plan. On the three smaller cells the `rc` entries are slow, with median errors of 13.5% (buf_1), 14.0% (o211ai_2) and 18.5% (nand2_1), taken per cell from the `models/reference.tt_025C_1v80.csv` file of that run.
-
-## All eight cells on c
-
-With the remaining four cells built, the same reference check gives 4.52% over 17228 delay and slew entries, on the sample that `make sample` wrote at commit 1d6b7e8 (`signoff run signoff/ci.toml --only liberty,arcs,logic,reference`). The per-cell medians below come from the `models/reference.tt_025C_1v80.csv` file of that run, without its 42 constraint entries, which signoff does not judge. fa_2 has most entries because each of its SUM arcs carries a `when` group for every one of four side states.
-
-| cell | entries | kit median |
-|---|---|---|
-| clkinv_8 | 616 | 9.24% |
-| nand2_1 | 1152 | 8.75% |
-| buf_1 | 252 | 10.05% |
-| o211ai_2 | 4660 | 5.28% |
-| mux2i_1 | 3876 | 5.43% |
-| fa_2 | 6028 | 2.84% |
-| ebufn_2 | 448 | 11.92% |
-| dfxtp_4 | 196 | 3.39% |
-| all | 17228 | 4.52% |
-
-The `rc` mode has not been run on the new cells.
-
-## Why rc is slow
-
-The `rc` netlists carry two to three times the substrate capacitance of the `c` ones. The totals below are the sums of the C elements of each netlist written by `tcl/extract.tcl`, in fF.
-
-| cell | c, all | c, to VNB | rc, all | rc, to VNB |
+| run | code | kit median | entries | furthest cell |
 |---|---|---|---|---|
-| clkinv_8 | 7.54 | 3.47 | 15.67 | 11.61 |
-| nand2_1 | 1.97 | 1.09 | 3.73 | 2.86 |
-| buf_1 | 2.03 | 1.11 | 3.11 | 2.78 |
-| o211ai_2 | 5.78 | 2.64 | 10.54 | 8.84 |
+| `c` | a clone of commit e5b669c, whose `c` netlists are byte for byte those of commit 1b7c9a2 | 4.52% | 17228 | ebufn_2, 11.9% |
+| `rc` | a copy of commit 1b7c9a2 with `extraction = "rc"` | 11.65% | 16660 | ebufn_2, 23.6% |
+| `rc`, supply networks shorted | the extraction code of commit 1b7c9a2 with VPWR and VGND added to the shorted networks in `src/extract.rs`, run before that commit's leakage change, which moves no delay or slew | 6.98% | 16532 | ebufn_2, 16.0% |
 
-In the `.res.ext` file that `extresist` writes, each new resistor node carries a capacitance to substrate, and `ext2spice` writes these on top of a lumped net-to-substrate capacitance that is itself larger than in `c` mode (buf_1 X to VNB is 0.21 fF in `rc` and 0.09 fF in `c`, with another 0.15 fF spread over the resistor nodes). This matches an open report against Magic, issue 550 of its tracker ("extresist converts coupling capacitance to substrate capacitance and can double-count preserved coupling caps"). There `extresist` adds each coupling capacitor to the substrate capacitance of both of its nets, and `ext2spice` keeps the coupling capacitor as well. The newer recipe, `extract do resistance` in place of `ext2sim` and `extresist all` in `tcl/extract.tcl`, gives the same excess on this Magic (buf_1 has 3.28 fF in all against 2.03 fF in `c`). The extra capacitance sits on small output nodes, which is why nand2_1 rise transitions come out 28.6% slow at the median in the `rc` run above. On clkinv_8 the extra load happened to land near the kit's tables.
+The entry counts differ because a `when` group is written only where the side states differ by more than 2%.
 
-The `rc` recipe stays in `tcl/extract.tcl`, and the item stands in `signoff/pending` until each capacitance is counted once.
+| cell | `c` entries | `c` median | `rc` entries | `rc` median | `rc` signed median |
+|---|---|---|---|---|---|
+| clkinv_8 | 616 | 9.24% | 616 | 1.70% | +0.14% |
+| nand2_1 | 1152 | 8.75% | 1108 | 13.62% | +13.58% |
+| buf_1 | 252 | 10.05% | 252 | 16.27% | +16.27% |
+| o211ai_2 | 4660 | 5.28% | 4252 | 12.56% | +11.56% |
+| mux2i_1 | 3876 | 5.43% | 3600 | 11.66% | +11.14% |
+| fa_2 | 6028 | 2.84% | 6188 | 11.05% | +10.10% |
+| ebufn_2 | 448 | 11.92% | 448 | 23.59% | +23.59% |
+| dfxtp_4 | 196 | 3.39% | 196 | 10.46% | +10.46% |
+| all | 17228 | 4.52% | 16660 | 11.65% | +10.95% |
+
+The signed median per table kind shows which way each mode leans. A positive figure means our tables are slower than the kit's.
+
+| table | `c` | `rc` | `rc`, supply networks shorted |
+|---|---|---|---|
+| cell_rise | +3.71% | +11.89% | +6.33% |
+| cell_fall | −2.19% | +7.37% | +2.77% |
+| rise_transition | +2.23% | +14.46% | +6.94% |
+| fall_transition | −2.73% | +11.17% | +5.74% |
+| all | +0.60% | +10.95% | +5.75% |
+
+The `c` mode has the lower median, so it stays the default. The `rc` mode misses the bound of 10% for extracted netlists by 1.65 points. Every cell but clkinv_8 comes out 10% to 24% slower than the kit, and rising edges most, which fits the larger p-diffusion contacts. Shorting the supply networks brings the median to 6.98%, but it would leave the output's contacts in and take the supply's out, and we found no reason in the layout to treat them differently. clkinv_8 is the exception: its `c` tables are 9.2% fast, and `rc` brings them to 1.7%.
+
+## Cost
+
+The `rc` netlists have 3 to 29 times the nodes of the `c` ones (nand2_1 24 against 8, fa_2 234 against 21, clkinv_8 174 against 6). In the runs above, the first grid of 3920 points took 209.0 s on `c`, 610.9 s on `rc` and 363.2 s on `rc` with the supply networks shorted, each on 4 workers. The runs shared the 8-core machine with one another, so the ratio of about 3 is a rough figure. A CI run on `rc` would not fit the two-core budget without the cost work of the budget note.
