@@ -153,7 +153,7 @@ impl CellNet {
     /// The netlist of a DC run and its hash, as a deck reads it. Through the
     /// supply resistors of an rc netlist ngspice resolves no current of a
     /// few fA (o211ai_2 with every input low drew 0 A from VPWR at `.op`,
-    /// and 14 fA on c), so leakage is run on the lumped netlist, whose
+    /// and 13.6 fA on c), so leakage is run on the lumped netlist, whose
     /// devices are the same.
     pub fn dc_netlist(&self) -> (String, &str) {
         match &self.lumped {

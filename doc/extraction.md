@@ -87,7 +87,7 @@ The signed median per table kind shows which way each mode leans. A positive fig
 | fall_transition | −2.73% | +11.17% | +5.74% |
 | all | +0.60% | +10.95% | +5.75% |
 
-The `c` mode has the lower median, so it stays the default. The `rc` mode misses the bound of 10% for extracted netlists by 1.65 points. Every cell but clkinv_8 comes out 10% to 24% slower than the kit, and rising edges most, which fits the larger p-diffusion contacts. Shorting the supply networks brings the median to 6.98%, but it would leave the output's contacts in and take the supply's out, and we found no reason in the layout to treat them differently. clkinv_8 is the exception: its `c` tables are 9.2% fast, and `rc` brings them to 1.7%.
+The `c` mode has the lower median, so it stays the default. The `rc` library passes signoff's liberty, logic and arcs checks (467 arcs items, `signoff run signoff/ci.toml --only logic,liberty,arcs` on the same copy), so its tables agree with ngspice on its own netlists, but it misses the bound of 10% for extracted netlists against the kit by 1.65 points. Every cell but clkinv_8 comes out 10% to 24% slower than the kit, and rising edges most, which fits the larger p-diffusion contacts. Shorting the supply networks brings the median to 6.98%, but it would leave the output's contacts in and take the supply's out, and we found no reason in the layout to treat them differently. clkinv_8 is the exception: its `c` tables are 9.2% fast, and `rc` brings them to 1.7%.
 
 ## Cost
 
