@@ -72,7 +72,19 @@ fn failed_measure_makes_its_point_an_error() {
     let kept = dir.join("build/runs/failed/rc");
     assert!(kept.join("deck.sp").is_file() && kept.join("run.log").is_file());
     drop(runner);
-    Runner::new(&dir.join("build"), 1).unwrap();
+    // Another test's child process can hold a copy of the lock's descriptor
+    // between its fork and its exec, so the lock may be busy for a moment.
+    let mut next = Runner::new(&dir.join("build"), 1);
+    for _ in 0..200 {
+        match &next {
+            Err(e) if e.to_string().contains("is in use") => {
+                std::thread::sleep(std::time::Duration::from_millis(10));
+                next = Runner::new(&dir.join("build"), 1);
+            }
+            _ => break,
+        }
+    }
+    next.unwrap();
     assert!(!kept.exists(), "the failures of an earlier run were kept");
 }
 
