@@ -1,14 +1,8 @@
 mod common;
 
+use common::scratch;
 use jointdelaywatch::extract::{self, net_capacitance};
 use jointdelaywatch::kit::Kit;
-use std::path::PathBuf;
-
-fn scratch(name: &str) -> PathBuf {
-    let dir = std::env::temp_dir().join(format!("jdw-test-{}-{name}", std::process::id()));
-    let _ = std::fs::remove_dir_all(&dir);
-    dir
-}
 
 fn netlist(cell: &str, mode: &str, dir: &std::path::Path) -> String {
     let kit = Kit::open(&common::settings().kit).unwrap();

@@ -1,6 +1,6 @@
 mod common;
 
-use common::{Bench, bench, root};
+use common::{Bench, bench, root, scratch};
 use jointdelaywatch::cells::Arc;
 use jointdelaywatch::flow;
 use jointdelaywatch::measure::{ArcPoint, CellNet};
@@ -18,13 +18,6 @@ fn script() -> PathBuf {
 
 fn case(name: &str) -> PathBuf {
     root().join("tests/cases/fa2_fault").join(name)
-}
-
-fn scratch(name: &str) -> PathBuf {
-    let dir = std::env::temp_dir().join(format!("jdw-test-{}-{name}", std::process::id()));
-    let _ = std::fs::remove_dir_all(&dir);
-    std::fs::create_dir_all(&dir).unwrap();
-    dir
 }
 
 fn run_script(dir: &Path, args: &[&Path]) -> Output {

@@ -1,12 +1,12 @@
+mod common;
+
 use jointdelaywatch::cache::hash_file;
 use jointdelaywatch::spice::{Runner, Session};
 use std::path::PathBuf;
 
 /// A scratch folder with an empty model file and a one-worker runner.
 fn scratch(name: &str) -> (PathBuf, PathBuf, Runner) {
-    let dir = std::env::temp_dir().join(format!("jdw-test-{}-{name}", std::process::id()));
-    let _ = std::fs::remove_dir_all(&dir);
-    std::fs::create_dir_all(&dir).unwrap();
+    let dir = common::scratch(name);
     let model = dir.join("model.spice");
     std::fs::write(&model, "* empty model file\n").unwrap();
     let runner = Runner::new(&dir.join("build"), 1).unwrap();

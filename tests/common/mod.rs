@@ -23,9 +23,16 @@ pub struct Bench {
     pub build: PathBuf,
 }
 
+/// An empty scratch folder of this test process
+pub fn scratch(name: &str) -> PathBuf {
+    let dir = std::env::temp_dir().join(format!("jdw-test-{}-{name}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&dir);
+    std::fs::create_dir_all(&dir).unwrap();
+    dir
+}
+
 pub fn bench(cell: &str, tag: &str) -> Bench {
-    let build = std::env::temp_dir().join(format!("jdw-test-{}-{tag}", std::process::id()));
-    let _ = std::fs::remove_dir_all(&build);
+    let build = scratch(tag);
     let settings = settings();
     let (kit, setup) = flow::setup(&settings, root(), "tt_025C_1v80").unwrap();
     extract::extract(&kit, root(), cell, &settings.extraction, &build.join("extracted")).unwrap();
