@@ -6,7 +6,7 @@ Two modes exist, chosen by the `extraction` setting of `jointdelaywatch.toml`. I
 
 ## Capacitance in rc mode
 
-Magic 8.3 counts capacitance twice in `rc` mode. `extresist` gives each node of a net's resistor network a capacitance to substrate, and these add up to the net's whole coupling capacitance. `ext2spice` then writes them beside the lumped substrate capacitance and the coupling capacitors themselves. For nand2_1 Y the six `cap "Y"` lines of the `.ext` file sum to 499.62 aF, the `rnode "Y*"` capacitances of the `.res.ext` file sum to the same 499.62 aF, and the netlist still carries `Y A`, `Y B`, `Y VGND`, `Y VPB` and `Y VPWR`. In the eight cells `extresist` replaces every inner net whole. Such a net loses its coupling capacitors and its own capacitance to substrate, and keeps only the node capacitances (buf_1's inner net a_27_47 has 768.2 aF in `c` and 596.2 aF in `rc`, short by its 172.0 aF to substrate). With the recipe of commit e5b669c every port net of the eight cells carried 1.08 to 1.95 times its `c` capacitance (clkinv_8 Y the most), and the inner nets 0.78 to 1.35 times.
+Magic 8.3 counts capacitance twice in `rc` mode. `extresist` gives each node of a net's resistor network a capacitance to substrate, and these add up to the net's whole coupling capacitance. `ext2spice` then writes them beside the lumped substrate capacitance and the coupling capacitors themselves. In the files that the recipe of commit e5b669c leaves for nand2_1, the six `cap "Y"` lines of the `.ext` file sum to 499.62 aF, the `rnode "Y*"` capacitances of the `.res.ext` file sum to the same 499.62 aF, and the netlist still carries `Y A`, `Y B`, `Y VGND`, `Y VPB` and `Y VPWR`. In the eight cells `extresist` replaces every inner net whole. Such a net loses its coupling capacitors and its own capacitance to substrate, and keeps only the node capacitances (with the same recipe, buf_1's inner net a_27_47 has 768.2 aF in `c` and 596.2 aF in `rc`, short by its 172.0 aF to substrate). With the recipe of commit e5b669c every port net of the eight cells carried 1.08 to 1.95 times its `c` capacitance (clkinv_8 Y the most), and the inner nets 0.78 to 1.35 times.
 
 `jointdelaywatch extract --mode rc` now runs Magic twice on the layout. The `c` netlist goes to `build/extracted/lumped/CELL.spice`, and the `rc` netlist keeps its devices and resistors but takes every capacitor from the `c` one, once:
 
@@ -18,7 +18,7 @@ The run stops if a net of the `c` netlist has no node in the `rc` one, if a resi
 
 ## Supply and body resistance
 
-`extresist` also gives the supply and body nets a resistor network. In nand2_1 each supply arm from the rail to a device's source is 158 ohm (VGND) or 254 ohm (VPWR). The arms run through the diffusion contacts, which the kit's Magic technology file gives 185 ohm a cut on n diffusion and 585 ohm on p diffusion. The rail segments between arms are below 1 ohm. The body arms from the VNB and VPB labels to each device's bulk are 1 to 2 kohm through the well, and in clkinv_8 the bodies hang on one chain, 3.6 kohm and then 1.2 kohm a device on VNB.
+`extresist` also gives the supply and body nets a resistor network. In Magic's `rc` output, which the recipe of commit e5b669c writes as it is, nand2_1's supply arms from the rail to a device's source are 158 ohm (VGND) and 254 ohm (VPWR). The arms run through the diffusion contacts, which the kit's Magic technology file gives 185 ohm a cut on n diffusion and 585 ohm on p diffusion. The rail segments between arms are below 1 ohm. The body arms from the VNB and VPB labels to each device's bulk are 1 to 2 kohm through the well, and in clkinv_8 the bodies hang on one chain, 3.6 kohm and then 1.2 kohm a device on VNB.
 
 We short the body networks and keep the supply networks. A standard cell has no well tap of its own, so the body label marks an arbitrary point of a well that the tap cells of a placed row tie along its length. The resistance to it describes the label's position, not the cell. The supply arms are the cell's own diffusion contacts, the same kind of resistance as the output's contacts (nand2_1 Y has a 238 ohm arm), and they stay in place whatever the grid does. The grid drives the rails from both ends of the cell, but the part of the network that this replaces is the rail metal, which is already below 1 ohm.
 
@@ -51,7 +51,7 @@ Over all 3378 entries the supply networks make the delays 4.0% and the slews 5.3
 
 ## Leakage of rc netlists
 
-Leakage is simulated on the `c` netlist of the same layout, because ngspice resolves no current of a few fA through the supply resistors of an `rc` netlist. With every input low, o211ai_2 drew 0 A from VPWR at `.op` on the `rc` netlist and 13.6 fA on the `c` one, while the ground returns agreed to five digits. In the 10 ms transient of the leakage deck the same state drew 11.9 fA on `rc` and 13.2 fA on `c` against a ground return of 13.6 fA in both, and the check of the ground return stopped the `rc` run. The devices of the two netlists are the same, and at DC the resistors carry only the leakage, so nothing else changes. A `c` extraction in the same build folder removes the lumped netlist, and a netlist whose first line names no mode is refused.
+Leakage is simulated on the `c` netlist of the same layout, because ngspice resolves no current of a few fA through the supply resistors of an `rc` netlist. In an `.op` deck with the leakage deck's sources and every input low, o211ai_2 drew 0 A from VPWR on the `rc` netlist and 13.6 fA on the `c` one, while the ground returns agreed to five digits. In the 10 ms transient of the leakage deck, in the first `rc` run of the copy of commit 1b7c9a2 named below and in the `c` run, the same state drew 11.9 fA on `rc` and 13.2 fA on `c` against a ground return of 13.6 fA in both, and the check of the ground return stopped the `rc` run. The devices of the two netlists are the same, and at DC the resistors carry only the leakage, so nothing else changes. A `c` extraction in the same build folder removes the lumped netlist, and a netlist whose first line names no mode is refused.
 
 ## Kit median by mode
 
@@ -91,4 +91,4 @@ The `c` mode has the lower median, so it stays the default. The `rc` library pas
 
 ## Cost
 
-The `rc` netlists have 3 to 29 times the nodes of the `c` ones (nand2_1 24 against 8, fa_2 234 against 21, clkinv_8 174 against 6). In the runs above, the first grid of 3920 points took 209.0 s on `c`, 610.9 s on `rc` and 363.2 s on `rc` with the supply networks shorted, each on 4 workers. The runs shared the 8-core machine with one another, so the ratio of about 3 is a rough figure. A CI run on `rc` would not fit the two-core budget without the cost work of the budget note.
+The `rc` netlists of commit 1b7c9a2 have 3 to 29 times the nodes of the `c` ones (nand2_1 24 against 8, fa_2 234 against 21, clkinv_8 174 against 6). In the runs above, the first grid of 3920 points took 209.0 s on `c`, 610.9 s on `rc` and 363.2 s on `rc` with the supply networks shorted, each on 4 workers. The runs shared the 8-core machine with one another, so the ratio of about 3 is a rough figure. A CI run on `rc` would not fit the two-core budget without the cost work of the budget note.
