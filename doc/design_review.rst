@@ -153,7 +153,7 @@ jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions
      - ``extract --mode rc`` takes every capacitor once from the ``c`` extraction of the same layout and keeps ``rc``'s devices and resistors. An inner net's capacitors are spread over its resistor nodes by the capacitance that ``extresist`` gave them. The body networks are shorted, because the body label marks an arbitrary point of a well that the row's tap cells tie. The mended ``rc`` misses the kit median at 11.65% and the bench stays on ``c`` (the Extraction note).
      - ``tests/extraction.rs`` (``rc_nets_carry_the_capacitance_of_c``: every net of nand2_1 and fa_2 within 1% of ``c``), the unit tests of ``src/extract.rs`` (placement by weight, the north-west corner split in both orders, a missing net, a resistor node coupled elsewhere, a net without node capacitance, garbled values), and the runs of the Extraction note, whose ``rc`` library gives nand2_1 A 2.111 fF against 2.131 fF on ``c``, and clkinv_8 and nand2_1 1.70% and 13.62% from the kit's tables.
    * - 29
-     - Through the supply resistors of an ``rc`` netlist ngspice resolves no current of a few fA. With every input low, o211ai_2 drew 0 A from VPWR at ``.op`` against 13.6 fA on ``c`` (the runs of the Extraction note), and the first ``rc`` library run of a copy of commit 1b7c9a2 stopped at 11 leakage states of o211ai_2 whose ground return did not agree with the supply draw.
+     - Through the supply resistors of an ``rc`` netlist ngspice resolves no current of a few fA. With every input low, o211ai_2 drew 0 A from VPWR at ``.op`` against 13.6 fA on ``c`` (the runs of the Extraction note), and the first ``rc`` library run, with the extraction code of commit 1b7c9a2 and leakage still on the ``rc`` netlist, stopped at 11 leakage states of o211ai_2 whose ground return did not agree with the supply draw.
      - medium
      - Leakage is simulated on the ``c`` netlist that ``extract --mode rc`` leaves in ``build/extracted/lumped/``. Its devices are the same, and at DC the resistors carry only the leakage. A ``c`` extraction removes it, and a netlist whose first line names no mode is refused.
      - ``tests/extraction.rs`` (``leakage_of_an_rc_cell_reads_its_lumped_netlist``: the deck and cache inputs of an ``rc`` cell, the file removed by a ``c`` extraction, and both refusals), and the ``rc`` run of the Extraction note, whose leakage passed on every cell.

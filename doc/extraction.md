@@ -51,7 +51,7 @@ Over all 3378 entries the supply networks make the delays 4.0% and the slews 5.3
 
 ## Leakage of rc netlists
 
-Leakage is simulated on the `c` netlist of the same layout, because ngspice resolves no current of a few fA through the supply resistors of an `rc` netlist. In an `.op` deck with the leakage deck's sources and every input low, o211ai_2 drew 0 A from VPWR on the `rc` netlist and 13.6 fA on the `c` one, while the ground returns agreed to five digits. In the 10 ms transient of the leakage deck, in the first `rc` run of the copy of commit 1b7c9a2 named below and in the `c` run, the same state drew 11.9 fA on `rc` and 13.2 fA on `c` against a ground return of 13.6 fA in both, and the check of the ground return stopped the `rc` run. The devices of the two netlists are the same, and at DC the resistors carry only the leakage, so nothing else changes. A `c` extraction in the same build folder removes the lumped netlist, and a netlist whose first line names no mode is refused.
+Leakage is simulated on the `c` netlist of the same layout, because ngspice resolves no current of a few fA through the supply resistors of an `rc` netlist. In an `.op` deck with the leakage deck's sources and every input low, o211ai_2 drew 0 A from VPWR on the `rc` netlist and 13.6 fA on the `c` one, while the ground returns agreed to five digits. In the 10 ms transient of the leakage deck, in the first `rc` run (the extraction code of commit 1b7c9a2 with leakage still on the `rc` netlist) and in the `c` run named below, the same state drew 11.9 fA on `rc` and 13.2 fA on `c` against a ground return of 13.6 fA in both, and the check of the ground return stopped the `rc` run. The devices of the two netlists are the same, and at DC the resistors carry only the leakage, so nothing else changes. A `c` extraction in the same build folder removes the lumped netlist, and a netlist whose first line names no mode is refused.
 
 ## Kit median by mode
 
