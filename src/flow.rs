@@ -72,8 +72,44 @@ pub struct OutputPin {
     /// The last slew index of the pin's arcs, in ns
     pub max_transition: f64,
     pub three_state: Option<String>,
-    /// Rise and fall capacitance of a three-state output with its driver off, in pF
-    pub capacitance: Option<(f64, f64)>,
+    /// Capacitance of a three-state output with its driver off
+    pub capacitance: Option<DriverOff>,
+}
+
+/// Edge of a three-state output driven with its driver off, in ns. Inner
+/// nodes of the output stack charge through on channels after a fast edge
+/// has ended, so ebufn_2 Z reads 4.77 fF at the 0.12 ns middle of the index
+/// and 5.25 fF at 20 ns with A high. A slow edge gives the settled charge.
+pub const DRIVER_OFF_SLEW: f64 = 20.0;
+
+/// A three-state output's capacitance with its driver off, in pF: the
+/// largest over the driver-off states of each edge, and of the mean of both.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct DriverOff {
+    pub rise: f64,
+    pub fall: f64,
+    pub capacitance: f64,
+}
+
+impl DriverOff {
+    /// Rise and fall of each driver-off state. The inner node of the output
+    /// stack is connected or cut off by the data input, so the states differ
+    /// by up to 3.7 times at one level of the output, and a bus sees
+    /// whichever state the cell is in.
+    pub fn largest(states: &[(f64, f64)]) -> Result<DriverOff> {
+        if states.is_empty() {
+            bail!("no driver-off state to take a capacitance from");
+        }
+        if let Some(bad) = states.iter().find(|(r, f)| !r.is_finite() || !f.is_finite()) {
+            bail!("a driver-off capacitance is {bad:?}, not finite");
+        }
+        let largest = |values: Vec<f64>| -> Result<f64> { Ok(values[worst::slowest(&values)?]) };
+        Ok(DriverOff {
+            rise: largest(states.iter().map(|s| s.0).collect())?,
+            fall: largest(states.iter().map(|s| s.1).collect())?,
+            capacitance: largest(states.iter().map(|s| 0.5 * (s.0 + s.1)).collect())?,
+        })
+    }
 }
 
 type Key = (usize, bool, u64, u64);
@@ -130,8 +166,8 @@ impl ArcWork {
     }
 
     /// The four Liberty tables of a clock or three-state arc, whose side
-    /// states each give one output edge: at each point, the slowest state
-    /// of that output edge, with its own slew.
+    /// states each give one output edge: at each point, the largest delay
+    /// and the largest slew over the states of that output edge.
     fn edge_tables(&self) -> Result<Tables> {
         let mut out: Vec<(Table, Table)> = Vec::new();
         for output_rise in [true, false] {
@@ -149,9 +185,9 @@ impl ArcWork {
             for i in 0..delay.values.len() {
                 for j in 0..delay.values[i].len() {
                     let delays: Vec<f64> = states.iter().map(|(d, _)| d.values[i][j]).collect();
-                    let pick = worst::slowest(&delays).with_context(|| format!("index point {i}, {j}"))?;
-                    delay.values[i][j] = states[pick].0.values[i][j];
-                    slew.values[i][j] = states[pick].1.values[i][j];
+                    let slews: Vec<f64> = states.iter().map(|(_, s)| s.values[i][j]).collect();
+                    delay.values[i][j] = delays[worst::slowest(&delays).with_context(|| format!("delay at index point {i}, {j}"))?];
+                    slew.values[i][j] = slews[worst::slowest(&slews).with_context(|| format!("slew at index point {i}, {j}"))?];
                 }
             }
             out.push((delay, slew));
@@ -497,14 +533,14 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<Characterised
             cap_sessions.push(session);
         }
         for out in net.def.outputs.iter().filter(|o| o.three_state.is_some()) {
-            let Some(first) = work.iter().find(|w| w.cell == c && w.arc.pin == out.name) else {
+            if work.iter().all(|w| w.cell != c || w.arc.pin != out.name) {
                 bail!("cell {name}: three-state output {} has no arc", out.name)
-            };
-            let side = disabled_inputs(&net.def, out)?;
-            let (slew, _) = capacitance_point(&first.index_1, &first.index_2);
-            capacitance_points.push((name.clone(), out.name.clone(), slew, 0.0));
-            cap_owner.push((c, out.name.clone(), format!("capacitance of {name} {} with its driver off ({})", out.name, side.label())));
-            cap_sessions.push(setup.pin_capacitance_session(net, &out.name, &side, None, slew, 0.0)?);
+            }
+            capacitance_points.push((name.clone(), out.name.clone(), DRIVER_OFF_SLEW, 0.0));
+            for side in disabled_inputs(&net.def, out)? {
+                cap_owner.push((c, out.name.clone(), format!("capacitance of {name} {} with its driver off ({})", out.name, side.label())));
+                cap_sessions.push(setup.pin_capacitance_session(net, &out.name, &side, None, DRIVER_OFF_SLEW, 0.0)?);
+            }
         }
     }
     let cap_results = runner.run("capacitance", &cap_sessions);
@@ -554,6 +590,15 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<Characterised
             let (rise, fall) = capacitance(pin).expect("every input has a capacitance session");
             (pin.clone(), rise, fall)
         }).collect();
+        let driver_off = |pin: &str| {
+            let states: Vec<(f64, f64)> = cap_owner
+                .iter()
+                .zip(&caps)
+                .filter(|((owner, p, _), _)| *owner == c && p == pin)
+                .map(|(_, rows)| (rows[0][0] * 1e12, rows[1][0] * 1e12))
+                .collect();
+            DriverOff::largest(&states).with_context(|| format!("{name} {pin}"))
+        };
         let mut arcs = Vec::new();
         for w in work.iter().filter(|w| w.cell == c) {
             let context = || format!("{name} {} to {}", w.arc.related, w.arc.pin);
@@ -582,16 +627,16 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<Characterised
             .iter()
             .map(|o| {
                 let arcs = || work.iter().filter(|w| w.cell == c && w.arc.pin == o.name);
-                OutputPin {
+                Ok(OutputPin {
                     name: o.name.clone(),
                     function: o.function.clone(),
                     max_capacitance: arcs().map(|w| *w.index_2.last().unwrap()).fold(0.0, f64::max),
                     max_transition: arcs().map(|w| *w.index_1.last().unwrap()).fold(0.0, f64::max),
                     three_state: o.three_state.clone(),
-                    capacitance: o.three_state.as_ref().and_then(|_| capacitance(&o.name)),
-                }
+                    capacitance: o.three_state.as_ref().map(|_| driver_off(&o.name)).transpose()?,
+                })
             })
-            .collect();
+            .collect::<Result<_>>()?;
         cells.push(CellResult {
             name: name.clone(),
             area: kit::lef_area(&kit.lef(), name)?,
@@ -713,18 +758,22 @@ fn low_inputs(cell: &CellDef, except: &[&String]) -> SideState {
     SideState { levels, positive: true, input_edge: None }
 }
 
-/// Inputs that turn a three-state output's driver off: the first level
+/// Input states that turn a three-state output's driver off: every level
 /// combination, in pin order, at which its three_state is true.
-fn disabled_inputs(cell: &CellDef, output: &crate::cells::Output) -> Result<SideState> {
+fn disabled_inputs(cell: &CellDef, output: &crate::cells::Output) -> Result<Vec<SideState>> {
     let enable = crate::cells::Expr::parse(output.three_state.as_deref().unwrap_or("0"))?;
     let pins: Vec<&String> = cell.inputs.iter().collect();
+    let mut states = Vec::new();
     for code in 0..(1u32 << pins.len()) {
         let levels: Vec<(String, bool)> = pins.iter().enumerate().map(|(k, p)| ((*p).clone(), code >> (pins.len() - 1 - k) & 1 == 1)).collect();
         if enable.eval(&|name| levels.iter().find(|(n, _)| n == name).is_some_and(|(_, v)| *v)) {
-            return Ok(SideState { levels, positive: true, input_edge: None });
+            states.push(SideState { levels, positive: true, input_edge: None });
         }
     }
-    bail!("cell {}: no input state turns the driver of {} off", cell.name, output.name)
+    if states.is_empty() {
+        bail!("cell {}: no input state turns the driver of {} off", cell.name, output.name)
+    }
+    Ok(states)
 }
 
 /// The text of a run's summary.
@@ -752,20 +801,18 @@ pub fn capacitance_point(index_1: &[f64], index_2: &[f64]) -> (f64, f64) {
     (index_1[index_1.len() / 2], index_2[index_2.len() / 2])
 }
 
-/// The when-less tables: at each point, the delay of the slowest side state
-/// for that output edge, with that state's output slew.
+/// The when-less tables: at each point, each table's largest value over
+/// the side states, so that a delay and a transition may come from
+/// different states.
 pub fn slowest_tables(states: &[(String, Tables)]) -> Result<Tables> {
     let Some(first) = states.first() else { bail!("an arc has no side state") };
     let mut out = first.1.clone();
-    for (delay_k, slew_k) in [(0, 2), (1, 3)] {
-        let rows = out[delay_k].values.len();
-        for i in 0..rows {
-            for j in 0..out[delay_k].values[i].len() {
-                let delays: Vec<f64> = states.iter().map(|(_, t)| t[delay_k].values[i][j]).collect();
-                let pick = worst::slowest(&delays)
-                    .with_context(|| format!("{} at index point {i}, {j}", TABLE_NAMES[delay_k]))?;
-                out[delay_k].values[i][j] = states[pick].1[delay_k].values[i][j];
-                out[slew_k].values[i][j] = states[pick].1[slew_k].values[i][j];
+    for (k, table) in out.iter_mut().enumerate() {
+        for i in 0..table.values.len() {
+            for j in 0..table.values[i].len() {
+                let values: Vec<f64> = states.iter().map(|(_, t)| t[k].values[i][j]).collect();
+                let pick = worst::slowest(&values).with_context(|| format!("{} at index point {i}, {j}", TABLE_NAMES[k]))?;
+                table.values[i][j] = values[pick];
             }
         }
     }
@@ -881,15 +928,61 @@ mod tests {
     }
 
     #[test]
-    fn slowest_state_in_both_orders_with_its_own_slew() {
-        let fast = state("fast", 0.10, 0.12, 0.05);
-        let slow = state("slow", 0.15, 0.11, 0.08);
+    fn each_table_takes_its_own_largest_state_in_both_orders() {
+        // the slower delay comes with the faster transition
+        let fast = state("fast", 0.10, 0.12, 0.08);
+        let slow = state("slow", 0.15, 0.11, 0.05);
         for states in [vec![fast.clone(), slow.clone()], vec![slow.clone(), fast.clone()]] {
             let t = slowest_tables(&states).unwrap();
             assert_eq!(t[0].values[0][0], 0.15);
-            assert_eq!(t[2].values[0][0], 0.08, "the slew of the state whose delay was taken");
+            assert_eq!(t[2].values[0][0], 0.08, "rise_transition of the faster state");
             assert_eq!(t[1].values[0][0], 0.12);
         }
+    }
+
+    /// Two states whose order changes inside the table, differently for
+    /// each of the four tables, with every corner distinct.
+    #[test]
+    fn worst_state_that_changes_inside_the_table() {
+        let a = (
+            "a".to_string(),
+            [
+                table(vec![vec![0.10, 0.21], vec![0.32, 0.40]]),
+                table(vec![vec![0.11, 0.19], vec![0.35, 0.44]]),
+                table(vec![vec![0.05, 0.09], vec![0.14, 0.30]]),
+                table(vec![vec![0.07, 0.12], vec![0.15, 0.26]]),
+            ],
+        );
+        let b = (
+            "b".to_string(),
+            [
+                table(vec![vec![0.12, 0.20], vec![0.31, 0.42]]),
+                table(vec![vec![0.10, 0.22], vec![0.33, 0.45]]),
+                table(vec![vec![0.06, 0.08], vec![0.16, 0.28]]),
+                table(vec![vec![0.06, 0.13], vec![0.17, 0.25]]),
+            ],
+        );
+        let want = [
+            vec![vec![0.12, 0.21], vec![0.32, 0.42]],
+            vec![vec![0.11, 0.22], vec![0.35, 0.45]],
+            vec![vec![0.06, 0.09], vec![0.16, 0.30]],
+            vec![vec![0.07, 0.13], vec![0.17, 0.26]],
+        ];
+        for states in [vec![a.clone(), b.clone()], vec![b.clone(), a.clone()]] {
+            let t = slowest_tables(&states).unwrap();
+            for k in 0..4 {
+                assert_eq!(t[k].values, want[k], "{}", TABLE_NAMES[k]);
+            }
+        }
+    }
+
+    #[test]
+    fn state_value_that_is_not_finite_fails_naming_the_table() {
+        let mut bad = state("bad", 0.10, 0.12, 0.08);
+        bad.1[3].values[1][0] = f64::NAN;
+        let e = format!("{:#}", slowest_tables(&[state("good", 0.1, 0.1, 0.1), bad]).unwrap_err());
+        assert!(e.contains("fall_transition at index point 1, 0"), "{e}");
+        assert!(slowest_tables(&[]).is_err());
     }
 
     /// A clock arc with two side states for each output edge, the slower
@@ -908,7 +1001,8 @@ mod tests {
             timing: TimingType::RisingEdge,
         };
         let mut work = ArcWork { cell: 0, arc, index_1: vec![0.01], index_2: vec![0.001], results: HashMap::new() };
-        let (a, b) = if first_slow { ((0.30, 0.05), (0.20, 0.04)) } else { ((0.20, 0.04), (0.30, 0.05)) };
+        // the slower rising state has the faster slew
+        let (a, b) = if first_slow { ((0.30, 0.04), (0.20, 0.05)) } else { ((0.20, 0.05), (0.30, 0.04)) };
         work.results.insert(ArcWork::key(0, true, 0.01, 0.001), a);
         work.results.insert(ArcWork::key(1, true, 0.01, 0.001), b);
         work.results.insert(ArcWork::key(2, true, 0.01, 0.001), (0.25, 0.06));
@@ -916,11 +1010,11 @@ mod tests {
     }
 
     #[test]
-    fn clock_arc_takes_the_slowest_state_of_each_output_edge_in_both_orders() {
+    fn clock_arc_takes_the_largest_delay_and_slew_of_each_output_edge_in_both_orders() {
         for first_slow in [true, false] {
             let t = clock_arc(first_slow).edge_tables().unwrap();
             assert_eq!(t[0].values[0][0], 0.30, "cell_rise from the slower rising state");
-            assert_eq!(t[2].values[0][0], 0.05, "rise_transition of that state");
+            assert_eq!(t[2].values[0][0], 0.05, "rise_transition from the other rising state");
             assert_eq!(t[1].values[0][0], 0.25, "cell_fall from the one falling state");
             assert_eq!(t[3].values[0][0], 0.06);
         }
@@ -935,23 +1029,43 @@ mod tests {
     }
 
     #[test]
-    fn driver_off_state_is_the_first_that_floats_the_output() {
+    fn driver_off_states_are_every_state_that_floats_the_output() {
         let cell = |enable: &str| CellDef {
             name: "x".into(),
             inputs: vec!["A".into(), "TE_B".into()],
             outputs: vec![crate::cells::Output { name: "Z".into(), function: "A".into(), three_state: Some(enable.into()) }],
             ff: None,
         };
-        let c = cell("TE_B");
-        let side = disabled_inputs(&c, &c.outputs[0]).unwrap();
-        assert_eq!(side.when(), "!A&TE_B");
-        let c = cell("TE_B&A");
-        assert_eq!(disabled_inputs(&c, &c.outputs[0]).unwrap().when(), "A&TE_B");
+        let whens = |enable: &str| {
+            let c = cell(enable);
+            disabled_inputs(&c, &c.outputs[0]).unwrap().iter().map(|s| s.when()).collect::<Vec<_>>()
+        };
+        assert_eq!(whens("TE_B"), ["!A&TE_B", "A&TE_B"]);
+        assert_eq!(whens("TE_B&A"), ["A&TE_B"]);
         let c = cell("0");
         let e = disabled_inputs(&c, &c.outputs[0]).unwrap_err().to_string();
         assert!(e.contains("no input state turns the driver of Z off"), "{e}");
         let c = cell("TE_B&");
         assert!(disabled_inputs(&c, &c.outputs[0]).is_err());
+    }
+
+    #[test]
+    fn driver_off_takes_the_largest_of_each_in_both_orders() {
+        // rise larger in the first state, fall and mean in the second
+        let first = (5.2e-3, 2.0e-3);
+        let second = (4.9e-3, 3.0e-3);
+        for states in [[first, second], [second, first]] {
+            let c = DriverOff::largest(&states).unwrap();
+            assert_eq!((c.rise, c.fall), (5.2e-3, 3.0e-3));
+            assert!((c.capacitance - 3.95e-3).abs() < 1e-15, "{}", c.capacitance);
+        }
+    }
+
+    #[test]
+    fn driver_off_missing_or_not_finite_fails() {
+        assert!(DriverOff::largest(&[]).is_err());
+        assert!(DriverOff::largest(&[(4e-3, 4e-3), (f64::NAN, 4e-3)]).is_err());
+        assert!(DriverOff::largest(&[(4e-3, f64::INFINITY)]).is_err());
     }
 
     #[test]

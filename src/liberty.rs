@@ -114,8 +114,8 @@ fn finite(cell: &CellResult) -> anyhow::Result<()> {
         }
     }
     for pin in &cell.outputs {
-        let (rise, fall) = pin.capacitance.unwrap_or((0.0, 0.0));
-        for (what, x) in [("max_capacitance", pin.max_capacitance), ("max_transition", pin.max_transition), ("capacitance", rise), ("capacitance", fall)] {
+        let off = pin.capacitance.map(|c| [c.rise, c.fall, c.capacitance]).unwrap_or_default();
+        for (what, x) in [("max_capacitance", pin.max_capacitance), ("max_transition", pin.max_transition), ("rise_capacitance", off[0]), ("fall_capacitance", off[1]), ("capacitance", off[2])] {
             if !x.is_finite() {
                 return fail(format!("{what} of {}", pin.name), x);
             }
@@ -337,13 +337,13 @@ fn write_cell(out: &mut String, header: &Header, cell: &CellResult) {
     for output in &cell.outputs {
         let pin = &output.name;
         let _ = writeln!(out, "        pin (\"{pin}\") {{");
-        if let Some((rise, fall)) = output.capacitance {
-            let _ = writeln!(out, "            capacitance : {};", num(0.5 * (rise + fall)));
+        if let Some(off) = output.capacitance {
+            let _ = writeln!(out, "            capacitance : {};", num(off.capacitance));
         }
         let _ = writeln!(out, "            direction : \"output\";");
-        if let Some((rise, fall)) = output.capacitance {
-            let _ = writeln!(out, "            fall_capacitance : {};", num(fall));
-            let _ = writeln!(out, "            rise_capacitance : {};", num(rise));
+        if let Some(off) = output.capacitance {
+            let _ = writeln!(out, "            fall_capacitance : {};", num(off.fall));
+            let _ = writeln!(out, "            rise_capacitance : {};", num(off.rise));
         }
         let _ = writeln!(out, "            function : \"{}\";", output.function);
         let _ = writeln!(out, "            max_capacitance : {};", num(output.max_capacitance));

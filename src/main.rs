@@ -51,8 +51,8 @@ enum Command {
     Section { section: String },
     /// Print what the bench reads from the kit's Liberty header
     Header,
-    /// Check that each when-less delay of a written Liberty file is that of
-    /// its slowest side state, within the arcs bound of 5% or 2 ps
+    /// Check that each when-less delay and transition of a written Liberty
+    /// file is the largest of its side states, within the arcs bound of 5% or 2 ps
     WorstCheck { lib: PathBuf },
     /// Print the pending list and fail when an accuracy figure stands on it
     Pending {
@@ -112,10 +112,10 @@ fn run() -> Result<()> {
             println!("{line}");
         }
         if !shortfalls.is_empty() {
-            eprintln!("worst-check: {} table(s) below their slowest side state", shortfalls.len());
+            eprintln!("worst-check: {} table(s) below their slowest or largest side state", shortfalls.len());
             std::process::exit(1);
         }
-        println!("worst-check: every when-less delay is that of its slowest side state");
+        println!("worst-check: every when-less delay and transition is the largest of its side states");
         return Ok(());
     }
     let settings = Settings::load(&cli.settings)?;

@@ -69,10 +69,10 @@ mod tests {
     }
 }
 
-/// Checks a written Liberty file: every when-less delay table that has
-/// `when` siblings of the same related pin must hold, at each point, the
-/// delay of the slowest sibling, within `percent` or `ns`. Returns one line
-/// a table that falls short.
+/// Checks a written Liberty file: every when-less delay and transition
+/// table that has `when` siblings of the same related pin must hold, at
+/// each point, the largest value of its siblings, within `percent` or `ns`.
+/// Returns one line a table that falls short.
 pub fn check_liberty(path: &std::path::Path, percent: f64, ns: f64) -> anyhow::Result<Vec<String>> {
     use crate::kit::{index, name_of, parse_liberty, simple, value_text};
     let library = parse_liberty(path)?;
@@ -91,7 +91,7 @@ pub fn check_liberty(path: &std::path::Path, percent: f64, ns: f64) -> anyhow::R
                 if siblings.is_empty() {
                     continue;
                 }
-                for kind in ["cell_rise", "cell_fall"] {
+                for kind in ["cell_rise", "cell_fall", "rise_transition", "fall_transition"] {
                     let table = |g: &liberty_parser::liberty::Group| -> anyhow::Result<(Vec<f64>, Vec<f64>, Vec<f64>)> {
                         let t = g
                             .subgroups
@@ -127,8 +127,9 @@ pub fn check_liberty(path: &std::path::Path, percent: f64, ns: f64) -> anyhow::R
                     }
                     if let Some((short, k)) = worst {
                         let (i, j) = (k / loads.len(), k % loads.len());
+                        let largest = if kind.starts_with("cell") { "slowest" } else { "largest" };
                         shortfalls.push(format!(
-                            "{} {related} to {} {kind}: the when-less table is {:.1} ps below its slowest side state at slew {} ns, load {} pF",
+                            "{} {related} to {} {kind}: the when-less table is {:.1} ps below its {largest} side state at slew {} ns, load {} pF",
                             name_of(cell),
                             name_of(pin),
                             short * 1e3,

@@ -104,3 +104,137 @@ fn buf1_edges_agree_with_a_current_drive() {
     assert!(off(fall, second_rise) > bound || off(rise, second_fall) > bound, "the bound cannot tell the edges apart");
     assert!(off(rise, fall) > 0.04, "rise {rise} and fall {fall} should differ");
 }
+
+/// ebufn_2 Z with its driver off, for each level of A: the product's charge
+/// on each edge against the small-signal AC capacitance at 37 bias points
+/// across the swing, averaged over the swing. The inner node of the output
+/// stack is connected or cut off by A, so the two levels differ.
+#[test]
+fn ebufn2_driver_off_capacitance_agrees_with_ac_at_both_levels_of_a() {
+    let b = bench("sky130_fd_sc_hd__ebufn_2", "cap-off");
+    let slew = flow::DRIVER_OFF_SLEW;
+    let vdd = b.setup.corner.vdd;
+    let biases: Vec<f64> = (0..=36).map(|k| vdd * k as f64 / 36.0).collect();
+    let mut values: Vec<String> = biases.iter().map(|v| format!("{v:e}")).collect();
+    values.push(values[0].clone());
+    let indices: Vec<String> = (0..biases.len()).map(|i| i.to_string()).collect();
+
+    let mut means = Vec::new();
+    for a_high in [false, true] {
+        let off = jointdelaywatch::cells::SideState { levels: vec![("A".into(), a_high), ("TE_B".into(), true)], positive: true, input_edge: None };
+        let sessions = vec![b.setup.pin_capacitance_session(&b.net, "Z", &off, None, slew, 0.0).unwrap()];
+        let results = b.runner.run("capacitance", &sessions);
+        let rows = all_ok(&sessions, &results, &|_, _| String::new()).unwrap();
+        let (rise, fall) = (rows[0][0][0], rows[0][1][0]);
+
+        // AC current at 1 MHz with Z biased across the swing
+        let ports: Vec<&str> = b
+            .net
+            .ports
+            .iter()
+            .map(|p| match p.as_str() {
+                "A" if a_high => "vdd",
+                "A" | "VGND" | "VNB" => "0",
+                "Z" => "z",
+                _ => "vdd",
+            })
+            .collect();
+        let body = format!(
+            "X1 {} {}\nVz z 0 dc 0 ac 1\n.control\nset num_threads=1\ncompose p_b values {}\nforeach i {}\n  let a_b = p_b[$i]\n  alter vz dc = $&a_b\n  echo \"POINT $i\"\n  ac lin 1 1e6 1e6\n  let r_c = -imag(i(vz)) / (2 * 3.141592653589793 * 1e6)\n  echo \"RESULT $i $&r_c\"\nend\nquit\n.endc\n",
+            ports.join(" "),
+            b.net.def.name,
+            values.join(" "),
+            indices.join(" ")
+        );
+        let c = run_one(&b, "ac", b.deck("ebufn_2 Z small-signal capacitance, driver off", &body), biases.len());
+        let mean = (0..c.len() - 1).map(|k| 0.5 * (c[k] + c[k + 1])).sum::<f64>() / (c.len() - 1) as f64;
+        eprintln!(
+            "Z with A {}: charge rise {:.3} fF, fall {:.3} fF; AC {:.3} fF at 0 V, {:.3} fF at {vdd} V, mean {:.3} fF",
+            if a_high { "high" } else { "low" },
+            rise * 1e15,
+            fall * 1e15,
+            c[0] * 1e15,
+            c[c.len() - 1] * 1e15,
+            mean * 1e15
+        );
+        for (edge, value) in [("rise", rise), ("fall", fall)] {
+            assert!((value - mean).abs() / mean < 0.05, "A high {a_high}, {edge} {value} against AC {mean}");
+        }
+        means.push(mean);
+    }
+    assert!(means.iter().all(|m| *m > 1e-15 && *m < 20e-15), "{means:?}");
+}
+
+/// ebufn_2 Z with A high, whose two edges differ most, against the current
+/// of a hand deck integrated here: Z rises and later falls on the same
+/// driver waveform, at a fixed 5 ps step, and each edge's charge is taken
+/// over the edge as the product takes it.
+#[test]
+fn ebufn2_driver_off_edges_agree_with_a_hand_integration() {
+    let b = bench("sky130_fd_sc_hd__ebufn_2", "cap-off-hand");
+    let slew = flow::DRIVER_OFF_SLEW;
+    let off = jointdelaywatch::cells::SideState { levels: vec![("A".into(), true), ("TE_B".into(), true)], positive: true, input_edge: None };
+    let sessions = vec![b.setup.pin_capacitance_session(&b.net, "Z", &off, None, slew, 0.0).unwrap()];
+    let results = b.runner.run("capacitance", &sessions);
+    let rows = all_ok(&sessions, &results, &|_, _| String::new()).unwrap();
+    let (rise, fall) = (rows[0][0][0], rows[0][1][0]);
+
+    // Z up at 1 ns, down 10 ns after the rise ends
+    let vdd = b.setup.corner.vdd;
+    let wave = &b.setup.header.waveform;
+    let times: Vec<f64> = wave.times_at(slew).iter().map(|t| t * 1e-9).collect();
+    let edge = *times.last().unwrap();
+    let (up, down) = (1e-9, 1e-9 + edge + 10e-9);
+    let mut pwl = vec!["0 0".to_string()];
+    for (t, level) in times.iter().zip(&wave.levels) {
+        pwl.push(format!("{:e} {:e}", up + t, vdd * level));
+    }
+    for (t, level) in times.iter().zip(&wave.levels) {
+        pwl.push(format!("{:e} {:e}", down + t, vdd * (1.0 - level)));
+    }
+    let ports: Vec<&str> = b.net.ports.iter().map(|p| match p.as_str() { "VGND" | "VNB" => "0", "Z" => "z", _ => "vdd" }).collect();
+    let data = b.build.join("pin.txt");
+    let _ = std::fs::remove_file(&data);
+    let stop = down + edge + 1e-9;
+    let body = format!(
+        "X1 {} {}\nVz z 0 pwl({})\n.control\nset num_threads=1\necho \"POINT 0\"\ntran 5p {stop:e} 0 5p\nwrdata {} i(vz)\nlet r_z = v(z)[length(v(z)) - 1]\necho \"RESULT 0 $&r_z\"\nquit\n.endc\n",
+        ports.join(" "),
+        b.net.def.name,
+        pwl.join(" "),
+        data.display()
+    );
+    let end_level = run_one(&b, "hand", b.deck("ebufn_2 Z driven with its driver off, current by hand", &body), 1)[0];
+    assert!(end_level.abs() < 0.01, "Z ends at {end_level} V");
+    let text = std::fs::read_to_string(&data).unwrap();
+    let current: Vec<(f64, f64)> = text
+        .lines()
+        .filter(|l| !l.trim().is_empty())
+        .map(|l| {
+            let words: Vec<f64> = l.split_whitespace().map(|w| w.parse().unwrap_or_else(|_| panic!("garbled line {l:?}"))).collect();
+            assert_eq!(words.len(), 2, "line {l:?}");
+            (words[0], words[1])
+        })
+        .collect();
+    assert!(current.len() > 1000, "{} rows", current.len());
+    let charge = |from: f64, to: f64| -> f64 {
+        current
+            .windows(2)
+            .filter(|w| w[0].0 >= from - 1e-15 && w[1].0 <= to + 1e-15)
+            .map(|w| -(w[1].0 - w[0].0) * (w[0].1 + w[1].1) / 2.0)
+            .sum()
+    };
+    let hand_rise = charge(up, up + edge) / vdd;
+    let hand_fall = charge(down, down + edge) / -vdd;
+
+    eprintln!(
+        "Z with A high at {slew} ns: product rise {:.3} fF, fall {:.3} fF; by hand rise {:.3} fF, fall {:.3} fF",
+        rise * 1e15,
+        fall * 1e15,
+        hand_rise * 1e15,
+        hand_fall * 1e15
+    );
+    let off = |a: f64, b: f64| (a - b).abs() / b;
+    assert!(off(rise, hand_rise) < 0.01, "rise {rise} against {hand_rise}");
+    assert!(off(fall, hand_fall) < 0.01, "fall {fall} against {hand_fall}");
+    assert!(off(rise, hand_fall) > 0.02 && off(fall, hand_rise) > 0.02, "the edges are too close to tell apart");
+}

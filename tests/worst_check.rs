@@ -74,3 +74,28 @@ fn table_with_fewer_values_than_its_index_fails() {
     let e = check_liberty(&case("short_table.lib"), 5.0, 0.002).unwrap_err().to_string();
     assert!(e.contains("x A to Y: cell_rise holds 3 values for a 2 by 2 index"), "{e}");
 }
+
+// Transitions: 5.01 ps below 100 ps (rise) and 2.01 ps below 20 ps (fall)
+
+#[test]
+fn when_less_transitions_just_past_the_bound_fail_in_both_orders() {
+    let found = check_liberty(&case("trans_past.lib"), 5.0, 0.002).unwrap();
+    assert_eq!(found.len(), 4, "{found:?}");
+    for cell in ["x", "y"] {
+        let lines: Vec<_> = found.iter().filter(|l| l.starts_with(&format!("{cell} A to Y "))).collect();
+        assert!(lines.iter().any(|l| l.contains("rise_transition: the when-less table is 5.0 ps below its largest side state at slew 0.01 ns, load 0.001 pF")), "{lines:?}");
+        assert!(lines.iter().any(|l| l.contains("fall_transition: the when-less table is 2.0 ps below its largest side state at slew 0.01 ns, load 0.01 pF")), "{lines:?}");
+    }
+}
+
+#[test]
+fn when_less_transitions_inside_the_bound_hold() {
+    let found = check_liberty(&case("trans_inside.lib"), 5.0, 0.002).unwrap();
+    assert!(found.is_empty(), "{found:?}");
+}
+
+#[test]
+fn group_without_a_transition_fails() {
+    let e = format!("{:#}", check_liberty(&case("no_transition.lib"), 5.0, 0.002).unwrap_err());
+    assert!(e.contains("x A to Y: a timing group has no rise_transition"), "{e}");
+}

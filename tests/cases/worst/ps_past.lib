@@ -14,6 +14,16 @@ library ("worst_case") {
                     index_2("0.001, 0.01");
                     values("0.10, 0.01799", "0.30, 0.40");
                 }
+                rise_transition ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.041, 0.083", "0.12, 0.25");
+                }
+                fall_transition ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.036, 0.071", "0.11, 0.23");
+                }
                 related_pin : "A";
             }
             timing () {
@@ -26,6 +36,16 @@ library ("worst_case") {
                     index_1("0.01, 0.1");
                     index_2("0.001, 0.01");
                     values("0.10, 0.020", "0.30, 0.40");
+                }
+                rise_transition ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.041, 0.083", "0.12, 0.25");
+                }
+                fall_transition ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.036, 0.071", "0.11, 0.23");
                 }
                 related_pin : "A";
                 when : "B";
@@ -40,6 +60,16 @@ library ("worst_case") {
                     index_1("0.01, 0.1");
                     index_2("0.001, 0.01");
                     values("0.10, 0.015", "0.30, 0.40");
+                }
+                rise_transition ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.041, 0.083", "0.12, 0.25");
+                }
+                fall_transition ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.036, 0.071", "0.11, 0.23");
                 }
                 related_pin : "A";
                 when : "!B";
@@ -60,6 +90,16 @@ library ("worst_case") {
                     index_2("0.001, 0.01");
                     values("0.10, 0.01799", "0.30, 0.40");
                 }
+                rise_transition ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.041, 0.083", "0.12, 0.25");
+                }
+                fall_transition ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.036, 0.071", "0.11, 0.23");
+                }
                 related_pin : "A";
             }
             timing () {
@@ -72,6 +112,16 @@ library ("worst_case") {
                     index_1("0.01, 0.1");
                     index_2("0.001, 0.01");
                     values("0.10, 0.015", "0.30, 0.40");
+                }
+                rise_transition ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.041, 0.083", "0.12, 0.25");
+                }
+                fall_transition ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.036, 0.071", "0.11, 0.23");
                 }
                 related_pin : "A";
                 when : "B";
@@ -86,6 +136,16 @@ library ("worst_case") {
                     index_1("0.01, 0.1");
                     index_2("0.001, 0.01");
                     values("0.10, 0.020", "0.30, 0.40");
+                }
+                rise_transition ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.041, 0.083", "0.12, 0.25");
+                }
+                fall_transition ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.036, 0.071", "0.11, 0.23");
                 }
                 related_pin : "A";
                 when : "!B";

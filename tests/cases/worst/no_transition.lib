@@ -1,0 +1,74 @@
+/* a when-less group without rise_transition */
+library ("worst_case") {
+    cell ("x") {
+        pin ("Y") {
+            direction : "output";
+            timing () {
+                cell_rise ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.10, 0.20", "0.30, 0.40");
+                }
+                cell_fall ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.11, 0.21", "0.31, 0.41");
+                }
+                fall_transition ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.036, 0.020", "0.11, 0.23");
+                }
+                related_pin : "A";
+            }
+            timing () {
+                cell_rise ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.10, 0.20", "0.30, 0.40");
+                }
+                cell_fall ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.11, 0.21", "0.31, 0.41");
+                }
+                rise_transition ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.100, 0.083", "0.12, 0.25");
+                }
+                fall_transition ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.036, 0.020", "0.11, 0.23");
+                }
+                related_pin : "A";
+                when : "B";
+            }
+            timing () {
+                cell_rise ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.10, 0.20", "0.30, 0.40");
+                }
+                cell_fall ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.11, 0.21", "0.31, 0.41");
+                }
+                rise_transition ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.090, 0.083", "0.12, 0.25");
+                }
+                fall_transition ("del_1_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.036, 0.015", "0.11, 0.23");
+                }
+                related_pin : "A";
+                when : "!B";
+            }
+        }
+    }
+}
