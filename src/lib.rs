@@ -2,6 +2,7 @@ pub mod cache;
 pub mod cells;
 pub mod constraint;
 pub mod deck;
+pub mod disable;
 pub mod extract;
 pub mod flow;
 pub mod grid;

@@ -54,6 +54,9 @@ enum Command {
     /// Check that each when-less delay of a written Liberty file is that of
     /// its slowest side state, within the arcs bound of 5% or 2 ps
     WorstCheck { lib: PathBuf },
+    /// Compare each three_state_disable delay table of a written Liberty
+    /// file with the kit's of its corner: median and worst error in ps
+    DisableCheck { lib: PathBuf },
     /// Print the pending list and fail when an accuracy figure stands on it
     Pending {
         #[arg(default_value = "signoff/pending")]
@@ -179,6 +182,15 @@ fn run() -> Result<()> {
             for line in kit::expand_section(&kit.models(), &section)? {
                 println!("{line}");
             }
+        }
+        Command::DisableCheck { lib } => {
+            let (kit_lib, found) = jointdelaywatch::disable::check(&lib, &kit)?;
+            println!("| cell | pin | related | when | table | points | median (ps) | worst (ps) | worst at slew (ns), load (pF) |");
+            println!("|---|---|---|---|---|---|---|---|---|");
+            for table in &found {
+                println!("{}", table.row());
+            }
+            println!("disable-check: {} tables of {} against {}", found.len(), lib.display(), kit_lib.display());
         }
         Command::Pending { .. } | Command::WorstCheck { .. } => unreachable!(),
         Command::Header => {

@@ -22,12 +22,14 @@ const CAPACITANCE_STEPS: f64 = 400.0;
 const CHUNK: usize = 40;
 /// Output levels before and after an edge lie this close to their rails, as a share of the supply.
 pub const RAIL_SHARE: f64 = 0.1;
-/// A three-state output is released when it has moved this share of the swing.
-pub const DISABLE_SHARE: f64 = 0.1;
-/// Pull of a released output toward the other rail, in ohms.
-pub const PULL_OHMS: f64 = 100e3;
-/// The disable run's step is this much finer than an edge's.
+/// The disable deck holds a three-state output this share of the supply inside the rail that its driver holds.
+pub const HOLD_SHARE: f64 = 0.1;
+/// The driver is released when the held current has fallen to this share of its value before the edge.
+pub const RELEASE_SHARE: f64 = 0.1;
+/// The disable run's step is this much finer a share of the held current's fall than an edge's of its transition.
 const DISABLE_REFINE: f64 = 4.0;
+/// The hold level and the release share that a disable deck reports agree with ours within this share.
+const REPORT_TOLERANCE: f64 = 1e-4;
 /// Edges of the clock pulse and data change that set a flop's state before the measured edge, in s.
 const PREAMBLE_EDGE: f64 = 20e-12;
 
@@ -65,26 +67,46 @@ pub(crate) fn check_levels(start: f64, end: f64, vdd: f64, output_rise: bool) ->
     Ok(())
 }
 
-/// Checks one three-state disable point: the output starts within
-/// RAIL_SHARE of the rail it was driven to, and moves at least
-/// DISABLE_SHARE of the supply toward the other rail by the end of the run.
+/// Level at which a disabled output is held: HOLD_SHARE of the supply
+/// inside the rail that the driver held it at, low before an output rise.
+pub fn hold_level(output_rise: bool, vdd: f64) -> f64 {
+    if output_rise { HOLD_SHARE * vdd } else { vdd - HOLD_SHARE * vdd }
+}
+
+/// Checks one three-state disable point: delay, the share of the held
+/// current at the release, the held level, the held current before the
+/// edge and at the end of the run. The level is the hold level of the
+/// edge, the current flows the way the driver pushes, toward its rail, and
+/// it falls to RELEASE_SHARE of its value within the run. The delay may be
+/// negative, because at a slow TE_B edge the driver can let go before TE_B
+/// reaches its threshold.
 pub fn check_disable(values: &[f64], vdd: f64, output_rise: bool) -> Result<(), String> {
-    let [delay, mark, start, end] = values else {
-        return Err(format!("{} values where 4 were expected", values.len()));
+    let [delay, share, level, held, end] = values else {
+        return Err(format!("{} values where 5 were expected", values.len()));
     };
     if !values.iter().all(|v| v.is_finite()) {
-        return Err(format!("a value is not finite: delay {delay}, levels {start} and {end}"));
+        return Err(format!("a value is not finite: delay {delay}, share {share}, level {level}, held current {held} and {end}"));
     }
-    let driven = if output_rise { 0.0 } else { vdd };
-    if (start - driven).abs() > RAIL_SHARE * vdd {
-        return Err(format!("output expected driven at {driven} V before the disable edge, but it starts at {start:.4} V"));
+    let hold = hold_level(output_rise, vdd);
+    if (level - hold).abs() > REPORT_TOLERANCE * hold {
+        return Err(format!("output expected held at {hold:.4} V before the disable edge, but it sits at {level:.4} V"));
     }
-    let moved = if output_rise { end - start } else { start - end };
-    if moved < DISABLE_SHARE * vdd * (1.0 - 1e-9) || (mark - DISABLE_SHARE * vdd).abs() > 1e-9 * vdd {
+    // a source's current runs from its positive node through it, so a driver low draws it negative
+    let pushed = if output_rise { -held } else { *held };
+    if pushed <= 0.0 {
         return Err(format!(
-            "released output expected to move {} V toward the other rail, but it went from {start:.4} V to {end:.4} V",
-            DISABLE_SHARE * vdd
+            "held current {held:e} A flows against a driver that holds the output {}",
+            if output_rise { "low" } else { "high" }
         ));
+    }
+    if end.abs() >= RELEASE_SHARE * held.abs() {
+        return Err(format!(
+            "held current never falls to {}% of its {held:e} A before the edge, and ends the run at {end:e} A",
+            100.0 * RELEASE_SHARE
+        ));
+    }
+    if (share - RELEASE_SHARE).abs() > REPORT_TOLERANCE * RELEASE_SHARE {
+        return Err(format!("release taken at {share} of the held current, not at {RELEASE_SHARE}"));
     }
     Ok(())
 }
@@ -179,12 +201,6 @@ struct Tie {
     node: String,
     level: String,
     pwl: Option<String>,
-}
-
-#[derive(Serialize)]
-struct Pull {
-    ohms: String,
-    level: String,
 }
 
 #[derive(Serialize)]
@@ -301,7 +317,7 @@ impl Setup {
                 name: format!("{}_{}_{}_s{}_c{}", cell.def.name, arc.related, arc.pin, state, chunk_index),
                 deck: self.decks.render("arc.sp", chunk.context)?,
                 points: out_rise.len(),
-                values: 4,
+                values: if disable { 5 } else { 4 },
                 inputs: self.inputs(cell),
                 check: Some(Shared::new(move |i, values| {
                     if disable { check_disable(values, vdd, out_rise[i]) } else { check_arc(values, vdd, out_rise[i]) }
@@ -312,7 +328,7 @@ impl Setup {
     }
 
     /// Deck fields of one arc's input edges, CHUNK points a deck: the cell
-    /// in its fixture, the flop's preamble or the three-state pull, and one
+    /// in its fixture, the flop's preamble or the three-state hold, and one
     /// vector a quantity with one entry a point. arc.sp and energy.sp both
     /// take them.
     pub(crate) fn edge_chunks(&self, cell: &CellNet, arc: &Arc, state: usize, points: &[ArcPoint]) -> Result<Vec<EdgeChunk>> {
@@ -338,10 +354,8 @@ impl Setup {
         };
         // the output rises on the state's one edge, or on either edge by its sense
         let state_rise = side.input_edge.map(|input| input == side.positive);
-        let pull = match (arc.timing, state_rise) {
-            (TimingType::ThreeStateDisable, Some(rise)) => {
-                Some(Pull { ohms: number(PULL_OHMS), level: number(if rise { vdd } else { 0.0 }) })
-            }
+        let hold = match (arc.timing, state_rise) {
+            (TimingType::ThreeStateDisable, Some(rise)) => Some(number(hold_level(rise, vdd))),
             _ => None,
         };
         let floating = match (arc.timing, state_rise) {
@@ -369,8 +383,6 @@ impl Setup {
             push("vout", out_rise.iter().map(|r| vdd * if *r { th.output_rise } else { th.output_fall }).collect());
             push("vlo", out_rise.iter().map(|r| vdd * if *r { th.slew_lower_rise } else { th.slew_lower_fall }).collect());
             push("vhi", out_rise.iter().map(|r| vdd * if *r { th.slew_upper_rise } else { th.slew_upper_fall }).collect());
-            push("share", chunk.iter().map(|_| DISABLE_SHARE * vdd).collect());
-            push("edge", times.iter().map(|t| (t.last().unwrap() - t[0]) * 1e-9).collect());
             // energy the supply puts on the load: a rising output that the cell drives
             push(
                 "cv",
@@ -389,7 +401,7 @@ impl Setup {
                 first_pwl => first_pwl(&times[0], chunk[0].input_rise, vdd, &wave.levels, &clock_pulse, lead),
                 preamble => clock_pulse,
                 lead => number(lead),
-                pull => pull,
+                hold => hold,
                 floating => floating,
                 disable => disable,
                 ties => data_ties,
@@ -398,6 +410,7 @@ impl Setup {
                 vectors => vectors,
                 indices => (0..chunk.len()).map(|i| i.to_string()).collect::<Vec<_>>().join(" "),
                 step_divisor => self.step_divisor,
+                release => RELEASE_SHARE,
                 disable_refine => DISABLE_REFINE,
                 settle => SETTLE,
                 slew_scale => 1.0 / th.slew_derate,
@@ -481,22 +494,82 @@ mod tests {
 
     const RISE: [f64; 4] = [2.0e-11, 3.0e-11, 0.0, 1.8];
 
+    // delay, release share, hold level, held current, current at the end
+    const HIGH: [f64; 5] = [2.2e-11, 0.1, 1.62, 3.8e-5, -4.0e-11];
+    const LOW: [f64; 5] = [8.9e-11, 0.1, 0.18, -1.2e-4, 2.0e-11];
+
+    fn with(point: [f64; 5], k: usize, value: f64) -> [f64; 5] {
+        let mut out = point;
+        out[k] = value;
+        out
+    }
+
     #[test]
-    fn released_output_just_past_its_limits_fails() {
-        // falling from 1.8 V: driven within 0.18 V of the rail, and moved at least 0.18 V
-        assert!(check_disable(&[2.0e-10, 0.18, 1.6201, 1.4401], 1.8, false).is_ok());
-        assert!(check_disable(&[2.0e-10, 0.18, 1.6199, 1.2], 1.8, false).unwrap_err().contains("driven at 1.8 V"));
-        assert!(check_disable(&[2.0e-10, 0.18, 1.8, 1.6201], 1.8, false).unwrap_err().contains("move 0.18"));
-        assert!(check_disable(&[2.0e-10, 0.18, 1.8, 1.6199], 1.8, false).is_ok());
-        // rising from 0 V, with a negative delay as at a slow input edge
-        assert!(check_disable(&[-3.0e-11, 0.18, 0.1799, 0.3601], 1.8, true).is_ok());
-        assert!(check_disable(&[-3.0e-11, 0.18, 0.1801, 0.5], 1.8, true).unwrap_err().contains("driven at 0 V"));
-        assert!(check_disable(&[-3.0e-11, 0.18, 0.0, 0.1799], 1.8, true).is_err());
-        // the wrong direction, the wrong mark, values missing or not finite
-        assert!(check_disable(&[2.0e-10, 0.18, 1.8, 1.6], 1.8, true).is_err());
-        assert!(check_disable(&[2.0e-10, 0.36, 1.8, 1.0], 1.8, false).is_err());
-        assert!(check_disable(&[f64::NAN, 0.18, 1.8, 1.0], 1.8, false).is_err());
-        assert!(check_disable(&[2.0e-10, 0.18, 1.8], 1.8, false).unwrap_err().contains("3 values where 4"));
+    fn disable_points_on_their_edges_hold() {
+        assert!(check_disable(&HIGH, 1.8, false).is_ok());
+        assert!(check_disable(&LOW, 1.8, true).is_ok());
+        // at a slow TE_B edge the driver can let go before TE_B's threshold
+        assert!(check_disable(&with(HIGH, 0, -4.6e-11), 1.8, false).is_ok());
+    }
+
+    #[test]
+    fn hold_level_just_past_its_limit_fails() {
+        // 1e-4 of 1.62 V and of 0.18 V
+        assert!(check_disable(&with(HIGH, 2, 1.62 + 1.6e-4), 1.8, false).is_ok());
+        assert!(check_disable(&with(HIGH, 2, 1.62 - 1.6e-4), 1.8, false).is_ok());
+        let e = check_disable(&with(HIGH, 2, 1.62 + 1.7e-4), 1.8, false).unwrap_err();
+        assert!(e.contains("held at 1.6200 V"), "{e}");
+        assert!(check_disable(&with(HIGH, 2, 1.62 - 1.7e-4), 1.8, false).is_err());
+        assert!(check_disable(&with(LOW, 2, 0.18 + 1.7e-5), 1.8, true).is_ok());
+        assert!(check_disable(&with(LOW, 2, 0.18 - 1.9e-5), 1.8, true).unwrap_err().contains("held at 0.1800 V"));
+        // the other rail's hold level
+        assert!(check_disable(&with(HIGH, 2, 0.18), 1.8, false).is_err());
+        assert!(check_disable(&with(LOW, 2, 1.62), 1.8, true).is_err());
+    }
+
+    #[test]
+    fn release_share_just_past_its_limit_fails() {
+        assert!(check_disable(&with(HIGH, 1, 0.100009), 1.8, false).is_ok());
+        assert!(check_disable(&with(HIGH, 1, 0.099991), 1.8, false).is_ok());
+        let e = check_disable(&with(HIGH, 1, 0.100011), 1.8, false).unwrap_err();
+        assert!(e.contains("release taken at 0.100011"), "{e}");
+        assert!(check_disable(&with(LOW, 1, 0.099989), 1.8, true).is_err());
+        assert!(check_disable(&with(LOW, 1, 0.9), 1.8, true).is_err());
+    }
+
+    #[test]
+    fn held_current_that_never_falls_to_its_release_share_fails() {
+        assert!(check_disable(&with(HIGH, 4, 3.79e-6), 1.8, false).is_ok());
+        let e = check_disable(&with(HIGH, 4, 3.81e-6), 1.8, false).unwrap_err();
+        assert!(e.contains("never falls to 10%"), "{e}");
+        assert!(check_disable(&with(HIGH, 4, -3.81e-6), 1.8, false).is_err());
+        assert!(check_disable(&with(LOW, 4, -1.19e-5), 1.8, true).is_ok());
+        assert!(check_disable(&with(LOW, 4, -1.21e-5), 1.8, true).unwrap_err().contains("never falls"));
+        assert!(check_disable(&with(LOW, 4, -1.2e-4), 1.8, true).is_err());
+    }
+
+    #[test]
+    fn held_current_against_the_driver_fails() {
+        let e = check_disable(&with(HIGH, 3, -3.8e-5), 1.8, false).unwrap_err();
+        assert!(e.contains("holds the output high"), "{e}");
+        let e = check_disable(&with(LOW, 3, 1.2e-4), 1.8, true).unwrap_err();
+        assert!(e.contains("holds the output low"), "{e}");
+        assert!(check_disable(&with(HIGH, 3, 0.0), 1.8, false).is_err());
+        // swapped senses: each point read as the other edge
+        assert!(check_disable(&HIGH, 1.8, true).is_err());
+        assert!(check_disable(&LOW, 1.8, false).is_err());
+    }
+
+    #[test]
+    fn disable_values_that_are_not_finite_or_missing_fail() {
+        for k in 0..5 {
+            let e = check_disable(&with(HIGH, k, f64::NAN), 1.8, false).unwrap_err();
+            assert!(e.contains("not finite"), "{e}");
+            assert!(check_disable(&with(LOW, k, f64::INFINITY), 1.8, true).is_err());
+        }
+        assert!(check_disable(&HIGH[..4], 1.8, false).unwrap_err().contains("4 values where 5"));
+        assert!(check_disable(&[], 1.8, false).is_err());
+        assert!(check_disable(&[HIGH.as_slice(), &[0.0]].concat(), 1.8, false).is_err());
     }
 
     #[test]

@@ -328,8 +328,8 @@ impl Setup {
 
     /// Sessions that measure the internal energy of one arc in one side
     /// state at each point, with the input, ties, preamble and load of
-    /// `arc_sessions`. A released three-state output moves through the
-    /// pull, not the supply, so disable arcs have no energy.
+    /// `arc_sessions`. A disable arc gives its output no edge to time the
+    /// run by, so it has no energy table.
     pub fn energy_sessions(&self, cell: &CellNet, arc: &Arc, state: usize, points: &[EnergyPoint]) -> Result<Vec<Session>> {
         if arc.timing == TimingType::ThreeStateDisable {
             bail!("energy of {} to {} of {}: a disable arc draws no energy of its own", arc.related, arc.pin, cell.def.name);

@@ -9,9 +9,9 @@ X1 {{ ports }} {{ cell }}
 {% for tie in ties %}V{{ tie.pin }} {{ tie.node }} 0 {% if tie.pwl %}pwl({{ tie.pwl }}){% else %}{{ tie.level }}{% endif %}
 {% endfor %}Vin in 0 pwl({{ first_pwl }})
 Cload out 0 1f
-{% if pull %}* the released output is pulled toward the other rail
-Rpull out pull {{ pull.ohms }}
-Vpull pull 0 {{ pull.level }}
+{% if hold %}* The output is held just inside its driven rail, so that its load takes
+* no current and the held source carries the driver's own current.
+Vhold out 0 {{ hold }}
 {% endif %}{% if floating %}* the output floats before the enable edge, so its level is set at the operating point
 .ic v(out)={{ floating }}
 {% endif %}
@@ -43,24 +43,30 @@ foreach i {{ indices }}
 {% elif disable %}
   * coarse run for the window and the step
   tran $&a_cstep $&a_cstop 0 $&a_cstep
-  meas tran c_in when v(in)=$&a_vin $in_edge=1 td={{ lead }}
-  meas tran c_start find v(out) at={{ lead }}
-  let c_mark = c_start - a_share
-  if a_up > 0
-    let c_mark = c_start + a_share
-  end
-  meas tran c_out when v(out)=$&c_mark $out_edge=1 td={{ lead }}
-  let f_span = abs(c_out - c_in)
-  if f_span < a_edge
-    let f_span = a_edge
-  end
-  * the released output moves slowly, so the driver's turn-off is caught
-  * with a finer step than an edge needs
-  let f_step = f_span / ({{ step_divisor }} * {{ disable_refine }})
-  let f_stop = c_out + {{ settle }} * f_span
+  meas tran c_held find i(vhold) at={{ lead }}
+  let c_current = i(vhold)
+  let c_end = c_current[length(c_current) - 1]
+  let c_low = {{ release }} * c_held
+  * a driver that never lets go is left to the point's check
+  if abs(c_end) < abs(c_low)
+    let c_high = (1 - {{ release }}) * c_held
+    meas tran c_out when i(vhold)=$&c_low cross=last td={{ lead }}
+    meas tran c_top when i(vhold)=$&c_high cross=last td={{ lead }}
+    * The held current dies away in tens of ps at a fast TE_B edge, often
+    * well after TE_B's 50% point, so the step is a share of its fall from
+    * 90% to 10%. The share is a quarter of an edge's, because a tenth lies
+    * in the current's tail, where an edge's share let ebufn_2 go 0.9 ps late
+    * at the slowest TE_B edge.
+    let f_fall = abs(c_out - c_top)
+    let f_step = f_fall / ({{ step_divisor }} * {{ disable_refine }})
+    let f_stop = c_out + {{ settle }} * f_fall
+    if f_stop < a_end
+      let f_stop = a_end
+    end
 
-  * the driver turns off and the pull moves the output
-  tran $&f_step $&f_stop 0 $&f_step
+    * the driver lets go of the held output
+    tran $&f_step $&f_stop 0 $&f_step
+  end
 {% else %}
   * coarse run for the window and the step
   tran $&a_cstep $&a_cstop 0 $&a_cstep
@@ -80,25 +86,31 @@ foreach i {{ indices }}
   meas tran f_in when v(in)=$&a_vin $in_edge=1 td={{ lead }}
   meas tran r_start find v(out) at={{ lead }}
 {% if disable %}
-  * the time at which the output has moved a tenth of the swing
-  let f_mark = r_start - a_share
-  if a_up > 0
-    let f_mark = r_start + a_share
+  * the held current before the edge, and the last time it falls to its release share
+  meas tran r_held find i(vhold) at={{ lead }}
+  let p_current = i(vhold)
+  let r_end = p_current[length(p_current) - 1]
+  let f_mark = {{ release }} * r_held
+  let r_delay = 0
+  let r_share = 0
+  if abs(r_end) < abs(f_mark)
+    meas tran f_out when i(vhold)=$&f_mark cross=last td={{ lead }}
+    meas tran f_current find i(vhold) when i(vhold)=$&f_mark cross=last td={{ lead }}
+    let r_delay = f_out - f_in
+    let r_share = f_current / r_held
   end
-  meas tran f_out when v(out)=$&f_mark $out_edge=1 td={{ lead }}
-  let r_delay = f_out - f_in
-  let r_slew = a_share
+  echo "RESULT $i $&r_delay $&r_share $&r_start $&r_held $&r_end"
 {% else %}
   meas tran f_out when v(out)=$&a_vout $out_edge=1 td={{ lead }}
   meas tran f_lo when v(out)=$&a_vlo $out_edge=1 td={{ lead }}
   meas tran f_hi when v(out)=$&a_vhi $out_edge=1 td={{ lead }}
   let r_delay = f_out - f_in
   let r_slew = abs(f_hi - f_lo) * {{ slew_scale }}
-{% endif %}
 
   * output levels before the edge and at the end of the run
   let r_end = v(out)[length(v(out)) - 1]
   echo "RESULT $i $&r_delay $&r_slew $&r_start $&r_end"
+{% endif %}
 end
 quit
 .endc

@@ -9,9 +9,7 @@ X1 {{ ports }} {{ cell }}
 {% for tie in ties %}V{{ tie.pin }} {{ tie.node }} 0 {% if tie.pwl %}pwl({{ tie.pwl }}){% else %}{{ tie.level }}{% endif %}
 {% endfor %}Vin in 0 pwl({{ first_pwl }})
 Cload out 0 1f
-{% if pull %}Rpull out pull {{ pull.ohms }}
-Vpull pull 0 {{ pull.level }}
-{% endif %}{% if floating %}.ic v(out)={{ floating }}
+{% if floating %}.ic v(out)={{ floating }}
 {% endif %}
 .control
 set num_threads=1

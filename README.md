@@ -53,6 +53,7 @@ minijinja 2 is used because version 3 makes serde optional and the decks are ren
 | `jointdelaywatch header` | prints what is read from the kit's Liberty header |
 | `jointdelaywatch step-check CORNER --cells A,B` | compares the step control with a reference run at reltol 1e-6 and a 1 ps step, and fails when a cell's worst error is past 1% |
 | `jointdelaywatch worst-check LIB` | fails when a when-less delay is below its slowest side state |
+| `jointdelaywatch disable-check LIB` | prints the median and worst error of each three_state_disable delay table against the kit's table of the same corner, and fails when it finds no such table or cannot read one |
 | `jointdelaywatch pending [FILE]` | prints the pending list and fails when an accuracy figure stands on it |
 
 Each `liberty` run writes `build/runs/summary.txt`: the points simulated, the index points that refinement added, the midpoints that interpolation still misses by more than 2% or 0.8 ps when the refinement depth is reached (also printed), and the edge and load at which each pin capacitance was taken (see the Pin capacitance note in `doc/`).
