@@ -23,7 +23,18 @@ A non_unate arc is written as one when-less group, which holds the slowest state
 
 **Enable.** Z floats while TE_B is high. Its level at the operating point is set with `.ic` to the rail opposite the one that A drives, and TE_B then falls. A keeper resistor was tried first, but it draws a static current from the enabled driver, which the energy deck then counts.
 
-**Disable.** Z is driven to A's level against a 100 kohm pull to the other rail, and TE_B rises. The delay runs from TE_B's 50% point to the time at which Z has moved 10% of the supply from where it started. The driven level stays within 10% of its rail against the pull, which the check of every point enforces. With it, the disable time of ebufn_2 is mostly the pull's own RC (0.68 ns at 52.7 fF with A high, in `tests/three_state.rs`). The transitions of a disable group are written as a scalar zero, because a released output has no edge of its own and OpenSTA wants the group. The run's step is a quarter of the combinational step, because with the combinational step the switch buffer of the checks below opened 1.4% early.
+**Disable.** Z is held by a voltage source 0.18 V (10% of the supply) inside the rail that A drives it to, and TE_B rises. The delay runs from TE_B's 50% point to the last time at which the source's current has fallen to 10% of its value before the edge. Held still, Z takes no current into any capacitance, so the source carries the driver's own current, and the time depends neither on the load nor on anything else we attach to Z. It needs only the cell's terminals. The tables keep the kit's index, although the load in it changes nothing (88.635 ps with A low and 21.734 ps with A high at 0.122 ns, at both 3.3 fF and 128 fF, in `tests/three_state.rs`). At a slow TE_B edge the driver can let go before TE_B reaches its 50% point, so a delay may be negative, as some of the kit's are. The check of every point requires the held level, a held current that flows the way the driver pushes, and a current that falls to 10% within the run. The transitions of a disable group are written as a scalar zero, because a released output has no edge of its own and OpenSTA wants the group.
+
+We first timed disable until Z had moved 10% of the supply under a 100 kohm pull. That time was mostly the pull's RC, grew with the load, and lay far from the kit's tables, which are nearly flat in load. Timing the pull without load, or the current at the Z terminal, was tried too, and each lay further from the kit's tables than the held current does. `jointdelaywatch disable-check` compares each disable table with the kit's at the kit's points, and gives the median size of the errors and the largest error with its sign:
+
+| definition | library | cell_rise median / worst | cell_fall median / worst |
+|---|---|---|---|
+| Z moves 10% under a 100 kohm pull | the committed sample of commit 1d6b7e8 | 217.1 / +1494.2 ps | 168.2 / +1523.1 ps |
+| the held current falls to 10% | ebufn_2 alone, `jointdelaywatch liberty tt_025C_1v80 --cells sky130_fd_sc_hd__ebufn_2` at commit ae0974c | 5.1 / −33.4 ps | 14.3 / +57.3 ps |
+
+Both worst errors of the held current lie at the slowest TE_B edge, where our cell_rise stays near 126 ps while the kit's reaches 157 to 159 ps, and our cell_fall is −46.4 ps against the kit's −103.7 ps.
+
+The coarse run finds the held current's fall from 90% to 10%, and the measuring run's step is an eightieth of it, a quarter of an edge's share. With an edge's share, the step check of `tests/three_state.rs` found ebufn_2 with A high at the slowest TE_B edge letting go 0.87 ps (1.9%) later than the reference with its fixed 1 ps step (−45.604 ps against −46.477 ps).
 
 signoff does not simulate three_state_disable, so it is checked against hand calculations on a fixture (see Checks below).
 
@@ -101,10 +112,11 @@ signoff compares constraints, capacitance, leakage and energy only roughly and d
 |---|---|---|
 | setup (`tests/constraint.rs`) | a hand deck runs the flop at the reported setup and 0.5 ps earlier, writes the waveforms with `wrdata`, and Rust reads CLK to Q from them | 1.0997 and 1.1014 times settled, at 183.48 ps (D rising, CLK 0.01 ns, D 0.5 ns) |
 | bisection (`tests/constraint.rs`) | a range whose passing end cannot pass, and one whose failing end passes | both fail, naming the entry |
-| disable (`tests/three_state.rs`) | the product's deck on a switch buffer of ideal parts (`tests/cases/three_state/switch_buffer.spice`), against τ·ln of the moved share | 551.3 and 550.5 ps against 553.7 ps |
-| enable (`tests/three_state.rs`) | the same buffer, against ln 2 and ln 4 of the driver's RC | 36.01 ps against 36.04 ps, slew 72.00 ps against 72.09 ps |
+| enable (`tests/three_state.rs`) | the product's deck on a switch buffer of ideal parts (`tests/cases/three_state/switch_buffer.spice`), against ln 2 and ln 4 of the driver's RC | 36.01 ps against 36.04 ps, slew 72.00 ps against 72.09 ps |
 | three-state capacitance (`tests/three_state.rs`) | the buffer's own 2 fF on Z | within 1% |
-| disable of ebufn_2 (`tests/three_state.rs`) | the product's deck again with the pull halved and doubled | 341, 682 and 1363 ps, each doubling adding about twice the step before |
+| disable (`tests/three_state.rs`) | the product's deck on a buffer of ideal parts whose pull-up and pull-down each follow TE_B's complement through their own RC, 20 ps and 70 ps (`tests/cases/three_state/release_buffer.spice`), against τ·ln(10·sinh(x)/x) past TE_B's 50% point, with x the TE_B ramp over 2τ | 60.322 ps against 60.331 ps with A high, 165.768 ps against 165.788 ps with A low, at 0.0531 ns |
+| held current that never falls (`tests/three_state.rs`) | a copy of that buffer whose pull-down ignores its control | fails, naming the point |
+| disable of ebufn_2 (`tests/three_state.rs`) | the product's deck again at reltol 1e-6 with a fixed 1 ps step, at the fastest and slowest TE_B edge of the index | within 0.03 ps, the most at 1.5 ns with A high (−46.449 ps against −46.477 ps) |
 | leakage (`tests/power.rs`) | nand2_1 `A&!B` against a plain `.op` run | 1.57111e-4 nW against 1.57199e-4 nW |
 | energy (`tests/power.rs`) | nand2_1 A, output rising, against the supply current integrated by hand from `wrdata`, less the load's C·V² | 7.4802e-3 pJ against 7.5050e-3 pJ |
 
