@@ -27,6 +27,7 @@ test:
 signoff: liberty
 	signoff run signoff/ci.toml
 	$(BIN) worst-check build/lib/sky130_fd_sc_hd__$(CORNER).lib
+	$(BIN) disable-check build/lib/sky130_fd_sc_hd__$(CORNER).lib
 
 # Yosys maps an adder and an accumulator with its register onto every library built
 map: liberty

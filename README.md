@@ -14,7 +14,7 @@ The tests (unit and ngspice tests, the CI sample, sign-off and the pending list)
 
     make check
 
-`make check` is what `.ci/run` calls. It runs the Rust tests, builds the library, runs `signoff run signoff/ci.toml` (with the planted worst-delay and fa_2 carry faults) and `worst-check`, maps a 4-bit adder and a 4-bit accumulator with its register onto every library built with Yosys and ABC (`make map`), and prints the pending list, failing if an accuracy figure stands on it. Both commands take `JOBS=N` for the number of ngspice workers (default: all cores).
+`make check` is what `.ci/run` calls. It runs the Rust tests, builds the library, runs `signoff run signoff/ci.toml` (with the planted worst-delay and fa_2 carry faults), `worst-check` and `disable-check`, maps a 4-bit adder and a 4-bit accumulator with its register onto every library built with Yosys and ABC (`make map`), and prints the pending list, failing if an accuracy figure stands on it. Both commands take `JOBS=N` for the number of ngspice workers (default: all cores).
 
 ## Tools
 
@@ -32,7 +32,7 @@ The kit is read in place from `$PDK_ROOT/sky130A` (default `/opt/pdk`).
 
 | crate | does |
 |---|---|
-| liberty-parser (MIT) | reads the kit's whole `sky130_fd_sc_hd__tt_025C_1v80.lib` for the header and index grids (0.58 s for `jointdelaywatch header`, the median of three runs at commit 07fc4e4), and our own Liberty in `worst-check` |
+| liberty-parser (MIT) | reads the kit's whole `sky130_fd_sc_hd__tt_025C_1v80.lib` for the header and index grids (0.58 s for `jointdelaywatch header`, the median of three runs at commit 07fc4e4), and our own Liberty in `worst-check` and `disable-check` |
 | minijinja 2 | renders the deck templates in `templates/` |
 | clap | the command line |
 | serde, toml | settings and cell descriptions |
@@ -52,7 +52,7 @@ minijinja 2 is used because version 3 makes serde optional and the decks are ren
 | `jointdelaywatch section SECTION` | prints a section of `sky130.lib.spice` as whole-path includes |
 | `jointdelaywatch header` | prints what is read from the kit's Liberty header |
 | `jointdelaywatch step-check CORNER --cells A,B` | compares the step control with a reference run at reltol 1e-6 and a 1 ps step, and fails when a cell's worst error is past 1% |
-| `jointdelaywatch worst-check LIB` | fails when a when-less delay is below its slowest side state |
+| `jointdelaywatch worst-check LIB` | fails when a when-less delay or transition is below the largest of its side states |
 | `jointdelaywatch disable-check LIB` | prints the median and worst error of each three_state_disable delay table against the kit's table of the same corner, and fails when it finds no such table or cannot read one |
 | `jointdelaywatch pending [FILE]` | prints the pending list and fails when an accuracy figure stands on it |
 

@@ -17,7 +17,7 @@ The arcs of a cell come from its description in `cells/`. A combinational arc ha
 | ebufn_2 TE_B to Z | three_state_disable, positive_unate | `A`, `!A` | rise | driven |
 | dfxtp_4 CLK to Q | rising_edge, non_unate | `D`, `!D` | rise | at the other level, stored first |
 
-A non_unate arc is written as one when-less group, which holds the slowest state at each point, and one group for each side state with its `when` and its own sense. OpenSTA times both senses of fa_2 SUM from each input, and only the positive sense of COUT (`tests/sta_senses.rs` with `tcl/senses.tcl`).
+A non_unate arc is written as one when-less group and one group for each side state with its `when` and its own sense. Each table of the when-less group holds its own largest value over the side states at each point, so a transition may come from another state than the delay beside it. A tool that reads only the when-less group then never sees an output edge slower than the cell gives. When the transitions were taken from the state with the largest delay, `jointdelaywatch worst-check` found 13 when-less transition tables of fa_2 and mux2i_1 below a side state in the sample of commit 8713585, and mux2i_1 S to Y fall_transition at 1.5 ns and 30.2 fF rose from 240.7 ps to 420.6 ps with the change (`make liberty` at commit 85e9df0). OpenSTA times both senses of fa_2 SUM from each input, and only the positive sense of COUT (`tests/sta_senses.rs` with `tcl/senses.tcl`).
 
 **CLK to Q.** Before the measured clock edge, a clock pulse stores the opposite of D, and D then moves to its level in the low phase. The pulse is a quarter of the corner's coarse window long (2.5 ns at tt_025C_1v80), and so is the low phase. Every measure starts after the preamble (`td` in the deck). The rising and falling tables come from the `D` and `!D` states.
 
@@ -79,16 +79,17 @@ Its reference check puts our constraints 11.6% from the kit's at the median and 
 
 ## Pin capacitance
 
-Input pins with a combinational arc are measured as the Pin capacitance note describes. The others have no output edge to follow: a clock pin, a flop's data pin and an enable pin are driven with every other input low (a flop's clock low, so that its master follows D), and the output of their first arc is loaded but not checked. A three-state output gets `capacitance`, `rise_capacitance` and `fall_capacitance` measured with its driver off (TE_B high, A low), driven alone with no load.
+Input pins with a combinational arc are measured as the Pin capacitance note describes. The others have no output edge to follow: a clock pin, a flop's data pin and an enable pin are driven with every other input low (a flop's clock low, so that its master follows D), and the output of their first arc is loaded but not checked. A three-state output is measured with its driver off, driven alone with no load, in every state of the other inputs that turns the driver off (TE_B high with A low and with A high). Each of `rise_capacitance`, `fall_capacitance` and `capacitance` takes the larger of the two states, because a bus sees whichever state the cell is in. A connects or cuts off the inner node of the output stack, so small-signal AC at Z gives 6.39 fF at 0 V and 2.28 fF at 1.8 V with A low, and 2.24 fF and 8.00 fF with A high. After a fast edge those inner nodes go on charging through on channels, so Z is driven on a 20 ns edge, which gives the settled charge. At the 0.12 ns middle of the index it read 4.77 fF rising and 4.51 fF falling with A high, 7% and 12% below the AC figure averaged over the swing.
 
 | cell | pin | rise (fF) | fall (fF) | kit rise (fF) | kit fall (fF) | signoff, charge over swing (fF) |
 |---|---|---|---|---|---|---|
 | dfxtp_4 | CLK | 1.934 | 1.697 | 1.848 | 1.701 | 2.034 to 2.037 |
 | dfxtp_4 | D | 1.644 | 1.482 | 1.597 | 1.509 | 1.692 to 1.693 |
 | ebufn_2 | TE_B | 4.165 | 3.936 | 4.410 | 3.755 | 4.181 to 4.233 |
-| ebufn_2 | Z, driver off | 4.215 | 4.449 | 2.754 (`capacitance` only) | | not compared |
+| ebufn_2 | Z, driver off, A low | 4.441 | 4.686 | 2.754 (`capacitance` only) | | not compared |
+| ebufn_2 | Z, driver off, A high | 5.245 | 4.964 | | | not compared |
 
-Our Z is 1.6 times the kit's. The kit gives no rise and fall values for it, and we have not found how its figure was taken.
+The Z rows come from `tests/capacitance.rs` at commit 85e9df0, and the library writes 5.245 fF rising, 4.964 fF falling and 5.105 fF for `capacitance`, all from A high. Our `capacitance` is 1.85 times the kit's. The kit gives no rise and fall values for it, and its figure is close to the AC value with the inner node cut off, so it may have been taken that way.
 
 ## Leakage
 
@@ -114,6 +115,9 @@ signoff compares constraints, capacitance, leakage and energy only roughly and d
 | bisection (`tests/constraint.rs`) | a range whose passing end cannot pass, and one whose failing end passes | both fail, naming the entry |
 | enable (`tests/three_state.rs`) | the product's deck on a switch buffer of ideal parts (`tests/cases/three_state/switch_buffer.spice`), against ln 2 and ln 4 of the driver's RC | 36.01 ps against 36.04 ps, slew 72.00 ps against 72.09 ps |
 | three-state capacitance (`tests/three_state.rs`) | the buffer's own 2 fF on Z | within 1% |
+| driver-off Z of ebufn_2 (`tests/capacitance.rs`) | small-signal AC at 1 MHz with Z biased at 37 points across the swing, averaged over the swing, for each level of A | A low: 4.441 and 4.686 fF against 4.528 fF; A high: 5.245 and 4.964 fF against 5.119 fF; bound 5% |
+| driver-off Z edges (`tests/capacitance.rs`) | a hand deck drives Z up and down on the same waveform with A high, writes the current with `wrdata`, and Rust integrates it over each edge | 5.245 and 4.964 fF against 5.245 and 4.964 fF; bound 1%, and the edges lie 5.5% apart |
+| when-less transitions (`tests/worst_check.rs`, and `worst-check` on every library built) | hand-written Liberty with a transition 5.01 ps below a 100 ps state and 2.01 ps below a 20 ps state, with the slower state first and second | each found, and 4.99 ps and 1.99 ps pass |
 | disable (`tests/three_state.rs`) | the product's deck on a buffer of ideal parts whose pull-up and pull-down each follow TE_B's complement through their own RC, 20 ps and 70 ps (`tests/cases/three_state/release_buffer.spice`), against τ·ln(10·sinh(x)/x) past TE_B's 50% point, with x the TE_B ramp over 2τ | 60.322 ps against 60.331 ps with A high, 165.768 ps against 165.788 ps with A low, at 0.0531 ns |
 | held current that never falls (`tests/three_state.rs`) | a copy of that buffer whose pull-down ignores its control | fails, naming the point |
 | disable of ebufn_2 (`tests/three_state.rs`) | the product's deck again at reltol 1e-6 with a fixed 1 ps step, at the fastest and slowest TE_B edge of the index | within 0.03 ps, the most at 1.5 ns with A high (−46.449 ps against −46.477 ps) |
