@@ -702,14 +702,16 @@ fn energy_tables(runner: &Runner, setup: &Setup, nets: &[CellNet], work: &[ArcWo
     // share one group.
     let per_state = |w: usize| work[w].arc.timing == TimingType::Combinational && work[w].arc.states.len() > 1;
 
-    // sums and counts of each output edge at each point
+    // sums and counts of each output edge at each point, with an event
+    // that flips several outputs split between their groups
     let mut sums: HashMap<(usize, Option<usize>, bool, u64, u64), (f64, usize)> = HashMap::new();
     for ((w, state, points), values) in owners.iter().zip(rows) {
         let side = &work[*w].arc.states[*state];
         let group = per_state(*w).then_some(*state);
+        let share = crate::power::event_share(&nets[work[*w].cell].def, &work[*w].arc, *state)?;
         for (p, v) in points.iter().zip(values) {
             let entry = sums.entry((*w, group, p.input_rise == side.positive, p.slew.to_bits(), p.load.to_bits())).or_insert((0.0, 0));
-            entry.0 += v[0];
+            entry.0 += v[0] * share;
             entry.1 += 1;
         }
     }

@@ -223,6 +223,74 @@ pub fn check_energy(values: &[f64], vdd: f64, output_rise: bool) -> Result<(), S
     Ok(())
 }
 
+// Shared events
+
+/// The outputs that the input edge of an arc flips in one side state, in
+/// the cell's output order. A combinational edge flips each output whose
+/// function differs at the two levels of the input, and a clock edge flips
+/// every output that shows the flop state. An output that floats on either
+/// side of the edge is not flipped by it. The arc's own output is always
+/// among them.
+pub fn flipped_outputs(cell: &CellDef, arc: &Arc, state: usize) -> Result<Vec<String>> {
+    let side = arc.states.get(state).ok_or_else(|| anyhow!("{} to {} of {} has no side state {state}", arc.related, arc.pin, cell.name))?;
+    let flop = cell.ff.as_ref();
+    let level = |name: &str, input: bool| -> Result<bool> {
+        if name == arc.related {
+            return Ok(input);
+        }
+        side.levels
+            .iter()
+            .find(|(pin, _)| pin == name)
+            .map(|(_, high)| *high)
+            .ok_or_else(|| anyhow!("side state {} of {} to {} gives no level for {name}", side.label(), arc.related, arc.pin))
+    };
+    let value = |expr: &Expr, input: bool| -> Result<bool> {
+        for name in expr.variables() {
+            level(&name, input)?;
+        }
+        Ok(expr.eval(&|name| level(name, input).unwrap_or(false)))
+    };
+
+    let mut flipped = Vec::new();
+    for output in &cell.outputs {
+        let function = Expr::parse(&output.function).map_err(|e| anyhow!("function of {} of {}: {e}", output.name, cell.name))?;
+        let stored = flop.filter(|ff| function.variables().iter().any(|v| *v == ff.state || *v == ff.inverted));
+        let flips = match stored {
+            Some(ff) => {
+                let shows = |q: bool| function.eval(&|name| if name == ff.state { q } else { !q });
+                arc.timing == TimingType::RisingEdge && shows(true) != shows(false)
+            }
+            None => {
+                let floats = match &output.three_state {
+                    Some(enable) => {
+                        let enable = Expr::parse(enable).map_err(|e| anyhow!("three_state of {} of {}: {e}", output.name, cell.name))?;
+                        value(&enable, false)? || value(&enable, true)?
+                    }
+                    None => false,
+                };
+                !floats && value(&function, false)? != value(&function, true)?
+            }
+        };
+        if output.name == arc.pin && arc.timing == TimingType::Combinational && !flips {
+            bail!("{} to {} of {} does not flip {} in side state {}", arc.related, arc.pin, cell.name, arc.pin, side.label());
+        }
+        if flips || output.name == arc.pin {
+            flipped.push(output.name.clone());
+        }
+    }
+    if !flipped.contains(&arc.pin) {
+        bail!("{} has no output {}", cell.name, arc.pin);
+    }
+    Ok(flipped)
+}
+
+/// The share of one event's energy that the group of each output it flips
+/// holds: an equal share of the whole, so that a power tool that adds the
+/// outputs' groups counts the event once.
+pub fn event_share(cell: &CellDef, arc: &Arc, state: usize) -> Result<f64> {
+    Ok(1.0 / flipped_outputs(cell, arc, state)?.len() as f64)
+}
+
 // Sessions
 
 #[derive(Serialize)]

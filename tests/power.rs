@@ -3,7 +3,7 @@ mod common;
 use common::{Bench, bench, root};
 use jointdelaywatch::cells::{CellDef, TimingType};
 use jointdelaywatch::measure::CellNet;
-use jointdelaywatch::power::{EnergyPoint, check_energy, check_leakage, leakage_states, state_when};
+use jointdelaywatch::power::{EnergyPoint, check_energy, check_leakage, event_share, flipped_outputs, leakage_states, state_when};
 use jointdelaywatch::spice::{Session, all_ok, parse_log};
 
 /// Every leakage state of the bench's cell with its values: power, ground
@@ -277,4 +277,129 @@ fn sessions_that_cannot_be_built_are_refused() {
     let net = CellNet { def: b.net.def.clone(), netlist: b.net.netlist.clone(), netlist_hash: b.net.netlist_hash.clone(), ports, lumped: b.net.lumped.clone() };
     let Err(e) = b.setup.leakage_session(&net) else { panic!("a stray port gave a leakage session") };
     assert!(e.to_string().contains("port KAPWR"), "{e}");
+}
+
+// Shared events
+
+fn flipped(cell: &CellDef, related: &str, pin: &str) -> Vec<(String, Vec<String>, f64)> {
+    let arcs = cell.arcs().unwrap();
+    let arc = arcs.iter().find(|a| a.related == related && a.pin == pin && a.timing != TimingType::ThreeStateDisable).unwrap();
+    (0..arc.states.len())
+        .map(|s| (arc.states[s].label(), flipped_outputs(cell, arc, s).unwrap(), event_share(cell, arc, s).unwrap()))
+        .collect()
+}
+
+#[test]
+fn fa2_events_that_flip_both_outputs_are_shared() {
+    let fa = cell("sky130_fd_sc_hd__fa_2");
+    let both = vec!["COUT".to_string(), "SUM".to_string()];
+    let sum = vec!["SUM".to_string()];
+    for (input, others) in [("A", ["B", "CIN"]), ("B", ["A", "CIN"]), ("CIN", ["A", "B"])] {
+        let carry = flipped(&fa, input, "COUT");
+        assert_eq!(carry.len(), 2, "{input}: {carry:?}");
+        for (when, outputs, share) in &carry {
+            assert_eq!(outputs, &both, "{input} to COUT in {when}");
+            assert_eq!(*share, 0.5, "{input} to COUT in {when}");
+        }
+        let states = flipped(&fa, input, "SUM");
+        assert_eq!(states.len(), 4, "{input}: {states:?}");
+        for (when, outputs, share) in &states {
+            // COUT follows the input only where the other two differ
+            let differ = when.contains(&format!("!{}", others[0])) != when.contains(&format!("!{}", others[1]));
+            let (expected, part) = if differ { (&both, 0.5) } else { (&sum, 1.0) };
+            assert_eq!(outputs, expected, "{input} to SUM in {when}");
+            assert_eq!(*share, part, "{input} to SUM in {when}");
+        }
+
+        // the shared states of SUM are those of COUT
+        let mut shared: Vec<&String> = states.iter().filter(|(_, o, _)| o.len() == 2).map(|(w, _, _)| w).collect();
+        let mut carried: Vec<&String> = carry.iter().map(|(w, _, _)| w).collect();
+        shared.sort();
+        carried.sort();
+        assert_eq!(shared, carried, "{input}");
+    }
+}
+
+#[test]
+fn shares_of_an_event_add_up_to_the_event_once() {
+    let fa = cell("sky130_fd_sc_hd__fa_2");
+    let arcs = fa.arcs().unwrap();
+    let carry = arcs.iter().find(|a| a.related == "A" && a.pin == "COUT").unwrap();
+    let sum = arcs.iter().find(|a| a.related == "A" && a.pin == "SUM").unwrap();
+    let k = carry.states.iter().position(|s| s.when() == "B&!CIN").unwrap();
+    let j = sum.states.iter().position(|s| s.when() == "B&!CIN").unwrap();
+    let shares = [event_share(&fa, carry, k).unwrap(), event_share(&fa, sum, j).unwrap()];
+    assert_eq!(shares[0] + shares[1], 1.0);
+
+    // each output's deck measures the event with the other output unloaded,
+    // and the groups hold the mean of the two figures, whichever is larger
+    for (cout, s) in [(81.64, 81.10), (81.10, 81.64)] {
+        let held = shares[0] * cout + shares[1] * s;
+        assert!((held - 81.37).abs() < 1e-9, "{held}");
+    }
+
+    // an event that flips SUM alone stays whole
+    let alone = sum.states.iter().position(|s| s.when() == "B&CIN").unwrap();
+    assert_eq!(event_share(&fa, sum, alone).unwrap(), 1.0);
+}
+
+#[test]
+fn cells_of_one_output_keep_every_event_whole() {
+    for name in ["sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__mux2i_1", "sky130_fd_sc_hd__dfxtp_4", "sky130_fd_sc_hd__ebufn_2"] {
+        let def = cell(name);
+        for arc in def.arcs().unwrap().iter().filter(|a| a.timing != TimingType::ThreeStateDisable) {
+            for s in 0..arc.states.len() {
+                assert_eq!(flipped_outputs(&def, arc, s).unwrap(), [arc.pin.clone()], "{name} {} to {}", arc.related, arc.pin);
+                assert_eq!(event_share(&def, arc, s).unwrap(), 1.0);
+            }
+        }
+    }
+}
+
+#[test]
+fn a_clock_edge_flips_both_outputs_of_the_flop_state() {
+    let mut def = cell("sky130_fd_sc_hd__dfxtp_4");
+    let ff = def.ff.clone().unwrap();
+    def.outputs.push(jointdelaywatch::cells::Output { name: "Q_N".into(), function: ff.inverted.clone(), three_state: None });
+    let arcs = def.arcs().unwrap();
+    let clock = arcs.iter().find(|a| a.pin == "Q_N" && a.timing == TimingType::RisingEdge).unwrap();
+    for s in 0..clock.states.len() {
+        assert_eq!(flipped_outputs(&def, clock, s).unwrap(), ["Q", "Q_N"]);
+        assert_eq!(event_share(&def, clock, s).unwrap(), 0.5);
+    }
+}
+
+#[test]
+fn shares_of_a_missing_or_garbled_event_fail() {
+    let fa = cell("sky130_fd_sc_hd__fa_2");
+    let arcs = fa.arcs().unwrap();
+    let carry = arcs.iter().find(|a| a.related == "A" && a.pin == "COUT").unwrap();
+
+    // no such state
+    let e = event_share(&fa, carry, 2).unwrap_err().to_string();
+    assert!(e.contains("no side state 2"), "{e}");
+
+    // a state that leaves out a pin the functions read
+    let mut short = carry.clone();
+    short.states[0].levels.retain(|(pin, _)| pin != "CIN");
+    let e = event_share(&fa, &short, 0).unwrap_err().to_string();
+    assert!(e.contains("no level for CIN"), "{e}");
+
+    // a state in which the arc's own output does not move
+    let mut still = carry.clone();
+    still.states[0].levels = vec![("B".into(), true), ("CIN".into(), true)];
+    let e = event_share(&fa, &still, 0).unwrap_err().to_string();
+    assert!(e.contains("does not flip COUT"), "{e}");
+
+    // an output that the cell does not have
+    let mut stray = carry.clone();
+    stray.pin = "X".into();
+    let e = event_share(&fa, &stray, 0).unwrap_err().to_string();
+    assert!(e.contains("no output X"), "{e}");
+
+    // a garbled function of the other output
+    let mut garbled = fa.clone();
+    garbled.outputs[1].function = "(A&!B".into();
+    let e = event_share(&garbled, carry, 0).unwrap_err().to_string();
+    assert!(e.contains("function of SUM"), "{e}");
 }

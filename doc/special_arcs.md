@@ -101,9 +101,13 @@ signoff compares three states of each cell at a gmin of 1e-15. Ours lie 0.1% to 
 
 `templates/energy.sp` drives each arc as `templates/arc.sp` does, with the same preamble, pull and `.ic`, and integrates the VPWR current from the start of the measured edge. The energy is that charge times the supply, less the leakage (the mean of the supply current before the edge and at the end, over the run) and less C·V² of the load where the cell charges it. The run lasts ten output transitions past the output's 50% point and is doubled, up to six times, until the supply current has fallen to 0.1% of its peak. After an edge some internal nodes keep drawing a few nA for longer than 100 ns (o211ai_2 A1 with A2 low), and that current belongs to the new state's leakage. A disable arc has no internal power, because the released output moves through the pull.
 
-The tables take every other entry of the kit's 7 by 7 index, both ends included. In two runs of `jointdelaywatch liberty` with only the energy points left to simulate, on six workers, this took the processor time from 17.9 to 5.9 minutes. A combinational arc with several side states gets one `internal_power` group a state with its `when`. Clock and enable arcs get one group, because each of their states gives one output edge. Where one input edge switches both outputs of fa_2, the whole event's energy stands in each output's group, so a power tool that adds both counts it twice.
+The tables take every other entry of the kit's 7 by 7 index, both ends included. In two runs of `jointdelaywatch liberty` with only the energy points left to simulate, on six workers, this took the processor time from 17.9 to 5.9 minutes. A combinational arc with several side states gets one `internal_power` group a state with its `when`. Clock and enable arcs get one group, because each of their states gives one output edge.
 
-signoff's energy figures agree with ours within 1.0% on every cell (fa_2 COUT from A, `B&!CIN`, 81.63 fJ against 81.64 fJ; dfxtp_4 Q from CLK 108.8 fJ against 108.8 fJ). Before the per-state groups, the when-less fa_2 SUM group from CIN held the mean of four states, 59.16 fJ, and signoff's state gave 79.54 fJ, a ratio of 1.34 against its bound of 1.35.
+An input edge that flips several outputs is one event, and its energy is written once in all, an equal share in the group of each output it flips. The events are found from the functions. A combinational edge flips each output whose function differs at the input's two levels in that side state, and a clock edge flips every output that shows the flop state. In fa_2 these are the edges of A, B and CIN where the other two inputs differ, which flip COUT and SUM, so each of their groups holds half. The edges where the other two inputs agree flip SUM alone and stay whole. Each output's own deck gives the whole event with that output loaded and the other unloaded, and the two figures of one event agree closely (A in `B&!CIN` at 10 ps and 0.5 fF gives 81.63 fJ in COUT's deck and 81.73 fJ in SUM's), so the groups add up to the event once. We split equally because a power tool weighs each output's group by that output's transitions, and in a shared event each output makes one.
+
+OpenSTA 3.1.0 does not weigh an output's groups by their `when` where the related pin is in the output's function. Each group of that pin gets the same weight, whatever the levels of the side inputs, so `report_power` on fa_2 averages the four states of SUM from A even with B and CIN held. Before the split it gave 1.417 uW of internal power for one fa_2 with A toggling at 2e7 per second, B high, CIN low, 10 fF on each output and 53 ps edges, where ngspice gives 0.8205 uW. COUT's groups alone gave 0.809 uW, because both of their states are shared events, and SUM's gave 0.608 uW, because two of its four states flip SUM alone at half the energy. With the split it gives 0.8095 uW, 1.3% below ngspice, and the two groups of the held state add up to 0.814 uW.
+
+signoff's energy figures agree with ours within 1.0% on every cell (dfxtp_4 Q from CLK 108.8 fJ against 108.8 fJ). For outputs that switch together it accepts an equal share of the whole event, and fa_2 COUT from A in `B&!CIN` holds 40.81 fJ against its 81.64 fJ for the event. Before the per-state groups, the when-less fa_2 SUM group from CIN held the mean of four states, 59.16 fJ, and signoff's state gave 79.54 fJ, a ratio of 1.34 against its bound of 1.35.
 
 ## Checks
 
