@@ -4,7 +4,7 @@ JOBS ?= $(shell nproc)
 BIN = target/release/jointdelaywatch
 NOTE = made by make liberty (jointdelaywatch liberty $(CORNER)), cache and decks in build/
 
-.PHONY: all build extract liberty sample test signoff map pending check clean
+.PHONY: all build extract liberty sample test power signoff map pending check clean
 
 all: liberty
 
@@ -23,6 +23,10 @@ sample: liberty
 
 test:
 	cargo test --release --locked
+
+# OpenSTA's report_power on one fa_2 against ngspice, on the library just built
+power: liberty
+	cargo test --release --locked --test fa2_power -- --ignored
 
 signoff: liberty
 	signoff run signoff/ci.toml
@@ -44,9 +48,9 @@ map: liberty
 pending: build
 	$(BIN) pending signoff/pending
 
-# The test command: unit and ngspice tests, the CI sample, signoff, mapping, the pending list
+# The test command: unit and ngspice tests, the CI sample, fa_2 power in OpenSTA, signoff, mapping, the pending list
 check:
-	@for stage in test liberty signoff map pending; do \
+	@for stage in test liberty power signoff map pending; do \
 		begin=$$(date +%s); \
 		$(MAKE) --no-print-directory $$stage || exit 1; \
 		echo "== stage $$stage: $$(( $$(date +%s) - begin )) s"; \

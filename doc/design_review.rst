@@ -1,7 +1,7 @@
 Design review
 =============
 
-jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions with ngspice, writes Liberty, and reports the arcs that move when a model file, an ngspice option or a corner changes, and it computes the low-voltage delay of an eight-stage path by the operating-point method. Before any design work the plan went to reviewers who saw only the statement of work and the plan, and the table below gives each fault they found with its failing case. Rows 1 to 10 are the findings of the Design review of the architecture, and rows 11 to 13 come from a second reading of the plan in which nothing was simulated. Rows 14 to 17 come from probes of the landed bench with damaged inputs, each run on a copy of a built checkout. Rows 18 to 22 come from a reading of the landed code and Liberty against the kit, with the midpoints of row 19 simulated. Rows 23 to 27 were found while the remaining four cells were built, by runs of the bench and of signoff. Rows 28 and 29 come from the repair of the rc extraction, measured on the layouts and in runs of the bench.
+jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions with ngspice, writes Liberty, and reports the arcs that move when a model file, an ngspice option or a corner changes, and it computes the low-voltage delay of an eight-stage path by the operating-point method. Before any design work the plan went to reviewers who saw only the statement of work and the plan, and the table below gives each fault they found with its failing case. Rows 1 to 10 are the findings of the Design review of the architecture, and rows 11 to 13 come from a second reading of the plan in which nothing was simulated. Rows 14 to 17 come from probes of the landed bench with damaged inputs, each run on a copy of a built checkout. Rows 18 to 22 come from a reading of the landed code and Liberty against the kit, with the midpoints of row 19 simulated. Rows 23 to 27 were found while the remaining four cells were built, by runs of the bench and of signoff. Rows 28 and 29 come from the repair of the rc extraction, measured on the layouts and in runs of the bench. Rows 30 to 37 come from independent simulations of the library of commit e5b669c, from findings 17 and 18 of the review of the plan's repair (rows 32 and 35), and from the second simulations that the repair added.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +157,23 @@ jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions
      - medium
      - Leakage is simulated on the ``c`` netlist that ``extract --mode rc`` leaves in ``build/extracted/lumped/``. Its devices are the same, and at DC the resistors carry only the leakage. A ``c`` extraction removes it, and a netlist whose first line names no mode is refused.
      - ``tests/extraction.rs`` (``leakage_of_an_rc_cell_reads_its_lumped_netlist``: the deck and cache inputs of an ``rc`` cell, the file removed by a ``c`` extraction, and both refusals), and the ``rc`` run of the Extraction note, whose leakage passed on every cell.
+   * - 30
+     - The when-less transition tables held the transition of the side state with the largest delay at each point, not the largest transition. In the sample of commit 8713585, ``worst-check`` with transitions finds 13 such tables of fa_2 and mux2i_1, and mux2i_1 S to Y fall_transition at 1.5 ns and 30.2 fF held 240.7 ps where the slower state gives 420.6 ps. The table also jumped where the slowest state changed.
+     - high
+     - Each table of a when-less group, and of a clock or three-state arc with several states an edge, takes its own largest value over the side states at each point. ``worst-check`` also fails when a when-less transition is below its largest side state.
+     - The unit tests of ``src/flow.rs`` (unequal transitions in both orders, a table whose largest state changes inside it in each of the four tables, a value that is not finite), ``tests/worst_check.rs`` (a transition just past and just inside 5% and 2 ps, with the larger state first and second, and a group without a transition table), ``worst-check`` on every library that ``make check`` builds, and the planted worst-delay fault.
+   * - 31
+     - The disable time ran from TE_B's 50% point until Z had moved 10% of the supply under a 100 kohm pull, so it was mostly the pull's RC. It grew with load from 0.19 to 1.59 ns where the kit's tables lie between 37 and 160 ps and are nearly flat in load, and its cell_fall went to −94.7 ps at a 1.5 ns TE_B edge. ``disable-check`` puts the sample of commit 1d6b7e8 217.1 ps (cell_rise) and 168.2 ps (cell_fall) from the kit at the median.
+     - high
+     - Z is held by a source 0.18 V inside the rail that A drives, and the disable time runs to the last time at which that source's current has fallen to 10% of its value before the edge. Held still, Z takes no current into any capacitance, so the time is the driver's own and needs only the cell's terminals. The kit's 7 by 7 index is kept. ``jointdelaywatch disable-check`` compares every disable table with the kit's, because signoff neither simulates disable nor puts it in its reference file.
+     - ``tests/three_state.rs`` (ebufn_2 the same at 3.3 fF and 128 fF, and within 0.03 ps of a run at reltol 1e-6 with a fixed 1 ps step), the unit tests of ``src/measure.rs`` (hold level and current fraction just past their limits, a current that never falls to 10%, a current against the driver, a negative delay that passes), ``tests/disable_check.rs``, and ``disable-check`` in ``make signoff``: 5.1 ps and 14.3 ps at the median, −33.4 ps and +57.3 ps at worst, on the library of commit 8b3e569.
+   * - 32
+     - Finding 18 of the review of the repair's plan: in the switch buffer fixture the switch opens in one step at TE_B's 50% point, so a held source's current drops to zero at once and the method reads 0 ps whether the time is doubled, the current fraction is 90% instead of 10%, or the senses are swapped. The plan also made a negative disable time an error, which a correct build can give at the slowest TE_B edge.
+     - high
+     - A second fixture, ``tests/cases/three_state/release_buffer.spice``, gives the pull-up and pull-down their own control from TE_B through RCs of 20 ps and 70 ps, with a conductance that follows the control, so each sense releases at its own time in closed form. A point whose held current never falls to 10% fails, and a negative time alone does not.
+     - ``tests/three_state.rs``: 60.322 ps against 60.331 ps (A high) and 165.768 ps against 165.788 ps (A low) at 0.0531 ns, within 1%, so a doubled time, swapped senses and a 90% fraction (−21.97 ps in a patched copy of the deck) all fail; and a copy whose pull-down ignores its control fails, naming the point.
+   * - 33
+     - The driver-off capacitance of ebufn_2 Z was measured with A low only (4.215 fF rising, 4.449 fF falling). A connects or cuts off the inner node of the output stack, and small-signal AC at Z gives 6.39 to 2.28 fF across the swing with A low and 2.24 to 8.00 fF with A high. Taken over the 0.12 ns middle of the index, the charge also missed nodes that go on charging through on channels after the edge (A high 4.77 fF and 4.51 fF, against 5.12 fF by AC).
+     - medium
+     - Z is measured in every state that turns its driver off, on a 20 ns edge that gives the settled charge, and each of ``rise_capacitance``, ``fall_capacitance`` and ``capacitance`` takes the larger state, because a bus sees whichever state the cell is in. The library now writes 5.245, 4.964 and 5.105 fF, all from A high.
+     - ``tests/capacitance.rs``: the AC capacitance averaged over 37 biases against the charge for each level of A (A low 4.441 and 4.686 fF against 4.528 fF, A high 5.245 and 4.964 fF against 5.119 fF, bound 5%), and a hand integration of the current from ``wrdata`` on both edges with A high (within 0.1%, bound 1%); the unit tests of ``src/flow.rs`` (every driver-off state, the larger of each value in both orders, missing and not finite values).
