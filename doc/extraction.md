@@ -22,7 +22,7 @@ The run stops if a net of the `c` netlist has no node in the `rc` one, if a resi
 
 We short the body networks and keep the supply networks. A standard cell has no well tap of its own, so the body label marks an arbitrary point of a well that the tap cells of a placed row tie along its length. The resistance to it describes the label's position, not the cell. The supply arms are the cell's own diffusion contacts, the same kind of resistance as the output's contacts (nand2_1 Y has a 238 ohm arm), and they stay in place whatever the grid does. The grid drives the rails from both ends of the cell, but the part of the network that this replaces is the rail metal, which is already below 1 ohm.
 
-The table gives what each network does to the when-less delay and slew tables. Each figure is the median change over an arc's entries, at the index points that both libraries hold, read from the Liberty files of the runs named in the next section. The supply columns compare the `rc` library with one whose VPWR and VGND networks were shorted too. The body columns compare it with one whose body networks were kept (a copy of commit 1b7c9a2 without the short in `src/extract.rs`). TE_B to Z is the enable arc. The disable arc is left out, because its times are set by our pull and not by the cell.
+The table gives what each network does to the when-less delay and slew tables. Each figure is the median change over an arc's entries, at the index points that both libraries hold, read from the Liberty files of the runs named in the next section. The supply columns compare the `rc` library with one whose VPWR and VGND networks were shorted too. The body columns compare it with one whose body networks were kept (a copy of commit 1b7c9a2 without the short in `src/extract.rs`). TE_B to Z is the enable arc. The disable arc is left out, because its times were then set by our pull and not by the cell.
 
 | cell | arc | supply networks, delay | supply networks, slew | body networks, delay | body networks, slew |
 |---|---|---|---|---|---|
@@ -86,6 +86,8 @@ The signed median per table kind shows which way each mode leans. A positive fig
 | rise_transition | +2.23% | +14.46% | +6.94% |
 | fall_transition | −2.73% | +11.17% | +5.74% |
 | all | +0.60% | +10.95% | +5.75% |
+
+signoff neither simulates the disable arc nor holds it in its reference file, so `jointdelaywatch disable-check` compares it with the kit's tables at the kit's 49 points. On the `c` library of commit 8b3e569 (`make liberty`), the held-current definition of the special-arcs note is 5.1 ps from the kit at the median for cell_rise and 14.3 ps for cell_fall, and −33.4 ps and +57.3 ps at worst, both at the slowest TE_B edge.
 
 The `c` mode has the lower median, so it stays the default. The `rc` library passes signoff's liberty, logic and arcs checks (467 arcs items, `signoff run signoff/ci.toml --only logic,liberty,arcs` on the same copy), so its tables agree with ngspice on its own netlists, but it misses the bound of 10% for extracted netlists against the kit by 1.65 points. Every cell but clkinv_8 comes out 10% to 24% slower than the kit, and rising edges most, which fits the larger p-diffusion contacts. Shorting the supply networks brings the median to 6.98%, but it would leave the output's contacts in and take the supply's out, and we found no reason in the layout to treat them differently. clkinv_8 is the exception: its `c` tables are 9.2% fast, and `rc` brings them to 1.7%.
 

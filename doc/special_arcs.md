@@ -25,7 +25,7 @@ A non_unate arc is written as one when-less group and one group for each side st
 
 **Disable.** Z is held by a voltage source 0.18 V (10% of the supply) inside the rail that A drives it to, and TE_B rises. The delay runs from TE_B's 50% point to the last time at which the source's current has fallen to 10% of its value before the edge. Held still, Z takes no current into any capacitance, so the source carries the driver's own current, and the time depends neither on the load nor on anything else we attach to Z. It needs only the cell's terminals. The tables keep the kit's index, although the load in it changes nothing (88.635 ps with A low and 21.734 ps with A high at 0.122 ns, at both 3.3 fF and 128 fF, in `tests/three_state.rs`). At a slow TE_B edge the driver can let go before TE_B reaches its 50% point, so a delay may be negative, as some of the kit's are. The check of every point requires the held level, a held current that flows the way the driver pushes, and a current that falls to 10% within the run. The transitions of a disable group are written as a scalar zero, because a released output has no edge of its own and OpenSTA wants the group.
 
-We first timed disable until Z had moved 10% of the supply under a 100 kohm pull. That time was mostly the pull's RC, grew with the load, and lay far from the kit's tables, which are nearly flat in load. Timing the pull without load, or the current at the Z terminal, was tried too, and each lay further from the kit's tables than the held current does. `jointdelaywatch disable-check` compares each disable table with the kit's at the kit's points, and gives the median size of the errors and the largest error with its sign:
+We first timed disable until Z had moved 10% of the supply under a 100 kohm pull. That time was mostly the pull's RC, grew with the load, and lay far from the kit's tables, which are nearly flat in load. Two other definitions, the pull with no load and the current at the Z terminal, gave medians of 89 and 71 ps and of 1190 and 1196 ps (cell_rise and cell_fall) in simulations of the extracted ebufn_2 at the kit's index that were run outside the bench, so both lie further from the kit's tables than the held current does. `jointdelaywatch disable-check` compares each disable table with the kit's at the kit's points, and gives the median size of the errors and the largest error with its sign:
 
 | definition | library | cell_rise median / worst | cell_fall median / worst |
 |---|---|---|---|
@@ -99,15 +99,15 @@ signoff compares three states of each cell at a gmin of 1e-15. Ours lie 0.1% to 
 
 ## Internal energy
 
-`templates/energy.sp` drives each arc as `templates/arc.sp` does, with the same preamble, pull and `.ic`, and integrates the VPWR current from the start of the measured edge. The energy is that charge times the supply, less the leakage (the mean of the supply current before the edge and at the end, over the run) and less C·V² of the load where the cell charges it. The run lasts ten output transitions past the output's 50% point and is doubled, up to six times, until the supply current has fallen to 0.1% of its peak. After an edge some internal nodes keep drawing a few nA for longer than 100 ns (o211ai_2 A1 with A2 low), and that current belongs to the new state's leakage. A disable arc has no internal power, because the released output moves through the pull.
+`templates/energy.sp` drives each arc as `templates/arc.sp` does, with the same preamble and `.ic`, and integrates the VPWR current from the start of the measured edge. The energy is that charge times the supply, less the leakage (the mean of the supply current before the edge and at the end, over the run) and less C·V² of the load where the cell charges it. The run lasts ten output transitions past the output's 50% point and is doubled, up to six times, until the supply current has fallen to 0.1% of its peak. After an edge some internal nodes keep drawing a few nA for longer than 100 ns (o211ai_2 A1 with A2 low), and that current belongs to the new state's leakage. A disable arc has no internal power, because its output has no edge of its own to time the run by.
 
 The tables take every other entry of the kit's 7 by 7 index, both ends included. In two runs of `jointdelaywatch liberty` with only the energy points left to simulate, on six workers, this took the processor time from 17.9 to 5.9 minutes. A combinational arc with several side states gets one `internal_power` group a state with its `when`. Clock and enable arcs get one group, because each of their states gives one output edge.
 
 An input edge that flips several outputs is one event, and its energy is written once in all, an equal share in the group of each output it flips. The events are found from the functions. A combinational edge flips each output whose function differs at the input's two levels in that side state, and a clock edge flips every output that shows the flop state. In fa_2 these are the edges of A, B and CIN where the other two inputs differ, which flip COUT and SUM, so each of their groups holds half. The edges where the other two inputs agree flip SUM alone and stay whole. Each output's own deck gives the whole event with that output loaded and the other unloaded, and the two figures of one event agree closely (A in `B&!CIN` at 10 ps and 0.5 fF gives 81.63 fJ in COUT's deck and 81.73 fJ in SUM's), so the groups add up to the event once. We split equally because a power tool weighs each output's group by that output's transitions, and in a shared event each output makes one.
 
-OpenSTA 3.1.0 does not weigh an output's groups by their `when` where the related pin is in the output's function. Each group of that pin gets the same weight, whatever the levels of the side inputs, so `report_power` on fa_2 averages the four states of SUM from A even with B and CIN held. Before the split it gave 1.417 uW of internal power for one fa_2 with A toggling at 2e7 per second, B high, CIN low, 10 fF on each output and 53 ps edges, where ngspice gives 0.8205 uW. COUT's groups alone gave 0.809 uW, because both of their states are shared events, and SUM's gave 0.608 uW, because two of its four states flip SUM alone at half the energy. With the split it gives 0.8095 uW, 1.3% below ngspice, and the two groups of the held state add up to 0.814 uW.
+OpenSTA 3.1.0 does not weigh an output's groups by their `when` where the related pin is in the output's function. Each group of that pin gets the same weight, whatever the levels of the side inputs, so `report_power` on fa_2 averages the four states of SUM from A even with B and CIN held. Before the split it gave 1.417 uW of internal power for one fa_2 with A toggling at 2e7 per second, B high, CIN low, 10 fF on each output and 53 ps edges, where ngspice gives 0.8205 uW. COUT's groups alone gave 0.809 uW, because both of their states are shared events, and SUM's gave 0.608 uW, because two of its four states flip SUM alone at half the energy. With the split it gives 0.8095 uW, 1.3% below ngspice, and the two groups of the held state add up to 0.814 uW (`make power` on the library of commit 37102c7).
 
-signoff's energy figures agree with ours within 1.0% on every cell (dfxtp_4 Q from CLK 108.8 fJ against 108.8 fJ). For outputs that switch together it accepts an equal share of the whole event, and fa_2 COUT from A in `B&!CIN` holds 40.81 fJ against its 81.64 fJ for the event. Before the per-state groups, the when-less fa_2 SUM group from CIN held the mean of four states, 59.16 fJ, and signoff's state gave 79.54 fJ, a ratio of 1.34 against its bound of 1.35.
+signoff's energy figures agree with ours within 1.0% on every cell (dfxtp_4 Q from CLK 108.8 fJ against 108.8 fJ). For outputs that switch together it accepts an equal share of the whole event, and fa_2 COUT from A in `B&!CIN` holds 40.81 fJ against its 81.64 fJ for the event (`signoff run signoff/ci.toml --only arcs` with the split). It draws one energy item an output pin, and that run drew no shared SUM event. Before the per-state groups, the when-less fa_2 SUM group from CIN held the mean of four states, 59.16 fJ, and signoff's state gave 79.54 fJ, a ratio of 1.34 against its bound of 1.35.
 
 ## Checks
 
@@ -127,9 +127,11 @@ signoff compares constraints, capacitance, leakage and energy only roughly and d
 | disable of ebufn_2 (`tests/three_state.rs`) | the product's deck again at reltol 1e-6 with a fixed 1 ps step, at the fastest and slowest TE_B edge of the index | within 0.03 ps, the most at 1.5 ns with A high (−46.449 ps against −46.477 ps) |
 | leakage (`tests/power.rs`) | nand2_1 `A&!B` against a plain `.op` run | 1.57111e-4 nW against 1.57199e-4 nW |
 | energy (`tests/power.rs`) | nand2_1 A, output rising, against the supply current integrated by hand from `wrdata`, less the load's C·V² | 7.4802e-3 pJ against 7.5050e-3 pJ |
+| internal power of fa_2 (`tests/fa2_power.rs`, `make power`) | OpenSTA's `report_power` with A toggling at 2e7 per second, B high, CIN low, 10 fF on each output and 53 ps edges, against the supply energy of the same ten periods in ngspice, less the loads' C·V² and the leakage; bound 5% | 0.8095 uW against 0.8205 uW |
+| shared events (`tests/power.rs`) | the outputs that each edge of fa_2 flips, from the functions, and shares that add up to one event with unequal deck figures in both orders | as the functions give |
 
 ## Weaknesses
 
 - signoff's enable delays of ebufn_2 run 2% to 4% below ours (TE_B falling, Z rising, 182.5 ps against 175.7 ps), inside its 5% bound. Neither `.ic` nor the earlier keeper moved this, so the difference is probably the history of the internal nodes, which in signoff's run were driven before Z was released.
-- The disable time depends on the pull, which is ours to choose. The kit's disable tables hardly change with load, so they were not made with a pull of this kind.
+- At the slowest TE_B edges our disable times stay near 126 ps with A low, where the kit's reach 157 to 159 ps, and with A high they fall to −46.4 ps against the kit's −103.7 ps. A run at reltol 1e-6 with a fixed 1 ps step gives the same, so the difference is one of definition or netlist, not of the step.
 - The pulse-width runs drive D with the fastest slew of the index, because the pulse-width table has no data slew.
