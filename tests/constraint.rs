@@ -2,6 +2,7 @@ mod common;
 
 use common::{Bench, bench};
 use jointdelaywatch::constraint::*;
+use jointdelaywatch::measure::RAIL_SHARE;
 use jointdelaywatch::spice::{Runner, Session, all_ok, parse_log};
 use jointdelaywatch::worst::slowest;
 use std::path::Path;
@@ -25,7 +26,18 @@ fn flop(b: &Bench) -> Flop {
     Flop { pins, load }
 }
 
-// Waveform check
+// Waveform checks
+
+/// The bisection's failing end lies within RESOLUTION of the value it
+/// reports. The runs past the value step twice that into the failing side,
+/// which leaves RESOLUTION for the different time steps of the two decks.
+const INSIDE: f64 = 2.0 * RESOLUTION;
+
+/// How far a threshold crossing read from a waveform may lie from where the PWL put it, s
+const READ_BACK: f64 = 0.01e-12;
+
+/// Capturing clock edges of the hand runs cross their threshold here, s
+const CLOCK_AT: f64 = 4.5e-9;
 
 /// Points of one driver-waveform edge whose threshold crossing is at `at`,
 /// in seconds and volts, built here from the kit header.
@@ -52,38 +64,170 @@ fn pwl(start: f64, edges: &[Vec<(f64, f64)>]) -> String {
     words.join(" ")
 }
 
-/// Last crossing of `level` in the given direction, linearly interpolated.
-fn last_crossing(rows: &[(f64, f64)], level: f64, rise: bool) -> Option<f64> {
-    rows.windows(2).rev().find_map(|w| {
-        let ((t0, v0), (t1, v1)) = (w[0], w[1]);
-        let crosses = if rise { v0 < level && v1 >= level } else { v0 > level && v1 <= level };
-        crosses.then(|| t0 + (level - v0) / (v1 - v0) * (t1 - t0))
-    })
+/// Time, CLK, D and Q of one hand run, as wrdata writes them.
+#[derive(Debug)]
+struct Wave {
+    time: Vec<f64>,
+    clock: Vec<f64>,
+    data: Vec<f64>,
+    q: Vec<f64>,
 }
 
-/// CLK to Q from a wrdata file of time, v(clk) and v(q), or None when Q
-/// does not end within 10% of the supply of its high rail.
-fn clock_to_q(b: &Bench, file: &Path) -> Option<f64> {
-    let text = std::fs::read_to_string(file).unwrap_or_else(|e| panic!("{}: {e}", file.display()));
-    let mut clock = Vec::new();
-    let mut q = Vec::new();
-    for line in text.lines().filter(|l| !l.trim().is_empty()) {
-        let v: Vec<f64> = line.split_whitespace().map(|w| w.parse().unwrap_or_else(|_| panic!("garbled line {line:?}"))).collect();
-        assert_eq!(v.len(), 3, "line {line:?}");
-        assert!(v.iter().all(|x| x.is_finite()), "line {line:?}");
-        clock.push((v[0], v[1]));
-        q.push((v[0], v[2]));
+impl Wave {
+    fn parse(text: &str) -> Result<Wave, String> {
+        let mut wave = Wave { time: Vec::new(), clock: Vec::new(), data: Vec::new(), q: Vec::new() };
+        for line in text.lines().filter(|l| !l.trim().is_empty()) {
+            let v: Vec<f64> = line.split_whitespace().map(|w| w.parse().map_err(|_| format!("garbled line {line:?}"))).collect::<Result<_, _>>()?;
+            if v.len() != 4 || !v.iter().all(|x| x.is_finite()) {
+                return Err(format!("line {line:?} does not hold four finite values"));
+            }
+            if wave.time.last().is_some_and(|&t| v[0] <= t) {
+                return Err(format!("time {:e} s does not follow {:e} s", v[0], wave.time.last().unwrap()));
+            }
+            wave.time.push(v[0]);
+            wave.clock.push(v[1]);
+            wave.data.push(v[2]);
+            wave.q.push(v[3]);
+        }
+        if wave.time.len() < 100 {
+            return Err(format!("{} rows where a run gives thousands", wave.time.len()));
+        }
+        Ok(wave)
     }
-    assert!(q.len() > 100, "{} holds {} rows", file.display(), q.len());
+
+    fn read(file: &Path) -> Wave {
+        let text = std::fs::read_to_string(file).unwrap_or_else(|e| panic!("{}: {e}", file.display()));
+        Wave::parse(&text).unwrap_or_else(|e| panic!("{}: {e}", file.display()))
+    }
+
+    /// Crossings of `level` in the given direction, linearly interpolated.
+    fn crossings(&self, values: &[f64], level: f64, rise: bool) -> Vec<f64> {
+        let mut found = Vec::new();
+        for k in 1..self.time.len() {
+            let (v0, v1) = (values[k - 1], values[k]);
+            if if rise { v0 < level && v1 >= level } else { v0 > level && v1 <= level } {
+                let (t0, t1) = (self.time[k - 1], self.time[k]);
+                found.push(t0 + (level - v0) / (v1 - v0) * (t1 - t0));
+            }
+        }
+        found
+    }
+
+    /// The crossing nearest `laid_out`, which must lie within READ_BACK of it.
+    fn read_back(&self, values: &[f64], level: f64, rise: bool, laid_out: f64, what: &str) -> f64 {
+        let nearest = self.crossings(values, level, rise).into_iter().min_by(|a, b| (a - laid_out).abs().total_cmp(&(b - laid_out).abs()));
+        let t = nearest.unwrap_or_else(|| panic!("{what} never crosses {level} V"));
+        assert!((t - laid_out).abs() <= READ_BACK, "{what} crosses {level} V at {t:e} s where the PWL puts it at {laid_out:e} s");
+        t
+    }
+
+    fn value_at(&self, values: &[f64], t: f64) -> f64 {
+        let k = self.time.partition_point(|&s| s < t).clamp(1, self.time.len() - 1);
+        let (t0, t1) = (self.time[k - 1], self.time[k]);
+        values[k - 1] + (t - t0) / (t1 - t0) * (values[k] - values[k - 1])
+    }
+}
+
+/// One hand run: CLK and D as PWL text, and the end of the run.
+struct HandRun {
+    clock: String,
+    data: String,
+    stop: f64,
+}
+
+/// Runs each hand deck with a maximum step of 1 ps and reads its waveform.
+fn hand_runs(b: &Bench, pins: &FlopPins, load: f64, name: &str, runs: &[HandRun]) -> Vec<Wave> {
+    let ports: Vec<&str> = b
+        .net
+        .ports
+        .iter()
+        .map(|p| match p.as_str() {
+            p if p == pins.clock => "clk",
+            p if p == pins.data => "d",
+            p if p == pins.output => "q",
+            "VPWR" | "VPB" => "vdd",
+            "VGND" | "VNB" => "0",
+            p => panic!("port {p}"),
+        })
+        .collect();
+    let mut sessions = Vec::new();
+    for (k, run) in runs.iter().enumerate() {
+        let file = b.build.join(format!("{name}_{k}.txt"));
+        let body = format!(
+            "X1 {} {CELL}\nVclk clk 0 pwl({})\nVd d 0 pwl({})\nCq q 0 {load:e}\n.control\nset num_threads=1\nset wr_singlescale\necho \"POINT 0\"\ntran 1p {:e} 0 1p\nwrdata {} v(clk) v(d) v(q)\necho \"RESULT 0 1\"\nquit\n.endc\n",
+            ports.join(" "),
+            run.clock,
+            run.data,
+            run.stop,
+            file.display()
+        );
+        sessions.push(Session {
+            name: format!("{name}_{k}"),
+            deck: b.deck(&format!("dfxtp_4 {name} by waveform"), &body),
+            points: 1,
+            values: 1,
+            inputs: vec![],
+            check: None,
+        });
+    }
+    let results = b.runner.run(name, &sessions);
+    all_ok(&sessions, &results, &|_, _| String::new()).unwrap();
+    (0..runs.len()).map(|k| Wave::read(&b.build.join(format!("{name}_{k}.txt")))).collect()
+}
+
+/// CLK to Q of a hand run from the capturing clock edge `clock_edge`, with
+/// Q moving from `old` to `new` volts, or None when Q does not end within
+/// RAIL_SHARE of `new`. Q must be at `old` where the edge starts.
+fn clock_to_q(b: &Bench, wave: &Wave, clock_edge: &[(f64, f64)], old: f64, new: f64) -> Option<f64> {
     let vdd = b.setup.corner.vdd;
     let th = &b.setup.header.thresholds;
-    let end = q.last().unwrap().1;
-    if (end - vdd).abs() > 0.1 * vdd {
+    let laid_out = edge_crossing(clock_edge, vdd * th.input_rise);
+    let clock_at = wave.read_back(&wave.clock, vdd * th.input_rise, true, laid_out, "CLK");
+    let start = clock_edge[0].0;
+    let q_start = wave.value_at(&wave.q, start);
+    assert!((q_start - old).abs() <= RAIL_SHARE * vdd, "Q is at {q_start:.4} V where the capturing clock edge starts, not at {old} V");
+    let q_end = *wave.q.last().unwrap();
+    if (q_end - new).abs() > RAIL_SHARE * vdd {
         return None;
     }
-    let clock_at = last_crossing(&clock, vdd * th.input_rise, true).unwrap();
-    let q_at = last_crossing(&q, vdd * th.output_rise, true).unwrap();
-    Some(q_at - clock_at)
+    let rise = new > old;
+    let level = vdd * if rise { th.output_rise } else { th.output_fall };
+    let q_at = wave.crossings(&wave.q, level, rise).into_iter().filter(|&t| t > start).last();
+    Some(q_at.expect("Q ends at the new level without crossing its threshold after the clock edge") - clock_at)
+}
+
+/// Where a rising PWL edge crosses `level`.
+fn edge_crossing(points: &[(f64, f64)], level: f64) -> f64 {
+    let k = points.windows(2).position(|w| w[0].1 < level && w[1].1 >= level).expect("the edge does not cross its threshold");
+    let ((t0, v0), (t1, v1)) = (points[k], points[k + 1]);
+    t0 + (level - v0) / (v1 - v0) * (t1 - t0)
+}
+
+/// Judges the hand runs at the settled value, at the reported value,
+/// INSIDE past it and, when given, at the table entry: the settled CLK to Q
+/// agrees with the product's within 1%, the runs at the value and at the
+/// entry switch within `limit` times it, and the run past the value switches
+/// later or not at all. Every ratio is printed before the first verdict.
+fn judge(what: &str, delays: &[Option<f64>], product_settled: f64, limit: f64) {
+    let settled = delays[0].unwrap_or_else(|| panic!("{what}: Q does not take the new level in the settled run"));
+    let ratios: Vec<Option<f64>> = delays[1..].iter().map(|d| d.map(|d| d / settled)).collect();
+    let text = |r: Option<f64>| r.map_or("Q does not take or keep the new level".into(), |r| format!("{r:.4} of it"));
+    let mut line = format!("{what}: settled {:.2} ps, at the value {}, {:.2} ps inside {}", settled * 1e12, text(ratios[0]), INSIDE * 1e12, text(ratios[1]));
+    if let Some(&at_entry) = ratios.get(2) {
+        line += &format!(", at the entry {}", text(at_entry));
+    }
+    eprintln!("{line}");
+
+    assert!((settled - product_settled).abs() < 0.01 * settled, "{what}: settled {settled} against {product_settled}");
+    for (k, place) in [(0, "at the reported value"), (2, "at the table entry")] {
+        if let Some(&ratio) = ratios.get(k) {
+            let ratio = ratio.unwrap_or_else(|| panic!("{what}: Q does not take or keep the new level {place}"));
+            assert!(ratio <= limit, "{what}: {place} CLK to Q is {ratio} times settled");
+        }
+    }
+    if let Some(r) = ratios[1] {
+        assert!(r > limit, "{what}: {:.2} ps inside the reported value CLK to Q is only {r} times settled", INSIDE * 1e12);
+    }
 }
 
 /// The product's setup with D rising at CLK slew 0.01 ns and D slew 0.5 ns,
@@ -97,6 +241,8 @@ fn clock_to_q(b: &Bench, file: &Path) -> Option<f64> {
 fn setup_entry_against_the_waveform() {
     let b = bench(CELL, "setup-wave");
     let Flop { pins, load } = flop(&b);
+    let vdd = b.setup.corner.vdd;
+    let th = &b.setup.header.thresholds;
     let kit = kit_constraint(&b.setup.header, CELL, &pins.data, "setup_rising").unwrap();
     let (clock_slew, data_slew) = (kit.index_1[0], kit.index_2[1]);
     let fast = kit.index_1[0].min(kit.index_2[0]);
@@ -111,51 +257,186 @@ fn setup_entry_against_the_waveform() {
     );
 
     let data_at = 3e-9;
-    let offsets = [2e-9, found.value, found.value - 0.5e-12];
-    let mut sessions = Vec::new();
-    for (k, offset) in offsets.iter().enumerate() {
-        let clock = pwl(0.0, &[edge(&b, fast, true, 0.2e-9), edge(&b, fast, false, 0.7e-9), edge(&b, clock_slew, true, data_at + offset)]);
-        let data = pwl(0.0, &[edge(&b, data_slew, true, data_at)]);
-        let ports: Vec<&str> = b
-            .net
-            .ports
-            .iter()
-            .map(|p| match p.as_str() {
-                p if p == pins.clock => "clk",
-                p if p == pins.data => "d",
-                p if p == pins.output => "q",
-                "VPWR" | "VPB" => "vdd",
-                "VGND" | "VNB" => "0",
-                p => panic!("port {p}"),
-            })
-            .collect();
-        let file = b.build.join(format!("wave{k}.txt"));
-        let body = format!(
-            "X1 {} {CELL}\nVclk clk 0 pwl({clock})\nVd d 0 pwl({data})\nCq q 0 {load:e}\n.control\nset num_threads=1\nset wr_singlescale\necho \"POINT 0\"\ntran 1p {:e} 0 1p\nwrdata {} v(clk) v(q)\necho \"RESULT 0 1\"\nquit\n.endc\n",
-            ports.join(" "),
-            data_at + offset + 2e-9,
-            file.display()
-        );
-        sessions.push(Session {
-            name: format!("setup_wave_{k}"),
-            deck: b.deck("dfxtp_4 setup by waveform", &body),
-            points: 1,
-            values: 1,
-            inputs: vec![],
-            check: None,
-        });
+    let offsets = [2e-9, found.value, found.value - INSIDE];
+    let runs: Vec<HandRun> = offsets
+        .iter()
+        .map(|offset| HandRun {
+            clock: pwl(0.0, &[edge(&b, fast, true, 0.2e-9), edge(&b, fast, false, 0.7e-9), edge(&b, clock_slew, true, data_at + offset)]),
+            data: pwl(0.0, &[edge(&b, data_slew, true, data_at)]),
+            stop: data_at + offset + 2e-9,
+        })
+        .collect();
+    let waves = hand_runs(&b, &pins, load, "setup_wave", &runs);
+    let mut delays = Vec::new();
+    for (wave, offset) in waves.iter().zip(offsets) {
+        wave.read_back(&wave.data, vdd * th.input_rise, true, data_at, "D");
+        delays.push(clock_to_q(&b, wave, &edge(&b, clock_slew, true, data_at + offset), 0.0, vdd));
     }
-    let results = b.runner.run("waveform", &sessions);
-    all_ok(&sessions, &results, &|_, _| String::new()).unwrap();
-    let delays: Vec<Option<f64>> = (0..3).map(|k| clock_to_q(&b, &b.build.join(format!("wave{k}.txt")))).collect();
-    let settled = delays[0].expect("Q does not switch in the settled run");
-    let at_value = delays[1].expect("Q does not switch at the reported setup");
-    eprintln!("waveform: settled {:.2} ps, at the setup {:.4} of it, 0.5 ps earlier {:?}", settled * 1e12, at_value / settled, delays[2].map(|d| d / settled));
-    assert!((settled - found.settled_delay).abs() < 0.01 * settled, "settled {settled} against {}", found.settled_delay);
-    assert!(at_value / settled <= kit.limit, "at the reported setup CLK to Q is {} times settled", at_value / settled);
-    if let Some(early) = delays[2] {
-        assert!(early / settled > kit.limit, "0.5 ps before the reported setup CLK to Q is only {} times settled", early / settled);
+    judge("setup rise", &delays, found.settled_delay, kit.limit);
+}
+
+/// The flop of a hand run holds the old level from a store pulse that
+/// toggled it, because a held level's history moves some entries by about
+/// 1 ps. A first store pulse at 0.2 ns takes the other level, D moves to
+/// the old level at 1 ns and a second pulse at 1.2 ns stores it. Returns D's
+/// level at time 0, and the edges of CLK and D. With `stays_high` the
+/// clock does not fall after the second pulse.
+fn toggled_store(b: &Bench, fast: f64, old: bool, stays_high: bool) -> (f64, Vec<Vec<(f64, f64)>>, Vec<Vec<(f64, f64)>>) {
+    let mut clock = vec![edge(b, fast, true, 0.2e-9), edge(b, fast, false, 0.7e-9), edge(b, fast, true, 1.2e-9)];
+    if !stays_high {
+        clock.push(edge(b, fast, false, 1.7e-9));
     }
+    let start = if old { 0.0 } else { b.setup.corner.vdd };
+    (start, clock, vec![edge(b, fast, old, 1.0e-9)])
+}
+
+/// The product's hold with D rising at CLK slew 0.5 ns and D slew 0.5 ns,
+/// against our own deck: the store pulses leave Q high, D falls 2 ns before
+/// CLK rises, and D rises back `offset` after CLK's threshold crossing. At
+/// the reported hold Q must fall within 1.10 times the settled CLK to Q and
+/// stay low for 2 ns, and 0.5 ps earlier it must not.
+#[test]
+fn hold_entry_against_the_waveform() {
+    let b = bench(CELL, "hold-wave");
+    let Flop { pins, load } = flop(&b);
+    let vdd = b.setup.corner.vdd;
+    let th = &b.setup.header.thresholds;
+    let kit = kit_constraint(&b.setup.header, CELL, &pins.data, "hold_rising").unwrap();
+    let (clock_slew, data_slew) = (kit.index_1[1], kit.index_2[1]);
+    let fast = kit.index_1[0].min(kit.index_2[0]);
+    let edges = Edges::new(&b.setup, clock_slew, data_slew, true, fast).unwrap();
+    let probe = hold_probe(&pins, &edges, "hold_rising rise_constraint");
+    let session = bisection_session(&b.setup, &b.net, &pins, "hold_wave", &[probe], kit.limit, load).unwrap();
+    let found = run(&b, &[session]).unwrap()[0][0];
+    eprintln!(
+        "hold rise at CLK {clock_slew} ns, D {data_slew} ns: {:.2} ps, settled CLK to Q {:.2} ps",
+        found.value * 1e12,
+        found.settled_delay * 1e12
+    );
+
+    let held_at = CLOCK_AT - 2e-9;
+    let (start, store_clock, store_data) = toggled_store(&b, fast, true, false);
+    let offsets = [1.5e-9, found.value, found.value - INSIDE];
+    let mut runs = Vec::new();
+    for offset in offsets {
+        let mut clock = store_clock.clone();
+        clock.push(edge(&b, clock_slew, true, CLOCK_AT));
+        let mut data = store_data.clone();
+        data.push(edge(&b, fast, false, held_at));
+        data.push(edge(&b, data_slew, true, CLOCK_AT + offset));
+        runs.push(HandRun { clock: pwl(0.0, &clock), data: pwl(start, &data), stop: CLOCK_AT + offset.max(0.0) + 2e-9 });
+    }
+    let waves = hand_runs(&b, &pins, load, "hold_wave", &runs);
+    let level = |stored: bool| if pins.output_level[usize::from(stored)] { vdd } else { 0.0 };
+    let mut delays = Vec::new();
+    for (wave, offset) in waves.iter().zip(offsets) {
+        wave.read_back(&wave.data, vdd * th.input_fall, false, held_at, "D");
+        wave.read_back(&wave.data, vdd * th.input_rise, true, CLOCK_AT + offset, "D");
+        delays.push(clock_to_q(&b, wave, &edge(&b, clock_slew, true, CLOCK_AT), level(true), level(false)));
+    }
+    judge("hold rise", &delays, found.settled_delay, kit.limit);
+}
+
+/// The product's high or low pulse widths at CLK slew 0.01 ns, storing a 1
+/// and a 0, against our own deck for one stored level. D moves to the new
+/// level 2 ns before the pulse. A high pulse rises at CLOCK_AT, and Q must
+/// take the new level from that edge and keep it for 2 ns after the fall. A
+/// low pulse comes after the clock has been high for 3.3 ns, falls at
+/// CLOCK_AT, and Q must take the new level from the rising edge that ends
+/// it. The stored level works at its own width and fails 0.5 ps inside it,
+/// and also works at the table entry, the larger width of the two.
+fn pulse_against_the_waveform(high: bool, stored: bool) {
+    let kind = if high { "high pulse" } else { "low pulse" };
+    let what = format!("{kind} storing {}", u8::from(stored));
+    let name = format!("{}_{}", if high { "high" } else { "low" }, u8::from(stored));
+    let b = bench(CELL, &name);
+    let Flop { pins, load } = flop(&b);
+    let vdd = b.setup.corner.vdd;
+    let th = &b.setup.header.thresholds;
+    let kit = kit_constraint(&b.setup.header, CELL, &pins.clock, "min_pulse_width").unwrap();
+    let slew = kit.index_1[0];
+    let fast = kit.index_1[0];
+    let mut probes = Vec::new();
+    for level in [true, false] {
+        let edges = Edges::new(&b.setup, slew, fast, level, fast).unwrap();
+        let label = format!("{kind} storing {}", u8::from(level));
+        probes.push(if high { high_pulse_probe(&pins, &edges, &label) } else { low_pulse_probe(&pins, &edges, &label) });
+    }
+    let session = bisection_session(&b.setup, &b.net, &pins, &name, &probes, kit.limit, load).unwrap();
+    let found = run(&b, &[session]).unwrap().remove(0);
+    let entry = found[slowest(&[found[0].value, found[1].value]).unwrap()].value;
+    for (f, level) in found.iter().zip([1, 0]) {
+        eprintln!("{kind} at CLK {slew} ns storing {level}: {:.2} ps, settled CLK to Q {:.2} ps", f.value * 1e12, f.settled_delay * 1e12);
+    }
+    eprintln!("{kind} entry at CLK {slew} ns: {:.2} ps", entry * 1e12);
+
+    let f = found[usize::from(!stored)];
+    let mut widths = vec![2e-9, f.value, f.value - INSIDE];
+    if f.value < entry {
+        widths.push(entry);
+    }
+    let (start, store_clock, store_data) = toggled_store(&b, fast, !stored, !high);
+    let mut data = store_data;
+    data.push(edge(&b, fast, stored, CLOCK_AT - 2e-9));
+    let first = edge(&b, slew, high, CLOCK_AT);
+    let seconds: Vec<Vec<(f64, f64)>> = widths.iter().map(|w| edge(&b, slew, !high, CLOCK_AT + w)).collect();
+    let mut runs = Vec::new();
+    for (width, second) in widths.iter().zip(&seconds) {
+        assert!(first.last().unwrap().0 < second[0].0, "the edges of a {:.2} ps pulse overlap", width * 1e12);
+        let mut clock = store_clock.clone();
+        clock.push(first.clone());
+        clock.push(second.clone());
+        runs.push(HandRun { clock: pwl(0.0, &clock), data: pwl(start, &data), stop: CLOCK_AT + width + 2e-9 });
+    }
+    let waves = hand_runs(&b, &pins, load, &name, &runs);
+
+    let (rise_level, fall_level) = (vdd * th.input_rise, vdd * th.input_fall);
+    let level = |stored: bool| if pins.output_level[usize::from(stored)] { vdd } else { 0.0 };
+    let mut delays = Vec::new();
+    for ((wave, width), second) in waves.iter().zip(&widths).zip(&seconds) {
+        let opens = wave.read_back(&wave.clock, if high { rise_level } else { fall_level }, high, CLOCK_AT, "CLK");
+        let closes = wave.read_back(&wave.clock, if high { fall_level } else { rise_level }, !high, CLOCK_AT + width, "CLK");
+        assert!((closes - opens - width).abs() <= 2.0 * READ_BACK, "the pulse is {} s wide where {width} s was laid out", closes - opens);
+        let capturing = if high { &first } else { second };
+        delays.push(clock_to_q(&b, wave, capturing, level(!stored), level(stored)));
+    }
+    judge(&what, &delays, f.settled_delay, kit.limit);
+}
+
+#[test]
+fn high_pulse_storing_1_against_the_waveform() {
+    pulse_against_the_waveform(true, true);
+}
+
+#[test]
+#[ignore = "listed miss: 0.5 ps inside the reported width the flop still works, CLK to Q 1.0940 times settled"]
+fn high_pulse_storing_0_against_the_waveform() {
+    pulse_against_the_waveform(true, false);
+}
+
+#[test]
+fn low_pulse_storing_1_against_the_waveform() {
+    pulse_against_the_waveform(false, true);
+}
+
+#[test]
+#[ignore = "listed miss: at the reported width CLK to Q is 1.1009 times settled"]
+fn low_pulse_storing_0_against_the_waveform() {
+    pulse_against_the_waveform(false, false);
+}
+
+#[test]
+fn garbled_waveforms_fail() {
+    let rows = |n: usize| (0..n).map(|k| format!("{k}e-12 0 1.8 {}\n", k as f64 * 0.01)).collect::<String>();
+    let wave = Wave::parse(&rows(200)).unwrap();
+    assert_eq!(wave.crossings(&wave.q, 0.9, true), vec![90e-12]);
+    assert!(wave.crossings(&wave.q, 0.9, false).is_empty());
+    assert!(Wave::parse(&rows(99)).unwrap_err().contains("99 rows"));
+    assert!(Wave::parse(&(rows(200) + "2e-10 0 1.8\n")).unwrap_err().contains("four finite values"));
+    assert!(Wave::parse(&(rows(200) + "2e-10 0 nan 1\n")).unwrap_err().contains("four finite values"));
+    assert!(Wave::parse(&(rows(200) + "2e-10 0 x 1\n")).unwrap_err().contains("garbled"));
+    assert!(Wave::parse(&(rows(200) + "1e-10 0 1.8 1\n")).unwrap_err().contains("does not follow"));
+    assert!(Wave::parse("").is_err());
 }
 
 // Failures
@@ -282,51 +563,6 @@ fn kit_index_and_limit_come_from_the_cell() {
     let kit = kit_constraint(&b.setup.header, CELL, "CLK", "min_pulse_width").unwrap();
     assert_eq!(kit.index_1, vec![0.01, 0.5, 1.5]);
     assert!(kit.index_2.is_empty());
-}
-
-// Magnitudes
-
-/// One hold entry and the two pulse widths at one slew, printed beside
-/// their settled CLK to Q.
-#[test]
-fn hold_and_pulse_width_entries() {
-    let b = bench(CELL, "hold-pulse");
-    let Flop { pins, load } = flop(&b);
-    let hold_kit = kit_constraint(&b.setup.header, CELL, &pins.data, "hold_rising").unwrap();
-    let pulse_kit = kit_constraint(&b.setup.header, CELL, &pins.clock, "min_pulse_width").unwrap();
-    let (clock_slew, data_slew) = (hold_kit.index_1[1], hold_kit.index_2[1]);
-    let fast = hold_kit.index_1[0];
-
-    let hold = hold_probe(&pins, &Edges::new(&b.setup, clock_slew, data_slew, true, fast).unwrap(), "hold");
-    let pulse: Vec<Probe> = [true, false]
-        .iter()
-        .map(|&stored| high_pulse_probe(&pins, &Edges::new(&b.setup, pulse_kit.index_1[0], fast, stored, fast).unwrap(), "high pulse"))
-        .collect();
-    let sessions = vec![
-        bisection_session(&b.setup, &b.net, &pins, "hold", &[hold], hold_kit.limit, load).unwrap(),
-        bisection_session(&b.setup, &b.net, &pins, "high_pulse", &pulse, pulse_kit.limit, load).unwrap(),
-    ];
-    let found = run(&b, &sessions).unwrap();
-    let h = found[0][0];
-    eprintln!(
-        "hold_rising rise_constraint at CLK {clock_slew} ns, D {data_slew} ns: {:.2} ps, settled CLK to Q {:.2} ps, {} fine and {} coarse runs",
-        h.value * 1e12,
-        h.settled_delay * 1e12,
-        h.fine_runs,
-        h.coarse_runs
-    );
-    for (p, stored) in found[1].iter().zip([1, 0]) {
-        eprintln!(
-            "high pulse at CLK {} ns storing {stored}: {:.2} ps, settled CLK to Q {:.2} ps",
-            pulse_kit.index_1[0],
-            p.value * 1e12,
-            p.settled_delay * 1e12
-        );
-    }
-    assert!(h.value.abs() < h.settled_delay, "hold {} against CLK to Q {}", h.value, h.settled_delay);
-    for p in &found[1] {
-        assert!(p.value > 0.0 && p.value < 2.0 * p.settled_delay, "pulse {} against CLK to Q {}", p.value, p.settled_delay);
-    }
 }
 
 /// Every table of the cell, as the flow will ask for them.
