@@ -4,7 +4,7 @@ use crate::cells::{CellDef, Expr};
 use crate::deck::number;
 use crate::grid::Table;
 use crate::kit::{Header, index, simple, value_text};
-use crate::measure::{CellNet, RAIL_SHARE, START, Setup, compose};
+use crate::measure::{CellNet, RAIL_SHARE, Setup, compose};
 use crate::spice::{Runner, Session, all_ok};
 use crate::worst;
 use anyhow::{Context, Result, anyhow, bail};
@@ -24,12 +24,19 @@ pub const COARSE_STEP_MAX: f64 = 50e-12;
 const COARSE_WIDTH: f64 = 1e-12;
 /// Run limit of one bisection
 pub const MAX_RUNS: usize = 60;
-/// Store pulse width, 50% to 50%
+/// Rising 50% point of the first store pulse, s
+const STORE_AT: f64 = 0.1e-9;
+/// Width of each store pulse and of the gap between the two, 50% to 50%
 const STORE_WIDTH: f64 = 0.5e-9;
-/// Gap after the store pulse. The flop takes nanoseconds to settle after the
-/// pulse: with a 0.2 ns gap the setups moved by up to 0.4 ps, while 1 ns and
-/// 2 ns agreed within 0.2 ps.
-const QUIET: f64 = 1.0e-9;
+/// Clock low time from the second store pulse to a capturing edge, and high
+/// time from it to the fall that starts a low pulse, 50% to 50%. A floating
+/// node in the slave's pull-down stack keeps its charge for nanoseconds, so
+/// the entries depend on this time: at a low pulse of 224.93 ps storing 0,
+/// CLK to Q went from 1.0993 to 1.1013 times settled between 1.0 ns and
+/// 4.4 ns high. The data edge of the slowest setup starts 4.45 ns before
+/// the clock's. ngspice holds a run's maximum step from time 0 whatever
+/// tstart says, so the history costs fine steps like the event.
+const PHASE: f64 = 5.0e-9;
 /// Search ends past the overlap of the edges
 const MARGIN: f64 = 0.2e-9;
 const PULSE_MARGIN: f64 = 0.6e-9;
@@ -132,33 +139,42 @@ pub fn kit_constraint(header: &Header, cell: &str, pin: &str, timing_type: &str)
 
 // Stimulus
 
-/// A time that is either fixed or moves with the searched offset x.
+/// A time that is fixed or moves with the searched offset x, forward or back.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Moving {
     pub base: f64,
-    pub moves: bool,
+    /// -1, 0 or 1
+    pub slope: i8,
 }
 
 impl Moving {
     pub fn fixed(base: f64) -> Moving {
-        Moving { base, moves: false }
+        Moving { base, slope: 0 }
     }
 
     pub fn with(base: f64) -> Moving {
-        Moving { base, moves: true }
+        Moving { base, slope: 1 }
+    }
+
+    pub fn against(base: f64) -> Moving {
+        Moving { base, slope: -1 }
     }
 
     pub fn at(&self, x: f64) -> f64 {
-        if self.moves { self.base + x } else { self.base }
+        self.base + f64::from(self.slope) * x
     }
 
     fn plus(&self, dt: f64) -> Moving {
-        Moving { base: self.base + dt, moves: self.moves }
+        Moving { base: self.base + dt, slope: self.slope }
     }
 }
 
 fn shift_text(time: &Moving) -> &'static str {
-    if time.moves { " + x" } else { "" }
+    match time.slope {
+        1 => " + x",
+        -1 => " - x",
+        _ => "",
+    }
 }
 
 /// One input edge of the library's driver waveform at one slew, as offsets
@@ -206,12 +222,12 @@ pub struct Knot {
     pub volts: f64,
 }
 
-/// A piecewise-linear source: a level at time 0, the edges of the store
-/// pulse, then the edges that every run slides back to just after it.
+/// A piecewise-linear source: a level at time 0, the edges of the history
+/// that sets the flop's state, then the edges of the measured event.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Source {
     pub knots: Vec<Knot>,
-    /// Leading knots that stay where they are
+    /// Leading knots that belong to the history
     pub held: usize,
 }
 
@@ -227,9 +243,9 @@ impl Source {
         }
     }
 
-    /// Adds an edge of the store pulse, which stays where it is.
+    /// Adds an edge of the history.
     pub fn store(mut self, edge: &Edge, at: Moving, vdd: f64) -> Source {
-        assert_eq!(self.held, self.knots.len(), "a store edge follows a sliding edge");
+        assert_eq!(self.held, self.knots.len(), "a history edge follows an edge of the event");
         self.push(edge, at, vdd);
         self.held = self.knots.len();
         self
@@ -281,8 +297,8 @@ pub struct Probe {
     pub fail: f64,
     pub output_old: f64,
     pub output_new: f64,
-    /// Every run slides its sliding edges back so that the first starts here
-    pub quiet_from: f64,
+    /// End of the history's last edge
+    pub history_end: f64,
 }
 
 impl Probe {
@@ -291,29 +307,29 @@ impl Probe {
     }
 
     /// Every source's knot times increase over the whole search range, no
-    /// sliding knot lies before `quiet_from`, and the passing end lies above
-    /// the failing end.
+    /// knot of the event lies before `history_end`, and the passing end lies
+    /// above the failing end.
     pub fn validate(&self) -> Result<()> {
         if !(self.pass > self.fail) {
             bail!("{}: the passing end {} s does not lie above the failing end {} s", self.label, self.pass, self.fail);
         }
         let low = self.fail.min(self.settled);
         let high = self.pass.max(self.settled);
-        // a layout that starts exactly at quiet_from may round below it
-        let early = self.quiet_from - 1e-18;
+        // a layout that starts exactly at history_end may round below it
+        let early = self.history_end - 1e-18;
         if self.before.at(low) < early || self.before.at(high) < early {
-            bail!("{}: the output is read before the store pulse is over", self.label);
+            bail!("{}: the output is read before the store pulses are over", self.label);
         }
         for drive in self.drives() {
             for source in &drive.sources {
                 let first = &source.knots[0].time;
-                if first.base != 0.0 || first.moves {
+                if first.base != 0.0 || first.slope != 0 {
                     bail!("{}: a source does not begin at time 0", self.label);
                 }
                 if let Some(knot) = source.knots.get(source.held) {
                     for x in [low, high] {
                         if knot.time.at(x) < early {
-                            bail!("{}: an edge starts at {:.4e} s, before the store pulse is over, at offset {x:.4e} s", self.label, knot.time.at(x));
+                            bail!("{}: an edge starts at {:.4e} s, before the store pulses are over, at offset {x:.4e} s", self.label, knot.time.at(x));
                         }
                     }
                 }
@@ -341,26 +357,16 @@ impl Probe {
         for drive in self.drives() {
             shape += &format!("{:?};", drive.expression);
             for source in &drive.sources {
-                let moves: Vec<bool> = source.knots.iter().map(|k| k.time.moves).collect();
-                shape += &format!("{} {:?};", source.held, moves);
+                let slopes: Vec<i8> = source.knots.iter().map(|k| k.time.slope).collect();
+                shape += &format!("{} {:?};", source.held, slopes);
             }
         }
-        shape + &format!("{:?}", [self.reference, self.before, self.stops[0], self.stops[1]].map(|t| t.moves))
+        shape + &format!("{:?}", [self.reference, self.before, self.stops[0], self.stops[1]].map(|t| t.slope))
     }
 }
 
 fn snap(x: f64) -> f64 {
     (x / GRID).round() * GRID
-}
-
-/// The store pulse: a rising and a falling edge at the fastest slew, high
-/// for STORE_WIDTH between their crossings. Returns the pulse and the time
-/// at which the output has settled and the stimulus may start.
-fn store_pulse(source: Source, fast_rise: &Edge, fast_fall: &Edge, vdd: f64) -> (Source, f64) {
-    let rise = START + fast_rise.before();
-    let fall = rise + STORE_WIDTH;
-    let source = source.store(fast_rise, Moving::fixed(rise), vdd).store(fast_fall, Moving::fixed(fall), vdd);
-    (source, fall + fast_fall.after() + QUIET)
 }
 
 /// Edges that every probe builder takes.
@@ -393,57 +399,97 @@ fn level(pins: &FlopPins, stored: bool, vdd: f64) -> f64 {
     if pins.output_level[usize::from(stored)] { vdd } else { 0.0 }
 }
 
-/// Builders lay the stimulus out around time 0. This moves every sliding
-/// time so that, over the whole search range, nothing starts before
-/// `quiet_from`.
-fn placed(mut probe: Probe) -> Probe {
-    let low = probe.fail.min(probe.settled);
-    let high = probe.pass.max(probe.settled);
-    let mut earliest = probe.before.at(low).min(probe.before.at(high));
-    for drive in [&probe.clock, &probe.data] {
-        for source in &drive.sources {
-            if let Some(knot) = source.knots.get(source.held) {
-                earliest = earliest.min(knot.time.at(low)).min(knot.time.at(high));
-            }
-        }
+/// The history that every run starts with: D at the new level and CLK low
+/// at time 0, a store pulse that takes the new level, D moving to the old
+/// level, and a second store pulse that stores it. The first store makes
+/// the second a toggle whatever level the operating point gave. The pulses
+/// are STORE_WIDTH wide and STORE_WIDTH apart at the fastest slew, and D
+/// moves halfway between them.
+struct History {
+    clock: Source,
+    /// The edge that D takes to the old level, and its threshold crossing
+    data: (Edge, f64),
+    /// Threshold crossing of the second store pulse's rising edge
+    second: f64,
+}
+
+fn history(edges: &Edges, new: bool) -> History {
+    let Edges { vdd, fast_rise, fast_fall, .. } = edges;
+    let second = STORE_AT + 2.0 * STORE_WIDTH;
+    let clock = Source::new(0.0)
+        .store(fast_rise, Moving::fixed(STORE_AT), *vdd)
+        .store(fast_fall, Moving::fixed(STORE_AT + STORE_WIDTH), *vdd)
+        .store(fast_rise, Moving::fixed(second), *vdd);
+    let toward_old = if new { fast_fall.clone() } else { fast_rise.clone() };
+    History { clock, data: (toward_old, STORE_AT + 1.5 * STORE_WIDTH), second }
+}
+
+impl History {
+    /// The clock falls after the second store pulse, and the measured
+    /// rising edge comes PHASE later. Returns the clock, the time of the
+    /// measured edge and the end of the history.
+    fn low(self, edges: &Edges) -> (Source, f64, f64) {
+        let fall = self.second + STORE_WIDTH;
+        let clock = self.clock.store(&edges.fast_fall, Moving::fixed(fall), edges.vdd);
+        (clock, fall + PHASE, fall + edges.fast_fall.after())
     }
-    let dt = probe.quiet_from - earliest;
+
+    /// The clock stays high after the second store pulse, and the measured
+    /// falling edge comes PHASE after its rise.
+    fn high(self, edges: &Edges) -> (Source, f64, f64) {
+        (self.clock, self.second + PHASE, self.second + edges.fast_rise.after())
+    }
+
+    /// A data source that starts at the new level and takes the old one.
+    fn data(&self, new: bool, vdd: f64) -> Source {
+        let (edge, at) = &self.data;
+        Source::new(if new { vdd } else { 0.0 }).store(edge, Moving::fixed(*at), vdd)
+    }
+}
+
+/// Builders lay the measured event out around time 0. This moves every
+/// knot after the history, and the times read from them, by `event_at`.
+fn placed(mut probe: Probe, event_at: f64) -> Probe {
     for drive in [&mut probe.clock, &mut probe.data] {
         for source in drive.sources.iter_mut() {
             for knot in source.knots.iter_mut().skip(source.held) {
-                knot.time = knot.time.plus(dt);
+                knot.time = knot.time.plus(event_at);
             }
         }
     }
-    probe.reference = probe.reference.plus(dt);
-    probe.before = probe.before.plus(dt);
-    probe.stops = probe.stops.map(|s| s.plus(dt));
+    probe.reference = probe.reference.plus(event_at);
+    probe.before = probe.before.plus(event_at);
+    probe.stops = probe.stops.map(|s| s.plus(event_at));
     probe
 }
 
-/// Setup: the data moves to the new level at time 0 and the capturing clock
-/// edge follows x later. At the failing end the data starts to move MARGIN
+/// Setup: the capturing clock edge at time 0, and the data moving to the
+/// new level x before it. At the failing end the data starts to move MARGIN
 /// after the clock's threshold crossing.
 pub fn setup_probe(pins: &FlopPins, edges: &Edges, label: &str) -> Probe {
-    let Edges { vdd, clock_rise, data, fast_rise, fast_fall, .. } = edges;
+    let Edges { vdd, clock_rise, data, .. } = edges;
     let new = data.rise;
-    let (clock, quiet_from) = store_pulse(Source::new(0.0), fast_rise, fast_fall, *vdd);
-    let clock_at = Moving::with(0.0);
+    let history = history(edges, new);
+    let data_source = history.data(new, *vdd).edge(data, Moving::against(0.0), *vdd);
+    let (clock, event_at, history_end) = history.low(edges);
     let pass = clock_rise.before() + data.after() + MARGIN;
-    placed(Probe {
-        label: label.into(),
-        clock: Drive::one(clock.edge(clock_rise, clock_at, *vdd)),
-        data: Drive::one(Source::new(if new { 0.0 } else { *vdd }).edge(data, Moving::fixed(0.0), *vdd)),
-        reference: clock_at,
-        before: clock_at.plus(-clock_rise.before()),
-        stops: [clock_at, clock_at],
-        settled: snap(pass + FAR),
-        pass: snap(pass),
-        fail: snap(-(data.before() + MARGIN)),
-        output_old: level(pins, !new, *vdd),
-        output_new: level(pins, new, *vdd),
-        quiet_from,
-    })
+    placed(
+        Probe {
+            label: label.into(),
+            clock: Drive::one(clock.edge(clock_rise, Moving::fixed(0.0), *vdd)),
+            data: Drive::one(data_source),
+            reference: Moving::fixed(0.0),
+            before: Moving::fixed(-clock_rise.before()),
+            stops: [Moving::fixed(0.0); 2],
+            settled: snap(pass + FAR),
+            pass: snap(pass),
+            fail: snap(-(data.before() + MARGIN)),
+            output_old: level(pins, !new, *vdd),
+            output_new: level(pins, new, *vdd),
+            history_end,
+        },
+        event_at,
+    )
 }
 
 /// Hold: the data moves to the held level at the fastest slew and leaves
@@ -451,36 +497,41 @@ pub fn setup_probe(pins: &FlopPins, edges: &Edges, label: &str) -> Probe {
 /// leaves, so a rising hold holds 0. The data arrives FAR before the clock
 /// edge starts, or FAR before the leaving edge starts when that is earlier.
 /// Two arriving sources and the leaving one are joined by min and max to
-/// give this. A held level that arrives only 0.2 ns before it leaves moved
-/// one hold by 2.7 ps, so the lead must not be cut shorter.
+/// give this, and the first of them carries the history's data edge. A
+/// held level that arrives only 0.2 ns before it leaves moved one hold by
+/// 2.7 ps, so the lead must not be cut shorter.
 pub fn hold_probe(pins: &FlopPins, edges: &Edges, label: &str) -> Probe {
     let Edges { vdd, clock_rise, data, fast_rise, fast_fall, .. } = edges;
     let held = !data.rise;
     let arrive = if held { fast_rise } else { fast_fall };
-    let (clock, quiet_from) = store_pulse(Source::new(0.0), fast_rise, fast_fall, *vdd);
+    let history = history(edges, held);
     let far = -(clock_rise.before() + arrive.after() + FAR);
     let lead = -(data.before() + FAR + arrive.after());
     let away = if held { 0.0 } else { *vdd };
     let sources = vec![
-        Source::new(away).edge(arrive, Moving::fixed(far), *vdd),
+        history.data(held, *vdd).edge(arrive, Moving::fixed(far), *vdd),
         Source::new(away).edge(arrive, Moving::with(lead), *vdd),
         Source::new(*vdd - away).edge(data, Moving::with(0.0), *vdd),
     ];
+    let (clock, event_at, history_end) = history.low(edges);
     let pass = clock_rise.after() + data.before() + MARGIN;
-    placed(Probe {
-        label: label.into(),
-        clock: Drive::one(clock.edge(clock_rise, Moving::fixed(0.0), *vdd)),
-        data: Drive::joined(if held { "min(max({0}, {1}), {2})" } else { "max(min({0}, {1}), {2})" }, sources),
-        reference: Moving::fixed(0.0),
-        before: Moving::fixed(-clock_rise.before()),
-        stops: [Moving::fixed(0.0), Moving::with(0.0)],
-        settled: snap(pass + FAR),
-        pass: snap(pass),
-        fail: snap(-(data.after() + MARGIN)),
-        output_old: level(pins, !held, *vdd),
-        output_new: level(pins, held, *vdd),
-        quiet_from,
-    })
+    placed(
+        Probe {
+            label: label.into(),
+            clock: Drive::one(clock.edge(clock_rise, Moving::fixed(0.0), *vdd)),
+            data: Drive::joined(if held { "min(max({0}, {1}), {2})" } else { "max(min({0}, {1}), {2})" }, sources),
+            reference: Moving::fixed(0.0),
+            before: Moving::fixed(-clock_rise.before()),
+            stops: [Moving::fixed(0.0), Moving::with(0.0)],
+            settled: snap(pass + FAR),
+            pass: snap(pass),
+            fail: snap(-(data.after() + MARGIN)),
+            output_old: level(pins, !held, *vdd),
+            output_new: level(pins, held, *vdd),
+            history_end,
+        },
+        event_at,
+    )
 }
 
 /// High pulse of width x: the new level is on the data pin long before,
@@ -489,58 +540,68 @@ pub fn hold_probe(pins: &FlopPins, edges: &Edges, label: &str) -> Probe {
 /// so that a short pulse whose edges overlap is cut off below the rail as a
 /// real driver would leave it.
 pub fn high_pulse_probe(pins: &FlopPins, edges: &Edges, label: &str) -> Probe {
-    let Edges { vdd, clock_rise, clock_fall, data, fast_rise, fast_fall } = edges;
+    let Edges { vdd, clock_rise, clock_fall, data, .. } = edges;
     let new = data.rise;
-    let (rising, quiet_from) = store_pulse(Source::new(0.0), fast_rise, fast_fall, *vdd);
+    let history = history(edges, new);
     let data_at = -(clock_rise.before() + FAR + data.after());
+    let data_source = history.data(new, *vdd).edge(data, Moving::fixed(data_at), *vdd);
+    let (rising, event_at, history_end) = history.low(edges);
     let pass = clock_rise.after() + clock_fall.before() + PULSE_MARGIN;
-    placed(Probe {
-        label: label.into(),
-        clock: Drive::joined(
-            "min({0}, {1})",
-            vec![rising.edge(clock_rise, Moving::fixed(0.0), *vdd), Source::new(*vdd).edge(clock_fall, Moving::with(0.0), *vdd)],
-        ),
-        data: Drive::one(Source::new(if new { 0.0 } else { *vdd }).edge(data, Moving::fixed(data_at), *vdd)),
-        reference: Moving::fixed(0.0),
-        before: Moving::fixed(-clock_rise.before()),
-        stops: [Moving::fixed(0.0), Moving::with(0.0)],
-        settled: snap(pass + FAR),
-        pass: snap(pass),
-        fail: snap(-clock_rise.before()),
-        output_old: level(pins, !new, *vdd),
-        output_new: level(pins, new, *vdd),
-        quiet_from,
-    })
+    placed(
+        Probe {
+            label: label.into(),
+            clock: Drive::joined(
+                "min({0}, {1})",
+                vec![rising.edge(clock_rise, Moving::fixed(0.0), *vdd), Source::new(*vdd).edge(clock_fall, Moving::with(0.0), *vdd)],
+            ),
+            data: Drive::one(data_source),
+            reference: Moving::fixed(0.0),
+            before: Moving::fixed(-clock_rise.before()),
+            stops: [Moving::fixed(0.0), Moving::with(0.0)],
+            settled: snap(pass + FAR),
+            pass: snap(pass),
+            fail: snap(-clock_rise.before()),
+            output_old: level(pins, !new, *vdd),
+            output_new: level(pins, new, *vdd),
+            history_end,
+        },
+        event_at,
+    )
 }
 
-/// Low pulse of width x: the clock rises once to store the old level and
-/// stays high while the data moves to the new level. The clock falls at time
-/// 0, and the master must take the new level while the clock is low and pass
-/// it on at the rising edge that ends the pulse. The clock is the higher of
-/// a falling and a rising source.
+/// Low pulse of width x: the clock stays high after the second store pulse
+/// while the data moves to the new level. The clock falls at time 0, and
+/// the master must take the new level while the clock is low and pass it on
+/// at the rising edge that ends the pulse. The clock is the higher of a
+/// falling and a rising source.
 pub fn low_pulse_probe(pins: &FlopPins, edges: &Edges, label: &str) -> Probe {
-    let Edges { vdd, clock_rise, clock_fall, data, fast_rise, .. } = edges;
+    let Edges { vdd, clock_rise, clock_fall, data, .. } = edges;
     let new = data.rise;
-    let store_at = START + fast_rise.before();
-    // the output settles for as long as the store pulse of the other probes is high
-    let quiet_from = store_at + STORE_WIDTH;
-    let falling = Source::new(0.0).store(fast_rise, Moving::fixed(store_at), *vdd).edge(clock_fall, Moving::fixed(0.0), *vdd);
+    let history = history(edges, new);
     let data_at = -(clock_fall.before() + FAR + data.after());
+    let data_source = history.data(new, *vdd).edge(data, Moving::fixed(data_at), *vdd);
+    let (falling, event_at, history_end) = history.high(edges);
     let pass = clock_fall.after() + clock_rise.before() + PULSE_MARGIN;
-    placed(Probe {
-        label: label.into(),
-        clock: Drive::joined("max({0}, {1})", vec![falling, Source::new(0.0).edge(clock_rise, Moving::with(0.0), *vdd)]),
-        data: Drive::one(Source::new(if new { 0.0 } else { *vdd }).edge(data, Moving::fixed(data_at), *vdd)),
-        reference: Moving::with(0.0),
-        before: Moving::with(-clock_rise.before()),
-        stops: [Moving::fixed(0.0), Moving::with(0.0)],
-        settled: snap(pass + FAR),
-        pass: snap(pass),
-        fail: snap(-clock_rise.before()),
-        output_old: level(pins, !new, *vdd),
-        output_new: level(pins, new, *vdd),
-        quiet_from,
-    })
+    placed(
+        Probe {
+            label: label.into(),
+            clock: Drive::joined(
+                "max({0}, {1})",
+                vec![falling.edge(clock_fall, Moving::fixed(0.0), *vdd), Source::new(0.0).edge(clock_rise, Moving::with(0.0), *vdd)],
+            ),
+            data: Drive::one(data_source),
+            reference: Moving::with(0.0),
+            before: Moving::with(-clock_rise.before()),
+            stops: [Moving::fixed(0.0), Moving::with(0.0)],
+            settled: snap(pass + FAR),
+            pass: snap(pass),
+            fail: snap(-clock_rise.before()),
+            output_old: level(pins, !new, *vdd),
+            output_new: level(pins, new, *vdd),
+            history_end,
+        },
+        event_at,
+    )
 }
 
 // Deck
@@ -550,7 +611,6 @@ struct KnotField {
     time: String,
     volts: String,
     shift: &'static str,
-    slides: bool,
 }
 
 #[derive(Serialize)]
@@ -625,7 +685,6 @@ pub fn bisection_session(setup: &Setup, cell: &CellNet, pins: &FlopPins, name: &
     push("bf", each(&|p| p.before.base));
     push("sa", each(&|p| p.stops[0].base));
     push("sb", each(&|p| p.stops[1].base));
-    push("qf", each(&|p| p.quiet_from));
     push("qo", each(&|p| p.output_old));
     push("qn", each(&|p| p.output_new));
     push("up", each(&|p| if p.output_new > p.output_old { 1.0 } else { 0.0 }));
@@ -635,7 +694,6 @@ pub fn bisection_session(setup: &Setup, cell: &CellNet, pins: &FlopPins, name: &
     // sources and the knots that the control loop moves
     let mut sources = Vec::new();
     let mut joins = Vec::new();
-    let mut firsts = Vec::new();
     let pin_names = [&pins.clock, &pins.data];
     for (d, drive) in first.drives().into_iter().enumerate() {
         let pin_node = node(pin_names[d]);
@@ -654,10 +712,7 @@ pub fn bisection_session(setup: &Setup, cell: &CellNet, pins: &FlopPins, name: &
                 push(&volts, probes.iter().map(|p| p.drives()[d].sources[s].knots[k].volts).collect());
                 first_pwl.push(number(knot.time.at(first.settled)));
                 first_pwl.push(number(knot.volts));
-                if k == source.held {
-                    firsts.push(time.clone());
-                }
-                knots.push(KnotField { time, volts, shift: shift_text(&knot.time), slides: k >= source.held });
+                knots.push(KnotField { time, volts, shift: shift_text(&knot.time) });
             }
             sources.push(SourceField { name: source_name, node: source_node, first: first_pwl.join(" "), knots });
         }
@@ -688,7 +743,6 @@ pub fn bisection_session(setup: &Setup, cell: &CellNet, pins: &FlopPins, name: &
         load => number(load),
         sources => sources,
         joins => joins,
-        firsts => firsts,
         vectors => vectors,
         indices => (0..probes.len()).map(|i| i.to_string()).collect::<Vec<_>>().join(" "),
         shift_reference => shift_text(&first.reference),
@@ -1038,7 +1092,7 @@ mod tests {
             fail: -50e-12,
             output_old: 0.0,
             output_new: VDD,
-            quiet_from: 50e-12,
+            history_end: 50e-12,
         };
         assert!(probe.validate().is_ok());
         // the moving edge overlaps the fixed one at x = -100 ps
@@ -1051,7 +1105,16 @@ mod tests {
         probe.before = Moving::fixed(40e-12);
         assert!(probe.validate().unwrap_err().to_string().contains("read before the store pulse"));
         probe.before = Moving::fixed(96e-12);
-        probe.quiet_from = 95e-12;
+        probe.history_end = 95e-12;
         assert!(probe.validate().unwrap_err().to_string().contains("an edge starts at 9.0000e-11 s"));
+
+        // an edge that moves back with x reaches the history at the largest offset
+        probe.history_end = 50e-12;
+        probe.data = Drive::one(Source::new(0.0).edge(&rise, Moving::against(150e-12), VDD));
+        assert!(probe.validate().is_ok());
+        probe.settled = 100e-12;
+        let e = probe.validate().unwrap_err().to_string();
+        assert!(e.contains("an edge starts at 4.0000e-11 s"), "{e}");
+        assert_eq!([Moving::fixed(0.0), Moving::with(0.0), Moving::against(0.0)].map(|t| shift_text(&t)), ["", " + x", " - x"]);
     }
 }

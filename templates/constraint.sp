@@ -18,7 +18,7 @@ set num_threads=1
 * after the next tran, so every name the loop sets is made here first.
 {% for vector in vectors %}let a_{{ vector.name }} = 0
 {% endfor %}{% for source in sources %}{% for knot in source.knots %}let k_{{ knot.time }} = 0
-{% endfor %}{% endfor %}{% for name in ["x", "xp", "xf", "w", "d0", "d_rail", "vp", "vf", "k_stage", "k_next", "k_status", "n_fine", "n_coarse", "m_fine", "m_step", "m_tail", "m_first", "m_shift", "m_stop", "m_alt", "m_ref", "m_at", "m_qs", "m_qe", "m_old", "m_new", "m_d", "m_r", "m_ok", "m_keep", "e_x", "e_r", "e_d", "e_qs", "e_qe", "r_xp", "r_w", "r_d0", "r_ex", "r_ed"] %}let {{ name }} = 0
+{% endfor %}{% endfor %}{% for name in ["x", "xp", "xf", "w", "d0", "d_rail", "vp", "vf", "k_stage", "k_next", "k_status", "n_fine", "n_coarse", "m_fine", "m_step", "m_tail", "m_stop", "m_alt", "m_ref", "m_at", "m_qs", "m_qe", "m_old", "m_new", "m_d", "m_r", "m_ok", "m_keep", "e_x", "e_r", "e_d", "e_qs", "e_qe", "r_xp", "r_w", "r_d0", "r_ex", "r_ed"] %}let {{ name }} = 0
 {% endfor %}
 foreach i {{ indices }}
 {% for vector in vectors %}  let a_{{ vector.name }} = p_{{ vector.name }}[$i]
@@ -98,31 +98,19 @@ foreach i {{ indices }}
       let m_tail = {{ window }}
     end
 
-    * Stimulus at this offset. The edges after the store pulse are slid back
-    * so that the first starts right after it, because every picosecond of
-    * a run costs fine steps.
+    * stimulus at this offset
 {% for source in sources %}{% for knot in source.knots %}    let k_{{ knot.time }} = a_{{ knot.time }}{{ knot.shift }}
-{% endfor %}{% endfor %}    let m_first = k_{{ firsts[0] }}
-{% for name in firsts %}    if k_{{ name }} < m_first
-      let m_first = k_{{ name }}
-    end
-{% endfor %}    let m_at = a_bf{{ shift_before }}
-    if m_at < m_first
-      let m_first = m_at
-    end
-    let m_shift = m_first - a_qf
-{% for source in sources %}{% for knot in source.knots %}{% if knot.slides %}    let k_{{ knot.time }} = k_{{ knot.time }} - m_shift
-{% endif %}{% endfor %}    alter @v{{ source.name }}[pwl] = [{% for knot in source.knots %} $&k_{{ knot.time }} $&a_{{ knot.volts }}{% endfor %} ]
+{% endfor %}    alter @v{{ source.name }}[pwl] = [{% for knot in source.knots %} $&k_{{ knot.time }} $&a_{{ knot.volts }}{% endfor %} ]
 {% endfor %}
-    let m_stop = a_sa{{ shift_stop_a }} - m_shift
-    let m_alt = a_sb{{ shift_stop_b }} - m_shift
+    let m_stop = a_sa{{ shift_stop_a }}
+    let m_alt = a_sb{{ shift_stop_b }}
     if m_alt > m_stop
       let m_stop = m_alt
     end
     let m_stop = m_stop + m_tail
     * a settled run ends before its far edge, which only has to come late enough
     if k_stage < 2
-      let m_stop = a_rf{{ shift_reference }} - m_shift + m_tail
+      let m_stop = a_rf{{ shift_reference }} + m_tail
     end
     tran $&m_step $&m_stop 0 $&m_step
     if m_fine > 0
@@ -132,8 +120,8 @@ foreach i {{ indices }}
     end
 
     * output before the capturing edge and at the end of the run
-    let m_ref = a_rf{{ shift_reference }} - m_shift
-    let m_at = a_bf{{ shift_before }} - m_shift
+    let m_ref = a_rf{{ shift_reference }}
+    let m_at = a_bf{{ shift_before }}
     meas tran q_start find v({{ output }}) at=$&m_at
     let m_qs = q_start
     let m_qe = v({{ output }})[length(v({{ output }})) - 1]

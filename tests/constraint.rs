@@ -36,8 +36,12 @@ const INSIDE: f64 = 2.0 * RESOLUTION;
 /// How far a threshold crossing read from a waveform may lie from where the PWL put it, s
 const READ_BACK: f64 = 0.01e-12;
 
-/// Capturing clock edges of the hand runs cross their threshold here, s
-const CLOCK_AT: f64 = 4.5e-9;
+/// 50% points of the two store pulses' rising edges, s
+const STORE_AT: [f64; 2] = [0.1e-9, 1.1e-9];
+/// Store pulse width, s
+const STORE_WIDTH: f64 = 0.5e-9;
+/// Clock level before the measured edge, from the last store edge, s
+const PHASE: f64 = 5e-9;
 
 /// Points of one driver-waveform edge whose threshold crossing is at `at`,
 /// in seconds and volts, built here from the kit header.
@@ -231,9 +235,9 @@ fn judge(what: &str, delays: &[Option<f64>], product_settled: f64, limit: f64) {
 }
 
 /// The product's setup with D rising at CLK slew 0.01 ns and D slew 0.5 ns,
-/// against our own deck: Q is stored low, D rises about 2 ns after the store
-/// pulse, CLK rises `offset` after D, and CLK to Q is read from the
-/// waveform. At the reported setup Q must switch within 1.10 times the
+/// against our own deck: the store pulses leave Q low, CLK rises 5 ns after
+/// the second one falls, D rises `offset` before CLK, and CLK to Q is read
+/// from the waveform. At the reported setup Q must switch within 1.10 times the
 /// settled CLK to Q, and 0.5 ps earlier it must not. A value twice too large
 /// or taken from the falling D edge would fail one of the two, since the
 /// rising and falling setups of this entry differ by far more than 0.5 ps.
@@ -256,43 +260,59 @@ fn setup_entry_against_the_waveform() {
         found.settled_delay * 1e12
     );
 
-    let data_at = 3e-9;
+    let store = toggled_store(&b, fast, false, false);
+    let clock_at = store.event_at;
+    let mut clock = store.clock.clone();
+    clock.push(edge(&b, clock_slew, true, clock_at));
     let offsets = [2e-9, found.value, found.value - INSIDE];
-    let runs: Vec<HandRun> = offsets
-        .iter()
-        .map(|offset| HandRun {
-            clock: pwl(0.0, &[edge(&b, fast, true, 0.2e-9), edge(&b, fast, false, 0.7e-9), edge(&b, clock_slew, true, data_at + offset)]),
-            data: pwl(0.0, &[edge(&b, data_slew, true, data_at)]),
-            stop: data_at + offset + 2e-9,
-        })
-        .collect();
+    let mut runs = Vec::new();
+    for offset in offsets {
+        let mut data = store.data.clone();
+        data.push(edge(&b, data_slew, true, clock_at - offset));
+        runs.push(HandRun { clock: pwl(0.0, &clock), data: pwl(store.start, &data), stop: clock_at + 2e-9 });
+    }
     let waves = hand_runs(&b, &pins, load, "setup_wave", &runs);
     let mut delays = Vec::new();
     for (wave, offset) in waves.iter().zip(offsets) {
-        wave.read_back(&wave.data, vdd * th.input_rise, true, data_at, "D");
-        delays.push(clock_to_q(&b, wave, &edge(&b, clock_slew, true, data_at + offset), 0.0, vdd));
+        wave.read_back(&wave.data, vdd * th.input_rise, true, clock_at - offset, "D");
+        delays.push(clock_to_q(&b, wave, &edge(&b, clock_slew, true, clock_at), 0.0, vdd));
     }
     judge("setup rise", &delays, found.settled_delay, kit.limit);
 }
 
+/// The history of a hand run, from time 0 to the measured clock edge.
+struct Store {
+    /// D at time 0, V
+    start: f64,
+    clock: Vec<Vec<(f64, f64)>>,
+    data: Vec<Vec<(f64, f64)>>,
+    /// Where the measured clock edge crosses its threshold, s
+    event_at: f64,
+}
+
 /// The flop of a hand run holds the old level from a store pulse that
 /// toggled it, because a held level's history moves some entries by about
-/// 1 ps. A first store pulse at 0.2 ns takes the other level, D moves to
-/// the old level at 1 ns and a second pulse at 1.2 ns stores it. Returns D's
-/// level at time 0, and the edges of CLK and D. With `stays_high` the
-/// clock does not fall after the second pulse.
-fn toggled_store(b: &Bench, fast: f64, old: bool, stays_high: bool) -> (f64, Vec<Vec<(f64, f64)>>, Vec<Vec<(f64, f64)>>) {
-    let mut clock = vec![edge(b, fast, true, 0.2e-9), edge(b, fast, false, 0.7e-9), edge(b, fast, true, 1.2e-9)];
+/// 1 ps. A first store pulse takes the other level, D moves to the old
+/// level halfway to the second pulse, and the second pulse stores it. The
+/// clock then stays low for PHASE, or with `stays_high` stays high for
+/// PHASE from the second pulse's rise, before the measured edge.
+fn toggled_store(b: &Bench, fast: f64, old: bool, stays_high: bool) -> Store {
+    let [first, second] = STORE_AT;
+    let mut clock = vec![edge(b, fast, true, first), edge(b, fast, false, first + STORE_WIDTH), edge(b, fast, true, second)];
+    let mut last = second;
     if !stays_high {
-        clock.push(edge(b, fast, false, 1.7e-9));
+        last = second + STORE_WIDTH;
+        clock.push(edge(b, fast, false, last));
     }
     let start = if old { 0.0 } else { b.setup.corner.vdd };
-    (start, clock, vec![edge(b, fast, old, 1.0e-9)])
+    let data = vec![edge(b, fast, old, (first + STORE_WIDTH + second) / 2.0)];
+    Store { start, clock, data, event_at: last + PHASE }
 }
 
 /// The product's hold with D rising at CLK slew 0.5 ns and D slew 0.5 ns,
-/// against our own deck: the store pulses leave Q high, D falls 2 ns before
-/// CLK rises, and D rises back `offset` after CLK's threshold crossing. At
+/// against our own deck: the store pulses leave Q high, CLK rises 5 ns
+/// after the second one falls, D falls 2 ns before CLK rises, and D rises
+/// back `offset` after CLK's threshold crossing. At
 /// the reported hold Q must fall within 1.10 times the settled CLK to Q and
 /// stay low for 2 ns, and 0.5 ps earlier it must not.
 #[test]
@@ -314,36 +334,37 @@ fn hold_entry_against_the_waveform() {
         found.settled_delay * 1e12
     );
 
-    let held_at = CLOCK_AT - 2e-9;
-    let (start, store_clock, store_data) = toggled_store(&b, fast, true, false);
+    let store = toggled_store(&b, fast, true, false);
+    let clock_at = store.event_at;
+    let held_at = clock_at - 2e-9;
     let offsets = [1.5e-9, found.value, found.value - INSIDE];
     let mut runs = Vec::new();
     for offset in offsets {
-        let mut clock = store_clock.clone();
-        clock.push(edge(&b, clock_slew, true, CLOCK_AT));
-        let mut data = store_data.clone();
+        let mut clock = store.clock.clone();
+        clock.push(edge(&b, clock_slew, true, clock_at));
+        let mut data = store.data.clone();
         data.push(edge(&b, fast, false, held_at));
-        data.push(edge(&b, data_slew, true, CLOCK_AT + offset));
-        runs.push(HandRun { clock: pwl(0.0, &clock), data: pwl(start, &data), stop: CLOCK_AT + offset.max(0.0) + 2e-9 });
+        data.push(edge(&b, data_slew, true, clock_at + offset));
+        runs.push(HandRun { clock: pwl(0.0, &clock), data: pwl(store.start, &data), stop: clock_at + offset.max(0.0) + 2e-9 });
     }
     let waves = hand_runs(&b, &pins, load, "hold_wave", &runs);
     let level = |stored: bool| if pins.output_level[usize::from(stored)] { vdd } else { 0.0 };
     let mut delays = Vec::new();
     for (wave, offset) in waves.iter().zip(offsets) {
         wave.read_back(&wave.data, vdd * th.input_fall, false, held_at, "D");
-        wave.read_back(&wave.data, vdd * th.input_rise, true, CLOCK_AT + offset, "D");
-        delays.push(clock_to_q(&b, wave, &edge(&b, clock_slew, true, CLOCK_AT), level(true), level(false)));
+        wave.read_back(&wave.data, vdd * th.input_rise, true, clock_at + offset, "D");
+        delays.push(clock_to_q(&b, wave, &edge(&b, clock_slew, true, clock_at), level(true), level(false)));
     }
     judge("hold rise", &delays, found.settled_delay, kit.limit);
 }
 
 /// The product's high or low pulse widths at CLK slew 0.01 ns, storing a 1
 /// and a 0, against our own deck for one stored level. D moves to the new
-/// level 2 ns before the pulse. A high pulse rises at CLOCK_AT, and Q must
-/// take the new level from that edge and keep it for 2 ns after the fall. A
-/// low pulse comes after the clock has been high for 3.3 ns, falls at
-/// CLOCK_AT, and Q must take the new level from the rising edge that ends
-/// it. The stored level works at its own width and fails 0.5 ps inside it,
+/// level 2 ns before the pulse. A high pulse rises 5 ns after the second
+/// store pulse falls, and Q must take the new level from that edge and keep
+/// it for 2 ns after the fall. A low pulse falls 5 ns after the second store
+/// pulse rises, and Q must take the new level from the rising edge that
+/// ends it. The stored level works at its own width and fails 0.5 ps inside it,
 /// and also works at the table entry, the larger width of the two.
 fn pulse_against_the_waveform(high: bool, stored: bool) {
     let kind = if high { "high pulse" } else { "low pulse" };
@@ -375,18 +396,19 @@ fn pulse_against_the_waveform(high: bool, stored: bool) {
     if f.value < entry {
         widths.push(entry);
     }
-    let (start, store_clock, store_data) = toggled_store(&b, fast, !stored, !high);
-    let mut data = store_data;
-    data.push(edge(&b, fast, stored, CLOCK_AT - 2e-9));
-    let first = edge(&b, slew, high, CLOCK_AT);
-    let seconds: Vec<Vec<(f64, f64)>> = widths.iter().map(|w| edge(&b, slew, !high, CLOCK_AT + w)).collect();
+    let store = toggled_store(&b, fast, !stored, !high);
+    let clock_at = store.event_at;
+    let mut data = store.data.clone();
+    data.push(edge(&b, fast, stored, clock_at - 2e-9));
+    let first = edge(&b, slew, high, clock_at);
+    let seconds: Vec<Vec<(f64, f64)>> = widths.iter().map(|w| edge(&b, slew, !high, clock_at + w)).collect();
     let mut runs = Vec::new();
     for (width, second) in widths.iter().zip(&seconds) {
         assert!(first.last().unwrap().0 < second[0].0, "the edges of a {:.2} ps pulse overlap", width * 1e12);
-        let mut clock = store_clock.clone();
+        let mut clock = store.clock.clone();
         clock.push(first.clone());
         clock.push(second.clone());
-        runs.push(HandRun { clock: pwl(0.0, &clock), data: pwl(start, &data), stop: CLOCK_AT + width + 2e-9 });
+        runs.push(HandRun { clock: pwl(0.0, &clock), data: pwl(store.start, &data), stop: clock_at + width + 2e-9 });
     }
     let waves = hand_runs(&b, &pins, load, &name, &runs);
 
@@ -394,8 +416,8 @@ fn pulse_against_the_waveform(high: bool, stored: bool) {
     let level = |stored: bool| if pins.output_level[usize::from(stored)] { vdd } else { 0.0 };
     let mut delays = Vec::new();
     for ((wave, width), second) in waves.iter().zip(&widths).zip(&seconds) {
-        let opens = wave.read_back(&wave.clock, if high { rise_level } else { fall_level }, high, CLOCK_AT, "CLK");
-        let closes = wave.read_back(&wave.clock, if high { fall_level } else { rise_level }, !high, CLOCK_AT + width, "CLK");
+        let opens = wave.read_back(&wave.clock, if high { rise_level } else { fall_level }, high, clock_at, "CLK");
+        let closes = wave.read_back(&wave.clock, if high { fall_level } else { rise_level }, !high, clock_at + width, "CLK");
         assert!((closes - opens - width).abs() <= 2.0 * READ_BACK, "the pulse is {} s wide where {width} s was laid out", closes - opens);
         let capturing = if high { &first } else { second };
         delays.push(clock_to_q(&b, wave, capturing, level(!stored), level(stored)));
@@ -409,7 +431,6 @@ fn high_pulse_storing_1_against_the_waveform() {
 }
 
 #[test]
-#[ignore = "listed miss: 0.5 ps inside the reported width the flop still works, CLK to Q 1.0940 times settled"]
 fn high_pulse_storing_0_against_the_waveform() {
     pulse_against_the_waveform(true, false);
 }
@@ -420,7 +441,6 @@ fn low_pulse_storing_1_against_the_waveform() {
 }
 
 #[test]
-#[ignore = "listed miss: at the reported width CLK to Q is 1.1009 times settled"]
 fn low_pulse_storing_0_against_the_waveform() {
     pulse_against_the_waveform(false, false);
 }
