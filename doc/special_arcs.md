@@ -29,31 +29,33 @@ signoff does not simulate three_state_disable, so it is checked against hand cal
 
 ## Constraints
 
-`templates/constraint.sp` finds each constraint of dfxtp_4 by bisection in the control script, one session a table. Each entry first runs with the data far from the clock and reads the settled CLK to Q. It then confirms that the far end of the search passes and the near end fails, halves the bracket with coarse runs down to 1 ps and with 2 ps steps down to 0.25 ps, and reports the passing end. A bracket whose ends do not pass and fail as expected, a Q that does not start at the old level or does not reach the new rail, and a bisection past 60 runs are errors of the entry.
+`templates/constraint.sp` finds each constraint of dfxtp_4 by bisection in the control script, one session a table. Each entry first runs with the data far from the clock and reads the settled CLK to Q. It then confirms that the far end of the search passes and the near end fails, halves the bracket with coarse runs down to 1 ps and with 2 ps steps down to 0.25 ps, and reports the passing end. Every run starts from the same history. A store pulse takes the new level, D moves back, and a second pulse stores the old level, so that the flop has just toggled whatever level the operating point gave it. The clock then stays low for 5 ns before a capturing edge, or high for 5 ns before a low pulse falls, because a floating node in the slave's pull-down stack keeps its charge for nanoseconds and the entries move with that time (a low pulse storing 0 by about 0.2 ps between 1 ns and 4.4 ns high). A bracket whose ends do not pass and fail as expected, a Q that does not start at the old level or does not reach the new rail, and a bisection past 60 runs are errors of the entry.
 
 An entry passes when Q takes the new value with CLK to Q at most 10% over its settled value, the kit's `violation_delay_degrade_pct`. Setup is the time from D's 50% point to CLK's. Hold is the time from CLK's 50% point to the moment D leaves the level being stored. A high pulse stores on the edge that starts it and must survive the edge that ends it. A low pulse must let the master take the new D. Each pulse width is the larger of storing a 1 and storing a 0. The index is the kit's 3 by 3 grid of clock slew and data slew (0.01, 0.5 and 1.5 ns). The output carries the smallest load of the CLK to Q index.
 
 | table (ns) | CLK slew | D 0.01 | D 0.5 | D 1.5 |
 |---|---|---|---|---|
-| setup, D rising | 0.01 | 0.0731 | 0.1835 | 0.2545 |
+| setup, D rising | 0.01 | 0.0731 | 0.1835 | 0.2547 |
 | | 0.5 | -0.0002 | 0.0990 | 0.1559 |
 | | 1.5 | -0.0059 | 0.0879 | 0.1387 |
 | setup, D falling | 0.01 | 0.1099 | 0.3311 | 0.6572 |
 | | 0.5 | 0.0088 | 0.2241 | 0.5446 |
-| | 1.5 | -0.0531 | 0.1594 | 0.4748 |
-| hold, D rising | 0.01 | -0.0313 | -0.1289 | -0.1701 |
-| | 0.5 | 0.0228 | -0.0678 | -0.1076 |
-| | 1.5 | 0.0232 | -0.0656 | -0.1055 |
-| hold, D falling | 0.01 | -0.0357 | -0.2374 | -0.4934 |
-| | 0.5 | 0.0600 | -0.1448 | -0.4230 |
-| | 1.5 | 0.1139 | -0.0886 | -0.3692 |
+| | 1.5 | -0.0531 | 0.1595 | 0.4748 |
+| hold, D rising | 0.01 | -0.0313 | -0.1288 | -0.1701 |
+| | 0.5 | 0.0230 | -0.0678 | -0.1074 |
+| | 1.5 | 0.0232 | -0.0653 | -0.1055 |
+| hold, D falling | 0.01 | -0.0357 | -0.2376 | -0.4939 |
+| | 0.5 | 0.0600 | -0.1448 | -0.4232 |
+| | 1.5 | 0.1137 | -0.0886 | -0.3692 |
 
 | min_pulse_width (ns) | CLK 0.01 | CLK 0.5 | CLK 1.5 |
 |---|---|---|---|
-| high pulse | 0.1762 | 0.3037 | 0.4305 |
-| low pulse | 0.2249 | 0.4894 | 0.8922 |
+| high pulse | 0.1760 | 0.3037 | 0.4304 |
+| low pulse | 0.2253 | 0.4891 | 0.8921 |
 
-signoff found the cell working at each constraint it tried and disturbed 30% short of it:
+The tables come from `jointdelaywatch liberty tt_025C_1v80 --jobs 2 --cells sky130_fd_sc_hd__dfxtp_4` at commit 67a6bf7. The toggled history moved no entry by more than 0.5 ps (hold, D falling, CLK 0.01 ns, D 1.5 ns, from -0.4934 ns). It puts the measured clock edge of every run at 6.6 ns (6.1 ns for a low pulse), and the constraint stage of that run took 226.1 s on two workers.
+
+signoff, run on the tables before the toggled history, found the cell working at each constraint it tried and disturbed 30% short of it:
 
 | constraint | table | works at | disturbed at |
 |---|---|---|---|
