@@ -177,3 +177,23 @@ jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions
      - medium
      - Z is measured in every state that turns its driver off, on a 20 ns edge that gives the settled charge, and each of ``rise_capacitance``, ``fall_capacitance`` and ``capacitance`` takes the larger state, because a bus sees whichever state the cell is in. The library now writes 5.245, 4.964 and 5.105 fF, all from A high.
      - ``tests/capacitance.rs``: the AC capacitance averaged over 37 biases against the charge for each level of A (A low 4.441 and 4.686 fF against 4.528 fF, A high 5.245 and 4.964 fF against 5.119 fF, bound 5%), and a hand integration of the current from ``wrdata`` on both edges with A high (within 0.1%, bound 1%); the unit tests of ``src/flow.rs`` (every driver-off state, the larger of each value in both orders, missing and not finite values).
+   * - 34
+     - Where one input edge switches both outputs of fa_2, the whole event's energy stood in each output's ``internal_power`` group. OpenSTA's ``report_power`` on one fa_2 with A toggling at 2e7 per second (B high, CIN low, 10 fF on each output, 53 ps edges) gave 1.417 uW of internal power, against 0.8205 uW from ngspice for ten periods of the same stimulus.
+     - high
+     - An input edge that flips several outputs, found from the cell's functions, has its energy written once, in equal shares in the groups of the outputs it flips. Every other event stays whole. The rule and its reason are in the special-arcs note.
+     - ``tests/fa2_power.rs`` through ``make power`` after the library is built (``report_power`` 0.8095 uW and the held state's two groups 0.814 uW, against 0.8205 uW, bound 5%, on the library of commit 37102c7; it fails on the library before the split), the report parser's tests for a missing, garbled or doubled report, and ``tests/power.rs`` (the shared events of fa_2, shares that add to one in both orders, one-output cells, a two-output flop, and bad inputs).
+   * - 35
+     - Finding 17 of the review of the repair's plan: signoff compares each output pin's rise plus fall energy with the whole event's supply energy, so after a split one group of every shared fa_2 event would lie a factor of 2 below signoff's figure, and SIGNOFF PASS could not be reached.
+     - low
+     - The plan was to list those items under one 'tool:' row of ``signoff/pending``. The signoff installed here passes the split. Its item for fa_2 COUT from A in ``B&!CIN`` compares our 40.81 fJ with 81.64 fJ from the supplies for the whole event, so it shares the event between the outputs that switch. No row was added, because a row under which nothing fails must be removed. signoff draws one energy item an output pin, and in that run it drew no shared SUM event.
+     - ``signoff run signoff/ci.toml`` in ``make check``, which ends SIGNOFF PASS with the split, and ``make power``, which checks the split whether or not signoff draws a shared event.
+   * - 36
+     - Setup was checked against a waveform read back from a hand deck, but hold and pulse width were only bounded by the settled CLK to Q. Moving the hold bisection's data edge by 68 ps (hold from −67.80 to −135.88 ps) or the high pulse's clock fall by 176 ps (176.16 to 352.24 ps) still passed every test.
+     - medium
+     - Hold, the high pulse and the low pulse, each stored level, get the setup check's treatment: a hand deck runs the flop at the reported value and 0.5 ps inside it, writes the waveforms with ``wrdata``, and the test reads CLK to Q from them, within 1.10 times settled at one and past it at the other. The deck's own edges are read back from the waveform, so a shifted edge is seen.
+     - ``tests/constraint.rs`` (``hold_entry_against_the_waveform``, the four pulse tests, ``garbled_waveforms_fail``); with the two shifts applied to a copy, the hold test fails ("Q does not take or keep the new level at the reported value") and both high pulse tests fail 0.5 ps inside.
+   * - 37
+     - The constraint runs left the flop's history to the operating point. A node in the slave's pull-down stack floats and keeps its charge for nanoseconds, so the high pulse storing 0 read 121.38 ps with the deck's clock source and about 120.4 ps after a toggle, and a hand deck found the flop still working 0.5 ps inside it. The low pulse storing 0, the table's entry, moved by about 0.2 ps as the clock's high time before it went from 1 ns to 4.4 ns, and its hand deck read 1.1009 times settled at the entry.
+     - medium
+     - Every constraint run starts from a toggled store and holds the clock for a fixed 5 ns before the measured edge, and the hand decks build the same history from the definition. No entry moved by more than 0.5 ps, and the constraint stage costs about 1.7 times what it did.
+     - ``tests/constraint.rs``, whose six hand-deck cases pass at commit 67a6bf7 (the two that missed before now read 1.0997 and 1.0980 times settled at the value, and 1.1094 and 1.1026 inside), and the unit tests of ``src/constraint.rs``.

@@ -14,7 +14,7 @@ The tests (unit and ngspice tests, the CI sample, sign-off and the pending list)
 
     make check
 
-`make check` is what `.ci/run` calls. It runs the Rust tests, builds the library, runs `signoff run signoff/ci.toml` (with the planted worst-delay and fa_2 carry faults), `worst-check` and `disable-check`, maps a 4-bit adder and a 4-bit accumulator with its register onto every library built with Yosys and ABC (`make map`), and prints the pending list, failing if an accuracy figure stands on it. Both commands take `JOBS=N` for the number of ngspice workers (default: all cores).
+`make check` is what `.ci/run` calls. It runs the Rust tests, builds the library, compares OpenSTA's `report_power` on one fa_2 with ngspice (`make power`), runs `signoff run signoff/ci.toml` (with the planted worst-delay and fa_2 carry faults), `worst-check` and `disable-check`, maps a 4-bit adder and a 4-bit accumulator with its register onto every library built with Yosys and ABC (`make map`), and prints the pending list, failing if an accuracy figure stands on it. Both commands take `JOBS=N` for the number of ngspice workers (default: all cores).
 
 ## Tools
 
@@ -23,7 +23,7 @@ The tests (unit and ngspice tests, the CI sample, sign-off and the pending list)
 | `signoff` | the project's sign-off, configured in `signoff/ci.toml` and `signoff/sky130hd.limits.toml`. Only a last line of SIGNOFF PASS is signed off. |
 | ngspice 45 | every simulation, one process a session with `num_threads=1` |
 | Magic 8.3 | extraction of the kit layouts (`tcl/extract.tcl`) |
-| OpenSTA and Yosys | run by `signoff` to read the Liberty; OpenSTA also times both senses of fa_2 SUM (`tcl/senses.tcl`), and Yosys maps the test designs (`tcl/map.tcl`) |
+| OpenSTA and Yosys | run by `signoff` to read the Liberty; OpenSTA also times both senses of fa_2 SUM (`tcl/senses.tcl`) and reports the power of one fa_2 (`tcl/power.tcl`), and Yosys maps the test designs (`tcl/map.tcl`) |
 | Rust (cargo) | the program |
 
 The kit is read in place from `$PDK_ROOT/sky130A` (default `/opt/pdk`).

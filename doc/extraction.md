@@ -63,7 +63,7 @@ Each mode was characterised at tt_025C_1v80 with `make liberty` and judged by `s
 | `rc` | a copy of commit 1b7c9a2 with `extraction = "rc"` | 11.65% | 16660 | ebufn_2, 23.6% |
 | `rc`, supply networks shorted | the extraction code of commit 1b7c9a2 with VPWR and VGND added to the shorted networks in `src/extract.rs`, run before that commit's leakage change, which moves no delay or slew | 6.98% | 16532 | ebufn_2, 16.0% |
 
-The entry counts differ because a `when` group is written only where the side states differ by more than 2%.
+The entry counts differ because a `when` group is written only where the side states differ by more than 2%. Since each when-less table takes its own largest side state, the `c` library reads 4.59% over the same 17228 entries (`make signoff` on the sample of commit d8dbf94), because some when-less transitions rose.
 
 | cell | `c` entries | `c` median | `rc` entries | `rc` median | `rc` signed median |
 |---|---|---|---|---|---|

@@ -66,18 +66,18 @@ An entry passes when Q takes the new value with CLK to Q at most 10% over its se
 
 The tables come from `jointdelaywatch liberty tt_025C_1v80 --jobs 2 --cells sky130_fd_sc_hd__dfxtp_4` at commit 67a6bf7. The toggled history moved no entry by more than 0.5 ps (hold, D falling, CLK 0.01 ns, D 1.5 ns, from -0.4934 ns). It puts the measured clock edge of every run at 6.6 ns (6.1 ns for a low pulse), and the constraint stage of that run took 226.1 s on two workers.
 
-signoff, run on the tables before the toggled history, found the cell working at each constraint it tried and disturbed 30% short of it:
+signoff found the cell working at each constraint it tried and disturbed 30% short of it (`make signoff` on the sample of commit d8dbf94):
 
 | constraint | table | works at | disturbed at |
 |---|---|---|---|
 | setup, D rising, CLK 10 ps, D 500 ps | 183.5 ps | 193.2 ps | 128.4 ps |
 | setup, D falling, CLK 10 ps, D 500 ps | 331.1 ps | 347.7 ps | 231.8 ps |
-| hold, D rising, CLK 10 ps, D 500 ps | -128.9 ps | -119.2 ps | -170.6 ps |
-| hold, D falling, CLK 10 ps, D 500 ps | -237.4 ps | -225.6 ps | -308.7 ps |
-| high pulse, CLK 10 ps | 176.2 ps | 185.9 ps | 123.3 ps |
-| low pulse, CLK 10 ps | 224.9 ps | 236.2 ps | 157.5 ps |
+| hold, D rising, CLK 10 ps, D 500 ps | -128.8 ps | -119.0 ps | -170.4 ps |
+| hold, D falling, CLK 10 ps, D 500 ps | -237.6 ps | -225.7 ps | -308.9 ps |
+| high pulse, CLK 10 ps | 176.0 ps | 185.7 ps | 123.2 ps |
+| low pulse, CLK 10 ps | 225.3 ps | 236.6 ps | 157.7 ps |
 
-Its reference check puts our constraints 11.6% from the kit's at the median and does not judge them, because definitions differ.
+Its reference check puts our constraints 11.7% from the kit's at the median and does not judge them, because definitions differ.
 
 ## Pin capacitance
 
@@ -115,10 +115,15 @@ signoff's energy figures agree with ours within 1.0% on every cell (dfxtp_4 Q fr
 
 signoff compares constraints, capacitance, leakage and energy only roughly and does not simulate disable at all, so each of these gets a comparison of its own.
 
+The figures are those that the named tests print with `--nocapture`: the constraint rows at commit 67a6bf7, the driver-off and when-less rows at commit 85e9df0, the disable rows at commit ae0974c, the fa_2 power rows at commit 37102c7, and the others at the commits of the notes that first gave them.
+
 | figure | second simulation or hand calculation | result |
 |---|---|---|
-| setup (`tests/constraint.rs`) | a hand deck runs the flop at the reported setup and 0.5 ps earlier, writes the waveforms with `wrdata`, and Rust reads CLK to Q from them | 1.0997 and 1.1014 times settled, at 183.48 ps (D rising, CLK 0.01 ns, D 0.5 ns) |
+| setup (`tests/constraint.rs`) | a hand deck runs the flop at the reported setup and 0.5 ps earlier, writes the waveforms with `wrdata`, and Rust reads CLK to Q from them | 1.0999 and 1.1016 times settled, at 183.48 ps (D rising, CLK 0.01 ns, D 0.5 ns) |
 | bisection (`tests/constraint.rs`) | a range whose passing end cannot pass, and one whose failing end passes | both fail, naming the entry |
+| hold (`tests/constraint.rs`) | a hand deck with the same history lets D leave at the reported hold and 0.5 ps earlier, writes the waveforms with `wrdata`, and Rust reads the CLK to D time and CLK to Q from them | 1.0976 and 1.1120 times settled, at −67.80 ps (D rising, CLK 0.5 ns, D 0.5 ns) |
+| high pulse (`tests/constraint.rs`) | the same with a clock pulse of the reported width and 0.5 ps narrower at CLK 0.01 ns, for each stored level | storing 1: 1.0984 and 1.1045 at 176.01 ps; storing 0: 1.0997 and 1.1094 at 120.62 ps |
+| low pulse (`tests/constraint.rs`) | the same for a low pulse after the clock has been high for 5 ns | storing 1: 1.0994 and 1.1015 at 183.64 ps; storing 0: 1.0980 and 1.1026 at 225.30 ps |
 | enable (`tests/three_state.rs`) | the product's deck on a switch buffer of ideal parts (`tests/cases/three_state/switch_buffer.spice`), against ln 2 and ln 4 of the driver's RC | 36.01 ps against 36.04 ps, slew 72.00 ps against 72.09 ps |
 | three-state capacitance (`tests/three_state.rs`) | the buffer's own 2 fF on Z | within 1% |
 | driver-off Z of ebufn_2 (`tests/capacitance.rs`) | small-signal AC at 1 MHz with Z biased at 37 points across the swing, averaged over the swing, for each level of A | A low: 4.441 and 4.686 fF against 4.528 fF; A high: 5.245 and 4.964 fF against 5.119 fF; bound 5% |
@@ -137,3 +142,6 @@ signoff compares constraints, capacitance, leakage and energy only roughly and d
 - signoff's enable delays of ebufn_2 run 2% to 4% below ours (TE_B falling, Z rising, 182.5 ps against 175.7 ps), inside its 5% bound. Neither `.ic` nor the earlier keeper moved this, so the difference is probably the history of the internal nodes, which in signoff's run were driven before Z was released.
 - At the slowest TE_B edges our disable times stay near 126 ps with A low, where the kit's reach 157 to 159 ps, and with A high they fall to −46.4 ps against the kit's −103.7 ps. A run at reltol 1e-6 with a fixed 1 ps step gives the same, so the difference is one of definition or netlist, not of the step.
 - The pulse-width runs drive D with the fastest slew of the index, because the pulse-width table has no data slew.
+- The high pulse storing 0 and the setup entry pass their hand decks with little room, 1.0997 and 1.0999 times settled against 1.10, so a change of a few tenths of a picosecond in either deck would show there first.
+- The energy groups of a shared fa_2 event hold half of each output's own deck, in which the other output is unloaded, so they add up to the mean of the two decks and leave out the other output's load. At 10 fF on each output this is 0.8% low.
+- OpenSTA does not weigh an output's internal power groups by their `when`, so `make power` also checks the two groups of the held state on their own (0.814 uW against 0.8205 uW).
