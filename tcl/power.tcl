@@ -1,8 +1,8 @@
 # OpenSTA: power of one fa_2 with A toggling and B and CIN still
 #   sta -no_init -exit tcl/power.tcl  with LIB, DENSITY (per ns), LOAD (pF) and SLEW (ns) in the environment
 read_liberty $::env(LIB)
-read_verilog tests/cases/fa2_power.v
-link_design fa2_power
+read_verilog tests/cases/fa2_alone.v
+link_design fa2_alone
 
 # B and CIN are held by their activity, because under set_case_analysis
 # report_power still gave them the default input activity

@@ -1,8 +1,8 @@
 # OpenSTA: time every input edge of fa_2 to every edge of SUM and COUT
 #   sta -no_init -exit tcl/senses.tcl  with LIB in the environment
 read_liberty $::env(LIB)
-read_verilog tests/cases/fa2_senses.v
-link_design fa2_senses
+read_verilog tests/cases/fa2_alone.v
+link_design fa2_alone
 
 create_clock -name virtual -period 10
 set_input_delay 0 -clock virtual [all_inputs]

@@ -205,16 +205,7 @@ fn ebufn2_driver_off_edges_agree_with_a_hand_integration() {
     );
     let end_level = run_one(&b, "hand", b.deck("ebufn_2 Z driven with its driver off, current by hand", &body), 1)[0];
     assert!(end_level.abs() < 0.01, "Z ends at {end_level} V");
-    let text = std::fs::read_to_string(&data).unwrap();
-    let current: Vec<(f64, f64)> = text
-        .lines()
-        .filter(|l| !l.trim().is_empty())
-        .map(|l| {
-            let words: Vec<f64> = l.split_whitespace().map(|w| w.parse().unwrap_or_else(|_| panic!("garbled line {l:?}"))).collect();
-            assert_eq!(words.len(), 2, "line {l:?}");
-            (words[0], words[1])
-        })
-        .collect();
+    let current = common::wrdata(&data);
     assert!(current.len() > 1000, "{} rows", current.len());
     let charge = |from: f64, to: f64| -> f64 {
         current

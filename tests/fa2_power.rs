@@ -2,7 +2,6 @@ mod common;
 
 use common::{Bench, bench, root};
 use jointdelaywatch::spice::{Session, all_ok};
-use std::process::Command;
 
 const CELL: &str = "sky130_fd_sc_hd__fa_2";
 const LIBRARY: &str = "build/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
@@ -62,20 +61,8 @@ fn parse_report(text: &str) -> Result<Report, String> {
 }
 
 fn opensta(lib: &str) -> Report {
-    let out = Command::new("sta")
-        .args(["-no_init", "-exit", "tcl/power.tcl"])
-        .current_dir(root())
-        .env("LIB", lib)
-        .env("DENSITY", format!("{}", DENSITY * 1e-9))
-        .env("LOAD", format!("{LOAD}"))
-        .env("SLEW", format!("{SLEW}"))
-        .output()
-        .expect("sta is not on PATH");
-    let text = String::from_utf8_lossy(&out.stdout).into_owned() + &String::from_utf8_lossy(&out.stderr);
-    assert!(out.status.success(), "{text}");
-    for line in text.lines() {
-        assert!(!line.contains("Warning") && !line.contains("Error"), "{text}");
-    }
+    let env = [("LIB", lib.to_string()), ("DENSITY", format!("{}", DENSITY * 1e-9)), ("LOAD", format!("{LOAD}")), ("SLEW", format!("{SLEW}"))];
+    let text = common::sta("tcl/power.tcl", &env);
     parse_report(&text).unwrap_or_else(|e| panic!("{e}\n{text}"))
 }
 

@@ -155,22 +155,6 @@ fn middle(b: &Bench) -> (f64, f64) {
     (index_1[index_1.len() / 2], index_2[index_2.len() / 2])
 }
 
-/// Supply current written by ngspice's wrdata as time and value columns.
-fn read_current(path: &std::path::Path) -> Vec<(f64, f64)> {
-    let text = std::fs::read_to_string(path).unwrap_or_else(|e| panic!("cannot read {}: {e}", path.display()));
-    let rows: Vec<(f64, f64)> = text
-        .lines()
-        .filter(|l| !l.trim().is_empty())
-        .map(|l| {
-            let words: Vec<f64> = l.split_whitespace().map(|w| w.parse().unwrap_or_else(|_| panic!("garbled line {l:?}"))).collect();
-            assert_eq!(words.len(), 2, "line {l:?}");
-            (words[0], words[1])
-        })
-        .collect();
-    assert!(rows.len() > 100, "{} rows", rows.len());
-    rows
-}
-
 /// The second simulation drives A with the same driver waveform from the
 /// kit header, at a fixed 0.1 ps step and for 3 ns past the edge, and the
 /// supply current is integrated here with the trapezoid rule.
@@ -207,7 +191,7 @@ fn nand2_energy_agrees_with_the_supply_charge_integrated_by_hand() {
     );
     let end_level = run_one(&b, "hand", b.deck("nand2_1 A falling, supply current by hand", &body), 1)[0];
     assert!((end_level - vdd).abs() < 0.01, "Y ends at {end_level} V");
-    let current = read_current(&data);
+    let current = common::wrdata(&data);
     let charge: f64 = current.windows(2).map(|w| -(w[1].0 - w[0].0) * (w[0].1 + w[1].1) / 2.0).sum();
     let run = current.last().unwrap().0 - current[0].0;
     let leak = vdd * -(current[0].1 + current.last().unwrap().1) / 2.0 * run;

@@ -1,21 +1,9 @@
-use std::path::Path;
-use std::process::Command;
+mod common;
 
 /// OpenSTA's arrival at each output edge from each input edge of fa_2, or
 /// None where it finds no path.
 fn edges(lib: &str) -> Vec<(String, Option<f64>)> {
-    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-    let out = Command::new("sta")
-        .args(["-no_init", "-exit", "tcl/senses.tcl"])
-        .current_dir(root)
-        .env("LIB", lib)
-        .output()
-        .expect("sta is not on PATH");
-    let text = String::from_utf8_lossy(&out.stdout).into_owned() + &String::from_utf8_lossy(&out.stderr);
-    assert!(out.status.success(), "{text}");
-    for line in text.lines() {
-        assert!(!line.contains("Warning") && !line.contains("Error"), "{text}");
-    }
+    let text = common::sta("tcl/senses.tcl", &[("LIB", lib.to_string())]);
     let found: Vec<(String, Option<f64>)> = text
         .lines()
         .filter_map(|line| line.strip_prefix("edges "))

@@ -60,3 +60,36 @@ impl Bench {
         text
     }
 }
+
+/// Output of an OpenSTA script run from the project root with the
+/// environment given. A failed run or any warning or error line fails.
+pub fn sta(script: &str, env: &[(&str, String)]) -> String {
+    let out = std::process::Command::new("sta")
+        .args(["-no_init", "-exit", script])
+        .current_dir(root())
+        .envs(env.iter().map(|(k, v)| (*k, v.as_str())))
+        .output()
+        .expect("sta is not on PATH");
+    let text = String::from_utf8_lossy(&out.stdout).into_owned() + &String::from_utf8_lossy(&out.stderr);
+    assert!(out.status.success(), "{text}");
+    for line in text.lines() {
+        assert!(!line.contains("Warning") && !line.contains("Error"), "{text}");
+    }
+    text
+}
+
+/// Time and value columns that ngspice's wrdata wrote for one vector.
+pub fn wrdata(path: &Path) -> Vec<(f64, f64)> {
+    let text = std::fs::read_to_string(path).unwrap_or_else(|e| panic!("cannot read {}: {e}", path.display()));
+    let rows: Vec<(f64, f64)> = text
+        .lines()
+        .filter(|l| !l.trim().is_empty())
+        .map(|l| {
+            let words: Vec<f64> = l.split_whitespace().map(|w| w.parse().unwrap_or_else(|_| panic!("garbled line {l:?}"))).collect();
+            assert_eq!(words.len(), 2, "line {l:?}");
+            (words[0], words[1])
+        })
+        .collect();
+    assert!(rows.len() > 100, "{} rows", rows.len());
+    rows
+}

@@ -1,5 +1,5 @@
-// One full adder between ports, for timing both senses of its SUM arcs
-module fa2_senses (
+// One full adder between ports, for OpenSTA's timing and power of the cell alone
+module fa2_alone (
     input  a,
     input  b,
     input  cin,
