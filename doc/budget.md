@@ -4,18 +4,20 @@ CI builds the eight cells at tt_025C_1v80 from an empty cache and signs them off
 
 ## Characterisation
 
-The two-core figures below are the liberty stage of the CI run at commit 44e4d83 (see CI), taken from the times that `jointdelaywatch liberty` prints for each batch.
+The two-core figures below are the liberty stage of the CI run at commit d681b53 (see CI), taken from the times that `jointdelaywatch liberty` prints for each batch. The column before it is the same stage at commit 44e4d83, which ran with the earlier constraint runs and disable deck.
 
-| batch | points | 2 cores | core-minutes (wall time on two cores) |
-|---|---|---|---|
-| pin capacitance | 38 | 6.5 s | 0.2 |
-| delay and slew tables, with refinement | 10792 | 797 s | 26.6 |
-| leakage | 52 | 4.4 s | 0.1 |
-| internal energy | 1248 | 193.5 s | 6.5 |
-| setup, hold and pulse width (six bisection sessions) | 48 | 142.5 s | 4.8 |
-| whole run | 12178 | 1144.1 s | 38.1 |
+| batch | points | 2 cores | core-minutes (wall time on two cores) | 2 cores at commit 44e4d83 |
+|---|---|---|---|---|
+| pin capacitance | 40 | 4.8 s | 0.2 | 6.5 s |
+| delay and slew tables, with refinement | 10820 | 494.8 s | 16.5 | 797 s |
+| leakage | 52 | 2.8 s | 0.1 | 4.4 s |
+| internal energy | 1248 | 112.2 s | 3.7 | 193.5 s |
+| setup, hold and pulse width (six bisection sessions) | 48 | 165.7 s | 5.5 | 142.5 s |
+| whole run | 12208 | 781.0 s | 26.0 | 1144.1 s |
 
-The constraint sessions run one table each, so on two cores the six tables take three rounds. The whole run takes nearly twice the plan's 20 core-minutes for a corner of eight cells. The delay and slew tables alone take 26.6 core-minutes, because fa_2 has 18 side states and each of its SUM arcs keeps all four, and dfxtp_4's preamble makes every one of its transients about 5 ns longer.
+Every batch but the constraints ran faster at d681b53, although nearly the same points were simulated with the same step control, so the machine of that run was probably faster than the one before. The constraint runs now start from a toggled store and a fixed 5 ns clock phase (see the special-arcs note), which took the whole-cell constraint test of `tests/constraint.rs` from 108.8 s at commit cf63d2a to 181.0 s at commit 67a6bf7, both run on this machine. The two extra pin capacitance points are the second driver-off state of ebufn_2 Z.
+
+The constraint sessions run one table each, so on two cores the six tables take three rounds. The whole run takes 26.0 core-minutes at d681b53, against the plan's 20 for a corner of eight cells. The delay and slew tables alone take 16.5, because fa_2 has 18 side states and each of its SUM arcs keeps all four, and dfxtp_4's preamble makes every one of its transients about 5 ns longer.
 
 The four-cell figures of the previous stage, for comparison:
 
@@ -47,15 +49,14 @@ The first lines and the last-depth probe cost 916 more points and 31 core-second
 
 ## CI
 
-The figures below come from `.ci/run` on a clean clone of main at commit 44e4d83, pinned to two cores.
+The figures below come from `.ci/run` on a clean clone of main at commit d681b53, pinned to two cores, beside those of commit 44e4d83.
 
-| stage of `make check` | 2 cores |
-|---|---|
-| test (Rust build from empty, with dependencies, 163 s, and the tests) | 255 s |
-| liberty (extraction and characterisation, 12178 points in 1144.1 s) | 1151 s |
-| signoff, with the worst-delay and fa_2 carry faults (faults check 48 s) | 90 s |
-| map (Yosys and ABC on the adder and the accumulator) | 9 s |
-| pending | 0 s |
-| whole `.ci/run` | 25 min 5 s |
-
-The tests include `tests/damage.rs`, which characterises nand2_1 once in a scratch project and then damages copies of it, `tests/constraint.rs`, which runs two dfxtp_4 bisections and the waveform check, and `tests/three_state.rs`. The worst-delay fault's copy rebuilds the program and reruns `make liberty` from the copied cache, and the fa_2 fault's copy only edits one netlist, so signoff re-simulates the arcs of fa_2 alone. The line of 45 minutes leaves about 20 minutes for the 0.9 V corner and the bench tests of the next issues, and the 0.9 V corner alone, with transients 20 to 30 times longer, will not fit in it whole.
+| stage of `make check` | 2 cores | 2 cores at commit 44e4d83 |
+|---|---|---|
+| test (Rust build from empty, with dependencies, 132 s, and the tests) | 245 s | 255 s |
+| liberty (extraction and characterisation, 12208 points in 781.0 s) | 786 s | 1151 s |
+| power (OpenSTA's `report_power` on one fa_2 against ngspice) | 28 s | |
+| signoff, with the worst-delay and fa_2 carry faults (faults check 34 s), `worst-check` and `disable-check` | 65 s | 90 s |
+| map (Yosys and ABC on the adder and the accumulator) | 6 s | 9 s |
+| pending | 0 s | 0 s |
+| whole `.ci/run` | 18 min 50 s | 25 min 5 s |
