@@ -1,5 +1,5 @@
 use crate::grid::Table;
-use crate::kit::{Kit, index, name_of, parse_liberty, simple, value_text};
+use crate::kit::{Kit, lookup_table, name_of, parse_liberty, simple, value_text};
 use anyhow::{Context, Result, bail};
 use liberty_parser::liberty::Group;
 use std::path::{Path, PathBuf};
@@ -60,23 +60,6 @@ fn disable_groups(library: &Group) -> Vec<Disable<'_>> {
         }
     }
     out
-}
-
-/// A table of a timing group, with indexes that increase and one value a point.
-fn table(timing: &Group, kind: &str) -> Result<Table> {
-    let Some(group) = timing.subgroups.iter().find(|g| g.type_ == kind) else { bail!("no {kind} table") };
-    let index_1 = index(group, "index_1").with_context(|| format!("{kind} index_1"))?;
-    let index_2 = index(group, "index_2").with_context(|| format!("{kind} index_2"))?;
-    let flat = index(group, "values").with_context(|| format!("{kind} values"))?;
-    let increasing = |v: &[f64]| !v.is_empty() && v.iter().all(|x| x.is_finite()) && v.windows(2).all(|w| w[0] < w[1]);
-    if !increasing(&index_1) || !increasing(&index_2) {
-        bail!("{kind} has an index that is empty, not finite or not increasing");
-    }
-    if flat.len() != index_1.len() * index_2.len() || flat.iter().any(|v| !v.is_finite()) {
-        bail!("{kind} holds {} values for a {} by {} index", flat.len(), index_1.len(), index_2.len());
-    }
-    let values = flat.chunks(index_2.len()).map(|row| row.to_vec()).collect();
-    Ok(Table { index_1, index_2, values })
 }
 
 fn inside(index: &[f64], x: f64) -> bool {
@@ -183,8 +166,8 @@ fn compare_libraries(ours: &Group, ours_path: &Path, kit: &Group, kit_path: &Pat
             bail!("the {} has none in the kit's {}", name(), kit_path.display());
         };
         for kind in KINDS {
-            let mine = table(group, kind).with_context(|| format!("{} in {}", name(), ours_path.display()))?;
-            let theirs = table(kit_group, kind).with_context(|| format!("{} in {}", name(), kit_path.display()))?;
+            let mine = lookup_table(group, kind).with_context(|| format!("{} in {}", name(), ours_path.display()))?;
+            let theirs = lookup_table(kit_group, kind).with_context(|| format!("{} in {}", name(), kit_path.display()))?;
             let (errors, at) = errors(&mine, &theirs).with_context(|| format!("{kind} of the {}", name()))?;
             let mut sizes: Vec<f64> = errors.iter().map(|e| e.abs()).collect();
             sizes.sort_by(f64::total_cmp);

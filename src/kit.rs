@@ -341,6 +341,23 @@ pub fn index(group: &Group, name: &str) -> Result<Vec<f64>> {
     Ok(out)
 }
 
+/// A table of a timing group, with indexes that increase and one value a point.
+pub fn lookup_table(timing: &Group, kind: &str) -> Result<crate::grid::Table> {
+    let Some(group) = timing.subgroups.iter().find(|g| g.type_ == kind) else { bail!("a timing group has no {kind} table") };
+    let index_1 = index(group, "index_1").with_context(|| format!("{kind} index_1"))?;
+    let index_2 = index(group, "index_2").with_context(|| format!("{kind} index_2"))?;
+    let flat = index(group, "values").with_context(|| format!("{kind} values"))?;
+    let increasing = |v: &[f64]| !v.is_empty() && v.iter().all(|x| x.is_finite()) && v.windows(2).all(|w| w[0] < w[1]);
+    if !increasing(&index_1) || !increasing(&index_2) {
+        bail!("{kind} has an index that is empty, not finite or not increasing");
+    }
+    if flat.len() != index_1.len() * index_2.len() || flat.iter().any(|v| !v.is_finite()) {
+        bail!("{kind} holds {} values for a {} by {} index", flat.len(), index_1.len(), index_2.len());
+    }
+    let values = flat.chunks(index_2.len()).map(|row| row.to_vec()).collect();
+    Ok(crate::grid::Table { index_1, index_2, values })
+}
+
 fn number(group: &Group, name: &str) -> Result<f64> {
     let v = simple(group, name)
         .ok_or_else(|| anyhow!("Liberty header has no {name}"))?;

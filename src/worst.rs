@@ -74,7 +74,7 @@ mod tests {
 /// each point, the largest value of its siblings, within `percent` or `ns`.
 /// Returns one line a table that falls short.
 pub fn check_liberty(path: &std::path::Path, percent: f64, ns: f64) -> anyhow::Result<Vec<String>> {
-    use crate::kit::{index, name_of, parse_liberty, simple, value_text};
+    use crate::kit::{lookup_table, name_of, parse_liberty, simple, value_text};
     let library = parse_liberty(path)?;
     let mut shortfalls = Vec::new();
     let mut compared = 0;
@@ -92,32 +92,18 @@ pub fn check_liberty(path: &std::path::Path, percent: f64, ns: f64) -> anyhow::R
                     continue;
                 }
                 for kind in ["cell_rise", "cell_fall", "rise_transition", "fall_transition"] {
-                    let table = |g: &liberty_parser::liberty::Group| -> anyhow::Result<(Vec<f64>, Vec<f64>, Vec<f64>)> {
-                        let t = g
-                            .subgroups
-                            .iter()
-                            .find(|s| s.type_ == kind)
-                            .ok_or_else(|| anyhow::anyhow!("{} {related} to {}: a timing group has no {kind}", name_of(cell), name_of(pin)))?;
-                        Ok((index(t, "index_1")?, index(t, "index_2")?, index(t, "values")?))
+                    let table = |g: &liberty_parser::liberty::Group| {
+                        lookup_table(g, kind).map_err(|e| anyhow::anyhow!("{} {related} to {}: {e:#}", name_of(cell), name_of(pin)))
                     };
-                    let (slews, loads, values) = table(default)?;
-                    if values.len() != slews.len() * loads.len() {
-                        anyhow::bail!(
-                            "{} {related} to {}: {kind} holds {} values for a {} by {} index",
-                            name_of(cell),
-                            name_of(pin),
-                            values.len(),
-                            slews.len(),
-                            loads.len()
-                        );
-                    }
+                    let default = table(default)?;
+                    let values = default.values.concat();
                     let mut worst: Option<(f64, usize)> = None;
                     for sibling in &siblings {
-                        let (s1, l1, v1) = table(sibling)?;
-                        if s1 != slews || l1 != loads || v1.len() != values.len() {
+                        let other = table(sibling)?;
+                        if other.index_1 != default.index_1 || other.index_2 != default.index_2 {
                             anyhow::bail!("{} {related} to {}: {kind} of a when group has another index", name_of(cell), name_of(pin));
                         }
-                        for (k, (own, other)) in values.iter().zip(&v1).enumerate() {
+                        for (k, (own, other)) in values.iter().zip(other.values.concat()).enumerate() {
                             let short = other - own;
                             compared += 1;
                             if short > (other.abs() * percent / 100.0).max(ns) * (1.0 + 1e-9) && worst.is_none_or(|(w, _)| short > w) {
@@ -126,15 +112,15 @@ pub fn check_liberty(path: &std::path::Path, percent: f64, ns: f64) -> anyhow::R
                         }
                     }
                     if let Some((short, k)) = worst {
-                        let (i, j) = (k / loads.len(), k % loads.len());
+                        let (i, j) = (k / default.index_2.len(), k % default.index_2.len());
                         let largest = if kind.starts_with("cell") { "slowest" } else { "largest" };
                         shortfalls.push(format!(
                             "{} {related} to {} {kind}: the when-less table is {:.1} ps below its {largest} side state at slew {} ns, load {} pF",
                             name_of(cell),
                             name_of(pin),
                             short * 1e3,
-                            slews[i],
-                            loads[j]
+                            default.index_1[i],
+                            default.index_2[j]
                         ));
                     }
                 }

@@ -81,7 +81,7 @@ Its reference check puts our constraints 11.7% from the kit's at the median and 
 
 ## Pin capacitance
 
-Input pins with a combinational arc are measured as the Pin capacitance note describes. The others have no output edge to follow: a clock pin, a flop's data pin and an enable pin are driven with every other input low (a flop's clock low, so that its master follows D), and the output of their first arc is loaded but not checked. A three-state output is measured with its driver off, driven alone with no load, in every state of the other inputs that turns the driver off (TE_B high with A low and with A high). Each of `rise_capacitance`, `fall_capacitance` and `capacitance` takes the larger of the two states, because a bus sees whichever state the cell is in. A connects or cuts off the inner node of the output stack, so small-signal AC at Z gives 6.39 fF at 0 V and 2.28 fF at 1.8 V with A low, and 2.24 fF and 8.00 fF with A high. After a fast edge those inner nodes go on charging through on channels, so Z is driven on a 20 ns edge, which gives the settled charge. At the 0.12 ns middle of the index it read 4.77 fF rising and 4.51 fF falling with A high, 7% and 12% below the AC figure averaged over the swing.
+Input pins with a combinational arc are measured as the Pin capacitance note describes. The others have no output edge to follow: a clock pin, a flop's data pin and an enable pin are driven with every other input low (a flop's clock low, so that its master follows D), and the output of their first arc is loaded but not checked. A three-state output is measured with its driver off, driven alone with no load, in every state of the other inputs that turns the driver off (TE_B high with A low and with A high). Each of `rise_capacitance`, `fall_capacitance` and `capacitance` takes the larger of the two states, because a bus sees whichever state the cell is in. A connects or cuts off the inner node of the output stack, so small-signal AC at Z gives 6.39 fF at 0 V and 2.28 fF at 1.8 V with A low, and 2.24 fF and 8.00 fF with A high (`tests/capacitance.rs` at commit 85e9df0). After a fast edge those inner nodes go on charging through on channels, so Z is driven on a 20 ns edge, which gives the settled charge. At the 0.12 ns middle of the index it read 4.77 fF rising and 4.51 fF falling with A high, 7% and 12% below the AC figure averaged over the swing, in a scan of the product's capacitance session over edges of 0.01 to 20 ns that was run once on the code of commit 85e9df0 and not kept.
 
 | cell | pin | rise (fF) | fall (fF) | kit rise (fF) | kit fall (fF) | signoff, charge over swing (fF) |
 |---|---|---|---|---|---|---|
