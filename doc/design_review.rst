@@ -173,7 +173,7 @@ jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions
      - A second fixture, ``tests/cases/three_state/release_buffer.spice``, gives the pull-up and pull-down their own control from TE_B through RCs of 20 ps and 70 ps, with a conductance that follows the control, so each sense releases at its own time in closed form. A point whose held current never falls to 10% fails, and a negative time alone does not.
      - ``tests/three_state.rs``: 60.322 ps against 60.331 ps (A high) and 165.768 ps against 165.788 ps (A low) at 0.0531 ns, within 1%, so a doubled time, swapped senses and a 90% fraction (−21.97 ps in a patched copy of the deck) all fail; and a copy whose pull-down ignores its control fails, naming the point.
    * - 33
-     - The driver-off capacitance of ebufn_2 Z was measured with A low only (4.215 fF rising, 4.449 fF falling). A connects or cuts off the inner node of the output stack, and small-signal AC at Z gives 6.39 to 2.28 fF across the swing with A low and 2.24 to 8.00 fF with A high. Taken over the 0.12 ns middle of the index, the charge also missed nodes that go on charging through on channels after the edge (A high 4.77 fF and 4.51 fF, against 5.12 fF by AC).
+     - The driver-off capacitance of ebufn_2 Z was measured with A low only (4.215 fF rising, 4.449 fF falling in the sample of commit 8713585). A connects or cuts off the inner node of the output stack, and small-signal AC at Z gives 6.39 to 2.28 fF across the swing with A low and 2.24 to 8.00 fF with A high. Taken over the 0.12 ns middle of the index, the charge also missed nodes that go on charging through on channels after the edge (A high 4.77 fF and 4.51 fF, against 5.12 fF by AC, in the scan of the special-arcs note).
      - medium
      - Z is measured in every state that turns its driver off, on a 20 ns edge that gives the settled charge, and each of ``rise_capacitance``, ``fall_capacitance`` and ``capacitance`` takes the larger state, because a bus sees whichever state the cell is in. The library now writes 5.245, 4.964 and 5.105 fF, all from A high.
      - ``tests/capacitance.rs``: the AC capacitance averaged over 37 biases against the charge for each level of A (A low 4.441 and 4.686 fF against 4.528 fF, A high 5.245 and 4.964 fF against 5.119 fF, bound 5%), and a hand integration of the current from ``wrdata`` on both edges with A high (within 0.1%, bound 1%); the unit tests of ``src/flow.rs`` (every driver-off state, the larger of each value in both orders, missing and not finite values).
@@ -193,7 +193,7 @@ jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions
      - Hold, the high pulse and the low pulse, each stored level, get the setup check's treatment: a hand deck runs the flop at the reported value and 0.5 ps inside it, writes the waveforms with ``wrdata``, and the test reads CLK to Q from them, within 1.10 times settled at one and past it at the other. The deck's own edges are read back from the waveform, so a shifted edge is seen.
      - ``tests/constraint.rs`` (``hold_entry_against_the_waveform``, the four pulse tests, ``garbled_waveforms_fail``); with the two shifts applied to a copy, the hold test fails ("Q does not take or keep the new level at the reported value") and both high pulse tests fail 0.5 ps inside.
    * - 37
-     - The constraint runs left the flop's history to the operating point. A node in the slave's pull-down stack floats and keeps its charge for nanoseconds, so the high pulse storing 0 read 121.38 ps with the deck's clock source and about 120.4 ps after a toggle, and a hand deck found the flop still working 0.5 ps inside it. The low pulse storing 0, the table's entry, moved by about 0.2 ps as the clock's high time before it went from 1 ns to 4.4 ns, and its hand deck read 1.1009 times settled at the entry.
+     - The constraint runs left the flop's history to the operating point. A node in the slave's pull-down stack floats and keeps its charge for nanoseconds, so the high pulse storing 0 read 121.38 ps with the deck's clock source and about 120.4 ps after a toggle, and a hand deck found the flop still working 0.5 ps inside it. The low pulse storing 0, the table's entry, moved by about 0.2 ps as the clock's high time before it went from 1 ns to 4.4 ns, and its hand deck read 1.1009 times settled at the entry. These figures come from ``tests/constraint.rs`` at commit cf63d2a and from standalone decks run on that code and not kept.
      - medium
      - Every constraint run starts from a toggled store and holds the clock for a fixed 5 ns before the measured edge, and the hand decks build the same history from the definition. No entry moved by more than 0.5 ps, and the constraint stage costs about 1.7 times what it did.
      - ``tests/constraint.rs``, whose six hand-deck cases pass at commit 67a6bf7 (the two that missed before now read 1.0997 and 1.0980 times settled at the value, and 1.1094 and 1.1026 inside), and the unit tests of ``src/constraint.rs``.
