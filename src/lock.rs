@@ -54,5 +54,6 @@ mod tests {
         assert!(e.contains("is in use by another jointdelaywatch run (pid "), "{e}");
         drop(first);
         assert!(BuildLock::take(&build).is_ok());
+        let _ = std::fs::remove_dir_all(&build);
     }
 }

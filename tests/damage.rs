@@ -1,6 +1,6 @@
 mod common;
 
-use common::scratch;
+use common::{Scratch, scratch, shared_scratch};
 use std::path::{Path, PathBuf};
 use std::process::{Child, Command, Output, Stdio};
 use std::sync::OnceLock;
@@ -54,7 +54,7 @@ fn jobs() -> String {
 fn prepared() -> &'static (PathBuf, String) {
     static PREPARED: OnceLock<(PathBuf, String)> = OnceLock::new();
     PREPARED.get_or_init(|| {
-        let root = scratch("prepared");
+        let root = shared_scratch("prepared");
         for folder in ["templates", "tcl", "cells"] {
             copy(&repo().join(folder), &root.join(folder));
         }
@@ -69,11 +69,10 @@ fn prepared() -> &'static (PathBuf, String) {
 }
 
 /// A copy of the prepared project, build folder and cache included.
-fn project(name: &str) -> PathBuf {
+fn project(name: &str) -> Scratch {
     let (prepared, _) = prepared();
-    let dir = scratch(name);
-    let root = dir.join("project");
-    copy(prepared, &root);
+    let root = scratch(name);
+    copy(&prepared.join("."), &root);
     root
 }
 
@@ -147,7 +146,7 @@ fn rerun_matches_clean(root: &Path, entry: &Path) {
 
 /// A copy of the prepared project with an empty cache, and a run started on
 /// it that simulates for tens of seconds.
-fn start_from_empty_cache(name: &str) -> (PathBuf, Child) {
+fn start_from_empty_cache(name: &str) -> (Scratch, Child) {
     let root = project(name);
     std::fs::remove_dir_all(root.join("build/cache")).unwrap();
     let child = command(&root, &["liberty", CORNER, "--jobs", "1"])

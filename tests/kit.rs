@@ -1,3 +1,5 @@
+mod common;
+
 use jointdelaywatch::kit::{self, Header, Kit};
 use std::path::{Path, PathBuf};
 
@@ -152,8 +154,7 @@ fn garbled_cell_description_fails() {
 /// and the hashed files must be the ones it reads.
 #[test]
 fn linked_corner_file_is_followed_as_ngspice_reads_it() {
-    let dir = std::env::temp_dir().join(format!("jdw-test-{}-linked", std::process::id()));
-    let _ = std::fs::remove_dir_all(&dir);
+    let dir = common::scratch("linked");
     std::fs::create_dir_all(dir.join("real")).unwrap();
     std::fs::create_dir_all(dir.join("kit")).unwrap();
     std::fs::write(dir.join("real/corner.spice"), ".include \"nested.spice\"\n").unwrap();

@@ -5,7 +5,7 @@ use jointdelaywatch::spice::{Runner, Session};
 use std::path::PathBuf;
 
 /// A scratch folder with an empty model file and a one-worker runner.
-fn scratch(name: &str) -> (PathBuf, PathBuf, Runner) {
+fn scratch(name: &str) -> (common::Scratch, PathBuf, Runner) {
     let dir = common::scratch(name);
     let model = dir.join("model.spice");
     std::fs::write(&model, "* empty model file\n").unwrap();
@@ -39,7 +39,7 @@ fn session(model: &std::path::Path, thresholds: &[f64]) -> Session {
 
 #[test]
 fn cache_hit_simulates_nothing_and_a_changed_model_misses() {
-    let (_, model, runner) = scratch("cache");
+    let (_dir, model, runner) = scratch("cache");
 
     let first = runner.run("rc", &[session(&model, &[0.5])]);
     let t = first[0][0].as_ref().unwrap()[0];

@@ -5,6 +5,8 @@ use jointdelaywatch::measure::{CellNet, Setup};
 use jointdelaywatch::spice::Runner;
 use jointdelaywatch::{extract, flow, settings::Settings};
 use std::path::{Path, PathBuf};
+use std::sync::Mutex;
+use std::sync::atomic::{AtomicBool, Ordering};
 
 pub fn root() -> &'static Path {
     Path::new(env!("CARGO_MANIFEST_DIR"))
@@ -20,15 +22,69 @@ pub struct Bench {
     pub setup: Setup,
     pub net: CellNet,
     pub runner: Runner,
-    pub build: PathBuf,
+    pub build: Scratch,
 }
 
-/// An empty scratch folder of this test process
-pub fn scratch(name: &str) -> PathBuf {
+/// A scratch folder, removed when its test passes and kept for a look when
+/// it fails
+pub struct Scratch(PathBuf);
+
+impl std::ops::Deref for Scratch {
+    type Target = PathBuf;
+    fn deref(&self) -> &PathBuf {
+        &self.0
+    }
+}
+
+impl AsRef<Path> for Scratch {
+    fn as_ref(&self) -> &Path {
+        &self.0
+    }
+}
+
+impl Drop for Scratch {
+    fn drop(&mut self) {
+        if std::thread::panicking() {
+            FAILED.store(true, Ordering::Relaxed);
+            eprintln!("scratch folder kept: {}", self.0.display());
+        } else {
+            let _ = std::fs::remove_dir_all(&self.0);
+        }
+    }
+}
+
+static FAILED: AtomicBool = AtomicBool::new(false);
+static SHARED: Mutex<Vec<PathBuf>> = Mutex::new(Vec::new());
+
+extern "C" fn remove_shared() {
+    if FAILED.load(Ordering::Relaxed) {
+        return;
+    }
+    for dir in SHARED.lock().map(|d| d.clone()).unwrap_or_default() {
+        let _ = std::fs::remove_dir_all(dir);
+    }
+}
+
+/// An empty scratch folder that several tests share, removed when the test
+/// process ends unless one of its tests kept a folder of its own
+pub fn shared_scratch(name: &str) -> PathBuf {
+    static REGISTERED: std::sync::Once = std::sync::Once::new();
+    REGISTERED.call_once(|| unsafe {
+        libc::atexit(remove_shared);
+    });
     let dir = std::env::temp_dir().join(format!("jdw-test-{}-{name}", std::process::id()));
     let _ = std::fs::remove_dir_all(&dir);
     std::fs::create_dir_all(&dir).unwrap();
+    SHARED.lock().unwrap().push(dir.clone());
     dir
+}
+
+/// An empty scratch folder of this test process
+pub fn scratch(name: &str) -> Scratch {
+    let dir = std::env::temp_dir().join(format!("jdw-test-{}-{name}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&dir);
+    std::fs::create_dir_all(&dir).unwrap();
+    Scratch(dir)
 }
 
 pub fn bench(cell: &str, tag: &str) -> Bench {
