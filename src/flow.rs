@@ -218,6 +218,11 @@ fn point_edges(cell: &str, arc: &Arc, state: usize, input_rise: bool) -> String 
     )
 }
 
+/// A capacitance session's two points, rising edge first
+fn capacitance_edges(describe: impl Fn(bool) -> String) -> [String; 2] {
+    [describe(true), describe(false)]
+}
+
 /// Runs a batch of (arc, state, points) requests and stores the results.
 fn simulate(
     runner: &Runner,
@@ -507,7 +512,7 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<Characterised
 
     // Pin capacitance, one session a pin
     let mut cap_sessions = Vec::new();
-    let mut cap_owner: Vec<(usize, String, String)> = Vec::new();
+    let mut cap_owner: Vec<(usize, String, [String; 2])> = Vec::new();
     let mut capacitance_points = Vec::new();
     for (c, net) in nets.iter().enumerate() {
         let name = &net.def.name;
@@ -516,7 +521,7 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<Characterised
             let session = if let Some(first) = combinational {
                 let (slew, load) = capacitance_point(&first.index_1, &first.index_2);
                 capacitance_points.push((name.clone(), pin.clone(), slew, load));
-                cap_owner.push((c, pin.clone(), point_edges(name, &first.arc, 0, true)));
+                cap_owner.push((c, pin.clone(), capacitance_edges(|rise| point_edges(name, &first.arc, 0, rise))));
                 setup.capacitance_session(net, &first.arc, 0, slew, load)?
             } else {
                 // clock, enable and data pins: the other inputs low (a flop's
@@ -527,7 +532,8 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<Characterised
                 let (slew, load) = capacitance_point(&first.index_1, &first.index_2);
                 let side = low_inputs(&net.def, &[pin]);
                 capacitance_points.push((name.clone(), pin.clone(), slew, load));
-                cap_owner.push((c, pin.clone(), format!("capacitance of {name} {pin}, side state {}, output {} loaded", side.label(), first.arc.pin)));
+                let base = format!("capacitance of {name} {pin}, side state {}, output {} loaded", side.label(), first.arc.pin);
+                cap_owner.push((c, pin.clone(), capacitance_edges(|rise| format!("{base}, input {}", crate::measure::edge(rise)))));
                 setup.pin_capacitance_session(net, pin, &side, Some((&first.arc.pin, None)), slew, load)?
             };
             cap_sessions.push(session);
@@ -538,13 +544,14 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<Characterised
             }
             capacitance_points.push((name.clone(), out.name.clone(), DRIVER_OFF_SLEW, 0.0));
             for side in disabled_inputs(&net.def, out)? {
-                cap_owner.push((c, out.name.clone(), format!("capacitance of {name} {} with its driver off ({})", out.name, side.label())));
+                let base = format!("capacitance of {name} {} with its driver off ({})", out.name, side.label());
+                cap_owner.push((c, out.name.clone(), capacitance_edges(|rise| format!("{base}, {} {}", out.name, crate::measure::edge(rise)))));
                 cap_sessions.push(setup.pin_capacitance_session(net, &out.name, &side, None, DRIVER_OFF_SLEW, 0.0)?);
             }
         }
     }
     let cap_results = runner.run("capacitance", &cap_sessions);
-    let describe = |k: usize, i: usize| format!("{}, input {}", cap_owner[k].2, crate::measure::edge(i == 0));
+    let describe = |k: usize, i: usize| cap_owner[k].2[i].clone();
     let caps = all_ok(&cap_sessions, &cap_results, &describe)?;
 
     let requests = work
@@ -927,6 +934,20 @@ mod tests {
                 table(vec![vec![0.5, 0.5], vec![0.5, 0.5]]),
             ],
         )
+    }
+
+    #[test]
+    fn a_capacitance_point_names_each_edge_once() {
+        let nand = crate::cells::CellDef {
+            name: "nand".into(),
+            inputs: vec!["A".into(), "B".into()],
+            outputs: vec![crate::cells::Output { name: "Y".into(), function: "!(A&B)".into(), three_state: None }],
+            ff: None,
+        };
+        let arc = &nand.arcs().unwrap()[0];
+        let [rise, fall] = capacitance_edges(|rise| point_edges("nand", arc, 0, rise));
+        assert!(rise.contains("input rise, output fall expected") && !rise.contains("input fall"), "{rise}");
+        assert!(fall.contains("input fall, output rise expected") && !fall.contains("input rise"), "{fall}");
     }
 
     #[test]

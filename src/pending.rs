@@ -1,4 +1,4 @@
-use anyhow::{Context, Result, bail};
+use anyhow::{Result, bail};
 use std::path::Path;
 
 /// A row of signoff/pending: the key and its reason.
@@ -56,14 +56,25 @@ pub fn is_accuracy(key: &str) -> bool {
 }
 
 pub fn check(path: &Path) -> Result<Vec<Row>> {
-    let text = std::fs::read_to_string(path)
-        .with_context(|| format!("pending list {} is missing", path.display()))?;
+    let text = read(path)?;
     let rows = parse(&text)?;
     let accuracy: Vec<&str> = rows.iter().filter(|r| is_accuracy(&r.key)).map(|r| r.key.as_str()).collect();
     if !accuracy.is_empty() {
         bail!("accuracy figures may not stand on the pending list: {}", accuracy.join(", "));
     }
     Ok(rows)
+}
+
+/// The list's text, or what the path is instead
+fn read(path: &Path) -> Result<String> {
+    let shown = path.display();
+    let bytes = match std::fs::read(path) {
+        Ok(bytes) => bytes,
+        Err(e) if e.kind() == std::io::ErrorKind::NotFound => bail!("pending list {shown} is missing"),
+        Err(_) if path.is_dir() => bail!("pending list {shown} is a folder, not a file"),
+        Err(e) => bail!("pending list {shown} cannot be read: {e}"),
+    };
+    String::from_utf8(bytes).map_err(|e| anyhow::anyhow!("pending list {shown} is not text: byte {} is not UTF-8", e.utf8_error().valid_up_to()))
 }
 
 #[cfg(test)]
@@ -114,6 +125,22 @@ mod tests {
 
     #[test]
     fn missing_list_fails() {
-        assert!(check(Path::new("no/such/pending")).is_err());
+        let e = format!("{:#}", check(Path::new("no/such/pending")).unwrap_err());
+        assert!(e.contains("no/such/pending is missing"), "{e}");
+    }
+
+    #[test]
+    fn folder_given_as_the_list_is_named_a_folder() {
+        let e = format!("{:#}", check(Path::new(env!("CARGO_MANIFEST_DIR")).join("tests").as_path()).unwrap_err());
+        assert!(e.contains("is a folder, not a file") && !e.contains("missing"), "{e}");
+    }
+
+    #[test]
+    fn binary_file_given_as_the_list_is_named_not_text() {
+        let binary = std::env::temp_dir().join(format!("jdw-test-{}-pending.bin", std::process::id()));
+        std::fs::write(&binary, [0x7f, b'E', b'L', b'F', 0xff, 0x00]).unwrap();
+        let e = format!("{:#}", check(&binary).unwrap_err());
+        let _ = std::fs::remove_file(&binary);
+        assert!(e.contains("is not text: byte 4") && !e.contains("missing"), "{e}");
     }
 }
