@@ -1,23 +1,7 @@
 * clkinv_8 A to Y, ten falling input edges into 100 fF, rc extraction, tt_025C_1v80: load and edge set with alterparam and reset
-* Run from the project root after `jointdelaywatch --build build/rc extract --mode rc sky130_fd_sc_hd__clkinv_8`: ngspice -n -b tests/cases/budget/clkinv_8_reset.sp
-.param MC_MM_SWITCH=0
-.param MC_PR_SWITCH=0
-.param corner_factor=1
-.param process_mc_factor=1
-.param mismatch_factor=1
-.include "/opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice"
-.include "/opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice"
-.include "/opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice"
-.include "/opt/pdk/sky130A/libs.tech/combined/continuous/models_global.spice"
-.include "/opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice"
-.include "/opt/pdk/sky130A/libs.tech/combined/continuous/models_bjt.spice"
-.include "/opt/pdk/sky130A/libs.tech/combined/continuous/models_diodes.spice"
-.include "/opt/pdk/sky130A/libs.tech/combined/continuous/models_resistors.spice"
-.include "/opt/pdk/sky130A/libs.tech/combined/continuous/models_capacitors.spice"
-.include "/opt/pdk/sky130A/libs.tech/combined/corners/tt.spice"
-.include "/opt/pdk/sky130A/libs.tech/combined/corners/tt/specialized_cells.spice"
-.include "/opt/pdk/sky130A/libs.tech/combined/rescap/res_typical__cap_typical.spice"
-.include "/opt/pdk/sky130A/libs.tech/combined/rescap/res_typical__cap_typical__lin.spice"
+* Written from a session that jointdelaywatch rendered from templates/arc.sp at commit e3bc530, with the load and the edge made parameters and the kit's model cards moved to an include
+* Run from the project root after `jointdelaywatch --build build/rc extract --mode rc sky130_fd_sc_hd__clkinv_8` and `jointdelaywatch section tt > build/rc/models_tt.spice` (kit paths from PDK_ROOT): ngspice -n -b tests/cases/budget/clkinv_8_reset.sp
+.include "build/rc/models_tt.spice"
 .include "build/rc/extracted/sky130_fd_sc_hd__clkinv_8.spice"
 .option method=gear reltol=1e-4 noinit
 .temp 25.0

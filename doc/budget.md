@@ -34,7 +34,7 @@ The eight-core column is `make liberty JOBS=8` on a clean clone of commit 92e1ac
 
 A point is one input edge at one slew and load, run as two transients: the coarse run that sets the window and the step, and the measuring run (see the step control note). The plan counted 0.14 s for the measuring transient alone on the rc extraction of clkinv_8. The 4260 points are the 7 by 7 kit grids of 12 arc side states, both input edges, the refined rows and columns, the refinement midpoints, the last-depth probe and the 16 pin capacitance edges.
 
-The load and the input edge of a point are changed with `alter`, which needs no `reset`. A `reset` costs about 0.1 s a point, because it builds the circuit again. We measured this on one 10-point session of clkinv_8 A to Y on the rc extraction, with falling input edges of 10 ps to 1.08 ns into 100 fF. The session was rendered from `templates/arc.sp` at commit e3bc530, and its load and input were then written as parameters so that the same deck can also run with `reset`. It is kept in two forms, `tests/cases/budget/clkinv_8_reset.sp` with `alterparam` and `reset` and `tests/cases/budget/clkinv_8_alter.sp` with `alter`, which differ only in their heading comments and in the lines that set the load and the edge. Both read the netlist that `jointdelaywatch --build build/rc extract --mode rc sky130_fd_sc_hd__clkinv_8` writes. Run from the project root with `ngspice -n -b`, the median of three runs was 3.1 s with `reset` and 1.9 s with `alter`, and the two forms gave the same ten delays and slews to the last printed digit.
+The load and the input edge of a point are changed with `alter`, which needs no `reset`. A `reset` costs about 0.07 s a point, because it builds the circuit again. We measured this on one 10-point session of clkinv_8 A to Y on the rc extraction, with falling input edges of 10 ps to 1.08 ns into 100 fF. The session was rendered from `templates/arc.sp` at commit e3bc530, and its load and input were then written as parameters so that the same deck can also run with `reset`. It is kept in two forms, `tests/cases/budget/clkinv_8_reset.sp` with `alterparam` and `reset` and `tests/cases/budget/clkinv_8_alter.sp` with `alter`, which differ only in their heading comments and in the lines that set the load and the edge. Both read the netlist that `jointdelaywatch --build build/rc extract --mode rc sky130_fd_sc_hd__clkinv_8` writes and the model cards that `jointdelaywatch section tt > build/rc/models_tt.spice` writes from the kit under PDK_ROOT. Run from the project root with `ngspice -n -b` on the extraction of commit 4bdd728, the median of three runs was 1.87 s with `reset` and 1.18 s with `alter`, and the two forms gave the same ten delays and slews to the last printed digit.
 
 ## Refinement on the first lines
 
