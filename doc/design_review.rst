@@ -128,7 +128,7 @@ jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions
      - Every deck vector goes through ``measure::compose``, which puts a negative value in parentheses. The disable deck no longer needs a negative vector.
      - ``measure::tests::negative_deck_values_stay_values_of_their_own``, and ``tests/constraint.rs``, whose bisection decks carry negative offsets and agree with the waveform test.
    * - 24
-     - After an edge, an internal node of o211ai_2 (A1 rising with A2 low) draws a few nA for longer than 100 ns. An energy run that waits for the supply current to fall to a share of the charge never ends, and one that doubles until the charge stops moving gains 1% to 2% a doubling at 30 to 100 ns.
+     - After an edge, an internal node of o211ai_2 (A1 rising with A2 low) keeps drawing a small current long after the output has settled. An energy run that waits for the supply current to fall to a share of the charge never ends, and one that doubles until the charge stops moving keeps gaining with each doubling.
      - medium
      - The energy run is doubled, at most six times, until the supply current is 0.1% of its peak. What flows later is the approach to the new state's leakage and is left to leakage.
      - ``tests/power.rs`` (the peak share just inside and just past its limit, both signs, and the hand integration of one nand2_1 point), and signoff's energy figures, within 1.0% of ours on every cell.
@@ -143,7 +143,7 @@ jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions
      - The leakage deck sets ``gmin`` to 1e-18 S and averages the currents over the second half of a 10 ms hold. The arc, energy and constraint decks keep the corner's options.
      - ``tests/power.rs`` (``nand2_leakage_agrees_with_an_operating_point``), and signoff's leakage figures at 1e-15 S, 0.1% to 23% above ours, the most in the quietest states.
    * - 27
-     - A resistor that kept the floating output of ebufn_2 at the other rail before the enable edge drew 0.18 uA from the enabled driver for the rest of the run, so the enable energy never settled.
+     - A resistor that kept the floating output of ebufn_2 at the other rail before the enable edge drew a steady current from the enabled driver for the rest of the run, so the enable energy never settled.
      - low
      - The floating output's level is set with ``.ic`` at the operating point.
      - ``tests/three_state.rs`` (the enable delay and slew of the switch buffer against its RC), and signoff's enable delays of ebufn_2, within 4% of ours.

@@ -25,7 +25,7 @@ A non_unate arc is written as one when-less group and one group for each side st
 
 **Disable.** Z is held by a voltage source 0.18 V (10% of the supply) inside the rail that A drives it to, and TE_B rises. The delay runs from TE_B's 50% point to the last time at which the source's current has fallen to 10% of its value before the edge. Held still, Z takes no current into any capacitance, so the source carries the driver's own current, and the time depends neither on the load nor on anything else we attach to Z. It needs only the cell's terminals. The tables keep the kit's index, although the load in it changes nothing (88.635 ps with A low and 21.734 ps with A high at 0.122 ns, at both 3.3 fF and 128 fF, in `tests/three_state.rs`). At a slow TE_B edge the driver can let go before TE_B reaches its 50% point, so a delay may be negative, as some of the kit's are. The check of every point requires the held level, a held current that flows the way the driver pushes, and a current that falls to 10% within the run. The transitions of a disable group are written as a scalar zero, because a released output has no edge of its own and OpenSTA wants the group.
 
-We first timed disable until Z had moved 10% of the supply under a 100 kohm pull. That time was mostly the pull's RC, grew with the load, and lay far from the kit's tables, which are nearly flat in load. Two other definitions, the pull with no load and the current at the Z terminal, gave medians of 89 and 71 ps and of 1190 and 1196 ps (cell_rise and cell_fall) in simulations of the extracted ebufn_2 at the kit's index that were run outside the bench, so both lie further from the kit's tables than the held current does. `jointdelaywatch disable-check` compares each disable table with the kit's at the kit's points, and gives the median size of the errors and the largest error with its sign:
+We first timed disable until Z had moved 10% of the supply under a 100 kohm pull. That time was mostly the pull's RC, grew with the load, and lay far from the kit's tables, which are nearly flat in load. Two other definitions, the pull with no load and the current at the Z terminal, were tried on the extracted ebufn_2 in simulations outside the bench that were not kept, and both lay further from the kit's tables than the held current does. `jointdelaywatch disable-check` compares each disable table with the kit's at the kit's points, and gives the median size of the errors and the largest error with its sign:
 
 | definition | library | cell_rise median / worst | cell_fall median / worst |
 |---|---|---|---|
@@ -103,7 +103,7 @@ signoff compares three states of each cell at a gmin of 1e-15. Ours lie 0.1% to 
 
 `templates/energy.sp` drives each arc as `templates/arc.sp` does, with the same preamble and `.ic`, and integrates the VPWR current from the start of the measured edge. The energy is that charge times the supply, less the leakage (the mean of the supply current before the edge and at the end, over the run) and less C·V² of the load where the cell charges it. The run lasts ten output transitions past the output's 50% point and is doubled, up to six times, until the supply current has fallen to 0.1% of its peak. After an edge some internal nodes keep drawing a few nA for longer than 100 ns (o211ai_2 A1 with A2 low), and that current belongs to the new state's leakage. A disable arc has no internal power, because its output has no edge of its own to time the run by.
 
-The tables take every other entry of the kit's 7 by 7 index, both ends included. In two runs of `jointdelaywatch liberty` with only the energy points left to simulate, on six workers, this took the processor time from 17.9 to 5.9 minutes. A combinational arc with several side states gets one `internal_power` group a state with its `when`. Clock and enable arcs get one group, because each of their states gives one output edge.
+The tables take every other entry of the kit's 7 by 7 index, both ends included, so each table simulates 16 of its 49 points. A combinational arc with several side states gets one `internal_power` group a state with its `when`. Clock and enable arcs get one group, because each of their states gives one output edge.
 
 An input edge that flips several outputs is one event, and its energy is written once in all, an equal share in the group of each output it flips. The events are found from the functions. A combinational edge flips each output whose function differs at the input's two levels in that side state, and a clock edge flips every output that shows the flop state. In fa_2 these are the edges of A, B and CIN where the other two inputs differ, which flip COUT and SUM, so each of their groups holds half. The edges where the other two inputs agree flip SUM alone and stay whole. Each output's own deck gives the whole event with that output loaded and the other unloaded, and the two figures of one event agree closely (A in `B&!CIN` at 10 ps and 0.5 fF gives 81.63 fJ in COUT's deck and 81.73 fJ in SUM's), so the groups add up to the event once. We split equally because a power tool weighs each output's group by that output's transitions, and in a shared event each output makes one.
 
