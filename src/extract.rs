@@ -1,11 +1,34 @@
+use crate::cache;
 use crate::kit::Kit;
 use anyhow::{Context, Result, bail};
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 use std::process::Command;
+use std::sync::OnceLock;
 
-/// Runs tcl/extract.tcl in Magic on one kit layout and returns the netlist.
-pub fn extract(kit: &Kit, root: &Path, cell: &str, mode: &str, out_dir: &Path) -> Result<PathBuf> {
+/// The file in the extracted folder that records how each netlist was made
+pub const MANIFEST: &str = "manifest.txt";
+
+const MANIFEST_TITLE: &str = "jointdelaywatch extraction manifest";
+
+/// Kinds of file a manifest entry records, in the order it lists them
+const KINDS: [&str; 8] = ["layout", "recipe", "magicrc", "tech", "schematic", "magic-output", "netlist", "lumped"];
+
+/// What one extraction call did.
+pub struct Extraction {
+    pub netlist: PathBuf,
+    /// Why Magic ran; empty when every manifest entry held and Magic was skipped
+    pub reasons: Vec<String>,
+    /// Netlists that the post-processing of Magic's kept outputs made anew
+    /// with another digest than the manifest's
+    pub remade: Vec<String>,
+}
+
+/// Extracts one kit layout with tcl/extract.tcl in Magic, or, when every
+/// entry of the cell's manifest entry still holds, makes its netlists again
+/// from Magic's kept outputs without running Magic. The caller holds the
+/// build folder's lock, because the manifest is read, changed and written.
+pub fn extract(kit: &Kit, root: &Path, cell: &str, mode: &str, out_dir: &Path) -> Result<Extraction> {
     if mode != "rc" && mode != "c" {
         bail!("extraction mode must be rc or c, not {mode}");
     }
@@ -15,43 +38,181 @@ pub fn extract(kit: &Kit, root: &Path, cell: &str, mode: &str, out_dir: &Path) -
     }
     std::fs::create_dir_all(out_dir)?;
     let out_dir = &std::fs::canonicalize(out_dir)?;
-    let out = out_dir.join(format!("{cell}.spice"));
-    let _ = std::fs::remove_file(&out);
-    let script = std::fs::canonicalize(root.join("tcl/extract.tcl")).context("tcl/extract.tcl is missing")?;
+    let script = std::fs::canonicalize(root.join(RECIPE)).context("tcl/extract.tcl is missing")?;
+    let version = magic_version()?;
+    let manifest_path = out_dir.join(MANIFEST);
 
-    let lumped = out_dir.join(format!("lumped/{cell}.spice"));
-    let _ = std::fs::remove_file(&lumped);
-    let text = if mode == "c" {
-        magic(kit, &script, cell, "c", out_dir)?
-    } else {
-        // Magic 8.3's extresist turns each net's coupling capacitance into
-        // capacitance to substrate on its resistor nodes, and ext2spice still
-        // writes the coupling capacitors, so a port net carries its coupling
-        // twice. A net it replaces whole loses its coupling capacitors and its
-        // own capacitance to substrate. We take every capacitor once, from the
-        // c extraction of the same layout, and keep rc's devices and resistors.
-        let lumped = magic(kit, &script, cell, "c", &out_dir.join("lumped"))?;
-        let raw = magic(kit, &script, cell, "rc", out_dir)?;
-        let mended = mend_rc(&raw, &lumped).with_context(|| format!("rc extraction of {cell}"))?;
-        let bulk = bulk_nets(&mended)?;
-        short_nets(&mended, &bulk).with_context(|| format!("rc extraction of {cell}"))?
+    // Manifest entry of the cell
+    let read = Manifest::read(&manifest_path);
+    let recorded = match &read {
+        Ok(Some(manifest)) => manifest.entries.get(cell).cloned(),
+        _ => None,
     };
-    std::fs::write(&out, canonical(&text)).with_context(|| format!("cannot write {}", out.display()))?;
-    Ok(out)
+    let reasons = match (&read, &recorded) {
+        (Err(e), _) => vec![format!("{e:#}")],
+        (Ok(None), _) => vec![format!("no manifest {}", manifest_path.display())],
+        (Ok(Some(_)), None) => vec!["no manifest entry".to_string()],
+        (Ok(Some(_)), Some(recorded)) => {
+            let present = survey(kit, root, cell, mode, &version, out_dir, recorded.record("tech").map(|r| r.path.as_str()))?;
+            differences(recorded, &present)
+        }
+    };
+    let mut manifest = read.ok().flatten().unwrap_or_default();
+
+    // Magic, when an entry differs
+    let outputs = magic_outputs(cell, mode);
+    let mut tech = recorded.as_ref().and_then(|r| r.record("tech")).map(|r| r.path.clone()).unwrap_or_default();
+    if !reasons.is_empty() {
+        let stale = [netlist_name(cell), lumped_name(cell)].into_iter().chain(magic_outputs(cell, "rc"));
+        for name in stale {
+            let _ = std::fs::remove_file(out_dir.join(name));
+        }
+        for output in &outputs {
+            let run_mode = if output.ends_with(".rc.spice") { "rc" } else { "c" };
+            tech = magic(kit, &script, cell, run_mode, &out_dir.join(output))?;
+        }
+    }
+
+    // Post-processing of Magic's outputs
+    let read_output = |name: &str| std::fs::read_to_string(out_dir.join(name)).with_context(|| format!("cannot read Magic's output {name}"));
+    let c = read_output(&outputs[0])?;
+    let rc = if mode == "rc" { Some(read_output(&outputs[1])?) } else { None };
+    let (netlist_text, lumped_text) = netlists(&c, rc.as_deref()).with_context(|| format!("{mode} extraction of {cell}"))?;
+    let mut written = vec![("netlist", netlist_name(cell), netlist_text)];
+    if let Some(text) = lumped_text {
+        written.push(("lumped", lumped_name(cell), text));
+    } else {
+        let _ = std::fs::remove_file(out_dir.join(lumped_name(cell)));
+    }
+    let mut remade = Vec::new();
+    for (kind, name, text) in &written {
+        check_devices(text).with_context(|| format!("{mode} extraction of {cell}, {name}"))?;
+        let digest = cache::hash_text(text.as_bytes());
+        let before = recorded.as_ref().and_then(|r| r.record(kind)).map(|r| r.digest.clone());
+        if reasons.is_empty() && before.as_deref() == Some(digest.as_str()) {
+            continue;
+        }
+        if reasons.is_empty() {
+            remade.push(format!("{kind} {name} digest {} -> {}", short(before.as_deref().unwrap_or("none")), short(&digest)));
+        }
+        let path = out_dir.join(name);
+        if let Some(parent) = path.parent() {
+            std::fs::create_dir_all(parent).with_context(|| format!("cannot make {}", parent.display()))?;
+        }
+        cache::write_whole(&path, text)?;
+    }
+
+    // The cell's entry
+    if !reasons.is_empty() || !remade.is_empty() {
+        let entry = survey(kit, root, cell, mode, &version, out_dir, Some(&tech))?;
+        if let Some(gone) = entry.records.iter().find(|r| r.digest == MISSING) {
+            bail!("extraction of {cell}: {} {} is missing", gone.kind, gone.path);
+        }
+        manifest.entries.insert(cell.to_string(), entry);
+        manifest.write(&manifest_path)?;
+    }
+    Ok(Extraction { netlist: out_dir.join(netlist_name(cell)), reasons, remade })
 }
 
-/// One Magic run of tcl/extract.tcl, writing dir/CELL.spice and its log.
-fn magic(kit: &Kit, script: &Path, cell: &str, mode: &str, dir: &Path) -> Result<String> {
+const RECIPE: &str = "tcl/extract.tcl";
+const MISSING: &str = "missing";
+
+fn netlist_name(cell: &str) -> String {
+    format!("{cell}.spice")
+}
+
+fn lumped_name(cell: &str) -> String {
+    format!("lumped/{cell}.spice")
+}
+
+/// Magic's own netlists of one mode: the c extraction, and in rc the rc
+/// extraction after it.
+fn magic_outputs(cell: &str, mode: &str) -> Vec<String> {
+    let mut out = vec![format!("magic/{cell}.c.spice")];
+    if mode == "rc" {
+        out.push(format!("magic/{cell}.rc.spice"));
+    }
+    out
+}
+
+/// The netlist and, in rc, its lumped netlist, from Magic's c output and,
+/// in rc, its rc output.
+pub fn netlists(c: &str, rc: Option<&str>) -> Result<(String, Option<String>)> {
+    let Some(rc) = rc else { return Ok((canonical(c), None)) };
+
+    // Magic 8.3's extresist turns each net's coupling capacitance into
+    // capacitance to substrate on its resistor nodes, and ext2spice still
+    // writes the coupling capacitors, so a port net carries its coupling
+    // twice. A net it replaces whole loses its coupling capacitors and its
+    // own capacitance to substrate. We take every capacitor once, from the
+    // c extraction of the same layout, and keep rc's devices and resistors.
+    let mended = mend_rc(rc, c)?;
+    let bulk = bulk_nets(&mended)?;
+    let shorted = short_nets(&mended, &bulk)?;
+    Ok((canonical(&shorted), Some(canonical(c))))
+}
+
+/// The files of a cell's manifest entry as they stand now. The tech file is
+/// the one Magic named in its log.
+fn survey(kit: &Kit, root: &Path, cell: &str, mode: &str, magic: &str, dir: &Path, tech: Option<&str>) -> Result<Entry> {
+    let digest = |path: &Path| -> Result<String> {
+        match std::fs::read(path) {
+            Ok(bytes) => Ok(cache::hash_text(&bytes)),
+            Err(e) if e.kind() == std::io::ErrorKind::NotFound => Ok(MISSING.to_string()),
+            Err(e) => Err(e).with_context(|| format!("cannot read {}", path.display())),
+        }
+    };
+    let whole = |path: &Path| path.to_string_lossy().into_owned();
+    let mut records = Vec::new();
+    let mut add = |kind: &str, name: String, path: &Path| -> Result<()> {
+        records.push(Record { kind: kind.to_string(), digest: digest(path)?, path: name });
+        Ok(())
+    };
+    add("layout", whole(&kit.layout(cell)), &kit.layout(cell))?;
+    add("recipe", RECIPE.to_string(), &root.join(RECIPE))?;
+    add("magicrc", whole(&kit.magicrc()), &kit.magicrc())?;
+    if let Some(tech) = tech {
+        add("tech", tech.to_string(), Path::new(tech))?;
+    }
+    let schematic = kit.library().join("spice/sky130_fd_sc_hd.spice");
+    add("schematic", whole(&schematic), &schematic)?;
+    for output in magic_outputs(cell, mode) {
+        add("magic-output", output.clone(), &dir.join(&output))?;
+    }
+    add("netlist", netlist_name(cell), &dir.join(netlist_name(cell)))?;
+    if mode == "rc" {
+        add("lumped", lumped_name(cell), &dir.join(lumped_name(cell)))?;
+    }
+    Ok(Entry { mode: mode.to_string(), magic: magic.to_string(), records })
+}
+
+/// Magic's version, asked once a process.
+fn magic_version() -> Result<String> {
+    static VERSION: OnceLock<Result<String, String>> = OnceLock::new();
+    let found = VERSION.get_or_init(|| {
+        let output = Command::new("magic").arg("--version").output().map_err(|e| format!("cannot start magic: {e}"))?;
+        let text = String::from_utf8_lossy(&output.stdout).trim().to_string();
+        if !output.status.success() || text.is_empty() || text.contains(char::is_whitespace) {
+            return Err(format!("magic --version said {text:?}"));
+        }
+        Ok(text)
+    });
+    found.clone().map_err(anyhow::Error::msg)
+}
+
+/// One Magic run of tcl/extract.tcl writing `out` and its log beside it.
+/// Returns the tech file that Magic names in its log.
+fn magic(kit: &Kit, script: &Path, cell: &str, mode: &str, out: &Path) -> Result<String> {
+    let dir = out.parent().unwrap();
     std::fs::create_dir_all(dir).with_context(|| format!("cannot make {}", dir.display()))?;
-    let out = dir.join(format!("{cell}.spice"));
-    let _ = std::fs::remove_file(&out);
+    let _ = std::fs::remove_file(out);
     let output = Command::new("magic")
         .args(["-dnull", "-noconsole", "-rcfile"])
         .arg(kit.magicrc())
         .arg(script)
         .env("CELL", cell)
         .env("MODE", mode)
-        .env("OUT", &out)
+        .env("OUT", out)
         .current_dir(dir)
         .output()
         .context("cannot start magic")?;
@@ -68,7 +229,299 @@ fn magic(kit: &Kit, script: &Path, cell: &str, mode: &str, dir: &Path) -> Result
             failed.first().copied().unwrap_or("Magic wrote no netlist")
         );
     }
-    std::fs::read_to_string(&out).with_context(|| format!("cannot read {}", out.display()))
+    tech_file(&log).with_context(|| format!("extraction of {cell} ({mode})"))
+}
+
+/// The tech file that extract.tcl reports in Magic's log.
+fn tech_file(log: &str) -> Result<String> {
+    let named: Vec<&str> = log.lines().filter_map(|l| l.strip_prefix("tech file ")).map(str::trim).collect();
+    match named.as_slice() {
+        [path] if !path.is_empty() && !path.contains(char::is_whitespace) => Ok(path.to_string()),
+        [] => bail!("Magic's log names no tech file"),
+        _ => bail!("Magic's log names the tech file as {named:?}, not as one path"),
+    }
+}
+
+/// Digest as a message shows it
+fn short(digest: &str) -> &str {
+    &digest[..digest.len().min(12)]
+}
+
+/// One file that an extraction read or wrote. Kit files are named by their
+/// whole path, the recipe from the project root and Magic's outputs and
+/// the netlists from the extracted folder.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Record {
+    pub kind: String,
+    pub path: String,
+    pub digest: String,
+}
+
+/// How one cell's netlists were made.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Entry {
+    pub mode: String,
+    pub magic: String,
+    pub records: Vec<Record>,
+}
+
+impl Entry {
+    pub fn record(&self, kind: &str) -> Option<&Record> {
+        self.records.iter().find(|r| r.kind == kind)
+    }
+}
+
+/// Each entry that differs between the manifest's record and the files as
+/// they stand, with its old and new value.
+pub fn differences(recorded: &Entry, present: &Entry) -> Vec<String> {
+    let mut out = Vec::new();
+    if recorded.mode != present.mode {
+        out.push(format!("mode {} -> {}", recorded.mode, present.mode));
+    }
+    if recorded.magic != present.magic {
+        out.push(format!("Magic version {} -> {}", recorded.magic, present.magic));
+    }
+    for kind in KINDS {
+        let old: Vec<&Record> = recorded.records.iter().filter(|r| r.kind == kind).collect();
+        let new: Vec<&Record> = present.records.iter().filter(|r| r.kind == kind).collect();
+        for k in 0..old.len().max(new.len()) {
+            match (old.get(k), new.get(k)) {
+                (Some(a), Some(b)) if a.path != b.path => {
+                    out.push(format!("{kind} {} ({}) -> {} ({})", a.path, short(&a.digest), b.path, short(&b.digest)))
+                }
+                (Some(a), Some(b)) if a.digest != b.digest => out.push(format!("{kind} {} digest {} -> {}", a.path, short(&a.digest), short(&b.digest))),
+                (Some(_), Some(_)) => {}
+                (Some(a), None) => out.push(format!("{kind} {} -> none", a.path)),
+                (None, Some(b)) => out.push(format!("{kind} none -> {}", b.path)),
+                (None, None) => {}
+            }
+        }
+    }
+    out
+}
+
+/// The manifest of an extracted folder: one entry a cell.
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct Manifest {
+    pub entries: BTreeMap<String, Entry>,
+}
+
+impl Manifest {
+    /// The manifest at `path`, none when there is no file. A manifest that
+    /// cannot be read whole is an error naming it.
+    pub fn read(path: &Path) -> Result<Option<Manifest>> {
+        let bytes = match std::fs::read(path) {
+            Ok(bytes) => bytes,
+            Err(e) if e.kind() == std::io::ErrorKind::NotFound => return Ok(None),
+            Err(e) => bail!("extraction manifest {} cannot be read: {e}", path.display()),
+        };
+        match Manifest::parse(&bytes) {
+            Ok(manifest) => Ok(Some(manifest)),
+            Err(why) => bail!("extraction manifest {} is damaged: {why}", path.display()),
+        }
+    }
+
+    pub fn write(&self, path: &Path) -> Result<()> {
+        cache::write_whole(path, &self.render()?)
+    }
+
+    pub fn render(&self) -> Result<String> {
+        let mut text = format!("{MANIFEST_TITLE}\n");
+        for (cell, entry) in &self.entries {
+            let words = [cell.as_str(), entry.mode.as_str(), entry.magic.as_str()];
+            for r in &entry.records {
+                if [r.kind.as_str(), r.path.as_str(), r.digest.as_str()].iter().chain(&words).any(|w| w.is_empty() || w.contains(char::is_whitespace)) {
+                    bail!("manifest entry of {cell}: {} {:?} cannot be written as one word", r.kind, r.path);
+                }
+            }
+            text.push_str(&format!("cell {cell}\nmode {}\nmagic {}\n", entry.mode, entry.magic));
+            for r in &entry.records {
+                text.push_str(&format!("{} {} {}\n", r.kind, r.path, r.digest));
+            }
+        }
+        let digest = cache::hash_text(text.as_bytes());
+        text.push_str(&format!("sha256 {digest}\n"));
+        Ok(text)
+    }
+
+    pub fn parse(bytes: &[u8]) -> Result<Manifest, String> {
+        let text = std::str::from_utf8(bytes).map_err(|_| "it is not text".to_string())?;
+        if !text.ends_with('\n') {
+            return Err("its last line is cut".into());
+        }
+        let body_end = text.trim_end_matches('\n').rfind('\n').map(|k| k + 1).ok_or_else(|| "it has no digest line".to_string())?;
+        let (body, last) = text.split_at(body_end);
+        let digest = last.trim_end().strip_prefix("sha256 ").ok_or_else(|| "its last line is not a digest".to_string())?;
+        if digest != cache::hash_text(body.as_bytes()) {
+            return Err("its text does not match its digest".into());
+        }
+        let mut lines = body.lines().enumerate();
+        if lines.next().map(|(_, l)| l) != Some(MANIFEST_TITLE) {
+            return Err("its first line is not the manifest title".into());
+        }
+        let mut manifest = Manifest::default();
+        let mut current: Option<(String, Entry)> = None;
+        let finish = |current: Option<(String, Entry)>, manifest: &mut Manifest| -> Result<(), String> {
+            if let Some((cell, entry)) = current {
+                entry_complete(&entry).map_err(|why| format!("entry of {cell} {why}"))?;
+                if manifest.entries.insert(cell.clone(), entry).is_some() {
+                    return Err(format!("{cell} has two entries"));
+                }
+            }
+            Ok(())
+        };
+        for (number, line) in lines {
+            let at = |why: &str| format!("line {}: {why}: {line:?}", number + 1);
+            let words: Vec<&str> = line.split(' ').collect();
+            match words.as_slice() {
+                ["cell", cell] if !cell.is_empty() => {
+                    finish(current.take(), &mut manifest)?;
+                    current = Some((cell.to_string(), Entry { mode: String::new(), magic: String::new(), records: Vec::new() }));
+                }
+                ["mode", mode] => match &mut current {
+                    Some((_, entry)) if entry.mode.is_empty() && (*mode == "c" || *mode == "rc") => entry.mode = mode.to_string(),
+                    _ => return Err(at("a mode out of place or not c or rc")),
+                },
+                ["magic", version] if !version.is_empty() => match &mut current {
+                    Some((_, entry)) if entry.magic.is_empty() && !entry.mode.is_empty() => entry.magic = version.to_string(),
+                    _ => return Err(at("a Magic version out of place")),
+                },
+                [kind, path, digest] if KINDS.contains(kind) && !path.is_empty() => {
+                    if digest.len() != 64 || !digest.chars().all(|c| c.is_ascii_hexdigit() && !c.is_ascii_uppercase()) {
+                        return Err(at("a digest that is not 64 hex digits"));
+                    }
+                    match &mut current {
+                        Some((_, entry)) if !entry.magic.is_empty() => {
+                            entry.records.push(Record { kind: kind.to_string(), path: path.to_string(), digest: digest.to_string() })
+                        }
+                        _ => return Err(at("a file before its cell, mode and Magic version")),
+                    }
+                }
+                _ => return Err(at("not a manifest line")),
+            }
+        }
+        finish(current.take(), &mut manifest)?;
+        Ok(manifest)
+    }
+}
+
+/// An entry holds each kind of file once, Magic's outputs once or more,
+/// and a lumped netlist in rc only.
+fn entry_complete(entry: &Entry) -> Result<(), String> {
+    if entry.magic.is_empty() {
+        return Err("has no mode or Magic version".into());
+    }
+    for kind in KINDS {
+        let count = entry.records.iter().filter(|r| r.kind == kind).count();
+        let wanted = match kind {
+            "magic-output" => count >= 1,
+            "lumped" => count == usize::from(entry.mode == "rc"),
+            _ => count == 1,
+        };
+        if !wanted {
+            return Err(format!("has {count} {kind} files"));
+        }
+    }
+    Ok(())
+}
+
+/// A netlist that departs from its extraction manifest: what departed, the
+/// digest that the manifest records (none when it records none) and the
+/// digest of the file read.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Departure {
+    pub netlist: PathBuf,
+    pub what: String,
+    pub manifest: Option<String>,
+    pub present: String,
+}
+
+impl Departure {
+    pub fn line(&self) -> String {
+        format!(
+            "netlist {} departs from its extraction manifest: {} (manifest {}, present {})",
+            self.netlist.display(),
+            self.what,
+            self.manifest.as_deref().map(short).unwrap_or("none"),
+            short(&self.present)
+        )
+    }
+}
+
+/// How a cell's netlists, each given by kind (netlist or lumped), path and
+/// digest, depart from the manifest in `dir`.
+pub fn departures(dir: &Path, cell: &str, files: &[(&str, &Path, &str)]) -> Vec<Departure> {
+    let path = dir.join(MANIFEST);
+    let depart = |what: String, manifest: Option<&str>, file: &(&str, &Path, &str)| Departure {
+        netlist: file.1.to_path_buf(),
+        what,
+        manifest: manifest.map(str::to_string),
+        present: file.2.to_string(),
+    };
+    let entry = match Manifest::read(&path) {
+        Err(e) => return files.iter().map(|f| depart(format!("{e:#}"), None, f)).collect(),
+        Ok(None) => return files.iter().map(|f| depart(format!("no extraction manifest {}", path.display()), None, f)).collect(),
+        Ok(Some(manifest)) => match manifest.entries.get(cell) {
+            Some(entry) => entry.clone(),
+            None => return files.iter().map(|f| depart(format!("the manifest has no entry for {cell}"), None, f)).collect(),
+        },
+    };
+    let mut out = Vec::new();
+    for file in files {
+        match entry.record(file.0) {
+            None => out.push(depart(format!("the manifest records no {} netlist of {cell}", file.0), None, file)),
+            Some(r) if r.digest != file.2 => out.push(depart("edited after extraction".to_string(), Some(&r.digest), file)),
+            Some(_) => {}
+        }
+    }
+    out
+}
+
+/// Refuses a netlist that ngspice would read with a model's defaults: a
+/// transistor without its w or l, or a parameter word that is not
+/// NAME=VALUE with a number.
+pub fn check_devices(text: &str) -> Result<()> {
+    for (number, line) in text.lines().enumerate() {
+        let line_number = number + 1;
+        let trimmed = line.trim_start();
+        if trimmed.starts_with('+') {
+            bail!("line {line_number}: continuation lines are not read");
+        }
+        if !matches!(trimmed.chars().next(), Some('X' | 'x' | 'M' | 'm')) {
+            continue;
+        }
+        let words: Vec<&str> = trimmed.split_whitespace().collect();
+        let device = words[0];
+        if words.len() < 6 {
+            bail!("line {line_number}: device {device} has no four terminals and a model: {line}");
+        }
+        let mut seen: Vec<String> = Vec::new();
+        let mut sizes = Vec::new();
+        for word in &words[6..] {
+            let Some((name, value)) = word.split_once('=').filter(|(n, _)| !n.is_empty()) else {
+                bail!("line {line_number}: device {device} has {word:?}, not NAME=VALUE");
+            };
+            let name = name.to_ascii_lowercase();
+            let amount = spice_value(value).with_context(|| format!("line {line_number}: device {device} {name}= has no number"))?;
+            if seen.contains(&name) {
+                bail!("line {line_number}: device {device} has {name}= twice");
+            }
+            if name == "w" || name == "l" {
+                sizes.push((name.clone(), amount));
+            }
+            seen.push(name);
+        }
+        if words[5].to_ascii_lowercase().contains("fet") {
+            for size in ["w", "l"] {
+                match sizes.iter().find(|(n, _)| n == size) {
+                    None => bail!("line {line_number}: transistor {device} has no {size}=, and ngspice would take its model's default"),
+                    Some((_, value)) if !(*value > 0.0) => bail!("line {line_number}: transistor {device} has {size}={value}, not above zero"),
+                    Some(_) => {}
+                }
+            }
+        }
+    }
+    Ok(())
 }
 
 /// Magic writes parasitic elements in an order that changes from run to run.
@@ -503,5 +956,210 @@ R5 VNB VNB.t0 1000
         assert!(!shorted.contains("R5"));
         assert!(shorted.contains("X0 Y.t0 n1.t0 VGND VNB sky130"));
         assert!(shorted.contains("R2 n1.t0 n1.t1 80"), "other networks stay");
+    }
+
+    // Device lines
+    const GOOD: &str = "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.08775 ps=0.92 w=0.65 l=0.15";
+
+    fn device_error(line: &str) -> String {
+        let text = format!("* x\n.subckt x A Y VGND VNB\n{line}\n.ends\n");
+        format!("{:#}", check_devices(&text).unwrap_err())
+    }
+
+    #[test]
+    fn a_whole_device_line_is_read() {
+        check_devices(&format!(".subckt x A Y VGND VNB\n{GOOD}\nC0 A Y 1f\n.ends\n")).unwrap();
+        check_devices("X1 A VNB sky130_fd_pr__diode_pw2nd_05v5 VNB area=0.43 pj=2.6").unwrap();
+        check_devices(&GOOD.replace("w=0.65", "w=0.001")).unwrap();
+        check_devices(&GOOD.replace("l=0.15", "L=150n")).unwrap();
+    }
+
+    #[test]
+    fn a_transistor_without_its_size_is_refused() {
+        let error = device_error(&GOOD.replace(" l=0.15", ""));
+        assert!(error.contains("line 3: transistor X0 has no l="), "{error}");
+        let error = device_error(&GOOD.replace(" w=0.65", ""));
+        assert!(error.contains("line 3: transistor X0 has no w="), "{error}");
+        let error = device_error(&GOOD.replace("w=0.65", "w=0"));
+        assert!(error.contains("w=0, not above zero"), "{error}");
+        let error = device_error(&GOOD.replace("l=0.15", "l=-0.15"));
+        assert!(error.contains("not above zero"), "{error}");
+    }
+
+    #[test]
+    fn a_line_cut_after_a_parameter_name_is_refused() {
+        let cut = &GOOD[..GOOD.find("pd=").unwrap() + 3];
+        let error = device_error(cut);
+        assert!(error.contains("line 3: device X0 pd= has no number"), "{error}");
+    }
+
+    #[test]
+    fn garbled_parameter_words_are_refused() {
+        assert!(device_error(&GOOD.replace("pd=1.82", "pd")).contains("\"pd\", not NAME=VALUE"));
+        assert!(device_error(&GOOD.replace("pd=1.82", "=1.82")).contains("not NAME=VALUE"));
+        assert!(device_error(&GOOD.replace("w=0.65", "w=0.65q")).contains("w= has no number"));
+        assert!(device_error(&GOOD.replace("w=0.65", "w=nan")).contains("w= has no number"));
+        assert!(device_error(&GOOD.replace("ps=0.92", "w=0.5")).contains("w= twice"));
+        assert!(device_error("X0 Y A VGND sky130_fd_pr__nfet_01v8").contains("no four terminals and a model"));
+        assert!(device_error(&format!("  {}", GOOD.replace(" l=0.15", ""))).contains("has no l="));
+        let error = device_error(&format!("{GOOD}\n+ mult=2"));
+        assert!(error.contains("line 4: continuation lines are not read"), "{error}");
+    }
+
+    // Manifest entries
+    fn record(kind: &str, path: &str, digest: char) -> Record {
+        Record { kind: kind.to_string(), path: path.to_string(), digest: digest.to_string().repeat(64) }
+    }
+
+    fn entry(mode: &str) -> Entry {
+        let mut records = vec![
+            record("layout", "/kit/mag/x.mag", 'a'),
+            record("recipe", "tcl/extract.tcl", 'b'),
+            record("magicrc", "/kit/sky130A.magicrc", 'c'),
+            record("tech", "/kit/sky130A.tech", 'd'),
+            record("schematic", "/kit/spice/lib.spice", 'e'),
+            record("magic-output", "magic/x.c.spice", 'f'),
+        ];
+        if mode == "rc" {
+            records.push(record("magic-output", "magic/x.rc.spice", '1'));
+        }
+        records.push(record("netlist", "x.spice", '2'));
+        if mode == "rc" {
+            records.push(record("lumped", "lumped/x.spice", '3'));
+        }
+        Entry { mode: mode.to_string(), magic: "8.3.629".to_string(), records }
+    }
+
+    fn manifest() -> Manifest {
+        let mut manifest = Manifest::default();
+        manifest.entries.insert("x".to_string(), entry("rc"));
+        manifest.entries.insert("y".to_string(), entry("c"));
+        manifest
+    }
+
+    #[test]
+    fn matching_entries_differ_in_nothing() {
+        assert!(differences(&entry("c"), &entry("c")).is_empty());
+        assert!(differences(&entry("rc"), &entry("rc")).is_empty());
+    }
+
+    #[test]
+    fn each_entry_that_differs_is_named_with_its_old_and_new_value() {
+        let mut changed = entry("rc");
+        changed.magic = "8.3.630".to_string();
+        assert_eq!(differences(&entry("rc"), &changed), vec!["Magic version 8.3.629 -> 8.3.630"]);
+        for (k, kind) in entry("rc").records.iter().map(|r| r.kind.clone()).enumerate() {
+            let mut changed = entry("rc");
+            changed.records[k].digest = "9".repeat(64);
+            let found = differences(&entry("rc"), &changed);
+            let path = &changed.records[k].path;
+            assert_eq!(found, vec![format!("{kind} {path} digest {} -> 999999999999", &entry("rc").records[k].digest[..12])]);
+            let found = differences(&changed, &entry("rc"));
+            assert_eq!(found.len(), 1, "{found:?}");
+        }
+        let mut moved = entry("c");
+        moved.records[0].path = "/other/mag/x.mag".to_string();
+        assert_eq!(differences(&entry("c"), &moved), vec!["layout /kit/mag/x.mag (aaaaaaaaaaaa) -> /other/mag/x.mag (aaaaaaaaaaaa)"]);
+    }
+
+    #[test]
+    fn a_change_of_mode_is_named_first() {
+        let found = differences(&entry("c"), &entry("rc"));
+        assert_eq!(found[0], "mode c -> rc");
+        assert!(found.contains(&"lumped none -> lumped/x.spice".to_string()), "{found:?}");
+        let found = differences(&entry("rc"), &entry("c"));
+        assert_eq!(found[0], "mode rc -> c");
+        assert!(found.contains(&"magic-output magic/x.rc.spice -> none".to_string()), "{found:?}");
+    }
+
+    #[test]
+    fn manifest_reads_back_whole() {
+        let text = manifest().render().unwrap();
+        assert_eq!(Manifest::parse(text.as_bytes()).unwrap(), manifest());
+    }
+
+    #[test]
+    fn a_damaged_manifest_is_an_error() {
+        let text = manifest().render().unwrap();
+        assert!(Manifest::parse(&text.as_bytes()[..text.len() - 6]).unwrap_err().contains("cut"));
+        let lines: Vec<&str> = text.lines().collect();
+        let without_digest = lines[..lines.len() - 1].join("\n") + "\n";
+        assert!(Manifest::parse(without_digest.as_bytes()).unwrap_err().contains("not a digest"));
+        assert!(Manifest::parse(text.replacen("mode rc", "mode c", 1).as_bytes()).unwrap_err().contains("does not match its digest"));
+        assert!(Manifest::parse(b"").is_err());
+        assert!(Manifest::parse(&[0xff, 0x0a]).unwrap_err().contains("not text"));
+    }
+
+    /// A body with a good digest, so that only its lines can be wrong
+    fn signed(body: &str) -> Vec<u8> {
+        format!("{body}sha256 {}\n", cache::hash_text(body.as_bytes())).into_bytes()
+    }
+
+    #[test]
+    fn an_incomplete_entry_fails_even_with_a_good_digest() {
+        let text = manifest().render().unwrap();
+        let body = &text[..text.rfind("sha256 ").unwrap()];
+        Manifest::parse(&signed(body)).unwrap();
+        let without = |kind: &str| body.lines().filter(|l| !l.starts_with(&format!("{kind} "))).map(|l| format!("{l}\n")).collect::<String>();
+        assert!(Manifest::parse(&signed(&without("tech"))).unwrap_err().contains("has 0 tech files"));
+        assert!(Manifest::parse(&signed(&without("lumped"))).unwrap_err().contains("entry of x has 0 lumped files"));
+        let twice = body.replacen("cell y", "cell x", 1);
+        assert!(Manifest::parse(&signed(&twice)).unwrap_err().contains("x has two entries"));
+        let short_digest = body.replacen(&"a".repeat(64), &"a".repeat(63), 1);
+        assert!(Manifest::parse(&signed(&short_digest)).unwrap_err().contains("not 64 hex digits"));
+        let other_mode = body.replacen("mode rc", "mode lc", 1);
+        assert!(Manifest::parse(&signed(&other_mode)).unwrap_err().contains("line 3"));
+        let stray = body.replacen("tech ", "tech  ", 1);
+        assert!(Manifest::parse(&signed(&stray)).unwrap_err().contains("not a manifest line"));
+        assert!(Manifest::parse(&signed("jointdelaywatch cache entry\n")).unwrap_err().contains("title"));
+    }
+
+    #[test]
+    fn a_path_with_a_space_is_not_written() {
+        let mut manifest = manifest();
+        manifest.entries.get_mut("x").unwrap().records[0].path = "/kit/my mag/x.mag".to_string();
+        assert!(manifest.render().unwrap_err().to_string().contains("one word"));
+    }
+
+    #[test]
+    fn departures_name_what_departed() {
+        let dir = std::env::temp_dir().join(format!("jdw-unit-{}-departures", std::process::id()));
+        let _ = std::fs::remove_dir_all(&dir);
+        std::fs::create_dir_all(&dir).unwrap();
+        let netlist = dir.join("x.spice");
+        let lumped = dir.join("lumped/x.spice");
+        let (two, three) = (&"2".repeat(64), &"3".repeat(64));
+        fn pair<'a>(netlist: &'a Path, lumped: &'a Path, digests: [&'a str; 2]) -> Vec<(&'a str, &'a Path, &'a str)> {
+            vec![("netlist", netlist, digests[0]), ("lumped", lumped, digests[1])]
+        }
+
+        let found = departures(&dir, "x", &pair(&netlist, &lumped, [two, three]));
+        assert_eq!(found.len(), 2);
+        assert!(found[0].what.starts_with("no extraction manifest"), "{found:?}");
+
+        manifest().write(&dir.join(MANIFEST)).unwrap();
+        assert!(departures(&dir, "x", &pair(&netlist, &lumped, [two, three])).is_empty());
+        let found = departures(&dir, "x", &pair(&netlist, &lumped, [two, &"4".repeat(64)]));
+        assert_eq!(found, vec![Departure { netlist: lumped.clone(), what: "edited after extraction".into(), manifest: Some(three.into()), present: "4".repeat(64) }]);
+        assert!(found[0].line().contains("departs from its extraction manifest: edited after extraction (manifest 333333333333, present 444444444444)"));
+        let found = departures(&dir, "y", &pair(&netlist, &lumped, [two, three]));
+        assert_eq!(found.len(), 1);
+        assert!(found[0].what.contains("records no lumped netlist of y") && found[0].netlist == lumped, "{found:?}");
+        let found = departures(&dir, "z", &pair(&netlist, &lumped, [two, three]));
+        assert!(found.len() == 2 && found[0].what == "the manifest has no entry for z" && found[0].manifest.is_none(), "{found:?}");
+
+        let text = std::fs::read_to_string(dir.join(MANIFEST)).unwrap();
+        std::fs::write(dir.join(MANIFEST), &text[..text.len() / 2]).unwrap();
+        let found = departures(&dir, "x", &pair(&netlist, &lumped, [two, three]));
+        assert!(found.len() == 2 && found[0].what.contains("manifest.txt is damaged"), "{found:?}");
+        std::fs::remove_dir_all(&dir).unwrap();
+    }
+
+    #[test]
+    fn the_tech_file_is_read_from_the_log() {
+        assert_eq!(tech_file("Loading\ntech file /kit/sky130A.tech\nend\n").unwrap(), "/kit/sky130A.tech");
+        assert!(tech_file("Loading\n").unwrap_err().to_string().contains("names no tech file"));
+        assert!(tech_file("tech file /a.tech\ntech file /b.tech\n").is_err());
+        assert!(tech_file("tech file \n").is_err());
     }
 }

@@ -5,7 +5,7 @@ use crate::measure::{ArcPoint, CellNet, Setup};
 use crate::power::EnergyPoint;
 use crate::settings::{Refine, Settings};
 use crate::spice::{Runner, Session, all_ok};
-use crate::{cache, deck, worst};
+use crate::{cache, deck, extract, worst};
 use anyhow::{Context, Result, bail};
 use std::collections::HashMap;
 use std::path::Path;
@@ -452,7 +452,9 @@ pub fn setup(settings: &Settings, root: &Path, corner: &str) -> Result<(Kit, Set
     Ok((kit, setup))
 }
 
-/// A cell's description and extracted netlist.
+/// A cell's description and extracted netlist. A netlist that ngspice
+/// would read with a model's defaults is refused; one that departs from
+/// the extraction manifest is read, and the departure recorded.
 pub fn cell_net(root: &Path, build: &Path, name: &str) -> Result<CellNet> {
     let def = CellDef::load(&root.join("cells"), name)?;
     let netlist = std::fs::canonicalize(build.join(format!("extracted/{name}.spice")))
@@ -460,18 +462,28 @@ pub fn cell_net(root: &Path, build: &Path, name: &str) -> Result<CellNet> {
     let ports = netlist_ports(&netlist, name)?;
     let netlist_hash = cache::hash_file(&netlist)?;
     let text = std::fs::read_to_string(&netlist).with_context(|| format!("cannot read {}", netlist.display()))?;
+    extract::check_devices(&text).with_context(|| format!("netlist {}", netlist.display()))?;
     let lumped = match text.lines().next().and_then(|l| l.rsplit_once(", mode ")).map(|(_, mode)| mode.trim()) {
         Some("c") => None,
         Some("rc") => {
             let path = build.join(format!("extracted/lumped/{name}.spice"));
             let path = std::fs::canonicalize(&path)
                 .with_context(|| format!("rc netlist of {name} has no lumped netlist {} beside it (extract again)", path.display()))?;
-            let hash = cache::hash_file(&path)?;
+            let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
+            extract::check_devices(&text).with_context(|| format!("netlist {}", path.display()))?;
+            let hash = cache::hash_text(text.as_bytes());
             Some((path, hash))
         }
         _ => bail!("netlist {} does not name its extraction mode on its first line", netlist.display()),
     };
-    Ok(CellNet { def, netlist, netlist_hash, ports, lumped })
+
+    // Departures from the extraction manifest
+    let mut files = vec![("netlist", netlist.as_path(), netlist_hash.as_str())];
+    if let Some((path, hash)) = &lumped {
+        files.push(("lumped", path.as_path(), hash.as_str()));
+    }
+    let departures = extract::departures(&build.join("extracted"), name, &files);
+    Ok(CellNet { def, netlist, netlist_hash, ports, lumped, departures })
 }
 
 /// What a characterisation run gives: the cells and the facts of its summary.
@@ -485,6 +497,8 @@ pub struct Characterised {
     pub misses: Vec<Miss>,
     /// Cell, pin, input slew (ns) and output load (pF) of each capacitance
     pub capacitance_points: Vec<(String, String, f64, f64)>,
+    /// Netlists read that depart from the extraction manifest
+    pub departures: Vec<extract::Departure>,
 }
 
 pub fn characterise(settings: &Settings, opts: &Options) -> Result<Characterised> {
@@ -654,7 +668,8 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<Characterised
         });
     }
     let simulated = *runner.simulated.lock().unwrap();
-    Ok(Characterised { header, cells, simulated, added, misses, capacitance_points })
+    let departures = nets.iter().flat_map(|net| net.departures.clone()).collect();
+    Ok(Characterised { header, cells, simulated, added, misses, capacitance_points, departures })
 }
 
 /// Energy of every arc but the disable arcs, on the kit's grid of the arc,
@@ -793,6 +808,12 @@ pub fn summary(run: &Characterised, library: &Path, seconds: f64, jobs: usize) -
     }
     for (cell, pin, slew, load) in &run.capacitance_points {
         out.push_str(&format!("capacitance of {cell} {pin} at slew {slew} ns, load {load} pF\n"));
+    }
+    if !run.departures.is_empty() {
+        out.push_str(&format!("netlists that depart from their extraction manifest {}\n", run.departures.len()));
+        for departure in &run.departures {
+            out.push_str(&format!("  {}\n", departure.line()));
+        }
     }
     out
 }

@@ -131,8 +131,16 @@ fn run() -> Result<()> {
             let dir = cli.build.join("extracted");
             for cell in &cells {
                 let started = std::time::Instant::now();
-                let out = extract::extract(&kit, &root, cell, &mode, &dir)?;
-                eprintln!("extracted {cell} ({mode}) in {:.1} s: {}", started.elapsed().as_secs_f64(), out.display());
+                let done = extract::extract(&kit, &root, cell, &mode, &dir)?;
+                let seconds = started.elapsed().as_secs_f64();
+                if done.reasons.is_empty() {
+                    eprintln!("{cell} ({mode}): every manifest entry holds, Magic skipped, netlist made from Magic's outputs in {seconds:.1} s");
+                } else {
+                    eprintln!("extracted {cell} ({mode}) in {seconds:.1} s, because {}: {}", done.reasons.join("; "), done.netlist.display());
+                }
+                for change in &done.remade {
+                    eprintln!("{cell}: the post-processing of Magic's outputs changed {change}");
+                }
             }
         }
         Command::Liberty { corner, jobs, cells, note } => {
@@ -142,6 +150,9 @@ fn run() -> Result<()> {
             let (cells, file, note) = narrowed(&settings.cells, cells, &corner, &note);
             let opts = flow::Options { root: &root, build: &cli.build, corner: &corner, jobs, cells: Some(cells) };
             let run = flow::characterise(&settings, &opts)?;
+            for departure in &run.departures {
+                eprintln!("{}", departure.line());
+            }
             let cells = &run.cells;
             for cell in cells {
                 for arc in cell.arcs.iter().filter(|a| a.states.len() > 1) {

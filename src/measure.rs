@@ -162,6 +162,9 @@ pub struct CellNet {
     pub ports: Vec<String>,
     /// The c extraction beside an rc netlist, with its hash
     pub lumped: Option<(PathBuf, String)>,
+    /// Where the netlist or its lumped netlist departs from the extraction
+    /// manifest; empty when both match
+    pub departures: Vec<crate::extract::Departure>,
 }
 
 impl CellNet {

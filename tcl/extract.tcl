@@ -8,6 +8,9 @@ set out  [file normalize $::env(OUT)]
 set pdk  $::env(PDK_ROOT)/sky130A
 set work [file dirname $out]/work_${mode}_$cell
 
+# The tech file that the magicrc loaded, for the extraction manifest
+puts "tech file [tech filename]"
+
 file mkdir $work
 cd $work
 load $pdk/libs.ref/sky130_fd_sc_hd/mag/$cell.mag

@@ -258,7 +258,7 @@ fn sessions_that_cannot_be_built_are_refused() {
     // a port that the cell description does not know
     let mut ports = b.net.ports.clone();
     ports.push("KAPWR".into());
-    let net = CellNet { def: b.net.def.clone(), netlist: b.net.netlist.clone(), netlist_hash: b.net.netlist_hash.clone(), ports, lumped: b.net.lumped.clone() };
+    let net = CellNet { def: b.net.def.clone(), netlist: b.net.netlist.clone(), netlist_hash: b.net.netlist_hash.clone(), ports, lumped: b.net.lumped.clone(), departures: Vec::new() };
     let Err(e) = b.setup.leakage_session(&net) else { panic!("a stray port gave a leakage session") };
     assert!(e.to_string().contains("port KAPWR"), "{e}");
 }

@@ -19,6 +19,7 @@ fn fixture(b: &Bench, name: &str, patch: &dyn Fn(String) -> String) -> CellNet {
         netlist,
         ports: b.net.ports.clone(),
         lumped: None,
+        departures: Vec::new(),
     }
 }
 
