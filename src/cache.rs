@@ -1,3 +1,4 @@
+use crate::spice::Simulator;
 use anyhow::{Context, Result};
 use sha2::{Digest, Sha256};
 use std::path::{Path, PathBuf};
@@ -23,9 +24,16 @@ pub fn write_whole(path: &Path, text: &str) -> Result<()> {
     let serial = WRITTEN.fetch_add(1, Ordering::Relaxed);
     let name = path.file_name().map(|n| n.to_string_lossy().into_owned()).unwrap_or_default();
     let tmp = path.with_file_name(format!("{name}.{}.{serial}.tmp", std::process::id()));
-    std::fs::write(&tmp, text).with_context(|| format!("cannot write {}", tmp.display()))?;
-    std::fs::rename(&tmp, path).with_context(|| format!("cannot write {}", path.display()))?;
+    if let Err(e) = std::fs::write(&tmp, text).and_then(|()| std::fs::rename(&tmp, path)) {
+        let _ = std::fs::remove_file(&tmp);
+        return Err(e).with_context(|| format!("cannot write {}", path.display()));
+    }
     Ok(())
+}
+
+/// Writes a file, with an error that names it.
+pub fn write_file(path: &Path, bytes: &[u8]) -> Result<()> {
+    std::fs::write(path, bytes).with_context(|| format!("cannot write {}", path.display()))
 }
 
 const TITLE: &str = "jointdelaywatch cache entry";
@@ -51,16 +59,19 @@ impl Cache {
     }
 
     /// Key of a session: the rendered deck, the hashes of every model file
-    /// and of the netlist, and the ngspice version.
-    pub fn key(deck: &str, inputs: &[String], version: &str) -> String {
+    /// and of the netlist, and the version and digest of the ngspice that
+    /// runs it.
+    pub fn key(deck: &str, inputs: &[String], simulator: &Simulator) -> String {
         let mut h = Sha256::new();
         h.update(deck.as_bytes());
         for i in inputs {
             h.update(b"\n");
             h.update(i.as_bytes());
         }
-        h.update(b"\n");
-        h.update(version.as_bytes());
+        for part in [&simulator.version, &simulator.digest] {
+            h.update(b"\n");
+            h.update(part.as_bytes());
+        }
         hex(&h.finalize())
     }
 
@@ -69,22 +80,22 @@ impl Cache {
     }
 
     /// The rows of a session of `points` points and `values` values a point.
-    /// The whole entry is checked: its title, its counts, every number and
-    /// the digest of its text.
+    /// The whole entry is checked: its title, its key, its counts, every
+    /// number and the digest of its text.
     pub fn get(&self, key: &str, points: usize, values: usize) -> Entry {
         let bytes = match std::fs::read(self.path(key)) {
             Ok(b) => b,
             Err(e) if e.kind() == std::io::ErrorKind::NotFound => return Entry::Missing,
             Err(e) => return Entry::Damaged(format!("cannot be read: {e}")),
         };
-        match parse(&bytes, points, values) {
+        match parse(&bytes, key, points, values) {
             Ok(rows) => Entry::Found(rows),
             Err(why) => Entry::Damaged(why),
         }
     }
 
     pub fn put(&self, key: &str, rows: &[Vec<f64>]) -> Result<()> {
-        write_whole(&self.path(key), &render(rows))
+        write_whole(&self.path(key), &render(key, rows))
     }
 
     /// Removes what an interrupted run left half written.
@@ -99,9 +110,9 @@ impl Cache {
     }
 }
 
-fn render(rows: &[Vec<f64>]) -> String {
+fn render(key: &str, rows: &[Vec<f64>]) -> String {
     let values = rows.first().map_or(0, |r| r.len());
-    let mut text = format!("{TITLE}\npoints {} values {values}\n", rows.len());
+    let mut text = format!("{TITLE}\nkey {key}\npoints {} values {values}\n", rows.len());
     for row in rows {
         text.push_str(&row.iter().map(|x| format!("{x:e}")).collect::<Vec<_>>().join(" "));
         text.push('\n');
@@ -111,7 +122,7 @@ fn render(rows: &[Vec<f64>]) -> String {
     text
 }
 
-fn parse(bytes: &[u8], points: usize, values: usize) -> Result<Vec<Vec<f64>>, String> {
+fn parse(bytes: &[u8], key: &str, points: usize, values: usize) -> Result<Vec<Vec<f64>>, String> {
     let text = std::str::from_utf8(bytes).map_err(|_| "it is not text".to_string())?;
     let body_end = text
         .trim_end_matches('\n')
@@ -132,6 +143,12 @@ fn parse(bytes: &[u8], points: usize, values: usize) -> Result<Vec<Vec<f64>>, St
     let mut lines = body.lines();
     if lines.next() != Some(TITLE) {
         return Err("its first line is not the entry title".into());
+    }
+    // An entry copied or renamed onto another key is whole but wrong
+    match lines.next().unwrap_or_default().strip_prefix("key ") {
+        None => return Err("its second line is not a key".into()),
+        Some(held) if held != key => return Err(format!("it holds the results of key {held}")),
+        Some(_) => {}
     }
     let counts = lines.next().unwrap_or_default();
     let expected = format!("points {points} values {values}");
@@ -160,46 +177,68 @@ fn parse(bytes: &[u8], points: usize, values: usize) -> Result<Vec<Vec<f64>>, St
 mod tests {
     use super::*;
 
+    const KEY: &str = "5e0c";
+
     fn rows() -> Vec<Vec<f64>> {
         vec![vec![1.25e-11, 4.369e-11], vec![-2.5e-12, 3.0e-11]]
     }
 
     #[test]
     fn entry_reads_back_whole() {
-        let text = render(&rows());
-        assert_eq!(parse(text.as_bytes(), 2, 2).unwrap(), rows());
+        let text = render(KEY, &rows());
+        assert_eq!(parse(text.as_bytes(), KEY, 2, 2).unwrap(), rows());
     }
 
     #[test]
     fn damage_is_an_error_never_a_value() {
-        let text = render(&rows());
+        let text = render(KEY, &rows());
         let cut = &text.as_bytes()[..text.len() - 6];
-        assert!(parse(cut, 2, 2).unwrap_err().contains("cut"));
+        assert!(parse(cut, KEY, 2, 2).unwrap_err().contains("cut"));
         let without_digest: String = text.lines().take(4).map(|l| format!("{l}\n")).collect();
-        assert!(parse(without_digest.as_bytes(), 2, 2).is_err());
+        assert!(parse(without_digest.as_bytes(), KEY, 2, 2).is_err());
         let changed = text.replacen("4.369", "4.368", 1);
-        assert!(parse(changed.as_bytes(), 2, 2).unwrap_err().contains("digest"));
-        assert!(parse(b"", 2, 2).is_err());
-        assert!(parse(&[0xff, 0x00], 2, 2).unwrap_err().contains("not text"));
+        assert!(parse(changed.as_bytes(), KEY, 2, 2).unwrap_err().contains("digest"));
+        assert!(parse(b"", KEY, 2, 2).is_err());
+        assert!(parse(&[0xff, 0x00], KEY, 2, 2).unwrap_err().contains("not text"));
     }
 
     #[test]
     fn counts_just_off_the_session_fail() {
-        let text = render(&rows());
-        assert!(parse(text.as_bytes(), 3, 2).unwrap_err().contains("points 3 values 2"));
-        assert!(parse(text.as_bytes(), 1, 2).is_err());
-        assert!(parse(text.as_bytes(), 2, 1).is_err());
-        assert!(parse(text.as_bytes(), 2, 3).is_err());
+        let text = render(KEY, &rows());
+        assert!(parse(text.as_bytes(), KEY, 3, 2).unwrap_err().contains("points 3 values 2"));
+        assert!(parse(text.as_bytes(), KEY, 1, 2).is_err());
+        assert!(parse(text.as_bytes(), KEY, 2, 1).is_err());
+        assert!(parse(text.as_bytes(), KEY, 2, 3).is_err());
     }
 
     #[test]
     fn row_that_disagrees_with_its_header_fails_even_with_a_good_digest() {
         // a digest made over the damaged text: the counts must still hold
-        let mut body = format!("{TITLE}\npoints 2 values 2\n1.25e-11\n-2.5e-12 3e-11\n");
+        let mut body = format!("{TITLE}\nkey {KEY}\npoints 2 values 2\n1.25e-11\n-2.5e-12 3e-11\n");
         body.push_str(&format!("sha256 {}\n", hash_text(body.as_bytes())));
-        assert!(parse(body.as_bytes(), 2, 2).unwrap_err().contains("row 1 has 1 values"));
-        let mut body = format!("{TITLE}\npoints 1 values 2\nnan 3e-11\n");
+        assert!(parse(body.as_bytes(), KEY, 2, 2).unwrap_err().contains("row 1 has 1 values"));
+        let mut body = format!("{TITLE}\nkey {KEY}\npoints 1 values 2\nnan 3e-11\n");
         body.push_str(&format!("sha256 {}\n", hash_text(body.as_bytes())));
-        assert!(parse(body.as_bytes(), 1, 2).unwrap_err().contains("finite"));
+        assert!(parse(body.as_bytes(), KEY, 1, 2).unwrap_err().contains("finite"));
+    }
+
+    #[test]
+    fn entry_under_another_key_is_damage() {
+        let text = render("5e0d", &rows());
+        assert!(parse(text.as_bytes(), KEY, 2, 2).unwrap_err().contains("key 5e0d"));
+        let text = render(KEY, &rows());
+        assert!(parse(text.as_bytes(), "5e0d", 2, 2).unwrap_err().contains(&format!("key {KEY}")));
+        assert!(parse(text.as_bytes(), "", 2, 2).is_err());
+    }
+
+    #[test]
+    fn entry_without_a_key_line_is_damage() {
+        // a digest made over the text without its key: the key must still be there
+        let mut body = format!("{TITLE}\npoints 2 values 2\n1.25e-11 4.369e-11\n-2.5e-12 3e-11\n");
+        body.push_str(&format!("sha256 {}\n", hash_text(body.as_bytes())));
+        assert!(parse(body.as_bytes(), KEY, 2, 2).unwrap_err().contains("not a key"));
+        let mut body = format!("{TITLE}\nkey\npoints 2 values 2\n1.25e-11 4.369e-11\n-2.5e-12 3e-11\n");
+        body.push_str(&format!("sha256 {}\n", hash_text(body.as_bytes())));
+        assert!(parse(body.as_bytes(), KEY, 2, 2).is_err());
     }
 }

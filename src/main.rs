@@ -1,4 +1,4 @@
-use anyhow::Result;
+use anyhow::{Result, bail};
 use clap::{Parser, Subcommand};
 use jointdelaywatch::{extract, flow, kit, liberty, pending, settings::Settings};
 use std::path::PathBuf;
@@ -100,6 +100,9 @@ fn main() {
 
 fn run() -> Result<()> {
     let cli = Cli::parse();
+    if let Command::Liberty { jobs: Some(0), .. } | Command::StepCheck { jobs: Some(0), .. } = &cli.command {
+        bail!("--jobs 0 leaves no worker to run ngspice; give 1 or more");
+    }
     let root = std::env::current_dir()?;
     if let Command::Pending { list } = &cli.command {
         let rows = pending::check(list)?;

@@ -1,8 +1,10 @@
-use crate::cache::{Cache, Entry};
+use crate::cache::{Cache, Entry, hash_file, write_file};
 use crate::lock::BuildLock;
 use anyhow::{Context, Result, anyhow, bail};
 use indicatif::{ProgressBar, ProgressStyle};
 use std::collections::VecDeque;
+use std::io::{Read, Write};
+use std::os::unix::fs::PermissionsExt;
 use std::os::unix::process::{CommandExt, ExitStatusExt};
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -36,16 +38,54 @@ impl Session {
 
 pub type PointResult = Result<Vec<f64>, String>;
 
-pub fn version() -> Result<String> {
-    let out = Command::new("ngspice")
-        .arg("--version")
-        .output()
-        .context("ngspice is not on PATH")?;
-    let text = String::from_utf8_lossy(&out.stdout);
-    text.lines()
-        .find(|l| l.contains("ngspice-"))
-        .map(|l| l.trim_matches(|c| c == '*' || c == ' ').to_string())
-        .ok_or_else(|| anyhow!("ngspice --version printed no version"))
+/// The first file called `name` in the folders of PATH that may be run,
+/// as the system's own lookup finds it, with its links followed.
+pub fn on_path(name: &str) -> Result<PathBuf> {
+    find_in(name, std::env::var_os("PATH"))
+}
+
+fn find_in(name: &str, path: Option<std::ffi::OsString>) -> Result<PathBuf> {
+    let Some(path) = path else { bail!("no {name}: PATH is not set") };
+    for folder in std::env::split_paths(&path) {
+        let candidate = folder.join(name);
+        let Ok(meta) = std::fs::metadata(&candidate) else { continue };
+        if meta.is_file() && meta.permissions().mode() & 0o111 != 0 {
+            return std::fs::canonicalize(&candidate).with_context(|| format!("cannot follow {}", candidate.display()));
+        }
+    }
+    bail!("no {name} in any folder of PATH ({})", path.to_string_lossy())
+}
+
+/// The ngspice that runs the sessions. A cache key holds its version and
+/// the digest of its executable, so that a rebuilt or wrapped ngspice that
+/// prints the same version never reads another's results.
+#[derive(Clone, Debug)]
+pub struct Simulator {
+    pub path: PathBuf,
+    pub digest: String,
+    pub version: String,
+}
+
+impl Simulator {
+    pub fn find() -> Result<Simulator> {
+        Simulator::at(&on_path("ngspice")?)
+    }
+
+    pub fn at(path: &Path) -> Result<Simulator> {
+        let digest = hash_file(path)?;
+        let out = Command::new(path)
+            .arg("--version")
+            .stdin(std::process::Stdio::null())
+            .output()
+            .with_context(|| format!("cannot run {} --version", path.display()))?;
+        let text = String::from_utf8_lossy(&out.stdout);
+        let version = text
+            .lines()
+            .find(|l| l.contains("ngspice-"))
+            .map(|l| l.trim_matches(|c| c == '*' || c == ' ').to_string())
+            .ok_or_else(|| anyhow!("{} --version printed no version", path.display()))?;
+        Ok(Simulator { path: path.to_path_buf(), digest, version })
+    }
 }
 
 const ERROR_WORDS: &[&str] = &[
@@ -140,23 +180,28 @@ fn signal_name(signal: i32) -> &'static str {
     }
 }
 
-fn run_one(session: &Session, folder: &Path) -> Result<Vec<PointResult>> {
-    std::fs::create_dir_all(folder)?;
-    let deck = folder.join("deck.sp");
-    let log = folder.join("run.log");
-    std::fs::write(&deck, &session.deck)?;
-    // One file for both streams, so that messages stay in order
-    let file = std::fs::File::create(&log)?;
+/// Runs a session in `folder`. ngspice's output comes through one pipe, both
+/// streams in order, into `output` and the folder's run.log.
+fn run_one(session: &Session, folder: &Path, tools: (&Path, &Path), output: &mut Vec<u8>) -> Result<Vec<PointResult>> {
+    std::fs::create_dir_all(folder).with_context(|| format!("cannot make {}", folder.display()))?;
+    write_file(&folder.join("deck.sp"), session.deck.as_bytes())?;
+    let log_path = folder.join("run.log");
+    let mut log = std::fs::File::create(&log_path).with_context(|| format!("cannot write {}", log_path.display()))?;
+
     // Line-buffered stdout, so that error lines on stderr stay beside their
     // point. No init file is read (-n): every setting is in the deck.
-    let mut command = Command::new("stdbuf");
+    let (stdbuf, ngspice) = tools;
+    let (mut reader, writer) = std::io::pipe().context("cannot make a pipe for ngspice")?;
+    let mut command = Command::new(stdbuf);
     command
-        .args(["-oL", "-eL", "ngspice", "-n", "-b", "deck.sp"])
+        .args(["-oL", "-eL"])
+        .arg(ngspice)
+        .args(["-n", "-b", "deck.sp"])
         .current_dir(folder)
         .env("OMP_NUM_THREADS", "1")
         .stdin(std::process::Stdio::null())
-        .stdout(file.try_clone()?)
-        .stderr(file);
+        .stdout(writer.try_clone()?)
+        .stderr(writer);
     // ngspice is killed when the worker thread that started it ends, so an
     // interrupted run leaves no process behind in its run folders
     let parent = std::process::id() as libc::pid_t;
@@ -171,8 +216,35 @@ fn run_one(session: &Session, folder: &Path) -> Result<Vec<PointResult>> {
             Ok(())
         });
     }
-    let status = command.status().context("cannot start ngspice")?;
-    let text = String::from_utf8_lossy(&std::fs::read(&log)?).into_owned();
+    let mut child = command.spawn().context("cannot start ngspice")?;
+    // The pipe ends only when no process holds its write end
+    drop(command);
+
+    // ngspice's own writes to a full disk fail silently, so the log is ours
+    let mut chunk = vec![0u8; 1 << 16];
+    let mut log_error = None;
+    loop {
+        let n = match reader.read(&mut chunk) {
+            Ok(0) => break,
+            Ok(n) => n,
+            Err(e) if e.kind() == std::io::ErrorKind::Interrupted => continue,
+            Err(e) => {
+                let _ = child.kill();
+                let _ = child.wait();
+                return Err(e).context("cannot read ngspice's output");
+            }
+        };
+        output.extend_from_slice(&chunk[..n]);
+        if log_error.is_none() {
+            log_error = log.write_all(&chunk[..n]).err();
+        }
+    }
+    let status = child.wait().context("cannot wait for ngspice")?;
+    if let Some(e) = log_error {
+        return Err(e).with_context(|| format!("cannot write {}", log_path.display()));
+    }
+
+    let text = String::from_utf8_lossy(output);
     let mut results = parse_log(&text, session.points, session.values);
     if !status.success() {
         let why = match (status.signal(), status.code()) {
@@ -193,15 +265,23 @@ pub struct Runner {
     pub runs: PathBuf,
     pub cache: Cache,
     pub jobs: usize,
-    pub version: String,
+    pub simulator: Simulator,
+    stdbuf: PathBuf,
     pub simulated: Mutex<usize>,
     _lock: BuildLock,
 }
 
 impl Runner {
-    /// Holds the build folder for the run, and clears the run folders, so
-    /// that `runs/failed/` keeps only the failures of this run.
+    /// Finds the tools, holds the build folder for the run, and clears the
+    /// run folders, so that `runs/failed/` keeps only the failures of this
+    /// run. A run that cannot start leaves the last run's folders alone.
     pub fn new(build: &Path, jobs: usize) -> Result<Runner> {
+        if jobs == 0 {
+            bail!("a run needs one worker or more, not 0");
+        }
+        let simulator = Simulator::find()?;
+        let stdbuf = on_path("stdbuf")?;
+
         let lock = BuildLock::take(build)?;
         let runs = build.join("runs");
         if runs.exists() {
@@ -210,20 +290,14 @@ impl Runner {
         std::fs::create_dir_all(&runs).with_context(|| format!("cannot make {}", runs.display()))?;
         let cache = Cache::new(build.join("cache"))?;
         cache.sweep()?;
-        Ok(Runner {
-            runs,
-            cache,
-            jobs: jobs.max(1),
-            version: version()?,
-            simulated: Mutex::new(0),
-            _lock: lock,
-        })
+        Ok(Runner { runs, cache, jobs, simulator, stdbuf, simulated: Mutex::new(0), _lock: lock })
     }
 
     /// One session's results: from the cache when its entry is whole,
-    /// otherwise simulated in `folder` and stored.
+    /// otherwise simulated in `folder` and stored. A result that cannot be
+    /// stored is an error of its points, since the run would not keep it.
     fn session(&self, session: &Session, folder: &Path, bar: &ProgressBar) -> Vec<PointResult> {
-        let key = Cache::key(&session.deck, &session.inputs, &self.version);
+        let key = Cache::key(&session.deck, &session.inputs, &self.simulator);
         match self.cache.get(&key, session.points, session.values) {
             Entry::Found(rows) => return session.checked(rows.into_iter().map(Ok).collect()),
             Entry::Missing => {}
@@ -240,20 +314,44 @@ impl Runner {
             }
         }
         *self.simulated.lock().unwrap() += session.points;
-        let results = run_one(session, folder).unwrap_or_else(|e| vec![Err(format!("{e:#}")); session.points]);
-        let results = session.checked(results);
+        let mut output = Vec::new();
+        let tools = (self.stdbuf.as_path(), self.simulator.path.as_path());
+        let results = run_one(session, folder, tools, &mut output).unwrap_or_else(|e| vec![Err(format!("{e:#}")); session.points]);
+        let mut results = session.checked(results);
         if results.iter().all(|p| p.is_ok()) {
             let rows: Vec<Vec<f64>> = results.iter().map(|p| p.clone().unwrap()).collect();
             if let Err(e) = self.cache.put(&key, &rows) {
-                bar.suspend(|| eprintln!("warning: cache write failed: {e:#}"));
+                results = vec![Err(format!("{e:#}")); session.points];
             }
-        } else {
-            let keep = self.runs.join(format!("failed/{}", session.name));
-            let _ = std::fs::create_dir_all(&keep);
-            let _ = std::fs::copy(folder.join("deck.sp"), keep.join("deck.sp"));
-            let _ = std::fs::copy(folder.join("run.log"), keep.join("run.log"));
+        }
+        if results.iter().any(|p| p.is_err()) {
+            let kept = self.keep_failed(session, &output);
+            for why in results.iter_mut().filter_map(|p| p.as_mut().err()) {
+                for e in &kept {
+                    why.push_str(&format!("; {e:#}"));
+                }
+            }
         }
         results
+    }
+
+    /// Copies a failed session's deck and output into `runs/failed/`, and
+    /// returns the writes that failed. A copy cut short is removed, so that
+    /// no part of a log passes for the whole of it.
+    fn keep_failed(&self, session: &Session, output: &[u8]) -> Vec<anyhow::Error> {
+        let keep = self.runs.join("failed").join(&session.name);
+        if let Err(e) = std::fs::create_dir_all(&keep) {
+            return vec![anyhow::Error::new(e).context(format!("cannot make {}", keep.display()))];
+        }
+        let mut failed = Vec::new();
+        for (name, bytes) in [("deck.sp", session.deck.as_bytes()), ("run.log", output)] {
+            let path = keep.join(name);
+            if let Err(e) = write_file(&path, bytes) {
+                let _ = std::fs::remove_file(&path);
+                failed.push(e);
+            }
+        }
+        failed
     }
 
     /// Runs the sessions on `jobs` workers, each in its own folder, and
@@ -372,5 +470,67 @@ mod tests {
     fn timestep_too_small_fails() {
         let r = parse_log("POINT 0\ndoAnalyses: TRAN:  Timestep too small; time = 1e-10\nRESULT 0 1 2\n", 1, 2);
         assert!(r[0].is_err());
+    }
+
+    /// A scratch folder of this test process.
+    fn scratch(name: &str) -> PathBuf {
+        let dir = std::env::temp_dir().join(format!("jdw-test-{}-{name}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&dir);
+        std::fs::create_dir_all(&dir).unwrap();
+        dir
+    }
+
+    fn script(path: &Path, text: &str) {
+        std::fs::write(path, text).unwrap();
+        std::fs::set_permissions(path, std::fs::Permissions::from_mode(0o755)).unwrap();
+    }
+
+    #[test]
+    fn two_builds_of_one_version_give_two_keys() {
+        let dir = scratch("builds");
+        let version = "#!/bin/sh\necho '** ngspice-45 : Circuit level simulation program'\n";
+        script(&dir.join("first"), version);
+        script(&dir.join("second"), &format!("{version}# rebuilt\n"));
+        let first = Simulator::at(&dir.join("first")).unwrap();
+        let second = Simulator::at(&dir.join("second")).unwrap();
+        assert_eq!(first.version, "ngspice-45 : Circuit level simulation program");
+        assert_eq!(first.version, second.version);
+        assert_ne!(first.digest, second.digest);
+        let inputs = vec!["model".to_string()];
+        assert_ne!(Cache::key("deck", &inputs, &first), Cache::key("deck", &inputs, &second));
+        assert_eq!(Cache::key("deck", &inputs, &first), Cache::key("deck", &inputs, &Simulator::at(&dir.join("first")).unwrap()));
+        std::fs::remove_dir_all(&dir).unwrap();
+    }
+
+    #[test]
+    fn simulator_without_a_version_fails() {
+        let dir = scratch("no-version");
+        script(&dir.join("ngspice"), "#!/bin/sh\necho 'ngspice 45'\n");
+        let e = Simulator::at(&dir.join("ngspice")).unwrap_err().to_string();
+        assert!(e.contains("printed no version"), "{e}");
+        let e = Simulator::at(&dir.join("missing")).unwrap_err().to_string();
+        assert!(e.contains("cannot read"), "{e}");
+        std::fs::remove_dir_all(&dir).unwrap();
+    }
+
+    #[test]
+    fn lookup_takes_the_first_program_of_path_and_follows_links() {
+        let dir = scratch("lookup");
+        for folder in ["empty", "plain", "linked", "later"] {
+            std::fs::create_dir_all(dir.join(folder)).unwrap();
+        }
+        std::fs::write(dir.join("plain/ngspice"), "not a program\n").unwrap();
+        script(&dir.join("later/ngspice"), "#!/bin/sh\n");
+        std::os::unix::fs::symlink(dir.join("later/ngspice"), dir.join("linked/ngspice")).unwrap();
+        let path = |folders: &[&str]| Some(std::env::join_paths(folders.iter().map(|f| dir.join(f))).unwrap());
+
+        let found = find_in("ngspice", path(&["empty", "plain", "linked", "later"])).unwrap();
+        assert_eq!(found, std::fs::canonicalize(dir.join("later/ngspice")).unwrap());
+
+        let e = find_in("ngspice", path(&["empty", "plain"])).unwrap_err().to_string();
+        assert!(e.contains("no ngspice in any folder of PATH") && e.contains("plain"), "{e}");
+        let e = find_in("ngspice", None).unwrap_err().to_string();
+        assert!(e.contains("PATH is not set"), "{e}");
+        std::fs::remove_dir_all(&dir).unwrap();
     }
 }

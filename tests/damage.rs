@@ -135,13 +135,22 @@ fn wait_for_deck(root: &Path, child: &mut Child, title: &str) {
 
 /// A rerun after damage to one cache entry: the entry is named, and the
 /// Liberty is byte for byte that of a clean run.
-fn rerun_matches_clean(root: &Path, entry: &Path) {
+fn rerun_matches_clean(root: &Path, entry: &Path) -> String {
     let (_, clean) = prepared();
     let out = run(root, &["liberty", CORNER, "--jobs", &jobs()]);
     let log = stderr(&out);
     assert!(out.status.success(), "{log}");
     assert!(log.contains(&named(entry)), "the damaged entry is not named:\n{log}");
     assert_eq!(&digest(&root.join(LIB)), clean, "the Liberty differs from a clean run's");
+    log
+}
+
+/// Points that a finished run simulated, from its last line.
+fn simulated(log: &str) -> usize {
+    let line = log.lines().find(|l| l.starts_with("wrote ")).unwrap_or_else(|| panic!("no last line:\n{log}"));
+    let words: Vec<&str> = line.split_whitespace().collect();
+    let at = words.iter().position(|w| *w == "points").unwrap();
+    words[at - 1].parse().unwrap()
 }
 
 /// A copy of the prepared project with an empty cache, and a run started on
@@ -204,6 +213,87 @@ fn cache_row_cut_to_one_value_is_simulated_again() {
     std::fs::write(&entry, lines.join("\n") + "\n").unwrap();
 
     rerun_matches_clean(&root, &entry);
+}
+
+#[test]
+fn swapped_cache_entries_are_named_and_simulated_again() {
+    let root = project("swapped");
+    // two arc entries of one point count, the largest there are
+    let counts = |p: &PathBuf| {
+        let text = std::fs::read_to_string(p).unwrap();
+        text.lines().find(|l| l.starts_with("points ")).unwrap().to_string()
+    };
+    let mut entries = cache_entries(&root);
+    entries.sort_by_key(|p| std::cmp::Reverse(std::fs::metadata(p).unwrap().len()));
+    let first = entries[0].clone();
+    let second = entries[1..].iter().find(|p| counts(p) == counts(&first)).unwrap().clone();
+    let held = root.join("build/held");
+    std::fs::rename(&first, &held).unwrap();
+    std::fs::rename(&second, &first).unwrap();
+    std::fs::rename(&held, &second).unwrap();
+
+    let log = rerun_matches_clean(&root, &first);
+    assert!(log.contains(&named(&second)), "the other swapped entry is not named:\n{log}");
+}
+
+/// A wrapper named ngspice that prints the real version, and multiplies
+/// the first value of each result line by 7.
+fn wrapped_ngspice(bin: &Path, real: &Path) {
+    let script = format!(
+        "#!/bin/sh\necho call >> {calls}\nif [ \"$1\" = --version ]; then exec {real} \"$@\"; fi\n{real} \"$@\" 2>&1 | awk '$1 == \"RESULT\" {{ $3 = $3 * 7 }} {{ print; fflush() }}'\n",
+        calls = bin.join("calls").display(),
+        real = real.display()
+    );
+    let path = bin.join("ngspice");
+    std::fs::create_dir_all(bin).unwrap();
+    std::fs::write(&path, script).unwrap();
+    std::fs::set_permissions(&path, std::os::unix::fs::PermissionsExt::from_mode(0o755)).unwrap();
+}
+
+#[test]
+fn results_of_another_ngspice_build_are_not_read() {
+    let (_, clean) = prepared();
+    let root = project("wrapped-ngspice");
+    std::fs::remove_dir_all(root.join("build/cache")).unwrap();
+    let bin = root.join("bin");
+    wrapped_ngspice(&bin, &jointdelaywatch::spice::on_path("ngspice").unwrap());
+    let path = std::env::join_paths(std::iter::once(bin.clone()).chain(std::env::split_paths(&std::env::var_os("PATH").unwrap()))).unwrap();
+
+    let wrapped = command(&root, &["liberty", CORNER, "--jobs", &jobs()]).env("PATH", &path).output().unwrap();
+    let calls = std::fs::read_to_string(bin.join("calls")).unwrap_or_default().lines().count();
+    assert!(calls > 1, "the wrapper ran no session:\n{}", stderr(&wrapped));
+
+    let out = run(&root, &["liberty", CORNER, "--jobs", &jobs()]);
+    let log = stderr(&out);
+    assert!(out.status.success(), "{log}");
+    assert!(simulated(&log) > 0, "the run read what the wrapper cached:\n{log}");
+    assert_eq!(&digest(&root.join(LIB)), clean, "the Liberty differs from a clean run's");
+}
+
+#[test]
+fn run_without_ngspice_keeps_the_last_run_folders() {
+    let root = project("no-ngspice");
+    let marker = root.join("build/runs/marker");
+    std::fs::write(&marker, "").unwrap();
+    let empty = root.join("empty");
+    std::fs::create_dir_all(&empty).unwrap();
+
+    let out = command(&root, &["liberty", CORNER, "--jobs", &jobs()]).env("PATH", &empty).output().unwrap();
+    let log = stderr(&out);
+    assert!(!out.status.success(), "a run without ngspice passed:\n{log}");
+    assert!(marker.is_file(), "a run that could not start cleared the run folders:\n{log}");
+    assert!(log.contains("no ngspice in any folder of PATH"), "{log}");
+}
+
+#[test]
+fn zero_jobs_is_refused() {
+    let root = project("zero-jobs");
+    for args in [vec!["liberty", CORNER, "--jobs", "0"], vec!["step-check", CORNER, "--jobs", "0", "--cells", CELL]] {
+        let out = run(&root, &args);
+        let log = stderr(&out);
+        assert_eq!(out.status.code(), Some(2), "{args:?}:\n{log}");
+        assert!(log.contains("--jobs 0"), "{args:?}:\n{log}");
+    }
 }
 
 #[test]

@@ -163,3 +163,73 @@ fn damaged_cache_entries_are_named_and_simulated_again() {
         assert_eq!(std::fs::read(&entry).unwrap(), clean, "{what}: the entry was not written again");
     }
 }
+
+/// A link to /dev/full in place of a file that the runner writes: every
+/// write to it fails as on a full disk.
+fn full_disk_at(path: &std::path::Path) {
+    std::fs::create_dir_all(path.parent().unwrap()).unwrap();
+    let _ = std::fs::remove_file(path);
+    std::os::unix::fs::symlink("/dev/full", path).unwrap();
+}
+
+#[test]
+fn unwritable_deck_is_named() {
+    let (dir, model, runner) = scratch("full-deck");
+    let deck = dir.join("build/runs/w0/deck.sp");
+    full_disk_at(&deck);
+    let out = runner.run("rc", &[session(&model, &[0.5])]);
+    let e = out[0][0].as_ref().unwrap_err();
+    assert!(e.contains(&format!("cannot write {}: No space left on device", deck.display())), "{e}");
+}
+
+#[test]
+fn unwritable_log_is_named() {
+    let (dir, model, runner) = scratch("full-log");
+    let log = dir.join("build/runs/w0/run.log");
+    full_disk_at(&log);
+    let out = runner.run("rc", &[session(&model, &[0.5])]);
+    let e = out[0][0].as_ref().unwrap_err();
+    assert!(e.contains(&format!("cannot write {}: No space left on device", log.display())), "{e}");
+    // the copy in runs/failed/ holds what ngspice printed
+    let kept = std::fs::read_to_string(dir.join("build/runs/failed/rc/run.log")).unwrap();
+    assert!(kept.contains("RESULT 0 "), "{kept}");
+}
+
+#[test]
+fn unwritable_copy_of_a_failed_session_is_added_to_its_errors() {
+    let (dir, model, runner) = scratch("full-copy");
+    let copy = dir.join("build/runs/failed/rc/run.log");
+    full_disk_at(&copy);
+    // 1.5 V is never reached by a 1 V step
+    let out = runner.run("rc", &[session(&model, &[0.5, 1.5])]);
+    assert!(out[0][0].is_ok());
+    let e = out[0][1].as_ref().unwrap_err();
+    assert!(e.contains("failed") || e.to_lowercase().contains("error"), "{e}");
+    assert!(e.contains(&format!("cannot write {}: No space left on device", copy.display())), "{e}");
+    let deck = std::fs::read_to_string(dir.join("build/runs/failed/rc/deck.sp")).unwrap();
+    assert!(deck.starts_with("* rc step"), "{deck}");
+}
+
+#[test]
+fn failed_cache_write_is_an_error_of_its_points() {
+    let (dir, model, runner) = scratch("cache-write");
+    let cache = dir.join("build/cache");
+    std::fs::remove_dir_all(&cache).unwrap();
+    std::fs::write(&cache, "a file where the cache folder was\n").unwrap();
+    let out = runner.run("rc", &[session(&model, &[0.5, 0.2])]);
+    for point in &out[0] {
+        let e = point.as_ref().unwrap_err();
+        assert!(e.contains(&format!("cannot write {}/", cache.display())) && e.contains("Not a directory"), "{e}");
+    }
+}
+
+#[test]
+fn runner_of_no_workers_is_refused() {
+    let dir = common::scratch("no-workers");
+    let marker = dir.join("build/runs/marker");
+    std::fs::create_dir_all(marker.parent().unwrap()).unwrap();
+    std::fs::write(&marker, "").unwrap();
+    let e = Runner::new(&dir.join("build"), 0).err().unwrap().to_string();
+    assert!(e.contains("one worker or more, not 0"), "{e}");
+    assert!(marker.is_file(), "a refused runner cleared the run folders");
+}
