@@ -483,6 +483,16 @@ mod tests {
     fn script(path: &Path, text: &str) {
         std::fs::write(path, text).unwrap();
         std::fs::set_permissions(path, std::fs::Permissions::from_mode(0o755)).unwrap();
+        // A process forked by another test thread may still hold the file
+        // open for writing until it execs, so the first start can give
+        // ETXTBSY: wait, a bounded number of tries, until it runs
+        for _ in 0..200 {
+            match Command::new(path).output() {
+                Err(e) if e.raw_os_error() == Some(libc::ETXTBSY) => std::thread::sleep(std::time::Duration::from_millis(5)),
+                _ => return,
+            }
+        }
+        panic!("{} stayed busy", path.display());
     }
 
     #[test]
