@@ -47,7 +47,7 @@ minijinja 2 is used because version 3 makes serde optional and the decks are ren
 
 | command | does |
 |---|---|
-| `jointdelaywatch extract [--mode rc\|c] [CELL...]` | Magic extraction into `build/extracted/CELL.spice`; `rc` also writes the `c` netlist of the same layout into `build/extracted/lumped/`, takes every capacitor from it, and leakage is simulated on it (see the Extraction note) |
+| `jointdelaywatch extract [--mode rc\|c] [CELL...]` | Magic extraction into `build/extracted/CELL.spice`, recorded in `build/extracted/manifest.txt`; a cell whose manifest entry still holds skips Magic; `rc` also writes the `c` netlist of the same layout into `build/extracted/lumped/`, takes every capacitor from it, and leakage is simulated on it (see the Extraction note) |
 | `jointdelaywatch liberty CORNER [--jobs N] [--cells A,B]` | characterises and writes `build/lib/sky130_fd_sc_hd__CORNER.lib`; a run narrowed to fewer cells than the settings list writes `sky130_fd_sc_hd__CORNER.only-A-B.lib` instead |
 | `jointdelaywatch section SECTION` | prints a section of `sky130.lib.spice` as whole-path includes |
 | `jointdelaywatch header` | prints what is read from the kit's Liberty header |
@@ -56,7 +56,7 @@ minijinja 2 is used because version 3 makes serde optional and the decks are ren
 | `jointdelaywatch disable-check LIB` | prints the median and worst error of each three_state_disable delay table against the kit's table of the same corner, and fails when it finds no such table or cannot read one |
 | `jointdelaywatch pending [FILE]` | prints the pending list and fails when an accuracy figure stands on it |
 
-Each `liberty` run writes `build/runs/summary.txt`: the points simulated, the index points that refinement added, the midpoints that interpolation still misses by more than 2% or 0.8 ps when the refinement depth is reached (also printed), and the edge and load at which each pin capacitance was taken (see the Pin capacitance note in `doc/`).
+Each `liberty` run writes `build/runs/summary.txt`: the netlists that depart from their extraction manifest (also printed), the points simulated, the index points that refinement added, the midpoints that interpolation still misses by more than 2% or 0.8 ps when the refinement depth is reached (also printed), and the edge and load at which each pin capacitance was taken (see the Pin capacitance note in `doc/`).
 
 How clock, three-state and constraint arcs, leakage and internal energy are measured, and what checks them, is in the note on those arcs in `doc/`.
 
@@ -64,7 +64,9 @@ A failed point stops the run with the point named, and no Liberty is written. A 
 
 One run at a time holds a build folder. A second `extract`, `liberty` or `step-check` on the same `--build` stops at once and names the run that holds it. ngspice runs with no init file (`-n`), and every ngspice process ends with the run that started it, even when that run is interrupted.
 
-A cache entry in `build/cache/` holds its point and value counts and the SHA-256 of its text. An entry that is short, garbled or does not match is named, discarded and simulated again.
+A cache entry in `build/cache/` holds its own key, its point and value counts and the SHA-256 of its text. The key covers the rendered deck, the model files and the netlist, and the version text and SHA-256 of the ngspice executable that PATH gives, so a rebuilt ngspice never reads another build's results. An entry that is short, garbled, does not match its digest or holds another key is named, discarded and simulated again. A deck, log, copy or cache entry that cannot be written fails its points, naming the file and the system's reason, and a run that finds no ngspice or stdbuf stops before it clears the last run's folders.
+
+`extract` writes a manifest beside the netlists: for each cell the extraction mode, Magic's version and the SHA-256 of the kit layout, `tcl/extract.tcl`, the magicrc, the tech file that Magic reports loading, the kit schematic that gives the port order, Magic's own netlists (kept in `build/extracted/magic/`) and each netlist written. A cell whose entries all hold skips Magic, and its netlists are made again from Magic's kept outputs, so a change to our post-processing shows as a changed netlist. Any entry that differs, a change of mode or a netlist edited after extraction among them, makes `extract` run Magic again and print the entry with its old and new value. Characterisation refuses a transistor without its w and l, or with a parameter that is not a number, and names the file and line, because ngspice would take the model's defaults without a word. A well-formed netlist that departs from its manifest is characterised, printed and listed in the summary with both digests.
 
 ## Layout
 
