@@ -26,7 +26,7 @@ test:
 
 # OpenSTA's report_power on one fa_2 against ngspice, on the library just built
 power: liberty
-	cargo test --release --locked --test fa2_power -- --ignored
+	cargo test --release --locked --test fa2_power
 
 signoff: liberty
 	signoff run signoff/ci.toml

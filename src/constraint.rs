@@ -1,5 +1,3 @@
-//! Setup, hold and minimum pulse width of a flip-flop by bisection in ngspice.
-
 use crate::cells::{CellDef, Expr};
 use crate::deck::number;
 use crate::grid::Table;
@@ -11,51 +9,46 @@ use anyhow::{Context, Result, anyhow, bail};
 use serde::Serialize;
 use std::sync::Arc as Shared;
 
-/// Final bracket width, s
+// Bracket and steps, s
 pub const RESOLUTION: f64 = 0.25e-12;
-/// Offset grid, s. Offsets are snapped to it, so that one printed in ps is exact.
+/// Offsets are snapped to this grid, so that an offset printed in ps is exact.
 const GRID: f64 = 0.01e-12;
-/// Maximum step of the fine runs, which decide the reported bracket
 pub const FINE_STEP: f64 = 2e-12;
-/// Maximum step of the coarse runs: an eighth of the bracket, within these bounds
 pub const COARSE_STEP: f64 = 5e-12;
 pub const COARSE_STEP_MAX: f64 = 50e-12;
-/// Bracket width at which the fine runs take over
+/// Fine runs below this width
 const COARSE_WIDTH: f64 = 1e-12;
-/// Run limit of one bisection
 pub const MAX_RUNS: usize = 60;
-/// Rising 50% point of the first store pulse, s
+
+// Store pulses, 50% to 50%
 const STORE_AT: f64 = 0.1e-9;
-/// Width of each store pulse and of the gap between the two, 50% to 50%
 const STORE_WIDTH: f64 = 0.5e-9;
-/// Clock low time from the second store pulse to a capturing edge, and high
-/// time from it to the fall that starts a low pulse, 50% to 50%. A floating
-/// node in the slave's pull-down stack keeps its charge for nanoseconds, so
-/// the entries depend on this time: at a low pulse of 224.93 ps storing 0,
-/// CLK to Q went from 1.0993 to 1.1013 times settled between 1.0 ns and
-/// 4.4 ns high. The data edge of the slowest setup starts 4.45 ns before
-/// the clock's. ngspice holds a run's maximum step from time 0 whatever
-/// tstart says, so the history costs fine steps like the event.
+/// The clock waits 5 ns after the second store pulse, low before a
+/// capturing edge and high before a low pulse, because a floating node in
+/// the slave's pull-down stack keeps its charge for nanoseconds. At a low
+/// pulse of 224.93 ps storing 0, CLK to Q went from 1.0993 to 1.1013 times
+/// settled between 1.0 ns and 4.4 ns high. The slowest setup's data edge
+/// starts 4.45 ns before the clock's. The history runs at the fine step
+/// too, since ngspice holds a run's maximum step from time 0 whatever tstart
+/// says.
 const PHASE: f64 = 5.0e-9;
-/// Search ends past the overlap of the edges
+
+// Search ends past the edges
 const MARGIN: f64 = 0.2e-9;
 const PULSE_MARGIN: f64 = 0.6e-9;
-/// Settled offset past the passing end
 const FAR: f64 = 0.5e-9;
 
-/// Values of a result line
+// Values of a result line
 pub const VALUES: usize = 11;
 
 // Pins and kit tables
 
-/// The clock, data and output pins of a flip-flop, with the output levels
-/// that a stored 0 and a stored 1 give.
 #[derive(Clone, Debug)]
 pub struct FlopPins {
     pub clock: String,
     pub data: String,
     pub output: String,
-    /// Output level (high = true) for a stored [0, 1]
+    /// Output high per stored level
     pub output_level: [bool; 2],
 }
 
@@ -86,18 +79,14 @@ impl FlopPins {
     }
 }
 
-/// A constraint group of the kit's cell: its index and its delay degrade limit.
 #[derive(Clone, Debug, PartialEq)]
 pub struct KitConstraint {
     pub index_1: Vec<f64>,
     pub index_2: Vec<f64>,
-    /// Largest CLK to Q as a multiple of its settled value
+    /// Largest CLK to Q ratio
     pub limit: f64,
 }
 
-/// Reads the index and violation_delay_degrade_pct of a constraint group
-/// of the kit cell. Both rise_constraint and fall_constraint must carry the
-/// same index.
 pub fn kit_constraint(header: &Header, cell: &str, pin: &str, timing_type: &str) -> Result<KitConstraint> {
     let timing = header
         .pin(cell, pin)?
@@ -106,6 +95,8 @@ pub fn kit_constraint(header: &Header, cell: &str, pin: &str, timing_type: &str)
         .filter(|g| g.type_ == "timing")
         .find(|g| simple(g, "timing_type").map(value_text).as_deref() == Some(timing_type))
         .ok_or_else(|| anyhow!("kit cell {cell} pin {pin} has no {timing_type} group"))?;
+
+    // degrade limit
     let percent: f64 = simple(timing, "violation_delay_degrade_pct")
         .map(value_text)
         .ok_or_else(|| anyhow!("kit cell {cell} pin {pin} {timing_type} has no violation_delay_degrade_pct"))?
@@ -115,6 +106,8 @@ pub fn kit_constraint(header: &Header, cell: &str, pin: &str, timing_type: &str)
     if !(percent > 0.0 && percent.is_finite()) {
         bail!("kit cell {cell} pin {pin} {timing_type}: violation_delay_degrade_pct is {percent}, not a positive value");
     }
+
+    // rise and fall index
     let mut indexes = Vec::new();
     for kind in ["rise_constraint", "fall_constraint"] {
         let table = timing
@@ -122,8 +115,9 @@ pub fn kit_constraint(header: &Header, cell: &str, pin: &str, timing_type: &str)
             .iter()
             .find(|g| g.type_ == kind)
             .ok_or_else(|| anyhow!("kit cell {cell} pin {pin} {timing_type} has no {kind}"))?;
-        let index_1 = index(table, "index_1")?;
-        let index_2 = if table.attributes.contains_key("index_2") { index(table, "index_2")? } else { Vec::new() };
+        let read = |name: &str| index(table, name).with_context(|| format!("kit cell {cell} pin {pin} {timing_type} {kind}"));
+        let index_1 = read("index_1")?;
+        let index_2 = if table.attributes.contains_key("index_2") { read("index_2")? } else { Vec::new() };
         indexes.push((index_1, index_2));
     }
     if indexes[0] != indexes[1] {
@@ -137,13 +131,12 @@ pub fn kit_constraint(header: &Header, cell: &str, pin: &str, timing_type: &str)
     Ok(KitConstraint { index_1, index_2, limit: 1.0 + percent / 100.0 })
 }
 
-// Stimulus
+// Probe stimulus
 
-/// A time that is fixed or moves with the searched offset x, forward or back.
+/// Time that moves with x
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Moving {
     pub base: f64,
-    /// -1, 0 or 1
     pub slope: i8,
 }
 
@@ -171,14 +164,13 @@ impl Moving {
 
 fn shift_text(time: &Moving) -> &'static str {
     match time.slope {
-        1 => " + x",
-        -1 => " - x",
+        1 => " + offset",
+        -1 => " - offset",
         _ => "",
     }
 }
 
-/// One input edge of the library's driver waveform at one slew, as offsets
-/// from its threshold crossing.
+/// Driver edge about its crossing
 #[derive(Clone, Debug)]
 pub struct Edge {
     pub rise: bool,
@@ -190,7 +182,7 @@ impl Edge {
     pub fn new(header: &Header, slew: f64, rise: bool) -> Result<Edge> {
         let wave = &header.waveform;
         let times: Vec<f64> = wave.times_at(slew).iter().map(|t| t * 1e-9).collect();
-        // a falling edge crosses its threshold where the normalized level is its complement
+        // A falling edge is the rising waveform upside down, so it crosses at the complement of its threshold.
         let share = if rise { header.thresholds.input_rise } else { 1.0 - header.thresholds.input_fall };
         let levels = &wave.levels;
         let k = (0..levels.len() - 1)
@@ -205,12 +197,12 @@ impl Edge {
         Ok(Edge { rise, offsets, shares: levels.clone() })
     }
 
-    /// From the start of the edge to its threshold crossing
+    /// Start to crossing
     pub fn before(&self) -> f64 {
         -self.offsets[0]
     }
 
-    /// From the threshold crossing to the end of the edge
+    /// Crossing to end
     pub fn after(&self) -> f64 {
         *self.offsets.last().unwrap()
     }
@@ -222,12 +214,11 @@ pub struct Knot {
     pub volts: f64,
 }
 
-/// A piecewise-linear source: a level at time 0, the edges of the history
-/// that sets the flop's state, then the edges of the measured event.
+/// PWL source, history then event
 #[derive(Clone, Debug, PartialEq)]
 pub struct Source {
     pub knots: Vec<Knot>,
-    /// Leading knots that belong to the history
+    /// Knots of the history
     pub held: usize,
 }
 
@@ -243,7 +234,6 @@ impl Source {
         }
     }
 
-    /// Adds an edge of the history.
     pub fn store(mut self, edge: &Edge, at: Moving, vdd: f64) -> Source {
         assert_eq!(self.held, self.knots.len(), "a history edge follows an edge of the event");
         self.push(edge, at, vdd);
@@ -251,16 +241,14 @@ impl Source {
         self
     }
 
-    /// Adds an edge whose threshold crossing is at `at`.
     pub fn edge(mut self, edge: &Edge, at: Moving, vdd: f64) -> Source {
         self.push(edge, at, vdd);
         self
     }
 }
 
-/// What drives one input: a source, or a min and max expression of several
-/// sources, in which `{k}` stands for source k. A pulse whose edges may
-/// overlap is the lower of its rising and its falling source, for example.
+/// A drive is one source, or a min and max expression of several in which
+/// `{k}` stands for source k.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Drive {
     pub expression: Option<String>,
@@ -277,27 +265,26 @@ impl Drive {
     }
 }
 
-/// One bisection: the stimulus as a function of the searched offset x, the
-/// three offsets it starts from and the output levels it expects.
+/// One bisection over x
 #[derive(Clone, Debug)]
 pub struct Probe {
     pub label: String,
     pub clock: Drive,
     pub data: Drive,
-    /// Threshold crossing of the clock edge that CLK to Q is measured from
+    /// CLK to Q reference crossing
     pub reference: Moving,
-    /// Start of that edge, where the output must still be at the old level
+    /// Old output level read here
     pub before: Moving,
-    /// Threshold crossings of the capturing clock edge and of the edge that
-    /// may disturb the output after it. A run ends a little more than the
-    /// largest passing CLK to Q past the later one.
+    /// A run ends a little more than the largest passing CLK to Q after the
+    /// later of these crossings, the capturing clock edge and the edge that
+    /// may disturb the output after it.
     pub stops: [Moving; 2],
     pub settled: f64,
     pub pass: f64,
     pub fail: f64,
     pub output_old: f64,
     pub output_new: f64,
-    /// End of the history's last edge
+    /// End of the history
     pub history_end: f64,
 }
 
@@ -306,20 +293,19 @@ impl Probe {
         [&self.clock, &self.data]
     }
 
-    /// Every source's knot times increase over the whole search range, no
-    /// knot of the event lies before `history_end`, and the passing end lies
-    /// above the failing end.
     pub fn validate(&self) -> Result<()> {
         if !(self.pass > self.fail) {
             bail!("{}: the passing end {} s does not lie above the failing end {} s", self.label, self.pass, self.fail);
         }
         let low = self.fail.min(self.settled);
         let high = self.pass.max(self.settled);
-        // a layout that starts exactly at history_end may round below it
+        // A layout that starts exactly at history_end may round below it, so we allow an attosecond.
         let early = self.history_end - 1e-18;
         if self.before.at(low) < early || self.before.at(high) < early {
             bail!("{}: the output is read before the store pulses are over", self.label);
         }
+
+        // knot order
         for drive in self.drives() {
             for source in &drive.sources {
                 let first = &source.knots[0].time;
@@ -350,8 +336,7 @@ impl Probe {
         Ok(())
     }
 
-    /// The drives' expressions, the source and knot counts and every
-    /// shift: probes of one session must agree on all of them.
+    /// Same across a session
     fn shape(&self) -> String {
         let mut shape = String::new();
         for drive in self.drives() {
@@ -369,19 +354,18 @@ fn snap(x: f64) -> f64 {
     (x / GRID).round() * GRID
 }
 
-/// Edges that every probe builder takes.
+/// Edges of one probe
 pub struct Edges {
     pub vdd: f64,
     pub clock_rise: Edge,
     pub clock_fall: Edge,
     pub data: Edge,
+    /// Store pulse edges
     pub fast_rise: Edge,
     pub fast_fall: Edge,
 }
 
 impl Edges {
-    /// Clock edges at `clock_slew`, the data edge at `data_slew` in the
-    /// direction given, and the store pulse at `fast_slew`.
     pub fn new(setup: &Setup, clock_slew: f64, data_slew: f64, data_rise: bool, fast_slew: f64) -> Result<Edges> {
         let header = &setup.header;
         Ok(Edges {
@@ -399,17 +383,13 @@ fn level(pins: &FlopPins, stored: bool, vdd: f64) -> f64 {
     if pins.output_level[usize::from(stored)] { vdd } else { 0.0 }
 }
 
-/// The history that every run starts with: D at the new level and CLK low
-/// at time 0, a store pulse that takes the new level, D moving to the old
-/// level, and a second store pulse that stores it. The first store makes
-/// the second a toggle whatever level the operating point gave. The pulses
-/// are STORE_WIDTH wide and STORE_WIDTH apart at the fastest slew, and D
-/// moves halfway between them.
+/// Every run stores the new level and then the old one, so that the second
+/// store toggles the flop whatever level the operating point gave.
 struct History {
     clock: Source,
-    /// The edge that D takes to the old level, and its threshold crossing
+    /// D toward the old level
     data: (Edge, f64),
-    /// Threshold crossing of the second store pulse's rising edge
+    /// Second store pulse crossing
     second: f64,
 }
 
@@ -425,30 +405,26 @@ fn history(edges: &Edges, new: bool) -> History {
 }
 
 impl History {
-    /// The clock falls after the second store pulse, and the measured
-    /// rising edge comes PHASE later. Returns the clock, the time of the
-    /// measured edge and the end of the history.
+    /// Clock low until the event
     fn low(self, edges: &Edges) -> (Source, f64, f64) {
         let fall = self.second + STORE_WIDTH;
         let clock = self.clock.store(&edges.fast_fall, Moving::fixed(fall), edges.vdd);
         (clock, fall + PHASE, fall + edges.fast_fall.after())
     }
 
-    /// The clock stays high after the second store pulse, and the measured
-    /// falling edge comes PHASE after its rise.
+    /// Clock high until the event
     fn high(self, edges: &Edges) -> (Source, f64, f64) {
         (self.clock, self.second + PHASE, self.second + edges.fast_rise.after())
     }
 
-    /// A data source that starts at the new level and takes the old one.
+    /// D from new to old
     fn data(&self, new: bool, vdd: f64) -> Source {
         let (edge, at) = &self.data;
         Source::new(if new { vdd } else { 0.0 }).store(edge, Moving::fixed(*at), vdd)
     }
 }
 
-/// Builders lay the measured event out around time 0. This moves every
-/// knot after the history, and the times read from them, by `event_at`.
+/// Event moved past the history
 fn placed(mut probe: Probe, event_at: f64) -> Probe {
     for drive in [&mut probe.clock, &mut probe.data] {
         for source in drive.sources.iter_mut() {
@@ -463,9 +439,7 @@ fn placed(mut probe: Probe, event_at: f64) -> Probe {
     probe
 }
 
-/// Setup: the capturing clock edge at time 0, and the data moving to the
-/// new level x before it. At the failing end the data starts to move MARGIN
-/// after the clock's threshold crossing.
+/// Data edge x before clock
 pub fn setup_probe(pins: &FlopPins, edges: &Edges, label: &str) -> Probe {
     let Edges { vdd, clock_rise, data, .. } = edges;
     let new = data.rise;
@@ -492,14 +466,11 @@ pub fn setup_probe(pins: &FlopPins, edges: &Edges, label: &str) -> Probe {
     )
 }
 
-/// Hold: the data moves to the held level at the fastest slew and leaves
-/// it x after the clock edge at time 0. `edges.data` is the edge that
-/// leaves, so a rising hold holds 0. The data arrives FAR before the clock
-/// edge starts, or FAR before the leaving edge starts when that is earlier.
-/// Two arriving sources and the leaving one are joined by min and max to
-/// give this, and the first of them carries the history's data edge. A
-/// held level that arrives only 0.2 ns before it leaves moved one hold by
-/// 2.7 ps, so the lead must not be cut shorter.
+/// The held level arrives FAR before the clock edge starts, or FAR before
+/// the leaving edge starts when that is earlier, through three sources
+/// joined by min and max. We keep that lead because a held level that
+/// arrived only 0.2 ns before it left moved one hold by 2.7 ps. The data
+/// edge is the one that leaves, so a rising hold holds 0.
 pub fn hold_probe(pins: &FlopPins, edges: &Edges, label: &str) -> Probe {
     let Edges { vdd, clock_rise, data, fast_rise, fast_fall, .. } = edges;
     let held = !data.rise;
@@ -534,11 +505,9 @@ pub fn hold_probe(pins: &FlopPins, edges: &Edges, label: &str) -> Probe {
     )
 }
 
-/// High pulse of width x: the new level is on the data pin long before,
-/// is captured by the rising edge at time 0 and must stay through the
-/// falling edge. The clock is the lower of a rising and a falling source,
-/// so that a short pulse whose edges overlap is cut off below the rail as a
-/// real driver would leave it.
+/// The clock is the lower of a rising and a falling source, so that a pulse
+/// too short for its edges is cut off below the rail as a real driver would
+/// leave it.
 pub fn high_pulse_probe(pins: &FlopPins, edges: &Edges, label: &str) -> Probe {
     let Edges { vdd, clock_rise, clock_fall, data, .. } = edges;
     let new = data.rise;
@@ -569,11 +538,7 @@ pub fn high_pulse_probe(pins: &FlopPins, edges: &Edges, label: &str) -> Probe {
     )
 }
 
-/// Low pulse of width x: the clock stays high after the second store pulse
-/// while the data moves to the new level. The clock falls at time 0, and
-/// the master must take the new level while the clock is low and pass it on
-/// at the rising edge that ends the pulse. The clock is the higher of a
-/// falling and a rising source.
+/// Low pulse of width x
 pub fn low_pulse_probe(pins: &FlopPins, edges: &Edges, label: &str) -> Probe {
     let Edges { vdd, clock_rise, clock_fall, data, .. } = edges;
     let new = data.rise;
@@ -604,7 +569,7 @@ pub fn low_pulse_probe(pins: &FlopPins, edges: &Edges, label: &str) -> Probe {
     )
 }
 
-// Deck
+// Session deck
 
 #[derive(Serialize)]
 struct KnotField {
@@ -645,22 +610,7 @@ fn ports(cell: &CellNet, pins: &FlopPins) -> Result<String> {
     Ok(nodes.join(" "))
 }
 
-/// One session that runs a bisection for each probe, all probes of the
-/// same shape. Each result line holds, with times in ps:
-///
-/// | # | value |
-/// |---|-------|
-/// | 0 | status (0 found, 1 settled run does not store, 2 passing end fails, 3 failing end passes, 4 output not at the old level, 5 run limit) |
-/// | 1 | passing end of the final bracket |
-/// | 2 | bracket width |
-/// | 3 | settled CLK to Q |
-/// | 4 | offset of the run reported in 5 to 8 (the passing end when the status is 0) |
-/// | 5 | its CLK to Q over the settled one |
-/// | 6 | its CLK to Q |
-/// | 7 | its output at the start of the capturing edge, V |
-/// | 8 | its output at the end of the run, V |
-/// | 9 | fine runs |
-/// | 10 | coarse runs |
+/// One bisection a probe
 pub fn bisection_session(setup: &Setup, cell: &CellNet, pins: &FlopPins, name: &str, probes: &[Probe], limit: f64, load: f64) -> Result<Session> {
     let Some(first) = probes.first() else { bail!("session {name} has no probe") };
     if first.drives().iter().all(|d| d.sources.iter().all(|s| s.held == s.knots.len())) {
@@ -673,25 +623,26 @@ pub fn bisection_session(setup: &Setup, cell: &CellNet, pins: &FlopPins, name: &
         }
     }
     let vdd = setup.corner.vdd;
-    let th = &setup.header.thresholds;
+    let thresholds = &setup.header.thresholds;
     let mut columns: Vec<(String, Vec<f64>)> = Vec::new();
     let mut push = |name: &str, values: Vec<f64>| columns.push((name.to_string(), values));
     let each = |f: &dyn Fn(&Probe) -> f64| probes.iter().map(f).collect::<Vec<f64>>();
 
-    push("xs", each(&|p| p.settled));
-    push("xp", each(&|p| p.pass));
-    push("xf", each(&|p| p.fail));
-    push("rf", each(&|p| p.reference.base));
-    push("bf", each(&|p| p.before.base));
-    push("sa", each(&|p| p.stops[0].base));
-    push("sb", each(&|p| p.stops[1].base));
-    push("qo", each(&|p| p.output_old));
-    push("qn", each(&|p| p.output_new));
-    push("up", each(&|p| if p.output_new > p.output_old { 1.0 } else { 0.0 }));
-    push("vq", each(&|p| vdd * if p.output_new > p.output_old { th.output_rise } else { th.output_fall }));
-    push("vr", each(&|p| if p.output_new > p.output_old { p.output_new - RAIL_SHARE * vdd } else { p.output_new + RAIL_SHARE * vdd }));
+    push("settled_offset", each(&|p| p.settled));
+    push("passing_offset", each(&|p| p.pass));
+    push("failing_offset", each(&|p| p.fail));
+    push("reference", each(&|p| p.reference.base));
+    push("before", each(&|p| p.before.base));
+    push("first_stop", each(&|p| p.stops[0].base));
+    push("second_stop", each(&|p| p.stops[1].base));
+    push("output_old", each(&|p| p.output_old));
+    push("output_new", each(&|p| p.output_new));
+    push("output_rises", each(&|p| if p.output_new > p.output_old { 1.0 } else { 0.0 }));
+    push("output_threshold", each(&|p| vdd * if p.output_new > p.output_old { thresholds.output_rise } else { thresholds.output_fall }));
+    push("output_rail", each(&|p| if p.output_new > p.output_old { p.output_new - RAIL_SHARE * vdd } else { p.output_new + RAIL_SHARE * vdd }));
 
-    // sources and the knots that the control loop moves
+    // sources and moving knots
+    const DRIVES: [&str; 2] = ["clock", "data"];
     let mut sources = Vec::new();
     let mut joins = Vec::new();
     let pin_names = [&pins.clock, &pins.data];
@@ -706,8 +657,8 @@ pub fn bisection_session(setup: &Setup, cell: &CellNet, pins: &FlopPins, name: &
             let mut knots = Vec::new();
             let mut first_pwl = Vec::new();
             for (k, knot) in source.knots.iter().enumerate() {
-                let time = format!("t{d}{s}_{k}");
-                let volts = format!("v{d}{s}_{k}");
+                let time = format!("{}_{s}_time_{k}", DRIVES[d]);
+                let volts = format!("{}_{s}_volts_{k}", DRIVES[d]);
                 push(&time, probes.iter().map(|p| p.drives()[d].sources[s].knots[k].time.base).collect());
                 push(&volts, probes.iter().map(|p| p.drives()[d].sources[s].knots[k].volts).collect());
                 first_pwl.push(number(knot.time.at(first.settled)));
@@ -773,9 +724,9 @@ pub fn bisection_session(setup: &Setup, cell: &CellNet, pins: &FlopPins, name: &
     })
 }
 
-// Results
+// Result lines
 
-/// A bisection's result line, times in seconds.
+/// Result line, times in s
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Bisection {
     pub status: f64,
@@ -815,7 +766,6 @@ impl Bisection {
     }
 }
 
-/// Whether a CLK to Q stays within `limit` times its settled value.
 pub fn within_push_out(ratio: f64, limit: f64) -> bool {
     ratio.is_finite() && ratio <= limit
 }
@@ -824,11 +774,6 @@ fn ns(seconds: f64) -> String {
     format!("{:.5} ns", seconds * 1e9)
 }
 
-/// Checks one bisection: a found value with its bracket no wider than
-/// RESOLUTION, a positive settled CLK to Q, and at the reported value an
-/// output that starts at the old level, ends at the new one and switches
-/// within `limit` times the settled CLK to Q. Every other status becomes
-/// an error that says what the offending run saw.
 pub fn check_bisection(values: &[f64], old: f64, new: f64, vdd: f64, limit: f64) -> Result<(), String> {
     let b = Bisection::from_values(values)?;
     let near = |v: f64, rail: f64| (v - rail).abs() <= RAIL_SHARE * vdd;
@@ -881,27 +826,38 @@ pub fn check_bisection(values: &[f64], old: f64, new: f64, vdd: f64, limit: f64)
     Ok(())
 }
 
-// Flow
+// Cell tables
 
-/// One flip-flop's constraint tables, in ns; index_1 of setup and hold is the clock slew and index_2 the data slew.
+/// Constraint tables in ns
 #[derive(Clone, Debug)]
 pub struct FlopConstraints {
     pub clock: String,
     pub data: String,
     pub output: String,
-    /// [rise_constraint (data rising), fall_constraint (data falling)]
+    /// Data rising, data falling
     pub setup: [Table; 2],
     pub hold: [Table; 2],
-    /// Clock slews of the pulse-width tables
     pub pulse_index: Vec<f64>,
-    /// [high pulse (rise_constraint), low pulse (fall_constraint)], one value a clock slew
+    /// High pulse, low pulse
     pub pulse_width: [Vec<f64>; 2],
-    /// CLK to Q push-out that marks a violation, in per cent, for setup and
-    /// hold and for the pulse width
+    /// Setup and hold, pulse width
     pub degrade_percent: [f64; 2],
+    /// Bisections behind the entries
+    pub searches: Vec<Search>,
 }
 
-/// The output load of every run: the smallest load of the kit's CLK to Q tables, in pF.
+/// One entry's bisection, ns
+#[derive(Clone, Debug, PartialEq)]
+pub struct Search {
+    pub table: String,
+    pub clock_slew: f64,
+    pub data_slew: f64,
+    pub data_rise: bool,
+    /// Failing and passing ends
+    pub bracket: [f64; 2],
+}
+
+/// Lightest kit load, pF
 pub fn output_load(setup: &Setup, cell: &CellNet, pins: &FlopPins) -> Result<f64> {
     let (_, loads) = setup.header.arc_grid(&cell.def.name, &pins.clock, &pins.output)?;
     loads.first().copied().ok_or_else(|| anyhow!("kit cell {} has an empty load index from {} to {}", cell.def.name, pins.clock, pins.output))
@@ -911,10 +867,12 @@ pub fn output_load(setup: &Setup, cell: &CellNet, pins: &FlopPins) -> Result<f64
 struct Work {
     name: String,
     probes: Vec<Probe>,
+    slews: Vec<(f64, f64, bool)>,
     limit: f64,
 }
 
 pub fn characterise(setup: &Setup, runner: &Runner, cell: &CellNet) -> Result<FlopConstraints> {
+    // kit groups
     let name = &cell.def.name;
     let pins = FlopPins::of(&cell.def)?;
     let header = &setup.header;
@@ -933,14 +891,16 @@ pub fn characterise(setup: &Setup, runner: &Runner, cell: &CellNet) -> Result<Fl
     let clock = &pins.clock;
     let data = &pins.data;
 
-    // setup and hold, data rising then falling
+    // setup and hold tables
     let mut work = Vec::new();
     for (kind, kit) in [("setup_rising", &setup_kit), ("hold_rising", &hold_kit)] {
         let fast = kit.index_1[0].min(kit.index_2[0]);
         for (table, data_rise) in [("rise_constraint", true), ("fall_constraint", false)] {
             let mut probes = Vec::new();
+            let mut slews = Vec::new();
             for &clock_slew in &kit.index_1 {
                 for &data_slew in &kit.index_2 {
+                    slews.push((clock_slew, data_slew, data_rise));
                     let edges = Edges::new(setup, clock_slew, data_slew, data_rise, fast)?;
                     let label = format!("{kind} {table} at {clock} slew {clock_slew} ns, {data} slew {data_slew} ns");
                     probes.push(match kind {
@@ -949,16 +909,18 @@ pub fn characterise(setup: &Setup, runner: &Runner, cell: &CellNet) -> Result<Fl
                     });
                 }
             }
-            work.push(Work { name: format!("{kind}_{table}"), probes, limit: kit.limit });
+            work.push(Work { name: format!("{kind}_{table}"), probes, slews, limit: kit.limit });
         }
     }
 
-    // pulse widths, each slew storing a 1 and a 0
+    // pulse width, both stored levels
     let fast = pulse_kit.index_1[0];
     for (table, high) in [("rise_constraint", true), ("fall_constraint", false)] {
         let mut probes = Vec::new();
+        let mut slews = Vec::new();
         for &slew in &pulse_kit.index_1 {
             for stored in [true, false] {
+                slews.push((slew, fast, stored));
                 let edges = Edges::new(setup, slew, fast, stored, fast)?;
                 let label = format!(
                     "min_pulse_width {table} ({} pulse) at {clock} slew {slew} ns, storing {}",
@@ -968,9 +930,10 @@ pub fn characterise(setup: &Setup, runner: &Runner, cell: &CellNet) -> Result<Fl
                 probes.push(if high { high_pulse_probe(&pins, &edges, &label) } else { low_pulse_probe(&pins, &edges, &label) });
             }
         }
-        work.push(Work { name: format!("min_pulse_width_{table}"), probes, limit: pulse_kit.limit });
+        work.push(Work { name: format!("min_pulse_width_{table}"), probes, slews, limit: pulse_kit.limit });
     }
 
+    // one session a table
     let mut sessions = Vec::new();
     for w in &work {
         sessions.push(bisection_session(setup, cell, &pins, &w.name, &w.probes, w.limit, load)?);
@@ -979,6 +942,16 @@ pub fn characterise(setup: &Setup, runner: &Runner, cell: &CellNet) -> Result<Fl
     let describe = |k: usize, i: usize| work[k].probes[i].label.clone();
     let rows = all_ok(&sessions, &results, &describe).with_context(|| format!("cell {name}: constraint tables"))?;
     let value = |k: usize, i: usize| Bisection::from_values(&rows[k][i]).map(|b| b.value * 1e9).map_err(|e| anyhow!(e));
+
+    // brackets and tables
+    let mut searches = Vec::new();
+    for (w, row) in work.iter().zip(&rows) {
+        for (&(clock_slew, data_slew, data_rise), values) in w.slews.iter().zip(row) {
+            let b = Bisection::from_values(values).map_err(|e| anyhow!(e))?;
+            let bracket = [(b.value - b.width) * 1e9, b.value * 1e9];
+            searches.push(Search { table: w.name.clone(), clock_slew, data_slew, data_rise, bracket });
+        }
+    }
 
     let table = |k: usize, kit: &KitConstraint| -> Result<Table> {
         let columns = kit.index_2.len();
@@ -1005,14 +978,115 @@ pub fn characterise(setup: &Setup, runner: &Runner, cell: &CellNet) -> Result<Fl
         pulse_index: pulse_kit.index_1.clone(),
         pulse_width: [pulse(4)?, pulse(5)?],
         degrade_percent: [100.0 * (setup_kit.limit - 1.0), 100.0 * (pulse_kit.limit - 1.0)],
+        searches,
     })
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
+    use liberty_parser::liberty::{Attribute, Group};
+    use liberty_parser::ast::Value;
 
     const VDD: f64 = 1.8;
+
+    // Kit constraint groups
+
+    fn flop_kit() -> Header {
+        Header::read(&std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/constraint/flop_kit.lib")).unwrap()
+    }
+
+    /// Kit with one group edited
+    fn edited(pin: &str, timing_type: &str, edit: impl Fn(&mut Group)) -> Header {
+        let mut header = flop_kit();
+        let cell = header.library.subgroups.iter_mut().find(|g| g.type_ == "cell").unwrap();
+        let pin = cell.subgroups.iter_mut().find(|g| g.type_ == "pin" && crate::kit::name_of(g) == pin).unwrap();
+        let timing = pin
+            .subgroups
+            .iter_mut()
+            .find(|g| simple(g, "timing_type").map(value_text).as_deref() == Some(timing_type))
+            .unwrap();
+        edit(timing);
+        header
+    }
+
+    fn set_percent(timing: &mut Group, value: Value) {
+        timing.attributes.insert("violation_delay_degrade_pct".into(), vec![Attribute::Simple(value)]);
+    }
+
+    fn set_index(timing: &mut Group, table: &str, name: &str, values: &str) {
+        let group = timing.subgroups.iter_mut().find(|g| g.type_ == table).unwrap();
+        group.attributes.insert(name.into(), vec![Attribute::Complex(vec![Value::String(values.into())])]);
+    }
+
+    fn setup_error(header: &Header) -> String {
+        kit_constraint(header, "flop", "D", "setup_rising").unwrap_err().to_string()
+    }
+
+    #[test]
+    fn kit_constraint_reads_index_and_limit() {
+        let header = flop_kit();
+        let setup = kit_constraint(&header, "flop", "D", "setup_rising").unwrap();
+        assert_eq!((setup.index_1.as_slice(), setup.index_2.as_slice()), ([0.01, 0.5, 1.5].as_slice(), [0.01, 0.5, 1.5].as_slice()));
+        assert!((setup.limit - 1.1).abs() < 1e-12);
+        let pulse = kit_constraint(&header, "flop", "CLK", "min_pulse_width").unwrap();
+        assert_eq!(pulse.index_1, vec![0.01, 0.5, 1.5]);
+        assert!(pulse.index_2.is_empty());
+    }
+
+    #[test]
+    fn degrade_percent_missing_garbled_or_not_positive_fails() {
+        let header = edited("D", "setup_rising", |t| {
+            t.attributes.shift_remove("violation_delay_degrade_pct");
+        });
+        assert!(setup_error(&header).contains("setup_rising has no violation_delay_degrade_pct"));
+        let header = edited("D", "setup_rising", |t| set_percent(t, Value::String("ten".into())));
+        assert!(setup_error(&header).contains("violation_delay_degrade_pct is not a number"));
+
+        let header = edited("D", "setup_rising", |t| set_percent(t, Value::Float(1e-9)));
+        let kit = kit_constraint(&header, "flop", "D", "setup_rising").unwrap();
+        assert!(kit.limit > 1.0 && kit.limit < 1.0 + 1e-10, "{}", kit.limit);
+        for bad in [0.0, -1e-9, f64::INFINITY] {
+            let header = edited("D", "setup_rising", |t| set_percent(t, Value::Float(bad)));
+            let e = setup_error(&header);
+            assert!(e.contains(&format!("violation_delay_degrade_pct is {bad}, not a positive value")), "{e}");
+        }
+    }
+
+    #[test]
+    fn rise_and_fall_indexes_that_differ_fail() {
+        for table in ["rise_constraint", "fall_constraint"] {
+            for name in ["index_1", "index_2"] {
+                let header = edited("D", "setup_rising", |t| set_index(t, table, name, "0.01, 0.5, 1.5001"));
+                let e = setup_error(&header);
+                assert!(e.contains("rise_constraint and fall_constraint have different indexes"), "{table} {name}: {e}");
+            }
+        }
+        let header = edited("CLK", "min_pulse_width", |t| set_index(t, "fall_constraint", "index_1", "0.01, 0.5"));
+        let e = kit_constraint(&header, "flop", "CLK", "min_pulse_width").unwrap_err().to_string();
+        assert!(e.contains("different indexes"), "{e}");
+    }
+
+    #[test]
+    fn index_that_does_not_increase_or_is_not_positive_fails() {
+        let both = |name: &'static str, values: &'static str| {
+            edited("D", "setup_rising", move |t| {
+                set_index(t, "rise_constraint", name, values);
+                set_index(t, "fall_constraint", name, values);
+            })
+        };
+        for name in ["index_1", "index_2"] {
+            for good in ["0.01, 0.5, 0.5001", "1e-9, 0.5, 1.5"] {
+                assert!(kit_constraint(&both(name, good), "flop", "D", "setup_rising").is_ok(), "{name} {good}");
+            }
+            for bad in ["0.01, 0.5, 0.5", "0.01, 0.5, 0.4999", "0, 0.5, 1.5", "-0.01, 0.5, 1.5"] {
+                let e = setup_error(&both(name, bad));
+                assert!(e.contains("an index is empty, not positive or not increasing"), "{name} {bad}: {e}");
+            }
+        }
+        let e = setup_error(&both("index_1", ""));
+        assert!(e.contains("setup_rising"), "{e}");
+    }
 
     fn line(status: f64, ratio: f64, start: f64, end: f64) -> Vec<f64> {
         vec![status, 73.08, 0.16, 302.3, 73.08, ratio, 302.3 * ratio, start, end, 7.0, 11.0]
@@ -1095,7 +1169,7 @@ mod tests {
             history_end: 50e-12,
         };
         assert!(probe.validate().is_ok());
-        // the moving edge overlaps the fixed one at x = -100 ps
+        // edges overlap at -100 ps
         probe.fail = -100e-12;
         let e = probe.validate().unwrap_err();
         assert!(e.to_string().contains("out of order"), "{e}");
@@ -1108,13 +1182,13 @@ mod tests {
         probe.history_end = 95e-12;
         assert!(probe.validate().unwrap_err().to_string().contains("an edge starts at 9.0000e-11 s"));
 
-        // an edge that moves back with x reaches the history at the largest offset
+        // edge moving back with x
         probe.history_end = 50e-12;
         probe.data = Drive::one(Source::new(0.0).edge(&rise, Moving::against(150e-12), VDD));
         assert!(probe.validate().is_ok());
         probe.settled = 100e-12;
         let e = probe.validate().unwrap_err().to_string();
         assert!(e.contains("an edge starts at 4.0000e-11 s"), "{e}");
-        assert_eq!([Moving::fixed(0.0), Moving::with(0.0), Moving::against(0.0)].map(|t| shift_text(&t)), ["", " + x", " - x"]);
+        assert_eq!([Moving::fixed(0.0), Moving::with(0.0), Moving::against(0.0)].map(|t| shift_text(&t)), ["", " + offset", " - offset"]);
     }
 }

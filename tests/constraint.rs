@@ -2,9 +2,12 @@ mod common;
 
 use common::{Bench, bench};
 use jointdelaywatch::constraint::*;
+use jointdelaywatch::kit::{Header, index, name_of, simple, value_text};
 use jointdelaywatch::measure::RAIL_SHARE;
-use jointdelaywatch::spice::{Runner, Session, all_ok, parse_log};
+use jointdelaywatch::spice::{Session, all_ok, parse_log};
 use jointdelaywatch::worst::slowest;
+use liberty_parser::ast::Value;
+use liberty_parser::liberty::Attribute;
 use std::path::Path;
 
 const CELL: &str = "sky130_fd_sc_hd__dfxtp_4";
@@ -28,23 +31,19 @@ fn flop(b: &Bench) -> Flop {
 
 // Waveform checks
 
-/// The bisection's failing end lies within RESOLUTION of the value it
-/// reports. The runs past the value step twice that into the failing side,
-/// which leaves RESOLUTION for the different time steps of the two decks.
+/// We step twice RESOLUTION into the failing side, which leaves RESOLUTION
+/// for the different time steps of the two decks.
 const INSIDE: f64 = 2.0 * RESOLUTION;
 
-/// How far a threshold crossing read from a waveform may lie from where the PWL put it, s
+/// Crossing read-back tolerance, s
 const READ_BACK: f64 = 0.01e-12;
 
-/// 50% points of the two store pulses' rising edges, s
+// Store pulses and wait, s
 const STORE_AT: [f64; 2] = [0.1e-9, 1.1e-9];
-/// Store pulse width, s
 const STORE_WIDTH: f64 = 0.5e-9;
-/// Clock level before the measured edge, from the last store edge, s
 const PHASE: f64 = 5e-9;
 
-/// Points of one driver-waveform edge whose threshold crossing is at `at`,
-/// in seconds and volts, built here from the kit header.
+/// Driver edge crossing at `at`
 fn edge(b: &Bench, slew: f64, rise: bool, at: f64) -> Vec<(f64, f64)> {
     let vdd = b.setup.corner.vdd;
     let wave = &b.setup.header.waveform;
@@ -68,7 +67,7 @@ fn pwl(start: f64, edges: &[Vec<(f64, f64)>]) -> String {
     words.join(" ")
 }
 
-/// Time, CLK, D and Q of one hand run, as wrdata writes them.
+/// Hand run waveforms
 #[derive(Debug)]
 struct Wave {
     time: Vec<f64>,
@@ -104,7 +103,7 @@ impl Wave {
         Wave::parse(&text).unwrap_or_else(|e| panic!("{}: {e}", file.display()))
     }
 
-    /// Crossings of `level` in the given direction, linearly interpolated.
+    /// Interpolated threshold crossings
     fn crossings(&self, values: &[f64], level: f64, rise: bool) -> Vec<f64> {
         let mut found = Vec::new();
         for k in 1..self.time.len() {
@@ -117,7 +116,7 @@ impl Wave {
         found
     }
 
-    /// The crossing nearest `laid_out`, which must lie within READ_BACK of it.
+    /// Crossing nearest the layout
     fn read_back(&self, values: &[f64], level: f64, rise: bool, laid_out: f64, what: &str) -> f64 {
         let nearest = self.crossings(values, level, rise).into_iter().min_by(|a, b| (a - laid_out).abs().total_cmp(&(b - laid_out).abs()));
         let t = nearest.unwrap_or_else(|| panic!("{what} never crosses {level} V"));
@@ -132,14 +131,14 @@ impl Wave {
     }
 }
 
-/// One hand run: CLK and D as PWL text, and the end of the run.
+/// One hand run
 struct HandRun {
     clock: String,
     data: String,
     stop: f64,
 }
 
-/// Runs each hand deck with a maximum step of 1 ps and reads its waveform.
+/// Hand decks at 1 ps
 fn hand_runs(b: &Bench, pins: &FlopPins, load: f64, name: &str, runs: &[HandRun]) -> Vec<Wave> {
     let ports: Vec<&str> = b
         .net
@@ -179,14 +178,12 @@ fn hand_runs(b: &Bench, pins: &FlopPins, load: f64, name: &str, runs: &[HandRun]
     (0..runs.len()).map(|k| Wave::read(&b.build.join(format!("{name}_{k}.txt")))).collect()
 }
 
-/// CLK to Q of a hand run from the capturing clock edge `clock_edge`, with
-/// Q moving from `old` to `new` volts, or None when Q does not end within
-/// RAIL_SHARE of `new`. Q must be at `old` where the edge starts.
+/// None when Q misses `new`
 fn clock_to_q(b: &Bench, wave: &Wave, clock_edge: &[(f64, f64)], old: f64, new: f64) -> Option<f64> {
     let vdd = b.setup.corner.vdd;
-    let th = &b.setup.header.thresholds;
-    let laid_out = edge_crossing(clock_edge, vdd * th.input_rise);
-    let clock_at = wave.read_back(&wave.clock, vdd * th.input_rise, true, laid_out, "CLK");
+    let thresholds = &b.setup.header.thresholds;
+    let laid_out = edge_crossing(clock_edge, vdd * thresholds.input_rise);
+    let clock_at = wave.read_back(&wave.clock, vdd * thresholds.input_rise, true, laid_out, "CLK");
     let start = clock_edge[0].0;
     let q_start = wave.value_at(&wave.q, start);
     assert!((q_start - old).abs() <= RAIL_SHARE * vdd, "Q is at {q_start:.4} V where the capturing clock edge starts, not at {old} V");
@@ -195,23 +192,19 @@ fn clock_to_q(b: &Bench, wave: &Wave, clock_edge: &[(f64, f64)], old: f64, new: 
         return None;
     }
     let rise = new > old;
-    let level = vdd * if rise { th.output_rise } else { th.output_fall };
+    let level = vdd * if rise { thresholds.output_rise } else { thresholds.output_fall };
     let q_at = wave.crossings(&wave.q, level, rise).into_iter().filter(|&t| t > start).last();
     Some(q_at.expect("Q ends at the new level without crossing its threshold after the clock edge") - clock_at)
 }
 
-/// Where a rising PWL edge crosses `level`.
+/// Rising PWL edge crossing
 fn edge_crossing(points: &[(f64, f64)], level: f64) -> f64 {
     let k = points.windows(2).position(|w| w[0].1 < level && w[1].1 >= level).expect("the edge does not cross its threshold");
     let ((t0, v0), (t1, v1)) = (points[k], points[k + 1]);
     t0 + (level - v0) / (v1 - v0) * (t1 - t0)
 }
 
-/// Judges the hand runs at the settled value, at the reported value,
-/// INSIDE past it and, when given, at the table entry: the settled CLK to Q
-/// agrees with the product's within 1%, the runs at the value and at the
-/// entry switch within `limit` times it, and the run past the value switches
-/// later or not at all. Every ratio is printed before the first verdict.
+/// Verdict on the hand runs
 fn judge(what: &str, delays: &[Option<f64>], product_settled: f64, limit: f64) {
     let settled = delays[0].unwrap_or_else(|| panic!("{what}: Q does not take the new level in the settled run"));
     let ratios: Vec<Option<f64>> = delays[1..].iter().map(|d| d.map(|d| d / settled)).collect();
@@ -234,19 +227,16 @@ fn judge(what: &str, delays: &[Option<f64>], product_settled: f64, limit: f64) {
     }
 }
 
-/// The product's setup with D rising at CLK slew 0.01 ns and D slew 0.5 ns,
-/// against our own deck: the store pulses leave Q low, CLK rises 5 ns after
-/// the second one falls, D rises `offset` before CLK, and CLK to Q is read
-/// from the waveform. At the reported setup Q must switch within 1.10 times the
-/// settled CLK to Q, and 0.5 ps earlier it must not. A value twice too large
-/// or taken from the falling D edge would fail one of the two, since the
-/// rising and falling setups of this entry differ by far more than 0.5 ps.
+/// At the reported setup Q must switch within the limit, and 0.5 ps earlier
+/// it must not. A value twice too large or taken from the falling D edge
+/// would fail one of the two, since the rising and falling setups of this
+/// entry differ by far more than 0.5 ps.
 #[test]
 fn setup_entry_against_the_waveform() {
     let b = bench(CELL, "setup-wave");
     let Flop { pins, load } = flop(&b);
     let vdd = b.setup.corner.vdd;
-    let th = &b.setup.header.thresholds;
+    let thresholds = &b.setup.header.thresholds;
     let kit = kit_constraint(&b.setup.header, CELL, &pins.data, "setup_rising").unwrap();
     let (clock_slew, data_slew) = (kit.index_1[0], kit.index_2[1]);
     let fast = kit.index_1[0].min(kit.index_2[0]);
@@ -274,28 +264,25 @@ fn setup_entry_against_the_waveform() {
     let waves = hand_runs(&b, &pins, load, "setup_wave", &runs);
     let mut delays = Vec::new();
     for (wave, offset) in waves.iter().zip(offsets) {
-        wave.read_back(&wave.data, vdd * th.input_rise, true, clock_at - offset, "D");
+        wave.read_back(&wave.data, vdd * thresholds.input_rise, true, clock_at - offset, "D");
         delays.push(clock_to_q(&b, wave, &edge(&b, clock_slew, true, clock_at), 0.0, vdd));
     }
     judge("setup rise", &delays, found.settled_delay, kit.limit);
 }
 
-/// The history of a hand run, from time 0 to the measured clock edge.
+/// Hand run history
 struct Store {
     /// D at time 0, V
     start: f64,
     clock: Vec<Vec<(f64, f64)>>,
     data: Vec<Vec<(f64, f64)>>,
-    /// Where the measured clock edge crosses its threshold, s
+    /// Measured clock crossing, s
     event_at: f64,
 }
 
 /// The flop of a hand run holds the old level from a store pulse that
 /// toggled it, because a held level's history moves some entries by about
-/// 1 ps. A first store pulse takes the other level, D moves to the old
-/// level halfway to the second pulse, and the second pulse stores it. The
-/// clock then stays low for PHASE, or with `stays_high` stays high for
-/// PHASE from the second pulse's rise, before the measured edge.
+/// 1 ps.
 fn toggled_store(b: &Bench, fast: f64, old: bool, stays_high: bool) -> Store {
     let [first, second] = STORE_AT;
     let mut clock = vec![edge(b, fast, true, first), edge(b, fast, false, first + STORE_WIDTH), edge(b, fast, true, second)];
@@ -309,18 +296,12 @@ fn toggled_store(b: &Bench, fast: f64, old: bool, stays_high: bool) -> Store {
     Store { start, clock, data, event_at: last + PHASE }
 }
 
-/// The product's hold with D rising at CLK slew 0.5 ns and D slew 0.5 ns,
-/// against our own deck: the store pulses leave Q high, CLK rises 5 ns
-/// after the second one falls, D falls 2 ns before CLK rises, and D rises
-/// back `offset` after CLK's threshold crossing. At
-/// the reported hold Q must fall within 1.10 times the settled CLK to Q and
-/// stay low for 2 ns, and 0.5 ps earlier it must not.
 #[test]
 fn hold_entry_against_the_waveform() {
     let b = bench(CELL, "hold-wave");
     let Flop { pins, load } = flop(&b);
     let vdd = b.setup.corner.vdd;
-    let th = &b.setup.header.thresholds;
+    let thresholds = &b.setup.header.thresholds;
     let kit = kit_constraint(&b.setup.header, CELL, &pins.data, "hold_rising").unwrap();
     let (clock_slew, data_slew) = (kit.index_1[1], kit.index_2[1]);
     let fast = kit.index_1[0].min(kit.index_2[0]);
@@ -351,21 +332,14 @@ fn hold_entry_against_the_waveform() {
     let level = |stored: bool| if pins.output_level[usize::from(stored)] { vdd } else { 0.0 };
     let mut delays = Vec::new();
     for (wave, offset) in waves.iter().zip(offsets) {
-        wave.read_back(&wave.data, vdd * th.input_fall, false, held_at, "D");
-        wave.read_back(&wave.data, vdd * th.input_rise, true, clock_at + offset, "D");
+        wave.read_back(&wave.data, vdd * thresholds.input_fall, false, held_at, "D");
+        wave.read_back(&wave.data, vdd * thresholds.input_rise, true, clock_at + offset, "D");
         delays.push(clock_to_q(&b, wave, &edge(&b, clock_slew, true, clock_at), level(true), level(false)));
     }
     judge("hold rise", &delays, found.settled_delay, kit.limit);
 }
 
-/// The product's high or low pulse widths at CLK slew 0.01 ns, storing a 1
-/// and a 0, against our own deck for one stored level. D moves to the new
-/// level 2 ns before the pulse. A high pulse rises 5 ns after the second
-/// store pulse falls, and Q must take the new level from that edge and keep
-/// it for 2 ns after the fall. A low pulse falls 5 ns after the second store
-/// pulse rises, and Q must take the new level from the rising edge that
-/// ends it. The stored level works at its own width and fails 0.5 ps inside it,
-/// and also works at the table entry, the larger width of the two.
+/// Pulse width against hand decks
 fn pulse_against_the_waveform(high: bool, stored: bool) {
     let kind = if high { "high pulse" } else { "low pulse" };
     let what = format!("{kind} storing {}", u8::from(stored));
@@ -373,7 +347,7 @@ fn pulse_against_the_waveform(high: bool, stored: bool) {
     let b = bench(CELL, &name);
     let Flop { pins, load } = flop(&b);
     let vdd = b.setup.corner.vdd;
-    let th = &b.setup.header.thresholds;
+    let thresholds = &b.setup.header.thresholds;
     let kit = kit_constraint(&b.setup.header, CELL, &pins.clock, "min_pulse_width").unwrap();
     let slew = kit.index_1[0];
     let fast = kit.index_1[0];
@@ -412,7 +386,7 @@ fn pulse_against_the_waveform(high: bool, stored: bool) {
     }
     let waves = hand_runs(&b, &pins, load, &name, &runs);
 
-    let (rise_level, fall_level) = (vdd * th.input_rise, vdd * th.input_fall);
+    let (rise_level, fall_level) = (vdd * thresholds.input_rise, vdd * thresholds.input_fall);
     let level = |stored: bool| if pins.output_level[usize::from(stored)] { vdd } else { 0.0 };
     let mut delays = Vec::new();
     for ((wave, width), second) in waves.iter().zip(&widths).zip(&seconds) {
@@ -459,11 +433,8 @@ fn garbled_waveforms_fail() {
     assert!(Wave::parse("").is_err());
 }
 
-// Failures
+// Failing cases
 
-/// A search range whose passing end has D move after the clock cannot pass,
-/// and one whose failing end has D settled long before cannot fail. Both
-/// end with an error that names the table, the probe and what was seen.
 #[test]
 fn a_range_without_a_passing_or_failing_end_fails() {
     let b = bench(CELL, "no-pass");
@@ -508,7 +479,7 @@ fn slowest_picks_the_largest_constraint_in_both_orders() {
     assert!(slowest(&[]).is_err());
 }
 
-/// A result line with everything on its rails and the given ratio.
+/// Result line at a ratio
 fn line(ratio: f64, rise: bool) -> Vec<f64> {
     let settled = 302.3;
     let (start, end) = if rise { (0.0, 1.8) } else { (1.8, 0.0) };
@@ -522,7 +493,7 @@ fn push_out_just_past_its_limit_fails_in_both_directions() {
         assert!(check_bisection(&line(1.0999, rise), old, new, 1.8, 1.1).is_ok());
         let e = check_bisection(&line(1.1001, rise), old, new, 1.8, 1.1).unwrap_err();
         assert!(e.contains("1.1001 times the settled 0.30230 ns (limit 1.1)"), "{e}");
-        // the same line read for the other output edge
+        // read for the other edge
         assert!(check_bisection(&line(1.0999, rise), new, old, 1.8, 1.1).is_err());
     }
     assert!(within_push_out(1.0999, 1.1) && !within_push_out(1.1001, 1.1));
@@ -548,7 +519,7 @@ fn garbled_and_missing_values_fail() {
     values[3] = 0.0;
     assert!(check(&values).unwrap_err().contains("not positive"));
 
-    // through the log reader: a cut line, a word for a number, no line at all
+    // through the log reader
     for log in ["POINT 0\nRESULT 0 0 73.07 0.21 302.3\n", "POINT 0\nRESULT 0 0 73.07 0.21 302.3 73.07 nan 332.5 0 1.8 4 11\n", "POINT 0\n"] {
         let results = parse_log(log, 1, VALUES);
         assert!(results[0].as_ref().map_err(|e| e.clone()).and_then(|v| check(v)).is_err(), "{log:?}");
@@ -585,23 +556,87 @@ fn kit_index_and_limit_come_from_the_cell() {
     assert!(kit.index_2.is_empty());
 }
 
-/// Every table of the cell, as the flow will ask for them.
-#[test]
-#[ignore = "about three core-minutes of ngspice"]
-fn whole_cell_tables() {
-    let b = bench(CELL, "whole");
-    drop(b.runner);
-    let runner = Runner::new(&b.build, 2).unwrap();
-    let started = std::time::Instant::now();
-    let c = characterise(&b.setup, &runner, &b.net).unwrap();
-    eprintln!("characterise took {:.1} s on 2 workers", started.elapsed().as_secs_f64());
-    for (name, tables) in [("setup_rising", &c.setup), ("hold_rising", &c.hold)] {
-        for (table, kind) in tables.iter().zip(["rise_constraint", "fall_constraint"]) {
-            eprintln!("{name} {kind} (rows {} slew {:?}, columns {} slew {:?}):", c.clock, table.index_1, c.data, table.index_2);
-            for row in &table.values {
-                eprintln!("  {}", row.iter().map(|v| format!("{v:9.5}")).collect::<Vec<_>>().join(" "));
+/// We keep the first two slews of each constraint index, so that the store
+/// pulses keep the fastest slew and the entries match the whole table's.
+fn first_two_slews(header: &mut Header) {
+    let cell = header.library.subgroups.iter_mut().find(|g| g.type_ == "cell" && name_of(g) == CELL).unwrap();
+    for pin in cell.subgroups.iter_mut().filter(|g| g.type_ == "pin") {
+        for timing in pin.subgroups.iter_mut().filter(|g| g.type_ == "timing") {
+            let kind = simple(timing, "timing_type").map(value_text).unwrap_or_default();
+            if !["setup_rising", "hold_rising", "min_pulse_width"].contains(&kind.as_str()) {
+                continue;
+            }
+            for table in timing.subgroups.iter_mut().filter(|g| g.type_ == "rise_constraint" || g.type_ == "fall_constraint") {
+                for name in ["index_1", "index_2"] {
+                    if table.attributes.contains_key(name) {
+                        let first: Vec<String> = index(table, name).unwrap()[..2].iter().map(|v| v.to_string()).collect();
+                        table.attributes.insert(name.into(), vec![Attribute::Complex(vec![Value::String(first.join(", "))])]);
+                    }
+                }
             }
         }
     }
+}
+
+/// An entry's one search
+fn searched<'a>(c: &'a FlopConstraints, table: &str, clock_slew: f64, data_slew: f64, data_rise: bool) -> &'a Search {
+    let found: Vec<&Search> = c
+        .searches
+        .iter()
+        .filter(|s| s.table == table && s.clock_slew == clock_slew && s.data_slew == data_slew && s.data_rise == data_rise)
+        .collect();
+    assert_eq!(found.len(), 1, "{table} at {clock_slew} ns, {data_slew} ns, data rising {data_rise}: {found:?}");
+    found[0]
+}
+
+fn inside(value: f64, search: &Search) {
+    let [failing, passing] = search.bracket;
+    assert!(failing < value && value <= passing, "{value} ns outside {search:?}");
+    assert!(passing - failing <= RESOLUTION * 1e9 * (1.0 + 1e-6), "{search:?}");
+}
+
+/// The kit's 3 by 3 grid takes 5.4 core-minutes and this one 2.9.
+#[test]
+fn tables_of_a_2_by_2_kit_grid() {
+    let mut b = bench(CELL, "tables");
+    first_two_slews(&mut b.setup.header);
+    let kit = |pin: &str, kind: &str| kit_constraint(&b.setup.header, CELL, pin, kind).unwrap();
+    let (setup, hold, pulse) = (kit("D", "setup_rising"), kit("D", "hold_rising"), kit("CLK", "min_pulse_width"));
+    assert_eq!((setup.index_1.len(), setup.index_2.len(), pulse.index_1.len()), (2, 2, 2));
+
+    let started = std::time::Instant::now();
+    let c = characterise(&b.setup, &b.runner, &b.net).unwrap();
+    eprintln!("characterise took {:.1} s on one worker", started.elapsed().as_secs_f64());
+    assert_eq!((c.clock.as_str(), c.data.as_str(), c.output.as_str()), ("CLK", "D", "Q"));
+    assert_eq!(c.searches.len(), 2 * 2 * 4 + 2 * 2 * 2);
+    assert!((c.degrade_percent[0] - 100.0 * (setup.limit - 1.0)).abs() < 1e-9 && (c.degrade_percent[1] - 100.0 * (pulse.limit - 1.0)).abs() < 1e-9);
+
+    for (kind, kit, tables) in [("setup_rising", &setup, &c.setup), ("hold_rising", &hold, &c.hold)] {
+        for (table, (name, data_rise)) in tables.iter().zip([("rise_constraint", true), ("fall_constraint", false)]) {
+            eprintln!("{kind} {name} (rows {} slew {:?}, columns {} slew {:?}):", c.clock, table.index_1, c.data, table.index_2);
+            for row in &table.values {
+                eprintln!("  {}", row.iter().map(|v| format!("{v:9.5}")).collect::<Vec<_>>().join(" "));
+            }
+            assert_eq!((&table.index_1, &table.index_2), (&kit.index_1, &kit.index_2));
+            assert_eq!(table.values.len(), kit.index_1.len());
+            for (row, &clock_slew) in table.values.iter().zip(&kit.index_1) {
+                assert_eq!(row.len(), kit.index_2.len());
+                for (&value, &data_slew) in row.iter().zip(&kit.index_2) {
+                    inside(value, searched(&c, &format!("{kind}_{name}"), clock_slew, data_slew, data_rise));
+                }
+            }
+        }
+    }
+
     eprintln!("min_pulse_width at {} slew {:?}: high {:?}, low {:?}", c.clock, c.pulse_index, c.pulse_width[0], c.pulse_width[1]);
+    assert_eq!(c.pulse_index, pulse.index_1);
+    for (widths, name) in c.pulse_width.iter().zip(["rise_constraint", "fall_constraint"]) {
+        assert_eq!(widths.len(), pulse.index_1.len());
+        for (&width, &slew) in widths.iter().zip(&pulse.index_1) {
+            let pair = [true, false].map(|stored| searched(&c, &format!("min_pulse_width_{name}"), slew, pulse.index_1[0], stored));
+            let widest = pair.iter().max_by(|a, b| a.bracket[1].total_cmp(&b.bracket[1])).unwrap();
+            assert_eq!(width, widest.bracket[1], "{name} at {slew} ns");
+            inside(width, widest);
+        }
+    }
 }

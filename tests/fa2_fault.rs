@@ -1,41 +1,27 @@
 mod common;
+#[path = "faults/carry.rs"]
+mod carry;
 
+use carry::{CELL, cout_arc, measure, moved, plant_fault, run_script, state_index, text};
 use common::{Bench, bench, root, scratch};
-use jointdelaywatch::cells::Arc;
-use jointdelaywatch::flow;
-use jointdelaywatch::measure::{ArcPoint, CellNet};
-use jointdelaywatch::spice::{Runner, all_ok};
-use std::path::{Path, PathBuf};
-use std::process::{Command, Output};
+use jointdelaywatch::measure::ArcPoint;
+use std::path::PathBuf;
 
-const CELL: &str = "sky130_fd_sc_hd__fa_2";
 const NETLIST: &str = "build/extracted/sky130_fd_sc_hd__fa_2.spice";
 const SUPPLIES: [&str; 4] = ["VGND", "VPWR", "VNB", "VPB"];
-
-fn script() -> PathBuf {
-    root().join("tests/faults/fa2_carry_length.sh")
-}
 
 fn case(name: &str) -> PathBuf {
     root().join("tests/cases/fa2_fault").join(name)
 }
 
-fn run_script(dir: &Path, args: &[&Path]) -> Output {
-    Command::new("bash").arg(script()).args(args).current_dir(dir).output().unwrap()
-}
-
-fn text(bytes: &[u8]) -> String {
-    String::from_utf8_lossy(bytes).into_owned()
-}
-
-/// Lines that differ between two netlists, by line number.
+/// Changed lines by number
 fn changed_lines<'a>(before: &'a str, after: &'a str) -> Vec<(&'a str, &'a str)> {
     let (old, new): (Vec<&str>, Vec<&str>) = (before.lines().collect(), after.lines().collect());
     assert_eq!(old.len(), new.len(), "the edit changed the line count");
     old.into_iter().zip(new).filter(|(a, b)| a != b).collect()
 }
 
-/// The length of a device line and the line without it.
+/// Length and the rest
 fn split_length(line: &str) -> (f64, Vec<&str>) {
     let words: Vec<&str> = line.split_whitespace().collect();
     let lengths: Vec<&str> = words.iter().filter_map(|w| w.strip_prefix("l=")).collect();
@@ -44,7 +30,7 @@ fn split_length(line: &str) -> (f64, Vec<&str>) {
     (lengths[0].parse().unwrap(), rest)
 }
 
-/// The one net that gates the devices on COUT.
+/// Net gating the COUT devices
 fn carry_node(netlist: &str) -> String {
     let mut gates: Vec<&str> = netlist
         .lines()
@@ -58,9 +44,7 @@ fn carry_node(netlist: &str) -> String {
     gates[0].to_string()
 }
 
-/// The script in a copy of the project root, on the relative path that
-/// signoff gives: one line changes, and that line is the device with gate
-/// A or B on the carry node, with its l= doubled and nothing else.
+/// On signoff's relative path
 #[test]
 fn script_doubles_one_stack_length_on_the_carry_node() {
     let b = bench(CELL, "fault-script");
@@ -99,8 +83,7 @@ fn script_doubles_one_stack_length_on_the_carry_node() {
     assert!(report.contains(&format!("l={old_length} -> l={new_length}")), "{report}");
 }
 
-/// A next to the carry node, with the stack's drain and source the other
-/// way round: the A device is edited, not its B partner.
+/// Drain and source swapped
 #[test]
 fn script_edits_a_when_a_is_next_to_the_carry_node() {
     let dir = scratch("fault-a-on-top");
@@ -120,8 +103,6 @@ fn script_edits_a_when_a_is_next_to_the_carry_node() {
     );
 }
 
-/// Each netlist that the script cannot edit fails with its own message
-/// and is left as it was.
 #[test]
 fn script_fails_on_missing_or_garbled_netlists() {
     let dir = scratch("fault-garbled");
@@ -155,49 +136,20 @@ fn script_fails_on_missing_or_garbled_netlists() {
         assert_eq!(std::fs::read(&netlist).unwrap(), before, "{name} was changed");
     }
 
-    // no netlist at the default path
+    // nothing at the default path
     let out = run_script(&dir, &[]);
     assert!(!out.status.success());
     assert!(text(&out.stderr).contains(&format!("no netlist at {NETLIST}")), "{}", text(&out.stderr));
 
-    // the scratch folder holds no leftover edit
+    // no leftover edit
     let mut names: Vec<String> =
         std::fs::read_dir(&dir).unwrap().map(|e| e.unwrap().file_name().to_string_lossy().into_owned()).collect();
     names.sort();
     assert_eq!(names.len(), cases.len(), "{names:?}");
 }
 
-/// Delay and output slew of each point in one side state, in seconds.
-fn measure(setup: &jointdelaywatch::measure::Setup, runner: &Runner, net: &CellNet, arc: &Arc, state: usize, points: &[ArcPoint]) -> Vec<(f64, f64)> {
-    let sessions = setup.arc_sessions(net, arc, state, points).unwrap();
-    let results = runner.run(&format!("{}_{}", arc.related, arc.pin), &sessions);
-    let rows = all_ok(&sessions, &results, &|k, i| format!("session {k} point {i}")).unwrap();
-    rows.concat().iter().map(|r| (r[0], r[1])).collect()
-}
-
-fn cout_arc(net: &CellNet, related: &str) -> Arc {
-    net.def.arcs().unwrap().into_iter().find(|a| a.related == related && a.pin == "COUT").unwrap()
-}
-
-fn state_index(arc: &Arc, label: &str) -> usize {
-    arc.states.iter().position(|s| s.label() == label).unwrap_or_else(|| panic!("no side state {label}"))
-}
-
-/// Runs the script on the bench's own netlist and reads the cell again.
-fn plant_fault(build: &Path) -> CellNet {
-    let out = run_script(build.parent().unwrap(), &[&build.join("extracted").join(format!("{CELL}.spice"))]);
-    assert!(out.status.success(), "{}", text(&out.stderr));
-    eprintln!("{}", text(&out.stdout).trim());
-    flow::cell_net(root(), build, CELL).unwrap()
-}
-
-fn moved(clean: f64, faulted: f64) -> bool {
-    (faulted - clean).abs() > 2e-12 && (faulted - clean).abs() > 0.05 * clean.abs()
-}
-
 /// A rising into COUT with B high and CIN low pulls the carry node down
-/// through the edited stack. At the fastest slew and lightest load the
-/// delay moves past both 5% and 2 ps.
+/// through the edited stack.
 #[test]
 fn stack_fault_moves_a_to_cout_delay() {
     let Bench { setup, net, runner, build } = bench(CELL, "fault-arc");
@@ -225,7 +177,7 @@ fn stack_fault_moves_a_to_cout_delay() {
 
 #[test]
 fn moved_needs_both_limits() {
-    // 5% of 100 ps is 5 ps, and 2 ps is 5% of 40 ps
+    // bounds cross at 40 ps
     assert!(moved(100e-12, 105.1e-12));
     assert!(!moved(100e-12, 104.9e-12));
     assert!(moved(100e-12, 94.9e-12));
@@ -233,66 +185,4 @@ fn moved_needs_both_limits() {
     assert!(moved(20e-12, 22.1e-12));
     assert!(!moved(20e-12, 21.9e-12));
     assert!(!moved(40e-12, 41.99e-12));
-}
-
-/// A and B to COUT in both side states and on both edges at the first,
-/// middle and last slew and load of the kit's COUT index, on the clean and
-/// the faulted netlist. Run by hand to list the points that move.
-#[test]
-#[ignore]
-fn cout_points_on_clean_and_faulted_netlists() {
-    let Bench { setup, net, runner, build } = bench(CELL, "fault-survey");
-    drop(runner);
-    let runner = Runner::new(&build, 2).unwrap();
-    let pick = |index: &[f64]| vec![index[0], index[index.len() / 2], index[index.len() - 1]];
-
-    let mut plan = Vec::new();
-    for related in ["A", "B"] {
-        let arc = cout_arc(&net, related);
-        let (slews, loads) = setup.header.arc_grid(CELL, related, "COUT").unwrap();
-        let mut points = Vec::new();
-        for input_rise in [true, false] {
-            for &slew in &pick(&slews) {
-                for &load in &pick(&loads) {
-                    points.push(ArcPoint { slew, load, input_rise });
-                }
-            }
-        }
-        for state in 0..arc.states.len() {
-            plan.push((arc.clone(), state, points.clone()));
-        }
-    }
-
-    let clean: Vec<Vec<(f64, f64)>> = plan.iter().map(|(arc, state, points)| measure(&setup, &runner, &net, arc, *state, points)).collect();
-    let faulted_net = plant_fault(&build);
-    let faulted: Vec<Vec<(f64, f64)>> =
-        plan.iter().map(|(arc, state, points)| measure(&setup, &runner, &faulted_net, arc, *state, points)).collect();
-
-    println!("| arc | side state | input | slew (ns) | load (pF) | delay clean (ps) | delay faulted (ps) | slew clean (ps) | slew faulted (ps) | moved |");
-    println!("|---|---|---|---|---|---|---|---|---|---|");
-    let mut count = 0;
-    for (k, (arc, state, points)) in plan.iter().enumerate() {
-        for (i, point) in points.iter().enumerate() {
-            let ((d0, s0), (d1, s1)) = (clean[k][i], faulted[k][i]);
-            let which: Vec<&str> = [("delay", moved(d0, d1)), ("slew", moved(s0, s1))].iter().filter(|(_, m)| *m).map(|(n, _)| *n).collect();
-            if !which.is_empty() {
-                count += 1;
-            }
-            println!(
-                "| {} to COUT | {} | {} | {} | {} | {:.2} | {:.2} | {:.2} | {:.2} | {} |",
-                arc.related,
-                arc.states[*state].label(),
-                if point.input_rise { "rise" } else { "fall" },
-                point.slew,
-                point.load,
-                d0 * 1e12,
-                d1 * 1e12,
-                s0 * 1e12,
-                s1 * 1e12,
-                which.join(" and ")
-            );
-        }
-    }
-    println!("{count} points moved");
-    assert!(count > 0, "no point moved");
 }

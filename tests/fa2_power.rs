@@ -136,7 +136,6 @@ fn simulated(b: &Bench) -> Vec<f64> {
 /// OpenSTA's report_power on the library that make liberty built, against
 /// the same stimulus in ngspice. Run after make liberty by make power.
 #[test]
-#[ignore = "reads the library of make liberty, run by make power"]
 fn report_power_agrees_with_ngspice() {
     let lib = root().join(LIBRARY);
     assert!(lib.is_file(), "no library {}, which make liberty builds", lib.display());

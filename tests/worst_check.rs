@@ -70,6 +70,12 @@ fn just_past_2_ps_at_20_ps_fails_in_both_orders() {
 }
 
 #[test]
+fn library_without_when_groups_fails() {
+    let e = check_liberty(&case("no_when.lib"), 5.0, 0.002).unwrap_err().to_string();
+    assert!(e.contains("no_when.lib has no when-less arc with when groups to compare"), "{e}");
+}
+
+#[test]
 fn table_with_fewer_values_than_its_index_fails() {
     let e = check_liberty(&case("short_table.lib"), 5.0, 0.002).unwrap_err().to_string();
     assert!(e.contains("x A to Y: cell_rise holds 3 values for a 2 by 2 index"), "{e}");
