@@ -597,7 +597,7 @@ fn inside(value: f64, search: &Search) {
 
 /// The kit's 3 by 3 grid takes 5.4 core-minutes and this one 2.9.
 #[test]
-fn tables_of_a_2_by_2_kit_grid() {
+fn cell_tables_on_a_2_by_2_kit_grid() {
     let mut b = bench(CELL, "tables");
     first_two_slews(&mut b.setup.header);
     let kit = |pin: &str, kind: &str| kit_constraint(&b.setup.header, CELL, pin, kind).unwrap();
