@@ -131,22 +131,22 @@ jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions
      - After an edge, an internal node of o211ai_2 (A1 rising with A2 low) keeps drawing a small current long after the output has settled. An energy run that waits for the supply current to fall to a share of the charge never ends, and one that doubles until the charge stops moving keeps gaining with each doubling.
      - medium
      - The energy run is doubled, at most six times, until the supply current is 0.1% of its peak. What flows later is the approach to the new state's leakage and is left to leakage.
-     - ``tests/power.rs`` (the peak share just inside and just past its limit, both signs, and the hand integration of one nand2_1 point), and signoff's energy figures, within 1.0% of ours on every cell.
+     - ``tests/power.rs`` (the peak share just inside and just past its limit, both signs, and the hand integration of one nand2_1 point), and signoff's energy items, within 1.0% of ours on every cell but fa_2 COUT, whose shared event signoff compares with our half of it (``make signoff`` at commit e8a61d0).
    * - 25
      - Yosys's ``dfflibmap`` did not take dfxtp_4 as a flip-flop while Q's function was written ``(IQ)``, so the accumulator could not be mapped ("D flip-flops are not supported").
      - medium
      - Functions are written as the cell description gives them, with no parentheses added.
      - ``tests/map.rs`` (``accumulator_maps_its_register_onto_our_flop``) and ``make map``, which maps the adder and the accumulator onto every library built.
    * - 26
-     - With the default gmin of 1e-12 S, nand2_1 with A high and B low leaked 8.5 pW in ngspice, against 0.166 pW at 1e-15 S and 0.157 pW at 1e-18 S. Nearly all of it was gmin across the junctions.
+     - With the default gmin of 1e-12 S, nand2_1 with A high and B low leaks 8.457 pW in ngspice, against 0.1656 pW at 1e-15 S and 0.1571 pW at 1e-18 S (signoff's leakage item and our library, ``make signoff`` at commit e8a61d0). Nearly all of it is gmin across the junctions.
      - medium
      - The leakage deck sets ``gmin`` to 1e-18 S and averages the currents over the second half of a 10 ms hold. The arc, energy and constraint decks keep the corner's options.
-     - ``tests/power.rs`` (``nand2_leakage_agrees_with_an_operating_point``), and signoff's leakage figures at 1e-15 S, 0.1% to 23% above ours, the most in the quietest states.
+     - ``tests/power.rs`` (``nand2_leakage_agrees_with_an_operating_point``), and signoff's leakage figures at 1e-15 S, 0.1% to 23% above ours, the most in the quietest states (``make signoff`` at commit e8a61d0).
    * - 27
      - A resistor that kept the floating output of ebufn_2 at the other rail before the enable edge drew a steady current from the enabled driver for the rest of the run, so the enable energy never settled.
      - low
      - The floating output's level is set with ``.ic`` at the operating point.
-     - ``tests/three_state.rs`` (the enable delay and slew of the switch buffer against its RC), and signoff's enable delays of ebufn_2, within 4% of ours.
+     - ``tests/three_state.rs`` (the enable delay and slew of the switch buffer against its RC), and signoff's enable delays of ebufn_2, within 3.9% of ours (``make signoff`` at commit e8a61d0).
    * - 28
      - In ``rc`` mode Magic 8.3's ``extresist`` gives a net's resistor nodes capacitance to substrate that adds up to the net's whole coupling, and ``ext2spice`` writes the coupling capacitors as well. With the recipe of commit e5b669c, nand2_1 Y carried 1.88 times its ``c`` capacitance (the ``.ext`` file's six ``cap "Y"`` lines and the ``rnode "Y*"`` capacitances both sum to 499.62 aF). Inner nets lost their coupling and their own capacitance to substrate (buf_1 a_27_47 596.2 aF against 768.2 aF).
      - high
@@ -197,3 +197,13 @@ jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions
      - medium
      - Every constraint run starts from a toggled store and holds the clock for a fixed 5 ns before the measured edge, and the hand decks build the same history from the definition. No entry moved by more than 0.5 ps, and the constraint stage costs about 1.7 times what it did.
      - ``tests/constraint.rs``, whose six hand-deck cases pass at commit 67a6bf7 (the two that missed before now read 1.0997 and 1.0980 times settled at the value, and 1.1094 and 1.1026 inside), and the unit tests of ``src/constraint.rs``.
+   * - 38
+     - Probes of commit e5b669c with damaged inputs found three ways to a wrong Liberty with exit 0, and a full disk that was not named. Two whole cache entries of nand2_1 with the same point count, swapped, were read as each other's. The results of an ngspice on PATH that printed the real version but multiplied each result's first value by 7 were cached before that run failed at leakage, and the next run with the real ngspice read them. A device line of nand2_1 cut after ``pd=`` was simulated with the model's default w and l, and A to Y cell_fall at 1.5 ns and 0.5 fF came out at 144 ps instead of 18.7 ps (``tests/netlist.rs`` run on e5b669c). With the build folder on a nearly full tmpfs every point failed with "no result line", ``run.log`` was cut and the copies in ``runs/failed/`` were empty.
+     - high
+     - A cache entry holds its own key, and an entry that holds another key, or none, is named, discarded and simulated again. The key holds the version text and the SHA-256 of the ngspice executable that PATH gives, and both stand on the runner for the diff to name. Every transistor of an extracted netlist must carry w and l, and every parameter must be a number, or the netlist is refused with its file and line. ngspice's output comes to us through a pipe, and we write the log. A deck, log, copy or cache entry that cannot be written fails its points with the file and the system's reason. The tools are found, and ``--jobs 0`` is refused, before the last run's folders are cleared.
+     - ``tests/damage.rs`` (``swapped_cache_entries_are_named_and_simulated_again``, ``results_of_another_ngspice_build_are_not_read``, ``run_without_ngspice_keeps_the_last_run_folders``, ``zero_jobs_is_refused``), ``tests/runner.rs`` (an unwritable deck, log and failed copy, each a link to ``/dev/full``, a cache write that fails, a runner of no workers), ``tests/netlist.rs`` (``device_line_cut_after_pd_is_refused_before_simulating``), and the unit tests of ``src/cache.rs``, ``src/spice.rs`` and ``src/extract.rs``. Each of these command and runner tests fails on e5b669c.
+   * - 39
+     - Finding 20 of the review of the repair's plan: ``c`` and ``rc`` write the same file name from one script, so a manifest of layout and recipe digests alone still holds after a change of mode, and a manifest that refuses every netlist departing from it would make the diff fail to run on the fa_2 fault's edited netlist instead of naming it.
+     - medium
+     - The manifest records the mode, Magic's version and the digests of the layout, the recipe, the magicrc, the tech file that Magic names, the kit schematic, Magic's own outputs and each netlist written. A rerun skips Magic only when every entry holds, and otherwise extracts again and prints each entry that differs. A transistor without w and l is refused, and a well-formed netlist that departs from its manifest is characterised, printed and listed in the summary with both digests, on ``CellNet`` for the diff.
+     - ``tests/netlist.rs`` (``change_of_mode_extracts_again_and_a_rerun_skips_magic``, ``edited_netlist_is_named_not_refused``, ``damaged_manifest_is_named_when_a_run_reads_it``), ``tests/extraction.rs`` (an edited netlist extracted again, a rerun that remakes the netlist from Magic's outputs, a damaged manifest, a changed recipe, the lumped netlist of ``rc``), and the unit tests of ``src/extract.rs`` (each entry changed alone, ``c`` to ``rc`` and back, a damaged manifest).

@@ -514,6 +514,9 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<Characterised
     for name in &names {
         nets.push(cell_net(opts.root, opts.build, name)?);
     }
+    for departure in nets.iter().flat_map(|net| &net.departures) {
+        eprintln!("{}", departure.line());
+    }
 
     let runner = Runner::new(opts.build, opts.jobs)?;
     let mut work = Vec::new();

@@ -153,9 +153,6 @@ fn run() -> Result<()> {
             let (cells, file, note) = narrowed(&settings.cells, cells, &corner, &note);
             let opts = flow::Options { root: &root, build: &cli.build, corner: &corner, jobs, cells: Some(cells) };
             let run = flow::characterise(&settings, &opts)?;
-            for departure in &run.departures {
-                eprintln!("{}", departure.line());
-            }
             let cells = &run.cells;
             for cell in cells {
                 for arc in cell.arcs.iter().filter(|a| a.states.len() > 1) {

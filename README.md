@@ -60,6 +60,8 @@ Each `liberty` run writes `build/runs/summary.txt`: the netlists that depart fro
 
 How clock, three-state and constraint arcs, leakage and internal energy are measured, and what checks them, is in the note on those arcs in `doc/`.
 
+`cargo run --release --locked --example fa2_fault_survey -- WORKERS` prints the delays and slews of fa_2 A and B to COUT at three slews and three loads on the clean netlist and on the netlist that the planted carry fault edits, with the points that moved.
+
 A failed point stops the run with the point named, and no Liberty is written. A point fails on an ngspice error line, a failed measure, a missing result, a value that is not finite, an output slew that is not positive, or an output that does not start and end within 10% of the rails that its expected edge gives. Decks and logs of the failed sessions of the last run are kept in `build/runs/failed/`.
 
 One run at a time holds a build folder. A second `extract`, `liberty` or `step-check` on the same `--build` stops at once and names the run that holds it. ngspice runs with no init file (`-n`), and every ngspice process ends with the run that started it, even when that run is interrupted.

@@ -97,7 +97,7 @@ The Z rows come from `tests/capacitance.rs` at commit 85e9df0, and the library w
 
 `templates/leakage.sp` holds every input state for 10 ms and averages the supply currents over the second half, because nodes between stacked off devices settle through leakage alone. The power is what VPWR and VPB deliver. The ground return must agree with it within 1%, and the second quarter of the hold with the second half, each within 1% or 2e-6 nW (about 1 fA), the floor that the quietest states of o211ai_2 need, where the inputs' own gate currents are a few per cent of 20 fA. A flop's state includes Q, which a clock pulse stores first. Outputs must sit at the levels that the function gives. The deck lowers `gmin` to 1e-18 S, because the default 1e-12 S across each junction adds picoamperes, fifty times the leakage of nand2_1 with A high and B low.
 
-signoff compares three states of each cell at a gmin of 1e-15. Ours lie 0.1% to 23% below its values, the largest gaps in the quietest states (nand2_1 `!A&!B` 0.0176 pW against 0.0211 pW, o211ai_2 `!A1&!A2&!B1&!C1` 0.0238 pW against 0.0308 pW), which is the share of its higher gmin.
+signoff compares three states of each cell at a gmin of 1e-15. In `make signoff` at commit e8a61d0 ours lie 0.1% to 23% below its values, the largest gaps in the quietest states (nand2_1 `!A&!B` 0.0176 pW against 0.0211 pW, o211ai_2 `!A1&!A2&!B1&!C1` 0.0238 pW against 0.0308 pW), which is the share of its higher gmin.
 
 ## Internal energy
 
@@ -121,6 +121,7 @@ The figures are those that the named tests print with `--nocapture`: the constra
 |---|---|---|
 | setup (`tests/constraint.rs`) | a hand deck runs the flop at the reported setup and 0.5 ps earlier, writes the waveforms with `wrdata`, and Rust reads CLK to Q from them | 1.0999 and 1.1016 times settled, at 183.48 ps (D rising, CLK 0.01 ns, D 0.5 ns) |
 | bisection (`tests/constraint.rs`) | a range whose passing end cannot pass, and one whose failing end passes | both fail, naming the entry |
+| constraint tables (`tests/constraint.rs`) | dfxtp_4's setup, hold and pulse-width tables characterised on a 2 by 2 grid cut from the kit's index (its first two clock and data slews), each entry found by its slews and edge in the final bracket of its own bisection, and each index against the kit's | every entry inside its bracket of at most 0.25 ps |
 | hold (`tests/constraint.rs`) | a hand deck with the same history lets D leave at the reported hold and 0.5 ps earlier, writes the waveforms with `wrdata`, and Rust reads the CLK to D time and CLK to Q from them | 1.0976 and 1.1120 times settled, at −67.80 ps (D rising, CLK 0.5 ns, D 0.5 ns) |
 | high pulse (`tests/constraint.rs`) | the same with a clock pulse of the reported width and 0.5 ps narrower at CLK 0.01 ns, for each stored level | storing 1: 1.0984 and 1.1045 at 176.01 ps; storing 0: 1.0997 and 1.1094 at 120.62 ps |
 | low pulse (`tests/constraint.rs`) | the same for a low pulse after the clock has been high for 5 ns | storing 1: 1.0994 and 1.1015 at 183.64 ps; storing 0: 1.0980 and 1.1026 at 225.30 ps |
@@ -139,7 +140,7 @@ The figures are those that the named tests print with `--nocapture`: the constra
 
 ## Weaknesses
 
-- signoff's enable delays of ebufn_2 run 2% to 4% below ours (TE_B falling, Z rising, 182.5 ps against 175.7 ps), inside its 5% bound. Neither `.ic` nor the earlier keeper moved this, so the difference is probably the history of the internal nodes, which in signoff's run were driven before Z was released.
+- signoff's enable delays of ebufn_2 run 0.1% to 3.9% below ours (TE_B falling, Z rising, 182.5 ps against 175.7 ps, in `make signoff` at commit e8a61d0), inside its 5% bound. Neither `.ic` nor the earlier keeper moved this, so the difference is probably the history of the internal nodes, which in signoff's run were driven before Z was released.
 - At the slowest TE_B edges our disable times stay near 126 ps with A low, where the kit's reach 157 to 159 ps, and with A high they fall to −46.4 ps against the kit's −103.7 ps. A run at reltol 1e-6 with a fixed 1 ps step gives the same, so the difference is one of definition or netlist, not of the step.
 - The pulse-width runs drive D with the fastest slew of the index, because the pulse-width table has no data slew.
 - The high pulse storing 0 and the setup entry pass their hand decks with little room, 1.0997 and 1.0999 times settled against 1.10, so a change of a few tenths of a picosecond in either deck would show there first.
