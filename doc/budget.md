@@ -49,14 +49,16 @@ The first lines and the last-depth probe cost 916 more points and 31 core-second
 
 ## CI
 
-The figures below come from `.ci/run` on a clean clone of main at commit d681b53, pinned to two cores, beside those of commit 44e4d83.
+The figures below come from `.ci/run` on a clean clone of main at commit cb3aa60, pinned to two cores, beside those of commits d681b53 and 44e4d83.
 
-| stage of `make check` | 2 cores | 2 cores at commit 44e4d83 |
-|---|---|---|
-| test (Rust build from empty, with dependencies, 132 s, and the tests) | 245 s | 255 s |
-| liberty (extraction and characterisation, 12208 points in 781.0 s) | 786 s | 1151 s |
-| power (OpenSTA's `report_power` on one fa_2 against ngspice) | 28 s | |
-| signoff, with the worst-delay and fa_2 carry faults (faults check 34 s), `worst-check` and `disable-check` | 65 s | 90 s |
-| map (Yosys and ABC on the adder and the accumulator) | 6 s | 9 s |
-| pending | 0 s | 0 s |
-| whole `.ci/run` | 18 min 50 s | 25 min 5 s |
+| stage of `make check` | 2 cores | 2 cores at commit d681b53 | 2 cores at commit 44e4d83 |
+|---|---|---|---|
+| test (Rust build from empty, with dependencies, and the tests) | 584 s (build 192 s) | 245 s (build 132 s) | 255 s |
+| liberty (extraction and characterisation, 12208 points) | 1279 s | 786 s | 1151 s |
+| power (OpenSTA's `report_power` on one fa_2 against ngspice) | 38 s | 28 s | |
+| signoff, with the worst-delay and fa_2 carry faults, `worst-check` and `disable-check` | 89 s (faults check 49 s) | 65 s (faults check 34 s) | 90 s |
+| map (Yosys and ABC on the adder and the accumulator) | 3 s | 6 s | 9 s |
+| pending | 0 s | 0 s | 0 s |
+| whole `.ci/run` | 33 min 13 s | 18 min 50 s | 25 min 5 s |
+
+The tests of commit cb3aa60 that cost most on two cores are the constraint tests (232.8 s; the 2 by 2 table test alone took 159.2 s at commit 53682f2), the command-level damage tests (73.4 s) and the netlist tests (20.0 s). The liberty stage simulated the same 12208 points as at d681b53. nand2_1 alone, from an empty cache on the same two cores right after that run, took 20.3 s and 19.7 s with the binary of commit 4bdd728 and 20.6 s and 20.5 s with that of cb3aa60, so the changes between those commits cost about 2% and the rest of the difference lies with the machine.
