@@ -1,49 +1,15 @@
 mod common;
+mod project;
 
-use common::{Scratch, scratch, shared_scratch};
+use common::{Scratch, scratch};
+use project::{command, copy, digest, extracted_project, run, settings_of, stderr};
 use std::path::{Path, PathBuf};
-use std::process::{Child, Command, Output, Stdio};
+use std::process::{Child, Stdio};
 use std::sync::OnceLock;
 
 const CELL: &str = "sky130_fd_sc_hd__nand2_1";
 const CORNER: &str = "tt_025C_1v80";
 const LIB: &str = "build/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
-
-fn repo() -> &'static Path {
-    Path::new(env!("CARGO_MANIFEST_DIR"))
-}
-
-fn copy(from: &Path, to: &Path) {
-    let status = Command::new("cp").arg("-a").arg(from).arg(to).status().unwrap();
-    assert!(status.success(), "cp -a {} {}", from.display(), to.display());
-}
-
-/// Settings of the repository with another cell list.
-fn settings(cells: &[&str]) -> String {
-    let text = std::fs::read_to_string(repo().join("jointdelaywatch.toml")).unwrap();
-    let mut value: toml::Table = toml::from_str(&text).unwrap();
-    let list = cells.iter().map(|c| toml::Value::String(c.to_string())).collect();
-    value.insert("cells".into(), toml::Value::Array(list));
-    toml::to_string(&value).unwrap()
-}
-
-fn command(root: &Path, args: &[&str]) -> Command {
-    let mut c = Command::new(env!("CARGO_BIN_EXE_jointdelaywatch"));
-    c.args(args).current_dir(root).stdin(Stdio::null());
-    c
-}
-
-fn run(root: &Path, args: &[&str]) -> Output {
-    command(root, args).output().unwrap()
-}
-
-fn stderr(out: &Output) -> String {
-    String::from_utf8_lossy(&out.stderr).into_owned()
-}
-
-fn digest(path: &Path) -> String {
-    jointdelaywatch::cache::hash_file(path).unwrap()
-}
 
 fn jobs() -> String {
     std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1).to_string()
@@ -54,13 +20,7 @@ fn jobs() -> String {
 fn prepared() -> &'static (PathBuf, String) {
     static PREPARED: OnceLock<(PathBuf, String)> = OnceLock::new();
     PREPARED.get_or_init(|| {
-        let root = shared_scratch("prepared");
-        for folder in ["templates", "tcl", "cells"] {
-            copy(&repo().join(folder), &root.join(folder));
-        }
-        std::fs::write(root.join("jointdelaywatch.toml"), settings(&[CELL])).unwrap();
-        let out = run(&root, &["extract", CELL]);
-        assert!(out.status.success(), "{}", stderr(&out));
+        let root = extracted_project("prepared", CELL);
         let out = run(&root, &["liberty", CORNER, "--jobs", &jobs()]);
         assert!(out.status.success(), "{}", stderr(&out));
         let lib = digest(&root.join(LIB));
@@ -372,7 +332,7 @@ fn interrupted_run_ends_its_ngspice_processes() {
 fn narrowed_run_leaves_the_full_library_alone() {
     let (_, clean) = prepared();
     let root = project("narrowed");
-    std::fs::write(root.join("jointdelaywatch.toml"), settings(&[CELL, "sky130_fd_sc_hd__buf_1"])).unwrap();
+    std::fs::write(root.join("jointdelaywatch.toml"), settings_of(&[CELL, "sky130_fd_sc_hd__buf_1"])).unwrap();
 
     let out = run(&root, &["liberty", CORNER, "--jobs", &jobs(), "--cells", CELL]);
     let log = stderr(&out);
@@ -389,7 +349,7 @@ fn narrowed_run_leaves_the_full_library_alone() {
 #[test]
 fn misses_left_by_the_depth_limit_are_printed_and_summarised() {
     let root = project("depth-zero");
-    let mut value: toml::Table = toml::from_str(&settings(&[CELL])).unwrap();
+    let mut value: toml::Table = toml::from_str(&settings_of(&[CELL])).unwrap();
     value["refine"].as_table_mut().unwrap().insert("depth".into(), toml::Value::Integer(0));
     std::fs::write(root.join("jointdelaywatch.toml"), toml::to_string(&value).unwrap()).unwrap();
 

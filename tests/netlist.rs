@@ -1,57 +1,22 @@
 mod common;
+mod project;
 
-use common::{Scratch, scratch, shared_scratch};
+use common::{Scratch, scratch};
+use project::{copy, digest, extracted_project, run, stderr};
 use std::path::{Path, PathBuf};
-use std::process::{Command, Output, Stdio};
+use std::process::Output;
 use std::sync::OnceLock;
 
 const CELL: &str = "sky130_fd_sc_hd__nand2_1";
 const CORNER: &str = "tt_025C_1v80";
 const NETLIST: &str = "build/extracted/sky130_fd_sc_hd__nand2_1.spice";
 
-fn repo() -> &'static Path {
-    Path::new(env!("CARGO_MANIFEST_DIR"))
-}
-
-fn copy(from: &Path, to: &Path) {
-    let status = Command::new("cp").arg("-a").arg(from).arg(to).status().unwrap();
-    assert!(status.success(), "cp -a {} {}", from.display(), to.display());
-}
-
-/// Settings of the repository with another cell list.
-fn settings(cells: &[&str]) -> String {
-    let text = std::fs::read_to_string(repo().join("jointdelaywatch.toml")).unwrap();
-    let mut value: toml::Table = toml::from_str(&text).unwrap();
-    let list = cells.iter().map(|c| toml::Value::String(c.to_string())).collect();
-    value.insert("cells".into(), toml::Value::Array(list));
-    toml::to_string(&value).unwrap()
-}
-
-fn run(root: &Path, args: &[&str]) -> Output {
-    Command::new(env!("CARGO_BIN_EXE_jointdelaywatch")).args(args).current_dir(root).stdin(Stdio::null()).output().unwrap()
-}
-
-fn stderr(out: &Output) -> String {
-    String::from_utf8_lossy(&out.stderr).into_owned()
-}
-
-fn digest(path: &Path) -> String {
-    jointdelaywatch::cache::hash_file(path).unwrap()
-}
-
 /// A scratch project with the repository's templates, scripts and cell
 /// descriptions, nand2_1 extracted in the settings' mode, c.
 fn prepared() -> &'static PathBuf {
     static PREPARED: OnceLock<PathBuf> = OnceLock::new();
     PREPARED.get_or_init(|| {
-        let root = shared_scratch("netlist-prepared");
-        for folder in ["templates", "tcl", "cells"] {
-            copy(&repo().join(folder), &root.join(folder));
-        }
-        std::fs::write(root.join("jointdelaywatch.toml"), settings(&[CELL])).unwrap();
-        let out = run(&root, &["extract", CELL]);
-        assert!(out.status.success(), "{}", stderr(&out));
-        root
+        extracted_project("netlist-prepared", CELL)
     })
 }
 
