@@ -505,58 +505,40 @@ pub fn hold_probe(pins: &FlopPins, edges: &Edges, label: &str) -> Probe {
     )
 }
 
-/// The clock is the lower of a rising and a falling source, so that a pulse
-/// too short for its edges is cut off below the rail as a real driver would
-/// leave it.
+/// High pulse of width x
 pub fn high_pulse_probe(pins: &FlopPins, edges: &Edges, label: &str) -> Probe {
-    let Edges { vdd, clock_rise, clock_fall, data, .. } = edges;
-    let new = data.rise;
-    let history = history(edges, new);
-    let data_at = -(clock_rise.before() + FAR + data.after());
-    let data_source = history.data(new, *vdd).edge(data, Moving::fixed(data_at), *vdd);
-    let (rising, event_at, history_end) = history.low(edges);
-    let pass = clock_rise.after() + clock_fall.before() + PULSE_MARGIN;
-    placed(
-        Probe {
-            label: label.into(),
-            clock: Drive::joined(
-                "min({0}, {1})",
-                vec![rising.edge(clock_rise, Moving::fixed(0.0), *vdd), Source::new(*vdd).edge(clock_fall, Moving::with(0.0), *vdd)],
-            ),
-            data: Drive::one(data_source),
-            reference: Moving::fixed(0.0),
-            before: Moving::fixed(-clock_rise.before()),
-            stops: [Moving::fixed(0.0), Moving::with(0.0)],
-            settled: snap(pass + FAR),
-            pass: snap(pass),
-            fail: snap(-clock_rise.before()),
-            output_old: level(pins, !new, *vdd),
-            output_new: level(pins, new, *vdd),
-            history_end,
-        },
-        event_at,
-    )
+    pulse_probe(pins, edges, label, true)
 }
 
 /// Low pulse of width x
 pub fn low_pulse_probe(pins: &FlopPins, edges: &Edges, label: &str) -> Probe {
+    pulse_probe(pins, edges, label, false)
+}
+
+/// The clock is the lower of a rising and a falling source for a high
+/// pulse, and the higher for a low one, so that a pulse too short for its
+/// edges is cut off short of the rail as a real driver would leave it.
+fn pulse_probe(pins: &FlopPins, edges: &Edges, label: &str, high: bool) -> Probe {
     let Edges { vdd, clock_rise, clock_fall, data, .. } = edges;
+    let (leading, trailing) = if high { (clock_rise, clock_fall) } else { (clock_fall, clock_rise) };
+    let at_pulse = |value: f64| if high { Moving::fixed(value) } else { Moving::with(value) };
     let new = data.rise;
     let history = history(edges, new);
-    let data_at = -(clock_fall.before() + FAR + data.after());
+    let data_at = -(leading.before() + FAR + data.after());
     let data_source = history.data(new, *vdd).edge(data, Moving::fixed(data_at), *vdd);
-    let (falling, event_at, history_end) = history.high(edges);
-    let pass = clock_fall.after() + clock_rise.before() + PULSE_MARGIN;
+    let (held, event_at, history_end) = if high { history.low(edges) } else { history.high(edges) };
+    let pass = leading.after() + trailing.before() + PULSE_MARGIN;
+    let (joined, trailing_from) = if high { ("min({0}, {1})", *vdd) } else { ("max({0}, {1})", 0.0) };
     placed(
         Probe {
             label: label.into(),
             clock: Drive::joined(
-                "max({0}, {1})",
-                vec![falling.edge(clock_fall, Moving::fixed(0.0), *vdd), Source::new(0.0).edge(clock_rise, Moving::with(0.0), *vdd)],
+                joined,
+                vec![held.edge(leading, Moving::fixed(0.0), *vdd), Source::new(trailing_from).edge(trailing, Moving::with(0.0), *vdd)],
             ),
             data: Drive::one(data_source),
-            reference: Moving::with(0.0),
-            before: Moving::with(-clock_rise.before()),
+            reference: at_pulse(0.0),
+            before: at_pulse(-clock_rise.before()),
             stops: [Moving::fixed(0.0), Moving::with(0.0)],
             settled: snap(pass + FAR),
             pass: snap(pass),
