@@ -198,7 +198,7 @@ jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions
      - Every constraint run starts from a toggled store and holds the clock for a fixed 5 ns before the measured edge, and the hand decks build the same history from the definition. No entry moved by more than 0.5 ps, and the constraint stage costs about 1.7 times what it did.
      - ``tests/constraint.rs``, whose six hand-deck cases pass at commit 67a6bf7 (the two that missed before now read 1.0997 and 1.0980 times settled at the value, and 1.1094 and 1.1026 inside), and the unit tests of ``src/constraint.rs``.
    * - 38
-     - Probes of commit e5b669c with damaged inputs found three ways to a wrong Liberty with exit 0, and a full disk that was not named. Two whole cache entries of nand2_1 with the same point count, swapped, were read as each other's. The results of an ngspice on PATH that printed the real version but multiplied each result's first value by 7 were cached before that run failed at leakage, and the next run with the real ngspice read them. A device line of nand2_1 cut after ``pd=`` was simulated with the model's default w and l, and A to Y cell_fall at 1.5 ns and 0.5 fF came out at 144 ps instead of 18.7 ps (``tests/netlist.rs`` run on e5b669c). With the build folder on a nearly full tmpfs every point failed with "no result line", ``run.log`` was cut and the copies in ``runs/failed/`` were empty.
+     - Probes of commit e5b669c with damaged inputs found three ways to a wrong Liberty with exit 0, and a full disk that was not named. Two whole cache entries of nand2_1 with the same point count, swapped, were read as each other's. The results of an ngspice on PATH that printed the real version but multiplied each result's first value by 7 were cached before that run failed at leakage, and the next run with the real ngspice read them. A device line of nand2_1 cut after ``pd=`` was simulated with the model's default w and l, and A to Y cell_fall at 1.5 ns and 0.5 fF came out at 144.07 ps (``tests/netlist.rs`` run on e5b669c) where the committed sample of commit e8a61d0 holds 18.72 ps. With the build folder on a nearly full tmpfs every point failed with "no result line", ``run.log`` was cut and the copies in ``runs/failed/`` were empty.
      - high
      - A cache entry holds its own key, and an entry that holds another key, or none, is named, discarded and simulated again. The key holds the version text and the SHA-256 of the ngspice executable that PATH gives, and both stand on the runner for the diff to name. Every transistor of an extracted netlist must carry w and l, and every parameter must be a number, or the netlist is refused with its file and line. ngspice's output comes to us through a pipe, and we write the log. A deck, log, copy or cache entry that cannot be written fails its points with the file and the system's reason. The tools are found, and ``--jobs 0`` is refused, before the last run's folders are cleared.
      - ``tests/damage.rs`` (``swapped_cache_entries_are_named_and_simulated_again``, ``results_of_another_ngspice_build_are_not_read``, ``run_without_ngspice_keeps_the_last_run_folders``, ``zero_jobs_is_refused``), ``tests/runner.rs`` (an unwritable deck, log and failed copy, each a link to ``/dev/full``, a cache write that fails, a runner of no workers), ``tests/netlist.rs`` (``device_line_cut_after_pd_is_refused_before_simulating``), and the unit tests of ``src/cache.rs``, ``src/spice.rs`` and ``src/extract.rs``. Each of these command and runner tests fails on e5b669c.

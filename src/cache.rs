@@ -117,12 +117,18 @@ fn render(key: &str, rows: &[Vec<f64>]) -> String {
         text.push_str(&row.iter().map(|x| format!("{x:e}")).collect::<Vec<_>>().join(" "));
         text.push('\n');
     }
+    sign(text)
+}
+
+/// Text followed by a line with its SHA-256, so that damage shows on reading
+pub fn sign(mut text: String) -> String {
     let digest = hash_text(text.as_bytes());
     text.push_str(&format!("sha256 {digest}\n"));
     text
 }
 
-fn parse(bytes: &[u8], key: &str, points: usize, values: usize) -> Result<Vec<Vec<f64>>, String> {
+/// The text of a signed file without its digest line, when the two agree
+pub fn signed_body(bytes: &[u8]) -> Result<&str, String> {
     let text = std::str::from_utf8(bytes).map_err(|_| "it is not text".to_string())?;
     let body_end = text
         .trim_end_matches('\n')
@@ -140,6 +146,11 @@ fn parse(bytes: &[u8], key: &str, points: usize, values: usize) -> Result<Vec<Ve
     if digest != hash_text(body.as_bytes()) {
         return Err("its text does not match its digest".into());
     }
+    Ok(body)
+}
+
+fn parse(bytes: &[u8], key: &str, points: usize, values: usize) -> Result<Vec<Vec<f64>>, String> {
+    let body = signed_body(bytes)?;
     let mut lines = body.lines();
     if lines.next() != Some(TITLE) {
         return Err("its first line is not the entry title".into());

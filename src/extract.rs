@@ -339,22 +339,11 @@ impl Manifest {
                 text.push_str(&format!("{} {} {}\n", r.kind, r.path, r.digest));
             }
         }
-        let digest = cache::hash_text(text.as_bytes());
-        text.push_str(&format!("sha256 {digest}\n"));
-        Ok(text)
+        Ok(cache::sign(text))
     }
 
     pub fn parse(bytes: &[u8]) -> Result<Manifest, String> {
-        let text = std::str::from_utf8(bytes).map_err(|_| "it is not text".to_string())?;
-        if !text.ends_with('\n') {
-            return Err("its last line is cut".into());
-        }
-        let body_end = text.trim_end_matches('\n').rfind('\n').map(|k| k + 1).ok_or_else(|| "it has no digest line".to_string())?;
-        let (body, last) = text.split_at(body_end);
-        let digest = last.trim_end().strip_prefix("sha256 ").ok_or_else(|| "its last line is not a digest".to_string())?;
-        if digest != cache::hash_text(body.as_bytes()) {
-            return Err("its text does not match its digest".into());
-        }
+        let body = cache::signed_body(bytes)?;
         let mut lines = body.lines().enumerate();
         if lines.next().map(|(_, l)| l) != Some(MANIFEST_TITLE) {
             return Err("its first line is not the manifest title".into());
@@ -1092,7 +1081,7 @@ R5 VNB VNB.t0 1000
 
     /// A body with a good digest, so that only its lines can be wrong
     fn signed(body: &str) -> Vec<u8> {
-        format!("{body}sha256 {}\n", cache::hash_text(body.as_bytes())).into_bytes()
+        cache::sign(body.to_string()).into_bytes()
     }
 
     #[test]

@@ -465,9 +465,9 @@ pub fn cell_net(root: &Path, build: &Path, name: &str) -> Result<CellNet> {
     let netlist = std::fs::canonicalize(build.join(format!("extracted/{name}.spice")))
         .with_context(|| format!("cell {name} has no extracted netlist (run `jointdelaywatch extract` first)"))?;
     let ports = netlist_ports(&netlist, name)?;
-    let netlist_hash = cache::hash_file(&netlist)?;
     let text = std::fs::read_to_string(&netlist).with_context(|| format!("cannot read {}", netlist.display()))?;
     extract::check_devices(&text).with_context(|| format!("netlist {}", netlist.display()))?;
+    let netlist_hash = cache::hash_text(text.as_bytes());
     let lumped = match text.lines().next().and_then(|l| l.rsplit_once(", mode ")).map(|(_, mode)| mode.trim()) {
         Some("c") => None,
         Some("rc") => {
