@@ -51,7 +51,7 @@ jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions
      - Setup entries of dfxtp_4 at -5.9 ps and -14.5 ps give 2% tolerances of 0.12 ps and 0.29 ps, below the 0.5 ps bisection step, and one flipped step would be flagged as a move.
      - medium
      - Bisection runs to 0.25 ps, and the constraint tolerance is 2% or 1 ps, whichever is larger.
-     - ``src/constraint.rs`` bisects to 0.25 ps (``RESOLUTION``) and reports the passing end of the bracket. ``tests/constraint.rs`` (``setup_entry_against_the_waveform``) reads CLK to Q at 1.0997 times settled at the reported setup and 1.1014 times 0.5 ps earlier. The 2% or 1 ps tolerance belongs to the diff, which is not built yet.
+     - ``src/characterise/constraint.rs`` bisects to 0.25 ps (``RESOLUTION``) and reports the passing end of the bracket. ``tests/constraint.rs`` (``setup_entry_against_the_waveform``) reads CLK to Q at 1.0997 times settled at the reported setup and 1.1014 times 0.5 ps earlier. The 2% or 1 ps tolerance belongs to the diff, which is not built yet.
    * - 9
      - At 0.9 V a nand2_1 drives a second one (3 fF each, 0.12 ns ramp, nominal 420 ps and 1401 ps). A 2-sigma shift on the first input NMOS adds 171 ps to it and 181 ps to the second through its slower edge, which stage fits at nominal input slew do not see, and D_2 comes out low.
      - high
@@ -81,17 +81,17 @@ jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions
      - A cache entry cut by six bytes (``truncate -s -6``) still had the right number of rows, so ``4.369`` was read as a value. A ``rise_transition`` of 4369000000 ns was written, refinement added an index point on it, the run ended with exit 0, and a rerun kept the entry. A row cut to one value made the run panic.
      - high
      - An entry carries a title, its point and value counts and the SHA-256 of its text, and is written to a file of its own name and renamed. Every lookup checks the whole entry, and one that is short, garbled or does not match is named, discarded and simulated again.
-     - ``tests/damage.rs`` (an entry cut in a number, a changed digit, a row cut to one value, each rerun compared by digest with a clean run's Liberty), ``tests/runner.rs`` (five kinds of damage on one entry) and the unit tests of ``src/cache.rs``.
+     - ``tests/damage.rs`` (an entry cut in a number, a changed digit, a row cut to one value, each rerun compared by digest with a clean run's Liberty), ``tests/runner.rs`` (five kinds of damage on one entry) and the unit tests of ``src/run/cache.rs``.
    * - 15
      - A result line ``RESULT 0 nan inf`` was parsed as valid, and ``worst::slowest`` on ``[NaN, 0.2, 0.1]`` returned 0, so NaN could reach the Liberty.
      - medium
      - A value that is not finite is an error of its point, and so is an output slew that is not positive. ``worst::slowest`` fails on a value that is not finite, and the Liberty writer refuses one.
-     - ``spice::tests::values_that_are_not_finite_fail``, the unit tests of ``src/measure.rs`` and ``src/worst.rs``, and ``tests/liberty_write.rs``.
+     - ``spice::tests::values_that_are_not_finite_fail``, the unit tests of ``src/characterise/measure.rs`` and ``src/characterise/worst.rs``, and ``tests/liberty_write.rs``.
    * - 16
      - nand2_1 described with the function ``(A&B)`` was written as ``positive_unate`` with exit 0, every point read from the cache. The measures took the first crossing in either direction, and the cache key did not depend on the expected edge.
      - high
      - Each measure takes the crossing on the edge that the function and sense give, and that edge is part of the deck text, so the cache key changes with it. The output must start and end within 10% of the rails of that edge. A wrong function fails with the arc, its input edge and the expected output edge named.
-     - ``tests/damage.rs`` (``wrong_function_fails_with_the_arc_named``) and the rail cases just inside and just past 10% in ``src/measure.rs``.
+     - ``tests/damage.rs`` (``wrong_function_fails_with_the_arc_named``) and the rail cases just inside and just past 10% in ``src/characterise/measure.rs``.
    * - 17
      - Two ``jointdelaywatch liberty`` runs at once in one checkout both used ``build/runs/w0``, so one run's deck and log overwrote the other's and ``runs/failed/`` kept the other run's log.
      - medium
@@ -106,7 +106,7 @@ jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions
      - Refinement probed midpoints only on the middle and last line of each axis and never rechecked intervals made at the last depth. Midpoints outside the index missed the bound of 2% or 0.8 ps in 11 of 12 side states at the smallest load of 0.0005 pF. ``tests/refinement.rs`` on the sample written at commit 1d3fd83 gives o211ai_2 A1 to Y cell_fall at 0.4665 ns as 122.97 ps in the table against 126.58 ps from ngspice, and buf_1 A to X cell_rise as 122.00 ps against 125.26 ps.
      - high
      - Midpoints are probed on the first, middle and last line of each axis. Intervals made at the last depth are probed once more, and a miss left there is printed and listed in ``build/runs/summary.txt``. From an empty cache the four cells take 4260 points instead of 3344 and 31 more core-seconds (the budget note).
-     - ``tests/refinement.rs`` (both points against ngspice on the committed sample, now 126.58 and 125.26 ps, because 0.4665 ns became an index point), ``tests/damage.rs`` (``misses_left_by_the_depth_limit_are_printed_and_summarised``), and the midpoint tests of ``src/grid.rs``. The two-core CI run of the budget note, at commit 92e1acd, leaves no miss.
+     - ``tests/refinement.rs`` (both points against ngspice on the committed sample, now 126.58 and 125.26 ps, because 0.4665 ns became an index point), ``tests/damage.rs`` (``misses_left_by_the_depth_limit_are_printed_and_summarised``), and the midpoint tests of ``src/kit/grid.rs``. The two-core CI run of the budget note, at commit 92e1acd, leaves no miss.
    * - 20
      - Seven tests could not fail for their bug: the worst-check limit cases sat at 40 ps, where 5% and 2 ps are equal; interpolation was tested with equal fractions on both axes; the header without thresholds failed on ``leakage_power_unit`` first; no case had unequal thresholds or a derate other than 1; ``WHEN_SPREAD`` had no case; ``step-check`` never failed; and the mapping tests asserted only that the command failed.
      - medium
@@ -151,7 +151,7 @@ jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions
      - In ``rc`` mode Magic 8.3's ``extresist`` gives a net's resistor nodes capacitance to substrate that adds up to the net's whole coupling, and ``ext2spice`` writes the coupling capacitors as well. With the recipe of commit e5b669c, nand2_1 Y carried 1.88 times its ``c`` capacitance (the ``.ext`` file's six ``cap "Y"`` lines and the ``rnode "Y*"`` capacitances both sum to 499.62 aF). Inner nets lost their coupling and their own capacitance to substrate (buf_1 a_27_47 596.2 aF against 768.2 aF).
      - high
      - ``extract --mode rc`` takes every capacitor once from the ``c`` extraction of the same layout and keeps ``rc``'s devices and resistors. An inner net's capacitors are spread over its resistor nodes by the capacitance that ``extresist`` gave them. The body networks are shorted, because the body label marks an arbitrary point of a well that the row's tap cells tie. The mended ``rc`` misses the kit median at 11.65% and the bench stays on ``c`` (the Extraction note).
-     - ``tests/extraction.rs`` (``rc_nets_carry_the_capacitance_of_c``: every net of nand2_1 and fa_2 within 1% of ``c``), the unit tests of ``src/extract.rs`` (placement by weight, the north-west corner split in both orders, a missing net, a resistor node coupled elsewhere, a net without node capacitance, garbled values), and the runs of the Extraction note, whose ``rc`` library gives nand2_1 A 2.111 fF against 2.131 fF on ``c``, and clkinv_8 and nand2_1 1.70% and 13.62% from the kit's tables.
+     - ``tests/extraction.rs`` (``rc_nets_carry_the_capacitance_of_c``: every net of nand2_1 and fa_2 within 1% of ``c``), the unit tests of ``src/kit/extract.rs`` (placement by weight, the north-west corner split in both orders, a missing net, a resistor node coupled elsewhere, a net without node capacitance, garbled values), and the runs of the Extraction note, whose ``rc`` library gives nand2_1 A 2.111 fF against 2.131 fF on ``c``, and clkinv_8 and nand2_1 1.70% and 13.62% from the kit's tables.
    * - 29
      - Through the supply resistors of an ``rc`` netlist ngspice resolves no current of a few fA. With every input low, o211ai_2 drew 0 A from VPWR at ``.op`` against 13.6 fA on ``c`` (the runs of the Extraction note), and the first ``rc`` library run, with the extraction code of commit 1b7c9a2 and leakage still on the ``rc`` netlist, stopped at 11 leakage states of o211ai_2 whose ground return did not agree with the supply draw.
      - medium
@@ -161,12 +161,12 @@ jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions
      - The when-less transition tables held the transition of the side state with the largest delay at each point, not the largest transition. In the sample of commit 8713585, ``worst-check`` with transitions finds 13 such tables of fa_2 and mux2i_1, and mux2i_1 S to Y fall_transition at 1.5 ns and 30.2 fF held 240.7 ps where the slower state gives 420.6 ps. The table also jumped where the slowest state changed.
      - high
      - Each table of a when-less group, and of a clock or three-state arc with several states an edge, takes its own largest value over the side states at each point. ``worst-check`` also fails when a when-less transition is below its largest side state.
-     - The unit tests of ``src/flow.rs`` (unequal transitions in both orders, a table whose largest state changes inside it in each of the four tables, a value that is not finite), ``tests/worst_check.rs`` (a transition just past and just inside 5% and 2 ps, with the larger state first and second, and a group without a transition table), ``worst-check`` on every library that ``make check`` builds, and the planted worst-delay fault.
+     - The unit tests of ``src/characterise/flow.rs`` (unequal transitions in both orders, a table whose largest state changes inside it in each of the four tables, a value that is not finite), ``tests/worst_check.rs`` (a transition just past and just inside 5% and 2 ps, with the larger state first and second, and a group without a transition table), ``worst-check`` on every library that ``make check`` builds, and the planted worst-delay fault.
    * - 31
      - The disable time ran from TE_B's 50% point until Z had moved 10% of the supply under a 100 kohm pull, so it was mostly the pull's RC. It grew with load from 0.19 to 1.59 ns where the kit's tables lie between 37 and 160 ps and are nearly flat in load, and its cell_fall went to −94.7 ps at a 1.5 ns TE_B edge. ``disable-check`` puts the sample of commit 1d6b7e8 217.1 ps (cell_rise) and 168.2 ps (cell_fall) from the kit at the median.
      - high
      - Z is held by a source 0.18 V inside the rail that A drives, and the disable time runs to the last time at which that source's current has fallen to 10% of its value before the edge. Held still, Z takes no current into any capacitance, so the time is the driver's own and needs only the cell's terminals. The kit's 7 by 7 index is kept. ``jointdelaywatch disable-check`` compares every disable table with the kit's, because signoff neither simulates disable nor puts it in its reference file.
-     - ``tests/three_state.rs`` (ebufn_2 the same at 3.3 fF and 128 fF, and within 0.03 ps of a run at reltol 1e-6 with a fixed 1 ps step), the unit tests of ``src/measure.rs`` (hold level and current fraction just past their limits, a current that never falls to 10%, a current against the driver, a negative delay that passes), ``tests/disable_check.rs``, and ``disable-check`` in ``make signoff``: 5.1 ps and 14.3 ps at the median, −33.4 ps and +57.3 ps at worst, on the library of commit 8b3e569.
+     - ``tests/three_state.rs`` (ebufn_2 the same at 3.3 fF and 128 fF, and within 0.03 ps of a run at reltol 1e-6 with a fixed 1 ps step), the unit tests of ``src/characterise/measure.rs`` (hold level and current fraction just past their limits, a current that never falls to 10%, a current against the driver, a negative delay that passes), ``tests/disable_check.rs``, and ``disable-check`` in ``make signoff``: 5.1 ps and 14.3 ps at the median, −33.4 ps and +57.3 ps at worst, on the library of commit 8b3e569.
    * - 32
      - Finding 18 of the review of the repair's plan: in the switch buffer fixture the switch opens in one step at TE_B's 50% point, so a held source's current drops to zero at once and the method reads 0 ps whether the time is doubled, the current fraction is 90% instead of 10%, or the senses are swapped. The plan also made a negative disable time an error, which a correct build can give at the slowest TE_B edge.
      - high
@@ -176,7 +176,7 @@ jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions
      - The driver-off capacitance of ebufn_2 Z was measured with A low only (4.215 fF rising, 4.449 fF falling in the sample of commit 8713585). A connects or cuts off the inner node of the output stack, and small-signal AC at Z gives 6.39 to 2.28 fF across the swing with A low and 2.24 to 8.00 fF with A high. Taken over the 0.12 ns middle of the index, the charge also missed nodes that go on charging through on channels after the edge (A high 4.77 fF and 4.51 fF, against 5.12 fF by AC, in the scan of the special-arcs note).
      - medium
      - Z is measured in every state that turns its driver off, on a 20 ns edge that gives the settled charge, and each of ``rise_capacitance``, ``fall_capacitance`` and ``capacitance`` takes the larger state, because a bus sees whichever state the cell is in. The library now writes 5.245, 4.964 and 5.105 fF, all from A high.
-     - ``tests/capacitance.rs``: the AC capacitance averaged over 37 biases against the charge for each level of A (A low 4.441 and 4.686 fF against 4.528 fF, A high 5.245 and 4.964 fF against 5.119 fF, bound 5%), and a hand integration of the current from ``wrdata`` on both edges with A high (within 0.1%, bound 1%); the unit tests of ``src/flow.rs`` (every driver-off state, the larger of each value in both orders, missing and not finite values).
+     - ``tests/capacitance.rs``: the AC capacitance averaged over 37 biases against the charge for each level of A (A low 4.441 and 4.686 fF against 4.528 fF, A high 5.245 and 4.964 fF against 5.119 fF, bound 5%), and a hand integration of the current from ``wrdata`` on both edges with A high (within 0.1%, bound 1%); the unit tests of ``src/characterise/flow.rs`` (every driver-off state, the larger of each value in both orders, missing and not finite values).
    * - 34
      - Where one input edge switches both outputs of fa_2, the whole event's energy stood in each output's ``internal_power`` group. OpenSTA's ``report_power`` on one fa_2 with A toggling at 2e7 per second (B high, CIN low, 10 fF on each output, 53 ps edges) gave 1.417 uW of internal power, against 0.8205 uW from ngspice for ten periods of the same stimulus.
      - high
@@ -196,14 +196,14 @@ jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions
      - The constraint runs left the flop's history to the operating point. A node in the slave's pull-down stack floats and keeps its charge for nanoseconds, so the high pulse storing 0 read 121.38 ps with the deck's clock source and about 120.4 ps after a toggle, and a hand deck found the flop still working 0.5 ps inside it. The low pulse storing 0, the table's entry, moved by about 0.2 ps as the clock's high time before it went from 1 ns to 4.4 ns, and its hand deck read 1.1009 times settled at the entry. These figures come from ``tests/constraint.rs`` at commit cf63d2a and from standalone decks run on that code and not kept.
      - medium
      - Every constraint run starts from a toggled store and holds the clock for a fixed 5 ns before the measured edge, and the hand decks build the same history from the definition. No entry moved by more than 0.5 ps, and the constraint stage costs about 1.7 times what it did.
-     - ``tests/constraint.rs``, whose six hand-deck cases pass at commit 67a6bf7 (the two that missed before now read 1.0997 and 1.0980 times settled at the value, and 1.1094 and 1.1026 inside), and the unit tests of ``src/constraint.rs``.
+     - ``tests/constraint.rs``, whose six hand-deck cases pass at commit 67a6bf7 (the two that missed before now read 1.0997 and 1.0980 times settled at the value, and 1.1094 and 1.1026 inside), and the unit tests of ``src/characterise/constraint.rs``.
    * - 38
      - Probes of commit e5b669c with damaged inputs found three ways to a wrong Liberty with exit 0, and a full disk that was not named. Two whole cache entries of nand2_1 with the same point count, swapped, were read as each other's. The results of an ngspice on PATH that printed the real version but multiplied each result's first value by 7 were cached before that run failed at leakage, and the next run with the real ngspice read them. A device line of nand2_1 cut after ``pd=`` was simulated with the model's default w and l, and A to Y cell_fall at 1.5 ns and 0.5 fF came out at 144.07 ps (``tests/netlist.rs`` run on e5b669c) where the committed sample of commit e8a61d0 holds 18.72 ps. With the build folder on a nearly full tmpfs every point failed with "no result line", ``run.log`` was cut and the copies in ``runs/failed/`` were empty.
      - high
      - A cache entry holds its own key, and an entry that holds another key, or none, is named, discarded and simulated again. The key holds the version text and the SHA-256 of the ngspice executable that PATH gives, and both stand on the runner for the diff to name. Every transistor of an extracted netlist must carry w and l, and every parameter must be a number, or the netlist is refused with its file and line. ngspice's output comes to us through a pipe, and we write the log. A deck, log, copy or cache entry that cannot be written fails its points with the file and the system's reason. The tools are found, and ``--jobs 0`` is refused, before the last run's folders are cleared.
-     - ``tests/damage.rs`` (``swapped_cache_entries_are_named_and_simulated_again``, ``results_of_another_ngspice_build_are_not_read``, ``run_without_ngspice_keeps_the_last_run_folders``, ``zero_jobs_is_refused``), ``tests/runner.rs`` (an unwritable deck, log and failed copy, each a link to ``/dev/full``, a cache write that fails, a runner of no workers), ``tests/netlist.rs`` (``device_line_cut_after_pd_is_refused_before_simulating``), and the unit tests of ``src/cache.rs``, ``src/spice.rs`` and ``src/extract.rs``. Each of these command and runner tests fails on e5b669c.
+     - ``tests/damage.rs`` (``swapped_cache_entries_are_named_and_simulated_again``, ``results_of_another_ngspice_build_are_not_read``, ``run_without_ngspice_keeps_the_last_run_folders``, ``zero_jobs_is_refused``), ``tests/runner.rs`` (an unwritable deck, log and failed copy, each a link to ``/dev/full``, a cache write that fails, a runner of no workers), ``tests/netlist.rs`` (``device_line_cut_after_pd_is_refused_before_simulating``), and the unit tests of ``src/run/cache.rs``, ``src/run/spice.rs`` and ``src/kit/extract.rs``. Each of these command and runner tests fails on e5b669c.
    * - 39
      - Finding 20 of the review of the repair's plan: ``c`` and ``rc`` write the same file name from one script, so a manifest of layout and recipe digests alone still holds after a change of mode, and a manifest that refuses every netlist departing from it would make the diff fail to run on the fa_2 fault's edited netlist instead of naming it.
      - medium
      - The manifest records the mode, Magic's version and the digests of the layout, the recipe, the magicrc, the tech file that Magic names, the kit schematic, Magic's own outputs and each netlist written. A rerun skips Magic only when every entry holds, and otherwise extracts again and prints each entry that differs. A transistor without w and l is refused, and a well-formed netlist that departs from its manifest is characterised, printed and listed in the summary with both digests, on ``CellNet`` for the diff.
-     - ``tests/netlist.rs`` (``change_of_mode_extracts_again_and_a_rerun_skips_magic``, ``edited_netlist_is_named_not_refused``, ``damaged_manifest_is_named_when_a_run_reads_it``), ``tests/extraction.rs`` (an edited netlist extracted again, a rerun that remakes the netlist from Magic's outputs, a damaged manifest, a changed recipe, the lumped netlist of ``rc``), and the unit tests of ``src/extract.rs`` (each entry changed alone, ``c`` to ``rc`` and back, a damaged manifest).
+     - ``tests/netlist.rs`` (``change_of_mode_extracts_again_and_a_rerun_skips_magic``, ``edited_netlist_is_named_not_refused``, ``damaged_manifest_is_named_when_a_run_reads_it``), ``tests/extraction.rs`` (an edited netlist extracted again, a rerun that remakes the netlist from Magic's outputs, a damaged manifest, a changed recipe, the lumped netlist of ``rc``), and the unit tests of ``src/kit/extract.rs`` (each entry changed alone, ``c`` to ``rc`` and back, a damaged manifest).

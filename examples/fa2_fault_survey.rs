@@ -5,8 +5,8 @@ mod carry;
 
 use carry::{CELL, cout_arc, measure, moved, plant_fault};
 use common::{Bench, bench};
-use jointdelaywatch::measure::ArcPoint;
-use jointdelaywatch::spice::Runner;
+use jointdelaywatch::characterise::measure::ArcPoint;
+use jointdelaywatch::run::spice::Runner;
 
 fn main() {
     let workers: usize = std::env::args().nth(1).map_or(2, |w| w.parse().expect("WORKERS is a count"));

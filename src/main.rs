@@ -1,6 +1,9 @@
 use anyhow::{Result, bail};
 use clap::{Parser, Subcommand};
-use jointdelaywatch::{extract, flow, kit, liberty, pending, settings::Settings};
+use jointdelaywatch::bench::pending;
+use jointdelaywatch::characterise::flow;
+use jointdelaywatch::kit::{self, extract, settings::Settings};
+use jointdelaywatch::liberty;
 use std::path::PathBuf;
 
 #[derive(Parser)]
@@ -113,7 +116,7 @@ fn run() -> Result<()> {
         return Ok(());
     }
     if let Command::WorstCheck { lib } = &cli.command {
-        let shortfalls = jointdelaywatch::worst::check_liberty(lib, 5.0, 0.002)?;
+        let shortfalls = jointdelaywatch::bench::worst_check::check_liberty(lib, 5.0, 0.002)?;
         for line in &shortfalls {
             println!("{line}");
         }
@@ -128,7 +131,7 @@ fn run() -> Result<()> {
     let kit = kit::Kit::open(&settings.kit)?;
     match cli.command {
         Command::Extract { mode, cells } => {
-            let _lock = jointdelaywatch::lock::BuildLock::take(&cli.build)?;
+            let _lock = jointdelaywatch::run::lock::BuildLock::take(&cli.build)?;
             let mode = mode.unwrap_or_else(|| settings.extraction.clone());
             let cells = if cells.is_empty() { settings.cells.clone() } else { cells };
             let dir = cli.build.join("extracted");
@@ -170,10 +173,10 @@ fn run() -> Result<()> {
             let dir = cli.build.join("lib");
             std::fs::create_dir_all(&dir)?;
             let path = dir.join(file);
-            jointdelaywatch::cache::write_whole(&path, &text)?;
+            jointdelaywatch::run::cache::write_whole(&path, &text)?;
             let summary = flow::summary(&run, &path, started.elapsed().as_secs_f64(), jobs);
             let summary_path = cli.build.join("runs/summary.txt");
-            jointdelaywatch::cache::write_whole(&summary_path, &summary)?;
+            jointdelaywatch::run::cache::write_whole(&summary_path, &summary)?;
             eprintln!(
                 "wrote {} ({} cells, {} points simulated, {} refinement misses left, {:.1} s on {} workers); summary in {}",
                 path.display(),
@@ -195,7 +198,7 @@ fn run() -> Result<()> {
             }
         }
         Command::DisableCheck { lib } => {
-            let (kit_lib, found) = jointdelaywatch::disable::check(&lib, &kit)?;
+            let (kit_lib, found) = jointdelaywatch::bench::disable::check(&lib, &kit)?;
             println!("| cell | pin | related | when | table | points | median (ps) | worst (ps) | worst at slew (ns), load (pF) |");
             println!("|---|---|---|---|---|---|---|---|---|");
             for table in &found {

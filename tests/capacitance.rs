@@ -1,8 +1,8 @@
 mod common;
 
 use common::{Bench, bench};
-use jointdelaywatch::flow;
-use jointdelaywatch::spice::{Session, all_ok};
+use jointdelaywatch::characterise::flow;
+use jointdelaywatch::run::spice::{Session, all_ok};
 
 /// The product's rise and fall capacitance of a pin at one slew and load, in F.
 fn per_edge(b: &Bench, pin: &str, slew: f64, load: f64) -> (f64, f64) {
@@ -121,7 +121,7 @@ fn ebufn2_driver_off_capacitance_agrees_with_ac_at_both_levels_of_a() {
 
     let mut means = Vec::new();
     for a_high in [false, true] {
-        let off = jointdelaywatch::cells::SideState { levels: vec![("A".into(), a_high), ("TE_B".into(), true)], positive: true, input_edge: None };
+        let off = jointdelaywatch::kit::cells::SideState { levels: vec![("A".into(), a_high), ("TE_B".into(), true)], positive: true, input_edge: None };
         let sessions = vec![b.setup.pin_capacitance_session(&b.net, "Z", &off, None, slew, 0.0).unwrap()];
         let results = b.runner.run("capacitance", &sessions);
         let rows = all_ok(&sessions, &results, &|_, _| String::new()).unwrap();
@@ -173,7 +173,7 @@ fn ebufn2_driver_off_capacitance_agrees_with_ac_at_both_levels_of_a() {
 fn ebufn2_driver_off_edges_agree_with_a_hand_integration() {
     let b = bench("sky130_fd_sc_hd__ebufn_2", "cap-off-hand");
     let slew = flow::DRIVER_OFF_SLEW;
-    let off = jointdelaywatch::cells::SideState { levels: vec![("A".into(), true), ("TE_B".into(), true)], positive: true, input_edge: None };
+    let off = jointdelaywatch::kit::cells::SideState { levels: vec![("A".into(), true), ("TE_B".into(), true)], positive: true, input_edge: None };
     let sessions = vec![b.setup.pin_capacitance_session(&b.net, "Z", &off, None, slew, 0.0).unwrap()];
     let results = b.runner.run("capacitance", &sessions);
     let rows = all_ok(&sessions, &results, &|_, _| String::new()).unwrap();

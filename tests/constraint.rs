@@ -1,11 +1,11 @@
 mod common;
 
 use common::{Bench, bench};
-use jointdelaywatch::constraint::*;
+use jointdelaywatch::characterise::constraint::*;
 use jointdelaywatch::kit::{Header, index, name_of, simple, value_text};
-use jointdelaywatch::measure::RAIL_SHARE;
-use jointdelaywatch::spice::{Session, all_ok, parse_log};
-use jointdelaywatch::worst::slowest;
+use jointdelaywatch::characterise::measure::RAIL_SHARE;
+use jointdelaywatch::run::spice::{Session, all_ok, parse_log};
+use jointdelaywatch::characterise::worst::slowest;
 use liberty_parser::ast::Value;
 use liberty_parser::liberty::Attribute;
 use std::path::Path;

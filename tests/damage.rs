@@ -216,7 +216,7 @@ fn results_of_another_ngspice_build_are_not_read() {
     let root = project("wrapped-ngspice");
     std::fs::remove_dir_all(root.join("build/cache")).unwrap();
     let bin = root.join("bin");
-    wrapped_ngspice(&bin, &jointdelaywatch::spice::on_path("ngspice").unwrap());
+    wrapped_ngspice(&bin, &jointdelaywatch::run::spice::on_path("ngspice").unwrap());
     let path = std::env::join_paths(std::iter::once(bin.clone()).chain(std::env::split_paths(&std::env::var_os("PATH").unwrap()))).unwrap();
 
     let wrapped = command(&root, &["liberty", CORNER, "--jobs", &jobs()]).env("PATH", &path).output().unwrap();

@@ -1,6 +1,6 @@
 mod common;
 
-use jointdelaywatch::disable::compare;
+use jointdelaywatch::bench::disable::compare;
 use std::path::PathBuf;
 
 fn case(name: &str) -> PathBuf {

@@ -1,7 +1,7 @@
 mod common;
 
 use common::scratch;
-use jointdelaywatch::extract::{self, net_capacitance};
+use jointdelaywatch::kit::extract::{self, net_capacitance};
 use jointdelaywatch::kit::Kit;
 
 fn netlist(cell: &str, mode: &str, dir: &std::path::Path) -> String {
@@ -38,13 +38,13 @@ fn leakage_of_an_rc_cell_reads_its_lumped_netlist() {
     let cell = "sky130_fd_sc_hd__nand2_1";
     let settings = common::settings();
     let kit = Kit::open(&settings.kit).unwrap();
-    let (_, setup) = jointdelaywatch::flow::setup(&settings, common::root(), "tt_025C_1v80").unwrap();
+    let (_, setup) = jointdelaywatch::characterise::flow::setup(&settings, common::root(), "tt_025C_1v80").unwrap();
     let extracted = dir.join("extracted");
 
     extract::extract(&kit, common::root(), cell, "rc", &extracted).unwrap();
-    let net = jointdelaywatch::flow::cell_net(common::root(), &dir, cell).unwrap();
+    let net = jointdelaywatch::characterise::flow::cell_net(common::root(), &dir, cell).unwrap();
     let (path, hash) = net.lumped.clone().expect("an rc netlist has a lumped one");
-    assert_eq!(hash, jointdelaywatch::cache::hash_file(&path).unwrap());
+    assert_eq!(hash, jointdelaywatch::run::cache::hash_file(&path).unwrap());
     let session = setup.leakage_session(&net).unwrap();
     assert!(session.deck.contains(&format!(".include \"../../extracted/lumped/{cell}.spice\"")), "{}", session.deck);
     assert!(session.inputs.contains(&hash));
@@ -52,19 +52,19 @@ fn leakage_of_an_rc_cell_reads_its_lumped_netlist() {
     // c in the same folder leaves no lumped netlist behind
     extract::extract(&kit, common::root(), cell, "c", &extracted).unwrap();
     assert!(!path.exists());
-    let net = jointdelaywatch::flow::cell_net(common::root(), &dir, cell).unwrap();
+    let net = jointdelaywatch::characterise::flow::cell_net(common::root(), &dir, cell).unwrap();
     assert!(net.lumped.is_none());
     assert!(setup.leakage_session(&net).unwrap().deck.contains(&format!(".include \"../../extracted/{cell}.spice\"")));
 
     // rc without its lumped netlist, and a netlist that names no mode
     extract::extract(&kit, common::root(), cell, "rc", &extracted).unwrap();
     std::fs::remove_file(&path).unwrap();
-    let error = jointdelaywatch::flow::cell_net(common::root(), &dir, cell).err().unwrap().to_string();
+    let error = jointdelaywatch::characterise::flow::cell_net(common::root(), &dir, cell).err().unwrap().to_string();
     assert!(error.contains("has no lumped netlist"), "{error}");
     let netlist = extracted.join(format!("{cell}.spice"));
     let text = std::fs::read_to_string(&netlist).unwrap();
     std::fs::write(&netlist, text.replacen(", mode rc", "", 1)).unwrap();
-    let error = jointdelaywatch::flow::cell_net(common::root(), &dir, cell).err().unwrap().to_string();
+    let error = jointdelaywatch::characterise::flow::cell_net(common::root(), &dir, cell).err().unwrap().to_string();
     assert!(error.contains("does not name its extraction mode"), "{error}");
     std::fs::remove_dir_all(&dir).unwrap();
 }
@@ -76,7 +76,7 @@ fn kit() -> Kit {
 }
 
 fn digest(path: &std::path::Path) -> String {
-    jointdelaywatch::cache::hash_file(path).unwrap()
+    jointdelaywatch::run::cache::hash_file(path).unwrap()
 }
 
 // A netlist edited after extraction is extracted again, and the netlist
@@ -179,7 +179,7 @@ fn a_changed_recipe_is_named_and_other_entries_stay() {
 fn lumped_netlist_is_checked_and_its_departure_named() {
     let build = scratch("lumped-checked");
     let done = extract::extract(&kit(), common::root(), NAND, "rc", &build.join("extracted")).unwrap();
-    let net = jointdelaywatch::flow::cell_net(common::root(), &build, NAND).unwrap();
+    let net = jointdelaywatch::characterise::flow::cell_net(common::root(), &build, NAND).unwrap();
     assert!(net.departures.is_empty(), "{:?}", net.departures);
     let (lumped, extracted) = net.lumped.clone().unwrap();
     assert_eq!(lumped, done.netlist.parent().unwrap().join(format!("lumped/{NAND}.spice")));
@@ -187,11 +187,11 @@ fn lumped_netlist_is_checked_and_its_departure_named() {
     let text = std::fs::read_to_string(&lumped).unwrap();
     let (k, line) = text.lines().enumerate().find(|(_, l)| l.starts_with("X1 ")).unwrap();
     std::fs::write(&lumped, text.replacen(line, &line.replace(" l=0.15", ""), 1)).unwrap();
-    let error = format!("{:#}", jointdelaywatch::flow::cell_net(common::root(), &build, NAND).err().unwrap());
+    let error = format!("{:#}", jointdelaywatch::characterise::flow::cell_net(common::root(), &build, NAND).err().unwrap());
     assert!(error.contains(&format!("netlist {}: line {}: transistor X1 has no l=", lumped.display(), k + 1)), "{error}");
 
     std::fs::write(&lumped, text.replacen(line, &line.replace(" l=0.15", " l=0.16"), 1)).unwrap();
-    let net = jointdelaywatch::flow::cell_net(common::root(), &build, NAND).unwrap();
+    let net = jointdelaywatch::characterise::flow::cell_net(common::root(), &build, NAND).unwrap();
     assert_eq!(net.departures.len(), 1, "{:?}", net.departures);
     let departure = &net.departures[0];
     assert_eq!((&departure.netlist, departure.what.as_str()), (&lumped, "edited after extraction"));

@@ -4,7 +4,7 @@ mod carry;
 
 use carry::{CELL, cout_arc, measure, moved, plant_fault, run_script, state_index, text};
 use common::{Bench, bench, root, scratch};
-use jointdelaywatch::measure::ArcPoint;
+use jointdelaywatch::characterise::measure::ArcPoint;
 use std::path::PathBuf;
 
 const NETLIST: &str = "build/extracted/sky130_fd_sc_hd__fa_2.spice";

@@ -1,7 +1,7 @@
 mod common;
 
 use common::{Bench, bench, root};
-use jointdelaywatch::spice::{Session, all_ok};
+use jointdelaywatch::run::spice::{Session, all_ok};
 
 const CELL: &str = "sky130_fd_sc_hd__fa_2";
 const LIBRARY: &str = "build/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";

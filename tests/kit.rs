@@ -139,7 +139,7 @@ fn lef_area_of_clkinv_8() {
 
 #[test]
 fn garbled_cell_description_fails() {
-    use jointdelaywatch::cells::CellDef;
+    use jointdelaywatch::kit::cells::CellDef;
     let dir = cases().join("cells");
     let e = format!("{:#}", CellDef::load(&dir, "garbled").unwrap_err());
     assert!(e.contains("is garbled"), "{e}");
@@ -180,7 +180,7 @@ fn linked_corner_file_is_followed_as_ngspice_reads_it() {
     let files = kit::model_files(&cards).unwrap();
     assert!(files.contains(&dir.join("kit/nested.spice")), "{files:?}");
     let hashes = |files: &[PathBuf]| -> Vec<String> {
-        files.iter().map(|f| jointdelaywatch::cache::hash_file(f).unwrap()).collect()
+        files.iter().map(|f| jointdelaywatch::run::cache::hash_file(f).unwrap()).collect()
     };
     let before = hashes(&files);
     std::fs::write(dir.join("kit/nested.spice"), ".param pv=3\n").unwrap();

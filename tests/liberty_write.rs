@@ -1,9 +1,9 @@
-use jointdelaywatch::cells::{Sense, TimingType};
-use jointdelaywatch::flow::{ArcTables, CellResult, OutputPin};
-use jointdelaywatch::grid::Table;
+use jointdelaywatch::kit::cells::{Sense, TimingType};
+use jointdelaywatch::characterise::flow::{ArcTables, CellResult, OutputPin};
+use jointdelaywatch::kit::grid::Table;
 use jointdelaywatch::kit::{Header, Kit};
 use jointdelaywatch::liberty;
-use jointdelaywatch::settings::Settings;
+use jointdelaywatch::kit::settings::Settings;
 use std::path::Path;
 
 fn cell(delay: f64, capacitance: f64) -> CellResult {

@@ -129,13 +129,13 @@ fn change_of_mode_extracts_again_and_a_rerun_skips_magic() {
 fn damaged_manifest_is_named_when_a_run_reads_it() {
     let root = project("manifest");
     let build = root.join("build");
-    let net = jointdelaywatch::flow::cell_net(&root, &build, CELL).unwrap();
+    let net = jointdelaywatch::characterise::flow::cell_net(&root, &build, CELL).unwrap();
     assert!(net.departures.is_empty(), "{:?}", net.departures);
 
     let manifest = build.join("extracted/manifest.txt");
     let text = std::fs::read_to_string(&manifest).unwrap();
     std::fs::write(&manifest, text.replacen("mode c", "mode rc", 1)).unwrap();
-    let net = jointdelaywatch::flow::cell_net(&root, &build, CELL).unwrap();
+    let net = jointdelaywatch::characterise::flow::cell_net(&root, &build, CELL).unwrap();
     assert_eq!(net.departures.len(), 1, "{:?}", net.departures);
     let line = net.departures[0].line();
     assert!(line.contains("manifest.txt is damaged: its text does not match its digest"), "{line}");
@@ -153,10 +153,10 @@ fn edited_netlist_reaches_the_summary_without_simulating() {
     let (_, line) = first_device(&text, "nfet");
     std::fs::write(&netlist, text.replacen(&line, &line.replace(" l=0.15", " l=0.3"), 1)).unwrap();
 
-    let net = jointdelaywatch::flow::cell_net(&root, &root.join("build"), CELL).unwrap();
+    let net = jointdelaywatch::characterise::flow::cell_net(&root, &root.join("build"), CELL).unwrap();
     assert_eq!(net.departures.len(), 1, "{:?}", net.departures);
     let kit = jointdelaywatch::kit::Kit::open(&common::settings().kit).unwrap();
-    let run = jointdelaywatch::flow::Characterised {
+    let run = jointdelaywatch::characterise::flow::Characterised {
         header: jointdelaywatch::kit::Header::read(&kit.header()).unwrap(),
         cells: Vec::new(),
         simulated: 0,
@@ -165,11 +165,11 @@ fn edited_netlist_reaches_the_summary_without_simulating() {
         capacitance_points: Vec::new(),
         departures: net.departures.clone(),
     };
-    let summary = jointdelaywatch::flow::summary(&run, Path::new("x.lib"), 0.0, 1);
+    let summary = jointdelaywatch::characterise::flow::summary(&run, Path::new("x.lib"), 0.0, 1);
     let wanted = format!("netlists that depart from their extraction manifest 1\n  {}\n", net.departures[0].line());
     assert!(summary.contains(&wanted), "{summary}");
     assert!(wanted.contains("edited after extraction"), "{wanted}");
 
-    let clean = jointdelaywatch::flow::Characterised { departures: Vec::new(), ..run };
-    assert!(!jointdelaywatch::flow::summary(&clean, Path::new("x.lib"), 0.0, 1).contains("depart"));
+    let clean = jointdelaywatch::characterise::flow::Characterised { departures: Vec::new(), ..run };
+    assert!(!jointdelaywatch::characterise::flow::summary(&clean, Path::new("x.lib"), 0.0, 1).contains("depart"));
 }

@@ -1,10 +1,10 @@
 mod common;
 
 use common::{Bench, bench, root};
-use jointdelaywatch::cells::{CellDef, TimingType};
-use jointdelaywatch::measure::CellNet;
-use jointdelaywatch::power::{EnergyPoint, check_energy, check_leakage, event_share, flipped_outputs, leakage_states, state_when};
-use jointdelaywatch::spice::{Session, all_ok, parse_log};
+use jointdelaywatch::kit::cells::{CellDef, TimingType};
+use jointdelaywatch::characterise::measure::CellNet;
+use jointdelaywatch::characterise::power::{EnergyPoint, check_energy, check_leakage, event_share, flipped_outputs, leakage_states, state_when};
+use jointdelaywatch::run::spice::{Session, all_ok, parse_log};
 
 /// Every leakage state of the bench's cell with its values: power, ground
 /// return and power over the second quarter of the hold (nW), then the
@@ -344,7 +344,7 @@ fn cells_of_one_output_keep_every_event_whole() {
 fn a_clock_edge_flips_both_outputs_of_the_flop_state() {
     let mut def = cell("sky130_fd_sc_hd__dfxtp_4");
     let ff = def.ff.clone().unwrap();
-    def.outputs.push(jointdelaywatch::cells::Output { name: "Q_N".into(), function: ff.inverted.clone(), three_state: None });
+    def.outputs.push(jointdelaywatch::kit::cells::Output { name: "Q_N".into(), function: ff.inverted.clone(), three_state: None });
     let arcs = def.arcs().unwrap();
     let clock = arcs.iter().find(|a| a.pin == "Q_N" && a.timing == TimingType::RisingEdge).unwrap();
     for s in 0..clock.states.len() {

@@ -1,10 +1,10 @@
 mod common;
 
 use common::{bench, root, settings};
-use jointdelaywatch::grid::{Table, misses};
+use jointdelaywatch::kit::grid::{Table, misses};
 use jointdelaywatch::kit::{index, name_of, parse_liberty, simple, value_text};
-use jointdelaywatch::measure::ArcPoint;
-use jointdelaywatch::spice::all_ok;
+use jointdelaywatch::characterise::measure::ArcPoint;
+use jointdelaywatch::run::spice::all_ok;
 use std::path::Path;
 
 const SAMPLE: &str = "liberty/sky130_fd_sc_hd__tt_025C_1v80.lib";

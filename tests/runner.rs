@@ -1,7 +1,7 @@
 mod common;
 
-use jointdelaywatch::cache::hash_file;
-use jointdelaywatch::spice::{Runner, Session};
+use jointdelaywatch::run::cache::hash_file;
+use jointdelaywatch::run::spice::{Runner, Session};
 use std::path::PathBuf;
 
 /// A scratch folder with an empty model file and a one-worker runner.

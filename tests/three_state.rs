@@ -1,10 +1,10 @@
 mod common;
 
 use common::{Bench, bench};
-use jointdelaywatch::cache;
-use jointdelaywatch::cells::{Arc, TimingType};
-use jointdelaywatch::measure::{ArcPoint, CellNet, RELEASE_SHARE};
-use jointdelaywatch::spice::{Session, all_ok};
+use jointdelaywatch::run::cache;
+use jointdelaywatch::kit::cells::{Arc, TimingType};
+use jointdelaywatch::characterise::measure::{ArcPoint, CellNet, RELEASE_SHARE};
+use jointdelaywatch::run::spice::{Session, all_ok};
 
 /// A fixture of tests/cases/three_state in place of the extracted ebufn_2,
 /// under its own file name in the scratch build folder. `patch` changes
@@ -132,7 +132,7 @@ fn enable_time_of_the_switch_buffer_is_its_driver_rc() {
 fn floating_output_capacitance_of_the_switch_buffer_is_its_own() {
     let b = bench("sky130_fd_sc_hd__ebufn_2", "switch-capacitance");
     let net = switch_buffer(&b);
-    let off = jointdelaywatch::cells::SideState { levels: vec![("A".into(), false), ("TE_B".into(), true)], positive: true, input_edge: None };
+    let off = jointdelaywatch::kit::cells::SideState { levels: vec![("A".into(), false), ("TE_B".into(), true)], positive: true, input_edge: None };
     let sessions = vec![b.setup.pin_capacitance_session(&net, "Z", &off, None, 0.1224745, 0.0).unwrap()];
     let results = b.runner.run("capacitance", &sessions);
     let rows = all_ok(&sessions, &results, &|_, _| String::new()).unwrap();

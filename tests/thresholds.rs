@@ -2,8 +2,8 @@ mod common;
 
 use common::bench;
 use jointdelaywatch::kit::{Header, Thresholds};
-use jointdelaywatch::measure::ArcPoint;
-use jointdelaywatch::spice::all_ok;
+use jointdelaywatch::characterise::measure::ArcPoint;
+use jointdelaywatch::run::spice::all_ok;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 

@@ -1,10 +1,10 @@
-use jointdelaywatch::cells::{Sense, TimingType};
-use jointdelaywatch::flow::{self, ArcTables, CellResult, OutputPin, Tables};
-use jointdelaywatch::grid::Table;
+use jointdelaywatch::kit::cells::{Sense, TimingType};
+use jointdelaywatch::characterise::flow::{self, ArcTables, CellResult, OutputPin, Tables};
+use jointdelaywatch::kit::grid::Table;
 use jointdelaywatch::kit::{Header, Kit};
 use jointdelaywatch::liberty::{self, WHEN_SPREAD};
-use jointdelaywatch::settings::Settings;
-use jointdelaywatch::worst;
+use jointdelaywatch::kit::settings::Settings;
+use jointdelaywatch::characterise::worst;
 use std::path::Path;
 
 fn table(last: f64) -> Table {

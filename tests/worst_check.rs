@@ -1,4 +1,4 @@
-use jointdelaywatch::worst::check_liberty;
+use jointdelaywatch::bench::worst_check::check_liberty;
 use std::path::{Path, PathBuf};
 
 fn case(name: &str) -> PathBuf {

@@ -1,9 +1,10 @@
 // Each test crate uses only some of these
 #![allow(dead_code)]
 
-use jointdelaywatch::measure::{CellNet, Setup};
-use jointdelaywatch::spice::Runner;
-use jointdelaywatch::{extract, flow, settings::Settings};
+use jointdelaywatch::characterise::measure::{CellNet, Setup};
+use jointdelaywatch::run::spice::Runner;
+use jointdelaywatch::characterise::flow;
+use jointdelaywatch::kit::{extract, settings::Settings};
 use std::path::{Path, PathBuf};
 use std::sync::Mutex;
 use std::sync::atomic::{AtomicBool, Ordering};

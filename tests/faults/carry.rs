@@ -2,10 +2,10 @@
 #![allow(dead_code)]
 
 use crate::common::root;
-use jointdelaywatch::cells::Arc;
-use jointdelaywatch::flow;
-use jointdelaywatch::measure::{ArcPoint, CellNet, Setup};
-use jointdelaywatch::spice::{Runner, all_ok};
+use jointdelaywatch::kit::cells::Arc;
+use jointdelaywatch::characterise::flow;
+use jointdelaywatch::characterise::measure::{ArcPoint, CellNet, Setup};
+use jointdelaywatch::run::spice::{Runner, all_ok};
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 

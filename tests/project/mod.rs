@@ -34,7 +34,7 @@ pub fn stderr(out: &std::process::Output) -> String {
 }
 
 pub fn digest(path: &Path) -> String {
-    jointdelaywatch::cache::hash_file(path).unwrap()
+    jointdelaywatch::run::cache::hash_file(path).unwrap()
 }
 
 /// A shared scratch project with the repository's templates, scripts and

@@ -1,4 +1,4 @@
-use crate::cache;
+use crate::run::cache;
 use crate::kit::Kit;
 use anyhow::{Context, Result, bail};
 use std::collections::{BTreeMap, BTreeSet};

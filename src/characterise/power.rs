@@ -1,7 +1,7 @@
-use crate::cells::{Arc, CellDef, Expr, TimingType};
-use crate::deck::number;
-use crate::measure::{ArcPoint, CellNet, RAIL_SHARE, Setup, check_levels, compose};
-use crate::spice::Session;
+use crate::kit::cells::{Arc, CellDef, Expr, TimingType};
+use crate::run::deck::number;
+use crate::characterise::measure::{ArcPoint, CellNet, RAIL_SHARE, Setup, check_levels, compose};
+use crate::run::spice::Session;
 use anyhow::{Result, anyhow, bail};
 use serde::Serialize;
 use std::sync::Arc as Shared;

@@ -1,8 +1,8 @@
-use crate::cells::{Sense, TimingType};
-use crate::flow::{CellResult, TABLE_NAMES, Tables};
-use crate::grid::Table;
+use crate::kit::cells::{Sense, TimingType};
+use crate::characterise::flow::{CellResult, TABLE_NAMES, Tables};
+use crate::kit::grid::Table;
 use crate::kit::Header;
-use crate::settings::Corner;
+use crate::kit::settings::Corner;
 use std::collections::BTreeSet;
 use std::fmt::Write;
 
@@ -84,7 +84,7 @@ fn write_constraint(out: &mut String, clock: &str, kind: &str, pair: &[Table; 2]
 }
 
 /// The shortest high (rise_constraint) and low (fall_constraint) clock pulse.
-fn write_pulse_width(out: &mut String, flop: &crate::constraint::FlopConstraints) {
+fn write_pulse_width(out: &mut String, flop: &crate::characterise::constraint::FlopConstraints) {
     let _ = writeln!(out, "            timing () {{");
     for (name, values) in [("fall_constraint", &flop.pulse_width[1]), ("rise_constraint", &flop.pulse_width[0])] {
         let pad = "                ";

@@ -1,5 +1,5 @@
-use crate::cache::{Cache, Entry, hash_file, write_file};
-use crate::lock::BuildLock;
+use crate::run::cache::{Cache, Entry, hash_file, write_file};
+use crate::run::lock::BuildLock;
 use anyhow::{Context, Result, anyhow, bail};
 use indicatif::{ProgressBar, ProgressStyle};
 use std::collections::VecDeque;
@@ -69,6 +69,11 @@ pub struct Simulator {
 impl Simulator {
     pub fn find() -> Result<Simulator> {
         Simulator::at(&on_path("ngspice")?)
+    }
+
+    /// What a cache key holds of the simulator
+    pub fn identity(&self) -> [&str; 2] {
+        [&self.version, &self.digest]
     }
 
     pub fn at(path: &Path) -> Result<Simulator> {
@@ -297,7 +302,7 @@ impl Runner {
     /// otherwise simulated in `folder` and stored. A result that cannot be
     /// stored is an error of its points, since the run would not keep it.
     fn session(&self, session: &Session, folder: &Path, bar: &ProgressBar) -> Vec<PointResult> {
-        let key = Cache::key(&session.deck, &session.inputs, &self.simulator);
+        let key = Cache::key(&session.deck, &session.inputs, &self.simulator.identity());
         match self.cache.get(&key, session.points, session.values) {
             Entry::Found(rows) => return session.checked(rows.into_iter().map(Ok).collect()),
             Entry::Missing => {}
@@ -507,8 +512,9 @@ mod tests {
         assert_eq!(first.version, second.version);
         assert_ne!(first.digest, second.digest);
         let inputs = vec!["model".to_string()];
-        assert_ne!(Cache::key("deck", &inputs, &first), Cache::key("deck", &inputs, &second));
-        assert_eq!(Cache::key("deck", &inputs, &first), Cache::key("deck", &inputs, &Simulator::at(&dir.join("first")).unwrap()));
+        assert_ne!(Cache::key("deck", &inputs, &first.identity()), Cache::key("deck", &inputs, &second.identity()));
+        let again = Simulator::at(&dir.join("first")).unwrap();
+        assert_eq!(Cache::key("deck", &inputs, &first.identity()), Cache::key("deck", &inputs, &again.identity()));
         std::fs::remove_dir_all(&dir).unwrap();
     }
 

@@ -1,10 +1,10 @@
-use crate::cells::{CellDef, Expr};
-use crate::deck::number;
-use crate::grid::Table;
+use crate::kit::cells::{CellDef, Expr};
+use crate::run::deck::number;
+use crate::kit::grid::Table;
 use crate::kit::{Header, index, simple, value_text};
-use crate::measure::{CellNet, RAIL_SHARE, Setup, compose};
-use crate::spice::{Runner, Session, all_ok};
-use crate::worst;
+use crate::characterise::measure::{CellNet, RAIL_SHARE, Setup, compose};
+use crate::run::spice::{Runner, Session, all_ok};
+use crate::characterise::worst;
 use anyhow::{Context, Result, anyhow, bail};
 use serde::Serialize;
 use std::sync::Arc as Shared;

@@ -1,4 +1,4 @@
-use crate::grid::Table;
+use crate::kit::grid::Table;
 use crate::kit::{Kit, lookup_table, name_of, parse_liberty, simple, value_text};
 use anyhow::{Context, Result, bail};
 use liberty_parser::liberty::Group;

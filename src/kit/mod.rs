@@ -1,3 +1,8 @@
+pub mod cells;
+pub mod extract;
+pub mod grid;
+pub mod settings;
+
 use anyhow::{Context, Result, anyhow, bail};
 use liberty_parser::liberty::{Attribute, Group};
 use liberty_parser::ast::Value;
@@ -342,7 +347,7 @@ pub fn index(group: &Group, name: &str) -> Result<Vec<f64>> {
 }
 
 /// A table of a timing group, with indexes that increase and one value a point.
-pub fn lookup_table(timing: &Group, kind: &str) -> Result<crate::grid::Table> {
+pub fn lookup_table(timing: &Group, kind: &str) -> Result<crate::kit::grid::Table> {
     let Some(group) = timing.subgroups.iter().find(|g| g.type_ == kind) else { bail!("a timing group has no {kind} table") };
     let index_1 = index(group, "index_1").with_context(|| format!("{kind} index_1"))?;
     let index_2 = index(group, "index_2").with_context(|| format!("{kind} index_2"))?;
@@ -355,7 +360,7 @@ pub fn lookup_table(timing: &Group, kind: &str) -> Result<crate::grid::Table> {
         bail!("{kind} holds {} values for a {} by {} index", flat.len(), index_1.len(), index_2.len());
     }
     let values = flat.chunks(index_2.len()).map(|row| row.to_vec()).collect();
-    Ok(crate::grid::Table { index_1, index_2, values })
+    Ok(crate::kit::grid::Table { index_1, index_2, values })
 }
 
 fn number(group: &Group, name: &str) -> Result<f64> {

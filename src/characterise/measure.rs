@@ -1,8 +1,8 @@
-use crate::cells::{Arc, CellDef, SideState, TimingType};
-use crate::deck::{Decks, number};
+use crate::kit::cells::{Arc, CellDef, SideState, TimingType};
+use crate::run::deck::{Decks, number};
 use crate::kit::Header;
-use crate::settings::Corner;
-use crate::spice::Session;
+use crate::kit::settings::Corner;
+use crate::run::spice::Session;
 use anyhow::{Context, Result};
 use std::sync::Arc as Shared;
 use serde::Serialize;
@@ -164,7 +164,7 @@ pub struct CellNet {
     pub lumped: Option<(PathBuf, String)>,
     /// Where the netlist or its lumped netlist departs from the extraction
     /// manifest; empty when both match
-    pub departures: Vec<crate::extract::Departure>,
+    pub departures: Vec<crate::kit::extract::Departure>,
 }
 
 impl CellNet {

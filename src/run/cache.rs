@@ -1,4 +1,3 @@
-use crate::spice::Simulator;
 use anyhow::{Context, Result};
 use sha2::{Digest, Sha256};
 use std::path::{Path, PathBuf};
@@ -59,16 +58,16 @@ impl Cache {
     }
 
     /// Key of a session: the rendered deck, the hashes of every model file
-    /// and of the netlist, and the version and digest of the ngspice that
-    /// runs it.
-    pub fn key(deck: &str, inputs: &[String], simulator: &Simulator) -> String {
+    /// and of the netlist, and the identity of the simulator that runs it
+    /// (for ngspice, its version and the digest of its executable).
+    pub fn key(deck: &str, inputs: &[String], simulator: &[&str]) -> String {
         let mut h = Sha256::new();
         h.update(deck.as_bytes());
         for i in inputs {
             h.update(b"\n");
             h.update(i.as_bytes());
         }
-        for part in [&simulator.version, &simulator.digest] {
+        for part in simulator {
             h.update(b"\n");
             h.update(part.as_bytes());
         }

@@ -1,11 +1,13 @@
-use crate::cells::{Arc, CellDef, Flop, Sense, SideState, TimingType, netlist_ports};
-use crate::grid::{Table, midpoints, misses};
+use crate::kit::cells::{Arc, CellDef, Flop, Sense, SideState, TimingType, netlist_ports};
+use crate::kit::grid::{Table, midpoints, misses};
 use crate::kit::{self, Header, Kit};
-use crate::measure::{ArcPoint, CellNet, Setup};
-use crate::power::EnergyPoint;
-use crate::settings::{Refine, Settings};
-use crate::spice::{Runner, Session, all_ok};
-use crate::{cache, deck, extract, worst};
+use crate::characterise::measure::{ArcPoint, CellNet, Setup};
+use crate::characterise::power::EnergyPoint;
+use crate::kit::settings::{Refine, Settings};
+use crate::run::spice::{Runner, Session, all_ok};
+use crate::characterise::worst;
+use crate::kit::extract;
+use crate::run::{cache, deck};
 use anyhow::{Context, Result, bail};
 use std::collections::HashMap;
 use std::path::Path;
@@ -36,7 +38,7 @@ pub struct CellResult {
     /// Leakage power of each input state with its `when`, in nW
     pub leakage: Vec<(String, f64)>,
     pub power: Vec<ArcPower>,
-    pub constraints: Option<crate::constraint::FlopConstraints>,
+    pub constraints: Option<crate::characterise::constraint::FlopConstraints>,
 }
 
 /// Internal energy of one arc, in pJ, on every other point of the arc's kit
@@ -179,7 +181,7 @@ impl ArcWork {
                 })
                 .collect();
             let Some(first) = states.first() else {
-                bail!("no side state gives an output {}", crate::measure::edge(output_rise))
+                bail!("no side state gives an output {}", crate::characterise::measure::edge(output_rise))
             };
             let (mut delay, mut slew) = first.clone();
             for i in 0..delay.values.len() {
@@ -213,8 +215,8 @@ fn point_edges(cell: &str, arc: &Arc, state: usize, input_rise: bool) -> String 
         arc.related,
         arc.pin,
         side.label(),
-        crate::measure::edge(input_rise),
-        crate::measure::edge(input_rise == side.positive)
+        crate::characterise::measure::edge(input_rise),
+        crate::characterise::measure::edge(input_rise == side.positive)
     )
 }
 
@@ -308,8 +310,8 @@ fn probe(
     pending: &[(Vec<usize>, Vec<usize>)],
     refine: &Refine,
     label: &str,
-) -> Result<Vec<Vec<(crate::grid::Midpoint, Miss)>>> {
-    let candidates: Vec<Vec<crate::grid::Midpoint>> = work
+) -> Result<Vec<Vec<(crate::kit::grid::Midpoint, Miss)>>> {
+    let candidates: Vec<Vec<crate::kit::grid::Midpoint>> = work
         .iter()
         .zip(pending)
         .map(|(w, (p1, p2))| midpoints(&w.index_1, &w.index_2, p1, p2))
@@ -451,7 +453,7 @@ pub fn setup(settings: &Settings, root: &Path, corner: &str) -> Result<(Kit, Set
         models,
         model_hashes,
         decks,
-        step_divisor: crate::measure::STEP_DIVISOR,
+        step_divisor: crate::characterise::measure::STEP_DIVISOR,
         fixed_step: None,
     };
     Ok((kit, setup))
@@ -550,7 +552,7 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<Characterised
                 let side = low_inputs(&net.def, &[pin]);
                 capacitance_points.push((name.clone(), pin.clone(), slew, load));
                 let base = format!("capacitance of {name} {pin}, side state {}, output {} loaded", side.label(), first.arc.pin);
-                cap_owner.push((c, pin.clone(), capacitance_edges(|rise| format!("{base}, input {}", crate::measure::edge(rise)))));
+                cap_owner.push((c, pin.clone(), capacitance_edges(|rise| format!("{base}, input {}", crate::characterise::measure::edge(rise)))));
                 setup.pin_capacitance_session(net, pin, &side, Some((&first.arc.pin, None)), slew, load)?
             };
             cap_sessions.push(session);
@@ -562,7 +564,7 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<Characterised
             capacitance_points.push((name.clone(), out.name.clone(), DRIVER_OFF_SLEW, 0.0));
             for side in disabled_inputs(&net.def, out)? {
                 let base = format!("capacitance of {name} {} with its driver off ({})", out.name, side.label());
-                cap_owner.push((c, out.name.clone(), capacitance_edges(|rise| format!("{base}, {} {}", out.name, crate::measure::edge(rise)))));
+                cap_owner.push((c, out.name.clone(), capacitance_edges(|rise| format!("{base}, {} {}", out.name, crate::characterise::measure::edge(rise)))));
                 cap_sessions.push(setup.pin_capacitance_session(net, &out.name, &side, None, DRIVER_OFF_SLEW, 0.0)?);
             }
         }
@@ -588,7 +590,7 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<Characterised
     let leakage_results = runner.run("leakage", &leakage_sessions);
     let leakage_rows = all_ok(&leakage_sessions, &leakage_results, &|k, i| {
         let def = &nets[k].def;
-        format!("leakage of {} in state {}", def.name, crate::power::state_when(&crate::power::leakage_states(def)[i]))
+        format!("leakage of {} in state {}", def.name, crate::characterise::power::state_when(&crate::characterise::power::leakage_states(def)[i]))
     })?;
 
     // Internal energy on each arc's kit grid
@@ -598,7 +600,7 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<Characterised
     let mut constraints = Vec::new();
     for net in &nets {
         let flop = match net.def.ff {
-            Some(_) => Some(crate::constraint::characterise(&setup, &runner, net).with_context(|| format!("constraints of {}", net.def.name))?),
+            Some(_) => Some(crate::characterise::constraint::characterise(&setup, &runner, net).with_context(|| format!("constraints of {}", net.def.name))?),
             None => None,
         };
         constraints.push(flop);
@@ -668,10 +670,10 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<Characterised
             outputs,
             arcs,
             ff: net.def.ff.clone(),
-            leakage: crate::power::leakage_states(&net.def)
+            leakage: crate::characterise::power::leakage_states(&net.def)
                 .iter()
                 .zip(&leakage_rows[c])
-                .map(|(state, row)| (crate::power::state_when(state), row[0]))
+                .map(|(state, row)| (crate::characterise::power::state_when(state), row[0]))
                 .collect(),
             power: energy.iter().filter(|(w, _)| work[*w].cell == c).map(|(_, p)| p.clone()).collect(),
             constraints: constraints[c].take(),
@@ -733,7 +735,7 @@ fn energy_tables(runner: &Runner, setup: &Setup, nets: &[CellNet], work: &[ArcWo
     for ((w, state, points), values) in owners.iter().zip(rows) {
         let side = &work[*w].arc.states[*state];
         let group = per_state(*w).then_some(*state);
-        let share = crate::power::event_share(&nets[work[*w].cell].def, &work[*w].arc, *state)?;
+        let share = crate::characterise::power::event_share(&nets[work[*w].cell].def, &work[*w].arc, *state)?;
         for (p, v) in points.iter().zip(values) {
             let entry = sums.entry((*w, group, p.input_rise == side.positive, p.slew.to_bits(), p.load.to_bits())).or_insert((0.0, 0));
             entry.0 += v[0] * share;
@@ -752,7 +754,7 @@ fn energy_tables(runner: &Runner, setup: &Setup, nets: &[CellNet], work: &[ArcWo
                 let mut row = Vec::new();
                 for &load in loads {
                     let Some((sum, count)) = sums.get(&(w, group, rise, slew.to_bits(), load.to_bits())) else {
-                        bail!("no energy of an output {} at slew {slew} ns, load {load} pF", crate::measure::edge(rise))
+                        bail!("no energy of an output {} at slew {slew} ns, load {load} pF", crate::characterise::measure::edge(rise))
                     };
                     row.push(sum / *count as f64);
                 }
@@ -787,8 +789,8 @@ fn low_inputs(cell: &CellDef, except: &[&String]) -> SideState {
 
 /// Input states that turn a three-state output's driver off: every level
 /// combination, in pin order, at which its three_state is true.
-fn disabled_inputs(cell: &CellDef, output: &crate::cells::Output) -> Result<Vec<SideState>> {
-    let enable = crate::cells::Expr::parse(output.three_state.as_deref().unwrap_or("0"))?;
+fn disabled_inputs(cell: &CellDef, output: &crate::kit::cells::Output) -> Result<Vec<SideState>> {
+    let enable = crate::kit::cells::Expr::parse(output.three_state.as_deref().unwrap_or("0"))?;
     let pins: Vec<&String> = cell.inputs.iter().collect();
     let mut states = Vec::new();
     for code in 0..(1u32 << pins.len()) {
@@ -942,7 +944,7 @@ pub fn step_check(settings: &Settings, root: &Path, build: &Path, corner: &str, 
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::cells::SideState;
+    use crate::kit::cells::SideState;
 
     fn table(values: Vec<Vec<f64>>) -> Table {
         Table { index_1: vec![0.01, 0.1], index_2: vec![0.001, 0.01], values }
@@ -962,10 +964,10 @@ mod tests {
 
     #[test]
     fn a_capacitance_point_names_each_edge_once() {
-        let nand = crate::cells::CellDef {
+        let nand = crate::kit::cells::CellDef {
             name: "nand".into(),
             inputs: vec!["A".into(), "B".into()],
-            outputs: vec![crate::cells::Output { name: "Y".into(), function: "!(A&B)".into(), three_state: None }],
+            outputs: vec![crate::kit::cells::Output { name: "Y".into(), function: "!(A&B)".into(), three_state: None }],
             ff: None,
         };
         let arc = &nand.arcs().unwrap()[0];
@@ -1080,7 +1082,7 @@ mod tests {
         let cell = |enable: &str| CellDef {
             name: "x".into(),
             inputs: vec!["A".into(), "TE_B".into()],
-            outputs: vec![crate::cells::Output { name: "Z".into(), function: "A".into(), three_state: Some(enable.into()) }],
+            outputs: vec![crate::kit::cells::Output { name: "Z".into(), function: "A".into(), three_state: Some(enable.into()) }],
             ff: None,
         };
         let whens = |enable: &str| {
@@ -1122,7 +1124,7 @@ mod tests {
             pin: "Y".into(),
             sense: Sense::Negative,
             states: vec![SideState { levels: vec![], positive: false, input_edge: None }],
-            timing: crate::cells::TimingType::Combinational,
+            timing: crate::kit::cells::TimingType::Combinational,
         };
         let mut work = ArcWork { cell: 0, arc, index_1: vec![0.01], index_2: vec![0.001], results: HashMap::new() };
         work.results.insert(ArcWork::key(0, true, 0.01, 0.001), (0.011, 0.021));

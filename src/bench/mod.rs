@@ -1,0 +1,3 @@
+pub mod disable;
+pub mod pending;
+pub mod worst_check;

@@ -1,0 +1,4 @@
+pub mod cache;
+pub mod deck;
+pub mod lock;
+pub mod spice;
