@@ -2,9 +2,10 @@
 CORNER ?= tt_025C_1v80
 JOBS ?= $(shell nproc)
 BIN = target/release/jointdelaywatch
+BENCH = $(BIN) --settings tests/cases/bench/settings.toml --build build/bench
 NOTE = made by make liberty (jointdelaywatch liberty $(CORNER)), cache and decks in build/
 
-.PHONY: all build extract liberty sample test power signoff map pending check clean
+.PHONY: all build extract liberty sample baseline bench bench-extract bench-sample test power signoff map pending check clean
 
 all: liberty
 
@@ -20,6 +21,25 @@ liberty: extract
 # The committed sample is the library just built
 sample: liberty
 	cp build/lib/sky130_fd_sc_hd__$(CORNER).lib liberty/
+
+# The committed baseline of the whole library
+baseline: extract
+	$(BIN) baseline $(CORNER) --jobs $(JOBS)
+
+# The bench's own sample baselines, at tt and at the ss corner
+bench-sample: build
+	$(BENCH) extract
+	$(BENCH) baseline tt_025C_1v80 --baselines tests/cases/bench/baselines --jobs $(JOBS)
+	$(BENCH) baseline ss_100C_1v60 --baselines tests/cases/bench/baselines --jobs $(JOBS)
+
+bench-extract: build
+	$(BENCH) extract
+
+# The sample rerun against its committed baseline must stay silent; the
+# bench's tests then copy build/bench
+bench: bench-extract
+	$(BENCH) diff tt_025C_1v80 --baselines tests/cases/bench/baselines --jobs $(JOBS)
+	cargo test --release --locked --test bench -- --test-threads $(JOBS)
 
 test:
 	cargo test --release --locked
@@ -48,9 +68,9 @@ map: liberty
 pending: build
 	$(BIN) pending signoff/pending
 
-# The test command: unit and ngspice tests, the CI sample, fa_2 power in OpenSTA, signoff, mapping, the pending list
+# The test command: unit and ngspice tests, the CI sample, fa_2 power in OpenSTA, the bench, signoff, mapping, the pending list
 check:
-	@for stage in test liberty power signoff map pending; do \
+	@for stage in test liberty power bench signoff map pending; do \
 		begin=$$(date +%s); \
 		$(MAKE) --no-print-directory $$stage || exit 1; \
 		echo "== stage $$stage: $$(( $$(date +%s) - begin )) s"; \

@@ -1,4 +1,7 @@
-use anyhow::{Result, bail};
+use anyhow::{Context, Result, bail};
+use jointdelaywatch::bench::baseline::{Baseline, lookup};
+use jointdelaywatch::bench::diff;
+use std::io::Write;
 use clap::{Parser, Subcommand};
 use jointdelaywatch::bench::pending;
 use jointdelaywatch::characterise::flow;
@@ -60,6 +63,41 @@ enum Command {
     /// Compare each three_state_disable delay table of a written Liberty
     /// file with the kit's of its corner: median and worst error in ps
     DisableCheck { lib: PathBuf },
+    /// Characterise a corner, rerun it on exactly its index points, and
+    /// write BASELINES/CORNER.tsv: the run's inputs and every table
+    Baseline {
+        corner: String,
+        #[arg(long)]
+        jobs: Option<usize>,
+        /// Only these cells
+        #[arg(long, value_delimiter = ',')]
+        cells: Option<Vec<String>>,
+        #[arg(long, default_value = "baselines")]
+        baselines: PathBuf,
+    },
+    /// Rerun a corner's baseline with a change and print every changed
+    /// input with the largest move it caused, then every value past its
+    /// tolerance. Exits 1 when a value moved past its tolerance or a table
+    /// could not be paired, 2 when it could not run.
+    Diff {
+        corner: String,
+        /// Model library in place of the kit's sky130.lib.spice
+        #[arg(long)]
+        models: Option<PathBuf>,
+        /// An ngspice option, NAME=VALUE; may be given more than once
+        #[arg(long = "option")]
+        options: Vec<String>,
+        /// Section of the model library in place of the corner's
+        #[arg(long)]
+        process: Option<String>,
+        #[arg(long)]
+        jobs: Option<usize>,
+        #[arg(long, default_value = "baselines")]
+        baselines: PathBuf,
+    },
+    /// Compare two baselines, such as a rebuilt one against the committed
+    /// one, as diff does
+    Compare { old: PathBuf, new: PathBuf },
     /// Print the pending list and fail when an accuracy figure stands on it
     Pending {
         #[arg(default_value = "signoff/pending")]
@@ -89,6 +127,17 @@ fn narrowed(all: &[String], chosen: Option<Vec<String>>, corner: &str, note: &st
     (chosen, file, note)
 }
 
+/// Prints a comparison and exits 1 when it flags a value or a table
+fn finish(comparison: &diff::Comparison) -> Result<()> {
+    let mut out = std::io::stdout();
+    out.write_all(comparison.report().as_bytes())?;
+    out.flush()?;
+    if comparison.flagged() {
+        std::process::exit(1);
+    }
+    Ok(())
+}
+
 fn main() {
     // A closed pipe (`jointdelaywatch header | head`) ends the program quietly
     // instead of a panic in println
@@ -103,7 +152,11 @@ fn main() {
 
 fn run() -> Result<()> {
     let cli = Cli::parse();
-    if let Command::Liberty { jobs: Some(0), .. } | Command::StepCheck { jobs: Some(0), .. } = &cli.command {
+    if let Command::Liberty { jobs: Some(0), .. }
+    | Command::StepCheck { jobs: Some(0), .. }
+    | Command::Baseline { jobs: Some(0), .. }
+    | Command::Diff { jobs: Some(0), .. } = &cli.command
+    {
         bail!("--jobs 0 leaves no worker to run ngspice; give 1 or more");
     }
     let root = std::env::current_dir()?;
@@ -126,6 +179,10 @@ fn run() -> Result<()> {
         }
         println!("worst-check: every when-less delay and transition is the largest of its side states");
         return Ok(());
+    }
+    if let Command::Compare { old, new } = &cli.command {
+        let (old, new) = (Baseline::read(old)?, Baseline::read(new)?);
+        return finish(&diff::compare(&old, &new));
     }
     let settings = Settings::load(&cli.settings)?;
     let kit = kit::Kit::open(&settings.kit)?;
@@ -154,7 +211,7 @@ fn run() -> Result<()> {
             let started = std::time::Instant::now();
             settings.corner(&corner)?;
             let (cells, file, note) = narrowed(&settings.cells, cells, &corner, &note);
-            let opts = flow::Options { root: &root, build: &cli.build, corner: &corner, jobs, cells: Some(cells) };
+            let opts = flow::Options { root: &root, build: &cli.build, corner: &corner, jobs, cells: Some(cells), grids: None };
             let run = flow::characterise(&settings, &opts)?;
             let cells = &run.cells;
             for cell in cells {
@@ -206,7 +263,44 @@ fn run() -> Result<()> {
             }
             println!("disable-check: {} tables of {} against {}", found.len(), lib.display(), kit_lib.display());
         }
-        Command::Pending { .. } | Command::WorstCheck { .. } => unreachable!(),
+        Command::Baseline { corner, jobs, cells, baselines } => {
+            let jobs = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
+            let entry = settings.corner(&corner)?.clone();
+            let (cells, _, _) = narrowed(&settings.cells, cells, &corner, "");
+            let mut options = flow::Options { root: &root, build: &cli.build, corner: &corner, jobs, cells: Some(cells.clone()), grids: None };
+            let library = flow::characterise(&settings, &options)?;
+            let grids = flow::Grids::of(&library.cells);
+            eprintln!("rerunning the library's index points with refinement off");
+            options.grids = Some(&grids);
+            let rerun = flow::characterise(&settings, &options)?;
+            let written = Baseline::of_run(&settings, &entry, &cells, &library);
+            let baseline = Baseline::of_run(&settings, &entry, &cells, &rerun);
+            let check = diff::compare(&written, &baseline);
+            if check.flagged() {
+                bail!("the rerun does not repeat the library's tables:\n{}", check.report());
+            }
+            match &check.unexplained {
+                None => eprintln!("the rerun repeats every value of the library's {} tables", baseline.tables.len()),
+                Some(m) => eprintln!("the rerun repeats the library's {} tables within tolerance, the largest difference {:.3e} times its tolerance", baseline.tables.len(), m.ratio),
+            }
+            std::fs::create_dir_all(&baselines).with_context(|| format!("cannot make {}", baselines.display()))?;
+            let path = lookup(&baselines, &corner);
+            let note = format!("made by `jointdelaywatch baseline {corner}` on {}", cells.join(", "));
+            jointdelaywatch::run::cache::write_whole(&path, &baseline.render(&note))?;
+            eprintln!("wrote {} ({} tables)", path.display(), baseline.tables.len());
+        }
+        Command::Diff { corner, models, options, process, jobs, baselines } => {
+            let jobs = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
+            let change = diff::Change { models, options, process };
+            let (old, new) = diff::rerun(&settings, &change, &root, &cli.build, &corner, jobs, &baselines)?;
+            let dir = cli.build.join("diff");
+            std::fs::create_dir_all(&dir).with_context(|| format!("cannot make {}", dir.display()))?;
+            let path = lookup(&dir, &corner);
+            jointdelaywatch::run::cache::write_whole(&path, &new.render(&format!("made by `jointdelaywatch diff {corner}`")))?;
+            eprintln!("the rerun's tables are in {}", path.display());
+            return finish(&diff::compare(&old, &new));
+        }
+        Command::Pending { .. } | Command::WorstCheck { .. } | Command::Compare { .. } => unreachable!(),
         Command::Header => {
             let header = kit::Header::read(&kit.header())?;
             for (k, v) in &header.simple {

@@ -605,7 +605,7 @@ fn cell_tables_on_a_2_by_2_kit_grid() {
     assert_eq!((setup.index_1.len(), setup.index_2.len(), pulse.index_1.len()), (2, 2, 2));
 
     let started = std::time::Instant::now();
-    let c = characterise(&b.setup, &b.runner, &b.net).unwrap();
+    let c = characterise(&b.setup, &b.runner, &b.net, None).unwrap();
     eprintln!("characterise took {:.1} s on one worker", started.elapsed().as_secs_f64());
     assert_eq!((c.clock.as_str(), c.data.as_str(), c.output.as_str()), ("CLK", "D", "Q"));
     assert_eq!(c.searches.len(), 2 * 2 * 4 + 2 * 2 * 2);

@@ -26,6 +26,7 @@ fn cell(delay: f64, capacitance: f64) -> CellResult {
             states: vec![(String::new(), Sense::Negative, tables.clone())],
             slowest: tables,
             spread: 0.0,
+            decks: String::new(),
         }],
         ff: None,
         leakage: vec![],

@@ -164,6 +164,14 @@ fn edited_netlist_reaches_the_summary_without_simulating() {
         misses: Vec::new(),
         capacitance_points: Vec::new(),
         departures: net.departures.clone(),
+        inputs: jointdelaywatch::characterise::flow::RunInputs {
+            models: Default::default(),
+            model_files: Vec::new(),
+            header: Default::default(),
+            templates: Vec::new(),
+            netlists: Vec::new(),
+            simulator: jointdelaywatch::run::spice::Simulator { path: Default::default(), digest: String::new(), version: String::new() },
+        },
     };
     let summary = jointdelaywatch::characterise::flow::summary(&run, Path::new("x.lib"), 0.0, 1);
     let wanted = format!("netlists that depart from their extraction manifest 1\n  {}\n", net.departures[0].line());

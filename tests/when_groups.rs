@@ -54,7 +54,7 @@ fn cell_of(sense: Sense, states: Vec<(String, Tables)>) -> CellResult {
         area: 10.0,
         inputs: vec![("A".into(), 0.002, 0.002), ("B".into(), 0.002, 0.002)],
         outputs: vec![OutputPin { name: "Y".into(), function: function.into(), max_capacitance: 0.01, max_transition: 0.5, three_state: None, capacitance: None }],
-        arcs: vec![ArcTables { related: "A".into(), pin: "Y".into(), sense, timing: TimingType::Combinational, states, slowest, spread }],
+        arcs: vec![ArcTables { related: "A".into(), pin: "Y".into(), sense, timing: TimingType::Combinational, states, slowest, spread, decks: String::new() }],
         ff: None,
         leakage: vec![],
         power: vec![],

@@ -1,3 +1,6 @@
+pub mod baseline;
+pub mod diff;
 pub mod disable;
 pub mod pending;
+pub mod report;
 pub mod worst_check;

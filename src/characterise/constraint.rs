@@ -4,9 +4,11 @@ use crate::kit::grid::Table;
 use crate::kit::{Header, index, simple, value_text};
 use crate::characterise::measure::{CellNet, RAIL_SHARE, Setup, compose};
 use crate::run::spice::{Runner, Session, all_ok};
+use crate::characterise::flow::Grids;
 use crate::characterise::worst;
 use anyhow::{Context, Result, anyhow, bail};
 use serde::Serialize;
+use std::collections::BTreeMap;
 use std::sync::Arc as Shared;
 
 // Bracket and steps, s
@@ -40,6 +42,28 @@ const FAR: f64 = 0.5e-9;
 
 // Values of a result line
 pub const VALUES: usize = 11;
+
+/// Values that the bisection decks are rendered with, by name
+pub fn rendered() -> Vec<(&'static str, String)> {
+    let mut values = vec![("max_runs", MAX_RUNS.to_string())];
+    let times = [
+        ("resolution", RESOLUTION),
+        ("grid", GRID),
+        ("fine_step", FINE_STEP),
+        ("coarse_step", COARSE_STEP),
+        ("coarse_step_max", COARSE_STEP_MAX),
+        ("coarse_width", COARSE_WIDTH),
+        ("store_at", STORE_AT),
+        ("store_width", STORE_WIDTH),
+        ("phase", PHASE),
+        ("margin", MARGIN),
+        ("pulse_margin", PULSE_MARGIN),
+        ("far", FAR),
+        ("rail_share", RAIL_SHARE),
+    ];
+    values.extend(times.iter().map(|(name, value)| (*name, format!("{value:e}"))));
+    values
+}
 
 // Pins and kit tables
 
@@ -826,6 +850,8 @@ pub struct FlopConstraints {
     pub degrade_percent: [f64; 2],
     /// Bisections behind the entries
     pub searches: Vec<Search>,
+    /// Digest of each table's deck, by timing type and table
+    pub decks: BTreeMap<String, String>,
 }
 
 /// One entry's bisection, ns
@@ -853,14 +879,22 @@ struct Work {
     limit: f64,
 }
 
-pub fn characterise(setup: &Setup, runner: &Runner, cell: &CellNet) -> Result<FlopConstraints> {
-    // kit groups
+pub fn characterise(setup: &Setup, runner: &Runner, cell: &CellNet, grids: Option<&Grids>) -> Result<FlopConstraints> {
+    // kit groups, on the grids given
     let name = &cell.def.name;
     let pins = FlopPins::of(&cell.def)?;
     let header = &setup.header;
-    let setup_kit = kit_constraint(header, name, &pins.data, "setup_rising")?;
-    let hold_kit = kit_constraint(header, name, &pins.data, "hold_rising")?;
-    let pulse_kit = kit_constraint(header, name, &pins.clock, "min_pulse_width")?;
+    let group = |pin: &str, kind: &str| -> Result<KitConstraint> {
+        let mut kit = kit_constraint(header, name, pin, kind)?;
+        if let Some((index_1, index_2)) = grids.and_then(|g| g.constraints.get(&[name.clone(), pin.to_string(), kind.to_string()])) {
+            kit.index_1 = index_1.clone();
+            kit.index_2 = index_2.clone();
+        }
+        Ok(kit)
+    };
+    let setup_kit = group(&pins.data, "setup_rising")?;
+    let hold_kit = group(&pins.data, "hold_rising")?;
+    let pulse_kit = group(&pins.clock, "min_pulse_width")?;
     if setup_kit.limit != hold_kit.limit {
         bail!("kit cell {name}: setup_rising and hold_rising of {} have different violation_delay_degrade_pct", pins.data);
     }
@@ -961,6 +995,7 @@ pub fn characterise(setup: &Setup, runner: &Runner, cell: &CellNet) -> Result<Fl
         pulse_width: [pulse(4)?, pulse(5)?],
         degrade_percent: [100.0 * (setup_kit.limit - 1.0), 100.0 * (pulse_kit.limit - 1.0)],
         searches,
+        decks: work.iter().zip(&sessions).map(|(w, s)| (w.name.clone(), crate::run::cache::hash_text(s.deck.as_bytes()))).collect(),
     })
 }
 

@@ -9,7 +9,7 @@ use crate::characterise::worst;
 use crate::kit::extract;
 use crate::run::{cache, deck};
 use anyhow::{Context, Result, bail};
-use std::collections::HashMap;
+use std::collections::{BTreeMap, HashMap};
 use std::path::Path;
 
 /// Tables of one side state: cell_rise, cell_fall, rise_transition, fall_transition.
@@ -26,6 +26,8 @@ pub struct ArcTables {
     pub states: Vec<(String, Sense, Tables)>,
     pub slowest: Tables,
     pub spread: f64,
+    /// Digest of the decks behind the arc's tables
+    pub decks: String,
 }
 
 pub struct CellResult {
@@ -51,6 +53,8 @@ pub struct ArcPower {
     pub when: Option<String>,
     pub rise: Table,
     pub fall: Table,
+    /// Digest of the decks behind both tables
+    pub decks: String,
 }
 
 /// Every other entry of a kit index, with both ends: internal energy varies
@@ -122,6 +126,8 @@ struct ArcWork {
     index_1: Vec<f64>,
     index_2: Vec<f64>,
     results: HashMap<Key, (f64, f64)>,
+    /// Digests of the decks run for the arc
+    decks: Vec<String>,
 }
 
 impl ArcWork {
@@ -239,6 +245,7 @@ fn simulate(
     for (w, state, points) in requests {
         let arc_work = &work[w];
         let made = setup.arc_sessions(&nets[arc_work.cell], &arc_work.arc, state, &points)?;
+        work[w].decks.extend(made.iter().map(|s| cache::hash_text(s.deck.as_bytes())));
         let mut offset = 0;
         for s in made {
             owners.push((w, state, points[offset..offset + s.points].to_vec()));
@@ -434,6 +441,56 @@ pub struct Options<'a> {
     pub corner: &'a str,
     pub jobs: usize,
     pub cells: Option<Vec<String>>,
+    /// Index points to take as they are, with refinement off
+    pub grids: Option<&'a Grids>,
+}
+
+/// Index points of a run's tables. A run given grids simulates exactly
+/// these points and refines nothing, so that its tables pair point for
+/// point with the run they came from. A table not named keeps its kit grid.
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct Grids {
+    /// Delay and slew tables by cell, related pin, pin and timing type
+    pub arcs: BTreeMap<[String; 4], (Vec<f64>, Vec<f64>)>,
+    /// Internal power by cell, related pin and pin
+    pub energy: BTreeMap<[String; 3], (Vec<f64>, Vec<f64>)>,
+    /// Setup, hold and pulse width by cell, pin and timing type; a pulse
+    /// width has no second index
+    pub constraints: BTreeMap<[String; 3], (Vec<f64>, Vec<f64>)>,
+}
+
+impl Grids {
+    /// The index points of every table of a run
+    pub fn of(cells: &[CellResult]) -> Grids {
+        let mut grids = Grids::default();
+        for cell in cells {
+            for arc in &cell.arcs {
+                let t = &arc.slowest[0];
+                let key = [cell.name.clone(), arc.related.clone(), arc.pin.clone(), arc.timing.liberty().to_string()];
+                grids.arcs.insert(key, (t.index_1.clone(), t.index_2.clone()));
+            }
+            for power in &cell.power {
+                let key = [cell.name.clone(), power.related.clone(), power.pin.clone()];
+                grids.energy.insert(key, (power.rise.index_1.clone(), power.rise.index_2.clone()));
+            }
+            if let Some(flop) = &cell.constraints {
+                let data = |kind: &str, t: &Table| ([cell.name.clone(), flop.data.clone(), kind.to_string()], (t.index_1.clone(), t.index_2.clone()));
+                for (key, index) in [data("setup_rising", &flop.setup[0]), data("hold_rising", &flop.hold[0])] {
+                    grids.constraints.insert(key, index);
+                }
+                let key = [cell.name.clone(), flop.clock.clone(), "min_pulse_width".to_string()];
+                grids.constraints.insert(key, (flop.pulse_index.clone(), Vec::new()));
+            }
+        }
+        grids
+    }
+}
+
+/// One digest for a set of deck digests, whatever their order
+pub fn deck_digest(decks: &[String]) -> String {
+    let mut sorted = decks.to_vec();
+    sorted.sort();
+    cache::hash_text(sorted.join("\n").as_bytes())
 }
 
 /// Models, header and templates of one corner.
@@ -441,10 +498,14 @@ pub fn setup(settings: &Settings, root: &Path, corner: &str) -> Result<(Kit, Set
     let kit = Kit::open(&settings.kit)?;
     let corner = settings.corner(corner)?.clone();
     let header = Header::read(&kit.header())?;
-    let models = kit::expand_section(&kit.models(), &corner.section)?;
+    let models_file = corner.models.clone().unwrap_or_else(|| kit.models());
+    let models = kit::expand_section(&models_file, &corner.section)?;
     let mut model_hashes = Vec::new();
+    let mut model_files = vec![(models_file.clone(), cache::hash_file(&models_file)?)];
     for file in kit::model_files(&models)? {
-        model_hashes.push(format!("{} {}", file.display(), cache::hash_file(&file)?));
+        let hash = cache::hash_file(&file)?;
+        model_hashes.push(format!("{} {hash}", file.display()));
+        model_files.push((file, hash));
     }
     let decks = deck::Decks::load(&root.join("templates"))?;
     let setup = Setup {
@@ -452,6 +513,8 @@ pub fn setup(settings: &Settings, root: &Path, corner: &str) -> Result<(Kit, Set
         header,
         models,
         model_hashes,
+        models_file,
+        model_files,
         decks,
         step_divisor: crate::characterise::measure::STEP_DIVISOR,
         fixed_step: None,
@@ -506,6 +569,24 @@ pub struct Characterised {
     pub capacitance_points: Vec<(String, String, f64, f64)>,
     /// Netlists read that depart from the extraction manifest
     pub departures: Vec<extract::Departure>,
+    /// What the results depend on beyond the settings
+    pub inputs: RunInputs,
+}
+
+/// The files and the simulator behind a run's results
+#[derive(Clone, Debug)]
+pub struct RunInputs {
+    /// The model library whose section the decks load
+    pub models: std::path::PathBuf,
+    /// It and every model file that the section reads, with its SHA-256
+    pub model_files: Vec<(std::path::PathBuf, String)>,
+    /// The kit Liberty whose header and index grids were read, with its SHA-256
+    pub header: (std::path::PathBuf, String),
+    /// Deck templates by file name, with their SHA-256
+    pub templates: Vec<(String, String)>,
+    /// Cell, SHA-256 of its netlist, and of its lumped netlist beside an rc one
+    pub netlists: Vec<(String, String, Option<String>)>,
+    pub simulator: crate::run::spice::Simulator,
 }
 
 pub fn characterise(settings: &Settings, opts: &Options) -> Result<Characterised> {
@@ -524,8 +605,12 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<Characterised
     let mut work = Vec::new();
     for (c, net) in nets.iter().enumerate() {
         for arc in net.def.arcs()? {
-            let (index_1, index_2) = header.arc_grid(&net.def.name, &arc.related, &arc.pin)?;
-            work.push(ArcWork { cell: c, arc, index_1, index_2, results: HashMap::new() });
+            let key = [net.def.name.clone(), arc.related.clone(), arc.pin.clone(), arc.timing.liberty().to_string()];
+            let (index_1, index_2) = match opts.grids.and_then(|g| g.arcs.get(&key)) {
+                Some(given) => given.clone(),
+                None => header.arc_grid(&net.def.name, &arc.related, &arc.pin)?,
+            };
+            work.push(ArcWork { cell: c, arc, index_1, index_2, results: HashMap::new(), decks: Vec::new() });
         }
     }
 
@@ -538,7 +623,7 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<Characterised
         for pin in &net.def.inputs {
             let combinational = work.iter().find(|w| w.cell == c && &w.arc.related == pin && w.arc.timing == TimingType::Combinational);
             let session = if let Some(first) = combinational {
-                let (slew, load) = capacitance_point(&first.index_1, &first.index_2);
+                let (slew, load) = kit_capacitance_point(&header, name, &first.arc)?;
                 capacitance_points.push((name.clone(), pin.clone(), slew, load));
                 cap_owner.push((c, pin.clone(), capacitance_edges(|rise| point_edges(name, &first.arc, 0, rise))));
                 setup.capacitance_session(net, &first.arc, 0, slew, load)?
@@ -548,7 +633,7 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<Characterised
                 let Some(first) = work.iter().find(|w| w.cell == c && (&w.arc.related == pin || net.def.clock() == Some(w.arc.related.as_str()))) else {
                     bail!("cell {name}: input {pin} reaches no output")
                 };
-                let (slew, load) = capacitance_point(&first.index_1, &first.index_2);
+                let (slew, load) = kit_capacitance_point(&header, name, &first.arc)?;
                 let side = low_inputs(&net.def, &[pin]);
                 capacitance_points.push((name.clone(), pin.clone(), slew, load));
                 let base = format!("capacitance of {name} {pin}, side state {}, output {} loaded", side.label(), first.arc.pin);
@@ -579,8 +664,13 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<Characterised
         .flat_map(|(w, a)| a.missing_grid().into_iter().map(move |(s, p)| (w, s, p)))
         .collect();
     simulate(&runner, &setup, &nets, &mut work, requests, "grid")?;
-    let (added, misses) = refine(&runner, &setup, &nets, &mut work, &settings.refine)?;
-    eprintln!("refinement added {added} index points");
+    let (added, misses) = match opts.grids {
+        Some(_) => (0, Vec::new()),
+        None => refine(&runner, &setup, &nets, &mut work, &settings.refine)?,
+    };
+    if opts.grids.is_none() {
+        eprintln!("refinement added {added} index points");
+    }
     for miss in &misses {
         eprintln!("refinement miss left by the depth limit: {}", miss.line());
     }
@@ -594,13 +684,13 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<Characterised
     })?;
 
     // Internal energy on each arc's kit grid
-    let energy = energy_tables(&runner, &setup, &nets, &work)?;
+    let energy = energy_tables(&runner, &setup, &nets, &work, opts.grids)?;
 
     // Setup, hold and pulse width of each flip-flop
     let mut constraints = Vec::new();
     for net in &nets {
         let flop = match net.def.ff {
-            Some(_) => Some(crate::characterise::constraint::characterise(&setup, &runner, net).with_context(|| format!("constraints of {}", net.def.name))?),
+            Some(_) => Some(crate::characterise::constraint::characterise(&setup, &runner, net, opts.grids).with_context(|| format!("constraints of {}", net.def.name))?),
             None => None,
         };
         constraints.push(flop);
@@ -640,10 +730,19 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<Characterised
                 let spread = (0..4)
                     .map(|t| worst::spread(&plain.iter().map(|(_, tables)| tables[t].values.clone()).collect::<Vec<_>>()))
                     .fold(0.0, f64::max);
-                ArcTables { related: w.arc.related.clone(), pin: w.arc.pin.clone(), sense: w.arc.sense, timing: w.arc.timing, states, slowest, spread }
+                ArcTables { related: w.arc.related.clone(), pin: w.arc.pin.clone(), sense: w.arc.sense, timing: w.arc.timing, states, slowest, spread, decks: deck_digest(&w.decks) }
             } else {
                 let tables = w.edge_tables().with_context(context)?;
-                ArcTables { related: w.arc.related.clone(), pin: w.arc.pin.clone(), sense: w.arc.sense, timing: w.arc.timing, states: Vec::new(), slowest: tables, spread: 0.0 }
+                ArcTables {
+                    related: w.arc.related.clone(),
+                    pin: w.arc.pin.clone(),
+                    sense: w.arc.sense,
+                    timing: w.arc.timing,
+                    states: Vec::new(),
+                    slowest: tables,
+                    spread: 0.0,
+                    decks: deck_digest(&w.decks),
+                }
             };
             arcs.push(table);
         }
@@ -681,19 +780,34 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<Characterised
     }
     let simulated = *runner.simulated.lock().unwrap();
     let departures = nets.iter().flat_map(|net| net.departures.clone()).collect();
-    Ok(Characterised { header, cells, simulated, added, misses, capacitance_points, departures })
+    let inputs = RunInputs {
+        models: setup.models_file.clone(),
+        model_files: setup.model_files.clone(),
+        header: (kit.header(), cache::hash_file(&kit.header())?),
+        templates: setup.decks.hashes.clone(),
+        netlists: nets.iter().map(|n| (n.def.name.clone(), n.netlist_hash.clone(), n.lumped.as_ref().map(|(_, h)| h.clone()))).collect(),
+        simulator: runner.simulator.clone(),
+    };
+    Ok(Characterised { header, cells, simulated, added, misses, capacitance_points, departures, inputs })
 }
 
 /// Energy of every arc but the disable arcs, on the kit's grid of the arc,
 /// both edges of each side state. Returns the work item of each table.
-fn energy_tables(runner: &Runner, setup: &Setup, nets: &[CellNet], work: &[ArcWork]) -> Result<Vec<(usize, ArcPower)>> {
+fn energy_tables(runner: &Runner, setup: &Setup, nets: &[CellNet], work: &[ArcWork], given: Option<&Grids>) -> Result<Vec<(usize, ArcPower)>> {
     let mut sessions = Vec::new();
     let mut owners: Vec<(usize, usize, Vec<EnergyPoint>)> = Vec::new();
     let mut grids = Vec::new();
+    let mut decks = vec![Vec::new(); work.len()];
     for (w, arc_work) in work.iter().enumerate() {
         let net = &nets[arc_work.cell];
-        let (slews, loads) = setup.header.arc_grid(&net.def.name, &arc_work.arc.related, &arc_work.arc.pin)?;
-        let grid = (energy_index(&slews), energy_index(&loads));
+        let key = [net.def.name.clone(), arc_work.arc.related.clone(), arc_work.arc.pin.clone()];
+        let grid = match given.and_then(|g| g.energy.get(&key)) {
+            Some(index) => index.clone(),
+            None => {
+                let (slews, loads) = setup.header.arc_grid(&net.def.name, &arc_work.arc.related, &arc_work.arc.pin)?;
+                (energy_index(&slews), energy_index(&loads))
+            }
+        };
         if arc_work.arc.timing != TimingType::ThreeStateDisable {
             for state in 0..arc_work.arc.states.len() {
                 let mut points = Vec::new();
@@ -705,6 +819,7 @@ fn energy_tables(runner: &Runner, setup: &Setup, nets: &[CellNet], work: &[ArcWo
                     }
                 }
                 let made = setup.energy_sessions(net, &arc_work.arc, state, &points)?;
+                decks[w].extend(made.iter().map(|s| cache::hash_text(s.deck.as_bytes())));
                 let mut offset = 0;
                 for session in made {
                     owners.push((w, state, points[offset..offset + session.points].to_vec()));
@@ -774,6 +889,7 @@ fn energy_tables(runner: &Runner, setup: &Setup, nets: &[CellNet], work: &[ArcWo
                     when: group.map(|k| arc_work.arc.states[k].when()),
                     rise: table(group, true).with_context(context)?,
                     fall: table(group, false).with_context(context)?,
+                    decks: deck_digest(&decks[w]),
                 },
             ));
         }
@@ -828,6 +944,13 @@ pub fn summary(run: &Characterised, library: &Path, seconds: f64, jobs: usize) -
         }
     }
     out
+}
+
+/// The point of `capacitance_point` on an arc's kit grid, whatever grid
+/// the run was given
+fn kit_capacitance_point(header: &Header, cell: &str, arc: &Arc) -> Result<(f64, f64)> {
+    let (index_1, index_2) = header.arc_grid(cell, &arc.related, &arc.pin)?;
+    Ok(capacitance_point(&index_1, &index_2))
 }
 
 /// The input slew and output load at which a pin's capacitance is taken:
@@ -1049,7 +1172,7 @@ mod tests {
             ],
             timing: TimingType::RisingEdge,
         };
-        let mut work = ArcWork { cell: 0, arc, index_1: vec![0.01], index_2: vec![0.001], results: HashMap::new() };
+        let mut work = ArcWork { cell: 0, arc, index_1: vec![0.01], index_2: vec![0.001], results: HashMap::new(), decks: Vec::new() };
         // the slower rising state has the faster slew
         let (a, b) = if first_slow { ((0.30, 0.04), (0.20, 0.05)) } else { ((0.20, 0.05), (0.30, 0.04)) };
         work.results.insert(ArcWork::key(0, true, 0.01, 0.001), a);
@@ -1126,7 +1249,7 @@ mod tests {
             states: vec![SideState { levels: vec![], positive: false, input_edge: None }],
             timing: crate::kit::cells::TimingType::Combinational,
         };
-        let mut work = ArcWork { cell: 0, arc, index_1: vec![0.01], index_2: vec![0.001], results: HashMap::new() };
+        let mut work = ArcWork { cell: 0, arc, index_1: vec![0.01], index_2: vec![0.001], results: HashMap::new(), decks: Vec::new() };
         work.results.insert(ArcWork::key(0, true, 0.01, 0.001), (0.011, 0.021));
         work.results.insert(ArcWork::key(0, false, 0.01, 0.001), (0.012, 0.022));
         let t = work.liberty_tables(0);

@@ -33,6 +33,22 @@ const REPORT_TOLERANCE: f64 = 1e-4;
 /// Edges of the clock pulse and data change that set a flop's state before the measured edge, in s.
 const PREAMBLE_EDGE: f64 = 20e-12;
 
+/// Values that the arc and energy decks are rendered with, by name
+pub fn rendered() -> Vec<(&'static str, String)> {
+    vec![
+        ("step_divisor", format!("{STEP_DIVISOR:e}")),
+        ("settle", format!("{SETTLE:e}")),
+        ("start", format!("{START:e}")),
+        ("coarse_steps", format!("{COARSE_STEPS:e}")),
+        ("chunk", CHUNK.to_string()),
+        ("rail_share", format!("{RAIL_SHARE:e}")),
+        ("hold_share", format!("{HOLD_SHARE:e}")),
+        ("release_share", format!("{RELEASE_SHARE:e}")),
+        ("disable_refine", format!("{DISABLE_REFINE:e}")),
+        ("preamble_edge", format!("{PREAMBLE_EDGE:e}")),
+    ]
+}
+
 pub fn edge(rise: bool) -> &'static str {
     if rise { "rise" } else { "fall" }
 }
@@ -132,6 +148,9 @@ pub struct Setup {
     pub header: Header,
     pub models: Vec<String>,
     pub model_hashes: Vec<String>,
+    /// The model library read, and it with every file its section reads
+    pub models_file: PathBuf,
+    pub model_files: Vec<(PathBuf, String)>,
     pub decks: Decks,
     pub step_divisor: f64,
     /// A fixed maximum step in seconds in place of the coarse and fine runs

@@ -3,3 +3,20 @@ pub mod flow;
 pub mod measure;
 pub mod power;
 pub mod worst;
+
+/// Definition tags of the table kinds. A change of method bumps its tag,
+/// so that the bench names it as the cause of what it moves.
+pub const DEFINITIONS: &[(&str, u32)] = &[
+    // delay and slew of one side state
+    ("arc", 1),
+    // when-less tables over the side states
+    ("worst", 1),
+    ("clock", 1),
+    ("enable", 1),
+    ("disable", 1),
+    // internal power and its window
+    ("energy", 1),
+    // setup and hold
+    ("constraint", 1),
+    ("pulse_width", 1),
+];

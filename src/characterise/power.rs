@@ -35,6 +35,16 @@ const HOLD: f64 = 10e-3;
 const LEAKAGE_EDGES: [f64; 3] = [0.5e-9, 1.5e-9, 2.5e-9];
 const LEAKAGE_RAMP: f64 = 50e-12;
 
+/// Values that the energy decks add to the arc decks' own, by name
+pub fn rendered() -> Vec<(&'static str, String)> {
+    vec![
+        ("peak_share", format!("{PEAK_SHARE:e}")),
+        ("energy_settle", format!("{ENERGY_SETTLE:e}")),
+        ("energy_retries", ENERGY_RETRIES.to_string()),
+        ("tail_steps", TAIL_STEPS.to_string()),
+    ]
+}
+
 // States
 
 /// Liberty `when` string of a leakage state.

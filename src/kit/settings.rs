@@ -1,7 +1,7 @@
 use anyhow::{Context, Result, bail};
 use serde::Deserialize;
 use std::collections::BTreeMap;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -20,6 +20,9 @@ pub struct Corner {
     pub temp: f64,
     pub window_ns: f64,
     pub options: BTreeMap<String, String>,
+    /// Model library in place of the kit's combined sky130.lib.spice
+    #[serde(default)]
+    pub models: Option<PathBuf>,
 }
 
 impl Corner {

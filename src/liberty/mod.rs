@@ -1,5 +1,5 @@
 use crate::kit::cells::{Sense, TimingType};
-use crate::characterise::flow::{CellResult, TABLE_NAMES, Tables};
+use crate::characterise::flow::{ArcTables, CellResult, TABLE_NAMES, Tables};
 use crate::kit::grid::Table;
 use crate::kit::Header;
 use crate::kit::settings::Corner;
@@ -50,9 +50,7 @@ fn write_table(out: &mut String, kind: &str, t: &Table) {
 fn write_timing(out: &mut String, related: &str, sense: &str, timing_type: TimingType, when: Option<&str>, tables: &Tables) {
     let _ = writeln!(out, "            timing () {{");
     for (k, name) in TABLE_NAMES.iter().enumerate() {
-        if timing_type == TimingType::ThreeStateDisable && k >= 2 {
-            // A released output has no edge of its own, but OpenSTA wants the
-            // group, so it gets a scalar zero as Liberty's convention has it.
+        if scalar_zero(timing_type, k) {
             let _ = writeln!(out, "                {name} (\"scalar\") {{");
             let _ = writeln!(out, "                    values(\"{}\");", num(0.0));
             let _ = writeln!(out, "                }}");
@@ -256,6 +254,18 @@ pub fn write(header: &Header, corner: &Corner, cells: &[CellResult], note: &str)
     Ok(out)
 }
 
+/// Whether an arc's side states are written as `when` groups beside its
+/// when-less group. A non_unate arc always says which state has which sense.
+pub fn writes_states(arc: &ArcTables) -> bool {
+    arc.states.len() > 1 && (arc.spread > WHEN_SPREAD || arc.sense == Sense::Non)
+}
+
+/// Whether a table of a timing group is written as Liberty's scalar zero:
+/// a released output has no edge of its own, but OpenSTA wants the group.
+pub fn scalar_zero(timing_type: TimingType, table: usize) -> bool {
+    timing_type == TimingType::ThreeStateDisable && table >= 2
+}
+
 /// The cell's name less its drive strength: sky130_fd_sc_hd__clkinv_8 is
 /// sky130_fd_sc_hd__clkinv.
 pub fn footprint(cell: &str) -> &str {
@@ -368,8 +378,7 @@ fn write_cell(out: &mut String, header: &Header, cell: &CellResult) {
         }
         for arc in cell.arcs.iter().filter(|a| &a.pin == pin) {
             write_timing(out, &arc.related, arc.sense.liberty(), arc.timing, None, &arc.slowest);
-            // a non_unate arc always says which state has which sense
-            if arc.states.len() > 1 && (arc.spread > WHEN_SPREAD || arc.sense == Sense::Non) {
+            if writes_states(arc) {
                 for (when, sense, tables) in &arc.states {
                     write_timing(out, &arc.related, sense.liberty(), arc.timing, Some(when), tables);
                 }

@@ -7,6 +7,8 @@ use std::path::{Path, PathBuf};
 pub struct Decks {
     env: Environment<'static>,
     pub dir: PathBuf,
+    /// File name and SHA-256 of each template
+    pub hashes: Vec<(String, String)>,
 }
 
 impl Decks {
@@ -26,14 +28,16 @@ impl Decks {
             anyhow::bail!("no deck template (*.sp) in {}", dir.display());
         }
         names.sort();
+        let mut hashes = Vec::new();
         for name in names {
             let path = dir.join(&name);
             let text = std::fs::read_to_string(&path)
                 .with_context(|| format!("cannot read deck template {}", path.display()))?;
+            hashes.push((name.clone(), crate::run::cache::hash_text(text.as_bytes())));
             env.add_template_owned(name.clone(), text)
                 .with_context(|| format!("deck template {} is garbled", path.display()))?;
         }
-        Ok(Decks { env, dir: dir.to_path_buf() })
+        Ok(Decks { env, dir: dir.to_path_buf(), hashes })
     }
 
     pub fn render<S: serde::Serialize>(&self, name: &str, context: S) -> Result<String> {

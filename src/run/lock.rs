@@ -53,7 +53,13 @@ mod tests {
         let e = BuildLock::take(&build).err().unwrap().to_string();
         assert!(e.contains("is in use by another jointdelaywatch run (pid "), "{e}");
         drop(first);
-        assert!(BuildLock::take(&build).is_ok());
+        // A process that another test forks holds a copy of the lock until
+        // it execs, so the free lock may take a few tries
+        let free = (0..200).any(|_| BuildLock::take(&build).is_ok() || {
+            std::thread::sleep(std::time::Duration::from_millis(5));
+            false
+        });
+        assert!(free);
         let _ = std::fs::remove_dir_all(&build);
     }
 }

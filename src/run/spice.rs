@@ -108,6 +108,17 @@ const ERROR_WORDS: &[&str] = &[
 
 const NO_RESULT: &str = "no result line";
 
+/// A parameter check that BSIM4 prints at every analysis of a bin whose
+/// card sets a negative DIBL coefficient, and then simulates with it. The
+/// kit's ss cards do this for a bin of clkinv_8's devices, so the line is
+/// the model's, not a fault of the point.
+fn model_remark(line: &str) -> bool {
+    line.strip_prefix("Warning: Eta0 = ")
+        .and_then(|rest| rest.strip_suffix(" is negative."))
+        .and_then(|value| value.parse::<f64>().ok())
+        .is_some_and(|value| value < 0.0)
+}
+
 /// Reads an ngspice log: `POINT i` opens point i, `RESULT i v...` gives its
 /// values, and any error line inside a point makes that point an error.
 pub fn parse_log(log: &str, points: usize, values: usize) -> Vec<PointResult> {
@@ -145,7 +156,7 @@ pub fn parse_log(log: &str, points: usize, values: usize) -> Vec<PointResult> {
             continue;
         }
         let lower = trimmed.to_ascii_lowercase();
-        if ERROR_WORDS.iter().any(|w| lower.contains(w)) {
+        if ERROR_WORDS.iter().any(|w| lower.contains(w)) && !model_remark(trimmed) {
             match current {
                 Some(i) => {
                     if !matches!(results[i], Some(Err(_))) {
@@ -469,6 +480,16 @@ mod tests {
     fn error_before_first_point_fails_all() {
         let r = parse_log("Error: unknown subckt\nPOINT 0\nRESULT 0 1 2\n", 1, 2);
         assert!(r[0].is_err());
+    }
+
+    #[test]
+    fn negative_eta0_of_a_model_card_is_no_error() {
+        let r = parse_log("POINT 0\nWarning: Eta0 = -0.0286127 is negative.\nRESULT 0 1 2\n", 1, 2);
+        assert_eq!(r[0].as_ref().unwrap(), &vec![1.0, 2.0]);
+        for line in ["Warning: Eta0 = 0.0286127 is negative.", "Warning: Eta0 = -0.0286127 is negative. again", "Warning: Eta0 = nan is negative.", "Warning: Dvt0 = -0.1 is negative."] {
+            let r = parse_log(&format!("POINT 0\n{line}\nRESULT 0 1 2\n"), 1, 2);
+            assert!(r[0].is_err(), "{line}");
+        }
     }
 
     #[test]
