@@ -4,8 +4,9 @@ JOBS ?= $(shell nproc)
 BIN = target/release/jointdelaywatch
 BENCH = $(BIN) --settings tests/cases/bench/settings.toml --build build/bench
 NOTE = made by make liberty (jointdelaywatch liberty $(CORNER)), cache and decks in build/
+REPORT_RUN = jointdelaywatch report $(CORNER) on the reference file of signoff run signoff/ci.toml at commit $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
 
-.PHONY: all build extract liberty sample baseline bench bench-extract bench-sample test power signoff map pending check clean
+.PHONY: all build extract liberty sample baseline bench bench-extract bench-sample report test power signoff map pending check clean
 
 all: liberty
 
@@ -52,6 +53,12 @@ signoff: liberty
 	signoff run signoff/ci.toml
 	$(BIN) worst-check build/lib/sky130_fd_sc_hd__$(CORNER).lib
 	$(BIN) disable-check build/lib/sky130_fd_sc_hd__$(CORNER).lib
+	mkdir -p build/report
+	$(BIN) report $(CORNER) --run "$(REPORT_RUN)" > build/report/kit_error_$(CORNER).md
+
+# The committed error report, from the reference file of the last signoff run
+report: build
+	$(BIN) report $(CORNER) --run "$(REPORT_RUN)" > doc/kit_error_$(CORNER).md
 
 # Yosys maps an adder and an accumulator with its register onto every library built
 map: liberty

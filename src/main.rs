@@ -1,6 +1,6 @@
 use anyhow::{Context, Result, bail};
 use jointdelaywatch::bench::baseline::{Baseline, lookup};
-use jointdelaywatch::bench::diff;
+use jointdelaywatch::bench::{diff, report};
 use std::io::Write;
 use clap::{Parser, Subcommand};
 use jointdelaywatch::bench::pending;
@@ -98,6 +98,18 @@ enum Command {
     /// Compare two baselines, such as a rebuilt one against the committed
     /// one, as diff does
     Compare { old: PathBuf, new: PathBuf },
+    /// Histograms of the error against the kit's tables per arc class, from
+    /// signoff's reference file: the text on standard output, the plot in
+    /// BUILD/report/kit_error_CORNER.svg
+    Report {
+        corner: String,
+        /// The reference file; default that of signoff/ci.toml in BUILD
+        #[arg(long)]
+        reference: Option<PathBuf>,
+        /// The run that made the reference file, named in the report
+        #[arg(long)]
+        run: String,
+    },
     /// Print the pending list and fail when an accuracy figure stands on it
     Pending {
         #[arg(default_value = "signoff/pending")]
@@ -183,6 +195,17 @@ fn run() -> Result<()> {
     if let Command::Compare { old, new } = &cli.command {
         let (old, new) = (Baseline::read(old)?, Baseline::read(new)?);
         return finish(&diff::compare(&old, &new));
+    }
+    if let Command::Report { corner, reference, run } = &cli.command {
+        let csv = reference.clone().unwrap_or_else(|| report::reference_csv(&cli.build, corner));
+        let classes = report::summarise(&report::read(&csv)?);
+        let dir = cli.build.join("report");
+        std::fs::create_dir_all(&dir).with_context(|| format!("cannot make {}", dir.display()))?;
+        let plot = dir.join(format!("kit_error_{corner}.svg"));
+        jointdelaywatch::run::cache::write_whole(&plot, &report::svg(run, corner, &classes))?;
+        print!("{}", report::text(run, corner, &classes));
+        eprintln!("read {}; plot in {}", csv.display(), plot.display());
+        return Ok(());
     }
     let settings = Settings::load(&cli.settings)?;
     let kit = kit::Kit::open(&settings.kit)?;
@@ -300,7 +323,7 @@ fn run() -> Result<()> {
             eprintln!("the rerun's tables are in {}", path.display());
             return finish(&diff::compare(&old, &new));
         }
-        Command::Pending { .. } | Command::WorstCheck { .. } | Command::Compare { .. } => unreachable!(),
+        Command::Pending { .. } | Command::WorstCheck { .. } | Command::Compare { .. } | Command::Report { .. } => unreachable!(),
         Command::Header => {
             let header = kit::Header::read(&kit.header())?;
             for (k, v) in &header.simple {

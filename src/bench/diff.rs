@@ -578,6 +578,16 @@ mod tests {
     }
 
     #[test]
+    fn index_point_moved_with_the_same_count_is_an_index_change() {
+        let old = sample();
+        let mut new = sample();
+        new.tables[0].index_2 = vec![0.0005, 0.02, 0.1];
+        let c = compare(&old, &new);
+        assert_eq!((c.reindexed.len(), c.moved.len()), (1, 0), "{}", c.report());
+        assert!(c.report().contains("index_2 has 3 points against the baseline's 3 (added 0.02, gone 0.01)"), "{}", c.report());
+    }
+
+    #[test]
     fn index_change_with_no_changed_input_is_unexplained() {
         let old = sample();
         let mut new = sample();
