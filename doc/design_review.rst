@@ -1,7 +1,7 @@
 Design review
 =============
 
-jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions with ngspice, writes Liberty, and reports the arcs that move when a model file, an ngspice option or a corner changes, and it computes the low-voltage delay of an eight-stage path by the operating-point method. Before any design work the plan went to reviewers who saw only the statement of work and the plan, and the table below gives each fault they found with its failing case. Rows 1 to 10 are the findings of the Design review of the architecture, and rows 11 to 13 come from a second reading of the plan in which nothing was simulated. Rows 14 to 17 come from probes of the landed bench with damaged inputs, each run on a copy of a built checkout. Rows 18 to 22 come from a reading of the landed code and Liberty against the kit, with the midpoints of row 19 simulated. Rows 23 to 27 were found while the remaining four cells were built, by runs of the bench and of signoff. Rows 28 and 29 come from the repair of the rc extraction, measured on the layouts and in runs of the bench. Rows 30 to 37 come from independent simulations of the library of commit e5b669c, from findings 17 and 18 of the review of the plan's repair (rows 32 and 35), and from the second simulations that the repair added.
+jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions with ngspice, writes Liberty, and reports the arcs that move when a model file, an ngspice option or a corner changes, and it computes the low-voltage delay of an eight-stage path by the operating-point method. Before any design work the plan went to reviewers who saw only the statement of work and the plan, and the table below gives each fault they found with its failing case. Rows 1 to 10 are the findings of the Design review of the architecture, and rows 11 to 13 come from a second reading of the plan in which nothing was simulated. Rows 14 to 17 come from probes of the landed bench with damaged inputs, each run on a copy of a built checkout. Rows 18 to 22 come from a reading of the landed code and Liberty against the kit, with the midpoints of row 19 simulated. Rows 23 to 27 were found while the remaining four cells were built, by runs of the bench and of signoff. Rows 28 and 29 come from the repair of the rc extraction, measured on the layouts and in runs of the bench. Rows 30 to 37 come from independent simulations of the library of commit e5b669c, from findings 17 and 18 of the review of the plan's repair (rows 32 and 35), and from the second simulations that the repair added. Rows 38 and 39 come from probes with damaged inputs and from finding 20 of that review. Rows 40 and 41 are findings 23 and 25 of the review of the second repair round, which the bench met, and rows 42 and 43 were found while the bench was built.
 
 .. list-table::
    :header-rows: 1
@@ -41,17 +41,17 @@ jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions
      - With a 2 ps maximum step the nand2_1 fall delay at 1.8 V was 77.058 ps at reltol 1e-4 and at 1e-2, and with a 10 ps step the largest move was 0.19 ps, so the planted reltol change went unseen. Options given as ``option`` commands were also dropped by ``reset``.
      - high
      - Each edge is its own short transient with a maximum step of a twentieth of the output transition (within 0.64% of a fine reference), and options are ``.option`` cards. The diff prints every changed input with the largest move it caused, and the step is not loosened to make the plant show.
-     - Options are ``.option`` cards in ``templates/arc.sp``. The 77.058 ps and 0.19 ps come from the reviewer's runs in finding 6 of the Design review of the architecture, and the 0.64% from the planning measurement on the rc clkinv_8 that the finding and the architecture give. None of them was rerun here. Our own measure of the step control is the ``jointdelaywatch step-check`` run in the step control note, with a worst error of 0.30% on the c extractions. The reltol plant itself is not built yet.
+     - Options are ``.option`` cards in ``templates/arc.sp``. The 77.058 ps and 0.19 ps come from the reviewer's runs in finding 6 of the Design review of the architecture, and the 0.64% from the planning measurement on the rc clkinv_8 that the finding and the architecture give. None of them was rerun here. Our own measure of the step control is the ``jointdelaywatch step-check`` run in the step control note, with a worst error of 0.30% on the c extractions. The reltol plant is ``tests/bench.rs`` (``reltol_plant_names_reltol_with_its_largest_move``), run by ``make bench``: on clkinv_8 and nand2_1 reltol 1e-2 moves no delay or slew past its tolerance (the largest 0.468 ps, 0.94 of it) and one energy by 8.77%, and the test checks the reltol line and that one value (bench note, runs at commit dec1b60). The diff's unit tests in ``src/bench/diff.rs`` check that a changed input is printed with its largest move when nothing passes (``changed_input_below_tolerance_is_printed_and_passes``).
    * - 7
      - A clkinv_8 midpoint that misses by 0.72 ps at tt stays out of the index, but with ss swapped in it misses by 0.81 ps and is added. The eight-point row is then compared by position with the baseline's seven, and the wrong-corner fault meets a failure to run instead of a catch.
      - medium
      - A diff simulates exactly the baseline's index with refinement off, and a table whose index differs is reported on its own line with its cause. Tests cover one extra index point in both orders.
-     - Not built yet. The 0.72 ps and 0.81 ps come from the reviewer's runs in finding 7 of the Design review of the architecture and were not rerun here.
+     - ``jointdelaywatch baseline`` reruns the library's index points with refinement off and writes that run, and ``diff`` reruns exactly the baseline's points and cells. ``tests/bench.rs`` (``extra_index_point_in_either_baseline_is_an_index_change``, one more slew point in the old and in the new baseline through ``compare``; ``ss_for_tt_names_the_section``, the ss swap compared point for point) and the unit tests of ``src/bench/diff.rs`` (``extra_index_point_in_either_run_is_an_index_change``, ``index_point_moved_with_the_same_count_is_an_index_change``). The 0.72 ps and 0.81 ps come from the reviewer's runs in finding 7 of the Design review of the architecture and were not rerun here.
    * - 8
      - Setup entries of dfxtp_4 at -5.9 ps and -14.5 ps give 2% tolerances of 0.12 ps and 0.29 ps, below the 0.5 ps bisection step, and one flipped step would be flagged as a move.
      - medium
      - Bisection runs to 0.25 ps, and the constraint tolerance is 2% or 1 ps, whichever is larger.
-     - ``src/characterise/constraint.rs`` bisects to 0.25 ps (``RESOLUTION``) and reports the passing end of the bracket. ``tests/constraint.rs`` (``setup_entry_against_the_waveform``) reads CLK to Q at 1.0997 times settled at the reported setup and 1.1014 times 0.5 ps earlier. The 2% or 1 ps tolerance belongs to the diff, which is not built yet.
+     - ``src/characterise/constraint.rs`` bisects to 0.25 ps (``RESOLUTION``) and reports the passing end of the bracket. ``tests/constraint.rs`` (``setup_entry_against_the_waveform``) reads CLK to Q at 1.0997 times settled at the reported setup and 1.1014 times 0.5 ps earlier. The diff's constraint tolerance of 2% or 1 ps is tested just inside and just past both limits in ``src/bench/diff.rs`` (``tolerances_just_inside_and_just_past``). No constraint is in the bench's sample, so no rerun of the flop has been compared.
    * - 9
      - At 0.9 V a nand2_1 drives a second one (3 fF each, 0.12 ns ramp, nominal 420 ps and 1401 ps). A 2-sigma shift on the first input NMOS adds 171 ps to it and 181 ps to the second through its slower edge, which stage fits at nominal input slew do not see, and D_2 comes out low.
      - high
@@ -207,3 +207,23 @@ jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions
      - medium
      - The manifest records the mode, Magic's version and the digests of the layout, the recipe, the magicrc, the tech file that Magic names, the kit schematic, Magic's own outputs and each netlist written. A rerun skips Magic only when every entry holds, and otherwise extracts again and prints each entry that differs. A transistor without w and l is refused, and a well-formed netlist that departs from its manifest is characterised, printed and listed in the summary with both digests, on ``CellNet`` for the diff.
      - ``tests/netlist.rs`` (``change_of_mode_extracts_again_and_a_rerun_skips_magic``, ``edited_netlist_is_named_not_refused``, ``damaged_manifest_is_named_when_a_run_reads_it``), ``tests/extraction.rs`` (an edited netlist extracted again, a rerun that remakes the netlist from Magic's outputs, a damaged manifest, a changed recipe, the lumped netlist of ``rc``), and the unit tests of ``src/kit/extract.rs`` (each entry changed alone, ``c`` to ``rc`` and back, a damaged manifest).
+   * - 40
+     - Finding 23 of the review of the second repair round: a baseline line of cell, related pin, pin, table and ``when`` repeats for setup and hold of dfxtp_4, enable and disable of ebufn_2, and the two when-less groups by sense that the split of non-unate arcs brings, so a reader keyed on those fields refuses every diff or keeps one table of a pair.
+     - medium
+     - Each baseline line carries ``timing_type`` and ``timing_sense``, the key is those and the five fields, and a repeated key is refused by name.
+     - The committed baseline of tt_025C_1v80 holds setup and hold, and enable and disable, as separate keys. The unit tests of ``src/bench/baseline.rs`` (``garbled_lines_fail_by_name_even_with_a_good_digest`` refuses a repeated key). No table yet has two when-less groups by sense, so pairing them in both orders waits for the repair that writes them.
+   * - 41
+     - Finding 25 of the review of the second repair round: the provenance named model files, netlists, ngspice, options and templates, but not the values the program renders into decks nor its own derivations, so a change of the energy window would be printed as unexplained, and a change landed with a template edit would be put down to the template.
+     - medium
+     - The inputs name the program's version, every value rendered into decks by family, and a definition tag for each method. A move is put down only to the inputs its table used, and a template or rendered value only where the table's decks changed, by a digest of its decks on each table line.
+     - The unit tests of ``src/bench/diff.rs`` (``a_template_explains_only_tables_whose_decks_it_changed``, ``a_definition_explains_only_its_kind``, ``a_netlist_explains_only_its_own_cell``, ``unused_input_and_unrecorded_decks_are_named``). The first three were each seen to fail with their rule removed in a copy.
+   * - 42
+     - The ss section swapped in for tt could not run: BSIM4 prints ``Warning: Eta0 = -0.0286127 is negative.`` for a bin of clkinv_8's devices in the kit's ss cards at every analysis, and the runner took the line as an error of every point.
+     - medium
+     - That line, with a negative value, is not an error, because ngspice simulates with the card's value. Any other warning still is.
+     - ``run::spice::tests::negative_eta0_of_a_model_card_is_no_error`` (a positive value, trailing text, a value that is not a number and another parameter still fail) and ``tests/bench.rs`` (``ss_for_tt_names_the_section``).
+   * - 43
+     - A run on given index points took each pin capacitance at the middle of the refined index instead of the kit's, so the baseline's second run simulated the capacitance again at another point than the library's.
+     - low
+     - The capacitance point is taken from the arc's kit grid whatever grid the run is given.
+     - The unchanged rerun of ``tests/bench.rs``, whose every batch, capacitance included, comes from the cache.

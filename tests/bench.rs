@@ -76,7 +76,7 @@ fn reltol_plant_names_reltol_with_its_largest_move() {
     assert!(report.contains("; largest move of an energy "), "{report}");
     assert_eq!(report.lines().filter(|l| l.starts_with("changed input:")).count(), 1, "{report}");
 
-    // Of 1872 values only one energy passes its tolerance, and no delay or
+    // Of 1864 values only one energy passes its tolerance, and no delay or
     // slew does (the largest, clkinv_8 cell_fall at 1.5 ns and 0.5 fF, moves
     // 0.47 ps against 0.5 ps)
     let past = rows(&report);
@@ -119,7 +119,7 @@ fn model_file_changed_in_a_copy_of_the_model_folder() {
     copy(&Path::new(&kit).join("sky130A/libs.tech/combined"), &models.join("libs.tech/combined"));
     std::os::unix::fs::symlink(Path::new(&kit).join("sky130A/libs.ref"), models.join("libs.ref")).unwrap();
 
-    // every nfet_01v8 threshold 30 mV higher
+    // sw_vth0 of nfet_01v8 from 0 to 0.03, a higher threshold for every NMOS
     let file = models.join("libs.tech/combined/continuous/parameters_fet_tt.spice");
     let text = std::fs::read_to_string(&file).unwrap();
     let line = ".param sw_vth0_sky130_fd_pr__nfet_01v8 = {0.0+corner_factor*0.0}\n";
@@ -204,4 +204,17 @@ fn garbled_truncated_or_missing_baseline_fails_with_exit_2() {
     let out = bench(&project, &["diff", CORNER]);
     assert_eq!(out.status.code(), Some(2));
     assert!(stderr(&out).contains("cannot read baseline baselines/tt_025C_1v80.tsv"), "{}", stderr(&out));
+}
+
+/// Listed miss (signoff/pending, jdw:bench:method_plant): under trap the
+/// energy runs of the sample ring and never settle, so the plant cannot
+/// run. The test fails once it can, to be made a real plant then.
+#[test]
+fn trap_plant_is_a_listed_miss() {
+    let project = prepared("bench-trap");
+    let out = bench(&project, &["diff", CORNER, "--option", "method=trap"]);
+    let log = stderr(&out);
+    assert_eq!(out.status.code(), Some(2), "the trap plant now runs: make it a plant and drop its pending row\n{}{log}", stdout(&out));
+    assert!(log.contains("_energy_c") && log.contains("supply current has not settled"), "{log}");
+    assert!(!log.contains("_Y_s0_c0 point"), "a delay point failed too: {log}");
 }
