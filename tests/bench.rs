@@ -35,6 +35,16 @@ fn bench(project: &Path, args: &[&str]) -> Output {
     project::run(project, &all)
 }
 
+/// The project's tt baseline narrowed to nand2_1, so that a rerun
+/// simulates one cell
+fn only_nand2(project: &Path) {
+    let path = project.join("baselines/tt_025C_1v80.tsv");
+    let mut baseline = Baseline::read(&path).unwrap();
+    baseline.tables.retain(|t| t.cell == "sky130_fd_sc_hd__nand2_1");
+    baseline.inputs.iter_mut().find(|(name, _)| name == "cells").unwrap().1 = "sky130_fd_sc_hd__nand2_1".into();
+    std::fs::write(&path, baseline.render("test copy narrowed to nand2_1")).unwrap();
+}
+
 fn stdout(out: &Output) -> String {
     String::from_utf8_lossy(&out.stdout).into_owned()
 }
@@ -127,6 +137,7 @@ fn model_file_changed_in_a_copy_of_the_model_folder() {
     std::fs::write(&file, text.replace(line, ".param sw_vth0_sky130_fd_pr__nfet_01v8 = {0.03+corner_factor*0.0}\n")).unwrap();
 
     let library = models.join("libs.tech/combined/sky130.lib.spice");
+    only_nand2(&project);
     let out = bench(&project, &["diff", CORNER, "--models", library.to_str().unwrap()]);
     let report = stdout(&out);
     assert_eq!(out.status.code(), Some(1), "{report}{}", stderr(&out));
@@ -212,9 +223,23 @@ fn garbled_truncated_or_missing_baseline_fails_with_exit_2() {
 #[test]
 fn trap_plant_is_a_listed_miss() {
     let project = prepared("bench-trap");
+    only_nand2(&project);
     let out = bench(&project, &["diff", CORNER, "--option", "method=trap"]);
     let log = stderr(&out);
     assert_eq!(out.status.code(), Some(2), "the trap plant now runs: make it a plant and drop its pending row\n{}{log}", stdout(&out));
     assert!(log.contains("_energy_c") && log.contains("supply current has not settled"), "{log}");
+    assert!(log.contains("sky130_fd_sc_hd__nand2_1_A_Y_s0_energy_c0 point 3 "), "{log}");
     assert!(!log.contains("_Y_s0_c0 point"), "a delay point failed too: {log}");
+}
+
+#[test]
+fn baseline_made_again_equals_the_committed_one() {
+    let project = prepared("bench-baseline");
+    let out = bench(&project, &["baseline", CORNER, "--baselines", "again"]);
+    let log = stderr(&out);
+    assert!(out.status.success(), "{log}");
+    assert!(log.contains("the rerun repeats every value of the library's 18 tables"), "{log}");
+    let again = std::fs::read_to_string(project.join("again/tt_025C_1v80.tsv")).unwrap();
+    let committed = std::fs::read_to_string(project.join("baselines/tt_025C_1v80.tsv")).unwrap();
+    assert!(again == committed, "the baseline made again differs from the committed one");
 }

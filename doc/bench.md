@@ -71,10 +71,11 @@ The bench's own sample is clkinv_8 and nand2_1, with the settings in `tests/case
 | `unchanged_rerun_prints_nothing_and_simulates_nothing` | none | nothing printed, exit 0, every batch from the cache |
 | `reltol_plant_names_reltol_with_its_largest_move` | reltol 1e-4 to 1e-2 | the reltol line, and one value of 1864 past its tolerance |
 | `ss_for_tt_names_the_section` | section ss for tt | 1761 values past their tolerance, each put down to the section |
-| `model_file_changed_in_a_copy_of_the_model_folder` | `sw_vth0` of nfet_01v8 from 0 to 0.03 in a copy of the kit's model folder | 1063 values past their tolerance, each put down to `model continuous/parameters_fet_tt.spice` |
+| `model_file_changed_in_a_copy_of_the_model_folder` | `sw_vth0` of nfet_01v8 from 0 to 0.03 in a copy of the kit's model folder, on nand2_1 alone | values past their tolerance, each put down to `model continuous/parameters_fet_tt.spice`, falling delays among them |
 | `extra_index_point_in_either_baseline_is_an_index_change` | one more slew point on clkinv_8 A to Y, in the old and in the new baseline | four index changes each way, nothing compared by position |
 | `garbled_truncated_or_missing_baseline_fails_with_exit_2` | a cut, an edited, a garbled and an empty baseline, and none | exit 2 naming the baseline, nothing simulated |
-| `trap_plant_is_a_listed_miss` | method trap for gear | exit 2, see below |
+| `trap_plant_is_a_listed_miss` | method trap for gear, on nand2_1 alone | exit 2, see below |
+| `baseline_made_again_equals_the_committed_one` | none, `baseline` run again | the same file as the committed sample baseline |
 
 The figures below come from `jointdelaywatch diff` on the sample at commit dec1b60.
 
