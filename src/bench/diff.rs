@@ -153,7 +153,7 @@ pub fn compare<'a>(old: &'a Baseline, new: &'a Baseline) -> Comparison<'a> {
             })
             .collect()
     };
-    let any_rendered = changed.iter().any(|c| rendered(&c.name));
+    let library_moved = changed.iter().any(|c| c.name == "models");
     let named = |picked: &[usize], changed: &[Changed]| -> Vec<String> { picked.iter().map(|&k| changed[k].describe()).collect() };
 
     let old_keys: BTreeMap<[&str; 7], usize> = old.tables.iter().enumerate().map(|(k, t)| (t.key(), k)).collect();
@@ -189,7 +189,7 @@ pub fn compare<'a>(old: &'a Baseline, new: &'a Baseline) -> Comparison<'a> {
         for &k in &picked {
             changed[k].used = true;
         }
-        if decks_changed && !any_rendered {
+        if decks_changed && !library_moved && !picked.iter().any(|&k| rendered(&changed[k].name)) {
             comparison.unrecorded.push(n);
         }
         let class = new_line.class();
@@ -547,10 +547,19 @@ mod tests {
         new.tables[0].decks = "d9".into();
         let report = compare(&old, &new).report();
         assert!(report.contains("changed input: template leakage.sp (new): no table of the baseline uses it"), "{report}");
-        let mut quiet = sample();
-        quiet.tables[0].decks = "d9".into();
-        let report = compare(&old, &quiet).report();
-        assert!(report.contains("decks changed with no recorded input: 1 tables, the first sky130_fd_sc_hd__clkinv_8 A to Y cell_fall"), "{report}");
+        for other in ["template energy.sp", "value constraint.phase", "netlist sky130_fd_sc_hd__nand2_1"] {
+            let mut quiet = sample();
+            set(&mut quiet, other, "99");
+            quiet.tables[0].decks = "d9".into();
+            let report = compare(&old, &quiet).report();
+            assert!(report.contains("decks changed with no recorded input: 1 tables, the first sky130_fd_sc_hd__clkinv_8 A to Y cell_fall"), "{other}: {report}");
+        }
+        for rendered in ["template arc.sp", "value arc.settle", "option reltol", "models"] {
+            let mut explained = sample();
+            set(&mut explained, rendered, "99");
+            explained.tables[0].decks = "d9".into();
+            assert!(compare(&old, &explained).unrecorded.is_empty(), "{rendered}");
+        }
     }
 
     /// One arc with one more point on its slew index

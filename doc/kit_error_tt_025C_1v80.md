@@ -1,4 +1,4 @@
-# Error against the kit at tt_025C_1v80: `signoff run signoff/ci.toml --only reference` at commit 26dd106
+# Error against the kit at tt_025C_1v80: jointdelaywatch report tt_025C_1v80 on the reference file of signoff run signoff/ci.toml at commit 9d428a0
 
 Each entry of our Liberty's delay, slew and constraint tables whose point lies inside the kit's index is compared with the kit's shipped table of the same arc at tt_025C_1v80, interpolated at that point, as signoff's reference check lists them. The error is ours minus the kit's, over the size of the kit's value, in percent, so a positive error means that our value is the larger. The median size is the median of the errors without their sign, the measure that the reference check bounds for delays and slews together. Delay tables are classed by their arc's timing_type, and the slew class holds the transition tables of every arc.
 
