@@ -666,11 +666,12 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<Characterised
     simulate(&runner, &setup, &nets, &mut work, requests, "grid")?;
     let (added, misses) = match opts.grids {
         Some(_) => (0, Vec::new()),
-        None => refine(&runner, &setup, &nets, &mut work, &settings.refine)?,
+        None => {
+            let refined = refine(&runner, &setup, &nets, &mut work, &settings.refine)?;
+            eprintln!("refinement added {} index points", refined.0);
+            refined
+        }
     };
-    if opts.grids.is_none() {
-        eprintln!("refinement added {added} index points");
-    }
     for miss in &misses {
         eprintln!("refinement miss left by the depth limit: {}", miss.line());
     }
@@ -683,7 +684,7 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<Characterised
         format!("leakage of {} in state {}", def.name, crate::characterise::power::state_when(&crate::characterise::power::leakage_states(def)[i]))
     })?;
 
-    // Internal energy on each arc's kit grid
+    // Internal energy on each arc's energy grid
     let energy = energy_tables(&runner, &setup, &nets, &work, opts.grids)?;
 
     // Setup, hold and pulse width of each flip-flop
@@ -791,8 +792,9 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<Characterised
     Ok(Characterised { header, cells, simulated, added, misses, capacitance_points, departures, inputs })
 }
 
-/// Energy of every arc but the disable arcs, on the kit's grid of the arc,
-/// both edges of each side state. Returns the work item of each table.
+/// Energy of every arc but the disable arcs, on the grid given or every
+/// other point of the arc's kit grid, both edges of each side state.
+/// Returns the work item of each table.
 fn energy_tables(runner: &Runner, setup: &Setup, nets: &[CellNet], work: &[ArcWork], given: Option<&Grids>) -> Result<Vec<(usize, ArcPower)>> {
     let mut sessions = Vec::new();
     let mut owners: Vec<(usize, usize, Vec<EnergyPoint>)> = Vec::new();
