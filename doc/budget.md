@@ -49,16 +49,25 @@ The first lines and the last-depth probe cost 916 more points and 31 core-second
 
 ## CI
 
-The figures below come from `.ci/run` on a clean clone of main at commit cb3aa60, pinned to two cores, beside those of commits d681b53 and 44e4d83.
+The figures below come from `.ci/run` on a clean clone of main at commit 5b407fb, pinned to two cores, beside those of commits cb3aa60, d681b53 and 44e4d83.
 
-| stage of `make check` | 2 cores | 2 cores at commit d681b53 | 2 cores at commit 44e4d83 |
-|---|---|---|---|
-| test (Rust build from empty, with dependencies, and the tests) | 584 s (build 192 s) | 245 s (build 132 s) | 255 s |
-| liberty (extraction and characterisation, 12208 points) | 1279 s | 786 s | 1151 s |
-| power (OpenSTA's `report_power` on one fa_2 against ngspice) | 38 s | 28 s | |
-| signoff, with the worst-delay and fa_2 carry faults, `worst-check` and `disable-check` | 89 s (faults check 49 s) | 65 s (faults check 34 s) | 90 s |
-| map (Yosys and ABC on the adder and the accumulator) | 3 s | 6 s | 9 s |
-| pending | 0 s | 0 s | 0 s |
-| whole `.ci/run` | 33 min 13 s | 18 min 50 s | 25 min 5 s |
+| stage of `make check` | 2 cores at commit 5b407fb | 2 cores at commit cb3aa60 | 2 cores at commit d681b53 | 2 cores at commit 44e4d83 |
+|---|---|---|---|---|
+| test (Rust build from empty, with dependencies, and the tests) | 551 s | 584 s (build 192 s) | 245 s (build 132 s) | 255 s |
+| liberty (extraction and characterisation, 12208 points) | 1188 s | 1279 s | 786 s | 1151 s |
+| power (OpenSTA's `report_power` on one fa_2 against ngspice) | 29 s | 38 s | 28 s | |
+| bench (the sample rerun against its baseline, and the bench's tests) | 143 s | | | |
+| signoff, with the faults, `worst-check`, `disable-check` and `report` | 160 s (faults check 119 s) | 89 s (faults check 49 s) | 65 s (faults check 34 s) | 90 s |
+| map (Yosys and ABC on the adder and the accumulator) | 2 s | 3 s | 6 s | 9 s |
+| pending | 0 s | 0 s | 0 s | 0 s |
+| whole `.ci/run` | 34 min 33 s | 33 min 13 s | 18 min 50 s | 25 min 5 s |
 
 The tests of commit cb3aa60 that cost most on two cores are the constraint tests (232.8 s; the 2 by 2 table test alone took 159.2 s at commit 53682f2), the command-level damage tests (73.4 s) and the netlist tests (20.0 s). The liberty stage simulated the same 12208 points as at d681b53. nand2_1 alone, from an empty cache on the same two cores right after that run, took 20.3 s and 19.7 s with the binary of commit 4bdd728 and 20.6 s and 20.5 s with that of cb3aa60, so the changes between those commits cost about 2% and the rest of the difference lies with the machine.
+
+## Bench
+
+The bench stage of the two-core run at commit 5b407fb took 143 s, about 4.8 core-minutes against the plan's 3 for the bench tests. Its first rerun of the sample (clkinv_8 and nand2_1, 992 points from an empty cache) took 23 s, and `tests/bench.rs` took 115 s on two test threads. Four of its tests simulate: the reltol and ss reruns on both cells, and the model-file and trap reruns on nand2_1 alone. The baseline test characterises both cells again with refinement, because the stage's cache holds only the rerun's sessions.
+
+The faults check grew from 49 s to 119 s. The wrong-corner fault makes the diff read the ss baseline, whose index points refinement chose at ss, so the copy simulates those points at tt before it compares.
+
+Making the committed baseline of the whole library after `make liberty` simulates again only the delay and slew tables whose index refinement changed. That took about 12 core-minutes (`jointdelaywatch baseline tt_025C_1v80 --jobs 6`, processor time of the whole run, on the bench's code before commit f5b8653), and the same rerun is what a first `diff` of the whole library costs after `make liberty`.
