@@ -93,7 +93,7 @@ The kit's ss cards set a negative Eta0 for a bin of clkinv_8's devices, and BSIM
 
 ## Planted fault
 
-The wrong-corner fault (`tests/faults/wrong_corner_baseline.patch`) makes the diff take the first baseline of its folder whatever the corner. In the sample's folder that is ss_100C_1v60, so the unchanged rerun of tt_025C_1v80 prints `changed input: corner ss_100C_1v60 -> tt_025C_1v80`, the section, supply and temperature with their moves, and 1491 values past their tolerance, and exits 1. In `make signoff` at commit dec1b60 the faults check caught it with the other two faults (3 of 3, 42 s on 8 cores).
+The wrong-corner fault (`tests/faults/wrong_corner_baseline.patch`) makes the diff take the first baseline of its folder whatever the corner. In the sample's folder that is ss_100C_1v60, so the unchanged rerun of tt_025C_1v80 prints `changed input: corner ss_100C_1v60 -> tt_025C_1v80`, the section, supply and temperature with their moves, and 1491 values past their tolerance, and exits 1 (a copy of commit f5b8653 with the patch applied, run by hand). In `make signoff` at commit dec1b60 the faults check caught it with the other two faults (3 of 3, 42 s on 8 cores).
 
 ## Checks and weaknesses
 
