@@ -218,7 +218,7 @@ jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions
      - The inputs name the program's version, every value rendered into decks by family, and a definition tag for each method. A move is put down only to the inputs its table used, and a template or rendered value only where the table's decks changed, by a digest of its decks on each table line.
      - The unit tests of ``src/bench/diff.rs`` (``a_template_explains_only_tables_whose_decks_it_changed``, ``a_definition_explains_only_its_kind``, ``a_netlist_explains_only_its_own_cell``, ``unused_input_and_unrecorded_decks_are_named``). The first three were each seen to fail with their rule removed in a copy.
    * - 42
-     - The ss section swapped in for tt could not run: BSIM4 prints ``Warning: Eta0 = -0.0286127 is negative.`` for a bin of clkinv_8's devices in the kit's ss cards at every analysis, and the runner took the line as an error of every point.
+     - The ss section swapped in for tt could not run: BSIM4 prints ``Warning: Eta0 = -0.0286127 is negative.`` for a bin of clkinv_8's devices in the kit's ss cards at every analysis, and the runner took the line as an error of every point (the first ss rerun of the bench's sample, on the diff before commit f5b8653).
      - medium
      - That line, with a negative value, is not an error, because ngspice simulates with the card's value. Any other warning still is.
      - ``run::spice::tests::negative_eta0_of_a_model_card_is_no_error`` (a positive value, trailing text, a value that is not a number and another parameter still fail) and ``tests/bench.rs`` (``ss_for_tt_names_the_section``).

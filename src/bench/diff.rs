@@ -186,9 +186,6 @@ pub fn compare<'a>(old: &'a Baseline, new: &'a Baseline) -> Comparison<'a> {
         }
         let decks_changed = old_line.decks != new_line.decks;
         let picked = causes(new_line, &changed, decks_changed, false);
-        for &k in &picked {
-            changed[k].used = true;
-        }
         if decks_changed && !library_moved && !picked.iter().any(|&k| rendered(&changed[k].name)) {
             comparison.unrecorded.push(n);
         }
@@ -278,7 +275,9 @@ impl Comparison<'_> {
         let mut out = String::new();
         for c in &self.changed {
             let mut text = c.describe();
-            if c.name == "section" && self.other_model_files > 0 {
+            // the files that only one run reads go with the section, or with the library where the section stayed
+            let owner = if self.changed.iter().any(|c| c.name == "section") { "section" } else { "models" };
+            if c.name == owner && self.other_model_files > 0 {
                 text.push_str(&format!(" (with {} model files that only one of the two reads)", self.other_model_files));
             }
             let moves: Vec<String> = c
@@ -620,15 +619,21 @@ mod tests {
 
     #[test]
     fn a_new_section_names_itself_and_not_each_model_file() {
-        let old = sample();
+        let mut old = sample();
+        set(&mut old, "model corners/tt.spice", "34");
         let mut new = sample();
         set(&mut new, "section", "ss");
         set(&mut new, "model corners/ss.spice", "12");
-        old.clone().inputs.push(("model corners/tt.spice".into(), "34".into()));
         new.tables[0].values[0] = 0.0121;
         let c = compare(&old, &new);
         assert_eq!(c.moved[0].1, vec!["section tt -> ss".to_string()]);
-        assert!(c.report().contains("section tt -> ss (with 1 model files that only one of the two reads)"), "{}", c.report());
+        assert!(c.report().contains("section tt -> ss (with 2 model files that only one of the two reads)"), "{}", c.report());
+        assert_eq!(c.changed.len(), 1, "{}", c.report());
+        let mut moved = sample();
+        set(&mut moved, "models", "/copy/sky130.lib.spice");
+        set(&mut moved, "model corners/other.spice", "56");
+        let report = compare(&sample(), &moved).report();
+        assert!(report.contains("changed input: models (none) -> /copy/sky130.lib.spice (with 1 model files"), "{report}");
     }
 
     #[test]

@@ -89,7 +89,7 @@ Under reltol 1e-2 no delay or slew of the sample passes its tolerance. The plan 
 
 Trap in place of gear cannot be rerun yet. Under trap 9 of the sample's 96 energy points ring and never settle within six doublings of the run, so the diff stops with those points named, although all 884 delay and slew points ran. The case stays in as a listed miss (`jdw:bench:method_plant` in `signoff/pending`), and its test fails once the plant can run.
 
-The kit's ss cards set a negative Eta0 for a bin of clkinv_8's devices, and BSIM4 prints `Warning: Eta0 = -0.0286127 is negative.` at every analysis and simulates with it. That line alone is not taken as an error of the point. Any other warning still is.
+The kit's ss cards set a negative Eta0 for a bin of clkinv_8's devices, and BSIM4 prints `Warning: Eta0 = -0.0286127 is negative.` at every analysis and simulates with it (the logs of the ss rerun of the sample at commit dec1b60). That line alone is not taken as an error of the point. Any other warning still is.
 
 ## Planted fault
 
