@@ -186,10 +186,10 @@ fn run() -> Result<()> {
             println!("{line}");
         }
         if !shortfalls.is_empty() {
-            eprintln!("worst-check: {} table(s) below their slowest or largest side state", shortfalls.len());
+            eprintln!("worst-check: {} when-less table(s) or group(s) off the largest of their side states of their sense", shortfalls.len());
             std::process::exit(1);
         }
-        println!("worst-check: every when-less delay and transition is the largest of its side states");
+        println!("worst-check: every when-less delay and transition is the largest of its side states of its sense");
         return Ok(());
     }
     if let Command::Compare { old, new } = &cli.command {

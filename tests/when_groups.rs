@@ -34,7 +34,6 @@ fn spread_of(states: &[(String, Tables)]) -> f64 {
 /// negative_unate, as in an and-or-invert), or an exclusive or, whose
 /// states differ in sense.
 fn cell_of(sense: Sense, states: Vec<(String, Tables)>) -> CellResult {
-    let slowest = flow::slowest_tables(&states).unwrap();
     let spread = spread_of(&states);
     let function = if sense == Sense::Non { "A^B" } else { "!(A&(B|C))" };
     let states = states
@@ -48,13 +47,14 @@ fn cell_of(sense: Sense, states: Vec<(String, Tables)>) -> CellResult {
             };
             (when, own, tables)
         })
-        .collect();
+        .collect::<Vec<_>>();
+    let defaults = flow::slowest_by_sense(&states).unwrap();
     CellResult {
         name: "x".into(),
         area: 10.0,
         inputs: vec![("A".into(), 0.002, 0.002), ("B".into(), 0.002, 0.002)],
         outputs: vec![OutputPin { name: "Y".into(), function: function.into(), max_capacitance: 0.01, max_transition: 0.5, three_state: None, capacitance: None }],
-        arcs: vec![ArcTables { related: "A".into(), pin: "Y".into(), sense, timing: TimingType::Combinational, states, slowest, spread, decks: String::new() }],
+        arcs: vec![ArcTables { related: "A".into(), pin: "Y".into(), sense, timing: TimingType::Combinational, states, defaults, spread, decks: String::new() }],
         ff: None,
         leakage: vec![],
         power: vec![],
@@ -108,11 +108,11 @@ fn states_just_past_the_spread_get_their_own_when_groups() {
 }
 
 #[test]
-fn non_unate_arc_writes_each_state_with_its_own_sense() {
+fn arc_of_both_senses_writes_each_state_with_its_own_sense() {
     for states in [states(0.1, 0.09801), states(0.09801, 0.1)] {
         let text = write(cell_of(Sense::Non, states));
-        assert_eq!(text.matches("timing ()").count(), 3, "{text}");
-        assert_eq!(text.matches("timing_sense : \"non_unate\";").count(), 1, "{text}");
+        assert_eq!(text.matches("timing ()").count(), 4, "{text}");
+        assert!(!text.contains("non_unate"), "{text}");
         let b = text.find("when : \"B\";").unwrap();
         let not_b = text.find("when : \"!B\";").unwrap();
         let sense_after = |at: usize| text[at..].split("timing_sense : \"").nth(1).unwrap().split('"').next().unwrap().to_string();

@@ -1,6 +1,7 @@
-use crate::characterise::flow::{Characterised, Grids, TABLE_NAMES};
+use crate::characterise::flow::{Characterised, Grids, TABLE_NAMES, Tables};
 use crate::characterise::{DEFINITIONS, constraint, measure, power};
 use crate::kit::grid::Table;
+use crate::kit::cells::Sense;
 use crate::kit::settings::{Corner, Settings};
 use crate::liberty::{WHEN_SPREAD, scalar_zero, writes_states};
 use crate::run::cache::{sign, signed_body};
@@ -371,7 +372,7 @@ pub fn tables(run: &Characterised) -> Vec<Line> {
             }
             for arc in cell.arcs.iter().filter(|a| a.pin == output.name) {
                 let timing_type = arc.timing.liberty();
-                let mut groups = vec![(String::new(), arc.sense, &arc.slowest)];
+                let mut groups: Vec<(String, Sense, &Tables)> = arc.defaults.iter().map(|(sense, t)| (String::new(), *sense, t)).collect();
                 if writes_states(arc) {
                     groups.extend(arc.states.iter().map(|(when, sense, t)| (when.clone(), *sense, t)));
                 }

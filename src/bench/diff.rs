@@ -603,6 +603,43 @@ mod tests {
         assert!(compare(&old, &new).report().contains("not compared; cause: unexplained"));
     }
 
+    /// mux2i_1 S to Y cell_fall: the when-less group of each sense, with
+    /// unequal values, listed positive first or negative first
+    fn select_groups(negative_first: bool) -> Baseline {
+        let mut b = sample();
+        let group = |sense: &str, values: Vec<f64>| {
+            let mut l = crate::bench::baseline::tests::line("sky130_fd_sc_hd__mux2i_1", "S", "cell_fall", "", values);
+            l.sense = sense.into();
+            l
+        };
+        let positive = group("positive_unate", vec![0.0831, 0.0902, 0.1203, 0.1344, 0.1495, 0.2106]);
+        let negative = group("negative_unate", vec![0.1167, 0.1298, 0.1569, 0.1720, 0.1871, 0.2512]);
+        if negative_first {
+            b.tables.extend([negative, positive]);
+        } else {
+            b.tables.extend([positive, negative]);
+        }
+        b
+    }
+
+    #[test]
+    fn the_two_senses_of_an_arc_pair_by_sense_in_both_orders() {
+        for (old_first, new_first) in [(false, true), (true, false), (false, false)] {
+            let old = select_groups(old_first);
+            let mut new = select_groups(new_first);
+            set(&mut new, "definition worst", "2");
+            let k = new.tables.iter().position(|t| t.cell.ends_with("mux2i_1") && t.sense == "negative_unate").unwrap();
+            new.tables[k].values[0] = 0.1190;
+            let c = compare(&old, &new);
+            assert!(c.added.is_empty() && c.removed.is_empty() && c.reindexed.is_empty(), "{}", c.report());
+            assert_eq!(c.moved.len(), 1, "{}", c.report());
+            let (m, why) = &c.moved[0];
+            assert_eq!((m.table, m.value, m.old, m.new), (k, 0, 0.1167, 0.1190));
+            assert_eq!(why, &vec!["definition worst 1 -> 2".to_string()]);
+            assert!(c.report().contains("| sky130_fd_sc_hd__mux2i_1 | S to Y (combinational, negative_unate) | cell_fall | - |"), "{}", c.report());
+        }
+    }
+
     #[test]
     fn tables_added_and_removed_in_both_orders() {
         let old = sample();

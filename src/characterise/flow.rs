@@ -24,7 +24,9 @@ pub struct ArcTables {
     /// Tables of each side state with its `when` and its own sense; empty
     /// for clock and three-state arcs, whose states each give one output edge
     pub states: Vec<(String, Sense, Tables)>,
-    pub slowest: Tables,
+    /// When-less groups: one a sense that the side states give, each the
+    /// largest over the states of that sense
+    pub defaults: Vec<(Sense, Tables)>,
     pub spread: f64,
     /// Digest of the decks behind the arc's tables
     pub decks: String,
@@ -465,7 +467,7 @@ impl Grids {
         let mut grids = Grids::default();
         for cell in cells {
             for arc in &cell.arcs {
-                let t = &arc.slowest[0];
+                let t = &arc.defaults[0].1[0];
                 let key = [cell.name.clone(), arc.related.clone(), arc.pin.clone(), arc.timing.liberty().to_string()];
                 grids.arcs.insert(key, (t.index_1.clone(), t.index_2.clone()));
             }
@@ -726,12 +728,12 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<Characterised
                         (w.arc.states[s].when(), sense, w.liberty_tables(s))
                     })
                     .collect();
+                let defaults = slowest_by_sense(&states).with_context(context)?;
                 let plain: Vec<(String, Tables)> = states.iter().map(|(when, _, t)| (when.clone(), t.clone())).collect();
-                let slowest = slowest_tables(&plain).with_context(context)?;
                 let spread = (0..4)
                     .map(|t| worst::spread(&plain.iter().map(|(_, tables)| tables[t].values.clone()).collect::<Vec<_>>()))
                     .fold(0.0, f64::max);
-                ArcTables { related: w.arc.related.clone(), pin: w.arc.pin.clone(), sense: w.arc.sense, timing: w.arc.timing, states, slowest, spread, decks: deck_digest(&w.decks) }
+                ArcTables { related: w.arc.related.clone(), pin: w.arc.pin.clone(), sense: w.arc.sense, timing: w.arc.timing, states, defaults, spread, decks: deck_digest(&w.decks) }
             } else {
                 let tables = w.edge_tables().with_context(context)?;
                 ArcTables {
@@ -740,7 +742,7 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<Characterised
                     sense: w.arc.sense,
                     timing: w.arc.timing,
                     states: Vec::new(),
-                    slowest: tables,
+                    defaults: vec![(w.arc.sense, tables)],
                     spread: 0.0,
                     decks: deck_digest(&w.decks),
                 }
@@ -975,6 +977,23 @@ pub fn slowest_tables(states: &[(String, Tables)]) -> Result<Tables> {
                 table.values[i][j] = values[pick];
             }
         }
+    }
+    Ok(out)
+}
+
+/// The when-less groups of a combinational arc: the states of each sense
+/// on their own, so that a table applied to one input edge never holds a
+/// value of the other sense. Positive first.
+pub fn slowest_by_sense(states: &[(String, Sense, Tables)]) -> Result<Vec<(Sense, Tables)>> {
+    let mut out = Vec::new();
+    for sense in [Sense::Positive, Sense::Negative] {
+        let own: Vec<(String, Tables)> = states.iter().filter(|(_, s, _)| *s == sense).map(|(when, _, t)| (when.clone(), t.clone())).collect();
+        if !own.is_empty() {
+            out.push((sense, slowest_tables(&own).with_context(|| format!("states of {} sense", sense.liberty()))?));
+        }
+    }
+    if out.is_empty() {
+        bail!("an arc has no side state of either sense");
     }
     Ok(out)
 }

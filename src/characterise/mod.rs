@@ -9,8 +9,8 @@ pub mod worst;
 pub const DEFINITIONS: &[(&str, u32)] = &[
     // delay and slew of one side state
     ("arc", 1),
-    // when-less tables over the side states
-    ("worst", 1),
+    // when-less tables, one a sense, each over the side states of its sense
+    ("worst", 2),
     ("clock", 1),
     ("enable", 1),
     ("disable", 1),

@@ -148,7 +148,7 @@ fn finite(cell: &CellResult) -> anyhow::Result<()> {
         }
     }
     for arc in &cell.arcs {
-        let all = std::iter::once(("", &arc.slowest)).chain(arc.states.iter().map(|(w, _, t)| (w.as_str(), t)));
+        let all = arc.defaults.iter().map(|(_, t)| ("", t)).chain(arc.states.iter().map(|(w, _, t)| (w.as_str(), t)));
         for (when, tables) in all {
             for (k, t) in tables.iter().enumerate() {
                 let numbers = t.index_1.iter().chain(&t.index_2).chain(t.values.iter().flatten());
@@ -200,7 +200,7 @@ pub fn write(header: &Header, corner: &Corner, cells: &[CellResult], note: &str)
     let mut pulse_sizes = BTreeSet::new();
     for cell in cells {
         for arc in &cell.arcs {
-            let t = &arc.slowest[0];
+            let t = &arc.defaults[0].1[0];
             delay_sizes.insert(vec![t.index_1.len(), t.index_2.len()]);
         }
         for power in &cell.power {
@@ -377,7 +377,9 @@ fn write_cell(out: &mut String, header: &Header, cell: &CellResult) {
             let _ = writeln!(out, "            three_state : \"({enable})\";");
         }
         for arc in cell.arcs.iter().filter(|a| &a.pin == pin) {
-            write_timing(out, &arc.related, arc.sense.liberty(), arc.timing, None, &arc.slowest);
+            for (sense, tables) in &arc.defaults {
+                write_timing(out, &arc.related, sense.liberty(), arc.timing, None, tables);
+            }
             if writes_states(arc) {
                 for (when, sense, tables) in &arc.states {
                     write_timing(out, &arc.related, sense.liberty(), arc.timing, Some(when), tables);

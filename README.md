@@ -2,7 +2,7 @@
 
 jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions with ngspice and writes Liberty that OpenSTA and Yosys read. It is a regression bench: it keeps a text baseline of every table value, and its diff names the arc points that moved when a model file, an ngspice option or a corner changed, with the changed input that moved them. Later issues add the low-voltage path delay under local mismatch by the operating-point method.
 
-The library holds the eight cells of the statement of work (clkinv_8, nand2_1, buf_1, o211ai_2, mux2i_1, fa_2, ebufn_2 and dfxtp_4) at tt_025C_1v80, with combinational, non_unate, three-state and clock arcs, setup, hold and minimum pulse width, pin capacitance, leakage and internal power. Everything that is not built yet stands in `signoff/pending`.
+The library holds the eight cells of the statement of work (clkinv_8, nand2_1, buf_1, o211ai_2, mux2i_1, fa_2, ebufn_2 and dfxtp_4) at tt_025C_1v80, with combinational arcs of one or both senses, three-state and clock arcs, setup, hold and minimum pulse width, pin capacitance, leakage and internal power. Everything that is not built yet stands in `signoff/pending`.
 
 ## Set-up
 
@@ -14,7 +14,7 @@ The tests (unit and ngspice tests, the CI sample, sign-off and the pending list)
 
     make check
 
-`make check` is what `.ci/run` calls. It runs the Rust tests, builds the library, compares OpenSTA's `report_power` on one fa_2 with ngspice (`make power`), reruns the bench's sample against its committed baseline and runs the bench's tests on it (`make bench`), runs `signoff run signoff/ci.toml` (with the planted worst-delay, fa_2 carry and wrong-corner faults), `worst-check`, `disable-check` and `report`, maps a 4-bit adder and a 4-bit accumulator with its register onto every library built with Yosys and ABC (`make map`), and prints the pending list, failing if an accuracy figure stands on it. Both commands take `JOBS=N` for the number of ngspice workers (default: all cores).
+`make check` is what `.ci/run` calls. It runs the Rust tests, builds the library, compares OpenSTA's `report_power` on one fa_2, and its arrivals through both senses of mux2i_1 S and fa_2 CIN to SUM, with ngspice (`make power`), reruns the bench's sample against its committed baseline and runs the bench's tests on it (`make bench`), runs `signoff run signoff/ci.toml` (with the planted worst-delay, fa_2 carry and wrong-corner faults), `worst-check`, `disable-check` and `report`, maps a 4-bit adder and a 4-bit accumulator with its register onto every library built with Yosys and ABC (`make map`), and prints the pending list, failing if an accuracy figure stands on it. Both commands take `JOBS=N` for the number of ngspice workers (default: all cores).
 
 ## Tools
 

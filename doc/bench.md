@@ -21,7 +21,7 @@ The bench keeps a text baseline of every table that the library writes, and its 
 | `definition TAG` | the version of each method: `arc`, `worst`, `clock`, `enable`, `disable`, `energy`, `constraint`, `pulse_width` |
 | `refine depth`, `refine percent`, `refine ps` | the refinement settings that chose the index points |
 
-A table line holds the cell, related pin, pin, `timing_type`, `timing_sense`, table kind, `when`, both indexes, the values row by row, and a digest of the decks that made the table. The first seven fields are the table's key, and a key that appears twice is refused. Internal power has `internal_power` as its timing type, constraints name the data pin and the clock, and pulse width names the clock twice. Pin capacitance and leakage are single values with no table, and are not in the baseline.
+A table line holds the cell, related pin, pin, `timing_type`, `timing_sense`, table kind, `when`, both indexes, the values row by row, and a digest of the decks that made the table. The first seven fields are the table's key, and a key that appears twice is refused. The sense is part of the key because related pin, pin, kind and `when` alone repeat: setup and hold of dfxtp_4, enable and disable of ebufn_2, and the two when-less groups by sense of mux2i_1 S and fa_2 SUM, which pair by sense whatever their order in either file. Internal power has `internal_power` as its timing type, constraints name the data pin and the clock, and pulse width names the clock twice. Pin capacitance and leakage are single values with no table, and are not in the baseline.
 
 The index points of the baseline are those of the library, so they come from refinement, and refinement chooses points from the values. A rerun that refined again could give another row (a clkinv_8 midpoint that misses by 0.72 ps at tt misses by 0.81 ps with ss, in finding 7 of the design review), and the two tables would then pair point for nothing. The baseline command therefore characterises the corner as `liberty` does, takes the index points of every table, runs the corner a second time on exactly those points with refinement off, checks that the second run repeats every table of the first within the diff's tolerances, and writes the second run. Only the delay and slew tables whose index refinement changed are simulated again, because every other session is the same deck and comes from the cache. A diff reruns the same sessions, so with nothing changed it reads everything from the cache.
 

@@ -9,15 +9,17 @@ The arcs of a cell come from its description in `cells/`. A combinational arc ha
 | arc | timing_type, sense | side states | input edge | output starts |
 |---|---|---|---|---|
 | mux2i_1 A0, A1 to Y | combinational, negative_unate | 2 | both | at the other rail |
-| mux2i_1 S to Y | combinational, non_unate | `!A0&A1` (negative), `A0&!A1` (positive) | both | at the other rail |
+| mux2i_1 S to Y | combinational, positive_unate and negative_unate | `A0&!A1` (positive), `!A0&A1` (negative) | both | at the other rail |
 | fa_2 A, B, CIN to COUT | combinational, positive_unate | 2 | both | at the other rail |
-| fa_2 A, B, CIN to SUM | combinational, non_unate | 4, alternating in sense | both | at the other rail |
+| fa_2 A, B, CIN to SUM | combinational, positive_unate and negative_unate | 4, alternating in sense | both | at the other rail |
 | ebufn_2 A to Z | combinational, positive_unate | `!TE_B` | both | at the other rail |
 | ebufn_2 TE_B to Z | three_state_enable, negative_unate | `A`, `!A` | fall | floating at the other rail |
 | ebufn_2 TE_B to Z | three_state_disable, positive_unate | `A`, `!A` | rise | driven |
 | dfxtp_4 CLK to Q | rising_edge, non_unate | `D`, `!D` | rise | at the other level, stored first |
 
-A non_unate arc is written as one when-less group and one group for each side state with its `when` and its own sense. Each table of the when-less group holds its own largest value over the side states at each point, so a transition may come from another state than the delay beside it. A tool that reads only the when-less group then never sees an output edge slower than the cell gives. When the transitions were taken from the state with the largest delay, `jointdelaywatch worst-check` found 13 when-less transition tables of fa_2 and mux2i_1 below a side state in the sample of commit 8713585, and mux2i_1 S to Y fall_transition at 1.5 ns and 30.2 fF rose from 240.7 ps to 420.6 ps with the change (`make liberty` at commit 85e9df0). OpenSTA times both senses of fa_2 SUM from each input, and only the positive sense of COUT (`tests/sta_senses.rs` with `tcl/senses.tcl`).
+An arc whose side states give both senses (mux2i_1 S, fa_2 A, B and CIN to SUM) is written as two when-less groups, one `positive_unate` over the states of that sense and one `negative_unate` over the others, as the kit writes them, and one group for each side state with its `when` and its own sense. Each table of a when-less group holds its own largest value over the states of its sense at each point, so a transition may come from another state than the delay beside it. A tool that reads only the when-less groups then never sees an output edge slower than the cell gives, and never sees one sense's edge under the other's.
+
+We first wrote these arcs as one `non_unate` group over every state. OpenSTA applies a `non_unate` table to both input edges, so it timed mux2i_1 S rising to Y falling with the largest Y fall of every state, which comes from S falling in `A0&!A1`. At 0.1 ns and 10 fF on Y it gave 184.1 ps where ngspice gives 116.7 ps, and fa_2 CIN rising to SUM rising 587.4 ps against 259.5 ps. With a group a sense it gives 116.5 and 258.6 ps. These figures are from `tests/sta_arcs.rs`, which `make power` runs on the library just built, run on the library of commit d750559 and on the one that `make liberty` built from the commit that split the groups. When the transitions were taken from the state with the largest delay, `jointdelaywatch worst-check` found 13 when-less transition tables of fa_2 and mux2i_1 below a side state in the sample of commit 8713585, and mux2i_1 S to Y fall_transition at 1.5 ns and 30.2 fF rose from 240.7 ps to 420.6 ps with the change (`make liberty` at commit 85e9df0). OpenSTA times both senses of fa_2 SUM from each input, and only the positive sense of COUT (`tests/sta_senses.rs` with `tcl/senses.tcl`).
 
 **CLK to Q.** Before the measured clock edge, a clock pulse stores the opposite of D, and D then moves to its level in the low phase. The pulse is a quarter of the corner's coarse window long (2.5 ns at tt_025C_1v80), and so is the low phase. Every measure starts after the preamble (`td` in the deck). The rising and falling tables come from the `D` and `!D` states.
 
@@ -130,6 +132,8 @@ The figures are those that the named tests print with `--nocapture`: the constra
 | driver-off Z of ebufn_2 (`tests/capacitance.rs`) | small-signal AC at 1 MHz with Z biased at 37 points across the swing, averaged over the swing, for each level of A | A low: 4.441 and 4.686 fF against 4.528 fF; A high: 5.245 and 4.964 fF against 5.119 fF; bound 5% |
 | driver-off Z edges (`tests/capacitance.rs`) | a hand deck drives Z up and down on the same waveform with A high, writes the current with `wrdata`, and Rust integrates it over each edge | 5.245 and 4.964 fF against 5.245 and 4.964 fF; bound 1%, and the edges lie 5.5% apart |
 | when-less transitions (`tests/worst_check.rs`, and `worst-check` on every library built) | hand-written Liberty with a transition 5.01 ps below a 100 ps state and 2.01 ps below a 20 ps state, with the slower state first and second | each found, and 4.99 ps and 1.99 ps pass |
+| when-less groups by sense (`tests/worst_check.rs`) | Liberty written in the test with two states of each sense, each sense the slower in one cell, listed in both orders; the same with each group holding the other sense's worst, with one `non_unate` group, and with a delay 5.01 ps above its slowest state | the first passes; the others fail, naming 180.0 ps above, the senses that lack a group, and 5.0 ps above |
+| arrivals through both senses (`tests/sta_arcs.rs`, `make power`) | OpenSTA on one mux2i_1 and one fa_2 with no pin cased, 0.1 ns edges and 10 fF on each output, against a deck of our own at a fixed 1 ps step, the slower state of each sense; bound 5% | mux2i_1 S rising to Y falling 116.5 ps against 116.7 ps and to Y rising 293.0 ps against 293.9 ps; fa_2 CIN rising to SUM rising 258.6 ps against 259.5 ps and to SUM falling 468.0 ps against 466.9 ps |
 | disable (`tests/three_state.rs`) | the product's deck on a buffer of ideal parts whose pull-up and pull-down each follow TE_B's complement through their own RC, 20 ps and 70 ps (`tests/cases/three_state/release_buffer.spice`), against τ·ln(10·sinh(x)/x) past TE_B's 50% point, with x the TE_B ramp over 2τ | 60.322 ps against 60.331 ps with A high, 165.768 ps against 165.788 ps with A low, at 0.0531 ns |
 | held current that never falls (`tests/three_state.rs`) | a copy of that buffer whose pull-down ignores its control | fails, naming the point |
 | disable of ebufn_2 (`tests/three_state.rs`) | the product's deck again at reltol 1e-6 with a fixed 1 ps step, at the fastest and slowest TE_B edge of the index | within 0.03 ps, the most at 1.5 ns with A high (−46.449 ps against −46.477 ps) |
