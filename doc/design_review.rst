@@ -1,7 +1,7 @@
 Design review
 =============
 
-jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions with ngspice, writes Liberty, and reports the arcs that move when a model file, an ngspice option or a corner changes, and it computes the low-voltage delay of an eight-stage path by the operating-point method. Before any design work the plan went to reviewers who saw only the statement of work and the plan, and the table below gives each fault they found with its failing case. Rows 1 to 10 are the findings of the Design review of the architecture, and rows 11 to 13 come from a second reading of the plan in which nothing was simulated. Rows 14 to 17 come from probes of the landed bench with damaged inputs, each run on a copy of a built checkout. Rows 18 to 22 come from a reading of the landed code and Liberty against the kit, with the midpoints of row 19 simulated. Rows 23 to 27 were found while the remaining four cells were built, by runs of the bench and of signoff. Rows 28 and 29 come from the repair of the rc extraction, measured on the layouts and in runs of the bench. Rows 30 to 37 come from independent simulations of the library of commit e5b669c, from findings 17 and 18 of the review of the plan's repair (rows 32 and 35), and from the second simulations that the repair added. Rows 38 and 39 come from probes with damaged inputs and from finding 20 of that review. Rows 40 and 41 are findings 23 and 25 of the review of the second repair round, which the bench met, and rows 42 and 43 were found while the bench was built.
+jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions with ngspice, writes Liberty, and reports the arcs that move when a model file, an ngspice option or a corner changes, and it computes the low-voltage delay of an eight-stage path by the operating-point method. Before any design work the plan went to reviewers who saw only the statement of work and the plan, and the table below gives each fault they found with its failing case. Rows 1 to 10 are the findings of the Design review of the architecture, and rows 11 to 13 come from a second reading of the plan in which nothing was simulated. Rows 14 to 17 come from probes of the landed bench with damaged inputs, each run on a copy of a built checkout. Rows 18 to 22 come from a reading of the landed code and Liberty against the kit, with the midpoints of row 19 simulated. Rows 23 to 27 were found while the remaining four cells were built, by runs of the bench and of signoff. Rows 28 and 29 come from the repair of the rc extraction, measured on the layouts and in runs of the bench. Rows 30 to 37 come from independent simulations of the library of commit e5b669c, from findings 17 and 18 of the review of the plan's repair (rows 32 and 35), and from the second simulations that the repair added. Rows 38 and 39 come from probes with damaged inputs and from finding 20 of that review. Rows 40 and 41 are findings 23 and 25 of the review of the second repair round, which the bench met, and rows 42 and 43 were found while the bench was built. Rows 44 to 46 come from independent runs against the library of commit 0da13c3 and from the seeds of signoff's arcs check.
 
 .. list-table::
    :header-rows: 1
@@ -211,7 +211,7 @@ jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions
      - Finding 23 of the review of the second repair round: a baseline line of cell, related pin, pin, table and ``when`` repeats for setup and hold of dfxtp_4, enable and disable of ebufn_2, and the two when-less groups by sense that the split of non-unate arcs brings, so a reader keyed on those fields refuses every diff or keeps one table of a pair.
      - medium
      - Each baseline line carries ``timing_type`` and ``timing_sense``, the key is those and the five fields, and a repeated key is refused by name.
-     - The committed baseline of tt_025C_1v80 holds setup and hold, and enable and disable, as separate keys. The unit tests of ``src/bench/baseline.rs`` (``garbled_lines_fail_by_name_even_with_a_good_digest`` refuses a repeated key). No table yet has two when-less groups by sense, so pairing them in both orders waits for the repair that writes them.
+     - The committed baseline of tt_025C_1v80 holds setup and hold, and enable and disable, as separate keys. The unit tests of ``src/bench/baseline.rs`` (``garbled_lines_fail_by_name_even_with_a_good_digest`` refuses a repeated key). ``bench::diff::tests::the_two_senses_of_an_arc_pair_by_sense_in_both_orders`` pairs the two when-less groups of mux2i_1 S in both orders, and fails on a copy whose key leaves out the sense.
    * - 41
      - Finding 25 of the review of the second repair round: the provenance named model files, netlists, ngspice, options and templates, but not the values the program renders into decks nor its own derivations, so a change of the energy window would be printed as unexplained, and a change landed with a template edit would be put down to the template.
      - medium
@@ -227,3 +227,8 @@ jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions
      - low
      - The capacitance point is taken from the arc's kit grid whatever grid the run is given.
      - The unchanged rerun of ``tests/bench.rs``, whose every batch, capacitance included, comes from the cache.
+   * - 44
+     - Independent runs of the library of commit 0da13c3: mux2i_1 S to Y and fa_2 A, B and CIN to SUM were written as one when-less ``non_unate`` group, and OpenSTA applies such a table to both input edges. It timed mux2i_1 S rising to Y falling with the largest Y fall of every state, 184.1 ps at 0.1 ns and 10 fF against 116.7 ps in ngspice, and a 24-stage path of a 391-cell design ending in that arc came out 7.9% slow against its transistor-level run.
+     - high
+     - An arc whose side states give both senses gets one when-less group a sense, each table the largest over the states of its own sense, and ``worst-check`` compares each group with the states of its sense only, both ways, and fails a sense without a group of its own. The ``worst`` definition tag went to 2.
+     - ``tests/sta_arcs.rs`` (``make power``): OpenSTA against a fixed-step deck of our own, with no pin cased, on mux2i_1 S rising to both Y edges and fa_2 CIN rising to both SUM edges, bound 5%, which fails on the library of commit d750559. ``tests/liberty_write.rs`` (two senses, each the slower at one point, in both orders), ``tests/worst_check.rs`` (by sense, crossed, one ``non_unate`` group, 5.01 ps above), and ``bench::diff::tests::the_two_senses_of_an_arc_pair_by_sense_in_both_orders``. The writer test fails on a copy that takes every state for each sense.
