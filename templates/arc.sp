@@ -12,9 +12,9 @@ Cload out 0 1f
 {% if hold %}* The output is held just inside its driven rail, so that its load takes
 * no current and the held source carries the driver's own current.
 Vhold out 0 {{ hold }}
-{% endif %}{% if floating %}* the output floats before the enable edge, so its level is set at the operating point
-.ic v(out)={{ floating }}
-{% endif %}
+{% endif %}{% if history %}* the output floats before the enable edge, so every node starts where the hold left it
+{% for node in history %}.ic v({{ node.name }})={{ node.value }}
+{% endfor %}{% endif %}
 .control
 set num_threads=1
 {% for vector in vectors %}compose p_{{ vector.name }} values {{ vector.values }}

@@ -9,8 +9,8 @@ X1 {{ ports }} {{ cell }}
 {% for tie in ties %}V{{ tie.pin }} {{ tie.node }} 0 {% if tie.pwl %}pwl({{ tie.pwl }}){% else %}{{ tie.level }}{% endif %}
 {% endfor %}Vin in 0 pwl({{ first_pwl }})
 Cload out 0 1f
-{% if floating %}.ic v(out)={{ floating }}
-{% endif %}
+{% for node in history %}.ic v({{ node.name }})={{ node.value }}
+{% endfor %}
 .control
 set num_threads=1
 {% for vector in vectors %}compose p_{{ vector.name }} values {{ vector.values }}

@@ -166,7 +166,7 @@ fn nand2_energy_agrees_with_the_supply_charge_integrated_by_hand() {
     let arc = arcs.iter().find(|a| a.related == "A").unwrap();
     assert_eq!(state_when(&arc.states[0].levels), "B");
     let points = [EnergyPoint { slew, load, input_rise: false }, EnergyPoint { slew, load, input_rise: true }];
-    let sessions = b.setup.energy_sessions(&b.net, arc, 0, &points).unwrap();
+    let sessions = b.setup.energy_sessions(&b.net, arc, 0, &points, None).unwrap();
     let results = b.runner.run("energy", &sessions);
     let rows = all_ok(&sessions, &results, &|_, _| String::new()).unwrap().remove(0);
     let (rise, fall) = (rows[0][0], rows[1][0]);
@@ -252,7 +252,7 @@ fn sessions_that_cannot_be_built_are_refused() {
     let arcs = b.net.def.arcs().unwrap();
     let disable = arcs.iter().find(|a| a.timing == TimingType::ThreeStateDisable).unwrap();
     let point = EnergyPoint { slew: 0.1, load: 0.01, input_rise: true };
-    let Err(e) = b.setup.energy_sessions(&b.net, disable, 0, &[point]) else { panic!("a disable arc gave energy sessions") };
+    let Err(e) = b.setup.energy_sessions(&b.net, disable, 0, &[point], None) else { panic!("a disable arc gave energy sessions") };
     assert!(e.to_string().contains("no energy of its own"), "{e}");
 
     // a port that the cell description does not know

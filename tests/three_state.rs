@@ -3,7 +3,8 @@ mod common;
 use common::{Bench, bench};
 use jointdelaywatch::run::cache;
 use jointdelaywatch::kit::cells::{Arc, TimingType};
-use jointdelaywatch::characterise::measure::{ArcPoint, CellNet, RELEASE_SHARE};
+use jointdelaywatch::characterise::flow::{histories, read_histories};
+use jointdelaywatch::characterise::measure::{ArcPoint, CellNet, HOLD, HOLD_EDGE, History, RELEASE_SHARE, START};
 use jointdelaywatch::run::spice::{Session, all_ok};
 
 /// A fixture of tests/cases/three_state in place of the extracted ebufn_2,
@@ -31,10 +32,20 @@ fn arc(net: &CellNet, timing: TimingType) -> Arc {
     net.def.arcs().unwrap().into_iter().find(|a| a.timing == timing).unwrap()
 }
 
-/// The sessions of one point of a state.
+/// The node voltages at the release of an enable arc's output, held for `hold` seconds.
+fn held(b: &Bench, net: &CellNet, arc: &Arc, state: usize, hold: f64) -> History {
+    histories(&b.runner, &b.setup, &[(net, arc, state)], hold).unwrap().remove(0).0
+}
+
+/// The sessions of one point of a state, an enable arc's after the product's hold.
 fn sessions(b: &Bench, net: &CellNet, arc: &Arc, state: usize, slew: f64, load: f64) -> Vec<Session> {
+    let history = (arc.timing == TimingType::ThreeStateEnable).then(|| held(b, net, arc, state, HOLD));
+    from_history(b, net, arc, state, slew, load, history.as_ref())
+}
+
+fn from_history(b: &Bench, net: &CellNet, arc: &Arc, state: usize, slew: f64, load: f64, history: Option<&History>) -> Vec<Session> {
     let input_rise = arc.states[state].input_edge.unwrap();
-    b.setup.arc_sessions(net, arc, state, &[ArcPoint { slew, load, input_rise }]).unwrap()
+    b.setup.arc_sessions(net, arc, state, &[ArcPoint { slew, load, input_rise }], history).unwrap()
 }
 
 /// The values of one point of a state: delay and slew, or for a disable
@@ -189,4 +200,152 @@ fn disable_step_of_ebufn_2_against_a_fixed_fine_step() {
         );
         assert!((delay - reference).abs() < 0.01 * reference.abs(), "{delay} against {reference}");
     }
+}
+
+/// The enable point of ebufn_2 that the hold moves most: TE_B at 0.65 ns
+/// and 4.009 fF on Z.
+const ENABLE_SLEW: f64 = 0.65;
+const ENABLE_LOAD: f64 = 0.004009;
+
+fn a_level(arc: &Arc, state: usize) -> bool {
+    arc.states[state].levels.contains(&("A".to_string(), true))
+}
+
+/// Delay and output slew of one enable point after the history given.
+fn after(b: &Bench, arc: &Arc, state: usize, history: &History) -> (f64, f64) {
+    let sessions = from_history(b, &b.net, arc, state, ENABLE_SLEW, ENABLE_LOAD, Some(history));
+    let results = b.runner.run("enable", &sessions);
+    let values = &all_ok(&sessions, &results, &|_, _| format!("enable, {}", arc.states[state].label())).unwrap()[0][0];
+    (values[0], values[1])
+}
+
+/// A longer hold leaves the inner node of the pull-up stack lower, so Z
+/// rises later and more steeply: 0.8 and 1.2 times the stated hold lie on
+/// either side of it.
+#[test]
+fn enable_of_ebufn_2_moves_with_the_hold_of_z() {
+    let b = bench("sky130_fd_sc_hd__ebufn_2", "hold-length");
+    let enable = arc(&b.net, TimingType::ThreeStateEnable);
+    let state = (0..enable.states.len()).find(|&k| a_level(&enable, k)).unwrap();
+    let [short, stated, long] = [0.8 * HOLD, HOLD, 1.2 * HOLD].map(|hold| after(&b, &enable, state, &held(&b, &b.net, &enable, state, hold)));
+    for (hold, (delay, slew)) in [(0.8 * HOLD, short), (HOLD, stated), (1.2 * HOLD, long)] {
+        eprintln!("enable of ebufn_2, A, hold {:.1} ns: delay {:.3} ps, rise_transition {:.3} ps", hold * 1e9, delay * 1e12, slew * 1e12);
+    }
+    assert!(short.0 < stated.0 && stated.0 < long.0, "delay {short:?} {stated:?} {long:?}");
+    assert!(short.1 > stated.1 && stated.1 > long.1, "rise_transition {short:?} {stated:?} {long:?}");
+}
+
+/// The product's enable point, which starts from the node voltages that
+/// its hold session saved, against a hand deck that holds Z by a source
+/// through the same switch times and releases it in one transient at a
+/// fixed 0.2 ps step, for Z rising (A high) and falling (A low).
+#[test]
+fn enable_of_ebufn_2_after_its_hold_agrees_with_one_transient() {
+    let b = bench("sky130_fd_sc_hd__ebufn_2", "hold-transient");
+    let enable = arc(&b.net, TimingType::ThreeStateEnable);
+    let vdd = b.setup.corner.vdd;
+    let th = &b.setup.header.thresholds;
+    let wave = &b.setup.header.waveform;
+    for state in 0..enable.states.len() {
+        let high = a_level(&enable, state);
+        let history = held(&b, &b.net, &enable, state, HOLD);
+        let (delay, slew) = after(&b, &enable, state, &history);
+
+        // Z held from START to START + HOLD, TE_B falling START after the release
+        let release = START + HOLD + HOLD_EDGE;
+        let mut te_b = vec![format!("0 {vdd:e}")];
+        for (t, level) in wave.times_at(ENABLE_SLEW).iter().zip(&wave.levels) {
+            te_b.push(format!("{:e} {:e}", release + START + t * 1e-9, vdd * (1.0 - level)));
+        }
+        let ports: Vec<&str> = b.net.ports.iter().map(|p| match p.as_str() { "A" => "a", "TE_B" => "te_b", "Z" => "z", "VGND" | "VNB" => "0", _ => "vdd" }).collect();
+        let (edge, lower, upper, middle) = if high {
+            ("rise", th.slew_lower_rise, th.slew_upper_rise, th.output_rise)
+        } else {
+            ("fall", th.slew_lower_fall, th.slew_upper_fall, th.output_fall)
+        };
+        let body = format!(
+            "X1 {} {}\nVa a 0 {}\nVte_b te_b 0 pwl({})\nCload z 0 {:e}\nVdrive drive 0 {}\nVgate gate 0 pwl(0 0 {START:e} 0 {:e} 1 {:e} 1 {release:e} 0)\nShold z drive gate 0 holder\n.model holder sw vt=0.5 vh=0 ron=1 roff=1e15\n.control\nset num_threads=1\necho \"POINT 0\"\ntran 0.2p {:e} 0 0.2p\nmeas tran t_in when v(te_b)={:e} fall=1\nmeas tran t_out when v(z)={:e} {edge}=1\nmeas tran t_lower when v(z)={:e} {edge}=1\nmeas tran t_upper when v(z)={:e} {edge}=1\nlet r_delay = t_out - t_in\nlet r_slew = abs(t_upper - t_lower)\necho \"RESULT 0 $&r_delay\"\necho \"POINT 1\"\necho \"RESULT 1 $&r_slew\"\nquit\n.endc\n",
+            ports.join(" "),
+            b.net.def.name,
+            if high { vdd } else { 0.0 },
+            te_b.join(" "),
+            ENABLE_LOAD * 1e-12,
+            if high { 0.0 } else { vdd },
+            START + HOLD_EDGE,
+            START + HOLD,
+            release + START + 1.5e-9,
+            vdd * th.input_fall,
+            vdd * middle,
+            vdd * lower,
+            vdd * upper
+        );
+        let hand = run_one(&b, "one-transient", b.deck("ebufn_2 TE_B to Z, Z held and released in one transient", &body), 2);
+        let hand_slew = hand[1] / th.slew_derate;
+        eprintln!(
+            "enable of ebufn_2, {}: delay {:.3} ps, one transient {:.3} ps; slew {:.3} ps, one transient {:.3} ps",
+            enable.states[state].label(),
+            delay * 1e12,
+            hand[0] * 1e12,
+            slew * 1e12,
+            hand_slew * 1e12
+        );
+        assert!((delay - hand[0]).abs() < 0.5e-12, "delay {delay} against {}", hand[0]);
+        assert!((slew - hand_slew).abs() < 0.5e-12, "slew {slew} against {hand_slew}");
+    }
+}
+
+fn run_one(b: &Bench, name: &str, deck: String, points: usize) -> Vec<f64> {
+    let sessions = vec![Session { name: name.into(), deck, points, values: 1, inputs: vec![], check: None }];
+    let results = b.runner.run(name, &sessions);
+    let rows = all_ok(&sessions, &results, &|_, _| String::new()).unwrap();
+    rows[0].iter().map(|r| r[0]).collect()
+}
+
+/// Copies of the hold deck of ebufn_2 with A high that lose a node's
+/// voltage, garble it or put it outside the supply: each fails, naming the node.
+#[test]
+fn missing_or_garbled_node_voltage_fails_naming_the_node() {
+    let b = bench("sky130_fd_sc_hd__ebufn_2", "hold-garbled");
+    let enable = arc(&b.net, TimingType::ThreeStateEnable);
+    let state = (0..enable.states.len()).find(|&k| a_level(&enable, k)).unwrap();
+    let (_, nodes) = b.setup.hold_session(&b.net, &enable, state, HOLD).unwrap();
+    assert_eq!(nodes, ["out", "x1.a_320_309#", "x1.a_27_47#", "x1.a_214_47#", "x1.a_392_47#"]);
+    let reading = |node: &str| format!("let r_level = v({node})[last]\n");
+    let result = |k: usize| format!("echo \"RESULT {k} $&r_level\"\n");
+    let faults: Vec<(&str, String, String, &str)> = vec![
+        ("x1.a_320_309#", reading("x1.a_320_309#"), reading("x1.a_320_309_gone#"), "not available"),
+        ("x1.a_27_47#", result(2), "echo \"RESULT 2 0.1.2\"\n".into(), "unparsed result line"),
+        ("x1.a_214_47#", format!("echo \"POINT 3\"\n{}{}", reading("x1.a_214_47#"), result(3)), String::new(), "no result line"),
+        ("x1.a_392_47#", reading("x1.a_392_47#"), "let r_level = 2.5\n".into(), "sits at 2.5000 V"),
+        ("out", reading("out"), "let r_level = 0.01\n".into(), "output expected held at 0 V"),
+    ];
+    for (node, from, to, why) in faults {
+        let (mut session, nodes) = b.setup.hold_session(&b.net, &enable, state, HOLD).unwrap();
+        let planted = session.deck.replace(&from, &to);
+        assert_ne!(planted, session.deck, "the fault of {node} no longer applies to the hold deck");
+        session.deck = planted;
+        let e = format!("{:#}", read_histories(&b.runner, &[(&b.net, &enable, state)], vec![(session, nodes)]).unwrap_err());
+        eprintln!("{e}");
+        assert!(e.contains(&format!("node {node})")) && e.contains(why), "{e}");
+    }
+}
+
+/// An enable arc without a hold, and any other arc with one, is refused.
+#[test]
+fn enable_arc_needs_a_hold_and_no_other_arc_takes_one() {
+    let b = bench("sky130_fd_sc_hd__ebufn_2", "hold-refused");
+    let enable = arc(&b.net, TimingType::ThreeStateEnable);
+    let disable = arc(&b.net, TimingType::ThreeStateDisable);
+    let point = |arc: &Arc| [ArcPoint { slew: ENABLE_SLEW, load: ENABLE_LOAD, input_rise: arc.states[0].input_edge.unwrap() }];
+    let Err(e) = b.setup.arc_sessions(&b.net, &enable, 0, &point(&enable), None) else { panic!("an enable arc ran with no hold") };
+    let e = e.to_string();
+    assert!(e.contains("no hold was given"), "{e}");
+    let history = History { nodes: vec![("out".into(), 0.0)] };
+    let Err(e) = b.setup.arc_sessions(&b.net, &disable, 0, &point(&disable), Some(&history)) else { panic!("a disable arc took a hold") };
+    let e = e.to_string();
+    assert!(e.contains("is no enable arc"), "{e}");
+    let Err(e) = b.setup.hold_session(&b.net, &disable, 0, HOLD) else { panic!("a disable arc gave a hold session") };
+    let e = e.to_string();
+    assert!(e.contains("is no enable arc"), "{e}");
+    assert!(b.setup.hold_session(&b.net, &enable, 0, 0.0).is_err());
 }

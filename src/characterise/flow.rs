@@ -1,7 +1,7 @@
 use crate::kit::cells::{Arc, CellDef, Flop, Sense, SideState, TimingType, netlist_ports};
 use crate::kit::grid::{Table, midpoints, misses};
 use crate::kit::{self, Header, Kit};
-use crate::characterise::measure::{ArcPoint, CellNet, Setup};
+use crate::characterise::measure::{ArcPoint, CellNet, HOLD, History, Setup};
 use crate::characterise::power::EnergyPoint;
 use crate::kit::settings::{Refine, Settings};
 use crate::run::spice::{Runner, Session, all_ok};
@@ -128,6 +128,10 @@ struct ArcWork {
     results: HashMap<Key, (f64, f64)>,
     /// Digests of the decks run for the arc
     decks: Vec<String>,
+    /// Node voltages at the release of the output's hold, a side state of an enable arc
+    histories: Vec<Option<History>>,
+    /// Digests of the hold decks, which the energy decks start from too
+    hold_decks: Vec<String>,
 }
 
 impl ArcWork {
@@ -231,6 +235,58 @@ fn capacitance_edges(describe: impl Fn(bool) -> String) -> [String; 2] {
     [describe(true), describe(false)]
 }
 
+/// The node voltages at the release of each enable arc's output, held for
+/// `hold` seconds in the side state given: one hold session a state, run
+/// together. Returns each history with the digest of its deck.
+pub fn histories(runner: &Runner, setup: &Setup, requests: &[(&CellNet, &Arc, usize)], hold: f64) -> Result<Vec<(History, String)>> {
+    let mut made = Vec::new();
+    for (net, arc, state) in requests {
+        made.push(setup.hold_session(net, arc, *state, hold)?);
+    }
+    read_histories(runner, requests, made)
+}
+
+/// Runs the hold sessions of `histories`, each with its nodes, and reads
+/// one voltage a node. A node whose voltage is missing, garbled or out of
+/// its bounds fails the run, named.
+pub fn read_histories(runner: &Runner, requests: &[(&CellNet, &Arc, usize)], made: Vec<(Session, Vec<String>)>) -> Result<Vec<(History, String)>> {
+    if made.len() != requests.len() {
+        bail!("{} hold sessions for {} side states", made.len(), requests.len());
+    }
+    let (sessions, nodes): (Vec<Session>, Vec<Vec<String>>) = made.into_iter().unzip();
+    let label = |k: usize| {
+        let (net, arc, state) = requests[k];
+        format!("hold of {} {} to {}, side state {}", net.def.name, arc.related, arc.pin, arc.states[state].label())
+    };
+    let results = runner.run("hold", &sessions);
+    let rows = all_ok(&sessions, &results, &|k, i| format!("{}, node {}", label(k), nodes[k][i]))?;
+    let mut out = Vec::new();
+    for (k, row) in rows.iter().enumerate() {
+        let history = History::read(&nodes[k], row).with_context(|| label(k))?;
+        out.push((history, cache::hash_text(sessions[k].deck.as_bytes())));
+    }
+    Ok(out)
+}
+
+/// Holds the output of every enable arc before its edge, and keeps the
+/// history of each side state for its arc and energy decks.
+fn hold_outputs(runner: &Runner, setup: &Setup, nets: &[CellNet], work: &mut [ArcWork]) -> Result<()> {
+    let mut owners = Vec::new();
+    for (w, arc_work) in work.iter().enumerate() {
+        if arc_work.arc.timing == TimingType::ThreeStateEnable {
+            owners.extend((0..arc_work.arc.states.len()).map(|state| (w, state)));
+        }
+    }
+    let requests: Vec<(&CellNet, &Arc, usize)> = owners.iter().map(|&(w, state)| (&nets[work[w].cell], &work[w].arc, state)).collect();
+    let found = histories(runner, setup, &requests, HOLD)?;
+    for ((w, state), (history, digest)) in owners.into_iter().zip(found) {
+        work[w].histories[state] = Some(history);
+        work[w].decks.push(digest.clone());
+        work[w].hold_decks.push(digest);
+    }
+    Ok(())
+}
+
 /// Runs a batch of (arc, state, points) requests and stores the results.
 fn simulate(
     runner: &Runner,
@@ -244,7 +300,7 @@ fn simulate(
     let mut owners: Vec<(usize, usize, Vec<ArcPoint>)> = Vec::new();
     for (w, state, points) in requests {
         let arc_work = &work[w];
-        let made = setup.arc_sessions(&nets[arc_work.cell], &arc_work.arc, state, &points)?;
+        let made = setup.arc_sessions(&nets[arc_work.cell], &arc_work.arc, state, &points, arc_work.histories[state].as_ref())?;
         work[w].decks.extend(made.iter().map(|s| cache::hash_text(s.deck.as_bytes())));
         let mut offset = 0;
         for s in made {
@@ -610,7 +666,8 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<Characterised
                 Some(given) => given.clone(),
                 None => header.arc_grid(&net.def.name, &arc.related, &arc.pin)?,
             };
-            work.push(ArcWork { cell: c, arc, index_1, index_2, results: HashMap::new(), decks: Vec::new() });
+            let histories = vec![None; arc.states.len()];
+            work.push(ArcWork { cell: c, arc, index_1, index_2, results: HashMap::new(), decks: Vec::new(), histories, hold_decks: Vec::new() });
         }
     }
 
@@ -657,6 +714,9 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<Characterised
     let cap_results = runner.run("capacitance", &cap_sessions);
     let describe = |k: usize, i: usize| cap_owner[k].2[i].clone();
     let caps = all_ok(&cap_sessions, &cap_results, &describe)?;
+
+    // Output held before each enable edge, one session a side state
+    hold_outputs(&runner, &setup, &nets, &mut work)?;
 
     let requests = work
         .iter()
@@ -799,7 +859,7 @@ fn energy_tables(runner: &Runner, setup: &Setup, nets: &[CellNet], work: &[ArcWo
     let mut sessions = Vec::new();
     let mut owners: Vec<(usize, usize, Vec<EnergyPoint>)> = Vec::new();
     let mut grids = Vec::new();
-    let mut decks = vec![Vec::new(); work.len()];
+    let mut decks: Vec<Vec<String>> = work.iter().map(|w| w.hold_decks.clone()).collect();
     for (w, arc_work) in work.iter().enumerate() {
         let net = &nets[arc_work.cell];
         let key = [net.def.name.clone(), arc_work.arc.related.clone(), arc_work.arc.pin.clone()];
@@ -820,7 +880,7 @@ fn energy_tables(runner: &Runner, setup: &Setup, nets: &[CellNet], work: &[ArcWo
                         }
                     }
                 }
-                let made = setup.energy_sessions(net, &arc_work.arc, state, &points)?;
+                let made = setup.energy_sessions(net, &arc_work.arc, state, &points, arc_work.histories[state].as_ref())?;
                 decks[w].extend(made.iter().map(|s| cache::hash_text(s.deck.as_bytes())));
                 let mut offset = 0;
                 for session in made {
@@ -1026,8 +1086,16 @@ pub fn step_check(settings: &Settings, root: &Path, build: &Path, corner: &str, 
                     }
                 }
             }
-            let bench = ours.arc_sessions(&net, &arc, 0, &points)?;
-            let refs = reference.arc_sessions(&net, &arc, 0, &points)?;
+            let (ours_history, reference_history) = match arc.timing {
+                TimingType::ThreeStateEnable => {
+                    let [(a, _)] = <[_; 1]>::try_from(histories(&runner, &ours, &[(&net, &arc, 0)], HOLD)?).unwrap();
+                    let [(b, _)] = <[_; 1]>::try_from(histories(&runner, &reference, &[(&net, &arc, 0)], HOLD)?).unwrap();
+                    (Some(a), Some(b))
+                }
+                _ => (None, None),
+            };
+            let bench = ours.arc_sessions(&net, &arc, 0, &points, ours_history.as_ref())?;
+            let refs = reference.arc_sessions(&net, &arc, 0, &points, reference_history.as_ref())?;
             let describe = |_: usize, i: usize| format!("{:?}", points[i]);
             let a = all_ok(&bench, &runner.run("step", &bench), &describe)?;
             let b = all_ok(&refs, &runner.run("reference", &refs), &describe)?;
@@ -1174,7 +1242,7 @@ mod tests {
             ],
             timing: TimingType::RisingEdge,
         };
-        let mut work = ArcWork { cell: 0, arc, index_1: vec![0.01], index_2: vec![0.001], results: HashMap::new(), decks: Vec::new() };
+        let mut work = ArcWork { cell: 0, arc, index_1: vec![0.01], index_2: vec![0.001], results: HashMap::new(), decks: Vec::new(), histories: vec![None; 3], hold_decks: Vec::new() };
         // the slower rising state has the faster slew
         let (a, b) = if first_slow { ((0.30, 0.04), (0.20, 0.05)) } else { ((0.20, 0.05), (0.30, 0.04)) };
         work.results.insert(ArcWork::key(0, true, 0.01, 0.001), a);
@@ -1251,7 +1319,7 @@ mod tests {
             states: vec![SideState { levels: vec![], positive: false, input_edge: None }],
             timing: crate::kit::cells::TimingType::Combinational,
         };
-        let mut work = ArcWork { cell: 0, arc, index_1: vec![0.01], index_2: vec![0.001], results: HashMap::new(), decks: Vec::new() };
+        let mut work = ArcWork { cell: 0, arc, index_1: vec![0.01], index_2: vec![0.001], results: HashMap::new(), decks: Vec::new(), histories: vec![None], hold_decks: Vec::new() };
         work.results.insert(ArcWork::key(0, true, 0.01, 0.001), (0.011, 0.021));
         work.results.insert(ArcWork::key(0, false, 0.01, 0.001), (0.012, 0.022));
         let t = work.liberty_tables(0);

@@ -1,9 +1,9 @@
-use crate::kit::cells::{Arc, CellDef, SideState, TimingType};
+use crate::kit::cells::{Arc, CellDef, SideState, TimingType, inner_nodes};
 use crate::run::deck::{Decks, number};
 use crate::kit::Header;
 use crate::kit::settings::Corner;
 use crate::run::spice::Session;
-use anyhow::{Context, Result};
+use anyhow::{Context, Result, bail};
 use std::sync::Arc as Shared;
 use serde::Serialize;
 use std::path::PathBuf;
@@ -13,7 +13,7 @@ pub const STEP_DIVISOR: f64 = 20.0;
 /// The run ends this many output transitions past the output's 50% point.
 pub const SETTLE: f64 = 3.0;
 /// Input edges start here, in seconds.
-pub(crate) const START: f64 = 50e-12;
+pub const START: f64 = 50e-12;
 /// The coarse run's maximum step is its window over this.
 const COARSE_STEPS: f64 = 100.0;
 /// The capacitance run's maximum step is the input edge over this.
@@ -32,6 +32,23 @@ const DISABLE_REFINE: f64 = 4.0;
 const REPORT_TOLERANCE: f64 = 1e-4;
 /// Edges of the clock pulse and data change that set a flop's state before the measured edge, in s.
 const PREAMBLE_EDGE: f64 = 20e-12;
+/// How long another driver holds a three-state output before its enable
+/// edge, in s. On a bus the other driver holds the output for about a
+/// clock cycle, and 2 ns is a cycle of a fast design. The settled state,
+/// which `.ic` on the output alone gave, is the least likely history and
+/// gives the fastest edge.
+pub const HOLD: f64 = 2e-9;
+/// Edges of the switch that holds the output, in s.
+pub const HOLD_EDGE: f64 = 1e-12;
+/// The hold run's maximum step is the hold over this.
+const HOLD_STEPS: f64 = 400.0;
+/// The holding switch, on and off, in ohm. ngspice's default off
+/// resistance of 1e12 ohm pulled the floating Z of ebufn_2 with A high
+/// down by 0.15 V, and 1e18 ohm moved it by 0.2 mV from this value.
+const HOLD_ON: f64 = 1.0;
+const HOLD_OFF: f64 = 1e15;
+/// At the release the output lies within this share of the supply of its held level.
+const HELD_SHARE: f64 = 1e-3;
 
 /// Values that the arc and energy decks are rendered with, by name
 pub fn rendered() -> Vec<(&'static str, String)> {
@@ -46,6 +63,11 @@ pub fn rendered() -> Vec<(&'static str, String)> {
         ("release_share", format!("{RELEASE_SHARE:e}")),
         ("disable_refine", format!("{DISABLE_REFINE:e}")),
         ("preamble_edge", format!("{PREAMBLE_EDGE:e}")),
+        ("hold", format!("{HOLD:e}")),
+        ("hold_edge", format!("{HOLD_EDGE:e}")),
+        ("hold_steps", format!("{HOLD_STEPS:e}")),
+        ("hold_on", format!("{HOLD_ON:e}")),
+        ("hold_off", format!("{HOLD_OFF:e}")),
     ]
 }
 
@@ -125,6 +147,56 @@ pub fn check_disable(values: &[f64], vdd: f64, output_rise: bool) -> Result<(), 
         return Err(format!("release taken at {share} of the held current, not at {RELEASE_SHARE}"));
     }
     Ok(())
+}
+
+/// Checks one node voltage at the release of a held output: finite,
+/// inside the rails by RAIL_SHARE of the supply, and for the output
+/// (`out`) within HELD_SHARE of the level it was held at.
+pub fn check_held_node(node: &str, values: &[f64], vdd: f64, held: f64) -> Result<(), String> {
+    let [level] = values else {
+        return Err(format!("node {node} has {} values where 1 was expected", values.len()));
+    };
+    if !level.is_finite() {
+        return Err(format!("node {node} is at {level} V, not a finite voltage"));
+    }
+    let margin = RAIL_SHARE * vdd;
+    if *level < -margin || *level > vdd + margin {
+        return Err(format!("node {node} sits at {level:.4} V at the release, outside the supply"));
+    }
+    if node == "out" && (level - held).abs() > HELD_SHARE * vdd {
+        return Err(format!("output expected held at {held} V at the release, but it sits at {level:.6} V"));
+    }
+    Ok(())
+}
+
+/// Node voltages at the release of a held three-state output, from which
+/// every point of its enable arc starts.
+#[derive(Clone, Debug, PartialEq)]
+pub struct History {
+    pub nodes: Vec<(String, f64)>,
+}
+
+impl History {
+    /// The rows of a hold session, one a node in the order of its nodes
+    pub fn read(nodes: &[String], rows: &[Vec<f64>]) -> Result<History> {
+        if rows.len() != nodes.len() {
+            bail!("{} node voltages for {} nodes", rows.len(), nodes.len());
+        }
+        let mut out = Vec::new();
+        for (node, row) in nodes.iter().zip(rows) {
+            match row.as_slice() {
+                [level] if level.is_finite() => out.push((node.clone(), *level)),
+                _ => bail!("node {node} has {row:?}, not one finite voltage"),
+            }
+        }
+        Ok(History { nodes: out })
+    }
+}
+
+#[derive(Serialize)]
+struct Start {
+    name: String,
+    value: String,
 }
 
 /// Checks one pin capacitance: finite and positive, with the output at
@@ -329,11 +401,11 @@ impl Setup {
 
     /// Sessions that measure delay and output slew of one arc in one side
     /// state at each point, CHUNK points a session.
-    pub fn arc_sessions(&self, cell: &CellNet, arc: &Arc, state: usize, points: &[ArcPoint]) -> Result<Vec<Session>> {
+    pub fn arc_sessions(&self, cell: &CellNet, arc: &Arc, state: usize, points: &[ArcPoint], history: Option<&History>) -> Result<Vec<Session>> {
         let vdd = self.corner.vdd;
         let disable = arc.timing == TimingType::ThreeStateDisable;
         let mut sessions = Vec::new();
-        for (chunk_index, chunk) in self.edge_chunks(cell, arc, state, points)?.into_iter().enumerate() {
+        for (chunk_index, chunk) in self.edge_chunks(cell, arc, state, points, history)?.into_iter().enumerate() {
             let out_rise = chunk.out_rise;
             sessions.push(Session {
                 name: format!("{}_{}_{}_s{}_c{}", cell.def.name, arc.related, arc.pin, state, chunk_index),
@@ -349,11 +421,72 @@ impl Setup {
         Ok(sessions)
     }
 
+    /// The session that pulls an enable arc's output from its floating
+    /// level to the level its edge starts from, holds it there for `hold`
+    /// seconds with the input at its disabled level, and then lets go. Its
+    /// points are the free nodes of the deck at the release, the output
+    /// (`out`) first and then the cell's inner nodes, one value each, and
+    /// it returns them with the session.
+    pub fn hold_session(&self, cell: &CellNet, arc: &Arc, state: usize, hold: f64) -> Result<(Session, Vec<String>)> {
+        let side = &arc.states[state];
+        let name = format!("{} {} to {}, side state {}", cell.def.name, arc.related, arc.pin, side.label());
+        let (TimingType::ThreeStateEnable, Some(input_rise)) = (arc.timing, side.input_edge) else {
+            bail!("{name} is no enable arc, so its output has no hold");
+        };
+        if !(hold > 0.0) {
+            bail!("{name}: a hold of {hold} s is not a positive time");
+        }
+        let vdd = self.corner.vdd;
+        let held = if input_rise == side.positive { 0.0 } else { vdd };
+
+        // the output, any other untied port, and the cell's inner nodes
+        let tied: Vec<String> = ties(side, vdd).into_iter().map(|t| t.node).collect();
+        let mut nodes = vec!["out".to_string()];
+        for port in &cell.ports {
+            let net = node(port, &arc.related, &arc.pin);
+            if net.starts_with("n_") && !tied.contains(&net) && !nodes.contains(&net) {
+                nodes.push(net);
+            }
+        }
+        let text = std::fs::read_to_string(&cell.netlist).with_context(|| format!("cannot read netlist {}", cell.netlist.display()))?;
+        let inner = inner_nodes(&text, &cell.def.name).with_context(|| format!("netlist {}", cell.netlist.display()))?;
+        nodes.extend(inner.iter().map(|n| format!("x1.{n}")));
+
+        let close = START;
+        let open = START + hold;
+        let step = self.fixed_step.unwrap_or(hold / HOLD_STEPS);
+        let context = minijinja::context! {
+            related => arc.related,
+            pin => arc.pin,
+            disabled => number(if input_rise { 0.0 } else { vdd }),
+            held => number(held),
+            close => number(close),
+            closed => number(close + HOLD_EDGE),
+            open => number(open),
+            release => number(open + HOLD_EDGE),
+            on_resistance => number(HOLD_ON),
+            off_resistance => number(HOLD_OFF),
+            step => number(step),
+            nodes => nodes,
+            ..self.common(cell, &arc.related, &arc.pin, side)
+        };
+        let names = nodes.clone();
+        let session = Session {
+            name: format!("{}_{}_{}_s{}_hold", cell.def.name, arc.related, arc.pin, state),
+            deck: self.decks.render("enable_hold.sp", context)?,
+            points: nodes.len(),
+            values: 1,
+            inputs: self.inputs(cell),
+            check: Some(Shared::new(move |i, values| check_held_node(&names[i], values, vdd, held))),
+        };
+        Ok((session, nodes))
+    }
+
     /// Deck fields of one arc's input edges, CHUNK points a deck: the cell
-    /// in its fixture, the flop's preamble or the three-state hold, and one
-    /// vector a quantity with one entry a point. arc.sp and energy.sp both
-    /// take them.
-    pub(crate) fn edge_chunks(&self, cell: &CellNet, arc: &Arc, state: usize, points: &[ArcPoint]) -> Result<Vec<EdgeChunk>> {
+    /// in its fixture, the flop's preamble, the three-state hold or the
+    /// history of an enable arc, and one vector a quantity with one entry a
+    /// point. arc.sp and energy.sp both take them.
+    pub(crate) fn edge_chunks(&self, cell: &CellNet, arc: &Arc, state: usize, points: &[ArcPoint], history: Option<&History>) -> Result<Vec<EdgeChunk>> {
         let side = &arc.states[state];
         let vdd = self.corner.vdd;
         let th = &self.header.thresholds;
@@ -380,9 +513,15 @@ impl Setup {
             (TimingType::ThreeStateDisable, Some(rise)) => Some(number(hold_level(rise, vdd))),
             _ => None,
         };
-        let floating = match (arc.timing, state_rise) {
-            (TimingType::ThreeStateEnable, Some(rise)) => Some(number(if rise { 0.0 } else { vdd })),
-            _ => None,
+        let starts: Vec<Start> = match (arc.timing, history) {
+            (TimingType::ThreeStateEnable, Some(history)) => {
+                history.nodes.iter().map(|(name, level)| Start { name: name.clone(), value: number(*level) }).collect()
+            }
+            (TimingType::ThreeStateEnable, None) => {
+                bail!("{} {} to {} starts from the hold of its output, and no hold was given", cell.def.name, arc.related, arc.pin)
+            }
+            (_, Some(_)) => bail!("{} {} to {} is no enable arc and starts from no hold", cell.def.name, arc.related, arc.pin),
+            (_, None) => Vec::new(),
         };
         let mut chunks = Vec::new();
         for chunk in points.chunks(CHUNK) {
@@ -424,7 +563,7 @@ impl Setup {
                 preamble => clock_pulse,
                 lead => number(lead),
                 hold => hold,
-                floating => floating,
+                history => starts,
                 disable => disable,
                 ties => data_ties,
                 fixed_step => self.fixed_step.map(number),
@@ -592,6 +731,49 @@ mod tests {
         assert!(check_disable(&HIGH[..4], 1.8, false).unwrap_err().contains("4 values where 5"));
         assert!(check_disable(&[], 1.8, false).is_err());
         assert!(check_disable(&[HIGH.as_slice(), &[0.0]].concat(), 1.8, false).is_err());
+    }
+
+    #[test]
+    fn held_node_just_past_the_rails_fails() {
+        // 10% of 1.8 V outside either rail
+        assert!(check_held_node("x1.a_392_47#", &[-0.1799], 1.8, 0.0).is_ok());
+        assert!(check_held_node("x1.a_320_309#", &[1.9799], 1.8, 0.0).is_ok());
+        let e = check_held_node("x1.a_392_47#", &[-0.1801], 1.8, 0.0).unwrap_err();
+        assert!(e.contains("node x1.a_392_47# sits at -0.1801 V"), "{e}");
+        assert!(check_held_node("x1.a_320_309#", &[1.9801], 1.8, 1.8).is_err());
+    }
+
+    #[test]
+    fn output_just_off_its_held_level_fails() {
+        // 1e-3 of 1.8 V from the held level, on both rails
+        assert!(check_held_node("out", &[0.00179], 1.8, 0.0).is_ok());
+        assert!(check_held_node("out", &[-0.00179], 1.8, 0.0).is_ok());
+        let e = check_held_node("out", &[0.00181], 1.8, 0.0).unwrap_err();
+        assert!(e.contains("held at 0 V"), "{e}");
+        assert!(check_held_node("out", &[1.79821], 1.8, 1.8).is_ok());
+        assert!(check_held_node("out", &[1.79819], 1.8, 1.8).is_err());
+        // the other rail's level
+        assert!(check_held_node("out", &[1.8], 1.8, 0.0).is_err());
+        assert!(check_held_node("out", &[0.0], 1.8, 1.8).is_err());
+        // an inner node may sit anywhere inside the supply
+        assert!(check_held_node("x1.a_320_309#", &[0.9], 1.8, 0.0).is_ok());
+    }
+
+    #[test]
+    fn held_node_that_is_missing_or_not_finite_fails_naming_it() {
+        for bad in [vec![f64::NAN], vec![f64::INFINITY], vec![], vec![0.1, 0.2]] {
+            let e = check_held_node("x1.a_27_47#", &bad, 1.8, 0.0).unwrap_err();
+            assert!(e.contains("node x1.a_27_47#"), "{e}");
+        }
+        let nodes = vec!["out".to_string(), "x1.a_320_309#".to_string()];
+        let history = History::read(&nodes, &[vec![0.0], vec![0.79]]).unwrap();
+        assert_eq!(history.nodes, [("out".to_string(), 0.0), ("x1.a_320_309#".to_string(), 0.79)]);
+        let e = History::read(&nodes, &[vec![0.0]]).unwrap_err().to_string();
+        assert!(e.contains("1 node voltages for 2 nodes"), "{e}");
+        for bad in [vec![], vec![0.79, 0.8], vec![f64::NAN]] {
+            let e = History::read(&nodes, &[vec![0.0], bad]).unwrap_err().to_string();
+            assert!(e.contains("node x1.a_320_309#"), "{e}");
+        }
     }
 
     #[test]

@@ -12,7 +12,7 @@ pub const DEFINITIONS: &[(&str, u32)] = &[
     // when-less tables over the side states
     ("worst", 1),
     ("clock", 1),
-    ("enable", 1),
+    ("enable", 2),
     ("disable", 1),
     // internal power and its window
     ("energy", 1),

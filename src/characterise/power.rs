@@ -1,6 +1,6 @@
 use crate::kit::cells::{Arc, CellDef, Expr, TimingType};
 use crate::run::deck::number;
-use crate::characterise::measure::{ArcPoint, CellNet, RAIL_SHARE, Setup, check_levels, compose};
+use crate::characterise::measure::{ArcPoint, CellNet, History, RAIL_SHARE, Setup, check_levels, compose};
 use crate::run::spice::Session;
 use anyhow::{Result, anyhow, bail};
 use serde::Serialize;
@@ -405,17 +405,17 @@ impl Setup {
     }
 
     /// Sessions that measure the internal energy of one arc in one side
-    /// state at each point, with the input, ties, preamble and load of
-    /// `arc_sessions`. A disable arc gives its output no edge to time the
+    /// state at each point, with the input, ties, preamble, history and
+    /// load of `arc_sessions`. A disable arc gives its output no edge to time the
     /// run by, so it has no energy table.
-    pub fn energy_sessions(&self, cell: &CellNet, arc: &Arc, state: usize, points: &[EnergyPoint]) -> Result<Vec<Session>> {
+    pub fn energy_sessions(&self, cell: &CellNet, arc: &Arc, state: usize, points: &[EnergyPoint], history: Option<&History>) -> Result<Vec<Session>> {
         if arc.timing == TimingType::ThreeStateDisable {
             bail!("energy of {} to {} of {}: a disable arc draws no energy of its own", arc.related, arc.pin, cell.def.name);
         }
         let vdd = self.corner.vdd;
         let points: Vec<ArcPoint> = points.iter().map(|p| ArcPoint { slew: p.slew, load: p.load, input_rise: p.input_rise }).collect();
         let mut sessions = Vec::new();
-        for (chunk_index, chunk) in self.edge_chunks(cell, arc, state, &points)?.into_iter().enumerate() {
+        for (chunk_index, chunk) in self.edge_chunks(cell, arc, state, &points, history)?.into_iter().enumerate() {
             let out_rise = chunk.out_rise;
             let context = minijinja::context! {
                 energy_settle => ENERGY_SETTLE,

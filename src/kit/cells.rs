@@ -412,6 +412,73 @@ pub fn netlist_ports(netlist: &Path, cell: &str) -> Result<Vec<String>> {
     bail!("netlist {} has no subcircuit {cell}", netlist.display())
 }
 
+/// Nets inside a subcircuit that no voltage source drives, in order of
+/// first use: the nodes whose state a transient leaves behind. Ports are
+/// left out, and so are the outputs of V, E and H sources and of B sources
+/// that give a voltage.
+pub fn inner_nodes(text: &str, cell: &str) -> Result<Vec<String>> {
+    let mut lines: Vec<String> = Vec::new();
+    let mut ports: Option<Vec<String>> = None;
+    for line in text.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match (&ports, words.first()) {
+            (None, Some(first)) if first.eq_ignore_ascii_case(".subckt") && words.get(1) == Some(&cell) => {
+                ports = Some(words[2..].iter().map(|w| w.to_ascii_lowercase()).collect());
+            }
+            (Some(_), Some(first)) if first.eq_ignore_ascii_case(".ends") => break,
+            (Some(_), Some(first)) if first.starts_with('+') => match lines.last_mut() {
+                Some(last) => {
+                    last.push(' ');
+                    last.push_str(line.trim_start().trim_start_matches('+'));
+                }
+                None => bail!("subcircuit {cell} opens with a continuation line: {line}"),
+            },
+            (Some(_), Some(_)) => lines.push(line.to_string()),
+            _ => {}
+        }
+    }
+    let Some(ports) = ports else { bail!("netlist has no subcircuit {cell}") };
+
+    let mut nodes: Vec<String> = Vec::new();
+    let mut driven: Vec<String> = Vec::new();
+    for line in &lines {
+        let body = line.split('$').next().unwrap_or_default();
+        let words: Vec<&str> = body.split_whitespace().collect();
+        let Some(name) = words.first() else { continue };
+        let kind = name.chars().next().unwrap_or('*').to_ascii_uppercase();
+        let count = match kind {
+            '*' | '.' | 'K' => continue,
+            'R' | 'C' | 'L' | 'D' | 'V' | 'I' | 'B' | 'F' | 'H' | 'W' => 2,
+            'M' | 'E' | 'G' | 'S' => 4,
+            // nodes run up to the subcircuit's name, the last word with no `=`
+            'X' => match words.iter().rposition(|w| !w.contains('=')) {
+                Some(last) if last > 1 => last - 1,
+                _ => bail!("subcircuit {cell}: instance {name} names no subcircuit: {line}"),
+            },
+            _ => bail!("subcircuit {cell}: device {name} is of a kind whose nodes are not read: {line}"),
+        };
+        if words.len() <= count {
+            bail!("subcircuit {cell}: device {name} has fewer than {count} nodes: {line}");
+        }
+        let terminals: Vec<String> = words[1..=count].iter().map(|w| w.to_ascii_lowercase()).collect();
+        let voltage = match kind {
+            'V' | 'E' | 'H' => true,
+            'B' => words[3..].join(" ").trim_start().to_ascii_lowercase().starts_with('v'),
+            _ => false,
+        };
+        if voltage {
+            driven.extend(terminals[..2].iter().cloned());
+        }
+        for node in terminals {
+            if node != "0" && !ports.contains(&node) && !nodes.contains(&node) {
+                nodes.push(node);
+            }
+        }
+    }
+    nodes.retain(|node| !driven.contains(node));
+    Ok(nodes)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -432,6 +499,50 @@ mod tests {
         assert_eq!(count, vec![1, 1, 3, 3]);
         assert!(arcs.iter().all(|a| a.sense == Sense::Negative));
         assert_eq!(arcs[0].states[0].when(), "!A2&B1&C1");
+    }
+
+    const BUFFER: &str = "\
+.subckt buffer A TE_B VGND VNB VPB VPWR Z
+X0 inner gate Z VPB pfet w=1 l=0.15
+X1 VPWR TE_B inner VPB pfet ad=0.1 w=1 l=0.15
+Eenable enable VGND VPWR TE_B 1
+Bup VPWR Z I = v(A) * v(enable)
+Bcopy copy VGND V = v(A)
+Rgate enable gate 10k
+C0 gate VGND 2f
++ $ on a continuation line
+.ends
+Xother a b c other_cell
+";
+
+    #[test]
+    fn inner_nodes_leave_out_ports_and_driven_nets() {
+        assert_eq!(inner_nodes(BUFFER, "buffer").unwrap(), ["inner", "gate"]);
+    }
+
+    #[test]
+    fn inner_nodes_of_ebufn_2_and_of_its_switch_buffer() {
+        let text = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/three_state/switch_buffer.spice")).unwrap();
+        assert!(inner_nodes(&text, "sky130_fd_sc_hd__ebufn_2").unwrap().is_empty(), "both nets of the switch buffer are driven");
+        let magic = "\
+.subckt sky130_fd_sc_hd__ebufn_2 A TE_B VGND VNB VPB VPWR Z
+X0 a_320_309# a_27_47# Z VPB sky130_fd_pr__pfet_01v8_hvt ad=0.26 w=1 l=0.15
+X3 VGND a_214_47# a_392_47# VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+C34 Z a_320_309# 0.23607f
+.ends
+";
+        assert_eq!(inner_nodes(magic, "sky130_fd_sc_hd__ebufn_2").unwrap(), ["a_320_309#", "a_27_47#", "a_214_47#", "a_392_47#"]);
+    }
+
+    #[test]
+    fn inner_nodes_of_a_garbled_netlist_fail() {
+        let e = inner_nodes(BUFFER, "other").unwrap_err().to_string();
+        assert!(e.contains("no subcircuit other"), "{e}");
+        let e = inner_nodes(&BUFFER.replace("Rgate", "Qgate"), "buffer").unwrap_err().to_string();
+        assert!(e.contains("device Qgate"), "{e}");
+        let e = inner_nodes(&BUFFER.replace("X1 VPWR TE_B inner VPB pfet ad=0.1", "X1 w=1"), "buffer").unwrap_err().to_string();
+        assert!(e.contains("instance X1"), "{e}");
+        assert!(inner_nodes(&BUFFER.replace("C0 gate VGND 2f", "C0 gate"), "buffer").is_err());
     }
 
     fn load(name: &str) -> CellDef {

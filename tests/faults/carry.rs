@@ -25,7 +25,7 @@ pub fn text(bytes: &[u8]) -> String {
 
 /// Delay and slew, s
 pub fn measure(setup: &Setup, runner: &Runner, net: &CellNet, arc: &Arc, state: usize, points: &[ArcPoint]) -> Vec<(f64, f64)> {
-    let sessions = setup.arc_sessions(net, arc, state, points).unwrap();
+    let sessions = setup.arc_sessions(net, arc, state, points, None).unwrap();
     let results = runner.run(&format!("{}_{}", arc.related, arc.pin), &sessions);
     let rows = all_ok(&sessions, &results, &|k, i| format!("session {k} point {i}")).unwrap();
     rows.concat().iter().map(|r| (r[0], r[1])).collect()
