@@ -63,12 +63,15 @@ impl Line {
         }
     }
 
-    /// Deck template that makes the table
-    pub fn template(&self) -> &'static str {
-        match self.class() {
-            Class::Timing => "arc.sp",
-            Class::Energy => "energy.sp",
-            Class::Constraint => "constraint.sp",
+    /// Deck templates that make the table. The points of an enable arc
+    /// and the energy decks of any arc start from a hold deck, though only
+    /// those of an enable arc change with it.
+    pub fn templates(&self) -> &'static [&'static str] {
+        match (self.class(), self.timing_type.as_str()) {
+            (Class::Timing, "three_state_enable") => &["arc.sp", "enable_hold.sp"],
+            (Class::Timing, _) => &["arc.sp"],
+            (Class::Energy, _) => &["energy.sp", "enable_hold.sp"],
+            (Class::Constraint, _) => &["constraint.sp"],
         }
     }
 

@@ -65,7 +65,7 @@ fn use_of(name: &str, line: &Line) -> Use {
         "models" => Use::Never,
         "netlist" | "lumped" if rest == line.cell => Use::Always,
         "netlist" | "lumped" => Use::Never,
-        "template" if rest == line.template() => Use::Decks,
+        "template" if line.templates().contains(&rest) => Use::Decks,
         "template" => Use::Never,
         "value" => {
             let family = rest.split('.').next().unwrap_or_default();
@@ -412,7 +412,7 @@ pub fn rerun(settings: &Settings, change: &Change, root: &Path, build: &Path, co
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::bench::baseline::tests::sample;
+    use crate::bench::baseline::tests::{line, sample};
 
     fn set(b: &mut Baseline, name: &str, value: &str) {
         match b.inputs.iter_mut().find(|(n, _)| n == name) {
@@ -523,6 +523,25 @@ mod tests {
         new.tables[0].decks = "d2".into();
         let c = compare(&old, &new);
         assert_eq!(c.moved[0].1, vec!["template arc.sp (content changed)".to_string()]);
+    }
+
+    #[test]
+    fn the_hold_template_explains_enable_and_energy_tables_whose_decks_it_changed() {
+        let mut old = sample();
+        let mut enable = line("sky130_fd_sc_hd__ebufn_2", "TE_B", "cell_rise", "", vec![0.05, 0.06, 0.07, 0.08, 0.09, 0.10]);
+        enable.timing_type = "three_state_enable".into();
+        old.tables.push(enable);
+        old.inputs.push(("template enable_hold.sp".into(), "ee".into()));
+        let mut new = old.clone();
+        set(&mut new, "template enable_hold.sp", "ef");
+        for k in [0, 3, 4] {
+            new.tables[k].decks = "changed".into();
+            new.tables[k].values[0] *= 2.0;
+        }
+        let c = compare(&old, &new);
+        let causes: Vec<String> = c.moved.iter().map(|(m, why)| format!("{} {}", m.table, why.join("; "))).collect();
+        assert_eq!(causes, ["0 unexplained", "3 template enable_hold.sp (content changed)", "4 template enable_hold.sp (content changed)"]);
+        assert_eq!(c.unrecorded, [0]);
     }
 
     #[test]
