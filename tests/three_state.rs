@@ -221,7 +221,8 @@ fn after(b: &Bench, arc: &Arc, state: usize, history: &History) -> (f64, f64) {
 
 /// A longer hold leaves the inner node of the pull-up stack lower, so Z
 /// rises later and more steeply: 0.8 and 1.2 times the stated hold lie on
-/// either side of it.
+/// either side of it, each by more than 0.1 ps. The hold run's step, which
+/// scales with the hold, moves them by 0.003 ps alone.
 #[test]
 fn enable_of_ebufn_2_moves_with_the_hold_of_z() {
     let b = bench("sky130_fd_sc_hd__ebufn_2", "hold-length");
@@ -231,8 +232,36 @@ fn enable_of_ebufn_2_moves_with_the_hold_of_z() {
     for (hold, (delay, slew)) in [(0.8 * HOLD, short), (HOLD, stated), (1.2 * HOLD, long)] {
         eprintln!("enable of ebufn_2, A, hold {:.1} ns: delay {:.3} ps, rise_transition {:.3} ps", hold * 1e9, delay * 1e12, slew * 1e12);
     }
-    assert!(short.0 < stated.0 && stated.0 < long.0, "delay {short:?} {stated:?} {long:?}");
-    assert!(short.1 > stated.1 && stated.1 > long.1, "rise_transition {short:?} {stated:?} {long:?}");
+    let apart = 0.1e-12;
+    assert!(stated.0 - short.0 > apart && long.0 - stated.0 > apart, "delay {short:?} {stated:?} {long:?}");
+    assert!(short.1 - stated.1 > apart && stated.1 - long.1 > apart, "rise_transition {short:?} {stated:?} {long:?}");
+}
+
+/// The settled history, which `.ic` on Z alone gives, against the stated
+/// hold for Z rising (A high) and falling (A low). The settled state is a
+/// hold without end, so it gives the longest delay and the fastest edge.
+#[test]
+fn settled_history_of_ebufn_2_gives_the_fastest_enable() {
+    let b = bench("sky130_fd_sc_hd__ebufn_2", "hold-settled");
+    let enable = arc(&b.net, TimingType::ThreeStateEnable);
+    let vdd = b.setup.corner.vdd;
+    for state in 0..enable.states.len() {
+        let high = a_level(&enable, state);
+        let settled = History { nodes: vec![("out".into(), if high { 0.0 } else { vdd })] };
+        let (delay, slew) = after(&b, &enable, state, &held(&b, &b.net, &enable, state, HOLD));
+        let (settled_delay, settled_slew) = after(&b, &enable, state, &settled);
+        eprintln!(
+            "enable of ebufn_2, {}: held {:.1} ns, delay {:.3} ps, slew {:.3} ps; settled, delay {:.3} ps, slew {:.3} ps",
+            enable.states[state].label(),
+            HOLD * 1e9,
+            delay * 1e12,
+            slew * 1e12,
+            settled_delay * 1e12,
+            settled_slew * 1e12
+        );
+        assert!(settled_delay - delay > 1e-12, "delay {delay} against settled {settled_delay}");
+        assert!(slew - settled_slew > 0.5e-12, "slew {slew} against settled {settled_slew}");
+    }
 }
 
 /// The product's enable point, which starts from the node voltages that
