@@ -13,7 +13,7 @@ The arcs of a cell come from its description in `cells/`. A combinational arc ha
 | fa_2 A, B, CIN to COUT | combinational, positive_unate | 2 | both | at the other rail |
 | fa_2 A, B, CIN to SUM | combinational, non_unate | 4, alternating in sense | both | at the other rail |
 | ebufn_2 A to Z | combinational, positive_unate | `!TE_B` | both | at the other rail |
-| ebufn_2 TE_B to Z | three_state_enable, negative_unate | `A`, `!A` | fall | floating at the other rail |
+| ebufn_2 TE_B to Z | three_state_enable, negative_unate | `A`, `!A` | fall | floating at the other rail, where a 2 ns hold left it |
 | ebufn_2 TE_B to Z | three_state_disable, positive_unate | `A`, `!A` | rise | driven |
 | dfxtp_4 CLK to Q | rising_edge, non_unate | `D`, `!D` | rise | at the other level, stored first |
 
@@ -21,7 +21,16 @@ A non_unate arc is written as one when-less group and one group for each side st
 
 **CLK to Q.** Before the measured clock edge, a clock pulse stores the opposite of D, and D then moves to its level in the low phase. The pulse is a quarter of the corner's coarse window long (2.5 ns at tt_025C_1v80), and so is the low phase. Every measure starts after the preamble (`td` in the deck). The rising and falling tables come from the `D` and `!D` states.
 
-**Enable.** Z floats while TE_B is high. Its level at the operating point is set with `.ic` to the rail opposite the one that A drives, and TE_B then falls. A keeper resistor was tried first, but it draws a static current from the enabled driver, which the energy deck then counts.
+**Enable.** Z floats while TE_B is high, and so does the inner node of the output stack that A connects to it (`a_320_309#`, between the TE_B-gated and the A-gated PMOS, before Z rises, and `a_392_47#` in the pull-down stack before Z falls). That node keeps the charge that Z's history left, and it moves the edge. On a bus another driver holds Z for about a clock cycle before ours takes over, so every point starts from such a hold. `templates/enable_hold.sp` lets Z float at the operating point, pulls it through a 1 ohm switch to the rail opposite the one that A drives, holds it there for 2 ns, a clock cycle of a fast design, and opens the switch. The deck saves the voltage of every free node at the release, Z and each inner net of the extracted netlist, and each arc and energy deck of that side state starts from those voltages with `.ic` and begins its TE_B edge 50 ps later. Z is held by a source, so the saved state depends neither on the slew nor on the load. One hold session a side state and corner serves every point, and no point pays for the hold at its edge's fine step. Each saved voltage must lie inside the rails within 10% of the supply, and Z within 0.1% of the supply of its held level. A missing, garbled or out-of-range voltage fails the run and names its node. A keeper resistor was tried before `.ic`, but it draws a static current from the enabled driver, which the energy deck then counts.
+
+Before the hold was added, the tables started from the settled state, with `.ic` on Z alone and the inner node at its operating point. Before a rise that is 0.48 V, where the 2 ns hold leaves 0.79 V, and before a fall 1.41 V, where the hold leaves 1.15 V (the hold session's output, and a hand operating point of the settled state that was not kept). The settled state is the limit of an endless hold, the least likely history and the fastest edge. At TE_B 0.65 ns and 4.009 fF the two histories give:
+
+| history | Z rising (A high): delay | rise_transition | Z falling (A low): delay | fall_transition |
+|---|---|---|---|---|
+| held 2 ns | 265.87 ps | 140.48 ps | 318.86 ps | 44.23 ps |
+| settled | 275.52 ps | 133.39 ps | 324.08 ps | 43.06 ps |
+
+The figures are printed by `tests/three_state.rs` (`settled_history_of_ebufn_2_gives_the_fastest_enable`) on this branch at commit 5a75627. The length of the hold matters less than holding at all. With A high, holds of 1.6 ns and 2.4 ns give delays of 265.37 ps and 266.27 ps, 10 ns gives 268.84 ps with a rise_transition of 138.10 ps, and 1 us gives 273.64 ps and 134.62 ps (a scan of the product's decks at commit 5a75627 that was not kept). Against the library that `make liberty` wrote before the change, `jointdelaywatch liberty tt_025C_1v80 --cells sky130_fd_sc_hd__ebufn_2 --jobs 3` at commit 5a75627 moves each enable table most at the slowest TE_B edge (1.5 ns) and the smallest load: cell_rise by −17.9 ps (−4.5%), rise_transition by +15.9 ps (+7.4%), cell_fall by −8.4 ps (−1.7%) and fall_transition by +2.1 ps (+3.7%). The TE_B internal power moves by at most −0.50 fJ (−1.8%). The hold session costs 0.5 to 0.6 s a side state, and a 40-point enable session takes 2.3 to 3.0 s with either history (ngspice runs of the decks of that commit on a shared machine, three to four of each).
 
 **Disable.** Z is held by a voltage source 0.18 V (10% of the supply) inside the rail that A drives it to, and TE_B rises. The delay runs from TE_B's 50% point to the last time at which the source's current has fallen to 10% of its value before the edge. Held still, Z takes no current into any capacitance, so the source carries the driver's own current, and the time depends neither on the load nor on anything else we attach to Z. It needs only the cell's terminals. The tables keep the kit's index, although the load in it changes nothing (88.635 ps with A low and 21.734 ps with A high at 0.122 ns, at both 3.3 fF and 128 fF, in `tests/three_state.rs`). At a slow TE_B edge the driver can let go before TE_B reaches its 50% point, so a delay may be negative, as some of the kit's are. The check of every point requires the held level, a held current that flows the way the driver pushes, and a current that falls to 10% within the run. The transitions of a disable group are written as a scalar zero, because a released output has no edge of its own and OpenSTA wants the group.
 
@@ -101,7 +110,7 @@ signoff compares three states of each cell at a gmin of 1e-15. In `make signoff`
 
 ## Internal energy
 
-`templates/energy.sp` drives each arc as `templates/arc.sp` does, with the same preamble and `.ic`, and integrates the VPWR current from the start of the measured edge. The energy is that charge times the supply, less the leakage (the mean of the supply current before the edge and at the end, over the run) and less C·V² of the load where the cell charges it. The run lasts ten output transitions past the output's 50% point and is doubled, up to six times, until the supply current has fallen to 0.1% of its peak. After an edge some internal nodes keep drawing a few nA for longer than 100 ns (o211ai_2 A1 with A2 low), and that current belongs to the new state's leakage. A disable arc has no internal power, because its output has no edge of its own to time the run by.
+`templates/energy.sp` drives each arc as `templates/arc.sp` does, with the same preamble and starting voltages, and integrates the VPWR current from the start of the measured edge. The energy is that charge times the supply, less the leakage (the mean of the supply current before the edge and at the end, over the run) and less C·V² of the load where the cell charges it. The run lasts ten output transitions past the output's 50% point and is doubled, up to six times, until the supply current has fallen to 0.1% of its peak. After an edge some internal nodes keep drawing a few nA for longer than 100 ns (o211ai_2 A1 with A2 low), and that current belongs to the new state's leakage. A disable arc has no internal power, because its output has no edge of its own to time the run by.
 
 The tables take every other entry of the kit's 7 by 7 index, both ends included, so each table simulates 16 of its 49 points. A combinational arc with several side states gets one `internal_power` group a state with its `when`. Clock and enable arcs get one group, because each of their states gives one output edge.
 
@@ -115,7 +124,7 @@ signoff's energy figures agree with ours within 1.0% on every cell (dfxtp_4 Q fr
 
 signoff compares constraints, capacitance, leakage and energy only roughly and does not simulate disable at all, so each of these gets a comparison of its own.
 
-The figures are those that the named tests print with `--nocapture`: the constraint rows at commit 67a6bf7, the driver-off and when-less rows at commit 85e9df0, the disable rows at commit ae0974c, the fa_2 power rows at commit 37102c7, and the others at the commits of the notes that first gave them.
+The figures are those that the named tests print with `--nocapture`: the constraint rows at commit 67a6bf7, the driver-off and when-less rows at commit 85e9df0, the disable rows at commit ae0974c, the fa_2 power rows at commit 37102c7, the enable history rows at commit 5a75627, and the others at the commits of the notes that first gave them.
 
 | figure | second simulation or hand calculation | result |
 |---|---|---|
@@ -126,6 +135,9 @@ The figures are those that the named tests print with `--nocapture`: the constra
 | high pulse (`tests/constraint.rs`) | the same with a clock pulse of the reported width and 0.5 ps narrower at CLK 0.01 ns, for each stored level | storing 1: 1.0984 and 1.1045 at 176.01 ps; storing 0: 1.0997 and 1.1094 at 120.62 ps |
 | low pulse (`tests/constraint.rs`) | the same for a low pulse after the clock has been high for 5 ns | storing 1: 1.0994 and 1.1015 at 183.64 ps; storing 0: 1.0980 and 1.1026 at 225.30 ps |
 | enable (`tests/three_state.rs`) | the product's deck on a switch buffer of ideal parts (`tests/cases/three_state/switch_buffer.spice`), against ln 2 and ln 4 of the driver's RC | 36.01 ps against 36.04 ps, slew 72.00 ps against 72.09 ps |
+| enable after the hold (`tests/three_state.rs`) | a hand deck that holds Z through a switch at the same times and releases it in the same transient, with no `.ic` between, at a fixed 0.2 ps step, at TE_B 0.65 ns and 4.009 fF; bound 0.5 ps | A high: 265.869 ps against 265.931 ps, rise_transition 140.483 ps against 140.218 ps; A low: 318.859 ps against 318.804 ps, fall_transition 44.228 ps against 44.144 ps |
+| hold length (`tests/three_state.rs`) | the same point with A high after holds of 1.6 ns and 2.4 ns, each more than 0.1 ps from the stated hold's | delay 265.372, 265.869 and 266.270 ps, rise_transition 140.888, 140.483 and 140.227 ps |
+| saved node voltages (`tests/three_state.rs`) | copies of the hold deck of ebufn_2 that lose, garble or misplace one node's voltage, or leave Z off its level | each fails, naming the node |
 | three-state capacitance (`tests/three_state.rs`) | the buffer's own 2 fF on Z | within 1% |
 | driver-off Z of ebufn_2 (`tests/capacitance.rs`) | small-signal AC at 1 MHz with Z biased at 37 points across the swing, averaged over the swing, for each level of A | A low: 4.441 and 4.686 fF against 4.528 fF; A high: 5.245 and 4.964 fF against 5.119 fF; bound 5% |
 | driver-off Z edges (`tests/capacitance.rs`) | a hand deck drives Z up and down on the same waveform with A high, writes the current with `wrdata`, and Rust integrates it over each edge | 5.245 and 4.964 fF against 5.245 and 4.964 fF; bound 1%, and the edges lie 5.5% apart |
@@ -140,7 +152,7 @@ The figures are those that the named tests print with `--nocapture`: the constra
 
 ## Weaknesses
 
-- signoff's enable delays of ebufn_2 run 0.1% to 3.9% below ours (TE_B falling, Z rising, 182.5 ps against 175.7 ps, in `make signoff` at commit e8a61d0), inside its 5% bound. Neither `.ic` nor the earlier keeper moved this, so the difference is probably the history of the internal nodes, which in signoff's run were driven before Z was released.
+- The enable tables hold for one history, a 2 ns hold. A design whose other driver holds Z longer sees a later and steeper rise, up to the settled figures above, and signoff's arcs check has not been run on this branch.
 - At the slowest TE_B edges our disable times stay near 126 ps with A low, where the kit's reach 157 to 159 ps, and with A high they fall to −46.4 ps against the kit's −103.7 ps. A run at reltol 1e-6 with a fixed 1 ps step gives the same, so the difference is one of definition or netlist, not of the step.
 - The pulse-width runs drive D with the fastest slew of the index, because the pulse-width table has no data slew.
 - The high pulse storing 0 and the setup entry pass their hand decks with little room, 1.0997 and 1.0999 times settled against 1.10, so a change of a few tenths of a picosecond in either deck would show there first.
