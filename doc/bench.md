@@ -54,7 +54,7 @@ A move is put down only to the changed inputs that its table used.
 |---|---|
 | corner, section, supply, temperature, extraction mode, program, ngspice, model files, kit header, options | every table |
 | netlist of a cell | the tables of that cell |
-| deck template | the tables made from it (`arc.sp` for delays and slews, `energy.sp` for energy, `constraint.sp` for constraints), and only where the table's decks changed |
+| deck template | the tables made from it (`arc.sp` for delays and slews, `energy.sp` for energy, `constraint.sp` for constraints, and `enable_hold.sp` for enable delays and slews and for energy), and only where the table's decks changed |
 | rendered value | the tables of its family, and only where their decks changed |
 | definition tag | the tables of that kind: every when-less delay and slew uses `worst`, a clock arc `clock`, and so on |
 | refinement settings, cell list, when spread | added, removed and reindexed tables only |
