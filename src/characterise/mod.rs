@@ -12,7 +12,7 @@ pub const DEFINITIONS: &[(&str, u32)] = &[
     // when-less tables, one a sense, each over the side states of its sense
     ("worst", 2),
     ("clock", 1),
-    ("enable", 1),
+    ("enable", 2),
     ("disable", 1),
     // internal power and its window
     ("energy", 1),
