@@ -32,7 +32,7 @@ Before the hold was added, the tables started from the settled state, with `.ic`
 | held 2 ns | 265.87 ps | 140.48 ps | 318.86 ps | 44.23 ps |
 | settled | 275.52 ps | 133.39 ps | 324.08 ps | 43.06 ps |
 
-The figures are printed by `tests/three_state.rs` (`settled_history_of_ebufn_2_gives_the_fastest_enable`) on this branch at commit 5a75627. The length of the hold matters less than holding at all. With A high, holds of 1.6 ns and 2.4 ns give delays of 265.37 ps and 266.27 ps, 10 ns gives 268.84 ps with a rise_transition of 138.10 ps, and 1 us gives 273.64 ps and 134.62 ps (a scan of the product's decks at commit 5a75627 that was not kept). Against the library that `make liberty` wrote before the change, `jointdelaywatch liberty tt_025C_1v80 --cells sky130_fd_sc_hd__ebufn_2 --jobs 3` at commit 5a75627 moves each enable table most at the slowest TE_B edge (1.5 ns) and the smallest load: cell_rise by −17.9 ps (−4.5%), rise_transition by +15.9 ps (+7.4%), cell_fall by −8.4 ps (−1.7%) and fall_transition by +2.1 ps (+3.7%). The TE_B internal power moves by at most −0.50 fJ (−1.8%). The hold session costs 0.5 to 0.6 s a side state, and a 40-point enable session takes 2.3 to 3.0 s with either history (ngspice runs of the decks of that commit on a shared machine, three to four of each).
+The figures are printed by `tests/three_state.rs` (`settled_history_of_ebufn_2_gives_the_fastest_enable`) at commit 5a75627. The length of the hold matters less than holding at all. With A high, holds of 1.6 ns and 2.4 ns give delays of 265.37 ps and 266.27 ps, 10 ns gives 268.84 ps with a rise_transition of 138.10 ps, and 1 us gives 273.64 ps and 134.62 ps (a scan of the product's decks at commit 5a75627 that was not kept). Against the library that `make liberty` wrote before the change, `jointdelaywatch liberty tt_025C_1v80 --cells sky130_fd_sc_hd__ebufn_2 --jobs 3` at commit 5a75627 moves each enable table most at the slowest TE_B edge (1.5 ns) and the smallest load: cell_rise by −17.9 ps (−4.5%), rise_transition by +15.9 ps (+7.4%), cell_fall by −8.4 ps (−1.7%) and fall_transition by +2.1 ps (+3.7%). The TE_B internal power moves by at most −0.50 fJ (−1.8%). The hold session costs 0.5 to 0.6 s a side state, and a 40-point enable session takes 2.3 to 3.0 s with either history (ngspice runs of the decks of that commit on a shared machine, three to four of each).
 
 **Disable.** Z is held by a voltage source 0.18 V (10% of the supply) inside the rail that A drives it to, and TE_B rises. The delay runs from TE_B's 50% point to the last time at which the source's current has fallen to 10% of its value before the edge. Held still, Z takes no current into any capacitance, so the source carries the driver's own current, and the time depends neither on the load nor on anything else we attach to Z. It needs only the cell's terminals. The tables keep the kit's index, although the load in it changes nothing (88.635 ps with A low and 21.734 ps with A high at 0.122 ns, at both 3.3 fF and 128 fF, in `tests/three_state.rs`). At a slow TE_B edge the driver can let go before TE_B reaches its 50% point, so a delay may be negative, as some of the kit's are. The check of every point requires the held level, a held current that flows the way the driver pushes, and a current that falls to 10% within the run. The transitions of a disable group are written as a scalar zero, because a released output has no edge of its own and OpenSTA wants the group.
 
