@@ -164,6 +164,7 @@ fn edited_netlist_reaches_the_summary_without_simulating() {
         misses: Vec::new(),
         capacitance_points: Vec::new(),
         departures: net.departures.clone(),
+        energy_tail: None,
         inputs: jointdelaywatch::characterise::flow::RunInputs {
             models: Default::default(),
             model_files: Vec::new(),

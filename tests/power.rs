@@ -3,7 +3,10 @@ mod common;
 use common::{Bench, bench, root};
 use jointdelaywatch::kit::cells::{CellDef, TimingType};
 use jointdelaywatch::characterise::measure::CellNet;
-use jointdelaywatch::characterise::power::{EnergyPoint, check_energy, check_leakage, event_share, flipped_outputs, leakage_states, state_when};
+use jointdelaywatch::characterise::flow::{EnergyTail, largest_tail};
+use jointdelaywatch::characterise::measure::START;
+use jointdelaywatch::characterise::power::{EnergyPoint, check_energy, check_leakage, event_share, flipped_outputs, inner_nodes, leakage_states, state_when};
+use jointdelaywatch::run::cache;
 use jointdelaywatch::run::spice::{Session, all_ok, parse_log};
 
 /// Every leakage state of the bench's cell with its values: power, ground
@@ -149,101 +152,383 @@ fn leakage_that_is_not_positive_finite_or_whole_fails() {
 
 // Energy
 
-/// One point of nand2_1 A at the middle of the kit's index grid.
-fn middle(b: &Bench) -> (f64, f64) {
-    let (index_1, index_2) = b.setup.header.arc_grid(&b.net.def.name, "A", "Y").unwrap();
-    (index_1[index_1.len() / 2], index_2[index_2.len() / 2])
-}
+/// The product's window past the output's 50% point at 1.8 V
+const WINDOW: f64 = 40e-9;
 
-/// The second simulation drives A with the same driver waveform from the
-/// kit header, at a fixed 0.1 ps step and for 3 ns past the edge, and the
-/// supply current is integrated here with the trapezoid rule.
-#[test]
-fn nand2_energy_agrees_with_the_supply_charge_integrated_by_hand() {
-    let b = bench("sky130_fd_sc_hd__nand2_1", "energy");
-    let (slew, load) = middle(&b);
-    let arcs = b.net.def.arcs().unwrap();
-    let arc = arcs.iter().find(|a| a.related == "A").unwrap();
-    assert_eq!(state_when(&arc.states[0].levels), "B");
-    let points = [EnergyPoint { slew, load, input_rise: false }, EnergyPoint { slew, load, input_rise: true }];
-    let sessions = b.setup.energy_sessions(&b.net, arc, 0, &points).unwrap();
-    let results = b.runner.run("energy", &sessions);
-    let rows = all_ok(&sessions, &results, &|_, _| String::new()).unwrap().remove(0);
-    let (rise, fall) = (rows[0][0], rows[1][0]);
-
-    // A falls and Y rises
+/// Pwl pairs of the kit's driver waveform at a slew, from START
+fn input_pwl(b: &Bench, slew: f64, rise: bool) -> Vec<(f64, f64)> {
     let vdd = b.setup.corner.vdd;
     let wave = &b.setup.header.waveform;
-    let start = 100e-12;
-    let times = wave.times_at(slew);
-    let mut pwl = vec![format!("0 {vdd}")];
-    for (t, level) in times.iter().zip(&wave.levels) {
-        pwl.push(format!("{:e} {:e}", start + t * 1e-9, vdd * (1.0 - level)));
+    let mut pwl = vec![(0.0, if rise { 0.0 } else { vdd })];
+    for (t, level) in wave.times_at(slew).iter().zip(&wave.levels) {
+        pwl.push((START + t * 1e-9, vdd * if rise { *level } else { 1.0 - level }));
     }
-    let stop = start + times.last().unwrap() * 1e-9 + 3e-9;
-    let data = b.build.join("supply.txt");
-    let _ = std::fs::remove_file(&data);
-    let body = format!(
-        "X1 a b 0 0 vdd vdd y {}\nVb b 0 {vdd}\nVa a 0 pwl({})\nCload y 0 {load}p\n.control\nset num_threads=1\necho \"POINT 0\"\ntran 0.1p {stop:e} 0 0.1p\nwrdata {} i(vvdd)\nlet r_y = v(y)[length(v(y)) - 1]\necho \"RESULT 0 $&r_y\"\nquit\n.endc\n",
-        b.net.def.name,
-        pwl.join(" "),
-        data.display()
-    );
-    let end_level = run_one(&b, "hand", b.deck("nand2_1 A falling, supply current by hand", &body), 1)[0];
-    assert!((end_level - vdd).abs() < 0.01, "Y ends at {end_level} V");
-    let current = common::wrdata(&data);
-    let charge: f64 = current.windows(2).map(|w| -(w[1].0 - w[0].0) * (w[0].1 + w[1].1) / 2.0).sum();
-    let run = current.last().unwrap().0 - current[0].0;
-    let leak = vdd * -(current[0].1 + current.last().unwrap().1) / 2.0 * run;
-    let by_hand = (vdd * charge - leak - load * 1e-12 * vdd * vdd) * 1e12;
+    pwl
+}
 
-    eprintln!(
-        "nand2_1 A at {slew} ns, {load} pF: Y rise {rise:.6e} pJ, by hand {by_hand:.6e} pJ (supply {:.6e} pJ, load {:.6e} pJ, leakage {leak:.3e} J); Y fall {fall:.6e} pJ",
-        vdd * charge * 1e12,
-        load * vdd * vdd
+/// Time at which a pwl crosses a level
+fn crossing(pwl: &[(f64, f64)], level: f64) -> f64 {
+    for w in pwl.windows(2) {
+        let ((t0, v0), (t1, v1)) = (w[0], w[1]);
+        if (v0 - level) * (v1 - level) <= 0.0 && v0 != v1 {
+            return t0 + (level - v0) / (v1 - v0) * (t1 - t0);
+        }
+    }
+    panic!("the waveform never crosses {level} V")
+}
+
+/// The values of one energy point of an arc's side state
+fn energy_point(b: &Bench, net: &CellNet, related: &str, pin: &str, when: &str, point: EnergyPoint) -> Vec<f64> {
+    let arcs = net.def.arcs().unwrap();
+    let arc = arcs.iter().find(|a| a.related == related && a.pin == pin && a.timing != TimingType::ThreeStateDisable).unwrap();
+    let state = arc.states.iter().position(|s| s.when() == when).unwrap();
+    let sessions = b.setup.energy_sessions(net, arc, state, &[point]).unwrap();
+    let results = b.runner.run("energy", &sessions);
+    all_ok(&sessions, &results, &|_, _| format!("{related} to {pin} in {when} at {point:?}")).unwrap().remove(0).remove(0)
+}
+
+/// The cell driven by a plain deck with a fixed 1 ps step, past the
+/// output's 50% point by WINDOW, and the final state at a plain operating
+/// point. Returns the energy in pJ by the trapezoid rule, the supply current
+/// at the window's end and the final leakage in A. The cell line names the
+/// output `y`, and `sources` drive every input but the one given by
+/// `input`, which `pwl` drives.
+fn window_by_hand(b: &Bench, title: &str, cell: &str, sources: &str, input: &str, pwl: &[(f64, f64)], load: f64, output_rise: bool) -> (f64, f64, f64) {
+    let vdd = b.setup.corner.vdd;
+    let words: Vec<String> = pwl.iter().map(|(t, v)| format!("{t:e} {v:e}")).collect();
+    let stop = pwl.last().unwrap().0 + WINDOW + 2e-9;
+    let supply = b.build.join("supply.txt");
+    let output = b.build.join("output.txt");
+    let body = format!(
+        "{cell}\n{sources}V{input} {input} 0 pwl({})\nCload y 0 {load}p\n.control\nset num_threads=1\necho \"POINT 0\"\ntran 1p {stop:e} 0 1p\nwrdata {} i(vvdd)\nwrdata {} v(y)\necho \"RESULT 0 1\"\nquit\n.endc\n",
+        words.join(" "),
+        supply.display(),
+        output.display()
     );
-    eprintln!("product rows: {rows:?}");
-    assert!((rise - by_hand).abs() / by_hand.abs() < 0.03, "{rise} against {by_hand}");
-    // The falling output draws no charge for its own output node, so less
-    assert!(fall < rise, "fall {fall} is not below rise {rise}");
+    run_one(b, "window", b.deck(title, &body), 1);
+    let current = common::wrdata(&supply);
+    let levels = common::wrdata(&output);
+
+    // the output's 50% point on its edge, and the window's end
+    let half = vdd / 2.0;
+    let t50 = levels
+        .windows(2)
+        .find(|w| if output_rise { w[0].1 < half && w[1].1 >= half } else { w[0].1 > half && w[1].1 <= half })
+        .map(|w| w[0].0 + (half - w[0].1) / (w[1].1 - w[0].1) * (w[1].0 - w[0].0))
+        .expect("the output does not cross its 50% point");
+    let end = t50 + WINDOW;
+    assert!(current.last().unwrap().0 > end, "the run stops before the window's end");
+    let mut charge = 0.0;
+    let mut at_end = f64::NAN;
+    for w in current.windows(2) {
+        let ((t0, i0), (t1, i1)) = (w[0], w[1]);
+        if t0 >= end {
+            break;
+        }
+        let (t, i) = if t1 > end { (end, i0 + (end - t0) / (t1 - t0) * (i1 - i0)) } else { (t1, i1) };
+        charge -= (t - t0) * (i0 + i) / 2.0;
+        at_end = -i;
+    }
+
+    // the final state
+    let last = pwl.last().unwrap().1;
+    let body = format!(
+        "{cell}\n{sources}V{input} {input} 0 {last}\nCload y 0 {load}p\n.control\nset num_threads=1\necho \"POINT 0\"\nop\nlet r_current = -i(vvdd)\nlet r_y = v(y)\necho \"RESULT 0 $&r_current $&r_y\"\nquit\n.endc\n"
+    );
+    let op = run_one(b, "final", b.deck(&format!("{title}, final state"), &body), 2);
+    let rail = if output_rise { vdd } else { 0.0 };
+    assert!((op[1] - rail).abs() < 0.01, "the final state holds y at {} V", op[1]);
+    let cv = if output_rise { load * 1e-12 * vdd * vdd } else { 0.0 };
+    ((vdd * charge - vdd * op[0] * end - cv) * 1e12, at_end, op[0])
+}
+
+/// The point off the grid: S rises and Y falls in `!A0&A1`.
+#[test]
+fn mux2i_energy_agrees_with_a_fixed_step_run_over_the_window() {
+    let b = bench("sky130_fd_sc_hd__mux2i_1", "energy-mux2i");
+    let (slew, load) = (0.482, 0.0128);
+    let point = EnergyPoint { slew, load, input_rise: true };
+    let ours = energy_point(&b, &b.net, "S", "Y", "!A0&A1", point);
+    let pwl = input_pwl(&b, slew, true);
+    let cell = format!("X1 a0 a1 s 0 0 vdd vdd y {}", b.net.def.name);
+    let vdd = b.setup.corner.vdd;
+    let (energy, end, leakage) =
+        window_by_hand(&b, "mux2i_1 S rising in !A0&A1 over the window", &cell, &format!("Va0 a0 0 0\nVa1 a1 0 {vdd}\n"), "s", &pwl, load, false);
+    eprintln!("mux2i_1 S to Y at {slew} ns, {load} pF: {:.6e} pJ, by hand {energy:.6e} pJ; end current {:.4e} A against {end:.4e} A; leakage {:.4e} A against {leakage:.4e} A", ours[0], ours[5], ours[6]);
+    assert!((ours[7] - WINDOW).abs() < 1e-12, "window {}", ours[7]);
+    assert!((ours[0] - energy).abs() < 0.01 * energy, "{} against {energy}", ours[0]);
+    assert!((ours[5] - end).abs() < 0.05 * end, "end current {} against {end}", ours[5]);
+    assert!((ours[6] - leakage).abs() < 0.01 * leakage, "leakage {} against {leakage}", ours[6]);
+
+    // the Magic names that the operating point is seeded at
+    let text = std::fs::read_to_string(&b.net.netlist).unwrap();
+    assert_eq!(inner_nodes(&text, &b.net.def.name).unwrap(), ["a_27_297#", "a_283_205#", "a_204_297#", "a_193_47#", "a_27_47#"]);
+}
+
+/// A fixture of tests/cases/energy in place of the extracted cell, with
+/// its text patched
+fn fixture(b: &Bench, name: &str, patch: &dyn Fn(String) -> String) -> CellNet {
+    let netlist = b.build.join(format!("extracted/{name}"));
+    std::fs::write(&netlist, patch(std::fs::read_to_string(root().join(format!("tests/cases/energy/{name}"))).unwrap())).unwrap();
+    CellNet {
+        def: b.net.def.clone(),
+        netlist_hash: cache::hash_file(&netlist).unwrap(),
+        netlist,
+        ports: b.net.ports.clone(),
+        lumped: None,
+        departures: Vec::new(),
+    }
+}
+
+// In the slow buffer, A rising closes X's pull-up (1 kohm), starts the
+// inner node's RC (the slow resistor and 1 ohm onto 100 fF) and the 0.5 uA
+// leak, all at A's 50% point. A falling opens them, and nothing is then
+// drawn.
+const PULL: f64 = 1e3;
+const PIN: f64 = 2e-15;
+const SLOW_C: f64 = 100e-15;
+const LEAK_R: f64 = 3.6e6 + 1.0;
+
+/// Energy of the rising edge in the window by our rule, in J: the charge
+/// of X's own pin and of the inner node, less the leakage that the rule
+/// subtracts from the start of the run though it flows from A's 50% point.
+/// Returns it with the supply current at the window's end.
+fn slow_buffer_window(vdd: f64, slow: f64, load: f64, on: f64) -> (f64, f64) {
+    let tau = (slow + 1.0) * SLOW_C;
+    let leak = vdd / LEAK_R;
+    let past = PULL * (PIN + load) * 2f64.ln() + WINDOW;
+    let energy = vdd * vdd * PIN + vdd * vdd * SLOW_C * (1.0 - (-past / tau).exp()) - vdd * leak * on;
+    (energy, leak + vdd / (slow + 1.0) * (-past / tau).exp())
+}
+
+/// What a run cut off when the supply current falls to 0.1% of its peak
+/// would give, with the mean of the currents before the edge and at the cut
+/// taken for leakage, at the earliest such cut
+fn slow_buffer_cut_off(vdd: f64, slow: f64, load: f64, on: f64) -> f64 {
+    let tau = (slow + 1.0) * SLOW_C;
+    let leak = vdd / LEAK_R;
+    let peak = vdd / PULL + vdd / (slow + 1.0) + leak;
+    let cut = tau * (vdd / (slow + 1.0) / (1e-3 * peak - leak)).ln();
+    let end = leak + vdd / (slow + 1.0) * (-cut / tau).exp();
+    let drawn = vdd * vdd * (PIN + load) + vdd * vdd * SLOW_C * (1.0 - (-cut / tau).exp()) + vdd * leak * cut;
+    drawn - vdd * end / 2.0 * (on + cut) - load * vdd * vdd
+}
+
+/// The inner node settles in 10 ns, so a quarter of the window leaves 1.8%
+/// of its charge, and in 2 ns, so a cut-off at 0.1% of the peak comes
+/// within ten nanoseconds.
+#[test]
+fn energy_of_the_slow_buffer_is_its_rc_charge_over_the_window() {
+    let b = bench("sky130_fd_sc_hd__buf_1", "energy-slow");
+    let vdd = b.setup.corner.vdd;
+    let (slew, load) = (0.0531329, 0.0025797600);
+    let half = vdd * b.setup.header.thresholds.input_rise;
+    assert_eq!(half, vdd / 2.0, "the fixture's switches turn at half the supply");
+    for slow in [100e3, 20e3] {
+        let net = fixture(&b, "slow_buffer.spice", &|text| text.replace("Rslow charge slow 100k", &format!("Rslow charge slow {slow}")));
+
+        // A rises, X rises
+        let rise = energy_point(&b, &net, "A", "X", "", EnergyPoint { slew, load, input_rise: true });
+        let on = crossing(&input_pwl(&b, slew, true), half);
+        let (energy, end) = slow_buffer_window(vdd, slow, load * 1e-12, on);
+        let cut_off = slow_buffer_cut_off(vdd, slow, load * 1e-12, on);
+        eprintln!(
+            "slow buffer of {slow} ohm rising: {:.6e} pJ against {:.6e} pJ by hand, and {:.6e} pJ by a cut-off at 0.1% of the peak ({:+.2}%); end current {:.4e} A against {end:.4e} A; leakage {:.4e} A",
+            rise[0],
+            energy * 1e12,
+            cut_off * 1e12,
+            100.0 * (cut_off - energy) / energy,
+            rise[5],
+            rise[6]
+        );
+        assert!((rise[0] - energy * 1e12).abs() < 5e-3 * energy * 1e12, "{} against {}", rise[0], energy * 1e12);
+        assert!((rise[5] - end).abs() < 0.01 * end, "end current {} against {end}", rise[5]);
+        assert!((rise[6] - vdd / LEAK_R).abs() < 1e-3 * vdd / LEAK_R, "leakage {}", rise[6]);
+        // the fixture tells the two rules apart by far more than the tolerance
+        assert!((cut_off - energy).abs() > 0.02 * energy, "{cut_off} against {energy}");
+
+        // A falls, X falls: the leak flows until A's 50% point and the final state draws nothing
+        let fall = energy_point(&b, &net, "A", "X", "", EnergyPoint { slew, load, input_rise: false });
+        let off = crossing(&input_pwl(&b, slew, false), half);
+        let drawn = vdd * vdd / LEAK_R * off * 1e12;
+        eprintln!("slow buffer of {slow} ohm falling: {:.6e} pJ against {drawn:.6e} pJ; leakage {:.4e} A", fall[0], fall[6]);
+        assert!((fall[0] - drawn).abs() < 0.02 * drawn, "{} against {drawn}", fall[0]);
+        assert!(fall[6].abs() < 1e-13, "leakage {}", fall[6]);
+    }
+}
+
+/// The final state of dfxtp_4 with CLK high has two operating points
+/// behind the master's off gate, and only the seeds from the run's last
+/// point keep the level that the edge stored. The seeds also set the next
+/// point's initial operating point, which the flop's preamble overrides.
+#[test]
+fn flop_operating_point_keeps_the_stored_level() {
+    let b = bench("sky130_fd_sc_hd__dfxtp_4", "energy-flop");
+    let def = &b.net.def;
+    let arcs = def.arcs().unwrap();
+    let clock = arcs.iter().find(|a| a.pin == "Q" && a.timing == TimingType::RisingEdge).unwrap();
+    let vdd = b.setup.corner.vdd;
+    let point = EnergyPoint { slew: 0.0531329, load: 0.0133103, input_rise: true };
+    for state in 0..clock.states.len() {
+        let sessions = b.setup.energy_sessions(&b.net, clock, state, &[point, point]).unwrap();
+        let results = b.runner.run("energy", &sessions);
+        let rows = all_ok(&sessions, &results, &|_, i| format!("CLK to Q in {} point {i}", clock.states[state].label())).unwrap().remove(0);
+        eprintln!("dfxtp_4 CLK to Q in {}: {:?}", clock.states[state].label(), rows);
+        let rise = rows[0][2] > vdd / 2.0;
+        assert!((rows[0][3] - rows[0][2]).abs() < 0.01, "held {} where the run ended at {}", rows[0][3], rows[0][2]);
+        for k in 0..rows[0].len() {
+            assert!((rows[1][k] - rows[0][k]).abs() <= 1e-4 * rows[0][k].abs().max(1e-12), "value {k}: {:?}", rows);
+        }
+
+        // without the seeds the stored high level is lost
+        let mut session = sessions.into_iter().next().unwrap();
+        session.deck = session.deck.lines().filter(|l| !l.trim_start().starts_with("alterparam")).collect::<Vec<_>>().join("\n");
+        session.name = format!("{}_unseeded", session.name);
+        let results = b.runner.run("unseeded", std::slice::from_ref(&session));
+        let outcome = all_ok(std::slice::from_ref(&session), &results, &|_, i| format!("point {i}"));
+        if rise {
+            let e = outcome.unwrap_err().to_string();
+            assert!(e.contains("operating point holds the output"), "{e}");
+        } else {
+            assert!(outcome.is_ok(), "{:?}", outcome.err());
+        }
+    }
+}
+
+/// Both output edges of mux2i_1 in one session, so that the falling edge
+/// runs after the rising edge's operating point has set the seeds, against
+/// the falling edge alone
+#[test]
+fn energy_seeds_of_one_edge_leave_the_next_point_alone() {
+    let b = bench("sky130_fd_sc_hd__mux2i_1", "energy-order");
+    let fall = EnergyPoint { slew: 0.0531329, load: 0.0133103, input_rise: true };
+    let rise = EnergyPoint { input_rise: false, ..fall };
+    let alone = energy_point(&b, &b.net, "S", "Y", "!A0&A1", fall);
+    let arcs = b.net.def.arcs().unwrap();
+    let arc = arcs.iter().find(|a| a.related == "S").unwrap();
+    let state = arc.states.iter().position(|s| s.when() == "!A0&A1").unwrap();
+    let sessions = b.setup.energy_sessions(&b.net, arc, state, &[rise, fall]).unwrap();
+    let results = b.runner.run("energy", &sessions);
+    let rows = all_ok(&sessions, &results, &|_, i| format!("point {i}")).unwrap().remove(0);
+    eprintln!("falling Y alone {alone:?}, after a rising Y {:?}", rows[1]);
+    for k in 0..alone.len() {
+        assert!((rows[1][k] - alone[k]).abs() <= 1e-4 * alone[k].abs().max(1e-12), "value {k}: {} against {}", rows[1][k], alone[k]);
+    }
+}
+
+// energy, levels at the start, the end and the operating point, charge,
+// end current, leakage and window
+const ROW: [f64; 8] = [0.0058, 1.8, 5e-6, 2e-8, 3.2e-15, 1.2e-9, 1.1e-11, 4e-8];
+
+fn row(k: usize, value: f64) -> [f64; 8] {
+    let mut out = ROW;
+    out[k] = value;
+    out
 }
 
 #[test]
 fn energy_output_just_past_the_rail_share_fails() {
-    let rise = |start: f64, end: f64| [0.004, start, end, 1e-13, 1e-8, 2e-9, 1e-4, 0.0];
-    assert!(check_energy(&rise(0.1799, 1.6201), 1.8, true).is_ok());
-    assert!(check_energy(&rise(0.1801, 1.8), 1.8, true).is_err());
-    assert!(check_energy(&rise(0.0, 1.6199), 1.8, true).is_err());
-    assert!(check_energy(&rise(1.6201, 0.1799), 1.8, false).is_ok());
-    assert!(check_energy(&rise(1.6199, 0.0), 1.8, false).is_err());
-    assert!(check_energy(&rise(1.8, 0.1801), 1.8, false).is_err());
-    let e = check_energy(&rise(0.0, 1.8), 1.8, false).unwrap_err();
-    assert!(e.contains("output fall expected"), "{e}");
+    let check = |values: [f64; 8], rise: bool| check_energy(&values, 1.8, rise, WINDOW);
+    assert!(check(ROW, false).is_ok());
+    let rising = [0.0058, 5e-6, 1.8, 1.79, 3.2e-15, 1.2e-9, 1.1e-11, 4e-8];
+    assert!(check(rising, true).is_ok());
+    let set = |mut values: [f64; 8], k: usize, v: f64| {
+        values[k] = v;
+        values
+    };
+
+    // 10% of 1.8 V is 0.18 V, at the start and at the end
+    assert!(check(set(rising, 1, 0.1799), true).is_ok());
+    assert!(check(set(rising, 1, 0.1801), true).is_err());
+    assert!(check(set(rising, 2, 1.6201), true).is_ok());
+    assert!(check(set(rising, 2, 1.6199), true).is_err());
+    assert!(check(row(1, 1.6201), false).is_ok());
+    assert!(check(row(1, 1.6199), false).is_err());
+    assert!(check(row(2, 0.1799), false).is_ok());
+    assert!(check(row(2, 0.1801), false).is_err());
+    let e = check(ROW, true).unwrap_err();
+    assert!(e.contains("output rise expected"), "{e}");
+
+    // the operating point's level, on either rail
+    assert!(check(row(3, 0.1799), false).is_ok());
+    let e = check(row(3, 0.1801), false).unwrap_err();
+    assert!(e.contains("operating point holds the output at 0.1801 V"), "{e}");
+    assert!(check(set(rising, 3, 1.6201), true).is_ok());
+    assert!(check(set(rising, 3, 1.6199), true).unwrap_err().contains("operating point"));
+    // a flop whose operating point lost the stored level
+    assert!(check(set(rising, 3, 5e-6), true).unwrap_err().contains("operating point"));
 }
 
 #[test]
-fn energy_supply_current_just_past_its_share_of_the_peak_fails() {
-    // 0.1% of a 100 uA peak is 100 nA
-    let tail = |current: f64| check_energy(&[0.004, 0.0, 1.8, 1e-13, current, 2e-9, 1e-4, 2.0], 1.8, true);
-    assert!(tail(0.999e-7).is_ok());
-    assert!(tail(-0.999e-7).is_ok());
-    assert!(tail(1.001e-7).unwrap_err().contains("not settled"));
-    assert!(tail(-1.001e-7).unwrap_err().contains("not settled"));
-    let peak = |peak: f64| check_energy(&[0.004, 0.0, 1.8, 1e-13, 1e-9, 2e-9, peak, 0.0], 1.8, true);
-    assert!(peak(0.0).unwrap_err().contains("peak"));
-    assert!(peak(-1e-4).unwrap_err().contains("peak"));
+fn energy_window_and_leakage_just_past_their_limits_fail() {
+    let check = |values: [f64; 8]| check_energy(&values, 1.8, false, WINDOW);
+    // the window within 1e-4 of 40 ns
+    assert!(check(row(7, 40.0039e-9)).is_ok());
+    assert!(check(row(7, 39.9961e-9)).is_ok());
+    let e = check(row(7, 40.0041e-9)).unwrap_err();
+    assert!(e.contains("not the window"), "{e}");
+    assert!(check(row(7, 39.9959e-9)).is_err());
+    assert!(check(row(7, 10e-9)).is_err());
+
+    // leakage down to 2e-6 nW below zero, about 1.1 fA at 1.8 V
+    assert!(check(row(6, 0.0)).is_ok());
+    assert!(check(row(6, -1.1e-15)).is_ok());
+    let e = check(row(6, -1.12e-15)).unwrap_err();
+    assert!(e.contains("negative"), "{e}");
 }
 
 #[test]
 fn energy_that_is_not_finite_or_whole_fails() {
-    assert!(check_energy(&[f64::NAN, 0.0, 1.8, 1e-13, 1e-8, 2e-9, 1e-4, 0.0], 1.8, true).is_err());
-    assert!(check_energy(&[0.004, 0.0, f64::INFINITY, 1e-13, 1e-8, 2e-9, 1e-4, 0.0], 1.8, true).is_err());
-    assert!(check_energy(&[0.004, 0.0, 1.8, 1e-13, 1e-8, 2e-9, f64::NAN, 1.0], 1.8, true).is_err());
-    assert!(check_energy(&[0.004, 0.0, 1.8, 1e-13, 1e-8, 0.0, 1e-4, 0.0], 1.8, true).unwrap_err().contains("not positive"));
-    assert!(check_energy(&[0.004, 0.0, 1.8, 1e-13, 1e-8, 2e-9, 1e-4], 1.8, true).unwrap_err().contains("7 values where 8"));
-    assert!(check_energy(&[], 1.8, true).is_err());
-    let results = parse_log("POINT 0\nRESULT 0 0.004 0.0 1.8 1e-13 1e-8 2e-9 1e-13\n", 1, 8);
+    let check = |values: &[f64]| check_energy(values, 1.8, false, WINDOW);
+    for k in 0..8 {
+        for bad in [f64::NAN, f64::INFINITY] {
+            let e = check(&row(k, bad)).unwrap_err();
+            assert!(e.contains("not finite"), "value {k}: {e}");
+        }
+    }
+    assert!(check(&ROW[..7]).unwrap_err().contains("7 values where 8"));
+    assert!(check(&[]).is_err());
+    let results = parse_log("POINT 0\nRESULT 0 0.0058 1.8 5e-6 2e-8 3.2e-15 1.2e-9 1.1e-11\n", 1, 8);
     assert!(results[0].as_ref().unwrap_err().contains("unparsed result line"));
+    let results = parse_log("POINT 0\nRESULT 0 0.0058 1.8 5e-6 2e-8 3.2e-15 i_end 1.1e-11 4e-8\n", 1, 8);
+    assert!(results[0].as_ref().unwrap_err().contains("unparsed result line"));
+}
+
+#[test]
+fn the_largest_tail_is_the_largest_current_above_its_leakage() {
+    let with = |current: f64, leakage: f64| {
+        let mut values = ROW.to_vec();
+        values[5] = current;
+        values[6] = leakage;
+        values
+    };
+    // the larger end current has the smaller excess
+    let first = vec![vec![with(1.0e-9, 0.1e-9), with(2.0e-9, 1.5e-9)]];
+    assert_eq!(largest_tail(&first), Some((0, 0)));
+    let second = vec![vec![with(2.0e-9, 1.5e-9)], vec![with(1.0e-9, 0.1e-9)]];
+    assert_eq!(largest_tail(&second), Some((1, 0)));
+    assert_eq!(largest_tail(&[]), None);
+
+    let tail = EnergyTail { point: "energy of mux2i_1".into(), current: 1.23e-9, leakage: 1.11e-11 };
+    assert_eq!(tail.line(), "energy window end current 1.2300 nA against a final leakage of 0.0111 nA (energy of mux2i_1)");
+}
+
+#[test]
+fn inner_nodes_are_every_node_but_the_ports() {
+    let mux = std::fs::read_to_string(root().join("tests/cases/energy/slow_buffer.spice")).unwrap();
+    assert_eq!(inner_nodes(&mux, "sky130_fd_sc_hd__buf_1").unwrap(), ["inverse", "charge", "slow", "leak"]);
+    let text = ".subckt cell A Y VPWR VGND\nX0 a_27_47# A VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\nX1 Y a_27_47# VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\nC0 a_27_47# n2 0.1f\nR0 n2 0 1k\nXsub n2 Y other\n.ends\n";
+    assert_eq!(inner_nodes(text, "CELL").unwrap(), ["a_27_47#", "n2"]);
+
+    // a device whose nodes cannot be counted, a name a control script cannot take, no cell and no end
+    let e = inner_nodes(&text.replace("R0 n2 0 1k", "Q0 n2 A Y npn"), "cell").unwrap_err().to_string();
+    assert!(e.contains("device Q0"), "{e}");
+    let e = inner_nodes(&text.replace("R0 n2 0 1k", "R0 n(2) 0 1k"), "cell").unwrap_err().to_string();
+    assert!(e.contains("node n(2)"), "{e}");
+    assert!(inner_nodes(text, "other").unwrap_err().to_string().contains("no subcircuit other"));
+    assert!(inner_nodes(&text.replace(".ends\n", ""), "cell").unwrap_err().to_string().contains("no .ends"));
+    let e = inner_nodes(&text.replace("C0 a_27_47# n2 0.1f", "C0 a_27_47#"), "cell").unwrap_err().to_string();
+    assert!(e.contains("fewer than 2 nodes"), "{e}");
 }
 
 #[test]

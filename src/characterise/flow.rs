@@ -569,8 +569,44 @@ pub struct Characterised {
     pub capacitance_points: Vec<(String, String, f64, f64)>,
     /// Netlists read that depart from the extraction manifest
     pub departures: Vec<extract::Departure>,
+    /// The energy point whose supply current at the window's end lies furthest above its final leakage
+    pub energy_tail: Option<EnergyTail>,
     /// What the results depend on beyond the settings
     pub inputs: RunInputs,
+}
+
+/// Supply current of one energy point at the window's end and at the final state's operating point, in A
+#[derive(Clone, Debug)]
+pub struct EnergyTail {
+    pub point: String,
+    pub current: f64,
+    pub leakage: f64,
+}
+
+impl EnergyTail {
+    pub fn line(&self) -> String {
+        format!(
+            "energy window end current {:.4} nA against a final leakage of {:.4} nA ({})",
+            self.current * 1e9,
+            self.leakage * 1e9,
+            self.point
+        )
+    }
+}
+
+/// Session and point of the energy rows whose supply current at the
+/// window's end lies furthest above the final leakage, the first of equals
+pub fn largest_tail(rows: &[Vec<Vec<f64>>]) -> Option<(usize, usize)> {
+    let mut best: Option<((usize, usize), f64)> = None;
+    for (k, values) in rows.iter().enumerate() {
+        for (i, v) in values.iter().enumerate() {
+            let excess = v[5] - v[6];
+            if best.is_none_or(|(_, b)| excess > b) {
+                best = Some(((k, i), excess));
+            }
+        }
+    }
+    best.map(|(at, _)| at)
 }
 
 /// The files and the simulator behind a run's results
@@ -685,7 +721,10 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<Characterised
     })?;
 
     // Internal energy on each arc's energy grid
-    let energy = energy_tables(&runner, &setup, &nets, &work, opts.grids)?;
+    let (energy, energy_tail) = energy_tables(&runner, &setup, &nets, &work, opts.grids)?;
+    if let Some(tail) = &energy_tail {
+        eprintln!("{}", tail.line());
+    }
 
     // Setup, hold and pulse width of each flip-flop
     let mut constraints = Vec::new();
@@ -789,13 +828,19 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<Characterised
         netlists: nets.iter().map(|n| (n.def.name.clone(), n.netlist_hash.clone(), n.lumped.as_ref().map(|(_, h)| h.clone()))).collect(),
         simulator: runner.simulator.clone(),
     };
-    Ok(Characterised { header, cells, simulated, added, misses, capacitance_points, departures, inputs })
+    Ok(Characterised { header, cells, simulated, added, misses, capacitance_points, departures, energy_tail, inputs })
 }
 
 /// Energy of every arc but the disable arcs, on the grid given or every
 /// other point of the arc's kit grid, both edges of each side state.
 /// Returns the work item of each table.
-fn energy_tables(runner: &Runner, setup: &Setup, nets: &[CellNet], work: &[ArcWork], given: Option<&Grids>) -> Result<Vec<(usize, ArcPower)>> {
+fn energy_tables(
+    runner: &Runner,
+    setup: &Setup,
+    nets: &[CellNet],
+    work: &[ArcWork],
+    given: Option<&Grids>,
+) -> Result<(Vec<(usize, ArcPower)>, Option<EnergyTail>)> {
     let mut sessions = Vec::new();
     let mut owners: Vec<(usize, usize, Vec<EnergyPoint>)> = Vec::new();
     let mut grids = Vec::new();
@@ -840,6 +885,8 @@ fn energy_tables(runner: &Runner, setup: &Setup, nets: &[CellNet], work: &[ArcWo
         format!("energy of {edges}, slew {} ns, load {} pF", p.slew, p.load)
     };
     let rows = all_ok(&sessions, &results, &describe)?;
+
+    let tail = largest_tail(&rows).map(|(k, i)| EnergyTail { point: describe(k, i), current: rows[k][i][5], leakage: rows[k][i][6] });
 
     // A combinational arc of several side states gets one group a state.
     // Clock and enable arcs give one output edge a state, so their states
@@ -896,7 +943,7 @@ fn energy_tables(runner: &Runner, setup: &Setup, nets: &[CellNet], work: &[ArcWo
             ));
         }
     }
-    Ok(out)
+    Ok((out, tail))
 }
 
 /// Every input low but those named.
@@ -938,6 +985,9 @@ pub fn summary(run: &Characterised, library: &Path, seconds: f64, jobs: usize) -
     }
     for (cell, pin, slew, load) in &run.capacitance_points {
         out.push_str(&format!("capacitance of {cell} {pin} at slew {slew} ns, load {load} pF\n"));
+    }
+    if let Some(tail) = &run.energy_tail {
+        out.push_str(&format!("{}\n", tail.line()));
     }
     if !run.departures.is_empty() {
         out.push_str(&format!("netlists that depart from their extraction manifest {}\n", run.departures.len()));

@@ -13,7 +13,7 @@ pub const STEP_DIVISOR: f64 = 20.0;
 /// The run ends this many output transitions past the output's 50% point.
 pub const SETTLE: f64 = 3.0;
 /// Input edges start here, in seconds.
-pub(crate) const START: f64 = 50e-12;
+pub const START: f64 = 50e-12;
 /// The coarse run's maximum step is its window over this.
 const COARSE_STEPS: f64 = 100.0;
 /// The capacitance run's maximum step is the input edge over this.

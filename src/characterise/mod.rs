@@ -15,7 +15,7 @@ pub const DEFINITIONS: &[(&str, u32)] = &[
     ("enable", 1),
     ("disable", 1),
     // internal power and its window
-    ("energy", 1),
+    ("energy", 2),
     // setup and hold
     ("constraint", 1),
     ("pulse_width", 1),

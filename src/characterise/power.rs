@@ -2,7 +2,7 @@ use crate::kit::cells::{Arc, CellDef, Expr, TimingType};
 use crate::run::deck::number;
 use crate::characterise::measure::{ArcPoint, CellNet, RAIL_SHARE, Setup, check_levels, compose};
 use crate::run::spice::Session;
-use anyhow::{Result, anyhow, bail};
+use anyhow::{Context, Result, anyhow, bail};
 use serde::Serialize;
 use std::sync::Arc as Shared;
 
@@ -14,17 +14,19 @@ pub const RETURN_SHARE: f64 = 0.01;
 pub const LEAKAGE_FLOOR: f64 = 2e-6;
 /// Leakage over the second quarter of the hold agrees with that over the second half within this share.
 pub const SETTLED_SHARE: f64 = 0.01;
-/// The energy run lasts until the supply current has fallen to this share
-/// of its peak. What flows after that is the slow approach of internal
-/// nodes to the new state's leakage, which in o211ai_2 goes on for longer
-/// than 100 ns at a few nA and belongs to leakage, not to the switching event.
-pub const PEAK_SHARE: f64 = 1e-3;
-/// The energy run ends this many output transitions past the output's 50% point.
+/// The supply charge is integrated over this many of the corner's coarse
+/// windows past the output's 50% point (40 ns at tt_025C_1v80). Inner nodes
+/// of mux2i_1 still draw 1 nA there, and they settle through the same
+/// devices that set the corner's delays, so the window scales with them.
+pub const ENERGY_WINDOWS: f64 = 4.0;
+/// The fine run of the edge ends this many output transitions past the output's 50% point.
 pub const ENERGY_SETTLE: f64 = 10.0;
-/// Times the energy run may double while the supply current has not settled.
-pub const ENERGY_RETRIES: usize = 6;
-/// Least number of steps of a doubled energy run.
-pub const TAIL_STEPS: usize = 400;
+/// The run over the edge and the window steps at most its length over this
+/// (0.125 ns at tt_025C_1v80). An inner node that settles in 2 ns lost 1.5%
+/// of its charge at 100 and loses 0.2% at 400.
+pub const WINDOW_STEPS: f64 = 400.0;
+/// The window that an energy point reports agrees with the stated one within this share.
+pub const WINDOW_SHARE: f64 = 1e-4;
 /// Conductance across every junction in the leakage deck, in S.
 const LEAKAGE_GMIN: f64 = 1e-18;
 /// The leakage run holds each state this long, in seconds. Nodes between
@@ -38,10 +40,9 @@ const LEAKAGE_RAMP: f64 = 50e-12;
 /// Values that the energy decks add to the arc decks' own, by name
 pub fn rendered() -> Vec<(&'static str, String)> {
     vec![
-        ("peak_share", format!("{PEAK_SHARE:e}")),
+        ("energy_windows", format!("{ENERGY_WINDOWS:e}")),
         ("energy_settle", format!("{ENERGY_SETTLE:e}")),
-        ("energy_retries", ENERGY_RETRIES.to_string()),
-        ("tail_steps", TAIL_STEPS.to_string()),
+        ("window_steps", format!("{WINDOW_STEPS:e}")),
     ]
 }
 
@@ -204,33 +205,83 @@ pub fn check_leakage(values: &[f64], outputs: &[(String, Option<bool>)], vdd: f6
     Ok(())
 }
 
-/// Checks one energy point: energy in pJ, output level at the start and at
-/// the end of the run, charge drawn from the supply, supply current at the
-/// end, the length of the run, the peak supply current and the number of
-/// times the run was doubled. The output moves on its expected edge, and
-/// the current at the end is at most PEAK_SHARE of the peak.
-pub fn check_energy(values: &[f64], vdd: f64, output_rise: bool) -> Result<(), String> {
-    let [energy, start, end, charge, current, run, peak, doublings] = values else {
+/// Checks one energy point: energy in pJ, output level at the start of
+/// the edge, at the window's end and at the final state's operating point,
+/// charge drawn from the supply over the window, supply current at the
+/// window's end and at the operating point, and the window. The output
+/// moves on its expected edge and the operating point holds it at the rail
+/// where the run ended. The window is the stated one, and the final
+/// leakage is not negative.
+pub fn check_energy(values: &[f64], vdd: f64, output_rise: bool, window: f64) -> Result<(), String> {
+    let [energy, start, end, held, charge, current, leakage, run] = values else {
         return Err(format!("{} values where 8 were expected", values.len()));
     };
     if !values.iter().all(|v| v.is_finite()) {
         return Err(format!(
-            "a value is not finite: energy {energy}, levels {start} and {end}, charge {charge}, end current {current}, peak {peak}, run {run}"
+            "a value is not finite: energy {energy}, levels {start}, {end} and {held}, charge {charge}, end current {current}, leakage {leakage}, window {run}"
         ));
     }
     check_levels(*start, *end, vdd, output_rise)?;
-    if *run <= 0.0 {
-        return Err(format!("run of {run} s is not positive"));
+    let rail = if output_rise { vdd } else { 0.0 };
+    if (held - rail).abs() > RAIL_SHARE * vdd {
+        return Err(format!("the final state's operating point holds the output at {held:.4} V, where the run ended at {end:.4} V"));
     }
-    if *peak <= 0.0 {
-        return Err(format!("peak supply current {peak} A is not positive"));
+    if (run - window).abs() > WINDOW_SHARE * window {
+        return Err(format!("the charge was integrated over {run:.6e} s past the output's 50% point, not the window of {window:.6e} s"));
     }
-    if current.abs() > PEAK_SHARE * peak {
-        return Err(format!(
-            "supply current has not settled: {current:.4e} A at the end of a {run:.4e} s run ({doublings} doublings), against a peak of {peak:.4e} A"
-        ));
+    if leakage * vdd * 1e9 < -LEAKAGE_FLOOR {
+        return Err(format!("final leakage {leakage:.4e} A is negative"));
     }
     Ok(())
+}
+
+/// The nodes of a cell's subcircuit that are not its ports, in the order
+/// met. Every device line names its nodes by its kind, and a kind whose
+/// node count is not fixed is refused.
+pub fn inner_nodes(text: &str, cell: &str) -> Result<Vec<String>> {
+    let mut ports: Option<Vec<String>> = None;
+    let mut nodes: Vec<String> = Vec::new();
+    for (number, line) in text.lines().enumerate() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let Some(first) = words.first().map(|w| w.to_ascii_lowercase()) else { continue };
+        match &ports {
+            None => {
+                if first == ".subckt" && words.get(1).is_some_and(|n| n.eq_ignore_ascii_case(cell)) {
+                    ports = Some(words[2..].iter().map(|p| p.to_ascii_lowercase()).collect());
+                }
+                continue;
+            }
+            Some(_) if first == ".ends" => return Ok(nodes),
+            Some(_) => {}
+        }
+        if first.starts_with('*') || first.starts_with('.') {
+            continue;
+        }
+        let count = match first.as_bytes()[0] {
+            b'r' | b'c' | b'l' | b'd' | b'v' | b'i' | b'b' | b'f' | b'h' | b'w' => 2,
+            b'm' | b'e' | b'g' | b's' => 4,
+            // a subcircuit's nodes run up to its name, which parameters follow
+            b'x' => words.iter().position(|w| w.contains('=')).unwrap_or(words.len()).saturating_sub(2),
+            _ => bail!("line {}: device {} of {cell} has no fixed number of nodes", number + 1, words[0]),
+        };
+        if words.len() < count + 2 {
+            bail!("line {}: device {} of {cell} has fewer than {count} nodes", number + 1, words[0]);
+        }
+        for node in &words[1..=count] {
+            let lower = node.to_ascii_lowercase();
+            if lower == "0" || lower == "gnd" || ports.as_ref().is_some_and(|p| p.contains(&lower)) || nodes.contains(&lower) {
+                continue;
+            }
+            if !lower.chars().all(|c| c.is_ascii_alphanumeric() || "_#.".contains(c)) {
+                bail!("line {}: node {node} of {cell} cannot be named in a control script", number + 1);
+            }
+            nodes.push(lower);
+        }
+    }
+    match ports {
+        None => bail!("no subcircuit {cell}"),
+        Some(_) => bail!("subcircuit {cell} has no .ends"),
+    }
 }
 
 // Shared events
@@ -308,6 +359,18 @@ struct Source {
     pin: String,
     node: String,
     first_pwl: String,
+}
+
+/// A node that the final state's operating point is seeded at, and the parameter that carries its level
+#[derive(Serialize)]
+struct Seed {
+    name: String,
+    param: String,
+}
+
+/// Deck nodes of the outputs other than the one measured, which the arc decks leave unloaded
+fn other_outputs(cell: &CellDef, pin: &str) -> Vec<String> {
+    cell.outputs.iter().filter(|o| o.name != pin).map(|o| format!("n_{}", o.name.to_ascii_lowercase())).collect()
 }
 
 #[derive(Serialize)]
@@ -406,22 +469,33 @@ impl Setup {
 
     /// Sessions that measure the internal energy of one arc in one side
     /// state at each point, with the input, ties, preamble and load of
-    /// `arc_sessions`. A disable arc gives its output no edge to time the
-    /// run by, so it has no energy table.
+    /// `arc_sessions`. Every inner node of the netlist and every output is
+    /// seeded for the final state's operating point. A disable arc gives its
+    /// output no edge to time the window by, so it has no energy table.
     pub fn energy_sessions(&self, cell: &CellNet, arc: &Arc, state: usize, points: &[EnergyPoint]) -> Result<Vec<Session>> {
         if arc.timing == TimingType::ThreeStateDisable {
             bail!("energy of {} to {} of {}: a disable arc draws no energy of its own", arc.related, arc.pin, cell.def.name);
         }
         let vdd = self.corner.vdd;
+        let window = ENERGY_WINDOWS * self.corner.window_ns * 1e-9;
+        let text = std::fs::read_to_string(&cell.netlist).with_context(|| format!("cannot read {}", cell.netlist.display()))?;
+        let mut names: Vec<String> = inner_nodes(&text, &cell.def.name)
+            .with_context(|| format!("netlist {}", cell.netlist.display()))?
+            .into_iter()
+            .map(|n| format!("x1.{n}"))
+            .collect();
+        names.push("out".into());
+        names.extend(other_outputs(&cell.def, &arc.pin));
+        let nodes: Vec<Seed> = names.into_iter().enumerate().map(|(k, name)| Seed { name, param: format!("seed{k}") }).collect();
         let points: Vec<ArcPoint> = points.iter().map(|p| ArcPoint { slew: p.slew, load: p.load, input_rise: p.input_rise }).collect();
         let mut sessions = Vec::new();
         for (chunk_index, chunk) in self.edge_chunks(cell, arc, state, &points)?.into_iter().enumerate() {
             let out_rise = chunk.out_rise;
             let context = minijinja::context! {
                 energy_settle => ENERGY_SETTLE,
-                peak_share => PEAK_SHARE,
-                retries => ENERGY_RETRIES,
-                tail_steps => TAIL_STEPS,
+                energy_window => number(window),
+                window_steps => WINDOW_STEPS,
+                nodes => nodes,
                 ..chunk.context
             };
             sessions.push(Session {
@@ -430,7 +504,7 @@ impl Setup {
                 points: out_rise.len(),
                 values: 8,
                 inputs: self.inputs(cell),
-                check: Some(Shared::new(move |i, values| check_energy(values, vdd, out_rise[i]))),
+                check: Some(Shared::new(move |i, values| check_energy(values, vdd, out_rise[i], window))),
             });
         }
         Ok(sessions)
