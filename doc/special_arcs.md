@@ -101,7 +101,15 @@ signoff compares three states of each cell at a gmin of 1e-15. In `make signoff`
 
 ## Internal energy
 
-`templates/energy.sp` drives each arc as `templates/arc.sp` does, with the same preamble and `.ic`, and integrates the VPWR current from the start of the measured edge. The energy is that charge times the supply, less the leakage (the mean of the supply current before the edge and at the end, over the run) and less C·V² of the load where the cell charges it. The run lasts ten output transitions past the output's 50% point and is doubled, up to six times, until the supply current has fallen to 0.1% of its peak. After an edge some internal nodes keep drawing a few nA for longer than 100 ns (o211ai_2 A1 with A2 low), and that current belongs to the new state's leakage. A disable arc has no internal power, because its output has no edge of its own to time the run by.
+`templates/energy.sp` drives each arc as `templates/arc.sp` does, with the same preamble and `.ic`, and integrates the VPWR current from the start of the measured edge to a fixed window past the output's 50% point. The energy is that charge times the supply, less the final state's leakage over the same time and less C·V² of the load where the cell charges it. A disable arc has no internal power, because its output has no edge of its own to time the window by.
+
+The window is four of the corner's coarse windows (`window_ns`), 40 ns at tt_025C_1v80, so a corner with slower devices gets a longer one. After an edge, inner nodes that settle through nearly off devices draw current long after the output has switched, and that current is energy of the edge, not leakage. In mux2i_1 with A0 low and A1 high, S rising at 10 ps into 13.3 fF, the supply still draws 1.24 nA at the end of the window, against a final leakage of 11 pA. The earlier rule ended the run when the current had fallen to 0.1% of its peak (here at 60 nA) and subtracted the mean of the currents before the edge and at the end as leakage, which gave 5.359 fJ where the window gives 5.815 fJ. Running on until the current reaches the final leakage is not practical, because that takes the leakage deck's milliseconds.
+
+The window leaves the rest of the tail out. Over the 1248 points of the eight cells at tt_025C_1v80, the current at the window's end lies a median 0.74 nA and at most 3.84 nA above the final leakage, a median 31 and at most 219 times that leakage. At two points we ran on for another 200 ns with a 1 ps step. mux2i_1 as above draws 0.142 fJ more, 2.4% of the 5.84 fJ in its window, and still 176 pA at the end. o211ai_2 with A2 falling in `!A1&B1&C1` at 10 ps into 134 fF, the point furthest above its leakage, draws 0.46 fJ more, 1.5% of 29.8 fJ. Every run prints the point whose end current lies furthest above its final leakage, and the run's summary repeats it.
+
+The final leakage comes from an operating point in the same deck, with the input and the ties at their final levels. Every inner node of the netlist (Magic names such as `x1.a_27_47#`) and every output is seeded by `.nodeset` from the last point of the run over the window, so that a flop keeps the level it stored. dfxtp_4 with CLK high has two operating points behind its master's off gate, and unseeded it finds Q low after Q has risen. New seeds need `alterparam` and a `reset`, which costs about 0.075 s in these decks, a third of a point's runs. The final state depends on neither slew nor load, so the operating point is found once for each output edge of a session, from the first point of that edge, and every point's operating point must hold its output at the rail where that point's run ended. The seeds also set the next transient's initial operating point, so they go back to zero after each operating point. Left in place, they moved the second of two equal dfxtp_4 points by 0.2%.
+
+The edge itself runs as before, at a twentieth of the output transition, to ten transitions past the 50% point. The rest of the window comes from the coarse run, which now covers the window with a maximum step of a 400th of its length (0.125 ns at tt_025C_1v80). With a 100th, an inner node that settles in 2 ns lost 1.5% of its charge. Against a run with a fixed 1 ps step over the whole window, mux2i_1 at the point above gives 5.815 fJ against 5.838 fJ.
 
 The tables take every other entry of the kit's 7 by 7 index, both ends included, so each table simulates 16 of its 49 points. A combinational arc with several side states gets one `internal_power` group a state with its `when`. Clock and enable arcs get one group, because each of their states gives one output edge.
 
@@ -115,7 +123,7 @@ signoff's energy figures agree with ours within 1.0% on every cell (dfxtp_4 Q fr
 
 signoff compares constraints, capacitance, leakage and energy only roughly and does not simulate disable at all, so each of these gets a comparison of its own.
 
-The figures are those that the named tests print with `--nocapture`: the constraint rows at commit 67a6bf7, the driver-off and when-less rows at commit 85e9df0, the disable rows at commit ae0974c, the fa_2 power rows at commit 37102c7, and the others at the commits of the notes that first gave them.
+The figures are those that the named tests print with `--nocapture`: the constraint rows at commit 67a6bf7, the driver-off and when-less rows at commit 85e9df0, the disable rows at commit ae0974c, the fa_2 power rows at commit 37102c7, the energy rows at commit 8661319, and the others at the commits of the notes that first gave them.
 
 | figure | second simulation or hand calculation | result |
 |---|---|---|
@@ -134,7 +142,9 @@ The figures are those that the named tests print with `--nocapture`: the constra
 | held current that never falls (`tests/three_state.rs`) | a copy of that buffer whose pull-down ignores its control | fails, naming the point |
 | disable of ebufn_2 (`tests/three_state.rs`) | the product's deck again at reltol 1e-6 with a fixed 1 ps step, at the fastest and slowest TE_B edge of the index | within 0.03 ps, the most at 1.5 ns with A high (−46.449 ps against −46.477 ps) |
 | leakage (`tests/power.rs`) | nand2_1 `A&!B` against a plain `.op` run | 1.57111e-4 nW against 1.57199e-4 nW |
-| energy (`tests/power.rs`) | nand2_1 A, output rising, against the supply current integrated by hand from `wrdata`, less the load's C·V² | 7.4802e-3 pJ against 7.5050e-3 pJ |
+| energy over the window (`tests/power.rs`) | mux2i_1 S rising in `!A0&A1` at 0.482 ns and 12.8 fF, against a plain deck with a fixed 1 ps step whose supply current Rust integrates to 40 ns past Y's 50% point, less the final leakage from a plain `.op` | 4.7321 fJ against 4.7348 fJ, end current 1.2423 nA against 1.2438 nA, leakage 11.079 pA against 11.079 pA; the earlier rule gave 4.4279 fJ |
+| energy of a slow inner node (`tests/power.rs`) | a buffer of ideal parts whose inner node charges through a known RC while A is high and which then leaks 0.5 uA (`tests/cases/energy/slow_buffer.spice`), against C·V² of its pin and of that node less what lies past the window, at 10 ns and 2 ns of RC | 324.28 fJ against 324.46 fJ and 329.81 fJ against 330.40 fJ; a cut-off at 0.1% of the peak with the mean leakage would give 11.4% and 3.6% less, and the earlier deck refused the 10 ns node and gave 1.2% less at 2 ns |
+| flop's final state (`tests/power.rs`) | dfxtp_4 CLK to Q in both states, with and without the seeds, and a second point after the first's operating point | seeded, the operating point holds Q where the run left it and the second point agrees exactly; unseeded, the state with Q rising fails |
 | internal power of fa_2 (`tests/fa2_power.rs`, `make power`) | OpenSTA's `report_power` with A toggling at 2e7 per second, B high, CIN low, 10 fF on each output and 53 ps edges, against the supply energy of the same ten periods in ngspice, less the loads' C·V² and the leakage; bound 5% | 0.8095 uW against 0.8205 uW |
 | shared events (`tests/power.rs`) | the outputs that each edge of fa_2 flips, from the functions, and shares that add up to one event with unequal deck figures in both orders | as the functions give |
 
@@ -145,4 +155,6 @@ The figures are those that the named tests print with `--nocapture`: the constra
 - The pulse-width runs drive D with the fastest slew of the index, because the pulse-width table has no data slew.
 - The high pulse storing 0 and the setup entry pass their hand decks with little room, 1.0997 and 1.0999 times settled against 1.10, so a change of a few tenths of a picosecond in either deck would show there first.
 - The energy groups of a shared fa_2 event hold half of each output's own deck, in which the other output is unloaded, so they add up to the mean of the two decks and leave out the other output's load. At 10 fF on each output this is 0.8% low.
+- The energy window leaves the rest of a slow tail out (1.5% and 2.4% more in the next 200 ns at the two points of the energy section), and the current at its end is printed but not bounded.
+- dfxtp_4's preamble leaves Q still rising into 546.6 fF when the measured clock edge starts, so the fall energies at that load hold about 3.3 fJ of the preamble's own charge, 5.6% of 59 fJ (3.1 uA flows at the start, from a run without the measured edge on this branch at commit 8661319). The earlier rule subtracted half that current over the run as leakage, which put those entries about 19 fJ low (39.2 fJ against 59.1 fJ at 1.5 ns).
 - OpenSTA does not weigh an output's internal power groups by their `when`, so `make power` also checks the two groups of the held state on their own (0.814 uW against 0.8205 uW).
