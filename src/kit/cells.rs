@@ -419,13 +419,17 @@ pub fn netlist_ports(netlist: &Path, cell: &str) -> Result<Vec<String>> {
 pub fn inner_nodes(text: &str, cell: &str) -> Result<Vec<String>> {
     let mut lines: Vec<String> = Vec::new();
     let mut ports: Option<Vec<String>> = None;
+    let mut ended = false;
     for line in text.lines() {
         let words: Vec<&str> = line.split_whitespace().collect();
         match (&ports, words.first()) {
-            (None, Some(first)) if first.eq_ignore_ascii_case(".subckt") && words.get(1) == Some(&cell) => {
+            (None, Some(first)) if first.eq_ignore_ascii_case(".subckt") && words.get(1).is_some_and(|n| n.eq_ignore_ascii_case(cell)) => {
                 ports = Some(words[2..].iter().map(|w| w.to_ascii_lowercase()).collect());
             }
-            (Some(_), Some(first)) if first.eq_ignore_ascii_case(".ends") => break,
+            (Some(_), Some(first)) if first.eq_ignore_ascii_case(".ends") => {
+                ended = true;
+                break;
+            }
             (Some(_), Some(first)) if first.starts_with('+') => match lines.last_mut() {
                 Some(last) => {
                     last.push(' ');
@@ -438,6 +442,9 @@ pub fn inner_nodes(text: &str, cell: &str) -> Result<Vec<String>> {
         }
     }
     let Some(ports) = ports else { bail!("netlist has no subcircuit {cell}") };
+    if !ended {
+        bail!("subcircuit {cell} has no .ends");
+    }
 
     let mut nodes: Vec<String> = Vec::new();
     let mut driven: Vec<String> = Vec::new();
@@ -471,6 +478,10 @@ pub fn inner_nodes(text: &str, cell: &str) -> Result<Vec<String>> {
         }
         for node in terminals {
             if node != "0" && !ports.contains(&node) && !nodes.contains(&node) {
+                // .ic, .nodeset and alterparam take the name as it stands
+                if !node.chars().all(|c| c.is_ascii_alphanumeric() || "_#.".contains(c)) {
+                    bail!("subcircuit {cell}: node {node} cannot be named in a deck's control script: {line}");
+                }
                 nodes.push(node);
             }
         }
