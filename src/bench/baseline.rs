@@ -49,6 +49,17 @@ impl Line {
         [&self.cell, &self.related, &self.pin, &self.timing_type, &self.sense, &self.kind, &self.when]
     }
 
+    /// The arc and class of table that a table belongs to, whatever its
+    /// sense, kind and `when`
+    pub fn arc_key(&self) -> [&str; 5] {
+        let class = match self.class() {
+            Class::Timing => "timing",
+            Class::Constraint => "constraint",
+            Class::Energy => "energy",
+        };
+        [&self.cell, &self.related, &self.pin, &self.timing_type, class]
+    }
+
     /// The table as a person reads it
     pub fn label(&self) -> String {
         let when = if self.when.is_empty() { String::new() } else { format!(" when {}", self.when) };
@@ -64,30 +75,34 @@ impl Line {
         }
     }
 
-    /// Deck templates that make the table. The points of an enable arc
-    /// and the energy decks of any arc start from a hold deck, though only
-    /// those of an enable arc change with it.
-    pub fn templates(&self) -> &'static [&'static str] {
-        match (self.class(), self.timing_type.as_str()) {
-            (Class::Timing, "three_state_enable") => &["arc.sp", "enable_hold.sp"],
-            (Class::Timing, _) => &["arc.sp"],
-            (Class::Energy, _) => &["energy.sp", "enable_hold.sp"],
+    /// Deck templates that make the table. `held` says whether its decks
+    /// start from the hold of an enable arc: the enable arc's own tables
+    /// and its energy.
+    pub fn templates(&self, held: bool) -> &'static [&'static str] {
+        match (self.class(), held) {
+            (Class::Timing, true) => &["arc.sp", "enable_hold.sp"],
+            (Class::Timing, false) => &["arc.sp"],
+            (Class::Energy, true) => &["energy.sp", "enable_hold.sp"],
+            (Class::Energy, false) => &["energy.sp"],
             (Class::Constraint, _) => &["constraint.sp"],
         }
     }
 
     /// Deck families whose rendered values make the table
-    pub fn families(&self) -> &'static [&'static str] {
-        match self.class() {
-            Class::Timing => &["arc"],
-            Class::Energy => &["arc", "energy"],
-            Class::Constraint => &["constraint"],
+    pub fn families(&self, held: bool) -> &'static [&'static str] {
+        match (self.class(), held) {
+            (Class::Timing, true) => &["arc", "hold"],
+            (Class::Timing, false) => &["arc"],
+            (Class::Energy, true) => &["arc", "hold", "energy"],
+            (Class::Energy, false) => &["arc", "energy"],
+            (Class::Constraint, _) => &["constraint"],
         }
     }
 
     /// Definition tags of the methods behind the table
-    pub fn definitions(&self) -> Vec<&'static str> {
+    pub fn definitions(&self, held: bool) -> Vec<&'static str> {
         match (self.class(), self.timing_type.as_str()) {
+            (Class::Energy, _) if held => vec!["energy", "enable"],
             (Class::Energy, _) => vec!["energy"],
             (Class::Constraint, "min_pulse_width") => vec!["constraint", "pulse_width"],
             (Class::Constraint, _) => vec!["constraint"],
@@ -462,7 +477,7 @@ pub fn inputs(settings: &Settings, corner: &Corner, cells: &[String], run: &Char
         out.push((format!("template {name}"), hash.clone()));
     }
     out.push(("value arc.window_ns".into(), corner.window_ns.to_string()));
-    let families = [("arc", measure::rendered()), ("energy", power::rendered()), ("constraint", constraint::rendered())];
+    let families = [("arc", measure::rendered()), ("hold", measure::hold_rendered()), ("energy", power::rendered()), ("constraint", constraint::rendered())];
     for (family, values) in families {
         for (name, value) in values {
             out.push((format!("value {family}.{name}"), value));

@@ -2,7 +2,7 @@ use crate::bench::baseline::{Baseline, Class, Line, lookup};
 use crate::characterise::flow::{self, Options};
 use crate::kit::settings::Settings;
 use anyhow::{Context, Result, bail};
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 use std::path::Path;
 
 /// Tolerance of a class of tables: a share of the old value or a floor in
@@ -57,7 +57,8 @@ enum Use {
     Never,
 }
 
-fn use_of(name: &str, line: &Line) -> Use {
+/// `held` says whether the table's decks start from an enable arc's hold.
+fn use_of(name: &str, line: &Line, held: bool) -> Use {
     let (kind, rest) = name.split_once(' ').unwrap_or((name, ""));
     match kind {
         "corner" | "section" | "vdd" | "temp" | "extraction" | "program" | "ngspice" | "ngspice_digest" | "model" | "header" | "option" => Use::Always,
@@ -65,11 +66,11 @@ fn use_of(name: &str, line: &Line) -> Use {
         "models" => Use::Never,
         "netlist" | "lumped" if rest == line.cell => Use::Always,
         "netlist" | "lumped" => Use::Never,
-        "template" if line.templates().contains(&rest) => Use::Decks,
+        "template" if line.templates(held).contains(&rest) => Use::Decks,
         "template" => Use::Never,
         "value" => {
             let family = rest.split('.').next().unwrap_or_default();
-            if line.families().contains(&family) {
+            if line.families(held).contains(&family) {
                 Use::Decks
             } else if family == "liberty" {
                 Use::Index
@@ -77,7 +78,7 @@ fn use_of(name: &str, line: &Line) -> Use {
                 Use::Never
             }
         }
-        "definition" if line.definitions().contains(&rest) => Use::Always,
+        "definition" if line.definitions(held).contains(&rest) => Use::Always,
         "definition" => Use::Never,
         "cells" | "refine" => Use::Index,
         _ => Use::Always,
@@ -143,9 +144,23 @@ pub fn compare<'a>(old: &'a Baseline, new: &'a Baseline) -> Comparison<'a> {
     }
     let other_model_files = before - changed.len();
 
+    // tables whose decks start from an enable arc's hold
+    let enables: BTreeSet<[&str; 3]> = old
+        .tables
+        .iter()
+        .chain(&new.tables)
+        .filter(|t| t.timing_type == "three_state_enable")
+        .map(|t| [t.cell.as_str(), t.related.as_str(), t.pin.as_str()])
+        .collect();
+    let held = |line: &Line| match line.class() {
+        Class::Timing => line.timing_type == "three_state_enable",
+        Class::Energy => enables.contains(&[line.cell.as_str(), line.related.as_str(), line.pin.as_str()]),
+        Class::Constraint => false,
+    };
+
     let causes = |line: &Line, changed: &[Changed], decks_changed: bool, index: bool| -> Vec<usize> {
         (0..changed.len())
-            .filter(|&k| match use_of(&changed[k].name, line) {
+            .filter(|&k| match use_of(&changed[k].name, line, held(line)) {
                 Use::Always => true,
                 Use::Decks => decks_changed,
                 Use::Index => index,
@@ -172,9 +187,23 @@ pub fn compare<'a>(old: &'a Baseline, new: &'a Baseline) -> Comparison<'a> {
     };
     let larger = |held: &Option<Move>, candidate: &Move| held.as_ref().is_none_or(|h| candidate.ratio > h.ratio);
 
+    // A table added or removed has no partner of its own, so its decks are
+    // compared with those of its arc's other tables in the other run, as
+    // when a group's sense changes. An arc found in one run alone counts
+    // as changed decks.
+    let arc_decks = |b: &'a Baseline| -> BTreeMap<[&'a str; 5], BTreeSet<&'a str>> {
+        let mut out: BTreeMap<[&str; 5], BTreeSet<&str>> = BTreeMap::new();
+        for t in &b.tables {
+            out.entry(t.arc_key()).or_default().insert(t.decks.as_str());
+        }
+        out
+    };
+    let (old_arcs, new_arcs) = (arc_decks(old), arc_decks(new));
+    let decks_moved = |line: &Line| old_arcs.get(&line.arc_key()) != new_arcs.get(&line.arc_key());
+
     for (o, old_line) in old.tables.iter().enumerate() {
         let Some(&n) = new_keys.get(&old_line.key()) else {
-            let picked = causes(old_line, &changed, true, true);
+            let picked = causes(old_line, &changed, decks_moved(old_line), true);
             comparison.removed.push((o, named(&picked, &changed)));
             continue;
         };
@@ -212,13 +241,13 @@ pub fn compare<'a>(old: &'a Baseline, new: &'a Baseline) -> Comparison<'a> {
     }
     for (n, new_line) in new.tables.iter().enumerate() {
         if !old_keys.contains_key(&new_line.key()) {
-            let picked = causes(new_line, &changed, true, true);
+            let picked = causes(new_line, &changed, decks_moved(new_line), true);
             comparison.added.push((n, named(&picked, &changed)));
         }
     }
     for c in changed.iter_mut() {
         let tables = old.tables.iter().chain(&new.tables);
-        c.used |= tables.clone().any(|t| matches!(use_of(&c.name, t), Use::Always | Use::Decks));
+        c.used |= tables.clone().any(|t| matches!(use_of(&c.name, t, held(t)), Use::Always | Use::Decks));
     }
     comparison.changed = changed;
     comparison
@@ -530,18 +559,51 @@ mod tests {
         let mut old = sample();
         let mut enable = line("sky130_fd_sc_hd__ebufn_2", "TE_B", "cell_rise", "", vec![0.05, 0.06, 0.07, 0.08, 0.09, 0.10]);
         enable.timing_type = "three_state_enable".into();
-        old.tables.push(enable);
+        let mut disable = enable.clone();
+        disable.timing_type = "three_state_disable".into();
+        disable.sense = "positive_unate".into();
+        let mut energy = old.tables[3].clone();
+        energy.cell = enable.cell.clone();
+        energy.related = "TE_B".into();
+        energy.pin = "Z".into();
+        enable.pin = "Z".into();
+        disable.pin = "Z".into();
+        old.tables.extend([enable, disable, energy]);
         old.inputs.push(("template enable_hold.sp".into(), "ee".into()));
+        old.inputs.push(("value hold.hold".into(), "2e-9".into()));
         let mut new = old.clone();
         set(&mut new, "template enable_hold.sp", "ef");
-        for k in [0, 3, 4] {
+        set(&mut new, "value hold.hold", "3e-9");
+        // nand2_1 cell_fall and rise_power, and ebufn_2 enable, disable and energy
+        for k in [0, 3, 4, 5, 6] {
             new.tables[k].decks = "changed".into();
             new.tables[k].values[0] *= 2.0;
         }
         let c = compare(&old, &new);
         let causes: Vec<String> = c.moved.iter().map(|(m, why)| format!("{} {}", m.table, why.join("; "))).collect();
-        assert_eq!(causes, ["0 unexplained", "3 template enable_hold.sp (content changed)", "4 template enable_hold.sp (content changed)"]);
-        assert_eq!(c.unrecorded, [0]);
+        let hold = "template enable_hold.sp (content changed); value hold.hold 2e-9 -> 3e-9";
+        assert_eq!(causes, ["0 unexplained".to_string(), "3 unexplained".into(), format!("4 {hold}"), "5 unexplained".into(), format!("6 {hold}")]);
+        assert_eq!(c.unrecorded, [0, 3, 5]);
+    }
+
+    #[test]
+    fn the_energy_of_an_enable_arc_is_put_down_to_the_enable_definition() {
+        let mut old = sample();
+        let mut enable = line("sky130_fd_sc_hd__ebufn_2", "TE_B", "cell_rise", "", vec![0.05, 0.06, 0.07, 0.08, 0.09, 0.10]);
+        enable.timing_type = "three_state_enable".into();
+        let mut energy = old.tables[3].clone();
+        energy.cell = enable.cell.clone();
+        energy.related = "TE_B".into();
+        old.tables.extend([enable, energy]);
+        set(&mut old, "definition enable", "1");
+        let mut new = old.clone();
+        set(&mut new, "definition enable", "2");
+        for k in [3, 5] {
+            new.tables[k].values[0] *= 2.0;
+        }
+        let c = compare(&old, &new);
+        let causes: Vec<String> = c.moved.iter().map(|(m, why)| format!("{} {}", m.table, why.join("; "))).collect();
+        assert_eq!(causes, ["3 unexplained", "5 definition enable 1 -> 2"]);
     }
 
     #[test]
@@ -656,6 +718,31 @@ mod tests {
             assert_eq!((m.table, m.value, m.old, m.new), (k, 0, 0.1167, 0.1190));
             assert_eq!(why, &vec!["definition worst 1 -> 2".to_string()]);
             assert!(c.report().contains("| sky130_fd_sc_hd__mux2i_1 | S to Y (combinational, negative_unate) | cell_fall | - |"), "{}", c.report());
+        }
+    }
+
+    #[test]
+    fn a_template_changed_beside_a_split_group_is_not_its_cause() {
+        let mut old = sample();
+        let mut joint = crate::bench::baseline::tests::line("sky130_fd_sc_hd__mux2i_1", "S", "cell_fall", "", vec![0.1167, 0.1298, 0.1569, 0.1720, 0.1871, 0.2512]);
+        joint.sense = "non_unate".into();
+        old.tables.push(joint);
+        let mut new = select_groups(false);
+        set(&mut new, "definition worst", "2");
+        set(&mut new, "template arc.sp", "ab");
+        let c = compare(&old, &new);
+        assert_eq!((c.added.len(), c.removed.len()), (2, 1), "{}", c.report());
+        for (_, why) in c.added.iter().chain(&c.removed) {
+            assert_eq!(why, &vec!["definition worst 1 -> 2".to_string()]);
+        }
+
+        // the arc's decks changed too
+        for t in new.tables.iter_mut().filter(|t| t.cell.ends_with("mux2i_1")) {
+            t.decks = "d2".into();
+        }
+        let c = compare(&old, &new);
+        for (_, why) in c.added.iter().chain(&c.removed) {
+            assert_eq!(why, &vec!["template arc.sp (content changed)".to_string(), "definition worst 1 -> 2".to_string()]);
         }
     }
 

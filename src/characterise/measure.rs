@@ -63,6 +63,12 @@ pub fn rendered() -> Vec<(&'static str, String)> {
         ("release_share", format!("{RELEASE_SHARE:e}")),
         ("disable_refine", format!("{DISABLE_REFINE:e}")),
         ("preamble_edge", format!("{PREAMBLE_EDGE:e}")),
+    ]
+}
+
+/// Values that the hold deck of an enable arc is rendered with, by name
+pub fn hold_rendered() -> Vec<(&'static str, String)> {
+    vec![
         ("hold", format!("{HOLD:e}")),
         ("hold_edge", format!("{HOLD_EDGE:e}")),
         ("hold_steps", format!("{HOLD_STEPS:e}")),
