@@ -460,7 +460,7 @@ fn energy_output_just_past_the_rail_share_fails() {
 }
 
 #[test]
-fn energy_window_and_leakage_just_past_their_limits_fail() {
+fn energy_window_leakage_and_tail_just_past_their_limits_fail() {
     let check = |values: [f64; 8]| check_energy(&values, 1.8, false, WINDOW);
     // the window within 1e-4 of 40 ns
     assert!(check(row(7, 40.0039e-9)).is_ok());
@@ -475,6 +475,27 @@ fn energy_window_and_leakage_just_past_their_limits_fail() {
     assert!(check(row(6, -1.1e-15)).is_ok());
     let e = check(row(6, -1.12e-15)).unwrap_err();
     assert!(e.contains("negative"), "{e}");
+
+    // the end current within a tenth of the window's mean current, 3.2 fC
+    // over 40 ns, of the final leakage, on either side and for either sign
+    // of the charge
+    let tail = |current: f64, charge: f64| {
+        let mut values = row(5, current);
+        values[4] = charge;
+        check(values)
+    };
+    for charge in [3.2e-15, -3.2e-15] {
+        assert!(tail(1.1e-11 + 7.99e-9, charge).is_ok());
+        assert!(tail(1.1e-11 - 7.99e-9, charge).is_ok());
+        let e = tail(1.1e-11 + 8.01e-9, charge).unwrap_err();
+        assert!(e.contains("not settled"), "{e}");
+        assert!(tail(1.1e-11 - 8.01e-9, charge).is_err());
+    }
+    // and within 1 pA where the charge is tiny
+    assert!(tail(1.1e-11 + 0.99e-12, 1e-20).is_ok());
+    assert!(tail(1.1e-11 - 0.99e-12, 1e-20).is_ok());
+    assert!(tail(1.1e-11 + 1.01e-12, 1e-20).unwrap_err().contains("not settled"));
+    assert!(tail(1.1e-11 - 1.01e-12, 1e-20).is_err());
 }
 
 #[test]

@@ -27,6 +27,13 @@ pub const ENERGY_SETTLE: f64 = 10.0;
 pub const WINDOW_STEPS: f64 = 400.0;
 /// The window that an energy point reports agrees with the stated one within this share.
 pub const WINDOW_SHARE: f64 = 1e-4;
+/// The supply current at the window's end departs from the final leakage
+/// by at most this share of the mean current over the window. At
+/// tt_025C_1v80 the eight cells reach 3.6% (mux2i_1), and under trap the
+/// ringing of clkinv_8 and nand2_1 passes it at 52 of 96 points.
+pub const TAIL_SHARE: f64 = 0.1;
+/// Departures of the end current that pass whatever the share, in A
+pub const TAIL_FLOOR: f64 = 1e-12;
 /// Conductance across every junction in the leakage deck, in S.
 const LEAKAGE_GMIN: f64 = 1e-18;
 /// The leakage run holds each state this long, in seconds. Nodes between
@@ -210,8 +217,9 @@ pub fn check_leakage(values: &[f64], outputs: &[(String, Option<bool>)], vdd: f6
 /// charge drawn from the supply over the window, supply current at the
 /// window's end and at the operating point, and the window. The output
 /// moves on its expected edge and the operating point holds it at the rail
-/// where the run ended. The window is the stated one, and the final
-/// leakage is not negative.
+/// where the run ended. The window is the stated one, the final leakage is
+/// not negative, and the current at the window's end is within TAIL_SHARE
+/// of the window's mean current of that leakage.
 pub fn check_energy(values: &[f64], vdd: f64, output_rise: bool, window: f64) -> Result<(), String> {
     let [energy, start, end, held, charge, current, leakage, run] = values else {
         return Err(format!("{} values where 8 were expected", values.len()));
@@ -231,6 +239,12 @@ pub fn check_energy(values: &[f64], vdd: f64, output_rise: bool, window: f64) ->
     }
     if leakage * vdd * 1e9 < -LEAKAGE_FLOOR {
         return Err(format!("final leakage {leakage:.4e} A is negative"));
+    }
+    let mean = charge.abs() / window;
+    if (current - leakage).abs() > (TAIL_SHARE * mean).max(TAIL_FLOOR) {
+        return Err(format!(
+            "supply current has not settled: {current:.4e} A at the window's end, against a final leakage of {leakage:.4e} A and a mean of {mean:.4e} A over the window"
+        ));
     }
     Ok(())
 }
