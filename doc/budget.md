@@ -49,15 +49,14 @@ The first lines and the last-depth probe cost 916 more points and 31 core-second
 
 ## Energy window
 
-The energy runs now integrate over 40 ns past each output's 50% point and take the final leakage from a seeded operating point (see the special-arcs note). We timed the energy stage alone on this machine with `jointdelaywatch liberty tt_025C_1v80 --jobs 2`, each time on a copy of one build folder whose cache held every other stage's sessions but no energy session, so that every run simulated all 1248 energy points of the eight cells. The old program ran from a checkout of commit d750559, because the templates are read from the working tree.
+The energy runs now integrate over 40 ns past each output's 50% point and take the final leakage from a seeded operating point (see the special-arcs note). We timed the energy stage alone on this machine with `jointdelaywatch liberty tt_025C_1v80 --jobs 2`, each time on a copy of one build folder whose cache held every other stage's sessions but no energy session, so that every run simulated all 1248 energy points of the eight cells. The old program ran from a checkout of commit d750559, because the templates are read from the working tree. Runs in one row of the table ran one after the other, and the load of the machine changed between the rows. The branch ran at commit 8661319 in the first pair and at commit f0332ae in the second, whose decks are the same.
 
-| program | energy stage on 2 workers | processor time of the command |
+| pair | commit d750559, run cut off at 0.1% of the peak | this branch, 40 ns window |
 |---|---|---|
-| commit d750559, run cut off at 0.1% of the peak | 130.0 s and 137.4 s | 251 s and 265 s |
-| this branch at commit 8661319, 40 ns window | 145.3 s and 143.9 s | 283 s and 279 s |
-| the same with the window run's step at a 100th of its length | 117.0 s and 107.8 s | 226 s and 209 s |
+| first | 130.0 s and 137.4 s | 145.3 s and 143.9 s |
+| second | 170.5 s | 177.3 s and 150.7 s |
 
-The window costs about 8% more than the cut-off. Its coarse run takes at least 400 steps where the old one took 100, and it needs no doubled reruns. The operating point with its two resets adds about 0.15 s for each output edge of a session. A step of a 100th would have been cheaper than the cut-off, but it lost 1.5% of the charge of an inner node that settles in 2 ns. The first run of commit d750559 from an empty cache took 178.5 s for the same stage and 1241.5 s for the whole liberty run, on the same machine under a different load.
+On this shared machine the two programs cost about the same: the window was 8% dearer in the first pair and the second pair spread too widely to tell. The window's coarse run takes at least 400 steps where the old one took 100, but it needs no doubled reruns, and the operating point with its two resets adds about 0.15 s for each output edge of a session. With the window run's step changed by hand to a 100th of its length, the stage took 117.0 s and 107.8 s in the conditions of the first pair, but that step lost 1.5% of the charge of an inner node that settles in 2 ns. The first run of commit d750559 from an empty cache took 178.5 s for the same stage and 1241.5 s for the whole liberty run.
 
 ## CI
 

@@ -105,7 +105,7 @@ signoff compares three states of each cell at a gmin of 1e-15. In `make signoff`
 
 The window is four of the corner's coarse windows (`window_ns`), 40 ns at tt_025C_1v80, so a corner with slower devices gets a longer one. After an edge, inner nodes that settle through nearly off devices draw current long after the output has switched, and that current is energy of the edge, not leakage. In mux2i_1 with A0 low and A1 high, S rising at 10 ps into 13.3 fF, the supply still draws 1.24 nA at the end of the window, against a final leakage of 11 pA. The earlier rule ended the run when the current had fallen to 0.1% of its peak (here at 60 nA) and subtracted the mean of the currents before the edge and at the end as leakage, which gave 5.359 fJ where the window gives 5.815 fJ. Running on until the current reaches the final leakage is not practical, because that takes the leakage deck's milliseconds.
 
-The window leaves the rest of the tail out. Over the 1248 points of the eight cells at tt_025C_1v80, the current at the window's end lies a median 0.74 nA and at most 3.84 nA above the final leakage, a median 31 and at most 219 times that leakage. At two points we ran on for another 200 ns with a 1 ps step. mux2i_1 as above draws 0.142 fJ more, 2.4% of the 5.84 fJ in its window, and still 176 pA at the end. o211ai_2 with A2 falling in `!A1&B1&C1` at 10 ps into 134 fF, the point furthest above its leakage, draws 0.46 fJ more, 1.5% of 29.8 fJ. Every run prints the point whose end current lies furthest above its final leakage, and the run's summary repeats it.
+The window leaves the rest of the tail out. Over the 1248 points of the eight cells at tt_025C_1v80, the current at the window's end lies a median 0.74 nA and at most 3.84 nA above the final leakage, a median 31 and at most 219 times that leakage. At two points we ran on for another 200 ns with a 1 ps step. mux2i_1 as above draws 0.142 fJ more, 2.4% of the 5.84 fJ in its window, and still 176 pA at the end. o211ai_2 with A2 falling in `!A1&B1&C1` at 10 ps into 134 fF, the point furthest above its leakage, draws 0.46 fJ more, 1.5% of 29.8 fJ. Every run prints the point whose end current lies furthest above its final leakage, and the run's summary repeats it. A point fails when its end current departs from the final leakage by more than a tenth of the window's mean current (or 1 pA), which at tt_025C_1v80 reaches 3.6% at most (mux2i_1). Under trap the ringing of clkinv_8 and nand2_1 fails it at 52 of their 96 points.
 
 The final leakage comes from an operating point in the same deck, with the input and the ties at their final levels. Every inner node of the netlist (Magic names such as `x1.a_27_47#`) and every output is seeded by `.nodeset` from the last point of the run over the window, so that a flop keeps the level it stored. dfxtp_4 with CLK high has two operating points behind its master's off gate, and unseeded it finds Q low after Q has risen. New seeds need `alterparam` and a `reset`, which costs about 0.075 s in these decks, a third of a point's runs. The final state depends on neither slew nor load, so the operating point is found once for each output edge of a session, from the first point of that edge, and every point's operating point must hold its output at the rail where that point's run ended. The seeds also set the next transient's initial operating point, so they go back to zero after each operating point. Left in place, they moved the second of two equal dfxtp_4 points by 0.2%.
 
@@ -123,7 +123,7 @@ signoff's energy figures agree with ours within 1.0% on every cell (dfxtp_4 Q fr
 
 signoff compares constraints, capacitance, leakage and energy only roughly and does not simulate disable at all, so each of these gets a comparison of its own.
 
-The figures are those that the named tests print with `--nocapture`: the constraint rows at commit 67a6bf7, the driver-off and when-less rows at commit 85e9df0, the disable rows at commit ae0974c, the fa_2 power rows at commit 37102c7, the energy rows at commit 8661319, and the others at the commits of the notes that first gave them.
+The figures are those that the named tests print with `--nocapture`: the constraint rows at commit 67a6bf7, the driver-off and when-less rows at commit 85e9df0, the disable rows at commit ae0974c, the fa_2 power rows at commit 37102c7, the energy rows at commit f0332ae, and the others at the commits of the notes that first gave them.
 
 | figure | second simulation or hand calculation | result |
 |---|---|---|
@@ -155,6 +155,6 @@ The figures are those that the named tests print with `--nocapture`: the constra
 - The pulse-width runs drive D with the fastest slew of the index, because the pulse-width table has no data slew.
 - The high pulse storing 0 and the setup entry pass their hand decks with little room, 1.0997 and 1.0999 times settled against 1.10, so a change of a few tenths of a picosecond in either deck would show there first.
 - The energy groups of a shared fa_2 event hold half of each output's own deck, in which the other output is unloaded, so they add up to the mean of the two decks and leave out the other output's load. At 10 fF on each output this is 0.8% low.
-- The energy window leaves the rest of a slow tail out (1.5% and 2.4% more in the next 200 ns at the two points of the energy section), and the current at its end is printed but not bounded.
+- The energy window leaves the rest of a slow tail out, 1.5% and 2.4% more in the next 200 ns at the two points of the energy section.
 - dfxtp_4's preamble leaves Q still rising into 546.6 fF when the measured clock edge starts, so the fall energies at that load hold about 3.3 fJ of the preamble's own charge, 5.6% of 59 fJ (3.1 uA flows at the start, from a run without the measured edge on this branch at commit 8661319). The earlier rule subtracted half that current over the run as leakage, which put those entries about 19 fJ low (39.2 fJ against 59.1 fJ at 1.5 ns).
 - OpenSTA does not weigh an output's internal power groups by their `when`, so `make power` also checks the two groups of the held state on their own (0.814 uW against 0.8205 uW).
