@@ -30,7 +30,7 @@ pub const WINDOW_SHARE: f64 = 1e-4;
 /// The supply current at the window's end departs from the final leakage
 /// by at most this share of the mean current over the window. At
 /// tt_025C_1v80 the eight cells reach 3.6% (mux2i_1), and under trap the
-/// ringing of clkinv_8 and nand2_1 passes it at 52 of 96 points.
+/// ringing of clkinv_8 and nand2_1 goes past it at 52 of 96 points.
 pub const TAIL_SHARE: f64 = 0.1;
 /// Departures of the end current that pass whatever the share, in A
 pub const TAIL_FLOOR: f64 = 1e-12;
