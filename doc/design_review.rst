@@ -130,7 +130,7 @@ jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions
    * - 24
      - After an edge, an internal node of o211ai_2 (A1 rising with A2 low) keeps drawing a small current long after the output has settled. An energy run that waits for the supply current to fall to a share of the charge never ends, and one that doubles until the charge stops moving keeps gaining with each doubling.
      - medium
-     - The energy run is doubled, at most six times, until the supply current is 0.1% of its peak. What flows later is the approach to the new state's leakage and is left to leakage.
+     - The energy run is doubled, at most six times, until the supply current is 0.1% of its peak. What flows later is the approach to the new state's leakage and is left to leakage. Row 46 replaced this rule, because the current cut off was energy of the edge.
      - ``tests/power.rs`` (the peak share just inside and just past its limit, both signs, and the hand integration of one nand2_1 point), and signoff's energy items, within 1.0% of ours on every cell but fa_2 COUT, whose shared event signoff compares with our half of it (``make signoff`` at commit e8a61d0).
    * - 25
      - Yosys's ``dfflibmap`` did not take dfxtp_4 as a flip-flop while Q's function was written ``(IQ)``, so the accumulator could not be mapped ("D flip-flops are not supported").
@@ -237,4 +237,9 @@ jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions
      - medium
      - Z floats at the operating point, is pulled through a switch to its start level, held for a stated 2 ns and released. One hold session a side state and corner saves every free node, and every arc and energy deck of the enable arc starts from those voltages with ``.ic``. A missing, garbled or out-of-range node voltage fails, naming the node. The ``enable`` definition tag went to 2, and the hold template and values are inputs of the baseline.
      - ``tests/three_state.rs`` (``enable_of_ebufn_2_moves_with_the_hold_of_z``: holds of 0.8 and 1.2 times the stated one lie on either side of it, in the direction of the settled history; ``settled_history_of_ebufn_2_gives_the_fastest_enable``; ``enable_of_ebufn_2_after_its_hold_agrees_with_one_transient``: a hand deck that holds and releases Z in one transient at a 0.2 ps step, within 0.3 ps in both senses; ``missing_or_garbled_node_voltage_fails_naming_the_node``), each seen to fail on a copy that drops the inner nodes or ignores the hold. The switch-buffer and release-buffer fixtures still give their closed forms. ``signoff run signoff/ci.toml --only arcs --seed N`` for N = 101 to 108 on the library that ``make liberty`` built with the hold: see the bench note's record of this change.
+   * - 46
+     - Independent runs of the library of commit 0da13c3: the energy run ended when the supply current fell to 0.1% of its peak and subtracted the mean of the currents before the edge and at the end as leakage, so a slowly settling inner node was cut off and its current counted as leakage. mux2i_1 S to Y in ``!A0&A1`` at 10 ps and 13.3 fF gave 5.359 fJ where its whole tail gives 5.819 fJ (+8.6%), and dfxtp_4 CLK to Q fall_power at 546.6 fF gave 39.2 fJ where a fixed 1 ps run gives 59.5 fJ, because the preamble's unfinished current was taken as leakage.
+     - high
+     - The charge is integrated over 40 ns past the output's 50% point (four of the corner's coarse windows), the edge at its fine step and the rest on a run of at least 400 steps. The leakage subtracted is the final state's own, from an ``.op`` in the same deck seeded by ``.nodeset`` of every inner node from the run's last point, once a session and output edge, which must hold the output at the run's final rail. The end current must lie within a tenth of the window's mean current of that leakage, and the run summary prints the point furthest above it. The ``energy`` definition tag went to 2.
+     - ``tests/power.rs`` (``energy_of_the_slow_buffer_is_its_rc_charge_over_the_window``: a buffer of ideal parts with a 10 ns and a 2 ns inner RC against its closed form, which the old rule fails; ``mux2i_energy_agrees_with_a_fixed_step_run_over_the_window``: 4.7321 against 4.7348 fJ at 0.482 ns and 12.8 fF; ``flop_operating_point_keeps_the_stored_level``, which fails unseeded; the limits just past each bound). Each was seen to fail on a copy with its rule undone. The preamble's own charge in dfxtp_4's fall entries at 546.6 fF stands in ``signoff/pending``.
 

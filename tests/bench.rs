@@ -86,17 +86,21 @@ fn reltol_plant_names_reltol_with_its_largest_move() {
     assert!(report.contains("; largest move of an energy "), "{report}");
     assert_eq!(report.lines().filter(|l| l.starts_with("changed input:")).count(), 1, "{report}");
 
-    // Of 1864 values only one energy passes its tolerance, and no delay or
-    // slew does (the largest, clkinv_8 cell_fall at 1.5 ns and 0.5 fF, moves
-    // 0.47 ps against 0.5 ps)
+    // Of 1864 values six energies of clkinv_8 pass their tolerance, five of
+    // them falling into 1.38 pF, and no delay or slew does (the largest,
+    // clkinv_8 cell_fall at 1.5 ns and 0.5 fF, moves 0.47 ps against 0.5 ps)
     let past = rows(&report);
-    let wanted = vec![vec![
-        "sky130_fd_sc_hd__clkinv_8".to_string(),
-        "rise_power".into(),
-        "0.282311 ns".into(),
-        "1.38154 pF".into(),
-        "option reltol 1e-4 -> 1e-2".into(),
-    ]];
+    let row = |kind: &str, slew: &str, load: &str| -> Vec<String> {
+        ["sky130_fd_sc_hd__clkinv_8", kind, slew, load, "option reltol 1e-4 -> 1e-2"].iter().map(|f| f.to_string()).collect()
+    };
+    let wanted = vec![
+        row("rise_power", "0.282311 ns", "1.38154 pF"),
+        row("fall_power", "0.01 ns", "0.0005 pF"),
+        row("fall_power", "0.01 ns", "1.38154 pF"),
+        row("fall_power", "0.0531329 ns", "1.38154 pF"),
+        row("fall_power", "0.282311 ns", "1.38154 pF"),
+        row("fall_power", "1.5 ns", "1.38154 pF"),
+    ];
     assert_eq!(past, wanted, "{report}");
     assert_eq!(out.status.code(), Some(1));
 }

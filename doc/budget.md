@@ -49,9 +49,9 @@ The first lines and the last-depth probe cost 916 more points and 31 core-second
 
 ## Energy window
 
-The energy runs now integrate over 40 ns past each output's 50% point and take the final leakage from a seeded operating point (see the special-arcs note). We timed the energy stage alone on this machine with `jointdelaywatch liberty tt_025C_1v80 --jobs 2`, each time on a copy of one build folder whose cache held every other stage's sessions but no energy session, so that every run simulated all 1248 energy points of the eight cells. The old program ran from a checkout of commit d750559, because the templates are read from the working tree. Runs in one row of the table ran one after the other, and the load of the machine changed between the rows. The branch ran at commit 8661319 in the first pair and at commit f0332ae in the second, whose decks are the same.
+The energy runs now integrate over 40 ns past each output's 50% point and take the final leakage from a seeded operating point (see the special-arcs note). We timed the energy stage alone on this machine with `jointdelaywatch liberty tt_025C_1v80 --jobs 2`, each time on a copy of one build folder whose cache held every other stage's sessions but no energy session, so that every run simulated all 1248 energy points of the eight cells. The old program ran from a checkout of commit d750559, because the templates are read from the working tree. Runs in one row of the table ran one after the other, and the load of the machine changed between the rows. The new program ran at commit 8661319 in the first pair and at commit f0332ae in the second, whose decks are the same.
 
-| pair | commit d750559, run cut off at 0.1% of the peak | this branch, 40 ns window |
+| pair | commit d750559, run cut off at 0.1% of the peak | commits 8661319 and f0332ae, 40 ns window |
 |---|---|---|
 | first | 130.0 s and 137.4 s | 145.3 s and 143.9 s |
 | second | 170.5 s | 177.3 s and 150.7 s |

@@ -166,11 +166,11 @@ The figures are those that the named tests print with `--nocapture`: the constra
 
 ## Weaknesses
 
-- The enable tables hold for one history, a 2 ns hold. A design whose other driver holds Z longer sees a later and steeper rise, up to the settled figures above, and signoff's arcs check has not been run on this branch.
+- The enable tables hold for one history, a 2 ns hold. A design whose other driver holds Z longer sees a later and steeper rise, up to the settled figures above. SEEDS_NOTE
 - At the slowest TE_B edges our disable times stay near 126 ps with A low, where the kit's reach 157 to 159 ps, and with A high they fall to −46.4 ps against the kit's −103.7 ps. A run at reltol 1e-6 with a fixed 1 ps step gives the same, so the difference is one of definition or netlist, not of the step.
 - The pulse-width runs drive D with the fastest slew of the index, because the pulse-width table has no data slew.
 - The high pulse storing 0 and the setup entry pass their hand decks with little room, 1.0997 and 1.0999 times settled against 1.10, so a change of a few tenths of a picosecond in either deck would show there first.
 - The energy groups of a shared fa_2 event hold half of each output's own deck, in which the other output is unloaded, so they add up to the mean of the two decks and leave out the other output's load. At 10 fF on each output this is 0.8% low.
 - The energy window leaves the rest of a slow tail out, 1.5% and 2.4% more in the next 200 ns at the two points of the energy section.
-- dfxtp_4's preamble leaves Q still rising into 546.6 fF when the measured clock edge starts, so the fall energies at that load hold about 3.3 fJ of the preamble's own charge, 5.6% of 59 fJ (3.1 uA flows at the start, from a run without the measured edge on this branch at commit 8661319). The earlier rule subtracted half that current over the run as leakage, which put those entries about 19 fJ low (39.2 fJ against 59.1 fJ at 1.5 ns).
+- dfxtp_4's preamble leaves Q still rising into 546.6 fF when the measured clock edge starts, so the fall energies at that load hold about 3.3 fJ of the preamble's own charge, 5.6% of 59 fJ (3.1 uA flows at the start, in a run without the measured edge on the code of commit 8661319). The earlier rule subtracted half that current over the run as leakage, which put those entries about 19 fJ low (39.2 fJ against 59.1 fJ at 1.5 ns).
 - OpenSTA does not weigh an output's internal power groups by their `when`, so `make power` also checks the two groups of the held state on their own (0.814 uW against 0.8205 uW).
