@@ -236,7 +236,7 @@ jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions
      - signoff's arcs check with seeds other than CI's failed ebufn_2 TE_B to Z three_state_enable in 4 of 7 seeds tried on the library of commit 0da13c3, always rise_transition at slow TE_B edges (133.5 ps written against 140.9 ps at 650.7 ps and 4.009 fF). Every point started from the settled operating point with ``.ic`` on Z alone, where the inner node of the pull-up stack (``a_320_309#``) sits at 0.48 V, while a hold of Z by another driver for about a clock cycle leaves it near 0.79 V.
      - medium
      - Z floats at the operating point, is pulled through a switch to its start level, held for a stated 2 ns and released. One hold session a side state and corner saves every free node, and every arc and energy deck of the enable arc starts from those voltages with ``.ic``. A missing, garbled or out-of-range node voltage fails, naming the node. The ``enable`` definition tag went to 2, and the hold template and values are inputs of the baseline.
-     - ``tests/three_state.rs`` (``enable_of_ebufn_2_moves_with_the_hold_of_z``: holds of 0.8 and 1.2 times the stated one lie on either side of it, in the direction of the settled history; ``settled_history_of_ebufn_2_gives_the_fastest_enable``; ``enable_of_ebufn_2_after_its_hold_agrees_with_one_transient``: a hand deck that holds and releases Z in one transient at a 0.2 ps step, within 0.3 ps in both senses; ``missing_or_garbled_node_voltage_fails_naming_the_node``), each seen to fail on a copy that drops the inner nodes or ignores the hold. The switch-buffer and release-buffer fixtures still give their closed forms. ``signoff run signoff/ci.toml --only arcs --seed N`` for N = 101 to 108 on the library that ``make liberty`` built with the hold: see the bench note's record of this change.
+     - ``tests/three_state.rs`` (``enable_of_ebufn_2_moves_with_the_hold_of_z``: holds of 0.8 and 1.2 times the stated one lie on either side of it, in the direction of the settled history; ``settled_history_of_ebufn_2_gives_the_fastest_enable``; ``enable_of_ebufn_2_after_its_hold_agrees_with_one_transient``: a hand deck that holds and releases Z in one transient at a 0.2 ps step, within 0.3 ps in both senses; ``missing_or_garbled_node_voltage_fails_naming_the_node``), each seen to fail on a copy that drops the inner nodes or ignores the hold. The switch-buffer and release-buffer fixtures still give their closed forms. ``signoff run signoff/ci.toml --only arcs --seed N`` passes for N = 101 to 108 on the library that ``make liberty`` built at commit 9de0a92, with every enable item within 1.7% of signoff's run. These seeds also passed before the hold, and they are not a CI gate.
    * - 46
      - Independent runs of the library of commit 0da13c3: the energy run ended when the supply current fell to 0.1% of its peak and subtracted the mean of the currents before the edge and at the end as leakage, so a slowly settling inner node was cut off and its current counted as leakage. mux2i_1 S to Y in ``!A0&A1`` at 10 ps and 13.3 fF gave 5.359 fJ where its whole tail gives 5.819 fJ (+8.6%), and dfxtp_4 CLK to Q fall_power at 546.6 fF gave 39.2 fJ where a fixed 1 ps run gives 59.5 fJ, because the preamble's unfinished current was taken as leakage.
      - high

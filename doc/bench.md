@@ -69,7 +69,7 @@ The bench's own sample is clkinv_8 and nand2_1, with the settings in `tests/case
 | test | change | result on the sample |
 |---|---|---|
 | `unchanged_rerun_prints_nothing_and_simulates_nothing` | none | nothing printed, exit 0, every batch from the cache |
-| `reltol_plant_names_reltol_with_its_largest_move` | reltol 1e-4 to 1e-2 | the reltol line, and one value of 1864 past its tolerance |
+| `reltol_plant_names_reltol_with_its_largest_move` | reltol 1e-4 to 1e-2 | the reltol line, and six energies of 1864 values past their tolerance |
 | `ss_for_tt_names_the_section` | section ss for tt | 1761 values past their tolerance, each put down to the section |
 | `model_file_changed_in_a_copy_of_the_model_folder` | `sw_vth0` of nfet_01v8 from 0 to 0.03 in a copy of the kit's model folder, on nand2_1 alone | values past their tolerance, each put down to `model continuous/parameters_fet_tt.spice`, falling delays among them |
 | `extra_index_point_in_either_baseline_is_an_index_change` | one more slew point on clkinv_8 A to Y, in the old and in the new baseline | four index changes each way, nothing compared by position |
@@ -77,17 +77,17 @@ The bench's own sample is clkinv_8 and nand2_1, with the settings in `tests/case
 | `trap_plant_is_a_listed_miss` | method trap for gear, on nand2_1 alone | exit 2, see below |
 | `baseline_made_again_equals_the_committed_one` | none, `baseline` run again | the same file as the committed sample baseline |
 
-The figures below come from `jointdelaywatch diff` on the sample at commit dec1b60.
+The figures below come from `jointdelaywatch diff` on the sample, the reltol and ss rows at commit 9de0a92 with the 40 ns energy window, and the `sw_vth0` row at commit dec1b60, before the window.
 
 | change | largest move of a delay or slew | largest move of an energy | values past tolerance |
 |---|---|---|---|
-| reltol 1e-2 | clkinv_8 cell_fall at 1.5 ns and 0.5 fF, +0.468 ps (+2.98%), 0.94 of its tolerance | clkinv_8 rise_power at 0.282 ns and 1.38 pF, −5.603 fJ (−8.77%), 4.39 times | 1 (that energy) |
+| reltol 1e-2 | clkinv_8 cell_fall at 1.5 ns and 0.5 fF, +0.468 ps (+2.98%), 0.94 of its tolerance | clkinv_8 fall_power at 1.5 ns and 1.38 pF, −4.645 fJ (−32.5%), 9.29 times | 6 (energies of clkinv_8) |
 | section ss | clkinv_8 cell_fall at 1.5 ns and 7.0 fF, +83.47 ps (+152%) | clkinv_8 fall_power at 1.5 ns and 0.5 fF, −14.97 fJ | 1761 |
 | `sw_vth0` of nfet_01v8 0.03 | clkinv_8 cell_fall at 1.5 ns and 1.9 fF, +142.76 ps (+575%) | clkinv_8 fall_power at 1.5 ns and 0.5 fF, −15.31 fJ | 1063 |
 
-Under reltol 1e-2 no delay or slew of the sample passes its tolerance. The plan measured one of 36 entries of clkinv_8 moving by 1.21%, and here the largest moves by 2.98% of a 15.7 ps delay, which is 0.47 ps against the 0.5 ps floor. The plant is still flagged, by its line and by the energy value, and the step control is not loosened to make a delay show.
+Under reltol 1e-2 no delay or slew of the sample passes its tolerance. The plan measured one of 36 entries of clkinv_8 moving by 1.21%, and here the largest moves by 2.98% of a 15.7 ps delay, which is 0.47 ps against the 0.5 ps floor. The plant is still flagged, by its line and by the energy values, and the step control is not loosened to make a delay show. The energies move further than under the old rule (one value past its tolerance, −8.77% at most, at commit dec1b60). Why was not run down. Five of the six lie at 1.38 pF, where the falling energy is a small negative figure of about −10 to −14 fJ.
 
-Trap in place of gear cannot be rerun yet. Under trap 9 of the sample's 96 energy points ring and never settle within six doublings of the run, so the diff stops with those points named, although all 884 delay and slew points ran. The case stays in as a listed miss (`jdw:bench:method_plant` in `signoff/pending`), and its test fails once the plant can run.
+Trap in place of gear cannot be rerun yet. Under trap the sample's energy runs still ring at the end of the 40 ns window, and 52 of its 96 energy points fail the window's end-current bound (clkinv_8 A rising at 10 ps into 0.5 fF draws −9.97 uA at the window's end against 39.6 pA of leakage and an 89.7 nA mean over the window), so the diff stops with those points named, although all 884 delay and slew points ran (`jointdelaywatch diff tt_025C_1v80 --option method=trap` on the sample at commit 9de0a92). Before the window, 9 points failed after six doublings of the run. The case stays in as a listed miss (`jdw:bench:method_plant` in `signoff/pending`), and its test fails once the plant can run.
 
 The kit's ss cards set a negative Eta0 for a bin of clkinv_8's devices, and BSIM4 prints `Warning: Eta0 = -0.0286127 is negative.` at every analysis and simulates with it (the logs of the ss rerun of the sample at commit dec1b60). That line alone is not taken as an error of the point. Any other warning still is.
 

@@ -34,6 +34,8 @@ Before the hold was added, the tables started from the settled state, with `.ic`
 
 The figures are printed by `tests/three_state.rs` (`settled_history_of_ebufn_2_gives_the_fastest_enable`) at commit 5a75627. The length of the hold matters less than holding at all. With A high, holds of 1.6 ns and 2.4 ns give delays of 265.37 ps and 266.27 ps, 10 ns gives 268.84 ps with a rise_transition of 138.10 ps, and 1 us gives 273.64 ps and 134.62 ps (a scan of the product's decks at commit 5a75627 that was not kept). Against the library that `make liberty` wrote before the change, `jointdelaywatch liberty tt_025C_1v80 --cells sky130_fd_sc_hd__ebufn_2 --jobs 3` at commit 5a75627 moves each enable table most at the slowest TE_B edge (1.5 ns) and the smallest load: cell_rise by −17.9 ps (−4.5%), rise_transition by +15.9 ps (+7.4%), cell_fall by −8.4 ps (−1.7%) and fall_transition by +2.1 ps (+3.7%). The TE_B internal power moves by at most −0.50 fJ (−1.8%). The hold session costs 0.5 to 0.6 s a side state, and a 40-point enable session takes 2.3 to 3.0 s with either history (ngspice runs of the decks of that commit on a shared machine, three to four of each).
 
+signoff's arcs check draws its points anew with each seed. With the settled history, seeds other than CI's had failed the rise_transition of this arc at slow TE_B edges (133.5 ps written against 140.9 ps at 650.7 ps and 4.009 fF, on the library of commit 0da13c3). With the hold, `signoff run signoff/ci.toml --only arcs --seed N` passes for every N from 101 to 108 on the library that `make liberty` built at commit 9de0a92. The enable item furthest from signoff's run in those seeds is Z falling at 466.5 ps and 3.63 fF, 264.8 ps against 269.3 ps (−1.7%), where the settled history had given 269.2 ps. The eight seeds also passed on the library before the hold, so they did not draw the points that had failed.
+
 **Disable.** Z is held by a voltage source 0.18 V (10% of the supply) inside the rail that A drives it to, and TE_B rises. The delay runs from TE_B's 50% point to the last time at which the source's current has fallen to 10% of its value before the edge. Held still, Z takes no current into any capacitance, so the source carries the driver's own current, and the time depends neither on the load nor on anything else we attach to Z. It needs only the cell's terminals. The tables keep the kit's index, although the load in it changes nothing (88.635 ps with A low and 21.734 ps with A high at 0.122 ns, at both 3.3 fF and 128 fF, in `tests/three_state.rs`). At a slow TE_B edge the driver can let go before TE_B reaches its 50% point, so a delay may be negative, as some of the kit's are. The check of every point requires the held level, a held current that flows the way the driver pushes, and a current that falls to 10% within the run. The transitions of a disable group are written as a scalar zero, because a released output has no edge of its own and OpenSTA wants the group.
 
 We first timed disable until Z had moved 10% of the supply under a 100 kohm pull. That time was mostly the pull's RC, grew with the load, and lay far from the kit's tables, which are nearly flat in load. Two other definitions, the pull with no load and the current at the Z terminal, were tried on the extracted ebufn_2 in simulations outside the bench that were not kept, and both lay further from the kit's tables than the held current does. `jointdelaywatch disable-check` compares each disable table with the kit's at the kit's points, and gives the median size of the errors and the largest error with its sign:
@@ -166,7 +168,7 @@ The figures are those that the named tests print with `--nocapture`: the constra
 
 ## Weaknesses
 
-- The enable tables hold for one history, a 2 ns hold. A design whose other driver holds Z longer sees a later and steeper rise, up to the settled figures above. SEEDS_NOTE
+- The enable tables hold for one history, a 2 ns hold. A design whose other driver holds Z longer sees a later and steeper rise, up to the settled figures above.
 - At the slowest TE_B edges our disable times stay near 126 ps with A low, where the kit's reach 157 to 159 ps, and with A high they fall to −46.4 ps against the kit's −103.7 ps. A run at reltol 1e-6 with a fixed 1 ps step gives the same, so the difference is one of definition or netlist, not of the step.
 - The pulse-width runs drive D with the fastest slew of the index, because the pulse-width table has no data slew.
 - The high pulse storing 0 and the setup entry pass their hand decks with little room, 1.0997 and 1.0999 times settled against 1.10, so a change of a few tenths of a picosecond in either deck would show there first.
