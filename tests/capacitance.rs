@@ -2,7 +2,7 @@ mod common;
 
 use common::{Bench, bench};
 use jointdelaywatch::characterise::flow;
-use jointdelaywatch::run::spice::{Session, all_ok};
+use jointdelaywatch::run::spice::all_ok;
 
 /// The product's rise and fall capacitance of a pin at one slew and load, in F.
 fn per_edge(b: &Bench, pin: &str, slew: f64, load: f64) -> (f64, f64) {
@@ -14,12 +14,6 @@ fn per_edge(b: &Bench, pin: &str, slew: f64, load: f64) -> (f64, f64) {
     (rows[0][0][0], rows[0][1][0])
 }
 
-fn run_one(b: &Bench, name: &str, deck: String, points: usize) -> Vec<f64> {
-    let sessions = vec![Session { name: name.into(), deck, points, values: 1, inputs: vec![], check: None }];
-    let results = b.runner.run(name, &sessions);
-    let rows = all_ok(&sessions, &results, &|_, _| String::new()).unwrap();
-    rows[0].iter().map(|r| r[0]).collect()
-}
 
 /// On a slow edge into a light load the output follows the input, so the
 /// charge of each edge is the settled one. The second simulation is the
@@ -42,7 +36,7 @@ fn nand2_pin_capacitance_on_a_slow_edge_agrees_with_ac() {
         values.join(" "),
         indices.join(" ")
     );
-    let c = run_one(&b, "ac", b.deck("nand2_1 pin A small-signal capacitance", &body), biases.len());
+    let c = b.run_one("ac", b.deck("nand2_1 pin A small-signal capacitance", &body), biases.len());
     let mean = (0..c.len() - 1).map(|k| 0.5 * (c[k] + c[k + 1])).sum::<f64>() / (c.len() - 1) as f64;
 
     eprintln!("slow edge: rise {:.3} fF, fall {:.3} fF; AC mean {:.3} fF", rise * 1e15, fall * 1e15, mean * 1e15);
@@ -81,7 +75,7 @@ fn buf1_edges_agree_with_a_current_drive() {
                 b.net.def.name,
                 stop = 50e-12 + 4.0 * edge,
             );
-            capacitance = run_one(&b, "current", b.deck("buf_1 pin A driven by a constant current", &body), 1)[0];
+            capacitance = b.run_one("current", b.deck("buf_1 pin A driven by a constant current", &body), 1)[0];
         }
         capacitance
     };
@@ -146,7 +140,7 @@ fn ebufn2_driver_off_capacitance_agrees_with_ac_at_both_levels_of_a() {
             values.join(" "),
             indices.join(" ")
         );
-        let c = run_one(&b, "ac", b.deck("ebufn_2 Z small-signal capacitance, driver off", &body), biases.len());
+        let c = b.run_one("ac", b.deck("ebufn_2 Z small-signal capacitance, driver off", &body), biases.len());
         let mean = (0..c.len() - 1).map(|k| 0.5 * (c[k] + c[k + 1])).sum::<f64>() / (c.len() - 1) as f64;
         eprintln!(
             "Z with A {}: charge rise {:.3} fF, fall {:.3} fF; AC {:.3} fF at 0 V, {:.3} fF at {vdd} V, mean {:.3} fF",
@@ -203,7 +197,7 @@ fn ebufn2_driver_off_edges_agree_with_a_hand_integration() {
         pwl.join(" "),
         data.display()
     );
-    let end_level = run_one(&b, "hand", b.deck("ebufn_2 Z driven with its driver off, current by hand", &body), 1)[0];
+    let end_level = b.run_one("hand", b.deck("ebufn_2 Z driven with its driver off, current by hand", &body), 1)[0];
     assert!(end_level.abs() < 0.01, "Z ends at {end_level} V");
     let current = common::wrdata(&data);
     assert!(current.len() > 1000, "{} rows", current.len());

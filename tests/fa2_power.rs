@@ -92,16 +92,7 @@ fn simulated(b: &Bench) -> Vec<f64> {
         }
     }
 
-    let ports: Vec<String> = b
-        .net
-        .ports
-        .iter()
-        .map(|p| match p.as_str() {
-            "VPWR" | "VPB" => "vdd".to_string(),
-            "VGND" | "VNB" => "0".to_string(),
-            p => p.to_ascii_lowercase(),
-        })
-        .collect();
+    let ports = b.deck_ports();
     let before: Vec<String> = (0..2 * PERIODS).map(|edge| format!("{:e}", start + edge as f64 * half - 1e-9)).collect();
     let mut body = format!(
         "X1 {} {CELL}\nVb b 0 {vdd}\nVcin cin 0 0\nVa a 0 pwl({})\nCsum sum 0 {LOAD}p\nCcout cout 0 {LOAD}p\n.control\nset num_threads=1\necho \"POINT 0\"\ntran {STEP:e} {stop:e} 0 {STEP:e}\nmeas tran q_vdd integ i(vvdd) from=0 to={stop:e}\nlet i_sum = 0\n",

@@ -7,7 +7,6 @@ use jointdelaywatch::characterise::flow::{EnergyTail, largest_tail};
 use jointdelaywatch::characterise::measure::START;
 use jointdelaywatch::characterise::power::{EnergyPoint, check_energy, check_leakage, event_share, flipped_outputs, leakage_states, state_when};
 use jointdelaywatch::kit::cells::inner_nodes;
-use jointdelaywatch::run::cache;
 use jointdelaywatch::run::spice::{Session, all_ok, parse_log};
 
 /// Every leakage state of the bench's cell with its values: power, ground
@@ -266,20 +265,6 @@ fn mux2i_energy_agrees_with_a_fixed_step_run_over_the_window() {
     assert_eq!(inner_nodes(&text, &b.net.def.name).unwrap(), ["a_27_297#", "a_283_205#", "a_204_297#", "a_193_47#", "a_27_47#"]);
 }
 
-/// A fixture of tests/cases/energy in place of the extracted cell, with
-/// its text patched
-fn fixture(b: &Bench, name: &str, patch: &dyn Fn(String) -> String) -> CellNet {
-    let netlist = b.build.join(format!("extracted/{name}"));
-    std::fs::write(&netlist, patch(std::fs::read_to_string(root().join(format!("tests/cases/energy/{name}"))).unwrap())).unwrap();
-    CellNet {
-        def: b.net.def.clone(),
-        netlist_hash: cache::hash_file(&netlist).unwrap(),
-        netlist,
-        ports: b.net.ports.clone(),
-        lumped: None,
-        departures: Vec::new(),
-    }
-}
 
 // In the slow buffer, A rising closes X's pull-up (1 kohm), starts the
 // inner node's RC (the slow resistor and 1 ohm onto 100 fF) and the 0.5 uA
@@ -326,7 +311,7 @@ fn energy_of_the_slow_buffer_is_its_rc_charge_over_the_window() {
     let half = vdd * b.setup.header.thresholds.input_rise;
     assert_eq!(half, vdd / 2.0, "the fixture's switches turn at half the supply");
     for slow in [100e3, 20e3] {
-        let net = fixture(&b, "slow_buffer.spice", &|text| text.replace("Rslow charge slow 100k", &format!("Rslow charge slow {slow}")));
+        let net = b.fixture("energy/slow_buffer.spice", &|text| text.replace("Rslow charge slow 100k", &format!("Rslow charge slow {slow}")));
 
         // A rises, X rises
         let rise = energy_point(&b, &net, "A", "X", "", EnergyPoint { slew, load, input_rise: true });

@@ -74,16 +74,7 @@ fn delay(b: &Bench, input: &str, rise: bool, output: &str, out_rise: bool, sides
         .map(|(t, level)| format!("{:e} {:e}", start + t * 1e-9, if rise { vdd * level } else { vdd * (1.0 - level) }))
         .collect();
     let node = |pin: &str| pin.to_ascii_lowercase();
-    let ports: Vec<String> = b
-        .net
-        .ports
-        .iter()
-        .map(|p| match p.as_str() {
-            "VPWR" | "VPB" => "vdd".to_string(),
-            "VGND" | "VNB" => "0".to_string(),
-            p => node(p),
-        })
-        .collect();
+    let ports = b.deck_ports();
     let mut body = format!("X1 {} {}\n", ports.join(" "), b.net.def.name);
     for (pin, high) in sides {
         body += &format!("V{pin} {} 0 {}\n", node(pin), if *high { vdd } else { 0.0 });

@@ -3,7 +3,14 @@ mod common;
 /// OpenSTA's arrival at each output edge from each input edge of fa_2, or
 /// None where it finds no path.
 fn edges(lib: &str) -> Vec<(String, Option<f64>)> {
-    let text = common::sta("tcl/senses.tcl", &[("LIB", lib.to_string())]);
+    let env = [
+        ("LIB", lib.to_string()),
+        ("DESIGN", "tests/cases/fa2_alone.v".to_string()),
+        ("TOP", "fa2_alone".to_string()),
+        ("SLEW", "0".to_string()),
+        ("LOAD", "0".to_string()),
+    ];
+    let text = common::sta("tcl/arrivals.tcl", &env);
     let found: Vec<(String, Option<f64>)> = text
         .lines()
         .filter_map(|line| line.strip_prefix("edges "))

@@ -1,31 +1,13 @@
 mod common;
 
 use common::{Bench, bench};
-use jointdelaywatch::run::cache;
 use jointdelaywatch::kit::cells::{Arc, TimingType};
 use jointdelaywatch::characterise::flow::{histories, read_histories};
 use jointdelaywatch::characterise::measure::{ArcPoint, CellNet, HOLD, HOLD_EDGE, History, RELEASE_SHARE, START};
 use jointdelaywatch::run::spice::{Session, all_ok};
 
-/// A fixture of tests/cases/three_state in place of the extracted ebufn_2,
-/// under its own file name in the scratch build folder. `patch` changes
-/// the copy's text.
-fn fixture(b: &Bench, name: &str, patch: &dyn Fn(String) -> String) -> CellNet {
-    let source = common::root().join(format!("tests/cases/three_state/{name}"));
-    let netlist = b.build.join(format!("extracted/{name}"));
-    std::fs::write(&netlist, patch(std::fs::read_to_string(&source).unwrap())).unwrap();
-    CellNet {
-        def: b.net.def.clone(),
-        netlist_hash: cache::hash_file(&netlist).unwrap(),
-        netlist,
-        ports: b.net.ports.clone(),
-        lumped: None,
-        departures: Vec::new(),
-    }
-}
-
 fn switch_buffer(b: &Bench) -> CellNet {
-    fixture(b, "switch_buffer.spice", &|text| text)
+    b.fixture("three_state/switch_buffer.spice", &|text| text)
 }
 
 fn arc(net: &CellNet, timing: TimingType) -> Arc {
@@ -75,7 +57,7 @@ fn release_by_hand(tau: f64, ramp: f64, threshold: f64) -> f64 {
 #[test]
 fn disable_time_of_the_release_buffer_is_its_control_rc() {
     let b = bench("sky130_fd_sc_hd__ebufn_2", "release-disable");
-    let net = fixture(&b, "release_buffer.spice", &|text| text);
+    let net = b.fixture("three_state/release_buffer.spice", &|text| text);
     let disable = arc(&net, TimingType::ThreeStateDisable);
     let slew = 0.0531329;
     let wave = &b.setup.header.waveform;
@@ -101,7 +83,7 @@ fn disable_time_of_the_release_buffer_is_its_control_rc() {
 #[test]
 fn held_current_that_never_falls_fails_naming_the_point() {
     let b = bench("sky130_fd_sc_hd__ebufn_2", "release-stuck");
-    let net = fixture(&b, "release_buffer.spice", &|text| {
+    let net = b.fixture("three_state/release_buffer.spice", &|text| {
         let stuck = text.replace("v(down, VGND) / v(VPWR, VGND)", "1");
         assert_ne!(stuck, text, "the fault no longer applies to the release buffer");
         stuck
@@ -308,7 +290,7 @@ fn enable_of_ebufn_2_after_its_hold_agrees_with_one_transient() {
             vdd * lower,
             vdd * upper
         );
-        let hand = run_one(&b, "one-transient", b.deck("ebufn_2 TE_B to Z, Z held and released in one transient", &body), 2);
+        let hand = b.run_one("one-transient", b.deck("ebufn_2 TE_B to Z, Z held and released in one transient", &body), 2);
         let hand_slew = hand[1] / th.slew_derate;
         eprintln!(
             "enable of ebufn_2, {}: delay {:.3} ps, one transient {:.3} ps; slew {:.3} ps, one transient {:.3} ps",
@@ -323,12 +305,6 @@ fn enable_of_ebufn_2_after_its_hold_agrees_with_one_transient() {
     }
 }
 
-fn run_one(b: &Bench, name: &str, deck: String, points: usize) -> Vec<f64> {
-    let sessions = vec![Session { name: name.into(), deck, points, values: 1, inputs: vec![], check: None }];
-    let results = b.runner.run(name, &sessions);
-    let rows = all_ok(&sessions, &results, &|_, _| String::new()).unwrap();
-    rows[0].iter().map(|r| r[0]).collect()
-}
 
 /// Copies of the hold deck of ebufn_2 with A high that lose a node's
 /// voltage, garble it or put it outside the supply: each fails, naming the node.

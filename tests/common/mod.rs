@@ -2,7 +2,8 @@
 #![allow(dead_code)]
 
 use jointdelaywatch::characterise::measure::{CellNet, Setup};
-use jointdelaywatch::run::spice::Runner;
+use jointdelaywatch::run::cache;
+use jointdelaywatch::run::spice::{Runner, Session, all_ok};
 use jointdelaywatch::characterise::flow;
 use jointdelaywatch::kit::{extract, settings::Settings};
 use std::path::{Path, PathBuf};
@@ -99,6 +100,45 @@ pub fn bench(cell: &str, tag: &str) -> Bench {
 }
 
 impl Bench {
+    /// A copy of a fixture netlist of tests/cases (`three_state/NAME`) in
+    /// the scratch build folder, standing for the bench's cell, with the
+    /// copy's text patched.
+    pub fn fixture(&self, case: &str, patch: &dyn Fn(String) -> String) -> CellNet {
+        let name = Path::new(case).file_name().unwrap();
+        let netlist = self.build.join("extracted").join(name);
+        std::fs::write(&netlist, patch(std::fs::read_to_string(root().join("tests/cases").join(case)).unwrap())).unwrap();
+        CellNet {
+            def: self.net.def.clone(),
+            netlist_hash: cache::hash_file(&netlist).unwrap(),
+            netlist,
+            ports: self.net.ports.clone(),
+            lumped: None,
+            departures: Vec::new(),
+        }
+    }
+
+    /// One deck of our own with one value a point, run and read
+    pub fn run_one(&self, name: &str, deck: String, points: usize) -> Vec<f64> {
+        let sessions = vec![Session { name: name.into(), deck, points, values: 1, inputs: vec![], check: None }];
+        let results = self.runner.run(name, &sessions);
+        let rows = all_ok(&sessions, &results, &|_, _| String::new()).unwrap();
+        rows[0].iter().map(|r| r[0]).collect()
+    }
+
+    /// The cell's ports as nodes of a deck of our own: the supply, ground
+    /// and each pin in lower case
+    pub fn deck_ports(&self) -> Vec<String> {
+        self.net
+            .ports
+            .iter()
+            .map(|p| match p.as_str() {
+                "VPWR" | "VPB" => "vdd".to_string(),
+                "VGND" | "VNB" => "0".to_string(),
+                p => p.to_ascii_lowercase(),
+            })
+            .collect()
+    }
+
     /// A deck of our own: its title, the corner's models, the netlist,
     /// options and temperature, the supply, then the body.
     pub fn deck(&self, title: &str, body: &str) -> String {

@@ -23,7 +23,7 @@ The tests (unit and ngspice tests, the CI sample, sign-off and the pending list)
 | `signoff` | the project's sign-off, configured in `signoff/ci.toml` and `signoff/sky130hd.limits.toml`. Only a last line of SIGNOFF PASS is signed off. |
 | ngspice 45 | every simulation, one process a session with `num_threads=1` |
 | Magic 8.3 | extraction of the kit layouts (`tcl/extract.tcl`) |
-| OpenSTA and Yosys | run by `signoff` to read the Liberty; OpenSTA also times both senses of fa_2 SUM (`tcl/senses.tcl`) and reports the power of one fa_2 (`tcl/power.tcl`), and Yosys maps the test designs (`tcl/map.tcl`) |
+| OpenSTA and Yosys | run by `signoff` to read the Liberty; OpenSTA also times one-cell paths through fa_2 and mux2i_1 in both senses (`tcl/arrivals.tcl`) and reports the power of one fa_2 (`tcl/power.tcl`), and Yosys maps the test designs (`tcl/map.tcl`) |
 | Rust (cargo) | the program |
 
 The kit is read in place from `$PDK_ROOT/sky130A` (default `/opt/pdk`).

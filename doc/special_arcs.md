@@ -19,7 +19,7 @@ The arcs of a cell come from its description in `cells/`. A combinational arc ha
 
 An arc whose side states give both senses (mux2i_1 S, fa_2 A, B and CIN to SUM) is written as two when-less groups, one `positive_unate` over the states of that sense and one `negative_unate` over the others, as the kit writes them, and one group for each side state with its `when` and its own sense. Each table of a when-less group holds its own largest value over the states of its sense at each point, so a transition may come from another state than the delay beside it. A tool that reads only the when-less groups then never sees an output edge slower than the cell gives, and never sees one sense's edge under the other's.
 
-We first wrote these arcs as one `non_unate` group over every state. OpenSTA applies a `non_unate` table to both input edges, so it timed mux2i_1 S rising to Y falling with the largest Y fall of every state, which comes from S falling in `A0&!A1`. At 0.1 ns and 10 fF on Y it gave 184.1 ps where ngspice gives 116.7 ps, and fa_2 CIN rising to SUM rising 587.4 ps against 259.5 ps. With a group a sense it gives 116.5 and 258.6 ps. These figures are from `tests/sta_arcs.rs`, which `make power` runs on the library just built, run on the library of commit d750559 and on the one that `make liberty` built from the commit that split the groups. When the transitions were taken from the state with the largest delay, `jointdelaywatch worst-check` found 13 when-less transition tables of fa_2 and mux2i_1 below a side state in the sample of commit 8713585, and mux2i_1 S to Y fall_transition at 1.5 ns and 30.2 fF rose from 240.7 ps to 420.6 ps with the change (`make liberty` at commit 85e9df0). OpenSTA times both senses of fa_2 SUM from each input, and only the positive sense of COUT (`tests/sta_senses.rs` with `tcl/senses.tcl`).
+We first wrote these arcs as one `non_unate` group over every state. OpenSTA applies a `non_unate` table to both input edges, so it timed mux2i_1 S rising to Y falling with the largest Y fall of every state, which comes from S falling in `A0&!A1`. At 0.1 ns and 10 fF on Y it gave 184.1 ps where ngspice gives 116.7 ps, and fa_2 CIN rising to SUM rising 587.4 ps against 259.5 ps. With a group a sense it gives 116.5 and 258.6 ps. These figures are from `tests/sta_arcs.rs`, which `make power` runs on the library just built, run on the library of commit d750559 and on the one that `make liberty` built from the commit that split the groups. When the transitions were taken from the state with the largest delay, `jointdelaywatch worst-check` found 13 when-less transition tables of fa_2 and mux2i_1 below a side state in the sample of commit 8713585, and mux2i_1 S to Y fall_transition at 1.5 ns and 30.2 fF rose from 240.7 ps to 420.6 ps with the change (`make liberty` at commit 85e9df0). OpenSTA times both senses of fa_2 SUM from each input, and only the positive sense of COUT (`tests/sta_senses.rs` with `tcl/arrivals.tcl`).
 
 **CLK to Q.** Before the measured clock edge, a clock pulse stores the opposite of D, and D then moves to its level in the low phase. The pulse is a quarter of the corner's coarse window long (2.5 ns at tt_025C_1v80), and so is the low phase. Every measure starts after the preamble (`td` in the deck). The rising and falling tables come from the `D` and `!D` states.
 
