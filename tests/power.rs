@@ -242,7 +242,7 @@ fn window_by_hand(b: &Bench, title: &str, cell: &str, sources: &str, input: &str
     ((vdd * charge - vdd * op[0] * end - cv) * 1e12, at_end, op[0])
 }
 
-/// The point off the grid: S rises and Y falls in `!A0&A1`.
+/// A point off the grid (0.482 ns, 12.8 fF): S rises and Y falls in `!A0&A1`.
 #[test]
 fn mux2i_energy_agrees_with_a_fixed_step_run_over_the_window() {
     let b = bench("sky130_fd_sc_hd__mux2i_1", "energy-mux2i");

@@ -56,22 +56,22 @@ The energy runs now integrate over 40 ns past each output's 50% point and take t
 | first | 130.0 s and 137.4 s | 145.3 s and 143.9 s |
 | second | 170.5 s | 177.3 s and 150.7 s |
 
-On this shared machine the two programs cost about the same: the window was 8% dearer in the first pair and the second pair spread too widely to tell. The window's coarse run takes at least 400 steps where the old one took 100, but it needs no doubled reruns, and the operating point with its two resets adds about 0.15 s for each output edge of a session. With the window run's step changed by hand to a 100th of its length, the stage took 117.0 s and 107.8 s in the conditions of the first pair, but that step lost 1.5% of the charge of an inner node that settles in 2 ns. The first run of commit d750559 from an empty cache took 178.5 s for the same stage and 1241.5 s for the whole liberty run.
+On this shared machine the two programs cost about the same: the window was 8% dearer in the first pair and the second pair spread too widely to tell. The window's coarse run takes at least 400 steps where the old one took 100, but it needs no doubled reruns, and the operating point with its two resets adds about 0.15 s for each output edge of a session. With the window run's step changed by hand to a 100th of its length, the stage took 117.0 s and 107.8 s in the conditions of the first pair, but that step lost 1.5% of the charge of an inner node that settles in 2 ns. The first run of commit d750559 from an empty cache took 178.5 s for the same stage and 1241.5 s for the whole liberty run. In the two-core CI run of commit a770d7e the stage took 130 s from an empty cache (see below).
 
 ## CI
 
-The figures below come from `.ci/run` on a clean clone of main at commit 5b407fb, pinned to two cores, beside those of commits cb3aa60, d681b53 and 44e4d83.
+The figures below come from `.ci/run` on a clean clone of main at commit a770d7e, pinned to two cores, beside those of commits 5b407fb, cb3aa60, d681b53 and 44e4d83. At commit a770d7e a second `.ci/run` ran on the other six cores at the same time and took 15 min 40 s.
 
-| stage of `make check` | 2 cores at commit 5b407fb | 2 cores at commit cb3aa60 | 2 cores at commit d681b53 | 2 cores at commit 44e4d83 |
-|---|---|---|---|---|
-| test (Rust build from empty, with dependencies, and the tests) | 551 s | 584 s (build 192 s) | 245 s (build 132 s) | 255 s |
-| liberty (extraction and characterisation, 12208 points) | 1188 s | 1279 s | 786 s | 1151 s |
-| power (OpenSTA's `report_power` on one fa_2 against ngspice) | 29 s | 38 s | 28 s | |
-| bench (the sample rerun against its baseline, and the bench's tests) | 143 s | | | |
-| signoff, with the faults, `worst-check`, `disable-check` and `report` | 160 s (faults check 119 s) | 89 s (faults check 49 s) | 65 s (faults check 34 s) | 90 s |
-| map (Yosys and ABC on the adder and the accumulator) | 2 s | 3 s | 6 s | 9 s |
-| pending | 0 s | 0 s | 0 s | 0 s |
-| whole `.ci/run` | 34 min 33 s | 33 min 13 s | 18 min 50 s | 25 min 5 s |
+| stage of `make check` | 2 cores at commit a770d7e | 2 cores at commit 5b407fb | 2 cores at commit cb3aa60 | 2 cores at commit d681b53 | 2 cores at commit 44e4d83 |
+|---|---|---|---|---|---|
+| test (Rust build from empty, with dependencies, and the tests) | 558 s | 551 s | 584 s (build 192 s) | 245 s (build 132 s) | 255 s |
+| liberty (extraction and characterisation, 12208 points; 12218 with the enable hold) | 963 s (energy 130 s) | 1188 s | 1279 s | 786 s | 1151 s |
+| power (OpenSTA's `report_power` on one fa_2, and from commit a770d7e its arrivals through mux2i_1 and fa_2, against ngspice) | 52 s | 29 s | 38 s | 28 s | |
+| bench (the sample rerun against its baseline, and the bench's tests) | 162 s | 143 s | | | |
+| signoff, with the faults, `worst-check`, `disable-check` and `report` | 156 s (faults check 115 s) | 160 s (faults check 119 s) | 89 s (faults check 49 s) | 65 s (faults check 34 s) | 90 s |
+| map (Yosys and ABC on the adder and the accumulator) | 3 s | 2 s | 3 s | 6 s | 9 s |
+| pending | 0 s | 0 s | 0 s | 0 s | 0 s |
+| whole `.ci/run` | 31 min 34 s | 34 min 33 s | 33 min 13 s | 18 min 50 s | 25 min 5 s |
 
 The tests of commit cb3aa60 that cost most on two cores are the constraint tests (232.8 s; the 2 by 2 table test alone took 159.2 s at commit 53682f2), the command-level damage tests (73.4 s) and the netlist tests (20.0 s). The liberty stage simulated the same 12208 points as at d681b53. nand2_1 alone, from an empty cache on the same two cores right after that run, took 20.3 s and 19.7 s with the binary of commit 4bdd728 and 20.6 s and 20.5 s with that of cb3aa60, so the changes between those commits cost about 2% and the rest of the difference lies with the machine.
 
