@@ -265,6 +265,28 @@ pub struct CellNet {
 }
 
 impl CellNet {
+    /// The cell's inner nets as nodes of a deck (`x1.NAME`), which a
+    /// transient leaves charged and `.ic` or `.nodeset` can set
+    pub fn inner_deck_nodes(&self) -> Result<Vec<String>> {
+        let text = std::fs::read_to_string(&self.netlist).with_context(|| format!("cannot read netlist {}", self.netlist.display()))?;
+        let inner = inner_nodes(&text, &self.def.name).with_context(|| format!("netlist {}", self.netlist.display()))?;
+        Ok(inner.iter().map(|n| format!("x1.{n}")).collect())
+    }
+
+    /// Ports of the cell in a deck of one arc that no source drives, but
+    /// the arc's own output: the other outputs, in port order
+    pub(crate) fn untied_ports(&self, arc: &Arc, side: &SideState) -> Vec<String> {
+        let tied: Vec<String> = side.levels.iter().map(|(pin, _)| node(pin, &arc.related, &arc.pin)).collect();
+        let mut out: Vec<String> = Vec::new();
+        for port in &self.ports {
+            let net = node(port, &arc.related, &arc.pin);
+            if net.starts_with("n_") && !tied.contains(&net) && !out.contains(&net) {
+                out.push(net);
+            }
+        }
+        out
+    }
+
     /// The netlist as a deck in build/runs/WORKER reads it, so that a copy
     /// of the build folder renders the same decks and keeps its cache.
     pub fn deck_path(&self) -> String {
@@ -446,17 +468,9 @@ impl Setup {
         let held = if input_rise == side.positive { 0.0 } else { vdd };
 
         // the output, any other untied port, and the cell's inner nodes
-        let tied: Vec<String> = ties(side, vdd).into_iter().map(|t| t.node).collect();
         let mut nodes = vec!["out".to_string()];
-        for port in &cell.ports {
-            let net = node(port, &arc.related, &arc.pin);
-            if net.starts_with("n_") && !tied.contains(&net) && !nodes.contains(&net) {
-                nodes.push(net);
-            }
-        }
-        let text = std::fs::read_to_string(&cell.netlist).with_context(|| format!("cannot read netlist {}", cell.netlist.display()))?;
-        let inner = inner_nodes(&text, &cell.def.name).with_context(|| format!("netlist {}", cell.netlist.display()))?;
-        nodes.extend(inner.iter().map(|n| format!("x1.{n}")));
+        nodes.extend(cell.untied_ports(arc, side));
+        nodes.extend(cell.inner_deck_nodes()?);
 
         let close = START;
         let open = START + hold;

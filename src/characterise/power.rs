@@ -1,8 +1,8 @@
-use crate::kit::cells::{Arc, CellDef, Expr, TimingType, inner_nodes};
+use crate::kit::cells::{Arc, CellDef, Expr, TimingType};
 use crate::run::deck::number;
 use crate::characterise::measure::{ArcPoint, CellNet, History, RAIL_SHARE, Setup, check_levels, compose};
 use crate::run::spice::Session;
-use anyhow::{Context, Result, anyhow, bail};
+use anyhow::{Result, anyhow, bail};
 use serde::Serialize;
 use std::sync::Arc as Shared;
 
@@ -333,11 +333,6 @@ struct Seed {
     param: String,
 }
 
-/// Deck nodes of the outputs other than the one measured, which the arc decks leave unloaded
-fn other_outputs(cell: &CellDef, pin: &str) -> Vec<String> {
-    cell.outputs.iter().filter(|o| o.name != pin).map(|o| format!("n_{}", o.name.to_ascii_lowercase())).collect()
-}
-
 #[derive(Serialize)]
 struct Window {
     from: String,
@@ -444,14 +439,9 @@ impl Setup {
         }
         let vdd = self.corner.vdd;
         let window = ENERGY_WINDOWS * self.corner.window_ns * 1e-9;
-        let text = std::fs::read_to_string(&cell.netlist).with_context(|| format!("cannot read {}", cell.netlist.display()))?;
-        let mut names: Vec<String> = inner_nodes(&text, &cell.def.name)
-            .with_context(|| format!("netlist {}", cell.netlist.display()))?
-            .into_iter()
-            .map(|n| format!("x1.{n}"))
-            .collect();
+        let mut names = cell.inner_deck_nodes()?;
         names.push("out".into());
-        names.extend(other_outputs(&cell.def, &arc.pin));
+        names.extend(cell.untied_ports(arc, &arc.states[state]));
         let nodes: Vec<Seed> = names.into_iter().enumerate().map(|(k, name)| Seed { name, param: format!("seed{k}") }).collect();
         let points: Vec<ArcPoint> = points.iter().map(|p| ArcPoint { slew: p.slew, load: p.load, input_rise: p.input_rise }).collect();
         let mut sessions = Vec::new();
