@@ -116,6 +116,8 @@ signoff compares three states of each cell at a gmin of 1e-15. In `make signoff`
 
 `templates/energy.sp` drives each arc as `templates/arc.sp` does, with the same preamble and `.ic`, and integrates the VPWR current from the start of the measured edge to a fixed window past the output's 50% point. The energy is that charge times the supply, less the final state's leakage over the same time and less C·V² of the load where the cell charges it. A disable arc has no internal power, because its output has no edge of its own to time the window by.
 
+The figures of this section come from the energy runs of `jointdelaywatch liberty tt_025C_1v80` at commits 8661319 and f0332ae, whose decks are the same, and from plain decks run beside them on that code (the 200 ns run-ons, the runs at a fixed 1 ps step, the timing of `reset`, and the runs with the seeds left in place), which were not kept. The 5.359 fJ is the library of commit d750559.
+
 The window is four of the corner's coarse windows (`window_ns`), 40 ns at tt_025C_1v80, so a corner with slower devices gets a longer one. After an edge, inner nodes that settle through nearly off devices draw current long after the output has switched, and that current is energy of the edge, not leakage. In mux2i_1 with A0 low and A1 high, S rising at 10 ps into 13.3 fF, the supply still draws 1.24 nA at the end of the window, against a final leakage of 11 pA. The earlier rule ended the run when the current had fallen to 0.1% of its peak (here at 60 nA) and subtracted the mean of the currents before the edge and at the end as leakage, which gave 5.359 fJ where the window gives 5.815 fJ. Running on until the current reaches the final leakage is not practical, because that takes the leakage deck's milliseconds.
 
 The window leaves the rest of the tail out. Over the 1248 points of the eight cells at tt_025C_1v80, the current at the window's end lies a median 0.74 nA and at most 3.84 nA above the final leakage, a median 31 and at most 219 times that leakage. At two points we ran on for another 200 ns with a 1 ps step. mux2i_1 as above draws 0.142 fJ more, 2.4% of the 5.84 fJ in its window, and still 176 pA at the end. o211ai_2 with A2 falling in `!A1&B1&C1` at 10 ps into 134 fF, the point furthest above its leakage, draws 0.46 fJ more, 1.5% of 29.8 fJ. Every run prints the point whose end current lies furthest above its final leakage, and the run's summary repeats it. A point fails when its end current departs from the final leakage by more than a tenth of the window's mean current (or 1 pA), which at tt_025C_1v80 reaches 3.6% at most (mux2i_1). Under trap the ringing of clkinv_8 and nand2_1 fails it at 52 of their 96 points.
