@@ -142,19 +142,76 @@ impl Bench {
     /// A deck of our own: its title, the corner's models, the netlist,
     /// options and temperature, the supply, then the body.
     pub fn deck(&self, title: &str, body: &str) -> String {
-        let mut text = format!("* {title}\n");
-        for line in &self.setup.models {
-            text.push_str(line);
-            text.push('\n');
+        deck_text(&self.setup, &[&self.net.netlist], title, body)
+    }
+}
+
+fn deck_text(setup: &Setup, netlists: &[&Path], title: &str, body: &str) -> String {
+    let mut text = format!("* {title}\n");
+    for line in &setup.models {
+        text.push_str(line);
+        text.push('\n');
+    }
+    for netlist in netlists {
+        text.push_str(&format!(".include \"{}\"\n", netlist.display()));
+    }
+    text.push_str(&format!(
+        ".option {} noinit\n.temp {}\nVvdd vdd 0 {}\n{body}.end\n",
+        setup.corner.option_card(),
+        setup.corner.temp,
+        setup.corner.vdd
+    ));
+    text
+}
+
+/// Several cells extracted into one scratch build folder, with the
+/// tt_025C_1v80 setup and a runner of one worker.
+pub struct Assembly {
+    pub setup: Setup,
+    pub nets: Vec<CellNet>,
+    pub runner: Runner,
+    pub build: Scratch,
+}
+
+pub fn assembly(cells: &[&str], tag: &str) -> Assembly {
+    let build = scratch(tag);
+    let settings = settings();
+    let (kit, setup) = flow::setup(&settings, root(), "tt_025C_1v80").unwrap();
+    let mut nets = Vec::new();
+    for cell in cells {
+        extract::extract(&kit, root(), cell, &settings.extraction, &build.join("extracted")).unwrap();
+        nets.push(flow::cell_net(root(), &build, cell).unwrap());
+    }
+    let runner = Runner::new(&build, 1).unwrap();
+    Assembly { setup, nets, runner, build }
+}
+
+impl Assembly {
+    /// One instance of a cell in a deck of our own, its supply and ground
+    /// on the rails and each other port on the node given. A port left
+    /// out, or a pin that the cell lacks, fails.
+    pub fn instance(&self, name: &str, cell: &str, pins: &[(&str, &str)]) -> String {
+        let net = self.nets.iter().find(|n| n.def.name == cell).unwrap_or_else(|| panic!("{cell} is not extracted here"));
+        for (pin, _) in pins {
+            assert!(net.ports.iter().any(|p| p == pin), "{name}: {cell} has no pin {pin}");
         }
-        text.push_str(&format!(
-            ".include \"{}\"\n.option {} noinit\n.temp {}\nVvdd vdd 0 {}\n{body}.end\n",
-            self.net.netlist.display(),
-            self.setup.corner.option_card(),
-            self.setup.corner.temp,
-            self.setup.corner.vdd
-        ));
-        text
+        let mut nodes = Vec::new();
+        for port in &net.ports {
+            let node = match port.as_str() {
+                "VPWR" | "VPB" => "vdd",
+                "VGND" | "VNB" => "0",
+                port => pins.iter().find(|(pin, _)| *pin == port).map(|(_, node)| *node).unwrap_or_else(|| panic!("{name}: pin {port} of {cell} is left open")),
+            };
+            nodes.push(node);
+        }
+        format!("X{name} {} {cell}\n", nodes.join(" "))
+    }
+
+    /// A deck of our own as `Bench::deck` writes it, with every netlist
+    /// of the assembly
+    pub fn deck(&self, title: &str, body: &str) -> String {
+        let netlists: Vec<&Path> = self.nets.iter().map(|n| n.netlist.as_path()).collect();
+        deck_text(&self.setup, &netlists, title, body)
     }
 }
 
