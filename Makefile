@@ -45,10 +45,10 @@ bench: bench-extract
 test:
 	cargo test --release --locked
 
-# OpenSTA's report_power on one fa_2 and its arrivals through mux2i_1 and
-# fa_2 against ngspice, on the library just built
+# OpenSTA's report_power on one fa_2, its arrivals through mux2i_1 and fa_2
+# and its paths through ebufn_2 Z against ngspice, on the library just built
 power: liberty
-	cargo test --release --locked --test fa2_power --test sta_arcs
+	cargo test --release --locked --test fa2_power --test sta_arcs --test sta_paths
 
 signoff: liberty
 	signoff run signoff/ci.toml
