@@ -2,7 +2,7 @@ mod common;
 
 use common::{Bench, bench, root};
 use jointdelaywatch::kit::cells::{CellDef, TimingType};
-use jointdelaywatch::characterise::measure::CellNet;
+use jointdelaywatch::characterise::measure::{CellNet, OwnCapacitance};
 use jointdelaywatch::characterise::flow::{EnergyTail, largest_tail};
 use jointdelaywatch::characterise::measure::START;
 use jointdelaywatch::characterise::power::{EnergyPoint, check_energy, check_leakage, event_share, flipped_outputs, leakage_states, state_when};
@@ -182,7 +182,7 @@ fn energy_point(b: &Bench, net: &CellNet, related: &str, pin: &str, when: &str, 
     let arcs = net.def.arcs().unwrap();
     let arc = arcs.iter().find(|a| a.related == related && a.pin == pin && a.timing != TimingType::ThreeStateDisable).unwrap();
     let state = arc.states.iter().position(|s| s.when() == when).unwrap();
-    let sessions = b.setup.energy_sessions(net, arc, state, &[point], None).unwrap();
+    let sessions = b.setup.energy_sessions(net, arc, state, &[point], OwnCapacitance::NONE, None).unwrap();
     let results = b.runner.run("energy", &sessions);
     all_ok(&sessions, &results, &|_, _| format!("{related} to {pin} in {when} at {point:?}")).unwrap().remove(0).remove(0)
 }
@@ -356,7 +356,7 @@ fn flop_operating_point_keeps_the_stored_level() {
     let vdd = b.setup.corner.vdd;
     let point = EnergyPoint { slew: 0.0531329, load: 0.0133103, input_rise: true };
     for state in 0..clock.states.len() {
-        let sessions = b.setup.energy_sessions(&b.net, clock, state, &[point, point], None).unwrap();
+        let sessions = b.setup.energy_sessions(&b.net, clock, state, &[point, point], OwnCapacitance::NONE, None).unwrap();
         let results = b.runner.run("energy", &sessions);
         let rows = all_ok(&sessions, &results, &|_, i| format!("CLK to Q in {} point {i}", clock.states[state].label())).unwrap().remove(0);
         eprintln!("dfxtp_4 CLK to Q in {}: {:?}", clock.states[state].label(), rows);
@@ -393,7 +393,7 @@ fn energy_seeds_of_one_edge_leave_the_next_point_alone() {
     let arcs = b.net.def.arcs().unwrap();
     let arc = arcs.iter().find(|a| a.related == "S").unwrap();
     let state = arc.states.iter().position(|s| s.when() == "!A0&A1").unwrap();
-    let sessions = b.setup.energy_sessions(&b.net, arc, state, &[rise, fall], None).unwrap();
+    let sessions = b.setup.energy_sessions(&b.net, arc, state, &[rise, fall], OwnCapacitance::NONE, None).unwrap();
     let results = b.runner.run("energy", &sessions);
     let rows = all_ok(&sessions, &results, &|_, i| format!("point {i}")).unwrap().remove(0);
     eprintln!("falling Y alone {alone:?}, after a rising Y {:?}", rows[1]);
@@ -545,7 +545,7 @@ fn sessions_that_cannot_be_built_are_refused() {
     let arcs = b.net.def.arcs().unwrap();
     let disable = arcs.iter().find(|a| a.timing == TimingType::ThreeStateDisable).unwrap();
     let point = EnergyPoint { slew: 0.1, load: 0.01, input_rise: true };
-    let Err(e) = b.setup.energy_sessions(&b.net, disable, 0, &[point], None) else { panic!("a disable arc gave energy sessions") };
+    let Err(e) = b.setup.energy_sessions(&b.net, disable, 0, &[point], OwnCapacitance::NONE, None) else { panic!("a disable arc gave energy sessions") };
     assert!(e.to_string().contains("no energy of its own"), "{e}");
 
     // a port that the cell description does not know

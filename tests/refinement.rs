@@ -3,7 +3,7 @@ mod common;
 use common::{bench, root, settings};
 use jointdelaywatch::kit::grid::{Table, misses};
 use jointdelaywatch::kit::{index, name_of, parse_liberty, simple, value_text};
-use jointdelaywatch::characterise::measure::ArcPoint;
+use jointdelaywatch::characterise::measure::{ArcPoint, OwnCapacitance};
 use jointdelaywatch::run::spice::all_ok;
 use std::path::Path;
 
@@ -35,7 +35,7 @@ fn slowest_delay(cell: &str, related: &str, pin: &str, output_rise: bool, slew: 
     let mut slowest = f64::MIN;
     for (state, side) in arc.states.iter().enumerate() {
         let point = ArcPoint { slew, load, input_rise: output_rise == side.positive };
-        let sessions = b.setup.arc_sessions(&b.net, arc, state, &[point], None).unwrap();
+        let sessions = b.setup.arc_sessions(&b.net, arc, state, &[point], OwnCapacitance::NONE, None).unwrap();
         let results = b.runner.run(tag, &sessions);
         let rows = all_ok(&sessions, &results, &|_, _| format!("{cell} {related} to {pin} state {state}")).unwrap();
         slowest = slowest.max(rows[0][0][0] * 1e9);

@@ -3,7 +3,7 @@ mod common;
 use common::{Bench, bench};
 use jointdelaywatch::kit::cells::{Arc, TimingType};
 use jointdelaywatch::characterise::flow::{histories, read_histories};
-use jointdelaywatch::characterise::measure::{ArcPoint, CellNet, HOLD, HOLD_EDGE, History, RELEASE_SHARE, START};
+use jointdelaywatch::characterise::measure::{ArcPoint, CellNet, HOLD, HOLD_EDGE, History, OwnCapacitance, RELEASE_SHARE, START};
 use jointdelaywatch::run::spice::{Session, all_ok};
 
 fn switch_buffer(b: &Bench) -> CellNet {
@@ -27,7 +27,7 @@ fn sessions(b: &Bench, net: &CellNet, arc: &Arc, state: usize, slew: f64, load: 
 
 fn from_history(b: &Bench, net: &CellNet, arc: &Arc, state: usize, slew: f64, load: f64, history: Option<&History>) -> Vec<Session> {
     let input_rise = arc.states[state].input_edge.unwrap();
-    b.setup.arc_sessions(net, arc, state, &[ArcPoint { slew, load, input_rise }], history).unwrap()
+    b.setup.arc_sessions(net, arc, state, &[ArcPoint { slew, load, input_rise }], OwnCapacitance::NONE, history).unwrap()
 }
 
 /// The values of one point of a state: delay and slew, or for a disable
@@ -342,11 +342,11 @@ fn enable_arc_needs_a_hold_and_no_other_arc_takes_one() {
     let enable = arc(&b.net, TimingType::ThreeStateEnable);
     let disable = arc(&b.net, TimingType::ThreeStateDisable);
     let point = |arc: &Arc| [ArcPoint { slew: ENABLE_SLEW, load: ENABLE_LOAD, input_rise: arc.states[0].input_edge.unwrap() }];
-    let Err(e) = b.setup.arc_sessions(&b.net, &enable, 0, &point(&enable), None) else { panic!("an enable arc ran with no hold") };
+    let Err(e) = b.setup.arc_sessions(&b.net, &enable, 0, &point(&enable), OwnCapacitance::NONE, None) else { panic!("an enable arc ran with no hold") };
     let e = e.to_string();
     assert!(e.contains("no hold was given"), "{e}");
     let history = History { nodes: vec![("out".into(), 0.0)] };
-    let Err(e) = b.setup.arc_sessions(&b.net, &disable, 0, &point(&disable), Some(&history)) else { panic!("a disable arc took a hold") };
+    let Err(e) = b.setup.arc_sessions(&b.net, &disable, 0, &point(&disable), OwnCapacitance::NONE, Some(&history)) else { panic!("a disable arc took a hold") };
     let e = e.to_string();
     assert!(e.contains("is no enable arc"), "{e}");
     let Err(e) = b.setup.hold_session(&b.net, &disable, 0, HOLD) else { panic!("a disable arc gave a hold session") };

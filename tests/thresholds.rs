@@ -2,7 +2,7 @@ mod common;
 
 use common::bench;
 use jointdelaywatch::kit::{Header, Thresholds};
-use jointdelaywatch::characterise::measure::ArcPoint;
+use jointdelaywatch::characterise::measure::{ArcPoint, OwnCapacitance};
 use jointdelaywatch::run::spice::all_ok;
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -83,7 +83,7 @@ fn clkinv_8_at_30_70_agrees_with_a_plain_ramp() {
 
     // Product
     let points: Vec<ArcPoint> = [true, false].iter().map(|&input_rise| ArcPoint { slew, load, input_rise }).collect();
-    let sessions = setup.arc_sessions(&net, arc, 0, &points, None).unwrap();
+    let sessions = setup.arc_sessions(&net, arc, 0, &points, OwnCapacitance::NONE, None).unwrap();
     let results = runner.run("thresholds", &sessions);
     let rows = all_ok(&sessions, &results, &|_, i| format!("{:?}", points[i])).unwrap();
     let product = &rows[0];

@@ -1,7 +1,7 @@
 use crate::kit::cells::{Arc, CellDef, Flop, Sense, SideState, TimingType, netlist_ports};
 use crate::kit::grid::{Table, midpoints, misses};
 use crate::kit::{self, Header, Kit};
-use crate::characterise::measure::{ArcPoint, CellNet, HOLD, History, Setup};
+use crate::characterise::measure::{ArcPoint, CellNet, HOLD, History, OwnCapacitance, Setup};
 use crate::characterise::power::EnergyPoint;
 use crate::kit::settings::{Refine, Settings};
 use crate::run::spice::{Runner, Session, all_ok};
@@ -134,6 +134,8 @@ struct ArcWork {
     histories: Vec<Option<History>>,
     /// Digests of the hold decks, which the energy decks start from too
     hold_decks: Vec<String>,
+    /// The output pin's own capacitance, which the load index holds
+    own: OwnCapacitance,
 }
 
 impl ArcWork {
@@ -302,7 +304,7 @@ fn simulate(
     let mut owners: Vec<(usize, usize, Vec<ArcPoint>)> = Vec::new();
     for (w, state, points) in requests {
         let arc_work = &work[w];
-        let made = setup.arc_sessions(&nets[arc_work.cell], &arc_work.arc, state, &points, arc_work.histories[state].as_ref())?;
+        let made = setup.arc_sessions(&nets[arc_work.cell], &arc_work.arc, state, &points, arc_work.own, arc_work.histories[state].as_ref())?;
         work[w].decks.extend(made.iter().map(|s| cache::hash_text(s.deck.as_bytes())));
         let mut offset = 0;
         for s in made {
@@ -705,7 +707,17 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<Characterised
                 None => header.arc_grid(&net.def.name, &arc.related, &arc.pin)?,
             };
             let histories = vec![None; arc.states.len()];
-            work.push(ArcWork { cell: c, arc, index_1, index_2, results: HashMap::new(), decks: Vec::new(), histories, hold_decks: Vec::new() });
+            work.push(ArcWork {
+                cell: c,
+                arc,
+                index_1,
+                index_2,
+                results: HashMap::new(),
+                decks: Vec::new(),
+                histories,
+                hold_decks: Vec::new(),
+                own: OwnCapacitance::NONE,
+            });
         }
     }
 
@@ -752,6 +764,29 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<Characterised
     let cap_results = runner.run("capacitance", &cap_sessions);
     let describe = |k: usize, i: usize| cap_owner[k].2[i].clone();
     let caps = all_ok(&cap_sessions, &cap_results, &describe)?;
+
+    // Three-state outputs: driver-off capacitance, which their load index holds
+    let driver_off = |c: usize, pin: &str| {
+        let states: Vec<(f64, f64)> = cap_owner
+            .iter()
+            .zip(&caps)
+            .filter(|((owner, p, _), _)| *owner == c && p == pin)
+            .map(|(_, rows)| (rows[0][0] * 1e12, rows[1][0] * 1e12))
+            .collect();
+        DriverOff::largest(&states).with_context(|| format!("{} {pin}", nets[c].def.name))
+    };
+    for arc_work in work.iter_mut() {
+        let def = &nets[arc_work.cell].def;
+        if !def.outputs.iter().any(|o| o.name == arc_work.arc.pin && o.three_state.is_some()) {
+            continue;
+        }
+        let pin = driver_off(arc_work.cell, &arc_work.arc.pin)?;
+        arc_work.own = OwnCapacitance::new(pin.rise, pin.fall)?;
+        let given = opts.grids.is_some_and(|g| g.arcs.contains_key(&[def.name.clone(), arc_work.arc.related.clone(), arc_work.arc.pin.clone(), arc_work.arc.timing.liberty().to_string()]));
+        if !given && arc_work.arc.timing != TimingType::ThreeStateDisable {
+            arc_work.index_2 = arc_work.own.index(&arc_work.index_2).with_context(|| format!("{} {} to {}", def.name, arc_work.arc.related, arc_work.arc.pin))?;
+        }
+    }
 
     // Output held before each enable edge, one session a side state
     hold_outputs(&runner, &setup, &nets, &mut work)?;
@@ -808,15 +843,6 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<Characterised
             let (rise, fall) = capacitance(pin).expect("every input has a capacitance session");
             (pin.clone(), rise, fall)
         }).collect();
-        let driver_off = |pin: &str| {
-            let states: Vec<(f64, f64)> = cap_owner
-                .iter()
-                .zip(&caps)
-                .filter(|((owner, p, _), _)| *owner == c && p == pin)
-                .map(|(_, rows)| (rows[0][0] * 1e12, rows[1][0] * 1e12))
-                .collect();
-            DriverOff::largest(&states).with_context(|| format!("{name} {pin}"))
-        };
         let mut arcs = Vec::new();
         for w in work.iter().filter(|w| w.cell == c) {
             let context = || format!("{name} {} to {}", w.arc.related, w.arc.pin);
@@ -860,7 +886,7 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<Characterised
                     max_capacitance: arcs().map(|w| *w.index_2.last().unwrap()).fold(0.0, f64::max),
                     max_transition: arcs().map(|w| *w.index_1.last().unwrap()).fold(0.0, f64::max),
                     three_state: o.three_state.clone(),
-                    capacitance: o.three_state.as_ref().map(|_| driver_off(&o.name)).transpose()?,
+                    capacitance: o.three_state.as_ref().map(|_| driver_off(c, &o.name)).transpose()?,
                 })
             })
             .collect::<Result<_>>()?;
@@ -914,7 +940,11 @@ fn energy_tables(
             Some(index) => index.clone(),
             None => {
                 let (slews, loads) = setup.header.arc_grid(&net.def.name, &arc_work.arc.related, &arc_work.arc.pin)?;
-                (energy_index(&slews), energy_index(&loads))
+                let loads = match arc_work.own == OwnCapacitance::NONE {
+                    true => energy_index(&loads),
+                    false => arc_work.own.index(&energy_index(&loads))?,
+                };
+                (energy_index(&slews), loads)
             }
         };
         if arc_work.arc.timing != TimingType::ThreeStateDisable {
@@ -927,7 +957,7 @@ fn energy_tables(
                         }
                     }
                 }
-                let made = setup.energy_sessions(net, &arc_work.arc, state, &points, arc_work.histories[state].as_ref())?;
+                let made = setup.energy_sessions(net, &arc_work.arc, state, &points, arc_work.own, arc_work.histories[state].as_ref())?;
                 decks[w].extend(made.iter().map(|s| cache::hash_text(s.deck.as_bytes())));
                 let mut offset = 0;
                 for session in made {
@@ -1163,8 +1193,8 @@ pub fn step_check(settings: &Settings, root: &Path, build: &Path, corner: &str, 
                 }
                 _ => (None, None),
             };
-            let bench = ours.arc_sessions(&net, &arc, 0, &points, ours_history.as_ref())?;
-            let refs = reference.arc_sessions(&net, &arc, 0, &points, reference_history.as_ref())?;
+            let bench = ours.arc_sessions(&net, &arc, 0, &points, OwnCapacitance::NONE, ours_history.as_ref())?;
+            let refs = reference.arc_sessions(&net, &arc, 0, &points, OwnCapacitance::NONE, reference_history.as_ref())?;
             let describe = |_: usize, i: usize| format!("{:?}", points[i]);
             let a = all_ok(&bench, &runner.run("step", &bench), &describe)?;
             let b = all_ok(&refs, &runner.run("reference", &refs), &describe)?;
@@ -1311,7 +1341,7 @@ mod tests {
             ],
             timing: TimingType::RisingEdge,
         };
-        let mut work = ArcWork { cell: 0, arc, index_1: vec![0.01], index_2: vec![0.001], results: HashMap::new(), decks: Vec::new(), histories: vec![None; 3], hold_decks: Vec::new() };
+        let mut work = ArcWork { cell: 0, arc, index_1: vec![0.01], index_2: vec![0.001], results: HashMap::new(), decks: Vec::new(), histories: vec![None; 3], hold_decks: Vec::new(), own: OwnCapacitance::NONE };
         // the slower rising state has the faster slew
         let (a, b) = if first_slow { ((0.30, 0.04), (0.20, 0.05)) } else { ((0.20, 0.05), (0.30, 0.04)) };
         work.results.insert(ArcWork::key(0, true, 0.01, 0.001), a);
@@ -1388,7 +1418,7 @@ mod tests {
             states: vec![SideState { levels: vec![], positive: false, input_edge: None }],
             timing: crate::kit::cells::TimingType::Combinational,
         };
-        let mut work = ArcWork { cell: 0, arc, index_1: vec![0.01], index_2: vec![0.001], results: HashMap::new(), decks: Vec::new(), histories: vec![None], hold_decks: Vec::new() };
+        let mut work = ArcWork { cell: 0, arc, index_1: vec![0.01], index_2: vec![0.001], results: HashMap::new(), decks: Vec::new(), histories: vec![None], hold_decks: Vec::new(), own: OwnCapacitance::NONE };
         work.results.insert(ArcWork::key(0, true, 0.01, 0.001), (0.011, 0.021));
         work.results.insert(ArcWork::key(0, false, 0.01, 0.001), (0.012, 0.022));
         let t = work.liberty_tables(0);

@@ -199,6 +199,66 @@ impl History {
     }
 }
 
+/// The output pin's own capacitance for each output edge, in pF, which
+/// its load index holds beside the load. OpenSTA sums a net with the
+/// driving pin in it, so the index of a three-state output, whose pin has
+/// its driver-off capacitance, is the whole net, and the deck hangs only
+/// the rest beside the extracted pin.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct OwnCapacitance {
+    pub rise: f64,
+    pub fall: f64,
+}
+
+impl OwnCapacitance {
+    /// An output pin with no capacitance of its own
+    pub const NONE: OwnCapacitance = OwnCapacitance { rise: 0.0, fall: 0.0 };
+
+    pub fn new(rise: f64, fall: f64) -> Result<OwnCapacitance> {
+        if !(rise.is_finite() && fall.is_finite() && rise >= 0.0 && fall >= 0.0) {
+            bail!("an output's own capacitance of {rise} pF rising and {fall} pF falling is not a finite size");
+        }
+        Ok(OwnCapacitance { rise, fall })
+    }
+
+    pub fn of(&self, output_rise: bool) -> f64 {
+        if output_rise { self.rise } else { self.fall }
+    }
+
+    /// The net that a load index stands for. No net is lighter than the
+    /// pin alone, so an index below it stands for the pin alone.
+    pub fn net(&self, load: f64, output_rise: bool) -> f64 {
+        load.max(self.of(output_rise))
+    }
+
+    /// The load that a deck hangs beside the pin
+    pub fn beside(&self, load: f64, output_rise: bool) -> f64 {
+        self.net(load, output_rise) - self.of(output_rise)
+    }
+
+    /// A load index with the pin's own capacitance of each edge added
+    /// where it lies inside, so that the bend at the pin alone is a grid
+    /// point. Values closer than the Liberty's resolution are one point.
+    pub fn index(&self, loads: &[f64]) -> Result<Vec<f64>> {
+        let (Some(&first), Some(&last)) = (loads.first(), loads.last()) else {
+            bail!("an empty load index");
+        };
+        let own = self.rise.max(self.fall);
+        if own >= last {
+            bail!("the output's own capacitance of {own} pF is not below its largest load index of {last} pF");
+        }
+        let mut out = loads.to_vec();
+        out.extend([self.rise, self.fall].into_iter().filter(|&c| c > first));
+        out.sort_by(f64::total_cmp);
+        out.dedup_by(|b, a| (*b - *a).abs() < INDEX_RESOLUTION);
+        Ok(out)
+    }
+}
+
+/// Load index points closer than this, in pF, are one point, because the
+/// Liberty writes ten decimals.
+const INDEX_RESOLUTION: f64 = 1e-9;
+
 #[derive(Serialize)]
 struct Start {
     name: String,
@@ -429,11 +489,19 @@ impl Setup {
 
     /// Sessions that measure delay and output slew of one arc in one side
     /// state at each point, CHUNK points a session.
-    pub fn arc_sessions(&self, cell: &CellNet, arc: &Arc, state: usize, points: &[ArcPoint], history: Option<&History>) -> Result<Vec<Session>> {
+    pub fn arc_sessions(
+        &self,
+        cell: &CellNet,
+        arc: &Arc,
+        state: usize,
+        points: &[ArcPoint],
+        own: OwnCapacitance,
+        history: Option<&History>,
+    ) -> Result<Vec<Session>> {
         let vdd = self.corner.vdd;
         let disable = arc.timing == TimingType::ThreeStateDisable;
         let mut sessions = Vec::new();
-        for (chunk_index, chunk) in self.edge_chunks(cell, arc, state, points, history)?.into_iter().enumerate() {
+        for (chunk_index, chunk) in self.edge_chunks(cell, arc, state, points, own, history)?.into_iter().enumerate() {
             let out_rise = chunk.out_rise;
             sessions.push(Session {
                 name: format!("{}_{}_{}_s{}_c{}", cell.def.name, arc.related, arc.pin, state, chunk_index),
@@ -506,7 +574,15 @@ impl Setup {
     /// in its fixture, the flop's preamble, the three-state hold or the
     /// history of an enable arc, and one vector a quantity with one entry a
     /// point. arc.sp and energy.sp both take them.
-    pub(crate) fn edge_chunks(&self, cell: &CellNet, arc: &Arc, state: usize, points: &[ArcPoint], history: Option<&History>) -> Result<Vec<EdgeChunk>> {
+    pub(crate) fn edge_chunks(
+        &self,
+        cell: &CellNet,
+        arc: &Arc,
+        state: usize,
+        points: &[ArcPoint],
+        own: OwnCapacitance,
+        history: Option<&History>,
+    ) -> Result<Vec<EdgeChunk>> {
         let side = &arc.states[state];
         let vdd = self.corner.vdd;
         let th = &self.header.thresholds;
@@ -555,19 +631,20 @@ impl Setup {
                     chunk.iter().map(|p| if p.input_rise { vdd * wave.levels[k] } else { vdd * (1.0 - wave.levels[k]) }).collect(),
                 );
             }
-            push("cl", chunk.iter().map(|p| p.load * 1e-12).collect());
+            let out_rise: Vec<bool> = chunk.iter().map(|p| p.input_rise == side.positive).collect();
+            push("cl", chunk.iter().zip(&out_rise).map(|(p, r)| own.beside(p.load, *r) * 1e-12).collect());
             push("v0", chunk.iter().map(|p| if p.input_rise { 0.0 } else { vdd }).collect());
             push("vin", chunk.iter().map(|p| vdd * if p.input_rise { th.input_rise } else { th.input_fall }).collect());
-            let out_rise: Vec<bool> = chunk.iter().map(|p| p.input_rise == side.positive).collect();
             push("inup", chunk.iter().map(|p| if p.input_rise { 1.0 } else { 0.0 }).collect());
             push("up", out_rise.iter().map(|r| if *r { 1.0 } else { 0.0 }).collect());
             push("vout", out_rise.iter().map(|r| vdd * if *r { th.output_rise } else { th.output_fall }).collect());
             push("vlo", out_rise.iter().map(|r| vdd * if *r { th.slew_lower_rise } else { th.slew_lower_fall }).collect());
             push("vhi", out_rise.iter().map(|r| vdd * if *r { th.slew_upper_rise } else { th.slew_upper_fall }).collect());
-            // energy the supply puts on the load: a rising output that the cell drives
+            // energy the supply puts on the net, the output pin's own
+            // capacitance included: a rising output that the cell drives
             push(
                 "cv",
-                chunk.iter().zip(&out_rise).map(|(p, r)| if *r && !disable { p.load * 1e-12 * vdd * vdd } else { 0.0 }).collect(),
+                chunk.iter().zip(&out_rise).map(|(p, r)| if *r && !disable { own.net(p.load, true) * 1e-12 * vdd * vdd } else { 0.0 }).collect(),
             );
             let ends: Vec<f64> = times.iter().map(|t| lead + START + t.last().unwrap() * 1e-9).collect();
             let stops: Vec<f64> = ends.iter().map(|e| e + self.corner.window_ns * 1e-9).collect();

@@ -1,6 +1,6 @@
 use crate::kit::cells::{Arc, CellDef, Expr, TimingType};
 use crate::run::deck::number;
-use crate::characterise::measure::{ArcPoint, CellNet, History, RAIL_SHARE, Setup, check_levels, compose};
+use crate::characterise::measure::{ArcPoint, CellNet, History, OwnCapacitance, RAIL_SHARE, Setup, check_levels, compose};
 use crate::run::spice::Session;
 use anyhow::{Result, anyhow, bail};
 use serde::Serialize;
@@ -433,7 +433,15 @@ impl Setup {
     /// output is seeded for the final state's operating point. A disable arc
     /// gives its output no edge to time the window by, so it has no energy
     /// table.
-    pub fn energy_sessions(&self, cell: &CellNet, arc: &Arc, state: usize, points: &[EnergyPoint], history: Option<&History>) -> Result<Vec<Session>> {
+    pub fn energy_sessions(
+        &self,
+        cell: &CellNet,
+        arc: &Arc,
+        state: usize,
+        points: &[EnergyPoint],
+        own: OwnCapacitance,
+        history: Option<&History>,
+    ) -> Result<Vec<Session>> {
         if arc.timing == TimingType::ThreeStateDisable {
             bail!("energy of {} to {} of {}: a disable arc draws no energy of its own", arc.related, arc.pin, cell.def.name);
         }
@@ -445,7 +453,7 @@ impl Setup {
         let nodes: Vec<Seed> = names.into_iter().enumerate().map(|(k, name)| Seed { name, param: format!("seed{k}") }).collect();
         let points: Vec<ArcPoint> = points.iter().map(|p| ArcPoint { slew: p.slew, load: p.load, input_rise: p.input_rise }).collect();
         let mut sessions = Vec::new();
-        for (chunk_index, chunk) in self.edge_chunks(cell, arc, state, &points, history)?.into_iter().enumerate() {
+        for (chunk_index, chunk) in self.edge_chunks(cell, arc, state, &points, own, history)?.into_iter().enumerate() {
             let out_rise = chunk.out_rise;
             let context = minijinja::context! {
                 energy_settle => ENERGY_SETTLE,

@@ -4,7 +4,7 @@
 use crate::common::root;
 use jointdelaywatch::kit::cells::Arc;
 use jointdelaywatch::characterise::flow;
-use jointdelaywatch::characterise::measure::{ArcPoint, CellNet, Setup};
+use jointdelaywatch::characterise::measure::{ArcPoint, CellNet, OwnCapacitance, Setup};
 use jointdelaywatch::run::spice::{Runner, all_ok};
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
@@ -25,7 +25,7 @@ pub fn text(bytes: &[u8]) -> String {
 
 /// Delay and slew, s
 pub fn measure(setup: &Setup, runner: &Runner, net: &CellNet, arc: &Arc, state: usize, points: &[ArcPoint]) -> Vec<(f64, f64)> {
-    let sessions = setup.arc_sessions(net, arc, state, points, None).unwrap();
+    let sessions = setup.arc_sessions(net, arc, state, points, OwnCapacitance::NONE, None).unwrap();
     let results = runner.run(&format!("{}_{}", arc.related, arc.pin), &sessions);
     let rows = all_ok(&sessions, &results, &|k, i| format!("session {k} point {i}")).unwrap();
     rows.concat().iter().map(|r| (r[0], r[1])).collect()
