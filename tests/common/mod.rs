@@ -1,7 +1,7 @@
 // Each test crate uses only some of these
 #![allow(dead_code)]
 
-use jointdelaywatch::characterise::measure::{CellNet, Setup};
+use jointdelaywatch::characterise::measure::{CellNet, HOLD, HOLD_EDGE, START, Setup};
 use jointdelaywatch::run::cache;
 use jointdelaywatch::run::spice::{Runner, Session, all_ok};
 use jointdelaywatch::characterise::flow;
@@ -162,6 +162,24 @@ fn deck_text(setup: &Setup, netlists: &[&Path], title: &str, body: &str) -> Stri
         setup.corner.vdd
     ));
     text
+}
+
+/// Another driver on a three-state output in a deck of our own, as the
+/// characterisation's hold deck has it: a switch closes at START, holds
+/// `node` at `held` volts until START + HOLD and lets go. Returns the lines
+/// and the time at which the switch is open; the enable edge starts START
+/// later.
+pub fn held_by_another_driver(node: &str, held: f64) -> (String, f64) {
+    let release = START + HOLD + HOLD_EDGE;
+
+    // Off at 1e15 ohm, as in the hold deck: ngspice's default of 1e12 ohm
+    // pulls the floating Z of ebufn_2 with A high down by 0.15 V.
+    let lines = format!(
+        "Vdrive drive 0 {held:e}\nVgate gate 0 pwl(0 0 {START:e} 0 {:e} 1 {:e} 1 {release:e} 0)\nShold {node} drive gate 0 holder\n.model holder sw vt=0.5 vh=0 ron=1 roff=1e15\n",
+        START + HOLD_EDGE,
+        START + HOLD
+    );
+    (lines, release)
 }
 
 /// Several cells extracted into one scratch build folder, with the
