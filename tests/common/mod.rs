@@ -209,6 +209,12 @@ impl Assembly {
     /// on the rails and each other port on the node given. A port left
     /// out, or a pin that the cell lacks, fails.
     pub fn instance(&self, name: &str, cell: &str, pins: &[(&str, &str)]) -> String {
+        self.instance_on(name, cell, "vdd", pins)
+    }
+
+    /// As `instance`, with the cell's VPWR and VPB on the supply node
+    /// given, so that its supply current can be read on its own
+    pub fn instance_on(&self, name: &str, cell: &str, supply: &str, pins: &[(&str, &str)]) -> String {
         let net = self.nets.iter().find(|n| n.def.name == cell).unwrap_or_else(|| panic!("{cell} is not extracted here"));
         for (pin, _) in pins {
             assert!(net.ports.iter().any(|p| p == pin), "{name}: {cell} has no pin {pin}");
@@ -216,7 +222,7 @@ impl Assembly {
         let mut nodes = Vec::new();
         for port in &net.ports {
             let node = match port.as_str() {
-                "VPWR" | "VPB" => "vdd",
+                "VPWR" | "VPB" => supply,
                 "VGND" | "VNB" => "0",
                 port => pins.iter().find(|(pin, _)| *pin == port).map(|(_, node)| *node).unwrap_or_else(|| panic!("{name}: pin {port} of {cell} is left open")),
             };
