@@ -45,11 +45,12 @@ bench: bench-extract
 test:
 	cargo test --release --locked
 
-# OpenSTA's report_power on one fa_2, its arrivals through mux2i_1 and fa_2
-# and its paths through ebufn_2 Z against ngspice, and ebufn_2 Z's tables
-# against runs at the net they stand for, on the library just built
+# OpenSTA's report_power on one fa_2 and on the bus stub's ebufn_2, its
+# arrivals through mux2i_1 and fa_2 and its paths through ebufn_2 Z against
+# ngspice, and ebufn_2 Z's tables against runs at the net they stand for, on
+# the library just built
 power: liberty
-	cargo test --release --locked --test fa2_power --test sta_arcs --test sta_paths --test z_net
+	cargo test --release --locked --test fa2_power --test sta_arcs --test sta_paths --test z_net --test bus_power
 
 signoff: liberty
 	signoff run signoff/ci.toml
