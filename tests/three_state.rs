@@ -3,6 +3,7 @@ mod common;
 use common::{Bench, bench};
 use jointdelaywatch::kit::cells::{Arc, TimingType};
 use jointdelaywatch::characterise::flow::{histories, read_histories};
+use jointdelaywatch::characterise::power::EnergyPoint;
 use jointdelaywatch::characterise::measure::{ArcPoint, CellNet, HOLD, HOLD_EDGE, History, OwnCapacitance, RELEASE_SHARE, START};
 use jointdelaywatch::run::spice::{Session, all_ok};
 
@@ -353,4 +354,31 @@ fn enable_arc_needs_a_hold_and_no_other_arc_takes_one() {
     let e = e.to_string();
     assert!(e.contains("is no enable arc"), "{e}");
     assert!(b.setup.hold_session(&b.net, &enable, 0, 0.0).is_err());
+}
+
+/// A Z deck hangs the index less Z's own figure of its output edge beside
+/// the pin, and an energy deck takes the whole net's CV^2 where Z rises.
+#[test]
+fn decks_of_z_hang_the_net_less_the_pin() {
+    let b = bench("sky130_fd_sc_hd__ebufn_2", "own-load");
+    let data = arc(&b.net, TimingType::Combinational);
+    let own = OwnCapacitance::new(0.005245, 0.004964).unwrap();
+    let points = [true, false].map(|input_rise| ArcPoint { slew: 0.0531329, load: 0.0106732, input_rise });
+    let line = |deck: &str, name: &str| deck.lines().find(|l| l.starts_with(&format!("compose p_{name} "))).unwrap().to_string();
+
+    let timing = b.setup.arc_sessions(&b.net, &data, 0, &points, own, None).unwrap().remove(0).deck;
+    assert_eq!(line(&timing, "cl"), "compose p_cl values 5.428200e-15 5.709200e-15 5.428200e-15");
+
+    let energy_points = points.map(|p| EnergyPoint { slew: p.slew, load: p.load, input_rise: p.input_rise });
+    let energy = b.setup.energy_sessions(&b.net, &data, 0, &energy_points, own, None).unwrap().remove(0).deck;
+    assert_eq!(line(&energy, "cl"), "compose p_cl values 5.428200e-15 5.709200e-15 5.428200e-15");
+    assert_eq!(line(&energy, "cv"), "compose p_cv values 3.458117e-14 0.000000e0 3.458117e-14");
+
+    // below the pin alone: nothing beside it, and the pin's own CV^2
+    let light = [ArcPoint { slew: 0.0531329, load: 0.0032537, input_rise: true }];
+    let timing = b.setup.arc_sessions(&b.net, &data, 0, &light, own, None).unwrap().remove(0).deck;
+    assert_eq!(line(&timing, "cl"), "compose p_cl values 0.000000e0 0.000000e0");
+    let light = [EnergyPoint { slew: 0.0531329, load: 0.0032537, input_rise: true }];
+    let energy = b.setup.energy_sessions(&b.net, &data, 0, &light, own, None).unwrap().remove(0).deck;
+    assert_eq!(line(&energy, "cv"), "compose p_cv values 1.699380e-14 1.699380e-14");
 }

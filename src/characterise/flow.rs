@@ -782,9 +782,12 @@ pub fn characterise(settings: &Settings, opts: &Options) -> Result<Characterised
         }
         let pin = driver_off(arc_work.cell, &arc_work.arc.pin)?;
         arc_work.own = OwnCapacitance::new(pin.rise, pin.fall)?;
-        let given = opts.grids.is_some_and(|g| g.arcs.contains_key(&[def.name.clone(), arc_work.arc.related.clone(), arc_work.arc.pin.clone(), arc_work.arc.timing.liberty().to_string()]));
-        if !given && arc_work.arc.timing != TimingType::ThreeStateDisable {
-            arc_work.index_2 = arc_work.own.index(&arc_work.index_2).with_context(|| format!("{} {} to {}", def.name, arc_work.arc.related, arc_work.arc.pin))?;
+        let arc = &arc_work.arc;
+        let key = [def.name.clone(), arc.related.clone(), arc.pin.clone(), arc.timing.liberty().to_string()];
+        let given = opts.grids.is_some_and(|g| g.arcs.contains_key(&key));
+        if !given && arc.timing != TimingType::ThreeStateDisable {
+            let context = || format!("{} {} to {}", def.name, arc.related, arc.pin);
+            arc_work.index_2 = arc_work.own.index(&arc_work.index_2).with_context(context)?;
         }
     }
 
@@ -940,11 +943,7 @@ fn energy_tables(
             Some(index) => index.clone(),
             None => {
                 let (slews, loads) = setup.header.arc_grid(&net.def.name, &arc_work.arc.related, &arc_work.arc.pin)?;
-                let loads = match arc_work.own == OwnCapacitance::NONE {
-                    true => energy_index(&loads),
-                    false => arc_work.own.index(&energy_index(&loads))?,
-                };
-                (energy_index(&slews), loads)
+                (energy_index(&slews), arc_work.own.index(&energy_index(&loads))?)
             }
         };
         if arc_work.arc.timing != TimingType::ThreeStateDisable {

@@ -762,6 +762,66 @@ mod tests {
         out
     }
 
+    // ebufn_2 Z driver off, in pF
+    const OWN: OwnCapacitance = OwnCapacitance { rise: 0.0052450, fall: 0.0049640 };
+    const LOADS: [f64; 4] = [0.0032537, 0.0040094, 0.0059072, 0.1281910];
+
+    #[test]
+    fn load_index_is_the_net_with_the_pin_in_it() {
+        assert!((OWN.beside(0.0106732, true) - 0.0054282).abs() < 1e-12);
+        assert!((OWN.beside(0.0106732, false) - 0.0057092).abs() < 1e-12);
+        assert_eq!(OWN.net(0.0106732, true), 0.0106732);
+        assert_eq!(OwnCapacitance::NONE.beside(0.0106732, true), 0.0106732);
+    }
+
+    #[test]
+    fn index_below_the_pin_alone_stands_for_the_pin_alone() {
+        assert_eq!(OWN.beside(0.0032537, true), 0.0);
+        assert_eq!(OWN.net(0.0032537, true), OWN.rise);
+        assert_eq!(OWN.net(0.0032537, false), OWN.fall);
+        // between the two: below the rise figure, above the fall figure
+        assert_eq!(OWN.beside(0.0051, true), 0.0);
+        assert!((OWN.beside(0.0051, false) - 0.000136).abs() < 1e-12);
+    }
+
+    #[test]
+    fn own_capacitance_of_each_edge_joins_the_load_index() {
+        let expected = vec![0.0032537, 0.0040094, 0.0049640, 0.0052450, 0.0059072, 0.1281910];
+        assert_eq!(OWN.index(&LOADS).unwrap(), expected);
+        let swapped = OwnCapacitance { rise: OWN.fall, fall: OWN.rise };
+        assert_eq!(swapped.index(&LOADS).unwrap(), expected);
+        assert_eq!(OwnCapacitance::NONE.index(&LOADS).unwrap(), LOADS.to_vec());
+    }
+
+    #[test]
+    fn own_capacitance_on_or_near_a_point_adds_none() {
+        let on = OwnCapacitance { rise: LOADS[2], fall: LOADS[2] + 0.5e-9 };
+        assert_eq!(on.index(&LOADS).unwrap(), LOADS.to_vec());
+        let apart = OwnCapacitance { rise: LOADS[2], fall: LOADS[2] + 2e-9 };
+        assert_eq!(apart.index(&LOADS).unwrap().len(), LOADS.len() + 1);
+        let below = OwnCapacitance { rise: 0.001, fall: 0.002 };
+        assert_eq!(below.index(&LOADS).unwrap(), LOADS.to_vec());
+    }
+
+    #[test]
+    fn own_capacitance_past_the_last_load_fails() {
+        let just_below = OwnCapacitance { rise: 0.1281909, fall: 0.001 };
+        assert_eq!(just_below.index(&LOADS).unwrap().len(), LOADS.len() + 1);
+        for own in [OwnCapacitance { rise: 0.128191, fall: 0.001 }, OwnCapacitance { rise: 0.001, fall: 0.128191 }] {
+            let e = format!("{:#}", own.index(&LOADS).unwrap_err());
+            assert!(e.contains("not below its largest load index"), "{e}");
+        }
+        assert!(OWN.index(&[]).is_err());
+    }
+
+    #[test]
+    fn own_capacitance_that_is_no_size_fails() {
+        for (rise, fall) in [(f64::NAN, 0.005), (0.005, f64::INFINITY), (-1e-6, 0.005), (0.005, -1e-6)] {
+            assert!(OwnCapacitance::new(rise, fall).is_err(), "{rise} {fall}");
+        }
+        assert_eq!(OwnCapacitance::new(0.0, 0.0).unwrap(), OwnCapacitance::NONE);
+    }
+
     #[test]
     fn disable_points_on_their_edges_hold() {
         assert!(check_disable(&HIGH, 1.8, false).is_ok());
