@@ -44,21 +44,41 @@ pub fn is_key(key: &str) -> bool {
 }
 
 /// An accuracy figure never stands on the list: the kit median, the arcs'
-/// delays and slews, unseen points, timed paths and the path error.
+/// delays and slews, unseen points, timed paths and the path error. signoff
+/// reads `*` across the slashes of an arcs item (CELL/CORNER/KIND/...), so
+/// a wildcard in the first three parts, or an item cut short of its kind,
+/// may cover delays and slews.
 pub fn is_accuracy(key: &str) -> bool {
     let parts: Vec<&str> = key.split(':').collect();
     let check = parts.get(1).copied().unwrap_or_default();
     let item = parts.get(2..).map(|p| p.join(":")).unwrap_or_default();
-    let arcs_timing = check == "arcs" && (item.is_empty() || item.contains("/delay/") || item.contains("/slew/") || item == "*");
+    let head: Vec<&str> = item.splitn(4, '/').take(3).collect();
+    let arcs_timing = check == "arcs"
+        && (head.len() < 3 || head.iter().any(|p| p.contains('*')) || head[2] == "delay" || head[2] == "slew");
     check == "reference"
         || arcs_timing
         || ["kit_median", "unseen", "timed_path", "path_error"].iter().any(|w| key.contains(w))
 }
 
+/// signoff's arcs items that cannot stand for what our tables mean, each
+/// with the check of ours that gates the figure in its place. signoff hangs
+/// a table's load index alone beside the output pin, while OpenSTA sums a
+/// net with a three-state driver's own pin in it, and so do our Z tables.
+pub const STANDS_IN: &[(&str, &str)] = &[
+    ("ci:arcs:sky130_fd_sc_hd__ebufn_2/*/A-Z/*", "tests/z_net.rs"),
+    ("ci:arcs:sky130_fd_sc_hd__ebufn_2/*/TE_B-Z~neg/*", "tests/z_net.rs"),
+    ("ci:arcs:sky130_fd_sc_hd__ebufn_2/*/energy/Z", "tests/z_net.rs"),
+];
+
+/// A 'tool:' row on one of the STANDS_IN keys
+pub fn is_tool_row(row: &Row) -> bool {
+    row.reason.starts_with("tool:") && STANDS_IN.iter().any(|(key, _)| *key == row.key)
+}
+
 pub fn check(path: &Path) -> Result<Vec<Row>> {
     let text = read(path)?;
     let rows = parse(&text)?;
-    let accuracy: Vec<&str> = rows.iter().filter(|r| is_accuracy(&r.key)).map(|r| r.key.as_str()).collect();
+    let accuracy: Vec<&str> = rows.iter().filter(|r| is_accuracy(&r.key) && !is_tool_row(r)).map(|r| r.key.as_str()).collect();
     if !accuracy.is_empty() {
         bail!("accuracy figures may not stand on the pending list: {}", accuracy.join(", "));
     }
@@ -101,8 +121,66 @@ mod tests {
         assert!(is_accuracy("ci:arcs:sky130_fd_sc_hd__nand2_1/tt_025C_1v80/slew/A-Y/fall/between"));
         assert!(is_accuracy("jdw:path_error:tt_025C_0v90"));
         assert!(!is_accuracy("ci:arcs:sky130_fd_sc_hd__nand2_1/tt_025C_1v80/capacitance/A"));
+        assert!(!is_accuracy("ci:arcs:sky130_fd_sc_hd__nand2_1/tt_025C_1v80/energy/*"));
         assert!(!is_accuracy("jdw:cell:sky130_fd_sc_hd__fa_2"));
         assert!(!is_accuracy("ci:liberty:sky130_fd_sc_hd__fa_2/tt_025C_1v80/present"));
+    }
+
+    #[test]
+    fn wildcards_that_may_cover_delays_are_accuracy_keys() {
+        for key in [
+            "ci:arcs:*",
+            "ci:arcs:sky130_fd_sc_hd__ebufn_2/*",
+            "ci:arcs:sky130_fd_sc_hd__ebufn_2/tt_025C_1v80",
+            "ci:arcs:sky130_fd_sc_hd__ebufn_2/*/energy/Z",
+            "ci:arcs:sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/*/A-Z/rise",
+            "ci:arcs:sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/d*",
+            "ci:arcs:*/tt_025C_1v80/energy/Z",
+        ] {
+            assert!(is_accuracy(key), "{key}");
+        }
+    }
+
+    #[test]
+    fn tool_rows_stand_only_where_a_check_of_ours_stands_in() {
+        let row = |key: &str, reason: &str| Row { key: key.into(), reason: reason.into() };
+        let tool = "tool: signoff hangs the index alone beside the pin";
+        for (key, check) in STANDS_IN {
+            assert!(is_accuracy(key), "{key}");
+            assert!(is_tool_row(&row(key, tool)), "{key}");
+            assert!(!is_tool_row(&row(key, "signoff hangs the index alone")), "{key}");
+            assert!(!is_tool_row(&row(key, " tool: leading space")), "{key}");
+            assert!(Path::new(env!("CARGO_MANIFEST_DIR")).join(check).is_file(), "{check}");
+        }
+        for key in [
+            "ci:arcs",
+            "ci:arcs:*",
+            "ci:arcs:sky130_fd_sc_hd__ebufn_2/*",
+            "ci:arcs:sky130_fd_sc_hd__ebufn_2/*/A-Z/rise",
+            "ci:arcs:sky130_fd_sc_hd__nand2_1/*/A-Y/*",
+            "ci:reference",
+            "jdw:timed_path:ebufn_2",
+        ] {
+            assert!(!is_tool_row(&row(key, tool)), "{key}");
+        }
+    }
+
+    #[test]
+    fn accuracy_row_fails_the_list_unless_a_check_of_ours_stands_in() {
+        let list = std::env::temp_dir().join(format!("jdw-test-{}-pending-tool", std::process::id()));
+        let write = |text: &str| std::fs::write(&list, text).unwrap();
+        write("ci:arcs:sky130_fd_sc_hd__ebufn_2/*/A-Z/*  tool: signoff hangs the index alone beside the pin\n");
+        assert_eq!(check(&list).unwrap().len(), 1);
+        write("ci:arcs:sky130_fd_sc_hd__ebufn_2/*/A-Z/*  slower than ngspice\n");
+        let untold = format!("{:#}", check(&list).unwrap_err());
+        write("ci:arcs:sky130_fd_sc_hd__ebufn_2/*  tool: signoff hangs the index alone beside the pin\n");
+        let blanket = format!("{:#}", check(&list).unwrap_err());
+        write("ci:reference  tool: the kit's tables are another netlist\n");
+        let median = format!("{:#}", check(&list).unwrap_err());
+        let _ = std::fs::remove_file(&list);
+        assert!(untold.contains("ci:arcs:sky130_fd_sc_hd__ebufn_2/*/A-Z/*"), "{untold}");
+        assert!(blanket.contains("ci:arcs:sky130_fd_sc_hd__ebufn_2/*"), "{blanket}");
+        assert!(median.contains("ci:reference"), "{median}");
     }
 
     #[test]
