@@ -99,8 +99,17 @@ impl Line {
         }
     }
 
-    /// Definition tags of the methods behind the table
-    pub fn definitions(&self, held: bool) -> Vec<&'static str> {
+    /// Definition tags of the methods behind the table. `three_state` says
+    /// whether its pin is a three-state output.
+    pub fn definitions(&self, held: bool, three_state: bool) -> Vec<&'static str> {
+        let mut tags = self.method_definitions(held);
+        if three_state && self.class() != Class::Constraint {
+            tags.push("three_state_load");
+        }
+        tags
+    }
+
+    fn method_definitions(&self, held: bool) -> Vec<&'static str> {
         match (self.class(), self.timing_type.as_str()) {
             (Class::Energy, _) if held => vec!["energy", "enable"],
             (Class::Energy, _) => vec!["energy"],

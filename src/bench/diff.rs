@@ -57,8 +57,9 @@ enum Use {
     Never,
 }
 
-/// `held` says whether the table's decks start from an enable arc's hold.
-fn use_of(name: &str, line: &Line, held: bool) -> Use {
+/// `held` says whether the table's decks start from an enable arc's hold,
+/// and `three_state` whether its pin is a three-state output.
+fn use_of(name: &str, line: &Line, held: bool, three_state: bool) -> Use {
     let (kind, rest) = name.split_once(' ').unwrap_or((name, ""));
     match kind {
         "corner" | "section" | "vdd" | "temp" | "extraction" | "program" | "ngspice" | "ngspice_digest" | "model" | "header" | "option" => Use::Always,
@@ -78,7 +79,7 @@ fn use_of(name: &str, line: &Line, held: bool) -> Use {
                 Use::Never
             }
         }
-        "definition" if line.definitions(held).contains(&rest) => Use::Always,
+        "definition" if line.definitions(held, three_state).contains(&rest) => Use::Always,
         "definition" => Use::Never,
         "cells" | "refine" => Use::Index,
         _ => Use::Always,
@@ -118,7 +119,8 @@ pub struct Comparison<'a> {
     pub other_model_files: usize,
     /// Largest move of a table that no changed input explains
     pub unexplained: Option<Move>,
-    /// Tables of the new run whose decks changed with no rendered input
+    /// Tables of the new run whose decks changed with no rendered input and
+    /// no changed definition of their own
     pub unrecorded: Vec<usize>,
     /// Old and new table of a key whose index differs, with causes
     pub reindexed: Vec<(usize, usize, Vec<String>)>,
@@ -158,9 +160,19 @@ pub fn compare<'a>(old: &'a Baseline, new: &'a Baseline) -> Comparison<'a> {
         Class::Constraint => false,
     };
 
+    // pins with an enable or disable arc
+    let three_states: BTreeSet<[&str; 2]> = old
+        .tables
+        .iter()
+        .chain(&new.tables)
+        .filter(|t| t.timing_type.starts_with("three_state_"))
+        .map(|t| [t.cell.as_str(), t.pin.as_str()])
+        .collect();
+    let three_state = |line: &Line| three_states.contains(&[line.cell.as_str(), line.pin.as_str()]);
+
     let causes = |line: &Line, changed: &[Changed], decks_changed: bool, index: bool| -> Vec<usize> {
         (0..changed.len())
-            .filter(|&k| match use_of(&changed[k].name, line, held(line)) {
+            .filter(|&k| match use_of(&changed[k].name, line, held(line), three_state(line)) {
                 Use::Always => true,
                 Use::Decks => decks_changed,
                 Use::Index => index,
@@ -215,7 +227,7 @@ pub fn compare<'a>(old: &'a Baseline, new: &'a Baseline) -> Comparison<'a> {
         }
         let decks_changed = old_line.decks != new_line.decks;
         let picked = causes(new_line, &changed, decks_changed, false);
-        if decks_changed && !library_moved && !picked.iter().any(|&k| rendered(&changed[k].name)) {
+        if decks_changed && !library_moved && !picked.iter().any(|&k| rendered(&changed[k].name) || changed[k].name.starts_with("definition ")) {
             comparison.unrecorded.push(n);
         }
         let class = new_line.class();
@@ -247,7 +259,7 @@ pub fn compare<'a>(old: &'a Baseline, new: &'a Baseline) -> Comparison<'a> {
     }
     for c in changed.iter_mut() {
         let tables = old.tables.iter().chain(&new.tables);
-        c.used |= tables.clone().any(|t| matches!(use_of(&c.name, t, held(t)), Use::Always | Use::Decks));
+        c.used |= tables.clone().any(|t| matches!(use_of(&c.name, t, held(t), three_state(t)), Use::Always | Use::Decks));
     }
     comparison.changed = changed;
     comparison
@@ -607,6 +619,31 @@ mod tests {
     }
 
     #[test]
+    fn the_tables_of_a_three_state_pin_are_put_down_to_its_load_definition() {
+        let mut old = sample();
+        let mut data = line("sky130_fd_sc_hd__ebufn_2", "A", "cell_rise", "", vec![0.05, 0.06, 0.07, 0.08, 0.09, 0.10]);
+        data.pin = "Z".into();
+        let mut disable = data.clone();
+        disable.related = "TE_B".into();
+        disable.timing_type = "three_state_disable".into();
+        let mut energy = old.tables[3].clone();
+        energy.cell = data.cell.clone();
+        energy.pin = "Z".into();
+        let mut other_pin = data.clone();
+        other_pin.pin = "Y".into();
+        old.tables.extend([data, disable, energy, other_pin]);
+        let mut new = old.clone();
+        set(&mut new, "definition three_state_load", "1");
+        for k in [3, 4, 5, 6, 7] {
+            new.tables[k].values[0] *= 2.0;
+        }
+        let c = compare(&old, &new);
+        let causes: Vec<String> = c.moved.iter().map(|(m, why)| format!("{} {}", m.table, why.join("; "))).collect();
+        let tag = "definition three_state_load (none) -> 1";
+        assert_eq!(causes, ["3 unexplained".to_string(), format!("4 {tag}"), format!("5 {tag}"), format!("6 {tag}"), "7 unexplained".to_string()]);
+    }
+
+    #[test]
     fn a_definition_explains_only_its_kind() {
         let old = sample();
         let mut new = sample();
@@ -627,14 +664,14 @@ mod tests {
         new.tables[0].decks = "d9".into();
         let report = compare(&old, &new).report();
         assert!(report.contains("changed input: template leakage.sp (new): no table of the baseline uses it"), "{report}");
-        for other in ["template energy.sp", "value constraint.phase", "netlist sky130_fd_sc_hd__nand2_1"] {
+        for other in ["template energy.sp", "value constraint.phase", "netlist sky130_fd_sc_hd__nand2_1", "definition constraint"] {
             let mut quiet = sample();
             set(&mut quiet, other, "99");
             quiet.tables[0].decks = "d9".into();
             let report = compare(&old, &quiet).report();
             assert!(report.contains("decks changed with no recorded input: 1 tables, the first sky130_fd_sc_hd__clkinv_8 A to Y cell_fall"), "{other}: {report}");
         }
-        for rendered in ["template arc.sp", "value arc.settle", "option reltol", "models"] {
+        for rendered in ["template arc.sp", "value arc.settle", "option reltol", "models", "definition arc"] {
             let mut explained = sample();
             set(&mut explained, rendered, "99");
             explained.tables[0].decks = "d9".into();

@@ -14,6 +14,8 @@ pub const DEFINITIONS: &[(&str, u32)] = &[
     ("clock", 1),
     ("enable", 2),
     ("disable", 1),
+    // a three-state output's load index, the net with the pin's own capacitance in it
+    ("three_state_load", 1),
     // internal power and its window
     ("energy", 2),
     // setup and hold

@@ -18,7 +18,7 @@ The bench keeps a text baseline of every table that the library writes, and its 
 | `option NAME` | each ngspice option of the corner |
 | `template FILE` | SHA-256 of each deck template |
 | `value FAMILY.NAME` | each value that the program renders into the decks of a family (`arc`, `energy`, `constraint`), and the spread above which `when` groups are written |
-| `definition TAG` | the version of each method: `arc`, `worst`, `clock`, `enable`, `disable`, `energy`, `constraint`, `pulse_width` |
+| `definition TAG` | the version of each method: `arc`, `worst`, `clock`, `enable`, `disable`, `three_state_load`, `energy`, `constraint`, `pulse_width` |
 | `refine depth`, `refine percent`, `refine ps` | the refinement settings that chose the index points |
 
 A table line holds the cell, related pin, pin, `timing_type`, `timing_sense`, table kind, `when`, both indexes, the values row by row, and a digest of the decks that made the table. The first seven fields are the table's key, and a key that appears twice is refused. The sense is part of the key because related pin, pin, kind and `when` alone repeat: setup and hold of dfxtp_4, enable and disable of ebufn_2, and the two when-less groups by sense of mux2i_1 S and fa_2 SUM, which pair by sense whatever their order in either file. Internal power has `internal_power` as its timing type, constraints name the data pin and the clock, and pulse width names the clock twice. Pin capacitance and leakage are single values with no table, and are not in the baseline.
@@ -56,11 +56,11 @@ A move is put down only to the changed inputs that its table used.
 | netlist of a cell | the tables of that cell |
 | deck template | the tables made from it (`arc.sp` for delays and slews, `energy.sp` for energy, `constraint.sp` for constraints, and `enable_hold.sp` for enable delays and slews and for energy), and only where the table's decks changed |
 | rendered value | the tables of its family, and only where their decks changed |
-| definition tag | the tables of that kind: every when-less delay and slew uses `worst`, a clock arc `clock`, and so on |
+| definition tag | the tables of that kind: every when-less delay and slew uses `worst`, a clock arc `clock`, every delay, slew and energy table of a three-state output `three_state_load`, and so on |
 | refinement settings, cell list, when spread | added, removed and reindexed tables only |
 | the model library's path | no table, since every file it reads is compared by content |
 
-The deck digest keeps a template that changed beside a table from being named as its cause. When a change of the enable history edits `arc.sp`, the decks of the combinational arcs stay the same, so a move of mux2i_1 S to Y is never put down to the template. A table whose decks changed while no rendered input did is named on a line of its own, since the inputs then miss something that the decks hold. When the section changes, the model files that only one of the two sections reads are counted on the section's line instead of one line each.
+The deck digest keeps a template that changed beside a table from being named as its cause. When a change of the enable history edits `arc.sp`, the decks of the combinational arcs stay the same, so a move of mux2i_1 S to Y is never put down to the template. A table whose decks changed while no rendered input and no definition of its own did is named on a line of its own, since the inputs then miss something that the decks hold. A definition counts, because a method may change the values that the program derives for a deck, as `three_state_load` does with the load beside a three-state output. When the section changes, the model files that only one of the two sections reads are counted on the section's line instead of one line each.
 
 ## Bench sample and its tests
 
