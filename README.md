@@ -14,7 +14,7 @@ The tests (unit and ngspice tests, the CI sample, sign-off and the pending list)
 
     make check
 
-`make check` is what `.ci/run` calls. It runs the Rust tests, builds the library, compares OpenSTA's `report_power` on one fa_2, and its arrivals through both senses of mux2i_1 S and fa_2 CIN to SUM, with ngspice (`make power`), reruns the bench's sample against its committed baseline and runs the bench's tests on it (`make bench`), runs `signoff run signoff/ci.toml` (with the planted worst-delay, fa_2 carry and wrong-corner faults), `worst-check`, `disable-check` and `report`, maps a 4-bit adder and a 4-bit accumulator with its register onto every library built with Yosys and ABC (`make map`), and prints the pending list, failing if an accuracy figure stands on it. Both commands take `JOBS=N` for the number of ngspice workers (default: all cores).
+`make check` is what `.ci/run` calls. It runs the Rust tests, builds the library, compares OpenSTA's `report_power` on one fa_2 and on the driver of a bus stub, its arrivals through both senses of mux2i_1 S and fa_2 CIN to SUM, and its paths through ebufn_2 Z with ngspice, and runs ebufn_2 Z's tables at the net they stand for (`make power`), reruns the bench's sample against its committed baseline and runs the bench's tests on it (`make bench`), runs `signoff run signoff/ci.toml` (with the planted worst-delay, fa_2 carry and wrong-corner faults), `worst-check`, `disable-check` and `report`, maps a 4-bit adder and a 4-bit accumulator with its register onto every library built with Yosys and ABC (`make map`), and prints the pending list, failing if an accuracy figure stands on it. signoff's arcs items of ebufn_2 Z stand open under `tool:` rows, so CI's run of it ends in SIGNOFF OPEN (see the Load of Z paragraph of the special-arcs note). Both commands take `JOBS=N` for the number of ngspice workers (default: all cores).
 
 ## Tools
 
@@ -58,7 +58,7 @@ minijinja 2 is used because version 3 makes serde optional and the decks are ren
 | `jointdelaywatch diff CORNER [--models FILE] [--option NAME=VALUE]... [--process SECTION] [--baselines DIR]` | reruns the cells and index points of the corner's baseline with the change, and prints each changed input with its largest move, the tables that could not be paired, and every value past its tolerance with its cause; exits 0, 1 when a value moved past its tolerance or a table was added, removed or reindexed, 2 when it could not run |
 | `jointdelaywatch compare OLD NEW` | the diff's comparison of two baselines, such as a rebuilt one against the committed one |
 | `jointdelaywatch report CORNER --run TEXT [--reference FILE]` | histograms of the error against the kit's tables per arc class from signoff's `models/reference.CORNER.csv`: the text on standard output, the plot in `build/report/` |
-| `jointdelaywatch pending [FILE]` | prints the pending list and fails when an accuracy figure stands on it |
+| `jointdelaywatch pending [FILE]` | prints the pending list and fails when an accuracy figure stands on it, unless it is a `tool:` row of a signoff item that a check of ours stands in for |
 
 Each `liberty` run writes `build/runs/summary.txt`: the netlists that depart from their extraction manifest (also printed), the points simulated, the index points that refinement added, the midpoints that interpolation still misses by more than 2% or 0.8 ps when the refinement depth is reached (also printed), and the edge and load at which each pin capacitance was taken (see the Pin capacitance note in `doc/`).
 

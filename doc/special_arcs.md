@@ -25,7 +25,7 @@ We first wrote these arcs as one `non_unate` group over every state. OpenSTA app
 
 **Enable.** Z floats while TE_B is high, and so does the inner node of the output stack that A connects to it (`a_320_309#`, between the TE_B-gated and the A-gated PMOS, before Z rises, and `a_392_47#` in the pull-down stack before Z falls). That node keeps the charge that Z's history left, and it moves the edge. On a bus another driver holds Z for about a clock cycle before ours takes over, so every point starts from such a hold. `templates/enable_hold.sp` lets Z float at the operating point, pulls it through a 1 ohm switch to the rail opposite the one that A drives, holds it there for 2 ns, a clock cycle of a fast design, and opens the switch. The deck saves the voltage of every free node at the release, Z and each inner net of the extracted netlist, and each arc and energy deck of that side state starts from those voltages with `.ic` and begins its TE_B edge 50 ps later. Z is held by a source, so the saved state depends neither on the slew nor on the load. One hold session a side state and corner serves every point, and no point pays for the hold at its edge's fine step. Each saved voltage must lie inside the rails within 10% of the supply, and Z within 0.1% of the supply of its held level. A missing, garbled or out-of-range voltage fails the run and names its node. A keeper resistor was tried before `.ic`, but it draws a static current from the enabled driver, which the energy deck then counts.
 
-Before the hold was added, the tables started from the settled state, with `.ic` on Z alone and the inner node at its operating point. Before a rise that is 0.48 V, where the 2 ns hold leaves 0.79 V, and before a fall 1.41 V, where the hold leaves 1.15 V (the hold session's output, and a hand operating point of the settled state that was not kept). The settled state is the limit of an endless hold, the least likely history and the fastest edge. At TE_B 0.65 ns and 4.009 fF the two histories give:
+Before the hold was added, the tables started from the settled state, with `.ic` on Z alone and the inner node at its operating point. Before a rise that is 0.48 V, where the 2 ns hold leaves 0.79 V, and before a fall 1.41 V, where the hold leaves 1.15 V (the hold session's output, and a hand operating point of the settled state that was not kept). The settled state is the limit of an endless hold, the least likely history and the fastest edge. At TE_B 0.65 ns with 4.009 fF beside Z the two histories give:
 
 | history | Z rising (A high): delay | rise_transition | Z falling (A low): delay | fall_transition |
 |---|---|---|---|---|
@@ -34,9 +34,9 @@ Before the hold was added, the tables started from the settled state, with `.ic`
 
 The figures are printed by `tests/three_state.rs` (`settled_history_of_ebufn_2_gives_the_fastest_enable`) at commit 5a75627. The length of the hold matters less than holding at all. With A high, holds of 1.6 ns and 2.4 ns give delays of 265.37 ps and 266.27 ps, 10 ns gives 268.84 ps with a rise_transition of 138.10 ps, and 1 us gives 273.64 ps and 134.62 ps (a scan of the product's decks at commit 5a75627 that was not kept). Against the library that `make liberty` wrote before the change, `jointdelaywatch liberty tt_025C_1v80 --cells sky130_fd_sc_hd__ebufn_2 --jobs 3` at commit 5a75627 moves each enable table most at the slowest TE_B edge (1.5 ns) and the smallest load: cell_rise by −17.9 ps (−4.5%), rise_transition by +15.9 ps (+7.4%), cell_fall by −8.4 ps (−1.7%) and fall_transition by +2.1 ps (+3.7%). The TE_B internal power moves by at most −0.50 fJ (−1.8%). The hold session costs 0.5 to 0.6 s a side state, and a 40-point enable session takes 2.3 to 3.0 s with either history (ngspice runs of the decks of that commit on a shared machine, three to four of each).
 
-signoff's arcs check draws its points anew with each seed. With the settled history, seeds other than CI's had failed the rise_transition of this arc at slow TE_B edges (133.5 ps written against 140.9 ps at 650.7 ps and 4.009 fF, on the library of commit 0da13c3). With the hold, `signoff run signoff/ci.toml --only arcs --seed N` passes for every N from 101 to 108 on the library that `make liberty` built at commit 9de0a92. The enable item furthest from signoff's run in those seeds is Z falling at 466.5 ps and 3.63 fF, 264.8 ps against 269.3 ps (−1.7%), where the settled history had given 269.2 ps. The eight seeds also passed on the library before the hold, so they did not draw the points that had failed.
+The enable tables agree with a hand deck that holds and releases Z in one transient (see Checks), and `tests/z_net.rs` runs them at the net they stand for. signoff cannot run them there (see Load of Z).
 
-**Disable.** Z is held by a voltage source 0.18 V (10% of the supply) inside the rail that A drives it to, and TE_B rises. The delay runs from TE_B's 50% point to the last time at which the source's current has fallen to 10% of its value before the edge. Held still, Z takes no current into any capacitance, so the source carries the driver's own current, and the time depends neither on the load nor on anything else we attach to Z. It needs only the cell's terminals. The tables keep the kit's index, although the load in it changes nothing (88.635 ps with A low and 21.734 ps with A high at 0.122 ns, at both 3.3 fF and 128 fF, in `tests/three_state.rs`). At a slow TE_B edge the driver can let go before TE_B reaches its 50% point, so a delay may be negative, as some of the kit's are. The check of every point requires the held level, a held current that flows the way the driver pushes, and a current that falls to 10% within the run. The transitions of a disable group are written as a scalar zero, because a released output has no edge of its own and OpenSTA wants the group.
+**Disable.** Z is held by a voltage source 0.18 V (10% of the supply) inside the rail that A drives it to, and TE_B rises. The delay runs from TE_B's 50% point to the last time at which the source's current has fallen to 10% of its value before the edge. Held still, Z takes no current into any capacitance, so the source carries the driver's own current, and the time depends neither on the load nor on anything else we attach to Z. It needs only the cell's terminals. The tables keep the kit's index, although the load in it changes nothing (88.635 ps with A low and 21.734 ps with A high at 0.122 ns, with both 3.3 fF and 128 fF beside Z, in `tests/three_state.rs`). At a slow TE_B edge the driver can let go before TE_B reaches its 50% point, so a delay may be negative, as some of the kit's are. The check of every point requires the held level, a held current that flows the way the driver pushes, and a current that falls to 10% within the run. The transitions of a disable group are written as a scalar zero, because a released output has no edge of its own and OpenSTA wants the group.
 
 We first timed disable until Z had moved 10% of the supply under a 100 kohm pull. That time was mostly the pull's RC, grew with the load, and lay far from the kit's tables, which are nearly flat in load. Two other definitions, the pull with no load and the current at the Z terminal, were tried on the extracted ebufn_2 in simulations outside the bench that were not kept, and both lay further from the kit's tables than the held current does. `jointdelaywatch disable-check` compares each disable table with the kit's at the kit's points, and gives the median size of the errors and the largest error with its sign:
 
@@ -50,6 +50,12 @@ Both worst errors of the held current lie at the slowest TE_B edge, where our ce
 The coarse run finds the held current's fall from 90% to 10%, and the measuring run's step is an eightieth of it, a quarter of an edge's share. With an edge's share, the step check of `tests/three_state.rs` found ebufn_2 with A high at the slowest TE_B edge letting go 0.87 ps (1.9%) later than the reference with its fixed 1 ps step (−45.604 ps against −46.477 ps).
 
 signoff does not simulate three_state_disable, so it is checked against hand calculations on a fixture (see Checks below).
+
+**Load of Z.** The load index of every table of ebufn_2 Z is the whole net as OpenSTA sums it, Z's own driver-off capacitance included. This covers A to Z, the enable arc and Z's internal power. OpenSTA puts a driving pin's own capacitance into its net's load, for delay and for switching power, while the extracted netlist already holds Z's junctions. Each deck therefore hangs only the index less Z's written `rise_capacitance` (Z rising) or `fall_capacitance` (Z falling) beside the pin. An energy deck subtracts C·V² of the whole net where Z rises, which is what OpenSTA's switching power adds back. No net is lighter than Z alone, so the points of the kit's index below Z's own capacitance (3.25 and 4.01 fF) stand for Z alone and repeat its values. Z's two figures, 4.964 and 5.245 fF, are points of each of these load indexes, so the bend at Z alone lies on the grid. The disable tables do not depend on the load and keep the kit's index.
+
+`tests/sta_paths.rs` times a bus stub (buf_1 into ebufn_2, Z into one buf_1) and an enable path into a light bus in OpenSTA against ngspice, and `tests/bus_power.rs` weighs the stub's driver power the same way (see Checks).
+
+signoff's arcs check hangs a table's index alone beside Z, so it runs each Z table about 5 fF heavy, and its Z items fail by up to 63% at light loads (`make signoff` on the library that commit 475f70c builds). They stand open under three `tool:` rows of `signoff/pending`, and `tests/z_net.rs` stands in for them. It runs each Z delay and slew table directly at three fixed points, one on the grid and two between grid points on both axes, and Z's energy at one point of each arc and edge, all at the net they stand for. The pending list refuses every other accuracy key (`src/bench/pending.rs`, `STANDS_IN`).
 
 ## Constraints
 
@@ -104,7 +110,7 @@ Input pins with a combinational arc are measured as the Pin capacitance note des
 | ebufn_2 | Z, driver off, A low | 4.441 | 4.686 | 2.754 (`capacitance` only) | | not compared |
 | ebufn_2 | Z, driver off, A high | 5.245 | 4.964 | | | not compared |
 
-The Z rows come from `tests/capacitance.rs` at commit 85e9df0, and the library writes 5.245 fF rising, 4.964 fF falling and 5.105 fF for `capacitance`, all from A high. Our `capacitance` is 1.85 times the kit's. The kit gives no rise and fall values for it, and its figure is close to the AC value with the inner node cut off, so it may have been taken that way.
+The Z rows come from `tests/capacitance.rs` at commit 85e9df0, and the library writes 5.245 fF rising, 4.964 fF falling and 5.105 fF for `capacitance`, all from A high. Z's tables take these figures as part of their load index (see Load of Z). Our `capacitance` is 1.85 times the kit's. The kit gives no rise and fall values for it, and its figure is close to the AC value with the inner node cut off, so it may have been taken that way.
 
 ## Leakage
 
@@ -138,7 +144,7 @@ signoff's energy figures agree with ours within 1.0% on every cell (dfxtp_4 Q fr
 
 signoff compares constraints, capacitance, leakage and energy only roughly and does not simulate disable at all, so each of these gets a comparison of its own.
 
-The figures are those that the named tests print with `--nocapture`: the constraint rows at commit 67a6bf7, the driver-off and when-less rows at commit 85e9df0, the disable rows at commit ae0974c, the fa_2 power rows at commit 37102c7, the enable history rows at commit 5a75627, the energy rows at commit f0332ae, and the others at the commits of the notes that first gave them.
+The figures are those that the named tests print with `--nocapture`: the rows of Z's net at commit 0b5930e, on the library that commit 475f70c builds, the constraint rows at commit 67a6bf7, the driver-off and when-less rows at commit 85e9df0, the disable rows at commit ae0974c, the fa_2 power rows at commit 37102c7, the enable history rows at commit 5a75627, the energy rows at commit f0332ae, and the others at the commits of the notes that first gave them.
 
 | figure | second simulation or hand calculation | result |
 |---|---|---|
@@ -158,6 +164,11 @@ The figures are those that the named tests print with `--nocapture`: the constra
 | when-less transitions (`tests/worst_check.rs`, and `worst-check` on every library built) | hand-written Liberty with a transition 5.01 ps below a 100 ps state and 2.01 ps below a 20 ps state, with the slower state first and second | each found, and 4.99 ps and 1.99 ps pass |
 | when-less groups by sense (`tests/worst_check.rs`) | Liberty written in the test with two states of each sense, each sense the slower in one cell, listed in both orders; the same with each group holding the other sense's worst, with one `non_unate` group, and with a delay 5.01 ps above its slowest state | the first passes; the others fail, naming 180.0 ps above, the senses that lack a group, and 5.0 ps above |
 | arrivals through both senses (`tests/sta_arcs.rs`, `make power`) | OpenSTA on one mux2i_1 and one fa_2 with no pin cased, 0.1 ns edges and 10 fF on each output, against a deck of our own at a fixed 1 ps step, the slower state of each sense; bound 5% | mux2i_1 S rising to Y falling 116.5 ps against 116.7 ps and to Y rising 293.0 ps against 293.9 ps; fa_2 CIN rising to SUM rising 258.6 ps against 259.5 ps and to SUM falling 468.0 ps against 466.9 ps |
+| Z's tables at their net (`tests/z_net.rs`, `make power`) | a deck of our own at a fixed 1 ps step with the index less Z's own capacitance beside Z, the enable arc after the same 2 ns hold, at 0.0531 ns and 10.67 fF (a grid point), 0.2 ns and 5.6 fF, and 0.9 ns and 37.7 fF (both between grid points on both axes); bound 5% or 2 ps | 24 delays and slews within 1.84% (enable cell_rise at 0.9 ns and 37.7 fF, 625.72 ps against 637.46 ps); on the library from before the change 22 of them fail, by up to +151.5% |
+| Z's energy (`tests/z_net.rs`) | a plain deck at a fixed 1 ps step whose supply current is integrated to 40 ns past Z's 50% point, less the final leakage and C·V² of the whole net where Z rises, at 0.0531 ns and 5.907 fF; bound 2%, which twice the value or the other edge's value must miss | A to Z rise_power −4.8313 fJ against −4.8365 fJ, fall_power 18.7586 fJ against 18.8628 fJ; enable rise_power 9.6671 fJ against 9.6571 fJ, fall_power 27.4283 fJ against 27.6100 fJ |
+| paths through Z (`tests/sta_paths.rs`, `make power`) | OpenSTA in max- and min-delay analysis on the bus stub and on an enable path into a light bus (a second, disabled ebufn_2 and one buf_1 on Z), both Z edges at 20 ps and 800 ps inputs, against ngspice on the extracted cells with linear input ramps; bound 10% | bus stub within 0.60% (A falling at 20 ps, 209.0 ps against 210.2 ps); enable path −8.25% at most (Z rising at 20 ps, 161.5 ps against 176.0 ps); on the library from before the change the bus stub gave +24.0% (227.9 ps against 183.8 ps) and the enable path +15.0% |
+| driver power on the bus stub (`tests/bus_power.rs`, `make power`) | OpenSTA's internal plus switching power of the ebufn_2, A toggling at 1e8 per second with 53 ps edges, against the energy of its own supply over ten 20 ns periods in ngspice, less leakage; bound 5% | 1.9364 uW against 1.9446 uW (−0.42%); +47.4% on the library from before the change |
+| decks of Z (`tests/three_state.rs`) | the load beside Z and the C·V² that the arc and energy decks of ebufn_2 render for each Z edge, at 10.67 fF and below Z alone | as Z's two capacitances give them |
 | disable (`tests/three_state.rs`) | the product's deck on a buffer of ideal parts whose pull-up and pull-down each follow TE_B's complement through their own RC, 20 ps and 70 ps (`tests/cases/three_state/release_buffer.spice`), against τ·ln(10·sinh(x)/x) past TE_B's 50% point, with x the TE_B ramp over 2τ | 60.322 ps against 60.331 ps with A high, 165.768 ps against 165.788 ps with A low, at 0.0531 ns |
 | held current that never falls (`tests/three_state.rs`) | a copy of that buffer whose pull-down ignores its control | fails, naming the point |
 | disable of ebufn_2 (`tests/three_state.rs`) | the product's deck again at reltol 1e-6 with a fixed 1 ps step, at the fastest and slowest TE_B edge of the index | within 0.03 ps, the most at 1.5 ns with A high (−46.449 ps against −46.477 ps) |
@@ -170,6 +181,9 @@ The figures are those that the named tests print with `--nocapture`: the constra
 
 ## Weaknesses
 
+- signoff cannot check Z's tables at the net they stand for, so `tests/z_net.rs` stands in with three fixed points a table, where signoff draws a grid point and a point between grid points anew with each seed.
+- Z's rise_power is negative at light nets (−4.83 fJ at 0.0531 ns and 5.907 fF). The written `rise_capacitance` comes from the driver-off state with A high, where the inner node of the pull-up stack joins Z, so it exceeds what Z's junctions take from the supply on a driven rise, and OpenSTA's switching power counts that capacitance in full.
+- The enable path of `tests/sta_paths.rs` lies 8.25% fast with Z rising at a 20 ps input, inside its 10% bound. In that path the other driver holds Z from the operating point and kicks it to −0.115 V as it lets go, while our tables start from a 2 ns hold at 0 V. In scratch decks that were not kept, holding Z at 0 V until 50 ps before the edge took the TE_B to Z stage from 136.1 ps to 125.8 ps, and holding it for 2 ns from a floating start as our hold does gave 121.9 ps, against OpenSTA's 116.9 ps.
 - The enable tables hold for one history, a 2 ns hold. A design whose other driver holds Z longer sees a later and steeper rise, up to the settled figures above.
 - At the slowest TE_B edges our disable times stay near 126 ps with A low, where the kit's reach 157 to 159 ps, and with A high they fall to −46.4 ps against the kit's −103.7 ps. A run at reltol 1e-6 with a fixed 1 ps step gives the same, so the difference is one of definition or netlist, not of the step.
 - The pulse-width runs drive D with the fastest slew of the index, because the pulse-width table has no data slew.
