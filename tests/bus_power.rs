@@ -96,7 +96,6 @@ struct Simulated {
 /// power.
 fn simulated(cells: &Assembly) -> Simulated {
     let vdd = cells.setup.corner.vdd;
-    let th = &cells.setup.header.thresholds;
     let half = 1.0 / DENSITY;
     let edges = 2 * (PERIODS + 1);
     let from = FIRST_EDGE + 1.5 * half;
@@ -106,17 +105,8 @@ fn simulated(cells: &Assembly) -> Simulated {
     // a rises first and falls last
     let mut pwl = vec!["0 0".to_string()];
     for edge in 0..edges {
-        let middle = FIRST_EDGE + edge as f64 * half;
-        let rise = edge % 2 == 0;
-        let (lower, upper, threshold) = if rise {
-            (th.slew_lower_rise, th.slew_upper_rise, th.input_rise)
-        } else {
-            (th.slew_lower_fall, th.slew_upper_fall, 1.0 - th.input_fall)
-        };
-        let swing = SLEW * 1e-9 * th.slew_derate / (upper - lower);
-        let start = middle - threshold * swing;
-        let (from_level, to_level) = if rise { (0.0, vdd) } else { (vdd, 0.0) };
-        pwl.push(format!("{start:e} {from_level} {:e} {to_level}", start + swing));
+        let (start, end, from_level, to_level) = cells.ramp(edge % 2 == 0, SLEW, FIRST_EDGE + edge as f64 * half);
+        pwl.push(format!("{start:e} {from_level} {end:e} {to_level}"));
     }
     let before_fall = FIRST_EDGE + 3.0 * half - 1e-9;
 

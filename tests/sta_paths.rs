@@ -76,23 +76,10 @@ fn arrival(found: &[(String, Option<f64>)], name: &str) -> f64 {
 
 // ngspice
 
-/// A linear ramp as pwl points after the level at 0, its full swing over
-/// the slew's share between the library's slew thresholds and its input
-/// threshold crossed at `middle` s. Returns the points and the ramp's
-/// start and end in s.
+/// A linear ramp as pwl points after the level at 0 (`Assembly::ramp`),
+/// with its start and end in s
 fn ramp(cells: &Assembly, rise: bool, slew: f64, middle: f64) -> (String, f64, f64) {
-    let vdd = cells.setup.corner.vdd;
-    let th = &cells.setup.header.thresholds;
-    let (lower, upper, threshold) = if rise {
-        (th.slew_lower_rise, th.slew_upper_rise, th.input_rise)
-    } else {
-        (th.slew_lower_fall, th.slew_upper_fall, 1.0 - th.input_fall)
-    };
-    let swing = slew * 1e-9 * th.slew_derate / (upper - lower);
-    let start = middle - threshold * swing;
-    let end = start + swing;
-    assert!(start > 0.0, "ramp of {slew} ns starts before the run");
-    let (from, to) = if rise { (0.0, vdd) } else { (vdd, 0.0) };
+    let (start, end, from, to) = cells.ramp(rise, slew, middle);
     (format!("0 {from} {start:e} {from} {end:e} {to}"), start, end)
 }
 

@@ -231,6 +231,24 @@ impl Assembly {
         format!("X{name} {} {cell}\n", nodes.join(" "))
     }
 
+    /// A linear input ramp, its full swing over the slew's share between
+    /// the library's slew thresholds and its input threshold crossed at
+    /// `middle` s. Returns the ramp's start and end in s and its levels.
+    pub fn ramp(&self, rise: bool, slew: f64, middle: f64) -> (f64, f64, f64, f64) {
+        let vdd = self.setup.corner.vdd;
+        let th = &self.setup.header.thresholds;
+        let (lower, upper, threshold) = if rise {
+            (th.slew_lower_rise, th.slew_upper_rise, th.input_rise)
+        } else {
+            (th.slew_lower_fall, th.slew_upper_fall, 1.0 - th.input_fall)
+        };
+        let swing = slew * 1e-9 * th.slew_derate / (upper - lower);
+        let start = middle - threshold * swing;
+        assert!(start > 0.0, "ramp of {slew} ns starts before the run");
+        let (from, to) = if rise { (0.0, vdd) } else { (vdd, 0.0) };
+        (start, start + swing, from, to)
+    }
+
     /// A deck of our own as `Bench::deck` writes it, with every netlist
     /// of the assembly
     pub fn deck(&self, title: &str, body: &str) -> String {
