@@ -60,18 +60,20 @@ On this shared machine the two programs cost about the same: the window was 8% d
 
 ## CI
 
-The figures below come from `.ci/run` on a clean clone of main at commit a770d7e, pinned to two cores, beside those of commits 5b407fb, cb3aa60, d681b53 and 44e4d83. At commit a770d7e a second `.ci/run` ran on the other six cores at the same time and took 15 min 40 s.
+The figures below come from `.ci/run` on a clean clone of main at commit f257be6, pinned to two cores, beside those of commits a770d7e, 5b407fb, cb3aa60, d681b53 and 44e4d83. At commit a770d7e a second `.ci/run` ran on the other six cores at the same time and took 15 min 40 s. At commit f257be6 the machine was otherwise idle, and the eight-core `.ci/run` just before it took 18 min 26 s.
 
-| stage of `make check` | 2 cores at commit a770d7e | 2 cores at commit 5b407fb | 2 cores at commit cb3aa60 | 2 cores at commit d681b53 | 2 cores at commit 44e4d83 |
-|---|---|---|---|---|---|
-| test (Rust build from empty, with dependencies, and the tests) | 558 s | 551 s | 584 s (build 192 s) | 245 s (build 132 s) | 255 s |
-| liberty (extraction and characterisation, 12208 points; 12218 with the enable hold) | 963 s (energy 130 s) | 1188 s | 1279 s | 786 s | 1151 s |
-| power (OpenSTA's `report_power` on one fa_2, and from commit a770d7e its arrivals through mux2i_1 and fa_2, against ngspice) | 52 s | 29 s | 38 s | 28 s | |
-| bench (the sample rerun against its baseline, and the bench's tests) | 162 s | 143 s | | | |
-| signoff, with the faults, `worst-check`, `disable-check` and `report` | 156 s (faults check 115 s) | 160 s (faults check 119 s) | 89 s (faults check 49 s) | 65 s (faults check 34 s) | 90 s |
-| map (Yosys and ABC on the adder and the accumulator) | 3 s | 2 s | 3 s | 6 s | 9 s |
-| pending | 0 s | 0 s | 0 s | 0 s | 0 s |
-| whole `.ci/run` | 31 min 34 s | 34 min 33 s | 33 min 13 s | 18 min 50 s | 25 min 5 s |
+| stage of `make check` | 2 cores at commit f257be6 | 2 cores at commit a770d7e | 2 cores at commit 5b407fb | 2 cores at commit cb3aa60 | 2 cores at commit d681b53 | 2 cores at commit 44e4d83 |
+|---|---|---|---|---|---|---|
+| test (Rust build from empty, with dependencies, and the tests) | 673 s | 558 s | 551 s | 584 s (build 192 s) | 245 s (build 132 s) | 255 s |
+| liberty (extraction and characterisation, 12208 points; 12218 with the enable hold; 12458 with Z's own capacitance in the load index) | 1267 s (energy 170 s) | 963 s (energy 130 s) | 1188 s | 1279 s | 786 s | 1151 s |
+| power (OpenSTA's `report_power` on one fa_2, from commit a770d7e its arrivals through mux2i_1 and fa_2, and from commit f257be6 its paths and power through ebufn_2 Z, against ngspice, with Z's tables at their net) | 110 s | 52 s | 29 s | 38 s | 28 s | |
+| bench (the sample rerun against its baseline, and the bench's tests) | 178 s | 162 s | 143 s | | | |
+| signoff, with the faults, `worst-check`, `disable-check` and `report` | 240 s (faults check 195 s) | 156 s (faults check 115 s) | 160 s (faults check 119 s) | 89 s (faults check 49 s) | 65 s (faults check 34 s) | 90 s |
+| map (Yosys and ABC on the adder and the accumulator) | 3 s | 3 s | 2 s | 3 s | 6 s | 9 s |
+| pending | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s |
+| whole `.ci/run` | 41 min 11 s | 31 min 34 s | 34 min 33 s | 33 min 13 s | 18 min 50 s | 25 min 5 s |
+
+At commit f257be6 the liberty stage simulated 240 more points than at a770d7e, all of ebufn_2, whose Z tables gained two load points. The energy batch took 170 s for 1280 points against 130 s for 1248, and the constraint batch 287 s for the same 48 points against 165.7 s at d681b53, so most of the growth of that run lies with the machine. The power stage grew by the 25 s of `tests/z_net.rs`, the 14 s of `tests/sta_paths.rs` and the 9 s of `tests/bus_power.rs`, each on one thread.
 
 The tests of commit cb3aa60 that cost most on two cores are the constraint tests (232.8 s; the 2 by 2 table test alone took 159.2 s at commit 53682f2), the command-level damage tests (73.4 s) and the netlist tests (20.0 s). The liberty stage simulated the same 12208 points as at d681b53. nand2_1 alone, from an empty cache on the same two cores right after that run, took 20.3 s and 19.7 s with the binary of commit 4bdd728 and 20.6 s and 20.5 s with that of cb3aa60, so the changes between those commits cost about 2% and the rest of the difference lies with the machine.
 
