@@ -243,7 +243,7 @@ jointdelaywatch characterises sky130_fd_sc_hd cells from their Magic extractions
      - The charge is integrated over 40 ns past the output's 50% point (four of the corner's coarse windows), the edge at its fine step and the rest on a run of at least 400 steps. The leakage subtracted is the final state's own, from an ``.op`` in the same deck seeded by ``.nodeset`` of every inner node from the run's last point, once a session and output edge, which must hold the output at the run's final rail. The end current must lie within a tenth of the window's mean current of that leakage, and the run summary prints the point furthest above it. The ``energy`` definition tag went to 2.
      - ``tests/power.rs`` (``energy_of_the_slow_buffer_is_its_rc_charge_over_the_window``: a buffer of ideal parts with a 10 ns and a 2 ns inner RC against its closed form, which the old rule fails; ``mux2i_energy_agrees_with_a_fixed_step_run_over_the_window``: 4.7321 against 4.7348 fJ at 0.482 ns and 12.8 fF; ``flop_operating_point_keeps_the_stored_level``, which fails unseeded; the limits just past each bound). Each was seen to fail on a copy with its rule undone. The preamble's own charge in dfxtp_4's fall entries at 546.6 fF stands in ``signoff/pending``.
    * - 47
-     - OpenSTA adds Z's own 5 fF to its net, which ebufn_2's tables already held: bus stub 24.0% slow.
+     - OpenSTA adds Z's own capacitance to its net, which ebufn_2's tables held: bus stub 24.0% slow at 2f1e75b.
      - high
      - Tables index the whole net. signoff's Z items stand under ``tool:`` rows, which the reviewer called a work-round.
      - ``tests/sta_paths.rs``, ``z_net.rs``, ``bus_power.rs``.

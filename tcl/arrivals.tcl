@@ -1,13 +1,6 @@
 # OpenSTA: arrival at every output edge from every input edge of a one-cell design
 #   sta -no_init -exit tcl/arrivals.tcl  with LIB, DESIGN, TOP, SLEW (ns) and LOAD (pF) in the environment
-read_liberty $::env(LIB)
-read_verilog $::env(DESIGN)
-link_design $::env(TOP)
-
-create_clock -name virtual -period 10
-set_input_delay 0 -clock virtual [all_inputs]
-set_output_delay 0 -clock virtual [all_outputs]
-set_input_transition $::env(SLEW) [all_inputs]
+source tcl/timed_design.tcl
 set_load $::env(LOAD) [all_outputs]
 
 foreach input [lmap port [all_inputs] {get_full_name $port}] {

@@ -1,14 +1,7 @@
 # OpenSTA: arrival at one output port from one input port, each edge pair in max and min analysis
 #   sta -no_init -exit tcl/paths.tcl  with LIB, DESIGN, TOP, SLEW (ns), FROM and TO (ports) and
 #   CASES ("port level ...", the ports held at a level) in the environment
-read_liberty $::env(LIB)
-read_verilog $::env(DESIGN)
-link_design $::env(TOP)
-
-create_clock -name virtual -period 10
-set_input_delay 0 -clock virtual [all_inputs]
-set_output_delay 0 -clock virtual [all_outputs]
-set_input_transition $::env(SLEW) [all_inputs]
+source tcl/timed_design.tcl
 foreach {port level} $::env(CASES) {
     set_case_analysis $level [get_ports $port]
 }

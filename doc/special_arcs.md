@@ -51,7 +51,7 @@ The coarse run finds the held current's fall from 90% to 10%, and the measuring 
 
 signoff does not simulate three_state_disable, so it is checked against hand calculations on a fixture (see Checks below).
 
-**Load of Z.** The load index of every table of ebufn_2 Z is the whole net as OpenSTA sums it, Z's own driver-off capacitance included. This covers A to Z, the enable arc and Z's internal power. OpenSTA puts a driving pin's own capacitance into its net's load, for delay and for switching power, while the extracted netlist already holds Z's junctions. Each deck therefore hangs only the index less Z's written `rise_capacitance` (Z rising) or `fall_capacitance` (Z falling) beside the pin. An energy deck subtracts C·V² of the whole net where Z rises, which is what OpenSTA's switching power adds back. No net is lighter than Z alone, so the points of the kit's index below Z's own capacitance (3.25 and 4.01 fF) stand for Z alone and repeat its values. Z's two figures, 4.964 and 5.245 fF, are points of each of these load indexes, so the bend at Z alone lies on the grid. The disable tables do not depend on the load and keep the kit's index.
+**Load of Z.** The load index of every table of ebufn_2 Z is the whole net as OpenSTA sums it, Z's own driver-off capacitance included. This covers A to Z, the enable arc and Z's internal power. OpenSTA puts a driving pin's own capacitance into its net's load, for delay and for switching power, while the extracted netlist already holds Z's junctions. Each deck therefore hangs only the index less Z's written `rise_capacitance` (Z rising) or `fall_capacitance` (Z falling) beside the pin. An energy deck subtracts C·V² of the whole net where Z rises, which is what OpenSTA's switching power adds back. No net is lighter than Z alone, so the points of the kit's index below Z's own capacitance (3.25 and 4.01 fF) stand for Z alone and repeat its values. Z's two figures, 4.964 and 5.245 fF in the sample of commit df7dfe7, are points of each of these load indexes, so the bend at Z alone lies on the grid. The disable tables do not depend on the load and keep the kit's index.
 
 `tests/sta_paths.rs` times a bus stub (buf_1 into ebufn_2, Z into one buf_1) and an enable path into a light bus in OpenSTA against ngspice, and `tests/bus_power.rs` weighs the stub's driver power the same way (see Checks).
 
@@ -182,8 +182,8 @@ The figures are those that the named tests print with `--nocapture`: the rows of
 ## Weaknesses
 
 - signoff cannot check Z's tables at the net they stand for, so `tests/z_net.rs` stands in with three fixed points a table, where signoff draws a grid point and a point between grid points anew with each seed.
-- Z's rise_power is negative at light nets (−4.83 fJ at 0.0531 ns and 5.907 fF). The written `rise_capacitance` comes from the driver-off state with A high, where the inner node of the pull-up stack joins Z, so it exceeds what Z's junctions take from the supply on a driven rise, and OpenSTA's switching power counts that capacitance in full.
-- The enable path of `tests/sta_paths.rs` lies 8.25% fast with Z rising at a 20 ps input, inside its 10% bound. In that path the other driver holds Z from the operating point and kicks it to −0.115 V as it lets go, while our tables start from a 2 ns hold at 0 V. In scratch decks that were not kept, holding Z at 0 V until 50 ps before the edge took the TE_B to Z stage from 136.1 ps to 125.8 ps, and holding it for 2 ns from a floating start as our hold does gave 121.9 ps, against OpenSTA's 116.9 ps.
+- Z's rise_power is negative at light nets (−4.83 fJ at 0.0531 ns and 5.907 fF, `tests/z_net.rs` at commit 0b5930e). The written `rise_capacitance` comes from the driver-off state with A high, where the inner node of the pull-up stack joins Z, so it exceeds what Z's junctions take from the supply on a driven rise, and OpenSTA's switching power counts that capacitance in full.
+- The enable path of `tests/sta_paths.rs` lies 8.25% fast with Z rising at a 20 ps input, inside its 10% bound (on the library that commit 475f70c builds). In that path the other driver holds Z from the operating point and kicks it to −0.115 V as it lets go, while our tables start from a 2 ns hold at 0 V. In scratch decks on the same library and netlists that were not kept, holding Z at 0 V until 50 ps before the edge took the TE_B to Z stage from 136.1 ps to 125.8 ps, and holding it for 2 ns from a floating start as our hold does gave 121.9 ps, against OpenSTA's 116.9 ps.
 - The enable tables hold for one history, a 2 ns hold. A design whose other driver holds Z longer sees a later and steeper rise, up to the settled figures above.
 - At the slowest TE_B edges our disable times stay near 126 ps with A low, where the kit's reach 157 to 159 ps, and with A high they fall to −46.4 ps against the kit's −103.7 ps. A run at reltol 1e-6 with a fixed 1 ps step gives the same, so the difference is one of definition or netlist, not of the step.
 - The pulse-width runs drive D with the fastest slew of the index, because the pulse-width table has no data slew.
