@@ -61,7 +61,7 @@ fn negative_kit_constraint_is_positive_when_ours_is_larger() {
 #[test]
 fn three_state_on_the_top_edge_and_clock_to_output_classes() {
     let classes = summarise(&read(&case("small.csv")).unwrap());
-    let three_state = spread(&classes, Class::ThreeState);
+    let three_state = spread(&classes, Class::ThreeStateEnable);
     assert_eq!(three_state.count, 1);
     assert_eq!(three_state.bins[report::BINS - 1], 1);
     let clocked = spread(&classes, Class::ClockToOutput);
@@ -77,7 +77,7 @@ fn text_table_rows_by_hand() {
     for row in [
         "| combinational delay | 4 | +6.00% | 7.50% | +20.00% | nand2_1 B-Y cell_rise at 0 1, 60 ps for the kit's 50 ps |",
         "| slew | 4 | -0.75% | 7.00% | -25.00% | nand2_1 A-Y rise_transition at 0 0, 30 ps for the kit's 40 ps |",
-        "| three-state delay | 1 | +20.00% | 20.00% | +20.00% | ebufn_2 TE_B-Z cell_rise at 0 0, 120 ps for the kit's 100 ps |",
+        "| three-state enable delay | 1 | +20.00% | 20.00% | +20.00% | ebufn_2 TE_B-Z cell_rise at 0 0, 120 ps for the kit's 100 ps |",
         "| clock-to-output delay | 1 | -1.00% | 1.00% | -1.00% | dfxtp_4 CLK-Q cell_rise at 0 0, 297 ps for the kit's 300 ps |",
         "| constraint | 2 | +7.50% | 17.50% | +25.00% | dfxtp_4 CLK-D rise_constraint at 0 0, -30 ps for the kit's -40 ps |",
     ] {
@@ -86,7 +86,8 @@ fn text_table_rows_by_hand() {
     assert_eq!(text.matches("```text\n").count(), 5);
     assert!(text.contains(&format!("\n+20% and above | {} 1\n", "#".repeat(50))), "{text}");
     assert!(text.contains(&format!("\n     -2% to 0% | {} 1\n", "#".repeat(50))), "{text}");
-    assert!(!text.contains("holds no"), "{text}");
+    assert!(!text.contains("The reference file holds no"), "{text}");
+    assert!(text.contains(" The disable tables are not in this report, because the reference file holds no three_state_disable table. "), "{text}");
 }
 
 #[test]
@@ -175,6 +176,12 @@ fn zero_kit_value_fails() {
 fn delay_of_a_clear_arc_fails() {
     let e = failure("clear_delay.csv");
     assert!(e.contains("clear_delay.csv line 2") && e.contains("a clear delay is in none of the report's classes"), "{e}");
+}
+
+#[test]
+fn disable_table_fails() {
+    let e = failure("disable_slew.csv");
+    assert!(e.contains("disable_slew.csv line 3") && e.contains("a three_state_disable table is in none of the report's classes"), "{e}");
 }
 
 #[test]

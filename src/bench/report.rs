@@ -18,19 +18,19 @@ const BAR: usize = 50;
 pub enum Class {
     Combinational,
     Slew,
-    ThreeState,
+    ThreeStateEnable,
     ClockToOutput,
     Constraint,
 }
 
 impl Class {
-    pub const ALL: [Class; 5] = [Class::Combinational, Class::Slew, Class::ThreeState, Class::ClockToOutput, Class::Constraint];
+    pub const ALL: [Class; 5] = [Class::Combinational, Class::Slew, Class::ThreeStateEnable, Class::ClockToOutput, Class::Constraint];
 
     pub fn name(self) -> &'static str {
         match self {
             Class::Combinational => "combinational delay",
             Class::Slew => "slew",
-            Class::ThreeState => "three-state delay",
+            Class::ThreeStateEnable => "three-state enable delay",
             Class::ClockToOutput => "clock-to-output delay",
             Class::Constraint => "constraint",
         }
@@ -41,7 +41,8 @@ impl Class {
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 enum Arc {
     Combinational,
-    ThreeState,
+    Enable,
+    Disable,
     Clocked,
     Asynchronous,
     Constraint,
@@ -54,7 +55,8 @@ fn arc_of(timing_type: &str) -> Option<Arc> {
         "rising_edge" | "falling_edge" => Some(Arc::Clocked),
         "preset" | "clear" => Some(Arc::Asynchronous),
         "min_pulse_width" | "minimum_period" => Some(Arc::Constraint),
-        t if t.starts_with("three_state_") => Some(Arc::ThreeState),
+        "three_state_enable" => Some(Arc::Enable),
+        "three_state_disable" => Some(Arc::Disable),
         t if constraint.iter().any(|prefix| t.starts_with(prefix)) => Some(Arc::Constraint),
         _ => None,
     }
@@ -65,8 +67,10 @@ pub fn classify(table: &str, timing_type: &str) -> Result<Class> {
     let Some(arc) = arc_of(timing_type) else { bail!("timing_type {timing_type:?} is not one this report knows") };
     let class = match (table, arc) {
         ("cell_rise" | "cell_fall", Arc::Combinational) => Class::Combinational,
-        ("cell_rise" | "cell_fall", Arc::ThreeState) => Class::ThreeState,
+        ("cell_rise" | "cell_fall", Arc::Enable) => Class::ThreeStateEnable,
         ("cell_rise" | "cell_fall", Arc::Clocked) => Class::ClockToOutput,
+        // The first paragraph says that disable is not in the report
+        (_, Arc::Disable) => bail!("a {timing_type} table is in none of the report's classes"),
         ("rise_transition" | "fall_transition", arc) if arc != Arc::Constraint => Class::Slew,
         ("rise_constraint" | "fall_constraint", Arc::Constraint) => Class::Constraint,
         // Fail on a preset or clear delay rather than put it with clock to output, so that a new class is made for it
@@ -346,7 +350,9 @@ pub fn text(run: &str, corner: &str, classes: &[Summary]) -> String {
          of the same arc at {corner}, interpolated at that point, as signoff's reference check lists them. \
          The error is ours minus the kit's, over the size of the kit's value, in percent, so a positive error means that our value is the larger. \
          The median size is the median of the errors without their sign, the measure that the reference check bounds for delays and slews together. \
-         Delay tables are classed by their arc's timing_type, and the slew class holds the transition tables of every arc.\n"
+         Delay tables are classed by their arc's timing_type, and the slew class holds the transition tables of every arc. \
+         The disable tables are not in this report, because the reference file holds no three_state_disable table. \
+         `jointdelaywatch disable-check` compares them with the kit's tables (see Disable under Arcs in the note Clock, three-state and constraint arcs, and power).\n"
     )
     .unwrap();
 
@@ -599,8 +605,7 @@ mod tests {
         assert_eq!(classify("rise_transition", "combinational").unwrap(), Class::Slew);
         assert_eq!(classify("fall_transition", "three_state_enable").unwrap(), Class::Slew);
         assert_eq!(classify("fall_transition", "rising_edge").unwrap(), Class::Slew);
-        assert_eq!(classify("cell_rise", "three_state_enable").unwrap(), Class::ThreeState);
-        assert_eq!(classify("cell_fall", "three_state_disable").unwrap(), Class::ThreeState);
+        assert_eq!(classify("cell_rise", "three_state_enable").unwrap(), Class::ThreeStateEnable);
         assert_eq!(classify("cell_rise", "rising_edge").unwrap(), Class::ClockToOutput);
         assert_eq!(classify("cell_fall", "falling_edge").unwrap(), Class::ClockToOutput);
         assert_eq!(classify("rise_constraint", "setup_rising").unwrap(), Class::Constraint);
@@ -618,8 +623,17 @@ mod tests {
             ("cell_rise", "rising"),
             ("cell_rise", ""),
             ("rise_power", "combinational"),
+            ("cell_rise", "three_state_other"),
         ] {
             assert!(classify(table, timing_type).is_err(), "{table} {timing_type}");
+        }
+    }
+
+    #[test]
+    fn disable_tables_fail() {
+        for table in ["cell_rise", "cell_fall", "rise_transition", "fall_transition"] {
+            let error = classify(table, "three_state_disable").unwrap_err().to_string();
+            assert!(error.contains("three_state_disable table is in none"), "{error}");
         }
     }
 

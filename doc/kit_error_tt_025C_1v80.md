@@ -1,12 +1,12 @@
 # Error against the kit at tt_025C_1v80: jointdelaywatch report tt_025C_1v80 on the reference file of signoff run signoff/ci.toml at commit df7dfe7
 
-Each entry of our Liberty's delay, slew and constraint tables whose point lies inside the kit's index is compared with the kit's shipped table of the same arc at tt_025C_1v80, interpolated at that point, as signoff's reference check lists them. The error is ours minus the kit's, over the size of the kit's value, in percent, so a positive error means that our value is the larger. The median size is the median of the errors without their sign, the measure that the reference check bounds for delays and slews together. Delay tables are classed by their arc's timing_type, and the slew class holds the transition tables of every arc.
+Each entry of our Liberty's delay, slew and constraint tables whose point lies inside the kit's index is compared with the kit's shipped table of the same arc at tt_025C_1v80, interpolated at that point, as signoff's reference check lists them. The error is ours minus the kit's, over the size of the kit's value, in percent, so a positive error means that our value is the larger. The median size is the median of the errors without their sign, the measure that the reference check bounds for delays and slews together. Delay tables are classed by their arc's timing_type, and the slew class holds the transition tables of every arc. The disable tables are not in this report, because the reference file holds no three_state_disable table. `jointdelaywatch disable-check` compares them with the kit's tables (see Disable under Arcs in the note Clock, three-state and constraint arcs, and power).
 
 | class | entries | median | median size | worst | worst at |
 |---|---:|---:|---:|---:|---|
 | combinational delay | 8976 | +1.23% | 4.40% | -81.36% | mux2i_1 A1-Y@A0&S cell_fall at 11 0, 21.437 ps for the kit's 114.976 ps |
 | slew | 9272 | +0.43% | 4.90% | +54.49% | mux2i_1 A1-Y rise_transition at 4 0, 110 ps for the kit's 71.2042 ps |
-| three-state delay | 198 | -4.26% | 9.80% | -43.67% | ebufn_2 TE_B-Z cell_rise at 0 3, 42.8914 ps for the kit's 76.1389 ps |
+| three-state enable delay | 198 | -4.26% | 9.80% | -43.67% | ebufn_2 TE_B-Z cell_rise at 0 3, 42.8914 ps for the kit's 76.1389 ps |
 | clock-to-output delay | 98 | -0.70% | 2.25% | +6.45% | dfxtp_4 CLK-Q cell_fall at 0 0, 324.628 ps for the kit's 304.962 ps |
 | constraint | 42 | +1.16% | 11.67% | +247.98% | dfxtp_4 CLK-D fall_constraint at 1 0, 8.77 ps for the kit's -5.9264 ps |
 
@@ -68,7 +68,7 @@ Bins are 2% wide from -20% to +20%, with an open bin at each end. A value on an 
 +20% and above | ##############                                     358
 ```
 
-### Three-state delay
+### Three-state enable delay
 
 ```text
     below -20% | ################################################## 44

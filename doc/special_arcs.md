@@ -61,7 +61,7 @@ signoff's arcs check hangs a table's index alone beside Z, so it runs each Z tab
 
 `templates/constraint.sp` finds each constraint of dfxtp_4 by bisection in the control script, one session a table. Each entry first runs with the data far from the clock and reads the settled CLK to Q. It then confirms that the far end of the search passes and the near end fails, halves the bracket with coarse runs down to 1 ps and with 2 ps steps down to 0.25 ps, and reports the passing end. Every run starts from the same history. A store pulse takes the new level, D moves back, and a second pulse stores the old level, so that the flop has just toggled whatever level the operating point gave it. The clock then stays low for 5 ns before a capturing edge, or high for 5 ns before a low pulse falls, because a floating node in the slave's pull-down stack keeps its charge for nanoseconds and the entries move with that time (a low pulse storing 0 by about 0.2 ps between 1 ns and 4.4 ns high). A bracket whose ends do not pass and fail as expected, a Q that does not start at the old level or does not reach the new rail, and a bisection past 60 runs are errors of the entry.
 
-An entry passes when Q takes the new value with CLK to Q at most 10% over its settled value, the kit's `violation_delay_degrade_pct`. Setup is the time from D's 50% point to CLK's. Hold is the time from CLK's 50% point to the moment D leaves the level being stored. A high pulse stores on the edge that starts it and must survive the edge that ends it. A low pulse must let the master take the new D. Each pulse width is the larger of storing a 1 and storing a 0. The index is the kit's 3 by 3 grid of clock slew and data slew (0.01, 0.5 and 1.5 ns). The output carries the smallest load of the CLK to Q index.
+An entry passes when Q takes the new value with CLK to Q at most 10% over its settled value, the kit's `violation_delay_degrade_pct`. Setup is the time from D's 50% point to CLK's. Hold is the time from CLK's 50% point to the moment D leaves the level being stored. A high pulse stores on the edge that starts it and must survive the edge that ends it. A low pulse must let the master take the new D. Each pulse width is the larger of storing a 1 and storing a 0. The index is the kit's 3 by 3 grid of clock slew and data slew (0.01, 0.5 and 1.5 ns), which is too coarse for setup and hold: between its points they fail the bound of 5% or 2 ps (`signoff/pending`). The output carries the smallest load of the CLK to Q index.
 
 | table (ns) | CLK slew | D 0.01 | D 0.5 | D 1.5 |
 |---|---|---|---|---|
