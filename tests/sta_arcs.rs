@@ -1,6 +1,6 @@
 mod common;
 
-use common::{Bench, bench, root};
+use common::{Bench, arrival, bench, parse_arrivals, root};
 use jointdelaywatch::run::spice::{Session, all_ok};
 
 const LIBRARY: &str = "build/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
@@ -28,32 +28,7 @@ fn arrivals(design: &str, top: &str) -> Vec<(String, Option<f64>)> {
         ("LOAD", format!("{LOAD}")),
     ];
     let text = common::sta("tcl/arrivals.tcl", &env);
-    parse_arrivals(&text).unwrap_or_else(|e| panic!("{e}\n{text}"))
-}
-
-fn parse_arrivals(text: &str) -> Result<Vec<(String, Option<f64>)>, String> {
-    let mut found = Vec::new();
-    for line in text.lines().filter_map(|l| l.strip_prefix("edges ")) {
-        let (name, value) = line.split_once(": ").ok_or(format!("unparsed line {line:?}"))?;
-        if name.split(' ').count() != 4 {
-            return Err(format!("unparsed edges {name:?}"));
-        }
-        let value = match value {
-            "none" => None,
-            v => Some(v.parse::<f64>().ok().filter(|t| t.is_finite()).ok_or(format!("unparsed arrival {v:?}"))?),
-        };
-        found.push((name.to_string(), value));
-    }
-    if found.is_empty() {
-        return Err("no edges line".into());
-    }
-    Ok(found)
-}
-
-fn arrival(found: &[(String, Option<f64>)], name: &str) -> f64 {
-    let hits: Vec<_> = found.iter().filter(|(n, _)| n == name).collect();
-    assert_eq!(hits.len(), 1, "{name}: {found:?}");
-    hits[0].1.unwrap_or_else(|| panic!("OpenSTA finds no path {name}"))
+    edges(&text).unwrap_or_else(|e| panic!("{e}\n{text}"))
 }
 
 // ngspice
@@ -148,14 +123,21 @@ fn fa2_carry_in_to_sum_in_both_senses_agrees_with_ngspice() {
 
 // Reading OpenSTA
 
+/// Lines "edges FROM EDGE TO EDGE: VALUE"
+fn edges(text: &str) -> Result<Vec<(String, Option<f64>)>, String> {
+    let edge = |w: &str| w == "rise" || w == "fall";
+    parse_arrivals(text, "edges", |w| w.len() == 4 && edge(w[1]) && edge(w[3]))
+}
+
 #[test]
 fn arrivals_are_read_and_damage_fails() {
     let text = "edges s rise y fall: 0.11650\nedges s rise y rise: none\n";
-    let found = parse_arrivals(text).unwrap();
+    let found = edges(text).unwrap();
     assert_eq!(found, [("s rise y fall".to_string(), Some(0.1165)), ("s rise y rise".to_string(), None)]);
-    assert!(parse_arrivals("").unwrap_err().contains("no edges line"));
-    assert!(parse_arrivals("edges s rise y fall 0.1\n").unwrap_err().contains("unparsed line"));
-    assert!(parse_arrivals("edges s rise y: 0.1\n").unwrap_err().contains("unparsed edges"));
-    assert!(parse_arrivals("edges s rise y fall: nan\n").unwrap_err().contains("unparsed arrival"));
-    assert!(parse_arrivals("edges s rise y fall: 0.1x\n").unwrap_err().contains("unparsed arrival"));
+    assert!(edges("").unwrap_err().contains("no edges line"));
+    assert!(edges("edges s rise y fall 0.1\n").unwrap_err().contains("unparsed line"));
+    assert!(edges("edges s rise y: 0.1\n").unwrap_err().contains("unparsed edges name"));
+    assert!(edges("edges s up y fall: 0.1\n").unwrap_err().contains("unparsed edges name"));
+    assert!(edges("edges s rise y fall: nan\n").unwrap_err().contains("unparsed arrival value"));
+    assert!(edges("edges s rise y fall: 0.1x\n").unwrap_err().contains("unparsed arrival value"));
 }

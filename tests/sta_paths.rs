@@ -1,6 +1,6 @@
 mod common;
 
-use common::{Assembly, assembly, root};
+use common::{Assembly, arrival, assembly, parse_arrivals, root};
 use jointdelaywatch::run::spice::{Session, all_ok};
 
 const LIBRARY: &str = "build/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
@@ -44,34 +44,7 @@ fn arrivals(design: &str, top: &str, slew: f64, cases: &[(&str, bool)]) -> Vec<(
         ("CASES", cases.join(" ")),
     ];
     let text = common::sta("tcl/paths.tcl", &env);
-    parse_arrivals(&text).unwrap_or_else(|e| panic!("{e}\n{text}"))
-}
-
-fn parse_arrivals(text: &str) -> Result<Vec<(String, Option<f64>)>, String> {
-    let mut found = Vec::new();
-    for line in text.lines().filter_map(|l| l.strip_prefix("arrival ")) {
-        let (name, value) = line.split_once(": ").ok_or(format!("unparsed line {line:?}"))?;
-        let words: Vec<&str> = name.split(' ').collect();
-        let edge = |w: &str| w == "rise" || w == "fall";
-        if words.len() != 5 || !edge(words[1]) || !edge(words[3]) || !["max", "min"].contains(&words[4]) {
-            return Err(format!("unparsed path {name:?}"));
-        }
-        let value = match value {
-            "none" => None,
-            v => Some(v.parse::<f64>().ok().filter(|t| t.is_finite()).ok_or(format!("unparsed arrival {v:?}"))?),
-        };
-        found.push((name.to_string(), value));
-    }
-    if found.is_empty() {
-        return Err("no arrival line".into());
-    }
-    Ok(found)
-}
-
-fn arrival(found: &[(String, Option<f64>)], name: &str) -> f64 {
-    let hits: Vec<_> = found.iter().filter(|(n, _)| n == name).collect();
-    assert_eq!(hits.len(), 1, "{name}: {found:?}");
-    hits[0].1.unwrap_or_else(|| panic!("OpenSTA finds no path {name}"))
+    paths(&text).unwrap_or_else(|e| panic!("{e}\n{text}"))
 }
 
 // ngspice
@@ -208,17 +181,23 @@ fn enable_into_light_bus_agrees_with_ngspice() {
 
 // Reading OpenSTA
 
+/// Lines "arrival FROM EDGE TO EDGE ANALYSIS: VALUE"
+fn paths(text: &str) -> Result<Vec<(String, Option<f64>)>, String> {
+    let edge = |w: &str| w == "rise" || w == "fall";
+    parse_arrivals(text, "arrival", |w| w.len() == 5 && edge(w[1]) && edge(w[3]) && ["max", "min"].contains(&w[4]))
+}
+
 #[test]
 fn path_arrivals_are_read_and_damage_fails() {
     let text = "arrival a rise z rise max: 0.22787\narrival a rise z fall min: none\n";
-    let found = parse_arrivals(text).unwrap();
+    let found = paths(text).unwrap();
     assert_eq!(found, [("a rise z rise max".to_string(), Some(0.22787)), ("a rise z fall min".to_string(), None)]);
-    assert!(parse_arrivals("").unwrap_err().contains("no arrival line"));
-    assert!(parse_arrivals("arrival a rise z rise max 0.2\n").unwrap_err().contains("unparsed line"));
-    assert!(parse_arrivals("arrival a rise z rise: 0.2\n").unwrap_err().contains("unparsed path"));
-    assert!(parse_arrivals("arrival a rise z rise typ: 0.2\n").unwrap_err().contains("unparsed path"));
-    assert!(parse_arrivals("arrival a up z rise max: 0.2\n").unwrap_err().contains("unparsed path"));
-    assert!(parse_arrivals("arrival a rise z rise max: inf\n").unwrap_err().contains("unparsed arrival"));
-    assert!(parse_arrivals("arrival a rise z rise max: 0.2x\n").unwrap_err().contains("unparsed arrival"));
-    assert!(parse_arrivals("arrival a rise z rise max: \n").unwrap_err().contains("unparsed arrival"));
+    assert!(paths("").unwrap_err().contains("no arrival line"));
+    assert!(paths("arrival a rise z rise max 0.2\n").unwrap_err().contains("unparsed line"));
+    assert!(paths("arrival a rise z rise: 0.2\n").unwrap_err().contains("unparsed arrival name"));
+    assert!(paths("arrival a rise z rise typ: 0.2\n").unwrap_err().contains("unparsed arrival name"));
+    assert!(paths("arrival a up z rise max: 0.2\n").unwrap_err().contains("unparsed arrival name"));
+    assert!(paths("arrival a rise z rise max: inf\n").unwrap_err().contains("unparsed arrival value"));
+    assert!(paths("arrival a rise z rise max: 0.2x\n").unwrap_err().contains("unparsed arrival value"));
+    assert!(paths("arrival a rise z rise max: \n").unwrap_err().contains("unparsed arrival value"));
 }

@@ -274,6 +274,35 @@ pub fn sta(script: &str, env: &[(&str, String)]) -> String {
     text
 }
 
+/// Arrivals that an OpenSTA script prints, a line "PREFIX NAME: VALUE"
+/// each, VALUE in ns or none where OpenSTA finds no path. `shape` checks
+/// the words of NAME.
+pub fn parse_arrivals(text: &str, prefix: &str, shape: impl Fn(&[&str]) -> bool) -> Result<Vec<(String, Option<f64>)>, String> {
+    let mut found = Vec::new();
+    for line in text.lines().filter_map(|l| l.strip_prefix(prefix)?.strip_prefix(' ')) {
+        let (name, value) = line.split_once(": ").ok_or(format!("unparsed line {line:?}"))?;
+        if !shape(&name.split(' ').collect::<Vec<_>>()) {
+            return Err(format!("unparsed {prefix} name {name:?}"));
+        }
+        let value = match value {
+            "none" => None,
+            v => Some(v.parse::<f64>().ok().filter(|t| t.is_finite()).ok_or(format!("unparsed arrival value {v:?}"))?),
+        };
+        found.push((name.to_string(), value));
+    }
+    if found.is_empty() {
+        return Err(format!("no {prefix} line"));
+    }
+    Ok(found)
+}
+
+/// The one arrival of that name
+pub fn arrival(found: &[(String, Option<f64>)], name: &str) -> f64 {
+    let hits: Vec<_> = found.iter().filter(|(n, _)| n == name).collect();
+    assert_eq!(hits.len(), 1, "{name}: {found:?}");
+    hits[0].1.unwrap_or_else(|| panic!("OpenSTA finds no path {name}"))
+}
+
 /// Time and value columns that ngspice's wrdata wrote for one vector.
 pub fn wrdata(path: &Path) -> Vec<(f64, f64)> {
     let text = std::fs::read_to_string(path).unwrap_or_else(|e| panic!("cannot read {}: {e}", path.display()));
